@@ -1,0 +1,68 @@
+# ==============================================================================
+# Makefile : ZARDO build, lane run and checks
+# ==============================================================================
+
+BOOT_PYTHON ?= /usr/bin/python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+CORNER      ?= tt_0v700_25c
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all venv build tables channels lane check test pending signoff plots clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BOOT_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Generated views, rebuilt here and compared with the committed ones by signoff
+# ------------------------------------------------------------------------------
+
+build: tables channels
+
+tables: venv
+	$(PYTHON) tables/sweep_devices.py build/tables
+
+channels: venv
+	$(PYTHON) -m zardo.channel build/channels
+
+# ------------------------------------------------------------------------------
+# Main job: the transistor lane at one corner
+# ------------------------------------------------------------------------------
+
+lane: venv
+	$(PYTHON) benches/lane.py --corner $(CORNER) --out build/runs/lane/$(CORNER) \
+	    --eye-png doc/plots/eye_long_$(CORNER).png
+
+plots: venv
+	$(PYTHON) -m zardo.channel --plot doc/plots/channels.png
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+signoff: venv build
+	signoff run signoff/zardo.toml
+
+# signoff's verdict is the last line
+check: test pending signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,182 @@
+* ==============================================================================
+* zardo_tx.sp : ZARDO transmit lane, serializer to pads
+* ==============================================================================
+* Code buses are separate pins, most significant bit first. rstb is the rst_n
+* pin and resets only the dividers. ck2g is the 2 GHz CMOS clock for the logic.
+
+.subckt zardo_tx ckinp ckinn rstb en
++ d0 d1 d2 d3 d4 d5 d6 d7 ck2g
++ pre2 pre1 pre0 main5 main4 main3 main2 main1 main0 post3 post2 post1 post0
++ term5 term4 term3 term2 term1 term0
++ swing6 swing5 swing4 swing3 swing2 swing1 swing0
++ selterm selcur seltrim zq vref cmpp cmpn txp txn vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vss zardo_bias
+
+* ------------------------------------------------------------------------------
+* Clock chain
+* ------------------------------------------------------------------------------
+xclkbuf ckinp ckinn ck8p ck8n vbncore vdd vss zardo_clkbuf
+xdiv8   ck8p ck8n rstb ck4p ck4n vbncore vdd vss zardo_div2 itail=1m
+xdiv4   ck4p ck4n rstb ck2p ck2n vbncore vdd vss zardo_div2 itail=0.5m
+xc2c4   ck4p ck4n ck4 ck4b vdd vss zardo_cml2cmos
+xc2c2   ck2p ck2n ck2g ck2b vdd vss zardo_cml2cmos
+
+* ------------------------------------------------------------------------------
+* 8:2 CMOS tree
+* ------------------------------------------------------------------------------
+* The first stage samples on the falling edge of ck2g, half a period after the
+* flip-flops launch, and the second on the falling edge of ck4, half a period
+* after the first stage changes.
+xtreea d0 d4 ck2b ck2g s1a s1ab vdd vss zardo_mux2_cmos
+xtreeb d2 d6 ck2b ck2g s1b s1bb vdd vss zardo_mux2_cmos
+xtreec d1 d5 ck2b ck2g s1c s1cb vdd vss zardo_mux2_cmos
+xtreed d3 d7 ck2b ck2g s1d s1db vdd vss zardo_mux2_cmos
+xtreee s1a s1b ck4b ck4 even evenb vdd vss zardo_mux2_cmos
+xtreeo s1c s1d ck4b ck4 odd oddb vdd vss zardo_mux2_cmos
+
+* ------------------------------------------------------------------------------
+* Half-rate latches
+* ------------------------------------------------------------------------------
+* Even and odd are captured on the same clock edge, so the tree gets the full
+* 125 ps window. The odd stream then takes one more latch than a six-latch
+* chain would.
+xla even evenb ck8n ck8p lap lan vbncore vdd vss zardo_latch_cml
+xlb odd  oddb  ck8n ck8p lbp lbn vbncore vdd vss zardo_latch_cml
+xlc lbp  lbn   ck8p ck8n lcp lcn vbncore vdd vss zardo_latch_cml
+xld lcp  lcn   ck8n ck8p ldp ldn vbncore vdd vss zardo_latch_cml
+xle lap  lan   ck8p ck8n lep len vbncore vdd vss zardo_latch_cml
+xlf lep  len   ck8n ck8p lfp lfn vbncore vdd vss zardo_latch_cml
+xlg ldp  ldn   ck8p ck8n lgp lgn vbncore vdd vss zardo_latch_cml
+
+* ------------------------------------------------------------------------------
+* Full-rate muxes with tap pre-drivers
+* ------------------------------------------------------------------------------
+xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=0.8m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=1.9m
+xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.2m
+
+* ------------------------------------------------------------------------------
+* Output stage and calibration replica
+* ------------------------------------------------------------------------------
+xdriver prep pren mainp mainn postp postn pre2 pre1 pre0
++ main5 main4 main3 main2 main1 main0 post3 post2 post1 post0
++ term5 term4 term3 term2 term1 term0 txp txn vbndrv vdd vss zardo_driver
+xreplica term5 term4 term3 term2 term1 term0 selterm selcur seltrim zq vref cmpp cmpn
++ vbndrv vdd vss zardo_replica
+
+* ------------------------------------------------------------------------------
+* Pads
+* ------------------------------------------------------------------------------
+cpadp  txp vss {150f*cscale}
+cpadn  txn vss {150f*cscale}
+cpadzq zq  vss {150f*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* clock spine
+cw_ck8p ck8p vss {5f*wire*cscale}
+cw_ck8n ck8n vss {5f*wire*cscale}
+
+* nets between neighbouring cells
+cw_ck4p  ck4p  vss {1f*wire*cscale}
+cw_ck4n  ck4n  vss {1f*wire*cscale}
+cw_ck2p  ck2p  vss {1f*wire*cscale}
+cw_ck2n  ck2n  vss {1f*wire*cscale}
+cw_ck4   ck4   vss {1f*wire*cscale}
+cw_ck4b  ck4b  vss {1f*wire*cscale}
+cw_ck2g  ck2g  vss {1f*wire*cscale}
+cw_ck2b  ck2b  vss {1f*wire*cscale}
+cw_d0    d0    vss {1f*wire*cscale}
+cw_d1    d1    vss {1f*wire*cscale}
+cw_d2    d2    vss {1f*wire*cscale}
+cw_d3    d3    vss {1f*wire*cscale}
+cw_d4    d4    vss {1f*wire*cscale}
+cw_d5    d5    vss {1f*wire*cscale}
+cw_d6    d6    vss {1f*wire*cscale}
+cw_d7    d7    vss {1f*wire*cscale}
+cw_s1a   s1a   vss {1f*wire*cscale}
+cw_s1b   s1b   vss {1f*wire*cscale}
+cw_s1c   s1c   vss {1f*wire*cscale}
+cw_s1d   s1d   vss {1f*wire*cscale}
+cw_s1ab  s1ab  vss {1f*wire*cscale}
+cw_s1bb  s1bb  vss {1f*wire*cscale}
+cw_s1cb  s1cb  vss {1f*wire*cscale}
+cw_s1db  s1db  vss {1f*wire*cscale}
+cw_even  even  vss {1f*wire*cscale}
+cw_evenb evenb vss {1f*wire*cscale}
+cw_odd   odd   vss {1f*wire*cscale}
+cw_oddb  oddb  vss {1f*wire*cscale}
+cw_lap   lap   vss {1f*wire*cscale}
+cw_lan   lan   vss {1f*wire*cscale}
+cw_lbp   lbp   vss {1f*wire*cscale}
+cw_lbn   lbn   vss {1f*wire*cscale}
+cw_lcp   lcp   vss {1f*wire*cscale}
+cw_lcn   lcn   vss {1f*wire*cscale}
+cw_ldp   ldp   vss {1f*wire*cscale}
+cw_ldn   ldn   vss {1f*wire*cscale}
+cw_lep   lep   vss {1f*wire*cscale}
+cw_len   len   vss {1f*wire*cscale}
+cw_lfp   lfp   vss {1f*wire*cscale}
+cw_lfn   lfn   vss {1f*wire*cscale}
+cw_lgp   lgp   vss {1f*wire*cscale}
+cw_lgn   lgn   vss {1f*wire*cscale}
+cw_cmpp  cmpp  vss {1f*wire*cscale}
+cw_cmpn  cmpn  vss {1f*wire*cscale}
+cw_vref  vref  vss {1f*wire*cscale}
+cw_ckinp ckinp vss {1f*wire*cscale}
+cw_ckinn ckinn vss {1f*wire*cscale}
+cw_rstb  rstb  vss {1f*wire*cscale}
+
+* pre-driver to output stage
+cw_prep  prep  vss {3f*wire*cscale}
+cw_pren  pren  vss {3f*wire*cscale}
+cw_mainp mainp vss {3f*wire*cscale}
+cw_mainn mainn vss {3f*wire*cscale}
+cw_postp postp vss {3f*wire*cscale}
+cw_postn postn vss {3f*wire*cscale}
+
+* output stage to pad
+cw_txp txp vss {10f*wire*cscale}
+cw_txn txn vss {10f*wire*cscale}
+cw_zq  zq  vss {10f*wire*cscale}
+
+* bias and code lines
+cw_vbncore vbncore vss {2f*wire*cscale}
+cw_vbndrv  vbndrv  vss {2f*wire*cscale}
+cw_en      en      vss {2f*wire*cscale}
+cw_pre2    pre2    vss {2f*wire*cscale}
+cw_pre1    pre1    vss {2f*wire*cscale}
+cw_pre0    pre0    vss {2f*wire*cscale}
+cw_main5   main5   vss {2f*wire*cscale}
+cw_main4   main4   vss {2f*wire*cscale}
+cw_main3   main3   vss {2f*wire*cscale}
+cw_main2   main2   vss {2f*wire*cscale}
+cw_main1   main1   vss {2f*wire*cscale}
+cw_main0   main0   vss {2f*wire*cscale}
+cw_post3   post3   vss {2f*wire*cscale}
+cw_post2   post2   vss {2f*wire*cscale}
+cw_post1   post1   vss {2f*wire*cscale}
+cw_post0   post0   vss {2f*wire*cscale}
+cw_term5   term5   vss {2f*wire*cscale}
+cw_term4   term4   vss {2f*wire*cscale}
+cw_term3   term3   vss {2f*wire*cscale}
+cw_term2   term2   vss {2f*wire*cscale}
+cw_term1   term1   vss {2f*wire*cscale}
+cw_term0   term0   vss {2f*wire*cscale}
+cw_swing6  swing6  vss {2f*wire*cscale}
+cw_swing5  swing5  vss {2f*wire*cscale}
+cw_swing4  swing4  vss {2f*wire*cscale}
+cw_swing3  swing3  vss {2f*wire*cscale}
+cw_swing2  swing2  vss {2f*wire*cscale}
+cw_swing1  swing1  vss {2f*wire*cscale}
+cw_swing0  swing0  vss {2f*wire*cscale}
+cw_selterm selterm vss {2f*wire*cscale}
+cw_selcur  selcur  vss {2f*wire*cscale}
+cw_seltrim seltrim vss {2f*wire*cscale}
+
+.ends zardo_tx
