@@ -49,10 +49,13 @@ CLOCK_SWING = 0.30                    # bench clock, per side, high at VDD
 WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7}
 
 # Long preset, a first guess until the model's training sets it
-LONG_PRESET = {"main": 32, "post": 8, "pre": 2}
+LONG_PRESET = {"main": 32, "post": 14, "pre": 2}
 
-DFF = "DFFHQNx1_ASAP7_75t_R"
-INV = "INVx1_ASAP7_75t_R"
+# Kit cells from the schematic netlist: the extracted one holds aF parasitics
+# that made the lane run six times slower.
+DFF = "DFFHQNx1_ASAP7_75t_R"          # CLK D QN VDD VSS
+INV = "INVx1_ASAP7_75t_R"             # A VDD VSS Y
+KIT_SCHEMATIC = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
 
 
 def bit_names(name):
@@ -128,6 +131,34 @@ def calibrate(folder, setup):
 
 
 # ------------------------------------------------------------------------------
+# Block runs of the design review's cases
+# ------------------------------------------------------------------------------
+
+# deck in benches/decks: {figure it prints: name printed here}
+BLOCK_RUNS = {
+    "clock_chain":          {"div_first_edge_ns": "r1_first_ck2g_edge_ns", "ck2g_freq_ghz": "r1_ck2g_freq_ghz"},
+    "clock_chain_swing0":   {"ck2g_freq_ghz": "r2_swing0_ck2g_freq_ghz", "ck2g_duty_pct": "r2_swing0_ck2g_duty_pct"},
+    "clock_chain_swing127": {"ck2g_freq_ghz": "r2_swing127_ck2g_freq_ghz", "ck2g_duty_pct": "r2_swing127_ck2g_duty_pct"},
+    "replica_swing":        {"mirror_ratio_pct_error": "r4_mirror_ratio_pct_error"},
+    "replica_ratio":        {"replica_to_output_pct_error": "r4_replica_to_output_pct_error"},
+    "replica_switch":       {"zq_settle_ns": "r8_zq_settle_ns", "mux_settle_ns": "r8_mux_settle_ns",
+                             "zq_settle_startup_ns": "s1_zq_settle_after_startup_ns"},
+    "driver_dc":            {"branch_taps0_kohm": "s2_branch_taps0_kohm",
+                             "branch_preset44_kohm": "s2_branch_preset44_kohm"},
+}
+
+
+def block_runs(folder, setup):
+    for deck, names in BLOCK_RUNS.items():
+        text = spice.run((ROOT / "benches" / "decks" / f"{deck}.sp").read_text(), folder / deck, deck, setup)
+        found = spice.values(text)
+        for figure, name in names.items():
+            if figure not in found:
+                raise spice.SimulationError(f"{deck} printed no {figure}")
+            report(name, found[figure], 5)
+
+
+# ------------------------------------------------------------------------------
 # Whole lane deck
 # ------------------------------------------------------------------------------
 
@@ -157,7 +188,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None):
 
     # rst_n through a kit inverter
     lines += [f"vrst rstsource 0 pwl(0 {{vdd}} {RESET_AT:.6g} {{vdd}} {RESET_AT + 20e-12:.6g} 0)",
-              f"xrstinv 0 vddbench rstsource rstb {INV}"]
+              f"xrstinv rstsource vddbench 0 rstb {INV}"]
 
     # Codes, selects and calibration pins
     lines += code_sources("pre", codes["pre"]) + code_sources("main", codes["main"])
@@ -170,8 +201,8 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None):
     for index in range(8):
         source = data[index] if data is not None else "0"
         lines += [f"vdata{index} dsource{index} 0 {source}",
-                  f"xdinv{index} 0 vddbench dsource{index} dbar{index} {INV}",
-                  f"xff{index} 0 vddbench ck2g dbar{index} d{index} {DFF}"]
+                  f"xdinv{index} dsource{index} vddbench 0 dbar{index} {INV}",
+                  f"xff{index} ck2g dbar{index} d{index} vddbench 0 {DFF}"]
 
     # Lane
     pins = ["ckinp ckinn rstb en", " ".join(f"d{index}" for index in range(8)), "ck2g",
@@ -281,6 +312,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--eye-png", help="write the far-end eye here")
+    parser.add_argument("--no-block-runs", action="store_true", help="skip the review's block runs (design runs only)")
     args = parser.parse_args(argv)
 
     setup = spice.Setup(args.corner)
@@ -301,8 +333,11 @@ def main(argv=None):
     report("swing_code_margin_lsb", min(swing, 2 ** WIDTHS["swing"] - 1 - swing))
     codes = dict(LONG_PRESET, term=term, swing=swing)
 
+    if not args.no_block_runs or setup.under_signoff:
+        block_runs(folder, setup)
+
     kit_file = folder / "kit_cells.sp"
-    kit.extract([DFF, INV], kit_file)
+    kit.extract([DFF, INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
 
     # Clock-only run: where ck2g's rising edges fall after reset
     clock_stop = RESET_AT + 3e-9

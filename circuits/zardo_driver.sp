@@ -1,0 +1,144 @@
+* ==============================================================================
+* zardo_driver.sp : segmented CML output stage with trimmed termination
+* ==============================================================================
+.subckt zardo_driver prep pren mainp mainn postp postn pre2 pre1 pre0
++ main5 main4 main3 main2 main1 main0 post3 post2 post1 post0
++ term5 term4 term3 term2 term1 term0 txp txn vbn vdd vss
+
+* ------------------------------------------------------------------------------
+* Tap pairs
+* ------------------------------------------------------------------------------
+* Main 600 fins steers 32 units to within 0.5% with 0.35 V at ss. Post and
+* pre keep the same fins per unit of their largest code. Post and pre cross
+* their drains, so their units subtract.
+Nmainp  txn  mainp  smain  vss  nmos_slvt l=20n nfin=600
+Nmainn  txp  mainn  smain  vss  nmos_slvt l=20n nfin=600
+Npostp  txp  postp  spost  vss  nmos_slvt l=20n nfin=280
+Npostn  txn  postn  spost  vss  nmos_slvt l=20n nfin=280
+Nprep   txp  prep   spre   vss  nmos_slvt l=20n nfin=132
+Npren   txn  pren   spre   vss  nmos_slvt l=20n nfin=132
+
+* ------------------------------------------------------------------------------
+* Tap DACs
+* ------------------------------------------------------------------------------
+* Unit: 10-fin tail from vbn under a 120-fin code switch, placed above the
+* tail, where its drop costs only I*Rsw/ro (1.0% at tt, 2.4% at ss). Note that
+* the switch channels load the common source, which the pair reflects onto
+* the pad while it conducts (about 30 fF at tt).
+Nmsw5   smain  main5  tmain5  vss  nmos_slvt l=20n nfin=3840
+Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=320
+Nmsw4   smain  main4  tmain4  vss  nmos_slvt l=20n nfin=1920
+Nmt4    tmain4 vbn    vss     vss  nmos_slvt l=20n nfin=160
+Nmsw3   smain  main3  tmain3  vss  nmos_slvt l=20n nfin=960
+Nmt3    tmain3 vbn    vss     vss  nmos_slvt l=20n nfin=80
+Nmsw2   smain  main2  tmain2  vss  nmos_slvt l=20n nfin=480
+Nmt2    tmain2 vbn    vss     vss  nmos_slvt l=20n nfin=40
+Nmsw1   smain  main1  tmain1  vss  nmos_slvt l=20n nfin=240
+Nmt1    tmain1 vbn    vss     vss  nmos_slvt l=20n nfin=20
+Nmsw0   smain  main0  tmain0  vss  nmos_slvt l=20n nfin=120
+Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=10
+
+Npsw3   spost  post3  tpost3  vss  nmos_slvt l=20n nfin=960
+Npt3    tpost3 vbn    vss     vss  nmos_slvt l=20n nfin=80
+Npsw2   spost  post2  tpost2  vss  nmos_slvt l=20n nfin=480
+Npt2    tpost2 vbn    vss     vss  nmos_slvt l=20n nfin=40
+Npsw1   spost  post1  tpost1  vss  nmos_slvt l=20n nfin=240
+Npt1    tpost1 vbn    vss     vss  nmos_slvt l=20n nfin=20
+Npsw0   spost  post0  tpost0  vss  nmos_slvt l=20n nfin=120
+Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=10
+
+Nrsw2   spre   pre2   tpre2   vss  nmos_slvt l=20n nfin=480
+Nrt2    tpre2  vbn    vss     vss  nmos_slvt l=20n nfin=40
+Nrsw1   spre   pre1   tpre1   vss  nmos_slvt l=20n nfin=240
+Nrt1    tpre1  vbn    vss     vss  nmos_slvt l=20n nfin=20
+Nrsw0   spre   pre0   tpre0   vss  nmos_slvt l=20n nfin=120
+Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=10
+
+* ------------------------------------------------------------------------------
+* Termination
+* ------------------------------------------------------------------------------
+* 71.5 ohm fixed, in parallel with six binary legs to vdd: leg k is
+* 5000/2^k ohm under a pmos_slvt switch of 20*2^k fins, which stays at 6.3 to
+* 8.0% of its leg over the corners, the same share on every leg. A term bit
+* at 1 turns its leg on, so a higher code gives a lower resistance. The
+* replica leg copies this with resistors x4 and switch fins /4.
+Rtpf    txp  vdd  {71.5*rscale}
+Rtp5    txp  lp5  {156.25*rscale}
+Rtp4    txp  lp4  {312.5*rscale}
+Rtp3    txp  lp3  {625*rscale}
+Rtp2    txp  lp2  {1250*rscale}
+Rtp1    txp  lp1  {2500*rscale}
+Rtp0    txp  lp0  {5000*rscale}
+Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=640
+Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=320
+Nsp3    lp3  tb3  vdd  vdd  pmos_slvt l=20n nfin=160
+Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=80
+Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=40
+Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=20
+
+Rtnf    txn  vdd  {71.5*rscale}
+Rtn5    txn  ln5  {156.25*rscale}
+Rtn4    txn  ln4  {312.5*rscale}
+Rtn3    txn  ln3  {625*rscale}
+Rtn2    txn  ln2  {1250*rscale}
+Rtn1    txn  ln1  {2500*rscale}
+Rtn0    txn  ln0  {5000*rscale}
+Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=640
+Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=320
+Nsn3    ln3  tb3  vdd  vdd  pmos_slvt l=20n nfin=160
+Nsn2    ln2  tb2  vdd  vdd  pmos_slvt l=20n nfin=80
+Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=40
+Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=20
+
+* Code inverters, one a bit for both sides
+Nib5p   tb5  term5  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib5n   tb5  term5  vss  vss  nmos_lvt l=20n nfin=2
+Nib4p   tb4  term4  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib4n   tb4  term4  vss  vss  nmos_lvt l=20n nfin=2
+Nib3p   tb3  term3  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib3n   tb3  term3  vss  vss  nmos_lvt l=20n nfin=2
+Nib2p   tb2  term2  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib2n   tb2  term2  vss  vss  nmos_lvt l=20n nfin=2
+Nib1p   tb1  term1  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib1n   tb1  term1  vss  vss  nmos_lvt l=20n nfin=2
+Nib0p   tb0  term0  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib0n   tb0  term0  vss  vss  nmos_lvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cwsm    smain   vss  {0.15f*wire*cscale}
+Cwsp    spost   vss  {0.15f*wire*cscale}
+Cwsr    spre    vss  {0.15f*wire*cscale}
+Cwm5    tmain5  vss  {0.15f*wire*cscale}
+Cwm4    tmain4  vss  {0.15f*wire*cscale}
+Cwm3    tmain3  vss  {0.15f*wire*cscale}
+Cwm2    tmain2  vss  {0.15f*wire*cscale}
+Cwm1    tmain1  vss  {0.15f*wire*cscale}
+Cwm0    tmain0  vss  {0.15f*wire*cscale}
+Cwp3    tpost3  vss  {0.15f*wire*cscale}
+Cwp2    tpost2  vss  {0.15f*wire*cscale}
+Cwp1    tpost1  vss  {0.15f*wire*cscale}
+Cwp0    tpost0  vss  {0.15f*wire*cscale}
+Cwr2    tpre2   vss  {0.15f*wire*cscale}
+Cwr1    tpre1   vss  {0.15f*wire*cscale}
+Cwr0    tpre0   vss  {0.15f*wire*cscale}
+Cwlp5   lp5     vss  {0.15f*wire*cscale}
+Cwlp4   lp4     vss  {0.15f*wire*cscale}
+Cwlp3   lp3     vss  {0.15f*wire*cscale}
+Cwlp2   lp2     vss  {0.15f*wire*cscale}
+Cwlp1   lp1     vss  {0.15f*wire*cscale}
+Cwlp0   lp0     vss  {0.15f*wire*cscale}
+Cwln5   ln5     vss  {0.15f*wire*cscale}
+Cwln4   ln4     vss  {0.15f*wire*cscale}
+Cwln3   ln3     vss  {0.15f*wire*cscale}
+Cwln2   ln2     vss  {0.15f*wire*cscale}
+Cwln1   ln1     vss  {0.15f*wire*cscale}
+Cwln0   ln0     vss  {0.15f*wire*cscale}
+Cwtb5   tb5     vss  {0.15f*wire*cscale}
+Cwtb4   tb4     vss  {0.15f*wire*cscale}
+Cwtb3   tb3     vss  {0.15f*wire*cscale}
+Cwtb2   tb2     vss  {0.15f*wire*cscale}
+Cwtb1   tb1     vss  {0.15f*wire*cscale}
+Cwtb0   tb0     vss  {0.15f*wire*cscale}
+.ends zardo_driver

@@ -1,0 +1,37 @@
+* ==============================================================================
+* zardo_latch_cml.sp : half-rate CML latch
+* ==============================================================================
+* Transparent while ckp > ckn, holds while ckp < ckn. Three devices stack in
+* 0.665 V because both pairs run at low current density and the wide clock
+* pair drops about 55 mV in triode, so the tail keeps at least 0.17 V at ss.
+* The clock pair is lvt and the regeneration pair wide because both leak in
+* hold: with a 48-fin slvt clock pair and 28-fin regeneration pair the held
+* swing fell to 0.25 V at tt against new data at the input.
+
+.subckt zardo_latch_cml dp dn ckp ckn qp qn vbn vdd vss
+
+* loads
+Rp     vdd  qp   {750*rscale}                               $ 0.30 V at 0.4 mA
+Rn     vdd  qn   {750*rscale}
+
+* input pair
+Ndp    qn   dp   x    vss  nmos_slvt l=20n nfin=32          $ 12 uA/fin, takes rail inputs too
+Ndn    qp   dn   x    vss  nmos_slvt l=20n nfin=32
+
+* regeneration pair
+Nqp    qn   qp   y    vss  nmos_slvt l=20n nfin=56          $ low leakage of the off side in hold
+Nqn    qp   qn   y    vss  nmos_slvt l=20n nfin=56
+
+* clock pair
+Nckp   x    ckp  t    vss  nmos_lvt  l=20n nfin=64          $ triode switch
+Nckn   y    ckn  t    vss  nmos_lvt  l=20n nfin=64
+
+* tail
+Ntail  t    vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore
+
+* wire
+Cx     x    vss  {0.15f*wire*cscale}
+Cy     y    vss  {0.15f*wire*cscale}
+Ct     t    vss  {0.15f*wire*cscale}
+
+.ends zardo_latch_cml

@@ -1,0 +1,180 @@
+* ==============================================================================
+* zardo_replica.sp : calibration replica, ZQ mirror and comparator input mux
+* ==============================================================================
+* The termination leg is one side of the zardo_driver termination with
+* resistors x4 and switch fins /4. The swing replica is four main-tap units
+* under 1/8 of the main pair. In swing mode the mirror amplifier holds md at rd,
+* so both mirror halves see the same source-drain voltage, and the drain
+* amplifier sets md (and so the replica drain) to vtgt, near the output low
+* level, by trimming the drop across the output device to zq.
+
+.subckt zardo_replica term5 term4 term3 term2 term1 term0 selterm selcur seltrim
++ zq vref cmpp cmpn vbn vdd vss
+
+* ------------------------------------------------------------------------------
+* Select and code inverters
+* ------------------------------------------------------------------------------
+Ntrimp  trimb  seltrim vdd   vdd  pmos_lvt  l=20n nfin=2
+Ntrimn  trimb  seltrim vss   vss  nmos_lvt  l=20n nfin=2
+Ntermp  termb  selterm vdd   vdd  pmos_slvt l=20n nfin=16    $ drives the 10000-fin leg switch
+Ntermn  termb  selterm vss   vss  nmos_slvt l=20n nfin=16
+Ncurp   curb   selcur  vdd   vdd  pmos_lvt  l=20n nfin=4
+Ncurn   curb   selcur  vss   vss  nmos_lvt  l=20n nfin=4
+
+Nib5p   tb5    term5   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib5n   tb5    term5   vss   vss  nmos_lvt  l=20n nfin=2
+Nib4p   tb4    term4   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib4n   tb4    term4   vss   vss  nmos_lvt  l=20n nfin=2
+Nib3p   tb3    term3   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib3n   tb3    term3   vss   vss  nmos_lvt  l=20n nfin=2
+Nib2p   tb2    term2   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib2n   tb2    term2   vss   vss  nmos_lvt  l=20n nfin=2
+Nib1p   tb1    term1   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib1n   tb1    term1   vss   vss  nmos_lvt  l=20n nfin=2
+Nib0p   tb0    term0   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib0n   tb0    term0   vss   vss  nmos_lvt  l=20n nfin=2
+
+* ------------------------------------------------------------------------------
+* Termination leg, 200 ohm near code 32
+* ------------------------------------------------------------------------------
+* The leg switch is rvt because its leakage reaches zq during swing
+* measurements. 10000 fins give 0.4% of the leg at tt (0.6% at ss) and leak
+* about 3 uA at 100 C, where slvt of the same resistance would leak 40 uA.
+Nleg    vterm  termb   vdd   vdd  pmos_rvt  l=20n nfin=10000
+
+Rrf     zq     vterm   {286*rscale}
+Rr5     zq     lr5     {625*rscale}
+Rr4     zq     lr4     {1250*rscale}
+Rr3     zq     lr3     {2500*rscale}
+Rr2     zq     lr2     {5000*rscale}
+Rr1     zq     lr1     {10000*rscale}
+Rr0     zq     lr0     {20000*rscale}
+Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=160
+Nsr4    lr4    tb4     vterm vdd  pmos_slvt l=20n nfin=80
+Nsr3    lr3    tb3     vterm vdd  pmos_slvt l=20n nfin=40
+Nsr2    lr2    tb2     vterm vdd  pmos_slvt l=20n nfin=20
+Nsr1    lr1    tb1     vterm vdd  pmos_slvt l=20n nfin=10
+Nsr0    lr0    tb0     vterm vdd  pmos_slvt l=20n nfin=5
+
+* ------------------------------------------------------------------------------
+* Reference divider, vmid = 9/13 vdd, vtgt = 0.7135 vdd
+* ------------------------------------------------------------------------------
+Rtgt    vdd    vtgt    {7.45k*rscale}                      $ vdd - 0.2 V within 11 mV
+Rmidt   vtgt   vmid    {550*rscale}
+Rmidb   vmid   vss     {18k*rscale}
+Cmid    vmid   vss     {100f*cscale}                       $ against comparator kickback
+
+* ------------------------------------------------------------------------------
+* Swing replica, 1/8 of the main tap at code 32
+* ------------------------------------------------------------------------------
+* The off units of main4 to main0 are copied too: their switches leak 0.3 to
+* 0.6% of the main tap at 100 C.
+Npair   rd     vdd     rs    vss  nmos_slvt l=20n nfin=75    $ 600/8, gate at the pre-driver high level
+Nrsw    rs     vdd     rt    vss  nmos_slvt l=20n nfin=480   $ 3840/8, held on
+Nrt     rt     vbn     vss   vss  nmos_slvt l=20n nfin=40    $ 320/8
+Nroff   rs     vss     ro    vss  nmos_slvt l=20n nfin=465   $ 3720/8, held off
+Nrot    ro     vbn     vss   vss  nmos_slvt l=20n nfin=39    $ 310/8
+
+* ------------------------------------------------------------------------------
+* ZQ mirror, 1:1
+* ------------------------------------------------------------------------------
+Nmin    rd     mg      vdd   vdd  pmos_slvt l=20n nfin=220   $ 4.5 uA/fin, matched to the amplifier loads
+Nmout   md     mg      vdd   vdd  pmos_slvt l=20n nfin=220
+Nzq     zq     vc      md    vdd  pmos_slvt l=20n nfin=3000  $ drops 25 to 75 mV at 1 mA with vc above 0.25 V
+
+* ------------------------------------------------------------------------------
+* Amplifier bias, vbn while selcur is high
+* ------------------------------------------------------------------------------
+Nbsn    vbs    selcur  vbn   vss  nmos_slvt l=20n nfin=1
+Nbsp    vbs    curb    vbn   vdd  pmos_slvt l=20n nfin=1
+Nbsoff  vbs    curb    vss   vss  nmos_slvt l=20n nfin=1
+
+* ------------------------------------------------------------------------------
+* Mirror amplifier, in+ rd, in- md, out mg
+* ------------------------------------------------------------------------------
+Nald    ad     ad      vdd   vdd  pmos_slvt l=20n nfin=2
+Nalo    mg     ad      vdd   vdd  pmos_slvt l=20n nfin=2
+Naip    ad     rd      at    vss  nmos_slvt l=20n nfin=2
+Nain    mg     md      at    vss  nmos_slvt l=20n nfin=2
+Nat     at     vbs     vss   vss  nmos_slvt l=20n nfin=1
+Cc      mg     vdd     {50f*cscale}
+Nmoff   mg     selcur  vdd   vdd  pmos_slvt l=20n nfin=4
+
+* ------------------------------------------------------------------------------
+* Drain amplifier, in+ vtgt, in- md, out vc
+* ------------------------------------------------------------------------------
+* vc rests at vss while selcur is low, so Nzq is on and md never floats. The
+* mirror is then off through mg.
+Nbld    bd     bd      vdd   vdd  pmos_slvt l=20n nfin=2
+Nblo    vc     bd      vdd   vdd  pmos_slvt l=20n nfin=2
+Nbip    bd     vtgt    bt    vss  nmos_slvt l=20n nfin=2
+Nbin    vc     md      bt    vss  nmos_slvt l=20n nfin=2
+Nbt     bt     vbs     vss   vss  nmos_slvt l=20n nfin=2     $ slews the Nzq gate in 2 ns
+Nvcoff  vc     curb    vss   vss  nmos_slvt l=20n nfin=4
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* With zq and rd both at 0 V the mirror amplifier has no current and the mirror
+* stays off. The detector pulls mg down while zq is below about 0.27 V (0.26 to
+* 0.29 V over the corners). Near VREF st sits within a few mV of vss.
+Ndetp   st     zq      vdd   vdd  pmos_rvt  l=20n nfin=1
+Ndetn   st     zq      vss   vss  nmos_slvt l=20n nfin=1
+Nsu     mg     st      sue   vss  nmos_rvt  l=20n nfin=4
+Nsue    sue    selcur  vss   vss  nmos_rvt  l=20n nfin=4
+
+* ------------------------------------------------------------------------------
+* Comparator input mux
+* ------------------------------------------------------------------------------
+Nptrn   cmpp   seltrim vmid  vss  nmos_slvt l=20n nfin=2
+Nptrp   cmpp   trimb   vmid  vdd  pmos_slvt l=20n nfin=2
+Nntrn   cmpn   seltrim vmid  vss  nmos_slvt l=20n nfin=2
+Nntrp   cmpn   trimb   vmid  vdd  pmos_slvt l=20n nfin=2
+
+Nptmn   cmpp   selterm zq    vss  nmos_slvt l=20n nfin=2
+Nptmp   cmpp   termb   zq    vdd  pmos_slvt l=20n nfin=2
+Nntmn   cmpn   selterm vmid  vss  nmos_slvt l=20n nfin=2
+Nntmp   cmpn   termb   vmid  vdd  pmos_slvt l=20n nfin=2
+
+Npcun   cmpp   selcur  zq    vss  nmos_slvt l=20n nfin=2
+Npcup   cmpp   curb    zq    vdd  pmos_slvt l=20n nfin=2
+Nncun   cmpn   selcur  vref  vss  nmos_slvt l=20n nfin=2
+Nncup   cmpn   curb    vref  vdd  pmos_slvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cwtrimb trimb  vss  {0.15f*wire*cscale}
+Cwtermb termb  vss  {0.15f*wire*cscale}
+Cwcurb  curb   vss  {0.15f*wire*cscale}
+Cwtb5   tb5    vss  {0.15f*wire*cscale}
+Cwtb4   tb4    vss  {0.15f*wire*cscale}
+Cwtb3   tb3    vss  {0.15f*wire*cscale}
+Cwtb2   tb2    vss  {0.15f*wire*cscale}
+Cwtb1   tb1    vss  {0.15f*wire*cscale}
+Cwtb0   tb0    vss  {0.15f*wire*cscale}
+Cwvterm vterm  vss  {0.15f*wire*cscale}
+Cwlr5   lr5    vss  {0.15f*wire*cscale}
+Cwlr4   lr4    vss  {0.15f*wire*cscale}
+Cwlr3   lr3    vss  {0.15f*wire*cscale}
+Cwlr2   lr2    vss  {0.15f*wire*cscale}
+Cwlr1   lr1    vss  {0.15f*wire*cscale}
+Cwlr0   lr0    vss  {0.15f*wire*cscale}
+Cwvtgt  vtgt   vss  {0.15f*wire*cscale}
+Cwvmid  vmid   vss  {0.15f*wire*cscale}
+Cwrd    rd     vss  {0.15f*wire*cscale}
+Cwrs    rs     vss  {0.15f*wire*cscale}
+Cwrt    rt     vss  {0.15f*wire*cscale}
+Cwro    ro     vss  {0.15f*wire*cscale}
+Cwmg    mg     vss  {0.15f*wire*cscale}
+Cwmd    md     vss  {0.15f*wire*cscale}
+Cwvbs   vbs    vss  {0.15f*wire*cscale}
+Cwad    ad     vss  {0.15f*wire*cscale}
+Cwat    at     vss  {0.15f*wire*cscale}
+Cwvc    vc     vss  {0.15f*wire*cscale}
+Cwbd    bd     vss  {0.15f*wire*cscale}
+Cwbt    bt     vss  {0.15f*wire*cscale}
+Cwst    st     vss  {0.15f*wire*cscale}
+Cwsue   sue    vss  {0.15f*wire*cscale}
+
+.ends zardo_replica
