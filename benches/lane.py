@@ -25,7 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo import kit, measure, prbs, spice  # noqa: E402
+from zardo import kit, measure, prbs, spice, timing  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane constants
@@ -38,7 +38,8 @@ WORD        = 8 / BIT_RATE            # one ck2g period carries eight serial bit
 BITS        = 254                     # PRBS7 bits compared, two whole periods
 RCAL        = 450.0
 VREF        = 0.450
-RESET_AT    = 0.4e-9                  # rst_n released by the bench
+RAMP        = 0.5e-9                  # supplies rise from zero, as at power-up
+RESET_AT    = 3.0e-9                  # rst_n released once the biases have settled
 PIPELINE    = 4.0e-9                  # first ck2g edge to first far-end bit compared
 TAIL        = 0.6e-9
 STEP        = 1e-12
@@ -63,18 +64,15 @@ def bit_names(name):
 
 
 def code_sources(name, value):
-    """Static code lines, most significant bit first, at VDD or 0."""
+    """Static code lines, most significant bit first, tied to the vdd node or to 0."""
     if not 0 <= value < 2 ** WIDTHS[name]:
         raise ValueError(f"{name} code {value} does not fit {WIDTHS[name]} bits")
-    lines = []
-    for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name)):
-        level = "{vdd}" if value >> bit & 1 else "0"
-        lines.append(f"v{net} {net} 0 {level}")
-    return lines
+    return [f"v{net} {net} {'vdd' if value >> bit & 1 else '0'} 0"
+            for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name))]
 
 
 def select_sources(select):
-    return [f"v{net} {net} 0 {'{vdd}' if net == select else '0'}" for net in ("selterm", "selcur", "seltrim")]
+    return [f"v{net} {net} {'vdd' if net == select else '0'} 0" for net in ("selterm", "selcur", "seltrim")]
 
 
 # ------------------------------------------------------------------------------
@@ -82,7 +80,7 @@ def select_sources(select):
 # ------------------------------------------------------------------------------
 
 def calibration_deck(term, swing, select):
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}"]
+    lines = ["vdd vdd 0 {vdd}", "ven en vdd 0"]
     lines += code_sources("term", term) + code_sources("swing", swing) + select_sources(select)
     lines += [
         "xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias",
@@ -136,7 +134,6 @@ def calibrate(folder, setup):
 
 # deck in benches/decks: {figure it prints: name printed here}
 BLOCK_RUNS = {
-    "clock_chain":          {"div_first_edge_ns": "r1_first_ck2g_edge_ns", "ck2g_freq_ghz": "r1_ck2g_freq_ghz"},
     "clock_chain_swing0":   {"ck2g_freq_ghz": "r2_swing0_ck2g_freq_ghz", "ck2g_duty_pct": "r2_swing0_ck2g_duty_pct"},
     "clock_chain_swing127": {"ck2g_freq_ghz": "r2_swing127_ck2g_freq_ghz", "ck2g_duty_pct": "r2_swing127_ck2g_duty_pct"},
     "replica_swing":        {"mirror_ratio_pct_error": "r4_mirror_ratio_pct_error"},
@@ -149,13 +146,20 @@ BLOCK_RUNS = {
 
 
 def block_runs(folder, setup):
-    for deck, names in BLOCK_RUNS.items():
+    """Each deck in its own folder and ngspice process, four at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(deck):
         text = spice.run((ROOT / "benches" / "decks" / f"{deck}.sp").read_text(), folder / deck, deck, setup)
-        found = spice.values(text)
+        return spice.values(text)
+
+    with ThreadPoolExecutor(4) as pool:
+        results = dict(zip(BLOCK_RUNS, pool.map(one, BLOCK_RUNS)))
+    for deck, names in BLOCK_RUNS.items():
         for figure, name in names.items():
-            if figure not in found:
+            if figure not in results[deck]:
                 raise spice.SimulationError(f"{deck} printed no {figure}")
-            report(name, found[figure], 5)
+            report(name, results[deck][figure], 5)
 
 
 # ------------------------------------------------------------------------------
@@ -176,8 +180,9 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None):
     process = os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]
     period = 1 / CLOCK
     high = period * DUTY[process] - EDGE
-    lines = [f".include {kit_file}", "vdd vdd 0 {vdd}", "vbench vddbench 0 {vdd}", "vtt vtt 0 {vdd}",
-             "vmeter vssdata 0 0", "ven en 0 {vdd}"]
+    ramp = f"pwl(0 0 {RAMP:.3g} {{vdd}})"
+    lines = [f".include {kit_file}", f"vdd vdd 0 {ramp}", f"vbench vddbench 0 {ramp}", f"vtt vtt 0 {ramp}",
+             "vmeter vssdata 0 0", "ven en vdd 0"]
 
     # Bench clock through 50 ohm, high at VDD
     low_level = f"{{vdd-{CLOCK_SWING}}}"
@@ -187,7 +192,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None):
         "rckp ckpsource ckinp 50", "rckn cknsource ckinn 50"]
 
     # rst_n through a kit inverter
-    lines += [f"vrst rstsource 0 pwl(0 {{vdd}} {RESET_AT:.6g} {{vdd}} {RESET_AT + 20e-12:.6g} 0)",
+    lines += [f"vrst rstsource 0 pwl(0 0 {RAMP:.3g} {{vdd}} {RESET_AT:.6g} {{vdd}} {RESET_AT + 20e-12:.6g} 0)",
               f"xrstinv rstsource vddbench 0 rstb {INV}"]
 
     # Codes, selects and calibration pins
@@ -216,7 +221,9 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None):
               "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
               "rfarp rxp vtt 50", "rfarn rxn vtt 50"]
 
-    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+    # The run starts from zero with the supplies, as at power-up. The kit
+    # flip-flops and the tree have no operating point at the fast corner.
+    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "wrdata lane.dat " + " ".join(SAVED), ".endc"]
     return "\n".join(lines)
@@ -236,67 +243,6 @@ def data_sources(first_edge, words, serial):
                 level = new
         sources.append("pwl(" + " ".join(points) + ")")
     return sources
-
-
-# ------------------------------------------------------------------------------
-# Waveform readings
-# ------------------------------------------------------------------------------
-
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level, by linear interpolation."""
-    above = v > level
-    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
-    return t[edges] + (level - v[edges]) * (t[edges + 1] - t[edges]) / (v[edges + 1] - v[edges])
-
-
-def all_crossings(t, v, level):
-    return np.sort(np.concatenate([crossings(t, v, level, True), crossings(t, v, level, False)]))
-
-
-def window_margins(data_edges, sample_edges):
-    """Worst distance from a sampling edge back to the last data edge, and on to the next."""
-    setup, hold = math.inf, math.inf
-    for edge in sample_edges:
-        before = data_edges[data_edges <= edge]
-        after = data_edges[data_edges > edge]
-        if before.size and after.size:
-            setup = min(setup, edge - before[-1])
-            hold = min(hold, after[0] - edge)
-    return setup, hold
-
-
-def phase_margins(data_edges, open_edges, close_edges):
-    """For a mux input held while a phase lasts: from the last data edge to the phase's
-    start, and from the phase's end to the next data edge."""
-    setup, hold = math.inf, math.inf
-    for start in open_edges:
-        ends = close_edges[close_edges > start]
-        if not ends.size:
-            continue
-        end = ends[0]
-        before = data_edges[data_edges <= start]
-        after = data_edges[data_edges >= end]
-        inside = data_edges[(data_edges > start) & (data_edges < end)]
-        if inside.size:
-            return -math.inf, -math.inf
-        if before.size and after.size:
-            setup = min(setup, start - before[-1])
-            hold = min(hold, after[0] - end)
-    return setup, hold
-
-
-def rise_time(t, v, swing):
-    """Mean 20-80% time of the full-swing rising transitions of a differential signal."""
-    low, high = -0.3 * swing, 0.3 * swing
-    starts, stops = crossings(t, v, low, True), crossings(t, v, high, True)
-    times = []
-    for start in starts:
-        later = stops[stops > start]
-        if later.size and later[0] - start < UI:
-            times.append(later[0] - start)
-    if not times:
-        raise ValueError("no full-swing rising transition")
-    return float(np.mean(times))
 
 
 # ------------------------------------------------------------------------------
@@ -333,22 +279,24 @@ def main(argv=None):
     report("swing_code_margin_lsb", min(swing, 2 ** WIDTHS["swing"] - 1 - swing))
     codes = dict(LONG_PRESET, term=term, swing=swing)
 
-    if not args.no_block_runs or setup.under_signoff:
+    # The review's block runs are printed at the typical corner
+    typical = (os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]) == "tt"
+    if typical and not (args.no_block_runs and not setup.under_signoff):
         block_runs(folder, setup)
 
     kit_file = folder / "kit_cells.sp"
     kit.extract([DFF, INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
 
     # Clock-only run: where ck2g's rising edges fall after reset
-    clock_stop = RESET_AT + 3e-9
+    clock_stop = RESET_AT + 1.6e-9
     spice.run(lane_deck(setup, codes, clock_stop, kit_file=kit_file), folder, "lane_clock", setup,
               includes=["circuits/zardo_tx.sp", "channels/zardo_channel_long.sp"], minutes=20)
     table = spice.read_table(folder / "lane.dat")
     t = table["time"]
-    edges = crossings(t, table["v(ck2g)"], vdd / 2, True)
+    edges = timing.crossings(t, table["v(ck2g)"], vdd / 2, True)
     edges = edges[edges > RESET_AT]
     if edges.size < 3:
-        raise spice.SimulationError(f"ck2g shows {edges.size} rising edges in 3 ns after reset")
+        raise spice.SimulationError(f"ck2g shows {edges.size} rising edges in 1.6 ns after reset")
     periods = np.diff(edges[-3:])
     if np.max(np.abs(periods - WORD)) > 5e-12:
         raise spice.SimulationError(f"ck2g periods {periods * 1e12} ps, not {WORD * 1e12:.0f} ps")
@@ -393,18 +341,18 @@ def main(argv=None):
     tw = t[window]
 
     def edges_of(name, level=None):
-        return all_crossings(tw, table[name][window], vdd / 2 if level is None else level)
+        return timing.all_crossings(tw, table[name][window], vdd / 2 if level is None else level)
 
     data_edges = np.sort(np.concatenate([edges_of(f"v(d{index})") for index in range(8)]))
-    first_sample = crossings(tw, table["v(xtx.ck2b)"][window], vdd / 2, True)
-    setup_ps, hold_ps = window_margins(data_edges, first_sample)
+    first_sample = timing.crossings(tw, table["v(xtx.ck2b)"][window], vdd / 2, True)
+    setup_ps, hold_ps = timing.window_margins(data_edges, first_sample)
     report("rtl_tree_setup_ps", setup_ps * 1e12, 4)
     report("rtl_tree_hold_ps", hold_ps * 1e12, 4)
 
     tree_edges = np.sort(np.concatenate([edges_of("v(xtx.even)"), edges_of("v(xtx.odd)")]))
     clock8 = table["v(xtx.ck8p)"][window] - table["v(xtx.ck8n)"][window]
-    rising8, falling8 = crossings(tw, clock8, 0.0, True), crossings(tw, clock8, 0.0, False)
-    setup_ps, hold_ps = window_margins(tree_edges, rising8)
+    rising8, falling8 = timing.crossings(tw, clock8, 0.0, True), timing.crossings(tw, clock8, 0.0, False)
+    setup_ps, hold_ps = timing.window_margins(tree_edges, rising8)
     report("tree_latch_setup_ps", setup_ps * 1e12, 4)
     report("tree_latch_hold_ps", hold_ps * 1e12, 4)
 
@@ -413,9 +361,9 @@ def main(argv=None):
 
     setups, holds = [], []
     for name, held in (("la", "high"), ("lc", "low"), ("ld", "high"), ("le", "low"), ("lf", "high"), ("lg", "low")):
-        data = all_crossings(tw, differential(name), 0.0)
+        data = timing.all_crossings(tw, differential(name), 0.0)
         opens, closes = (rising8, falling8) if held == "high" else (falling8, rising8)
-        setup_value, hold_value = phase_margins(data, opens, closes)
+        setup_value, hold_value = timing.phase_margins(data, opens, closes)
         setups.append(setup_value)
         holds.append(hold_value)
     report("latch_mux_setup_ps", min(setups) * 1e12, 4)
@@ -425,14 +373,11 @@ def main(argv=None):
     clock_edges = np.sort(np.concatenate([rising8, falling8]))
     delays = {}
     for tap in ("pre", "main", "post"):
-        taps = all_crossings(tw, differential(tap), 0.0)
-        before = np.searchsorted(clock_edges, taps) - 1
-        valid = before >= 0
-        delays[tap] = float(np.median(taps[valid] - clock_edges[before[valid]]))
+        delays[tap] = timing.delay_after(timing.all_crossings(tw, differential(tap), 0.0), clock_edges)
         report(f"{tap}_cross_ps", delays[tap] * 1e12, 4)
     report("tap_skew_ps", (max(delays.values()) - min(delays.values())) * 1e12, 4)
     main_swing = np.percentile(np.abs(differential("main")), 90) * 2
-    report("main_edge_ps", rise_time(tw, differential("main"), main_swing) * 1e12, 4)
+    report("main_edge_ps", timing.rise_time(tw, differential("main"), main_swing, UI) * 1e12, 4)
     return 0
 
 

@@ -1,0 +1,110 @@
+* ==============================================================================
+* zardo_bias.sp : fixed core bias and swing DAC bias
+* ==============================================================================
+.subckt zardo_bias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vss
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+Nenp   enb   en     vdd  vdd  pmos_slvt l=20n nfin=2
+Nenn   enb   en     vss  vss  nmos_slvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* Resistor from vdd into a subthreshold diode, 12 uA at tt. The current follows
+* supply, temperature and rscale on purpose: calibration removes that drift.
+Nswr   ra    enb    vdd  vdd  pmos_slvt l=20n nfin=8      $ enable switch, small beside Rref
+Rref   ra    nref   {44k*rscale}
+Nref   nref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ 0.4 uA/fin, 0.17 V leaves 0.53 V on Rref
+Noffr  nref  enb    vss  vss  nmos_slvt l=20n nfin=2
+
+* DAC unit gate
+Nmp    pref  nref   vss  vss  nmos_slvt l=20n nfin=32
+Npref  pref  pref   vdd  vdd  pmos_slvt l=20n nfin=47     $ trims code 64 to 25 uA/fin at tt
+Noffp  pref  en     vdd  vdd  pmos_slvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------
+* Swing DAC, I = Inom * (64 + code) / 128
+* ------------------------------------------------------------------------------
+* Each leg is a PMOS source of 2^k unit fins with a switch of 2^k fins, so
+* every leg is an exact copy of the unit. The legs all end on zdrv, which the
+* follower below holds near 0.3 V, so the leg currents do not move with code.
+* A 1-fin pull-up holds an idle leg at vdd. A floating leg node stops the
+* operating point from converging.
+Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=64
+Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=64
+Nsrc6  leg6  pref   vdd  vdd  pmos_slvt l=20n nfin=64
+Nsw6   leg6  swing6 zdrv vss  nmos_slvt l=20n nfin=64
+Nidl6  leg6  swing6 vdd  vdd  pmos_slvt l=20n nfin=1
+Nsrc5  leg5  pref   vdd  vdd  pmos_slvt l=20n nfin=32
+Nsw5   leg5  swing5 zdrv vss  nmos_slvt l=20n nfin=32
+Nidl5  leg5  swing5 vdd  vdd  pmos_slvt l=20n nfin=1
+Nsrc4  leg4  pref   vdd  vdd  pmos_slvt l=20n nfin=16
+Nsw4   leg4  swing4 zdrv vss  nmos_slvt l=20n nfin=16
+Nidl4  leg4  swing4 vdd  vdd  pmos_slvt l=20n nfin=1
+Nsrc3  leg3  pref   vdd  vdd  pmos_slvt l=20n nfin=8
+Nsw3   leg3  swing3 zdrv vss  nmos_slvt l=20n nfin=8
+Nidl3  leg3  swing3 vdd  vdd  pmos_slvt l=20n nfin=1
+Nsrc2  leg2  pref   vdd  vdd  pmos_slvt l=20n nfin=4
+Nsw2   leg2  swing2 zdrv vss  nmos_slvt l=20n nfin=4
+Nidl2  leg2  swing2 vdd  vdd  pmos_slvt l=20n nfin=1
+Nsrc1  leg1  pref   vdd  vdd  pmos_slvt l=20n nfin=2
+Nsw1   leg1  swing1 zdrv vss  nmos_slvt l=20n nfin=2
+Nidl1  leg1  swing1 vdd  vdd  pmos_slvt l=20n nfin=1
+Nsrc0  leg0  pref   vdd  vdd  pmos_slvt l=20n nfin=1
+Nsw0   leg0  swing0 zdrv vss  nmos_slvt l=20n nfin=1
+Nidl0  leg0  swing0 vdd  vdd  pmos_slvt l=20n nfin=1
+
+* ------------------------------------------------------------------------------
+* Drive diode
+* ------------------------------------------------------------------------------
+* A plain diode would need vbndrv up to 0.65 V at code 127 with its feed
+* above it. A flipped follower instead holds the diode drain at about 0.3 V,
+* the drain voltage of the driver tails, and the DAC feeds that node.
+Ndrv   zdrv  vbndrv vss  vss  nmos_slvt l=20n nfin=2     $ 25 uA/fin at code 64
+Nfol   vbndrv vbncore zdrv vss nmos_slvt l=20n nfin=4     $ zdrv = vbncore - 0.17 V
+Nfolb  vbndrv pref  vdd  vdd  pmos_slvt l=20n nfin=4     $ 1.6 uA, small beside the DAC
+Rbleed vbndrv vss   {10meg*rscale}                       $ DC path for a node of output conductances only
+Cdrv   vbndrv vss   {100f*cscale}                        $ dominant pole of the follower loop
+Noffd  vbndrv enb   vss  vss  nmos_slvt l=20n nfin=4
+Noffz  zdrv  enb    vss  vss  nmos_slvt l=20n nfin=1
+
+* Start-up. The follower bias alone takes about 20 ns to charge vbndrv from
+* zero. While vbndrv is low the diode sinks nothing and zdrv rises past the
+* 0.45 V threshold of this skewed inverter, which then pulls vbndrv up. In
+* operation zdrv stays near 0.3 V and the pull-up is off.
+Nkckp  kick  zdrv   vdd  vdd  pmos_slvt l=20n nfin=4
+Nkckn  kick  zdrv   vss  vss  nmos_rvt  l=20n nfin=1
+Nkick  vbndrv kick  vdd  vdd  pmos_slvt l=20n nfin=2
+
+* ------------------------------------------------------------------------------
+* Core diode
+* ------------------------------------------------------------------------------
+Nmc    pc    nref   vss  vss  nmos_slvt l=20n nfin=32
+Npc    pc    pc     vdd  vdd  pmos_slvt l=20n nfin=2
+Noffq  pc    en     vdd  vdd  pmos_slvt l=20n nfin=1
+Npcore vbncore pc   vdd  vdd  pmos_slvt l=20n nfin=16    $ 8 x 12 uA
+Ncore  vbncore vbncore vss vss nmos_slvt l=20n nfin=4     $ 20 uA/fin in a tail with its drain at 0.2 V
+Noffc  vbncore enb  vss  vss  nmos_slvt l=20n nfin=4
+Ccore  vbncore vss  {100f*cscale}                         $ 2 mV of clock kickback, 2 ns start
+
+* ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+Cwenb  enb   vss {0.15f*wire*cscale}
+Cwra   ra    vss {0.15f*wire*cscale}
+Cwnref nref  vss {0.15f*wire*cscale}
+Cwpref pref  vss {0.15f*wire*cscale}
+Cwlegf legf  vss {0.15f*wire*cscale}
+Cwleg6 leg6  vss {0.15f*wire*cscale}
+Cwleg5 leg5  vss {0.15f*wire*cscale}
+Cwleg4 leg4  vss {0.15f*wire*cscale}
+Cwleg3 leg3  vss {0.15f*wire*cscale}
+Cwleg2 leg2  vss {0.15f*wire*cscale}
+Cwleg1 leg1  vss {0.15f*wire*cscale}
+Cwleg0 leg0  vss {0.15f*wire*cscale}
+Cwzdrv zdrv  vss {0.15f*wire*cscale}
+Cwpc   pc    vss {0.15f*wire*cscale}
+Cwkick kick  vss {0.15f*wire*cscale}
+.ends zardo_bias

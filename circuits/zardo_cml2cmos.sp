@@ -1,0 +1,43 @@
+* ==============================================================================
+* zardo_cml2cmos.sp : CML to rail-to-rail CMOS clock
+* ==============================================================================
+* A resistor-tailed pair needs no bias pin. Its two outputs drive two inverter
+* paths joined by a cross-coupled pair, so both outputs switch where the
+* differential input crosses zero and the duty cycle does not follow the
+* inverter thresholds. out is high while inp > inn.
+
+.subckt zardo_cml2cmos inp inn out outb vdd vss
+
+* input stage, 0.2 mA
+R1     vdd   o1    {2.4k*rscale}                             $ o1, o2 swing 0.32 to 0.68 V
+R2     vdd   o2    {2.4k*rscale}
+Na     o2    inp   s    vss  nmos_slvt l=20n nfin=8
+Nb     o1    inn   s    vss  nmos_slvt l=20n nfin=8
+Rt     s     vss   {1k*rscale}                               $ tail set by the input level
+
+* first inverters, threshold near the 0.5 V middle of o1 and o2
+Np1a   n1    o1    vdd  vdd  pmos_slvt l=20n nfin=4
+Nn1a   n1    o1    vss  vss  nmos_rvt  l=20n nfin=1
+Np1b   n2    o2    vdd  vdd  pmos_slvt l=20n nfin=4
+Nn1b   n2    o2    vss  vss  nmos_rvt  l=20n nfin=1
+
+* cross-coupled pair, half the first inverters
+Npxa   n2    n1    vdd  vdd  pmos_slvt l=20n nfin=2
+Nnxa   n2    n1    vss  vss  nmos_slvt l=20n nfin=1
+Npxb   n1    n2    vdd  vdd  pmos_slvt l=20n nfin=2
+Nnxb   n1    n2    vss  vss  nmos_slvt l=20n nfin=1
+
+* output inverters, up to 10 fF of clock pins
+Np2a   out   n1    vdd  vdd  pmos_slvt l=20n nfin=6
+Nn2a   out   n1    vss  vss  nmos_slvt l=20n nfin=3
+Np2b   outb  n2    vdd  vdd  pmos_slvt l=20n nfin=6
+Nn2b   outb  n2    vss  vss  nmos_slvt l=20n nfin=3
+
+* wire
+Cwo1   o1    vss   {0.15f*wire*cscale}
+Cwo2   o2    vss   {0.15f*wire*cscale}
+Cws    s     vss   {0.15f*wire*cscale}
+Cwn1   n1    vss   {0.15f*wire*cscale}
+Cwn2   n2    vss   {0.15f*wire*cscale}
+
+.ends zardo_cml2cmos
