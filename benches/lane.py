@@ -132,10 +132,13 @@ def calibrate(folder, setup):
 # Block runs of the design review's cases
 # ------------------------------------------------------------------------------
 
-# deck in benches/decks: {figure it prints: name printed here}
-BLOCK_RUNS = {
+# deck in benches/decks: {figure it prints: name printed here}. The clock-chain
+# runs take minutes each and are printed at the typical corner only.
+TYPICAL_RUNS = {
     "clock_chain_swing0":   {"ck2g_freq_ghz": "r2_swing0_ck2g_freq_ghz", "ck2g_duty_pct": "r2_swing0_ck2g_duty_pct"},
     "clock_chain_swing127": {"ck2g_freq_ghz": "r2_swing127_ck2g_freq_ghz", "ck2g_duty_pct": "r2_swing127_ck2g_duty_pct"},
+}
+CORNER_RUNS = {
     "replica_swing":        {"mirror_ratio_pct_error": "r4_mirror_ratio_pct_error"},
     "replica_ratio":        {"replica_to_output_pct_error": "r4_replica_to_output_pct_error"},
     "replica_switch":       {"zq_settle_ns": "r8_zq_settle_ns", "mux_settle_ns": "r8_mux_settle_ns",
@@ -145,7 +148,7 @@ BLOCK_RUNS = {
 }
 
 
-def block_runs(folder, setup):
+def block_runs(folder, setup, decks):
     """Each deck in its own folder and ngspice process, four at a time."""
     from concurrent.futures import ThreadPoolExecutor
 
@@ -154,8 +157,8 @@ def block_runs(folder, setup):
         return spice.values(text)
 
     with ThreadPoolExecutor(4) as pool:
-        results = dict(zip(BLOCK_RUNS, pool.map(one, BLOCK_RUNS)))
-    for deck, names in BLOCK_RUNS.items():
+        results = dict(zip(decks, pool.map(one, decks)))
+    for deck, names in decks.items():
         for figure, name in names.items():
             if figure not in results[deck]:
                 raise spice.SimulationError(f"{deck} printed no {figure}")
@@ -259,9 +262,13 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--eye-png", help="write the far-end eye here")
     parser.add_argument("--no-block-runs", action="store_true", help="skip the review's block runs (design runs only)")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="debug deck on the behavioural views of circuits/behavioural (design runs only)")
     args = parser.parse_args(argv)
 
-    setup = spice.Setup(args.corner)
+    setup = spice.Setup(args.corner, behavioural=args.behavioural)
+    if args.behavioural and setup.under_signoff:
+        raise ValueError("the behavioural views serve design runs only, never a signoff bench")
     if setup.under_signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
@@ -270,8 +277,9 @@ def main(argv=None):
     vdd = setup.vdd
 
     # Codes
-    print("note: the termination and swing codes come from the bench's successive-approximation "
-          "search on the transistor replica, standing in for the calibration logic")
+    views = "behavioural views" if args.behavioural else "transistor replica"
+    print(f"note: the termination and swing codes come from the bench's successive-approximation "
+          f"search on the {views}, standing in for the calibration logic")
     term, swing = calibrate(folder, setup)
     report("term_code", term)
     report("swing_code", swing)
@@ -279,10 +287,10 @@ def main(argv=None):
     report("swing_code_margin_lsb", min(swing, 2 ** WIDTHS["swing"] - 1 - swing))
     codes = dict(LONG_PRESET, term=term, swing=swing)
 
-    # The review's block runs are printed at the typical corner
-    typical = (os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]) == "tt"
-    if typical and not (args.no_block_runs and not setup.under_signoff):
-        block_runs(folder, setup)
+    # Block runs of the review's cases
+    if not (args.no_block_runs and not setup.under_signoff):
+        typical = (os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]) == "tt"
+        block_runs(folder, setup, CORNER_RUNS | (TYPICAL_RUNS if typical else {}))
 
     kit_file = folder / "kit_cells.sp"
     kit.extract([DFF, INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)

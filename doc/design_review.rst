@@ -140,3 +140,80 @@ the design as built and held.
        same edge with the full 125 ps window. The latch budget rises by
        0.4 mA.
      - Lane: ``tree_latch_setup_ps`` and ``tree_latch_hold_ps``.
+
+3. Figures of the covering runs
+===============================
+
+The lane bench prints these figures on the transistor schematics (``signoff
+run signoff/zardo.toml``, bench ``lane``). The review rows of
+``signoff/zardo.toml`` hold them to the plan's limits, and the rows not met
+stand on ``signoff/pending``. The clock-chain runs are printed at the typical
+corner only.
+
+.. list-table:: Review figures by corner
+   :header-rows: 1
+
+   * - Id
+     - Figure
+     - Limit
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - R1
+     - ``div_first_edge_ns``, first ck2g edge after rst_n rises
+     - runs
+     - 0.091 ns
+     - 0.237 ns
+     - 0.081 ns
+   * - R2
+     - ck2g duty with swing code 0 and 127
+     - 50 +/- 3%
+     - 51.19% and 51.19%
+     - not run
+     - not run
+   * - R3
+     - term and swing codes, distance to the nearer end
+     - at least 2 LSBs
+     - 32 (31), 62 (62)
+     - 54 (9), 127 (0)
+     - 10 (10), 20 (20)
+   * - R4
+     - mirror ratio error, replica-to-output ratio error
+     - within 1%
+     - +0.16%, +0.05%
+     - +0.09%, +0.02%
+     - +0.15%, -0.02%
+   * - R7
+     - tap skew, main tap's edge
+     - 2 ps, 12 ps at ss
+     - 0.48 ps, 12.7 ps
+     - 0.47 ps, 15.5 ps
+     - 0.75 ps, 10.7 ps
+   * - R8
+     - comparator input mux settling
+     - 8 ns
+     - 3.3 ns
+     - 3.6 ns
+     - 2.1 ns
+   * - S1
+     - ZQ settling after termination, a gap and swing
+     - 8 ns
+     - 2.2 ns
+     - see the lane run
+     - see the lane run
+   * - S2
+     - tap branches of a side with a 44-unit preset
+     - at least 2 kohm
+     - 0.36 kohm
+     - 0.26 kohm
+     - 0.45 kohm
+   * - S3
+     - tree-to-latch setup and hold margins
+     - at least 15 ps
+     - 68 ps, 53 ps
+     - 44 ps, 77 ps
+     - 82 ps, 40 ps
+
+The ss and ff figures of R4, R8 and S2 come from the block decks' own runs at
+those corners before the lane bench ran them, and every figure is printed
+again by each CI run.

@@ -56,17 +56,18 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
-def design_netlist():
-    """Every block of circuits/, the top last, for runs outside signoff."""
-    files = sorted((ROOT / "circuits").glob("zardo_*.sp"))
+def design_netlist(behavioural=False):
+    """Every block of circuits/ (or its behavioural views), for runs outside signoff."""
+    files = sorted((ROOT / "circuits" / ("behavioural" if behavioural else "")).glob("zardo_*.sp"))
     return "\n".join(path.read_text() for path in files if path.name != "zardo_tx.sp")
 
 
 class Setup:
     """Where a run's header and cells come from, and the corner it stands for."""
 
-    def __init__(self, corner=None, circuits=True):
+    def __init__(self, corner=None, circuits=True, behavioural=False):
         self.circuits = circuits
+        self.behavioural = behavioural
         self.under_signoff = "SIGNOFF_HEADER" in os.environ and corner is None
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -89,7 +90,7 @@ class Setup:
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = folder / "header.spice", folder / "cells.spice"
         header.write_text(f"* {self.corner}\n" + corner_header(self.corner))
-        netlist.write_text("* cells\n" + (design_netlist() if self.circuits else ""))
+        netlist.write_text("* cells\n" + (design_netlist(self.behavioural) if self.circuits else ""))
         return header, netlist
 
 
