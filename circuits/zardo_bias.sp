@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-Nenp   enb   en     vdd  vdd  pmos_slvt l=20n nfin=2
+Nenp   enb   en     vdd  vdd  pmos_slvt l=20n nfin=2      $ static enable
 Nenn   enb   en     vss  vss  nmos_slvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------
@@ -16,13 +16,13 @@ Nenn   enb   en     vss  vss  nmos_slvt l=20n nfin=2
 * supply, temperature and rscale on purpose: calibration removes that drift.
 Nswr   ra    enb    vdd  vdd  pmos_slvt l=20n nfin=8      $ enable switch, small beside Rref
 Rref   ra    nref   {44k*rscale}
-Nref   nref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ 0.4 uA/fin, 0.17 V leaves 0.53 V on Rref
-Noffr  nref  enb    vss  vss  nmos_slvt l=20n nfin=2
+Nref   nref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ 0.4 uA/fin at Vgs 0.16 V (tt table), 0.53 V left on Rref
+Noffr  nref  enb    vss  vss  nmos_slvt l=20n nfin=2      $ off state
 
 * DAC unit gate
-Nmp    pref  nref   vss  vss  nmos_slvt l=20n nfin=32
+Nmp    pref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ copies Nref
 Npref  pref  pref   vdd  vdd  pmos_slvt l=20n nfin=47     $ trims code 64 to 25 uA/fin at tt
-Noffp  pref  en     vdd  vdd  pmos_slvt l=20n nfin=2
+Noffp  pref  en     vdd  vdd  pmos_slvt l=20n nfin=2      $ off state
 
 * ------------------------------------------------------------------------------
 * Swing DAC, I = Inom * (64 + code) / 128
@@ -32,11 +32,11 @@ Noffp  pref  en     vdd  vdd  pmos_slvt l=20n nfin=2
 * follower below holds near 0.3 V, so the leg currents do not move with code.
 * A 1-fin pull-up holds an idle leg at vdd. A floating leg node stops the
 * operating point from converging.
-Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=64
-Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=64
+Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=64     $ 0.39 uA/fin at Vgs 0.16 V (tt table)
+Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=64     $ triode, 3 mV drop
 Nsrc6  leg6  pref   vdd  vdd  pmos_slvt l=20n nfin=64
 Nsw6   leg6  swing6 zdrv vss  nmos_slvt l=20n nfin=64
-Nidl6  leg6  swing6 vdd  vdd  pmos_slvt l=20n nfin=1
+Nidl6  leg6  swing6 vdd  vdd  pmos_slvt l=20n nfin=1      $ idle pull-up
 Nsrc5  leg5  pref   vdd  vdd  pmos_slvt l=20n nfin=32
 Nsw5   leg5  swing5 zdrv vss  nmos_slvt l=20n nfin=32
 Nidl5  leg5  swing5 vdd  vdd  pmos_slvt l=20n nfin=1
@@ -62,31 +62,31 @@ Nidl0  leg0  swing0 vdd  vdd  pmos_slvt l=20n nfin=1
 * A plain diode would need vbndrv up to 0.65 V at code 127 with its feed
 * above it. A flipped follower instead holds the diode drain at about 0.3 V,
 * the drain voltage of the driver tails, and the DAC feeds that node.
-Ndrv   zdrv  vbndrv vss  vss  nmos_slvt l=20n nfin=2     $ 25 uA/fin at code 64
-Nfol   vbndrv vbncore zdrv vss nmos_slvt l=20n nfin=4     $ zdrv = vbncore - 0.17 V
-Nfolb  vbndrv pref  vdd  vdd  pmos_slvt l=20n nfin=4     $ 1.6 uA, small beside the DAC
+Ndrv   zdrv  vbndrv vss  vss  nmos_slvt l=20n nfin=2      $ 25 uA/fin at code 64, Vgs 0.49 V (tt table)
+Nfol   vbndrv vbncore zdrv vss nmos_slvt l=20n nfin=4     $ zdrv = vbncore - 0.16 V at 0.3 uA/fin (tt table)
+Nfolb  vbndrv pref  vdd  vdd  pmos_slvt l=20n nfin=4      $ 1.6 uA (tt table), small beside the DAC
 Rbleed vbndrv vss   {10meg*rscale}                       $ DC path for a node of output conductances only
 Cdrv   vbndrv vss   {100f*cscale}                        $ dominant pole of the follower loop
-Noffd  vbndrv enb   vss  vss  nmos_slvt l=20n nfin=4
-Noffz  zdrv  enb    vss  vss  nmos_slvt l=20n nfin=1
+Noffd  vbndrv enb   vss  vss  nmos_slvt l=20n nfin=4      $ off state
+Noffz  zdrv  enb    vss  vss  nmos_slvt l=20n nfin=1      $ off state
 
 * Start-up. The follower bias alone takes about 20 ns to charge vbndrv from
 * zero. While vbndrv is low the diode sinks nothing and zdrv rises past the
 * 0.45 V threshold of this skewed inverter, which then pulls vbndrv up. In
 * operation zdrv stays near 0.3 V and the pull-up is off.
-Nkckp  kick  zdrv   vdd  vdd  pmos_slvt l=20n nfin=4
+Nkckp  kick  zdrv   vdd  vdd  pmos_slvt l=20n nfin=4      $ 4:1 on an rvt nmos, threshold 0.46 V (tt table)
 Nkckn  kick  zdrv   vss  vss  nmos_rvt  l=20n nfin=1
-Nkick  vbndrv kick  vdd  vdd  pmos_slvt l=20n nfin=2
+Nkick  vbndrv kick  vdd  vdd  pmos_slvt l=20n nfin=2      $ off in operation
 
 * ------------------------------------------------------------------------------
 * Core diode
 * ------------------------------------------------------------------------------
-Nmc    pc    nref   vss  vss  nmos_slvt l=20n nfin=32
-Npc    pc    pc     vdd  vdd  pmos_slvt l=20n nfin=2
-Noffq  pc    en     vdd  vdd  pmos_slvt l=20n nfin=1
+Nmc    pc    nref   vss  vss  nmos_slvt l=20n nfin=32     $ copies Nref
+Npc    pc    pc     vdd  vdd  pmos_slvt l=20n nfin=2      $ 7 uA/fin at Vgs 0.33 V (tt table)
+Noffq  pc    en     vdd  vdd  pmos_slvt l=20n nfin=1      $ off state
 Npcore vbncore pc   vdd  vdd  pmos_slvt l=20n nfin=16    $ 8 x 12 uA
-Ncore  vbncore vbncore vss vss nmos_slvt l=20n nfin=4     $ 20 uA/fin in a tail with its drain at 0.2 V
-Noffc  vbncore enb  vss  vss  nmos_slvt l=20n nfin=4
+Ncore  vbncore vbncore vss vss nmos_slvt l=20n nfin=4     $ 24 uA/fin at Vgs 0.48 V (tt table), 20 in a tail with its drain at 0.2 V
+Noffc  vbncore enb  vss  vss  nmos_slvt l=20n nfin=4      $ off state
 Ccore  vbncore vss  {100f*cscale}                         $ 2 mV of clock kickback, 2 ns start
 
 * ------------------------------------------------------------------------------

@@ -12,11 +12,11 @@ Rp     vdd   outp  {128*rscale}                              $ 0.35 V at 3 mA, 0
 Rn     vdd   outn  {128*rscale}
 
 * input pair
-Nip    outn  inp   tail vss  nmos_slvt l=20n nfin=200         $ 15 uA/fin, gm/ID 7 /V, tail at 0.22 V
+Nip    outn  inp   tail vss  nmos_slvt l=20n nfin=200         $ 15 uA/fin at Vgs 0.39 V, gm/ID 6.6 /V (tt table), tail at 0.22 V
 Nin    outp  inn   tail vss  nmos_slvt l=20n nfin=200
 
 * tail
-Ntail  tail  vbn   vss  vss  nmos_slvt l=20n nfin=140         $ 3.0 mA on vbncore
+Ntail  tail  vbn   vss  vss  nmos_slvt l=20n nfin=140         $ 3.0 mA on vbncore, 21 uA/fin at Vgs 0.45 V (tt table)
 
 * wire
 Cwtail tail  vss   {0.15f*wire*cscale}

@@ -11,24 +11,24 @@
 * input stage, 0.2 mA
 R1     vdd   o1    {2.4k*rscale}                             $ o1, o2 swing 0.32 to 0.68 V
 R2     vdd   o2    {2.4k*rscale}
-Na     o2    inp   s    vss  nmos_slvt l=20n nfin=8
+Na     o2    inp   s    vss  nmos_slvt l=20n nfin=8          $ 11 uA/fin balanced at Vgs 0.35 V, gm/ID 8.2 /V (tt table)
 Nb     o1    inn   s    vss  nmos_slvt l=20n nfin=8
 Rt     s     vss   {1k*rscale}                               $ tail set by the input level
 
 * first inverters, threshold near the 0.5 V middle of o1 and o2
-Np1a   n1    o1    vdd  vdd  pmos_slvt l=20n nfin=4
+Np1a   n1    o1    vdd  vdd  pmos_slvt l=20n nfin=4          $ 4:1 on an rvt nmos, threshold 0.46 V (tt table)
 Nn1a   n1    o1    vss  vss  nmos_rvt  l=20n nfin=1
 Np1b   n2    o2    vdd  vdd  pmos_slvt l=20n nfin=4
 Nn1b   n2    o2    vss  vss  nmos_rvt  l=20n nfin=1
 
-* cross-coupled pair, half the first inverters
-Npxa   n2    n1    vdd  vdd  pmos_slvt l=20n nfin=2
-Nnxa   n2    n1    vss  vss  nmos_slvt l=20n nfin=1
+* cross-coupled pair
+Npxa   n2    n1    vdd  vdd  pmos_slvt l=20n nfin=2          $ half the first inverters' pmos
+Nnxa   n2    n1    vss  vss  nmos_slvt l=20n nfin=1          $ one fin, the smallest
 Npxb   n1    n2    vdd  vdd  pmos_slvt l=20n nfin=2
 Nnxb   n1    n2    vss  vss  nmos_slvt l=20n nfin=1
 
 * output inverters, up to 10 fF of clock pins
-Np2a   out   n1    vdd  vdd  pmos_slvt l=20n nfin=6
+Np2a   out   n1    vdd  vdd  pmos_slvt l=20n nfin=6          $ 10 fF at fanout 23
 Nn2a   out   n1    vss  vss  nmos_slvt l=20n nfin=3
 Np2b   outb  n2    vdd  vdd  pmos_slvt l=20n nfin=6
 Nn2b   outb  n2    vss  vss  nmos_slvt l=20n nfin=3

@@ -10,7 +10,7 @@
 .subckt zardo_div2 ckp ckn rstb qp qn vbn vdd vss itail=1m
 
 * reset
-Nrstp  rst   rstb  vdd  vdd  pmos_slvt l=20n nfin=2
+Nrstp  rst   rstb  vdd  vdd  pmos_slvt l=20n nfin=2          $ static reset, no timing
 Nrstn  rst   rstb  vss  vss  nmos_slvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------
@@ -18,13 +18,13 @@ Nrstn  rst   rstb  vss  vss  nmos_slvt l=20n nfin=2
 * ------------------------------------------------------------------------------
 Rmp    vdd   mp    {680m/itail*rscale}                       $ 0.34 V at itail/2, 0.29 V at ss
 Rmn    vdd   mn    {680m/itail*rscale}
-Nmdp   mn    qn    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}   $ 20 uA/fin, gm/ID 4.5 /V (tt table)
+Nmdp   mn    qn    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}   $ 21 uA/fin at Vgs 0.45 V, gm/ID 4.8 /V (tt table)
 Nmdn   mp    qp    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
-Nmhp   mn    mp    ym   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}   $ 5 uA/fin, gm/ID 13 /V: gm R near 2
+Nmhp   mn    mp    ym   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}   $ 5.2 uA/fin balanced at Vgs 0.28 V, gm/ID 14 /V (tt table): gm R 2.4
 Nmhn   mp    mn    ym   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}
 Nmct   xm    ckn   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(64*itail/1m+0.5))}   $ triode switch
 Nmch   ym    ckp   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(64*itail/1m+0.5))}
-Nmt    tm    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}   $ itail/2 on vbncore
+Nmt    tm    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}   $ itail/2 on vbncore, 19 uA/fin at Vgs 0.43 V (tt table)
 Nmr    mp    rst   tm   vss  nmos_slvt l=20n nfin={max(1,floor(64*itail/1m+0.5))}   $ outweighs the clock pair
 
 * ------------------------------------------------------------------------------
@@ -32,7 +32,7 @@ Nmr    mp    rst   tm   vss  nmos_slvt l=20n nfin={max(1,floor(64*itail/1m+0.5))
 * ------------------------------------------------------------------------------
 Rsp    vdd   qp    {680m/itail*rscale}
 Rsn    vdd   qn    {680m/itail*rscale}
-Nsdp   qn    mp    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
+Nsdp   qn    mp    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}   $ as the master
 Nsdn   qp    mn    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
 Nshp   qn    qp    ys   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}
 Nshn   qp    qn    ys   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}

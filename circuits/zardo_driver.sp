@@ -11,11 +11,11 @@
 * Main 600 fins steers 32 units to within 0.5% with 0.35 V at ss. Post and
 * pre keep the same fins per unit of their largest code. Post and pre cross
 * their drains, so their units subtract.
-Nmainp  txn  mainp  smain  vss  nmos_slvt l=20n nfin=600
+Nmainp  txn  mainp  smain  vss  nmos_slvt l=20n nfin=600       $ 13 uA/fin at code 32, Vgs 0.37 V (tt table)
 Nmainn  txp  mainn  smain  vss  nmos_slvt l=20n nfin=600
-Npostp  txp  postp  spost  vss  nmos_slvt l=20n nfin=280
+Npostp  txp  postp  spost  vss  nmos_slvt l=20n nfin=280       $ 13 uA/fin at code 15
 Npostn  txn  postn  spost  vss  nmos_slvt l=20n nfin=280
-Nprep   txp  prep   spre   vss  nmos_slvt l=20n nfin=132
+Nprep   txp  prep   spre   vss  nmos_slvt l=20n nfin=132       $ 13 uA/fin at code 7
 Npren   txn  pren   spre   vss  nmos_slvt l=20n nfin=132
 
 * ------------------------------------------------------------------------------
@@ -25,8 +25,8 @@ Npren   txn  pren   spre   vss  nmos_slvt l=20n nfin=132
 * tail, where its drop costs only I*Rsw/ro (1.0% at tt, 2.4% at ss). Note that
 * the switch channels load the common source, which the pair reflects onto
 * the pad while it conducts (about 30 fF at tt).
-Nmsw5   smain  main5  tmain5  vss  nmos_slvt l=20n nfin=3840
-Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=320
+Nmsw5   smain  main5  tmain5  vss  nmos_slvt l=20n nfin=3840   $ 12 switch fins a tail fin
+Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=320    $ 32 units at 25 uA/fin, Vgs 0.49 V (tt table)
 Nmsw4   smain  main4  tmain4  vss  nmos_slvt l=20n nfin=1920
 Nmt4    tmain4 vbn    vss     vss  nmos_slvt l=20n nfin=160
 Nmsw3   smain  main3  tmain3  vss  nmos_slvt l=20n nfin=960
@@ -38,7 +38,7 @@ Nmt1    tmain1 vbn    vss     vss  nmos_slvt l=20n nfin=20
 Nmsw0   smain  main0  tmain0  vss  nmos_slvt l=20n nfin=120
 Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=10
 
-Npsw3   spost  post3  tpost3  vss  nmos_slvt l=20n nfin=960
+Npsw3   spost  post3  tpost3  vss  nmos_slvt l=20n nfin=960    $ as the main units
 Npt3    tpost3 vbn    vss     vss  nmos_slvt l=20n nfin=80
 Npsw2   spost  post2  tpost2  vss  nmos_slvt l=20n nfin=480
 Npt2    tpost2 vbn    vss     vss  nmos_slvt l=20n nfin=40
@@ -47,7 +47,7 @@ Npt1    tpost1 vbn    vss     vss  nmos_slvt l=20n nfin=20
 Npsw0   spost  post0  tpost0  vss  nmos_slvt l=20n nfin=120
 Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=10
 
-Nrsw2   spre   pre2   tpre2   vss  nmos_slvt l=20n nfin=480
+Nrsw2   spre   pre2   tpre2   vss  nmos_slvt l=20n nfin=480    $ as the main units
 Nrt2    tpre2  vbn    vss     vss  nmos_slvt l=20n nfin=40
 Nrsw1   spre   pre1   tpre1   vss  nmos_slvt l=20n nfin=240
 Nrt1    tpre1  vbn    vss     vss  nmos_slvt l=20n nfin=20
@@ -69,7 +69,7 @@ Rtp3    txp  lp3  {625*rscale}
 Rtp2    txp  lp2  {1250*rscale}
 Rtp1    txp  lp1  {2500*rscale}
 Rtp0    txp  lp0  {5000*rscale}
-Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=640
+Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=640           $ 6.5% of its leg at tt, as every leg
 Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=320
 Nsp3    lp3  tb3  vdd  vdd  pmos_slvt l=20n nfin=160
 Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=80
@@ -91,7 +91,7 @@ Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=40
 Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=20
 
 * Code inverters, one a bit for both sides
-Nib5p   tb5  term5  vdd  vdd  pmos_lvt l=20n nfin=2
+Nib5p   tb5  term5  vdd  vdd  pmos_lvt l=20n nfin=2            $ static code, no timing
 Nib5n   tb5  term5  vss  vss  nmos_lvt l=20n nfin=2
 Nib4p   tb4  term4  vdd  vdd  pmos_lvt l=20n nfin=2
 Nib4n   tb4  term4  vss  vss  nmos_lvt l=20n nfin=2

@@ -15,11 +15,11 @@ Rp     vdd  qp   {750*rscale}                               $ 0.30 V at 0.4 mA
 Rn     vdd  qn   {750*rscale}
 
 * input pair
-Ndp    qn   dp   x    vss  nmos_slvt l=20n nfin=32          $ 12 uA/fin, takes rail inputs too
+Ndp    qn   dp   x    vss  nmos_slvt l=20n nfin=32          $ 12 uA/fin at Vgs 0.36 V (tt table), takes rail inputs too
 Ndn    qp   dn   x    vss  nmos_slvt l=20n nfin=32
 
 * regeneration pair
-Nqp    qn   qp   y    vss  nmos_slvt l=20n nfin=56          $ low leakage of the off side in hold
+Nqp    qn   qp   y    vss  nmos_slvt l=20n nfin=56          $ gm/ID 17 /V at 3.6 uA/fin balanced (tt table), low off leakage in hold
 Nqn    qp   qn   y    vss  nmos_slvt l=20n nfin=56
 
 * clock pair
@@ -27,7 +27,7 @@ Nckp   x    ckp  t    vss  nmos_lvt  l=20n nfin=64          $ triode switch
 Nckn   y    ckn  t    vss  nmos_lvt  l=20n nfin=64
 
 * tail
-Ntail  t    vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore
+Ntail  t    vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore, 20 uA/fin at Vgs 0.44 V (tt table)
 
 * wire
 Cx     x    vss  {0.15f*wire*cscale}

@@ -17,7 +17,7 @@ Nai     a     ckb  xa    vss  nmos_lvt  l=20n nfin=1   $ input gate, loads the d
 Npai    a     ck   xa    vdd  pmos_lvt  l=20n nfin=1
 Naf     xab   xa   vss   vss  nmos_lvt  l=20n nfin=2   $ drives the select into m
 Npaf    xab   xa   vdd   vdd  pmos_lvt  l=20n nfin=2
-Nak     xa    ck   kan   vss  nmos_rvt  l=20n nfin=1   $ rvt keeper, weaker than the input gate
+Nak     xa    ck   kan   vss  nmos_rvt  l=20n nfin=1   $ rvt keeper, a stack of two at 40% of the input gate (ss table)
 Nakd    kan   xab  vss   vss  nmos_rvt  l=20n nfin=1
 Npak    xa    ckb  kap   vdd  pmos_rvt  l=20n nfin=1
 Npakd   kap   xab  vdd   vdd  pmos_rvt  l=20n nfin=1
@@ -57,7 +57,7 @@ Npbb    bt    xsb  vdd   vdd  pmos_lvt  l=20n nfin=2
 * ------------------------------------------------------------------------------
 * Select on ck
 * ------------------------------------------------------------------------------
-Nya     xab   ck   m     vss  nmos_lvt  l=20n nfin=3   $ m at 9.7 ps after ck at ss
+Nya     xab   ck   m     vss  nmos_lvt  l=20n nfin=3   $ m about one lvt FO4 after ck at ss (8.9 ps, ss table)
 Npya    xab   ckb  m     vdd  pmos_lvt  l=20n nfin=3
 Nyb     bt    ckb  m     vss  nmos_lvt  l=20n nfin=3
 Npyb    bt    ck   m     vdd  pmos_lvt  l=20n nfin=3
@@ -69,8 +69,8 @@ Npzb    xsb   ck   mb    vdd  pmos_lvt  l=20n nfin=3
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-Ny      y     m    vss   vss  nmos_lvt  l=20n nfin=5   $ 4 fF of latch pair and wire in 19 ps at ss
-Npy     y     m    vdd   vdd  pmos_lvt  l=20n nfin=5   $ (3 fins took 30 ps)
+Ny      y     m    vss   vss  nmos_lvt  l=20n nfin=5   $ 4 fF at fanout 11, about two lvt FO4 at ss (ss table)
+Npy     y     m    vdd   vdd  pmos_lvt  l=20n nfin=5   $ 3 fins would be fanout 18
 Nyo     yb    mb   vss   vss  nmos_lvt  l=20n nfin=5
 Npyo    yb    mb   vdd   vdd  pmos_lvt  l=20n nfin=5
 

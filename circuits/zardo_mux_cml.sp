@@ -12,7 +12,7 @@
 Rmp    vdd  mp   {900*rscale}                               $ 0.36 V, keeps the off pre-driver side off
 Rmn    vdd  mn   {900*rscale}
 
-Nap    mn   ap   xa   vss  nmos_slvt l=20n nfin=32          $ as the latch input pair
+Nap    mn   ap   xa   vss  nmos_slvt l=20n nfin=32          $ as the latch input pair, 12 uA/fin at Vgs 0.36 V (tt table)
 Nan    mp   an   xa   vss  nmos_slvt l=20n nfin=32
 Nbp    mn   bp   xb   vss  nmos_slvt l=20n nfin=32
 Nbn    mp   bn   xb   vss  nmos_slvt l=20n nfin=32
@@ -20,7 +20,7 @@ Nbn    mp   bn   xb   vss  nmos_slvt l=20n nfin=32
 Ncka   xa   ckp  tm   vss  nmos_lvt  l=20n nfin=64          $ triode switch, low off leakage
 Nckb   xb   ckn  tm   vss  nmos_lvt  l=20n nfin=64
 
-Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore
+Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore, 20 uA/fin at Vgs 0.44 V (tt table)
 
 * ------------------------------------------------------------------------------
 * Pre-driver, ipd
@@ -31,10 +31,10 @@ Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore
 Rpp    vdd  yp   {440m/ipd*rscale}                          $ 0.40 V a side at tt
 Rpn    vdd  yn   {440m/ipd*rscale}
 
-Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin=132         $ 14 uA/fin at 1.9 mA
+Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin=132         $ 14 uA/fin at 1.9 mA, Vgs 0.38 V (tt table)
 Npn    yp   mn   sp   vss  nmos_slvt l=20n nfin=132
 
-Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={floor(ipd/20u+0.5)}  $ ipd on vbncore
+Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={floor(ipd/20u+0.5)}   $ ipd on vbncore at 20 uA/fin, Vgs 0.44 V (tt table)
 
 * The trim is a capacitor of the gate it stands for (slvt Cgg of about 50 aF a
 * fin at 0.35 to 0.55 V, tt table). A gate with drain, source and body on vss

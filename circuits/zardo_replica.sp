@@ -14,14 +14,14 @@
 * ------------------------------------------------------------------------------
 * Select and code inverters
 * ------------------------------------------------------------------------------
-Ntrimp  trimb  seltrim vdd   vdd  pmos_lvt  l=20n nfin=2
+Ntrimp  trimb  seltrim vdd   vdd  pmos_lvt  l=20n nfin=2     $ static select
 Ntrimn  trimb  seltrim vss   vss  nmos_lvt  l=20n nfin=2
 Ntermp  termb  selterm vdd   vdd  pmos_slvt l=20n nfin=16    $ drives the 10000-fin leg switch
 Ntermn  termb  selterm vss   vss  nmos_slvt l=20n nfin=16
-Ncurp   curb   selcur  vdd   vdd  pmos_lvt  l=20n nfin=4
+Ncurp   curb   selcur  vdd   vdd  pmos_lvt  l=20n nfin=4     $ static select
 Ncurn   curb   selcur  vss   vss  nmos_lvt  l=20n nfin=4
 
-Nib5p   tb5    term5   vdd   vdd  pmos_lvt  l=20n nfin=2
+Nib5p   tb5    term5   vdd   vdd  pmos_lvt  l=20n nfin=2     $ static code
 Nib5n   tb5    term5   vss   vss  nmos_lvt  l=20n nfin=2
 Nib4p   tb4    term4   vdd   vdd  pmos_lvt  l=20n nfin=2
 Nib4n   tb4    term4   vss   vss  nmos_lvt  l=20n nfin=2
@@ -40,7 +40,7 @@ Nib0n   tb0    term0   vss   vss  nmos_lvt  l=20n nfin=2
 * The leg switch is rvt because its leakage reaches zq during swing
 * measurements. 10000 fins give 0.4% of the leg at tt (0.6% at ss) and leak
 * about 3 uA at 100 C, where slvt of the same resistance would leak 40 uA.
-Nleg    vterm  termb   vdd   vdd  pmos_rvt  l=20n nfin=10000
+Nleg    vterm  termb   vdd   vdd  pmos_rvt  l=20n nfin=10000   $ 0.4% of the leg at tt
 
 Rrf     zq     vterm   {286*rscale}
 Rr5     zq     lr5     {625*rscale}
@@ -49,7 +49,7 @@ Rr3     zq     lr3     {2500*rscale}
 Rr2     zq     lr2     {5000*rscale}
 Rr1     zq     lr1     {10000*rscale}
 Rr0     zq     lr0     {20000*rscale}
-Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=160
+Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=160   $ driver switch fins /4
 Nsr4    lr4    tb4     vterm vdd  pmos_slvt l=20n nfin=80
 Nsr3    lr3    tb3     vterm vdd  pmos_slvt l=20n nfin=40
 Nsr2    lr2    tb2     vterm vdd  pmos_slvt l=20n nfin=20
@@ -60,8 +60,8 @@ Nsr0    lr0    tb0     vterm vdd  pmos_slvt l=20n nfin=5
 * Reference divider, vmid = 9/13 vdd, vtgt = 0.7135 vdd
 * ------------------------------------------------------------------------------
 Rtgt    vdd    vtgt    {7.45k*rscale}                      $ vdd - 0.2 V within 11 mV
-Rmidt   vtgt   vmid    {550*rscale}
-Rmidb   vmid   vss     {18k*rscale}
+Rmidt   vtgt   vmid    {550*rscale}                          $ sets vtgt above vmid
+Rmidb   vmid   vss     {18k*rscale}                          $ 27 uA through the divider
 Cmid    vmid   vss     {100f*cscale}                       $ against comparator kickback
 
 * ------------------------------------------------------------------------------
@@ -78,39 +78,39 @@ Nrot    ro     vbn     vss   vss  nmos_slvt l=20n nfin=39    $ 310/8
 * ------------------------------------------------------------------------------
 * ZQ mirror, 1:1
 * ------------------------------------------------------------------------------
-Nmin    rd     mg      vdd   vdd  pmos_slvt l=20n nfin=220   $ 4.5 uA/fin, matched to the amplifier loads
+Nmin    rd     mg      vdd   vdd  pmos_slvt l=20n nfin=220   $ 4.5 uA/fin at Vgs 0.29 V (tt table), near the amplifier loads
 Nmout   md     mg      vdd   vdd  pmos_slvt l=20n nfin=220
 Nzq     zq     vc      md    vdd  pmos_slvt l=20n nfin=3000  $ drops 25 to 75 mV at 1 mA with vc above 0.25 V
 
 * ------------------------------------------------------------------------------
 * Amplifier bias, vbn while selcur is high
 * ------------------------------------------------------------------------------
-Nbsn    vbs    selcur  vbn   vss  nmos_slvt l=20n nfin=1
+Nbsn    vbs    selcur  vbn   vss  nmos_slvt l=20n nfin=1     $ passes a gate voltage, no current
 Nbsp    vbs    curb    vbn   vdd  pmos_slvt l=20n nfin=1
-Nbsoff  vbs    curb    vss   vss  nmos_slvt l=20n nfin=1
+Nbsoff  vbs    curb    vss   vss  nmos_slvt l=20n nfin=1     $ vbs at vss while selcur is low
 
 * ------------------------------------------------------------------------------
 * Mirror amplifier, in+ rd, in- md, out mg
 * ------------------------------------------------------------------------------
-Nald    ad     ad      vdd   vdd  pmos_slvt l=20n nfin=2
+Nald    ad     ad      vdd   vdd  pmos_slvt l=20n nfin=2     $ 5.6 uA/fin at Vgs 0.31 V (tt table)
 Nalo    mg     ad      vdd   vdd  pmos_slvt l=20n nfin=2
-Naip    ad     rd      at    vss  nmos_slvt l=20n nfin=2
+Naip    ad     rd      at    vss  nmos_slvt l=20n nfin=2     $ gm/ID 13 /V at 5.6 uA/fin (tt table)
 Nain    mg     md      at    vss  nmos_slvt l=20n nfin=2
-Nat     at     vbs     vss   vss  nmos_slvt l=20n nfin=1
-Cc      mg     vdd     {50f*cscale}
-Nmoff   mg     selcur  vdd   vdd  pmos_slvt l=20n nfin=4
+Nat     at     vbs     vss   vss  nmos_slvt l=20n nfin=1     $ one fin on vbn, 25 uA/fin at Vgs 0.49 V (tt table)
+Cc      mg     vdd     {50f*cscale}                          $ mirror loop compensation
+Nmoff   mg     selcur  vdd   vdd  pmos_slvt l=20n nfin=4     $ mirror off while selcur is low
 
 * ------------------------------------------------------------------------------
 * Drain amplifier, in+ vtgt, in- md, out vc
 * ------------------------------------------------------------------------------
 * vc rests at vss while selcur is low, so Nzq is on and md never floats. The
 * mirror is then off through mg.
-Nbld    bd     bd      vdd   vdd  pmos_slvt l=20n nfin=2
+Nbld    bd     bd      vdd   vdd  pmos_slvt l=20n nfin=2     $ 9.6 uA/fin at Vgs 0.37 V (tt table)
 Nblo    vc     bd      vdd   vdd  pmos_slvt l=20n nfin=2
-Nbip    bd     vtgt    bt    vss  nmos_slvt l=20n nfin=2
+Nbip    bd     vtgt    bt    vss  nmos_slvt l=20n nfin=2     $ gm/ID 9.4 /V at 9.6 uA/fin (tt table)
 Nbin    vc     md      bt    vss  nmos_slvt l=20n nfin=2
 Nbt     bt     vbs     vss   vss  nmos_slvt l=20n nfin=2     $ slews the Nzq gate in 2 ns
-Nvcoff  vc     curb    vss   vss  nmos_slvt l=20n nfin=4
+Nvcoff  vc     curb    vss   vss  nmos_slvt l=20n nfin=4     $ rests vc at vss
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -118,15 +118,15 @@ Nvcoff  vc     curb    vss   vss  nmos_slvt l=20n nfin=4
 * With zq and rd both at 0 V the mirror amplifier has no current and the mirror
 * stays off. The detector pulls mg down while zq is below about 0.27 V (0.26 to
 * 0.29 V over the corners). Near VREF st sits within a few mV of vss.
-Ndetp   st     zq      vdd   vdd  pmos_rvt  l=20n nfin=1
+Ndetp   st     zq      vdd   vdd  pmos_rvt  l=20n nfin=1     $ rvt on slvt, threshold 0.27 V (tt table)
 Ndetn   st     zq      vss   vss  nmos_slvt l=20n nfin=1
-Nsu     mg     st      sue   vss  nmos_rvt  l=20n nfin=4
-Nsue    sue    selcur  vss   vss  nmos_rvt  l=20n nfin=4
+Nsu     mg     st      sue   vss  nmos_rvt  l=20n nfin=4     $ rvt, leaks little into mg once off
+Nsue    sue    selcur  vss   vss  nmos_rvt  l=20n nfin=4     $ start-up only while selcur is high
 
 * ------------------------------------------------------------------------------
 * Comparator input mux
 * ------------------------------------------------------------------------------
-Nptrn   cmpp   seltrim vmid  vss  nmos_slvt l=20n nfin=2
+Nptrn   cmpp   seltrim vmid  vss  nmos_slvt l=20n nfin=2     $ static select, no current
 Nptrp   cmpp   trimb   vmid  vdd  pmos_slvt l=20n nfin=2
 Nntrn   cmpn   seltrim vmid  vss  nmos_slvt l=20n nfin=2
 Nntrp   cmpn   trimb   vmid  vdd  pmos_slvt l=20n nfin=2
