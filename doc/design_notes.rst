@@ -195,6 +195,19 @@ de-emphasis at post code 0 at tt. Smaller switches trade it against the unit
 current (4 fins a tail fin: 3.1% current error, -0.09 dB). The choice waits
 for the blocks bench's de-emphasis rows.
 
+5.8 Swing search at the range end at the slow corner (open)
+-----------------------------------------------------------
+
+At ss and 100 C the swing search ends at code 127 with ZQ at 0.442 V against
+VREF 0.450 V (lane, ss_0v665_100c). vbndrv reaches 0.655 V under a 0.665 V
+supply there, because the tails run at 25 uA a fin, which needs a Vgs near
+VDD at that corner. Raising the DAC's unit current by 9% moved the typical
+code from 62 to 52 and the fast code from 20 to 13, but the slow corner still
+ended at 127, so the change was taken back. The tails need a lower current
+density (more fins a unit) in the output stage, the replica and the bias
+together. The lane still sends PRBS7 with no error at ss on code 127, with a
+69.6 mV eye. The item stays on the pending list.
+
 6. CMOS tree and kit cells
 ==========================
 

@@ -199,8 +199,8 @@ corner only.
      - ZQ settling after termination, a gap and swing
      - 8 ns
      - 2.2 ns
-     - see the lane run
-     - see the lane run
+     - 3.0 ns
+     - 1.9 ns
    * - S2
      - tap branches of a side with a 44-unit preset
      - at least 2 kohm
@@ -214,6 +214,5 @@ corner only.
      - 44 ps, 77 ps
      - 82 ps, 40 ps
 
-The ss and ff figures of R4, R8 and S2 come from the block decks' own runs at
-those corners before the lane bench ran them, and every figure is printed
-again by each CI run.
+These figures are from one whole run of ``.ci/run`` on a clean clone. Every
+CI run prints them again.

@@ -25,7 +25,7 @@ The lane is hand-written ngspice subcircuits in `circuits/`, one block a file, w
 
 ## 2. Results
 
-The figures below come from the transistor schematics of every block of the data path, run in ngspice by `signoff run signoff/zardo.toml` (bench `lane`, `benches/lane.py`). No block is drawn, so no figure comes from an extracted layout, and no figure here comes from the link model, which is not built yet. Each corner's lane sends 254 PRBS7 bits through the long channel after a warm-up and compares them at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient.
+The figures below come from one whole run of `.ci/run` on a clean clone (13 minutes on 8 cores), on the transistor schematics of every block of the data path, run in ngspice by `signoff run signoff/zardo.toml` (bench `lane`, `benches/lane.py`). No block is drawn, so no figure comes from an extracted layout, and no figure here comes from the link model, which is not built yet. Each corner's lane sends 254 PRBS7 bits through the long channel after a warm-up and compares them at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Every other row of the specification stands on `signoff/pending` with its reason
 
 ## 3. Use
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. The Python packages (numpy, scipy, numba, matplotlib, scikit-rf, pytest) are installed into `build/venv` by the Makefile.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. The Python packages that the code imports (numpy, scipy, matplotlib, pillow and pytest) are installed into `build/venv` by the Makefile.
 
 Run the transistor lane at the typical corner. It prints the codes found, errors, bits compared, far-end eye and energy, and writes the eye to `doc/plots/eye_long_tt_0v700_25c.png`:
 
