@@ -3,7 +3,10 @@ ZARDO design notes
 =================
 
 Each design failure met while building ZARDO is kept here with its cause and
-its fix, newest last within each section.
+its fix, newest last within each section. Every figure comes from ngspice runs
+of the transistor schematics (no block is drawn and the link model is not
+built), by the deck or bench named beside it, at the typical corner unless a
+corner is named.
 
 1. Tools and measurements
 =========================

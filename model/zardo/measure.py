@@ -35,7 +35,7 @@ class Eye(NamedTuple):
 # Input checks
 # ------------------------------------------------------------------------------
 
-def _waveform(t, v, name="waveform"):
+def checked_waveform(t, v, name="waveform"):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1:
@@ -113,12 +113,12 @@ def read_waveform(path, name):
         raise ValueError(f"{path}: no time column")
     if name.lower() not in table:
         raise ValueError(f"{path}: no column {name} (has {', '.join(sorted(table))})")
-    return _waveform(table["time"], table[name.lower()], str(path))
+    return checked_waveform(table["time"], table[name.lower()], str(path))
 
 
 def resample(t, v, step):
     """The waveform interpolated onto t[0] + k * step, up to t[-1]."""
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     step = _positive(step, "step")
     points = int(np.floor((t[-1] - t[0]) / step + PHASE_RESOLUTION)) + 1
     if points < 2:
@@ -133,7 +133,7 @@ def resample(t, v, step):
 
 def slice_bits(t, v, ui, first_centre, count, threshold=0.0):
     """Bits (v > threshold) sampled at first_centre + k * ui, k < count."""
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     ui = _positive(ui, "ui")
     first_centre = _number(first_centre, "first_centre")
     count = _count(count, "count", 1)
@@ -189,7 +189,7 @@ def eye(t, v, ui, start, stop, window_ui, bits=None):
     no phase has an eye by sign, c runs over the UI itself. The phase
     returned is always within one UI.
     """
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     ui = _positive(ui, "ui")
     start = _number(start, "start")
     stop = _number(stop, "stop")
@@ -295,7 +295,7 @@ def best_phase(t, v, ui, start, stop, window_ui):
 
 def average_power(t, i, vdd, start, period, count):
     """vdd times the mean of i over count periods from start (trapezoidal)."""
-    t, i = _waveform(t, i, "current")
+    t, i = checked_waveform(t, i, "current")
     vdd = _positive(vdd, "vdd")
     start = _number(start, "start")
     period = _positive(period, "period")

@@ -8,19 +8,7 @@ import math
 
 import numpy as np
 
-
-def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise ValueError(f"time and value arrays differ in shape: {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise ValueError("a waveform needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("waveform time does not strictly increase")
-    return t, v
+from .measure import checked_waveform
 
 
 def _edges(edges, name):
@@ -38,7 +26,7 @@ def _edges(edges, name):
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level upwards (or downwards), by linear interpolation."""
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     above = v > level
     if rising:
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -122,7 +110,7 @@ def rise_time(t, v, swing, longest):
     """Mean 20-80% time of the full-swing rising edges of a signal centred on
     zero with the given peak-to-peak swing. An edge counts when it passes
     from 20% to 80% within `longest` seconds."""
-    t, v = _waveform(t, v)
+    t, v = checked_waveform(t, v)
     if not swing > 0:
         raise ValueError(f"swing must be positive, got {swing}")
     starts = crossings(t, v, -0.3 * swing, True)
