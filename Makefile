@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CORNER      ?= tt_0v700_25c
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv build tables channels lane check test pending signoff plots clean
+.PHONY: all venv build tables channels lane blocks check test pending signoff plots clean training model-speed
 
 all: build
 
@@ -37,15 +37,28 @@ channels: venv
 	$(PYTHON) -m zardo.channel build/channels
 
 # ------------------------------------------------------------------------------
-# Main job: the transistor lane at one corner
+# Main jobs: the transistor lane and the blocks bench at one corner
 # ------------------------------------------------------------------------------
 
 lane: venv
-	$(PYTHON) benches/lane.py --corner $(CORNER) --out build/runs/lane/$(CORNER) \
+	$(PYTHON) benches/tx.py lane --corner $(CORNER) --out build/runs/lane/$(CORNER) \
 	    --eye-png doc/plots/eye_long_$(CORNER).png
+
+blocks: venv
+	$(PYTHON) benches/tx.py blocks --corner $(CORNER) --out build/runs/blocks/$(CORNER)
 
 plots: venv
 	$(PYTHON) -m zardo.channel --plot doc/plots/channels.png
+
+# ------------------------------------------------------------------------------
+# Link model: FFE training at the typical corner's driver, loop speed
+# ------------------------------------------------------------------------------
+
+training: venv
+	$(PYTHON) benches/link_runs.py --corner tt_0v700_25c --out build/runs/link/training --train --plots doc/plots
+
+model-speed: venv
+	$(PYTHON) -m zardo.link --speed
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -21,19 +21,22 @@ Noffr  nref  enb    vss  vss  nmos_slvt l=20n nfin=2      $ off state
 
 * DAC unit gate
 Nmp    pref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ copies Nref
-Npref  pref  pref   vdd  vdd  pmos_slvt l=20n nfin=47     $ trims code 64 to 25 uA/fin at tt
+Npref  pref  pref   vdd  vdd  pmos_slvt l=20n nfin=47     $ centres the codes over corners and temperatures
 Noffp  pref  en     vdd  vdd  pmos_slvt l=20n nfin=2      $ off state
 
 * ------------------------------------------------------------------------------
-* Swing DAC, I = Inom * (64 + code) / 128
+* Swing DAC, I = Iunit * (60 + code)
 * ------------------------------------------------------------------------------
 * Each leg is a PMOS source of 2^k unit fins with a switch of 2^k fins, so
-* every leg is an exact copy of the unit. The legs all end on zdrv, which the
+* every leg is an exact copy of the unit. The fixed leg of 60 units puts the
+* codes that the corners and temperature ends need (a spread of 2.8 in
+* current) five to six LSBs inside the range. The DAC spans 0.51 to 1.58 of
+* the typical working current. The legs all end on zdrv, which the
 * follower below holds near 0.3 V, so the leg currents do not move with code.
 * A 1-fin pull-up holds an idle leg at vdd. A floating leg node stops the
 * operating point from converging.
-Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=64     $ 0.39 uA/fin at Vgs 0.16 V (tt table)
-Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=64     $ triode, 3 mV drop
+Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=60     $ 0.39 uA/fin at Vgs 0.16 V (tt table)
+Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=60     $ triode, 3 mV drop
 Nsrc6  leg6  pref   vdd  vdd  pmos_slvt l=20n nfin=64
 Nsw6   leg6  swing6 zdrv vss  nmos_slvt l=20n nfin=64
 Nidl6  leg6  swing6 vdd  vdd  pmos_slvt l=20n nfin=1      $ idle pull-up
@@ -62,7 +65,7 @@ Nidl0  leg0  swing0 vdd  vdd  pmos_slvt l=20n nfin=1
 * A plain diode would need vbndrv up to 0.65 V at code 127 with its feed
 * above it. A flipped follower instead holds the diode drain at about 0.3 V,
 * the drain voltage of the driver tails, and the DAC feeds that node.
-Ndrv   zdrv  vbndrv vss  vss  nmos_slvt l=20n nfin=2      $ 25 uA/fin at code 64, Vgs 0.49 V (tt table)
+Ndrv   zdrv  vbndrv vss  vss  nmos_slvt l=20n nfin=8      $ a fifth of a tail unit, 6.25 uA/fin at code 64, Vgs 0.29 V (tt table)
 Nfol   vbndrv vbncore zdrv vss nmos_slvt l=20n nfin=4     $ zdrv = vbncore - 0.16 V at 0.3 uA/fin (tt table)
 Nfolb  vbndrv pref  vdd  vdd  pmos_slvt l=20n nfin=4      $ 1.6 uA (tt table), small beside the DAC
 Rbleed vbndrv vss   {10meg*rscale}                       $ DC path for a node of output conductances only

@@ -1,22 +1,27 @@
 * ==============================================================================
-* zardo_clkbuf.sp : CML buffer of the 8 GHz bench clock
+* zardo_clkbuf.sp : CML buffer of the 8 GHz clock
 * ==============================================================================
-* The input pair takes the bench clock at CML levels (high at vdd, 0.3 V a
-* side). Its output drives the clock pairs of seven latches, three muxes and
-* the first divider.
+* The first buffer takes the bench clock at CML levels (high at vdd, 0.3 V a
+* side). Later buffers of the same cell delay the latch clock behind the mux
+* clock. itail sets the current, and the fins and loads scale with it. cload
+* is the delay capacitance on each output of a delay stage.
 
-.subckt zardo_clkbuf inp inn outp outn vbn vdd vss
+.subckt zardo_clkbuf inp inn outp outn vbn vdd vss itail=3m cload=0
 
 * loads
-Rp     vdd   outp  {128*rscale}                              $ 0.35 V at 3 mA, 0.31 V at ss
-Rn     vdd   outn  {128*rscale}
+Rp     vdd   outp  {384m/itail*rscale}                       $ 0.35 V, 0.31 V at ss
+Rn     vdd   outn  {384m/itail*rscale}
 
 * input pair
-Nip    outn  inp   tail vss  nmos_slvt l=20n nfin=200         $ 15 uA/fin at Vgs 0.39 V, gm/ID 6.6 /V (tt table), tail at 0.22 V
-Nin    outp  inn   tail vss  nmos_slvt l=20n nfin=200
+Nip    outn  inp   tail vss  nmos_slvt l=20n nfin={max(2,floor(200*itail/3m+0.5))}   $ 15 uA/fin at Vgs 0.39 V, gm/ID 6.6 /V (tt table), tail at 0.22 V
+Nin    outp  inn   tail vss  nmos_slvt l=20n nfin={max(2,floor(200*itail/3m+0.5))}
 
 * tail
-Ntail  tail  vbn   vss  vss  nmos_slvt l=20n nfin=140         $ 3.0 mA on vbncore, 21 uA/fin at Vgs 0.45 V (tt table)
+Ntail  tail  vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(140*itail/3m+0.5))}   $ itail on vbncore, 21 uA/fin at Vgs 0.45 V (tt table)
+
+* delay load
+Cdp    outp  vss   {max(cload, 1a)*cscale}
+Cdn    outn  vss   {max(cload, 1a)*cscale}
 
 * wire
 Cwtail tail  vss   {0.15f*wire*cscale}

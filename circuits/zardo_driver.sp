@@ -21,38 +21,43 @@ Npren   txn  pren   spre   vss  nmos_slvt l=20n nfin=132
 * ------------------------------------------------------------------------------
 * Tap DACs
 * ------------------------------------------------------------------------------
-* Unit: 10-fin tail from vbn under a 120-fin code switch, placed above the
-* tail, where its drop costs only I*Rsw/ro (1.0% at tt, 2.4% at ss). Note that
-* the switch channels load the common source, which the pair reflects onto
-* the pad while it conducts (about 30 fF at tt).
-Nmsw5   smain  main5  tmain5  vss  nmos_slvt l=20n nfin=3840   $ 12 switch fins a tail fin
-Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=320    $ 32 units at 25 uA/fin, Vgs 0.49 V (tt table)
-Nmsw4   smain  main4  tmain4  vss  nmos_slvt l=20n nfin=1920
-Nmt4    tmain4 vbn    vss     vss  nmos_slvt l=20n nfin=160
-Nmsw3   smain  main3  tmain3  vss  nmos_slvt l=20n nfin=960
-Nmt3    tmain3 vbn    vss     vss  nmos_slvt l=20n nfin=80
-Nmsw2   smain  main2  tmain2  vss  nmos_slvt l=20n nfin=480
-Nmt2    tmain2 vbn    vss     vss  nmos_slvt l=20n nfin=40
-Nmsw1   smain  main1  tmain1  vss  nmos_slvt l=20n nfin=240
-Nmt1    tmain1 vbn    vss     vss  nmos_slvt l=20n nfin=20
-Nmsw0   smain  main0  tmain0  vss  nmos_slvt l=20n nfin=120
-Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=10
+* Unit: 40-fin tail from vbn under a 120-fin code switch, placed above the
+* tail, where its drop costs only I*Rsw/ro. At 6.25 uA a fin the tails need
+* a Vgs near 0.31 V at ss, so they stay saturated (gm/gds near 10) at the
+* 0.2 V that the pair leaves them. The main switches are lvt and the post and
+* pre switches rvt: slvt ones leaked 0.35% of the main tap through the off
+* post units at 100 C, and lvt ones 0.1% at tt, enough to lift the
+* de-emphasis at post code 0 above 0 dB. Note that the switch
+* channels load the common source, which the pair reflects onto the pad while
+* it conducts.
+Nmsw5   smain  main5  tmain5  vss  nmos_lvt  l=20n nfin=3840   $ 3 switch fins a tail fin
+Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=1280   $ 32 units at 6.25 uA/fin, Vgs 0.29 V (tt table)
+Nmsw4   smain  main4  tmain4  vss  nmos_lvt  l=20n nfin=1920
+Nmt4    tmain4 vbn    vss     vss  nmos_slvt l=20n nfin=640
+Nmsw3   smain  main3  tmain3  vss  nmos_lvt  l=20n nfin=960
+Nmt3    tmain3 vbn    vss     vss  nmos_slvt l=20n nfin=320
+Nmsw2   smain  main2  tmain2  vss  nmos_lvt  l=20n nfin=480
+Nmt2    tmain2 vbn    vss     vss  nmos_slvt l=20n nfin=160
+Nmsw1   smain  main1  tmain1  vss  nmos_lvt  l=20n nfin=240
+Nmt1    tmain1 vbn    vss     vss  nmos_slvt l=20n nfin=80
+Nmsw0   smain  main0  tmain0  vss  nmos_lvt  l=20n nfin=120
+Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=40
 
-Npsw3   spost  post3  tpost3  vss  nmos_slvt l=20n nfin=960    $ as the main units
-Npt3    tpost3 vbn    vss     vss  nmos_slvt l=20n nfin=80
-Npsw2   spost  post2  tpost2  vss  nmos_slvt l=20n nfin=480
-Npt2    tpost2 vbn    vss     vss  nmos_slvt l=20n nfin=40
-Npsw1   spost  post1  tpost1  vss  nmos_slvt l=20n nfin=240
-Npt1    tpost1 vbn    vss     vss  nmos_slvt l=20n nfin=20
-Npsw0   spost  post0  tpost0  vss  nmos_slvt l=20n nfin=120
-Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=10
+Npsw3   spost  post3  tpost3  vss  nmos_rvt  l=20n nfin=960    $ as the main units
+Npt3    tpost3 vbn    vss     vss  nmos_slvt l=20n nfin=320
+Npsw2   spost  post2  tpost2  vss  nmos_rvt  l=20n nfin=480
+Npt2    tpost2 vbn    vss     vss  nmos_slvt l=20n nfin=160
+Npsw1   spost  post1  tpost1  vss  nmos_rvt  l=20n nfin=240
+Npt1    tpost1 vbn    vss     vss  nmos_slvt l=20n nfin=80
+Npsw0   spost  post0  tpost0  vss  nmos_rvt  l=20n nfin=120
+Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=40
 
-Nrsw2   spre   pre2   tpre2   vss  nmos_slvt l=20n nfin=480    $ as the main units
-Nrt2    tpre2  vbn    vss     vss  nmos_slvt l=20n nfin=40
-Nrsw1   spre   pre1   tpre1   vss  nmos_slvt l=20n nfin=240
-Nrt1    tpre1  vbn    vss     vss  nmos_slvt l=20n nfin=20
-Nrsw0   spre   pre0   tpre0   vss  nmos_slvt l=20n nfin=120
-Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=10
+Nrsw2   spre   pre2   tpre2   vss  nmos_rvt  l=20n nfin=480    $ as the main units
+Nrt2    tpre2  vbn    vss     vss  nmos_slvt l=20n nfin=160
+Nrsw1   spre   pre1   tpre1   vss  nmos_rvt  l=20n nfin=240
+Nrt1    tpre1  vbn    vss     vss  nmos_slvt l=20n nfin=80
+Nrsw0   spre   pre0   tpre0   vss  nmos_rvt  l=20n nfin=120
+Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
 
 * ------------------------------------------------------------------------------
 * Termination
@@ -90,19 +95,47 @@ Nsn2    ln2  tb2  vdd  vdd  pmos_slvt l=20n nfin=80
 Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=40
 Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=20
 
-* Code inverters, one a bit for both sides
-Nib5p   tb5  term5  vdd  vdd  pmos_lvt l=20n nfin=2            $ static code, no timing
-Nib5n   tb5  term5  vss  vss  nmos_lvt l=20n nfin=2
-Nib4p   tb4  term4  vdd  vdd  pmos_lvt l=20n nfin=2
-Nib4n   tb4  term4  vss  vss  nmos_lvt l=20n nfin=2
-Nib3p   tb3  term3  vdd  vdd  pmos_lvt l=20n nfin=2
-Nib3n   tb3  term3  vss  vss  nmos_lvt l=20n nfin=2
-Nib2p   tb2  term2  vdd  vdd  pmos_lvt l=20n nfin=2
-Nib2n   tb2  term2  vss  vss  nmos_lvt l=20n nfin=2
-Nib1p   tb1  term1  vdd  vdd  pmos_lvt l=20n nfin=2
-Nib1n   tb1  term1  vss  vss  nmos_lvt l=20n nfin=2
-Nib0p   tb0  term0  vdd  vdd  pmos_lvt l=20n nfin=2
-Nib0n   tb0  term0  vss  vss  nmos_lvt l=20n nfin=2
+* Code buffers
+* Three inverters a bit, sized to the bit's two leg switches (40 x 2^k fins of
+* gate) at a fanout of 8, then 4, so that every bit of a one-LSB tracking step
+* switches within a few ps of the others. The first stage is a small load on
+* the code line.
+Nb5ap   ta5  term5  vdd  vdd  pmos_slvt l=20n nfin=10
+Nb5an   ta5  term5  vss  vss  nmos_slvt l=20n nfin=10
+Nb5bp   tc5  ta5    vdd  vdd  pmos_slvt l=20n nfin=40
+Nb5bn   tc5  ta5    vss  vss  nmos_slvt l=20n nfin=40
+Nb5cp   tb5  tc5    vdd  vdd  pmos_slvt l=20n nfin=160  $ fanout 8 into 1280 switch fins
+Nb5cn   tb5  tc5    vss  vss  nmos_slvt l=20n nfin=160
+Nb4ap   ta4  term4  vdd  vdd  pmos_slvt l=20n nfin=5
+Nb4an   ta4  term4  vss  vss  nmos_slvt l=20n nfin=5
+Nb4bp   tc4  ta4    vdd  vdd  pmos_slvt l=20n nfin=20
+Nb4bn   tc4  ta4    vss  vss  nmos_slvt l=20n nfin=20
+Nb4cp   tb4  tc4    vdd  vdd  pmos_slvt l=20n nfin=80
+Nb4cn   tb4  tc4    vss  vss  nmos_slvt l=20n nfin=80
+Nb3ap   ta3  term3  vdd  vdd  pmos_slvt l=20n nfin=2
+Nb3an   ta3  term3  vss  vss  nmos_slvt l=20n nfin=2
+Nb3bp   tc3  ta3    vdd  vdd  pmos_slvt l=20n nfin=10
+Nb3bn   tc3  ta3    vss  vss  nmos_slvt l=20n nfin=10
+Nb3cp   tb3  tc3    vdd  vdd  pmos_slvt l=20n nfin=40
+Nb3cn   tb3  tc3    vss  vss  nmos_slvt l=20n nfin=40
+Nb2ap   ta2  term2  vdd  vdd  pmos_slvt l=20n nfin=2
+Nb2an   ta2  term2  vss  vss  nmos_slvt l=20n nfin=2
+Nb2bp   tc2  ta2    vdd  vdd  pmos_slvt l=20n nfin=5
+Nb2bn   tc2  ta2    vss  vss  nmos_slvt l=20n nfin=5
+Nb2cp   tb2  tc2    vdd  vdd  pmos_slvt l=20n nfin=20
+Nb2cn   tb2  tc2    vss  vss  nmos_slvt l=20n nfin=20
+Nb1ap   ta1  term1  vdd  vdd  pmos_slvt l=20n nfin=2
+Nb1an   ta1  term1  vss  vss  nmos_slvt l=20n nfin=2
+Nb1bp   tc1  ta1    vdd  vdd  pmos_slvt l=20n nfin=2
+Nb1bn   tc1  ta1    vss  vss  nmos_slvt l=20n nfin=2
+Nb1cp   tb1  tc1    vdd  vdd  pmos_slvt l=20n nfin=10
+Nb1cn   tb1  tc1    vss  vss  nmos_slvt l=20n nfin=10
+Nb0ap   ta0  term0  vdd  vdd  pmos_slvt l=20n nfin=2
+Nb0an   ta0  term0  vss  vss  nmos_slvt l=20n nfin=2
+Nb0bp   tc0  ta0    vdd  vdd  pmos_slvt l=20n nfin=2
+Nb0bn   tc0  ta0    vss  vss  nmos_slvt l=20n nfin=2
+Nb0cp   tb0  tc0    vdd  vdd  pmos_slvt l=20n nfin=5
+Nb0cn   tb0  tc0    vss  vss  nmos_slvt l=20n nfin=5
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -141,4 +174,16 @@ Cwtb3   tb3     vss  {0.15f*wire*cscale}
 Cwtb2   tb2     vss  {0.15f*wire*cscale}
 Cwtb1   tb1     vss  {0.15f*wire*cscale}
 Cwtb0   tb0     vss  {0.15f*wire*cscale}
+Cwta5   ta5     vss  {0.15f*wire*cscale}
+Cwtc5   tc5     vss  {0.15f*wire*cscale}
+Cwta4   ta4     vss  {0.15f*wire*cscale}
+Cwtc4   tc4     vss  {0.15f*wire*cscale}
+Cwta3   ta3     vss  {0.15f*wire*cscale}
+Cwtc3   tc3     vss  {0.15f*wire*cscale}
+Cwta2   ta2     vss  {0.15f*wire*cscale}
+Cwtc2   tc2     vss  {0.15f*wire*cscale}
+Cwta1   ta1     vss  {0.15f*wire*cscale}
+Cwtc1   tc1     vss  {0.15f*wire*cscale}
+Cwta0   ta0     vss  {0.15f*wire*cscale}
+Cwtc0   tc0     vss  {0.15f*wire*cscale}
 .ends zardo_driver

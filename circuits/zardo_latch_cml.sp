@@ -6,13 +6,14 @@
 * pair drops about 55 mV in triode, so the tail keeps at least 0.17 V at ss.
 * The clock pair is lvt and the regeneration pair wide because both leak in
 * hold: with a 48-fin slvt clock pair and 28-fin regeneration pair the held
-* swing fell to 0.25 V at tt against new data at the input.
+* swing fell to 0.25 V at tt against new data at the input. The loads are
+* sized for a 0.4 V swing at ss, which the mux needs to turn its off side off.
 
 .subckt zardo_latch_cml dp dn ckp ckn qp qn vbn vdd vss
 
 * loads
-Rp     vdd  qp   {750*rscale}                               $ 0.30 V at 0.4 mA
-Rn     vdd  qn   {750*rscale}
+Rp     vdd  qp   {1100*rscale}                              $ 0.44 V at 0.4 mA, 0.40 V at ss
+Rn     vdd  qn   {1100*rscale}
 
 * input pair
 Ndp    qn   dp   x    vss  nmos_slvt l=20n nfin=32          $ 12 uA/fin at Vgs 0.36 V (tt table), takes rail inputs too

@@ -2,45 +2,55 @@
 * zardo_mux_cml.sp : CML 2:1 mux with its tap pre-driver
 * ==============================================================================
 * y = a while ckp > ckn, y = b while ckp < ckn. ipd is the pre-driver tail
-* current: 1.9 mA for main, 1.2 mA for post, 0.8 mA for pre.
+* current (main 2.8 mA, post 1.5 mA, pre 1.0 mA) and trim the capacitance that
+* brings post and pre to the main tap's delay.
 
-.subckt zardo_mux_cml ap an bp bn ckp ckn yp yn vbn vdd vss ipd=1.9m
+.subckt zardo_mux_cml ap an bp bn ckp ckn yp yn vbn vdd vss ipd=2.8m trim=0
 
 * ------------------------------------------------------------------------------
-* Mux, 0.4 mA
+* Mux, 1.0 mA
 * ------------------------------------------------------------------------------
-Rmp    vdd  mp   {900*rscale}                               $ 0.36 V, keeps the off pre-driver side off
-Rmn    vdd  mn   {900*rscale}
+* The mux must swing to about 0.21 V at ss, so that the pre-driver's off side
+* carries under 1% of its current. Every device below the loads is wide to
+* leave that headroom, and the tail runs near 0.11 V.
+Rmp    vdd  mp   {550*rscale}                               $ 0.42 V at ss
+Rmn    vdd  mn   {550*rscale}
 
-Nap    mn   ap   xa   vss  nmos_slvt l=20n nfin=32          $ as the latch input pair, 12 uA/fin at Vgs 0.36 V (tt table)
-Nan    mp   an   xa   vss  nmos_slvt l=20n nfin=32
-Nbp    mn   bp   xb   vss  nmos_slvt l=20n nfin=32
-Nbn    mp   bn   xb   vss  nmos_slvt l=20n nfin=32
+* With the latch swing of 0.4 V at ss the off data device still carries a
+* few percent of the mux current, which held the high level 30 to 60 mV
+* under vdd. The cross-coupled pmos pair pulls the high side back towards
+* vdd. It is small enough to leave no hysteresis at ff (mux deck).
+Nrp    mp   mn   vdd  vdd  pmos_slvt l=20n nfin=48
+Nrn    mn   mp   vdd  vdd  pmos_slvt l=20n nfin=48
 
-Ncka   xa   ckp  tm   vss  nmos_lvt  l=20n nfin=64          $ triode switch, low off leakage
-Nckb   xb   ckn  tm   vss  nmos_lvt  l=20n nfin=64
+Nap    mn   ap   xa   vss  nmos_slvt l=20n nfin=80          $ 12.5 uA/fin, in triode with the low level at 0.21 V (ss)
+Nan    mp   an   xa   vss  nmos_slvt l=20n nfin=80
+Nbp    mn   bp   xb   vss  nmos_slvt l=20n nfin=80
+Nbn    mp   bn   xb   vss  nmos_slvt l=20n nfin=80
 
-Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin=20          $ 0.4 mA on vbncore, 20 uA/fin at Vgs 0.44 V (tt table)
+Ncka   xa   ckp  tm   vss  nmos_lvt  l=20n nfin=160         $ triode switch, low off leakage
+Nckb   xb   ckn  tm   vss  nmos_lvt  l=20n nfin=160
+
+Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin=75          $ 1.0 mA on vbncore, 13 uA/fin with its drain near 0.11 V
 
 * ------------------------------------------------------------------------------
 * Pre-driver, ipd
 * ------------------------------------------------------------------------------
-* The pair is sized once, for the main tap, so that every mux sees the same
-* load and the three taps leave their muxes together. The dummy gates on the
-* outputs bring post and pre to the main tap's time constant into their pairs.
-Rpp    vdd  yp   {440m/ipd*rscale}                          $ 0.40 V a side at tt
-Rpn    vdd  yn   {440m/ipd*rscale}
+* One 200-fin pair serves every tap, so the three muxes see the same load.
+* The pair is wide so that its common source stays near 0.15 V with the low
+* level at 0.25 V (ss).
+Rpp    vdd  yp   {512m/ipd*rscale}                          $ 0.42 V at ss, 0.46 V at tt
+Rpn    vdd  yn   {512m/ipd*rscale}
 
-Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin=132         $ 14 uA/fin at 1.9 mA, Vgs 0.38 V (tt table)
-Npn    yp   mn   sp   vss  nmos_slvt l=20n nfin=132
+Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin=200         $ 14 uA/fin at 2.8 mA, Vgs 0.38 V (tt table)
+Npn    yp   mn   sp   vss  nmos_slvt l=20n nfin=200
 
-Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={floor(ipd/20u+0.5)}   $ ipd on vbncore at 20 uA/fin, Vgs 0.44 V (tt table)
+Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={floor(ipd/20u+0.5)}   $ ipd on vbncore at 20 uA/fin, Vgs 0.48 V (tt table)
 
-* The trim is a capacitor of the gate it stands for (slvt Cgg of about 50 aF a
-* fin at 0.35 to 0.55 V, tt table). A gate with drain, source and body on vss
+* The trim is a plain capacitor. A gate with drain, source and body on vss
 * made the whole lane's operating point singular.
-Ccyp   yp   vss  {max(1, floor((1.9m-ipd)/10u+0.5))*50a*cscale}  $ skew trim
-Ccyn   yn   vss  {max(1, floor((1.9m-ipd)/10u+0.5))*50a*cscale}
+Ccyp   yp   vss  {max(trim, 1a)*cscale}                     $ skew trim
+Ccyn   yn   vss  {max(trim, 1a)*cscale}
 
 * ------------------------------------------------------------------------------
 * Wire

@@ -2,11 +2,12 @@
 * zardo_replica.sp : calibration replica, ZQ mirror and comparator input mux
 * ==============================================================================
 * The termination leg is one side of the zardo_driver termination with
-* resistors x4 and switch fins /4. The swing replica is four main-tap units
-* under 1/8 of the main pair. In swing mode the mirror amplifier holds md at rd,
-* so both mirror halves see the same source-drain voltage, and the drain
-* amplifier sets md (and so the replica drain) to vtgt, near the output low
-* level, by trimming the drop across the output device to zq.
+* resistors x4 and switch fins /4. The swing replica is 0.15 of the main tap
+* at code 32, mirrored 6:5 into zq, so zq carries 1/8 of the main tap. In
+* swing mode the mirror amplifier holds md at rd, so both mirror halves see
+* the same source-drain voltage, and the drain amplifier sets md (and so the
+* replica drain) to vtgt, near the output low level, by trimming the drop
+* across the output device to zq.
 
 .subckt zardo_replica term5 term4 term3 term2 term1 term0 selterm selcur seltrim
 + zq vref cmpp cmpn vbn vdd vss
@@ -65,21 +66,21 @@ Rmidb   vmid   vss     {18k*rscale}                          $ 27 uA through the
 Cmid    vmid   vss     {100f*cscale}                       $ against comparator kickback
 
 * ------------------------------------------------------------------------------
-* Swing replica, 1/8 of the main tap at code 32
+* Swing replica, 0.15 of the main tap at code 32
 * ------------------------------------------------------------------------------
 * The off units of main4 to main0 are copied too: their switches leak 0.3 to
 * 0.6% of the main tap at 100 C.
-Npair   rd     vdd     rs    vss  nmos_slvt l=20n nfin=75    $ 600/8, gate at the pre-driver high level
-Nrsw    rs     vdd     rt    vss  nmos_slvt l=20n nfin=480   $ 3840/8, held on
-Nrt     rt     vbn     vss   vss  nmos_slvt l=20n nfin=40    $ 320/8
-Nroff   rs     vss     ro    vss  nmos_slvt l=20n nfin=465   $ 3720/8, held off
-Nrot    ro     vbn     vss   vss  nmos_slvt l=20n nfin=39    $ 310/8
+Npair   rd     vdd     rs    vss  nmos_slvt l=20n nfin=90    $ 0.15 x 600, gate at the pre-driver high level
+Nrsw    rs     vdd     rt    vss  nmos_lvt  l=20n nfin=576   $ 0.15 x 3840, held on
+Nrt     rt     vbn     vss   vss  nmos_slvt l=20n nfin=192   $ 0.15 x 1280, for 2% of mismatch at ff
+Nroff   rs     vss     ro    vss  nmos_lvt  l=20n nfin=558   $ 0.15 x 3720, held off
+Nrot    ro     vbn     vss   vss  nmos_slvt l=20n nfin=186   $ 0.15 x 1240
 
 * ------------------------------------------------------------------------------
-* ZQ mirror, 1:1
+* ZQ mirror, 6:5
 * ------------------------------------------------------------------------------
-Nmin    rd     mg      vdd   vdd  pmos_slvt l=20n nfin=220   $ 4.5 uA/fin at Vgs 0.29 V (tt table), near the amplifier loads
-Nmout   md     mg      vdd   vdd  pmos_slvt l=20n nfin=220
+Nmin    rd     mg      vdd   vdd  pmos_slvt l=20n nfin=264   $ 4.5 uA/fin at Vgs 0.29 V (tt table), near the amplifier loads
+Nmout   md     mg      vdd   vdd  pmos_slvt l=20n nfin=220   $ 5/6 of the replica current
 Nzq     zq     vc      md    vdd  pmos_slvt l=20n nfin=3000  $ drops 25 to 75 mV at 1 mA with vc above 0.25 V
 
 * ------------------------------------------------------------------------------
@@ -96,7 +97,7 @@ Nald    ad     ad      vdd   vdd  pmos_slvt l=20n nfin=2     $ 5.6 uA/fin at Vgs
 Nalo    mg     ad      vdd   vdd  pmos_slvt l=20n nfin=2
 Naip    ad     rd      at    vss  nmos_slvt l=20n nfin=2     $ gm/ID 13 /V at 5.6 uA/fin (tt table)
 Nain    mg     md      at    vss  nmos_slvt l=20n nfin=2
-Nat     at     vbs     vss   vss  nmos_slvt l=20n nfin=1     $ one fin on vbn, 25 uA/fin at Vgs 0.49 V (tt table)
+Nat     at     vbs     vss   vss  nmos_slvt l=20n nfin=4     $ 25 uA on vbn, 6.25 uA/fin at Vgs 0.29 V (tt table)
 Cc      mg     vdd     {50f*cscale}                          $ mirror loop compensation
 Nmoff   mg     selcur  vdd   vdd  pmos_slvt l=20n nfin=4     $ mirror off while selcur is low
 
@@ -109,7 +110,7 @@ Nbld    bd     bd      vdd   vdd  pmos_slvt l=20n nfin=2     $ 9.6 uA/fin at Vgs
 Nblo    vc     bd      vdd   vdd  pmos_slvt l=20n nfin=2
 Nbip    bd     vtgt    bt    vss  nmos_slvt l=20n nfin=2     $ gm/ID 9.4 /V at 9.6 uA/fin (tt table)
 Nbin    vc     md      bt    vss  nmos_slvt l=20n nfin=2
-Nbt     bt     vbs     vss   vss  nmos_slvt l=20n nfin=2     $ slews the Nzq gate in 2 ns
+Nbt     bt     vbs     vss   vss  nmos_slvt l=20n nfin=8     $ 50 uA, slews the Nzq gate in 2 ns
 Nvcoff  vc     curb    vss   vss  nmos_slvt l=20n nfin=4     $ rests vc at vss
 
 * ------------------------------------------------------------------------------

@@ -9,7 +9,8 @@
 + pre2 pre1 pre0 main5 main4 main3 main2 main1 main0 post3 post2 post1 post0
 + term5 term4 term3 term2 term1 term0
 + swing6 swing5 swing4 swing3 swing2 swing1 swing0
-+ selterm selcur seltrim zq vref cmpp cmpn txp txn vdd vss
++ selterm selcur seltrim zq vref cmpp cmpn cmpck trim5 trim4 trim3 trim2 trim1 trim0 cmpout
++ txp txn vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -19,8 +20,16 @@ xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vss
 * ------------------------------------------------------------------------------
 * Clock chain
 * ------------------------------------------------------------------------------
-xclkbuf ckinp ckinn ck8p ck8n vbncore vdd vss zardo_clkbuf
-xdiv8   ck8p ck8n rstb ck4p ck4n vbncore vdd vss zardo_div2 itail=1m
+* ck8 clocks the muxes and the first divider. The latches run on ck8l, which
+* lags ck8 by 15 ps (ff) to 25 ps (ss) through two loaded stages, so they
+* change well after the clock crossing that ends their mux phase. The tree
+* stays on ck8 timing: the first latches pass its data while transparent, and
+* on ck8l timing that data reached the muxes 6 ps before their phase (ss).
+xclkbuf ckinp ckinn ck8p  ck8n  vbncore vdd vss zardo_clkbuf itail=2.5m
+xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vdd vss zardo_clkbuf itail=0.75m cload=12f
+xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vdd vss zardo_clkbuf itail=0.75m cload=12f
+xcklat  ckd2p ckd2n ck8lp ck8ln vbncore vdd vss zardo_clkbuf itail=2m
+xdiv8   ck8p  ck8n  rstb ck4p ck4n vbncore vdd vss zardo_div2 itail=1m
 xdiv4   ck4p ck4n rstb ck2p ck2n vbncore vdd vss zardo_div2 itail=0.5m
 xc2c4   ck4p ck4n ck4 ck4b vdd vss zardo_cml2cmos
 xc2c2   ck2p ck2n ck2g ck2b vdd vss zardo_cml2cmos
@@ -44,20 +53,20 @@ xtreeo s1c s1d ck4b ck4 odd oddb vdd vss zardo_mux2_cmos
 * Even and odd are captured on the same clock edge, so the tree gets the full
 * 125 ps window. The odd stream then takes one more latch than a six-latch
 * chain would.
-xla even evenb ck8n ck8p lap lan vbncore vdd vss zardo_latch_cml
-xlb odd  oddb  ck8n ck8p lbp lbn vbncore vdd vss zardo_latch_cml
-xlc lbp  lbn   ck8p ck8n lcp lcn vbncore vdd vss zardo_latch_cml
-xld lcp  lcn   ck8n ck8p ldp ldn vbncore vdd vss zardo_latch_cml
-xle lap  lan   ck8p ck8n lep len vbncore vdd vss zardo_latch_cml
-xlf lep  len   ck8n ck8p lfp lfn vbncore vdd vss zardo_latch_cml
-xlg ldp  ldn   ck8p ck8n lgp lgn vbncore vdd vss zardo_latch_cml
+xla even evenb ck8ln ck8lp lap lan vbncore vdd vss zardo_latch_cml
+xlb odd  oddb  ck8ln ck8lp lbp lbn vbncore vdd vss zardo_latch_cml
+xlc lbp  lbn   ck8lp ck8ln lcp lcn vbncore vdd vss zardo_latch_cml
+xld lcp  lcn   ck8ln ck8lp ldp ldn vbncore vdd vss zardo_latch_cml
+xle lap  lan   ck8lp ck8ln lep len vbncore vdd vss zardo_latch_cml
+xlf lep  len   ck8ln ck8lp lfp lfn vbncore vdd vss zardo_latch_cml
+xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vss zardo_latch_cml
 
 * ------------------------------------------------------------------------------
 * Full-rate muxes with tap pre-drivers
 * ------------------------------------------------------------------------------
-xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=0.8m
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=1.9m
-xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.2m
+xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=1.0m trim=1.3f
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=2.8m
+xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.5m trim=2.3f
 
 * ------------------------------------------------------------------------------
 * Output stage and calibration replica
@@ -69,6 +78,11 @@ xreplica term5 term4 term3 term2 term1 term0 selterm selcur seltrim zq vref cmpp
 + vbndrv vdd vss zardo_replica
 
 * ------------------------------------------------------------------------------
+* Calibration comparator
+* ------------------------------------------------------------------------------
+xcmp cmpp cmpn cmpck trim5 trim4 trim3 trim2 trim1 trim0 cmpout vdd vss zardo_comparator
+
+* ------------------------------------------------------------------------------
 * Pads
 * ------------------------------------------------------------------------------
 cpadp  txp vss {150f*cscale}
@@ -78,11 +92,17 @@ cpadzq zq  vss {150f*cscale}
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-* clock spine
-cw_ck8p ck8p vss {5f*wire*cscale}
-cw_ck8n ck8n vss {5f*wire*cscale}
+* clock spines
+cw_ck8p  ck8p  vss {5f*wire*cscale}
+cw_ck8n  ck8n  vss {5f*wire*cscale}
+cw_ck8lp ck8lp vss {5f*wire*cscale}
+cw_ck8ln ck8ln vss {5f*wire*cscale}
 
 * nets between neighbouring cells
+cw_ckd1p ckd1p vss {1f*wire*cscale}
+cw_ckd1n ckd1n vss {1f*wire*cscale}
+cw_ckd2p ckd2p vss {1f*wire*cscale}
+cw_ckd2n ckd2n vss {1f*wire*cscale}
 cw_ck4p  ck4p  vss {1f*wire*cscale}
 cw_ck4n  ck4n  vss {1f*wire*cscale}
 cw_ck2p  ck2p  vss {1f*wire*cscale}
@@ -127,6 +147,7 @@ cw_lgp   lgp   vss {1f*wire*cscale}
 cw_lgn   lgn   vss {1f*wire*cscale}
 cw_cmpp  cmpp  vss {1f*wire*cscale}
 cw_cmpn  cmpn  vss {1f*wire*cscale}
+cw_cmpout cmpout vss {1f*wire*cscale}
 cw_vref  vref  vss {1f*wire*cscale}
 cw_ckinp ckinp vss {1f*wire*cscale}
 cw_ckinn ckinn vss {1f*wire*cscale}
@@ -178,5 +199,12 @@ cw_swing0  swing0  vss {2f*wire*cscale}
 cw_selterm selterm vss {2f*wire*cscale}
 cw_selcur  selcur  vss {2f*wire*cscale}
 cw_seltrim seltrim vss {2f*wire*cscale}
+cw_cmpck   cmpck   vss {2f*wire*cscale}
+cw_trim5   trim5   vss {2f*wire*cscale}
+cw_trim4   trim4   vss {2f*wire*cscale}
+cw_trim3   trim3   vss {2f*wire*cscale}
+cw_trim2   trim2   vss {2f*wire*cscale}
+cw_trim1   trim1   vss {2f*wire*cscale}
+cw_trim0   trim0   vss {2f*wire*cscale}
 
 .ends zardo_tx

@@ -100,6 +100,74 @@ of the first stage's swing. A 4:1 PMOS with an rvt NMOS brings the duty to
 An idle DAC leg's node floated and drove the operating point to NaN. Each leg
 now has a 1-fin pull-up to vdd while it is off.
 
+3.7 Divider tails under 0.15 V at ss
+------------------------------------
+
+The divider tails dipped to 145 to 149 mV at ss, under the 0.15 V drain that
+vbncore is trimmed for. At each clock crossing both 64-fin lvt clock devices
+sit 0.16 V under vdd and need their full Vgs for half the current, which pulls
+the tail down. Once the divider was moved behind the delay stages of 4.7 the
+slower clock edges took the tail to 143 mV. The clock pairs are now 96 fins a
+milliampere, and the lowest tail once the dividers run is 152.8 mV at ss,
+156.4 mV at tt and 163.1 mV at ff (``clock_chain``, ``blk2_*``). The reset
+devices still hold ck2g low in reset (0.3 mV at ss).
+
+3.8 Swing-code runs at one corner from two copied decks
+-------------------------------------------------------
+
+The clock chain with the swing code at 0 and 127 ran at tt only, from two
+copies of a 14 ns deck that took 6.5 minutes a run. One deck now takes the
+code and the bench clock's duty as parameters. Its operating point fails at
+ff in the tree cells, and from zero the core bias needs 2.1 ns to settle at
+ss, so the run starts from zero with the bias nodes set to their operating
+point (``bias_point.sp`` at the same code) and releases rst_n at 0.3 ns.
+Two ck2g periods are measured from 0.45 ns after the release. A run takes 30
+to 35 s. The buffers, dividers and converters are loaded as in the lane
+(latches, muxes, tree cells and 4 fF of flip-flop clock pins).
+
+The table gives ck2g at both codes. vbncore does not depend on the code, so
+the two codes agree to 0.001%.
+
+.. list-table:: ck2g with the swing code at 0 and 127 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Duty, codes 0 and 127
+     - 51.19%
+     - 51.62%
+     - 50.84%
+   * - Frequency
+     - 2.000 GHz
+     - 2.000 GHz
+     - 2.000 GHz
+
+3.9 Swing codes spread over 2.8 in current
+------------------------------------------
+
+With the new tail density (5.9) the codes that the replica's search finds at
+the three corners and both temperature ends span a current ratio of 2.8. The
+slow corner at 0 C needs the most and the fast corner at 100 C the least,
+against a DAC ratio of 191/64 = 2.98 with its old fixed leg of 64 units. The
+reference current moves by 8% from 0 to 100 C, and the two subthreshold
+mirrors behind it (Nmp at a Vds of 0.5 V against the 0.17 V of the Nref
+diode, the DAC legs at 0.4 V against the 0.2 V of Npref) read 20% above
+their fin ratios and add another 9 to 10% over temperature. Two repairs were
+tried and taken back. A follower that lowered the Npref diode's drain matched
+the PMOS side but made the slope worse (ndrv/nref from 3.1 to 3.7 at ss),
+and a 1-fin lvt PMOS in series with a 30 kohm Rref cancelled most of the
+reference's own slope but still left a spread of 2.74 (``ext_m1``). The
+fixed leg is now 60 units and Npref 47 fins. The codes found are 122 and 96
+at ss (0 and 100 C), 62, 58 and 42 at tt (0, 25, 100 C) and 18 and 6 at ff
+(0 and 100 C), so every code keeps at least five LSBs from either end
+(``codes_R4.txt``). The swing LSB read at ZQ is 0.48% of the working current
+at ss, 0.72% at tt, and 1.07% and 1.25% at ff at 0 and 100 C, so the fast
+corner at 100 C misses the 1.2% limit. A reference that follows the
+calibrated termination, or one referred to a threshold voltage, would cut
+the spread enough for a fixed leg of 84 units. The item stays open.
+
 4. Latch and mux
 ================
 
@@ -133,6 +201,206 @@ The trim was first a gate with drain, source and body on vss. Each block ran,
 but the whole lane's operating point failed with a singular matrix at those
 devices. The trim is now a capacitor of the same size (about 50 aF a fin of
 slvt gate, from the tt table).
+
+4.5 Pre-driver off side at 6.2% of its current
+----------------------------------------------
+
+At ss the mux swung only to 0.352 V, so the main pre-driver's off side kept
+6.2% of its current and its high level sat 18 to 25 mV under vdd. A DC sweep
+of the 132-fin pair on the real vbncore put the 1% point at an off gate of
+0.274 V. The pre-driver's low level (0.265 V at ss) leaves the pair and its
+tail only 0.27 V, so its on device runs in triode with its source near 0.15
+V, and every millivolt of mux swing counts. The mux could not reach that
+level with its old stack.
+
+The table lists the attempts, all at ss in the mux deck on the real bias and
+latches (run folders ``build/runs/core/x/*_ss``). Each row names its main
+change, and the sizes shift between rows.
+
+.. list-table:: Attempts on the off share (main tap, ss, schematic)
+   :header-rows: 1
+
+   * - Change
+     - Mux low, high
+     - Off share
+   * - Mux at 0.8 mA, pre-driver at 2.6 mA
+     - 0.369 V, -
+     - 10.7%
+   * - Mux data pair 48 fins, clock pair 96 fins
+     - 0.310 V, -
+     - 4.6%
+   * - Mux tail 1.5 times the fins, data 64, clock 128
+     - 0.253 V, -
+     - 3.3%
+   * - Pre-driver pair 200 fins at 3.2 mA
+     - 0.253 V, 0.528 V
+     - 3.2%
+   * - Latch loads 950 ohm (0.42 V swing at tt)
+     - 0.251 V, 0.598 V
+     - 2.3%
+   * - Cross-coupled pmos of 48 fins on the mux loads, latch loads 1100 ohm
+     - 0.244 V, 0.642 V
+     - 1.4%
+   * - Mux loads 550 ohm
+     - 0.212 V, 0.634 V
+     - 0.68%
+
+The step past 3% was the mux's own high level. With a 0.3 V latch swing the
+mux's off data device conducted enough to hold the mux high level 137 mV
+under vdd, so the pre-driver's source sat low. The latch
+loads are now 1100 ohm (0.44 V at 0.4 mA), and a cross-coupled pmos pair on
+the mux loads pulls the high side back to vdd. The mux runs 1.0 mA into 550
+ohm, with 80-fin data pairs, 160-fin clock pairs and a 75-fin tail near 0.11
+V. The pre-driver pair is 200 fins.
+
+The main pre-driver's figures with the driver at main 32, term 32 and swing
+code 64 are in the table (``mux_cml``, ``blk2_*``).
+
+.. list-table:: Main pre-driver, worst of both states (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Off share
+     - 0.21%
+     - 0.66%
+     - 0.38%
+   * - High level under vdd
+     - 0.06 mV
+     - 1.4 mV
+     - 0.10 mV
+   * - Swing
+     - 463 mV
+     - 417 mV
+     - 493 mV
+
+The larger latch swing brings the latch tail from 0.169 V to 0.139 V at ss
+(``latch_cml``, latch_ss), and the latch still passes all 26 bits.
+
+4.6 Main pre-driver edge of 15.5 ps at ss
+-----------------------------------------
+
+The main tap's differential edge was 15.5 ps at ss in the lane against 12 ps.
+The pre-driver's 278 ohm at ss into an estimated 37 fF gave a pole near
+15 GHz, and the mux edge in front of it was 15 ps at ss (mux deck). The pre-driver currents are now
+2.8, 1.5 and 1.0 mA (main, post, pre) into 183, 341 and 512 ohm at tt, and
+the mux current rose with them to 1.0 mA. The three muxes are alike and see
+the same 200-fin pair, and trim capacitors of 2.3 fF (post) and 1.3 fF (pre)
+bring post and pre to the main tap's delay.
+
+.. list-table:: Pre-driver edges and skew in the mux deck (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Main edge, 20-80% differential
+     - 8.2 ps
+     - 10.6 ps
+     - 7.2 ps
+   * - Tap skew
+     - 0.35 ps
+     - 0.26 ps
+     - 0.70 ps
+   * - Main, post, pre tap current
+     - 3.63, 2.53, 2.07 mA
+     - 2.77, 1.95, 1.61 mA
+     - 4.84, 3.36, 2.75 mA
+
+The tap currents hold the mux (1.0 mA each) and the pre-driver, so the taps
+draw 8.2 mA at tt against 5.1 mA before.
+
+4.7 Latch-to-mux hold of 5 to 7 ps
+----------------------------------
+
+The latches changed 4.9 to 6.6 ps after the clock crossing that ends their
+mux phase, their own clock-to-output time, because latches and muxes shared
+ck8. The latches now run on ck8l, which comes from ck8 through two 0.75 mA
+buffers loaded with 12 fF each and a 2 mA buffer for the latch spine. A
+single unloaded 0.75 mA stage added only 1.5 ps, so the delay needs the load.
+ck8l lags ck8 by 14.8 ps (ff), 19.4 ps (tt) and 25.3 ps (ss) in the mux deck.
+The first buffer is 2.5 mA, and the clock buffers draw 6 mA against 3 mA
+before.
+
+The first divider was first moved to ck8l with the latches. The tree then
+followed the latch clock, but the first latches pass the tree's data while
+they are transparent, so that data reached the muxes only 6.3 ps before
+their phase at ss (lane_ss, latch_mux_setup_ps). The divider is back on ck8,
+so the tree's data reaches the first latches 25 ps earlier against their
+clock.
+
+.. list-table:: Latch-to-mux margins in the mux deck (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Setup
+     - 34.9 ps
+     - 27.7 ps
+     - 40.7 ps
+   * - Hold
+     - 27.2 ps
+     - 34.4 ps
+     - 21.5 ps
+
+The lane bench reads the tree-to-latch margins against ck8. They belong to
+ck8l now, and its figures are off by the lag until it reads ck8l.
+
+4.8 Lane after the changes
+--------------------------
+
+The table gives the lane's figures at each corner after 3.7 and 4.5 to 4.7
+(``benches/lane.py --no-block-runs``, run folders ``build/runs/core/lane2_*``).
+The tree-to-latch margins are read against ck8l from the same waveforms,
+with ck8l saved as well. Against ck8, as the lane bench reads them today,
+they are 41.3 and 77.9 ps (ss), 65.6 and 54.8 ps (tt), and 78.9 and 42.1 ps
+(ff).
+
+.. list-table:: Lane figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - PRBS7 errors (bits compared)
+     - 0 (254)
+     - 0 (254)
+     - 0 (254)
+   * - Far-end eye, long channel
+     - 83.4 mV
+     - 76.3 mV
+     - 79.6 mV
+   * - Energy
+     - 1.347 pJ/bit
+     - 1.085 pJ/bit
+     - 1.715 pJ/bit
+   * - Main edge, tap skew
+     - 8.43 ps, 0.57 ps
+     - 11.24 ps, 0.76 ps
+     - 6.61 ps, 0.47 ps
+   * - Latch-to-mux setup, hold
+     - 33.4 ps, 27.1 ps
+     - 25.1 ps, 34.1 ps
+     - 37.9 ps, 21.6 ps
+   * - Tree-to-latch setup, hold (ck8l)
+     - 84.5 ps, 36.0 ps
+     - 66.1 ps, 53.1 ps
+     - 93.1 ps, 28.0 ps
+   * - ck8l behind ck8
+     - 18.8 ps
+     - 24.8 ps
+     - 14.2 ps
+
+The energy at tt rose from 1.09 to 1.35 pJ/bit: 3.1 mA more in the taps
+and 3 mA more in the clock buffers. The delay stages could run at 0.5 mA
+with larger loads, and the first buffer at 2 mA, for about 1 mA less. That
+was not tried.
 
 5. Output stage and replica
 ===========================
@@ -198,8 +466,8 @@ de-emphasis at post code 0 at tt. Smaller switches trade it against the unit
 current (4 fins a tail fin: 3.1% current error, -0.09 dB). The choice waits
 for the blocks bench's de-emphasis rows.
 
-5.8 Swing search at the range end at the slow corner (open)
------------------------------------------------------------
+5.8 Swing search at the range end at the slow corner
+----------------------------------------------------
 
 At ss and 100 C the swing search ends at code 127 with ZQ at 0.442 V against
 VREF 0.450 V (lane, ss_0v665_100c). vbndrv reaches 0.655 V under a 0.665 V
@@ -208,8 +476,96 @@ VDD at that corner. Raising the DAC's unit current by 9% moved the typical
 code from 62 to 52 and the fast code from 20 to 13, but the slow corner still
 ended at 127, so the change was taken back. The tails need a lower current
 density (more fins a unit) in the output stage, the replica and the bias
-together. The lane still sends PRBS7 with no error at ss on code 127, with a
-69.6 mV eye. The item stays on the pending list.
+together. The lane still sent PRBS7 with no error at ss on code 127, with a
+69.6 mV eye. The lower current density of 5.9 and the DAC's 60-unit fixed
+leg of 3.9 brought the code back inside the range.
+
+5.9 Unit tails in triode behind the real bias
+---------------------------------------------
+
+With 10-fin units at 25 uA a fin, vbndrv reached 0.65 V at ss (swing code
+127) and the tails sat at a Vds of 0.20 V with gm/gds of 0.5 to 0.6. The low
+side's branches read 0.47 kohm with the taps at zero and 0.12 kohm at the
+long preset's transition bit, and the output resistance 45.1 ohm
+(``try_ss``, old design). The units are now 40 fins at 6.25 uA a fin (Vgs
+near 0.31 V at ss), the bias diode 8 fins and the replica tail scaled with
+them. The main tails hold gm/gds of 8.2 at ss and 100 C, 13.5 at ss and 0 C,
+20 to 27 at tt and 29 to 35 at ff, at Vds of 191 to 323 mV. The code
+switches stay at 120 fins a unit, 3 switch fins a tail fin, because their
+drop matters less under a saturated tail.
+
+5.10 Tap branches still below 2 kohm (open)
+-------------------------------------------
+
+With the tails saturated the branch impedance is set by the main pair. It
+carries 13 uA a fin at a Vds of 0.23 V, where its gm/gds is only 3.3, so a
+side presents about (1 + 3.3) times the tails' 137 ohm, 0.7 kohm at ss with
+the taps at zero. At the long preset's transition bit the low pad falls to
+0.35 to 0.37 V and the branches present 0.21 kohm at ss and 100 C, 0.30 kohm
+at ss and 0 C and 0.33 to 0.39 kohm at tt and ff. A 900-fin main pair
+raised the taps-at-zero figure only from 0.71 to 0.86 kohm, at 50% more load
+on the main pre-driver, and was not kept. A cascode has no headroom under a
+0.36 V pad, and on these devices two stacked devices at 0.1 V each give less
+than one at 0.2 V. The output resistance still reads 47.3 to 50.4 ohm over
+every preset, side, data state, corner and temperature end, because the
+termination is calibrated to 50 ohm and the branches at the steady bits sit
+near 0.7 kohm. The 2 kohm rule stays on the pending list.
+
+5.11 Mirror amplifiers starved by the lower vbndrv
+--------------------------------------------------
+
+The replica's two amplifiers take their tail current from vbndrv. At the new
+tail density that current fell fourfold, the mirror amplifier left 16 mV
+between rd and md, and the mirror ratio read -3.3% at ss (``repB_ss``). The
+amplifier tails are now 4 and 8 fins, and the mirror ratio is within 0.17 to
+0.44% at every corner and temperature end. The replica-to-output ratio,
+behind the real pre-drivers and bias, is within 0.002 to 0.16%.
+
+5.12 Off code switches lifted the de-emphasis at post code 0
+------------------------------------------------------------
+
+At 100 C the off post units' slvt switches leaked about 0.35% of the main
+tap, so the transition bit at post code 0 read 0.03 dB above the steady bit
+at ss (``F2``), and lvt switches still left 0.01 dB at tt and 100 C. The main
+switches are now lvt and the post and pre switches rvt, and the replica's
+switch and off copy follow the main ones. De-emphasis reads 0.00 dB at post
+code 0 and 21.3 to 22.6 dB at code 15, with no reversal, at every corner and
+temperature end.
+
+5.13 Termination step and code buffers
+--------------------------------------
+
+The 2-fin code inverters are now three inverters a bit sized to the bit's
+leg switches (fanout 8, then 4). In a 32 to 31 and a 31 to 32 step the six
+code lines switch within 7.5 ps of each other at ss, 6.7 ps at tt and 6.9 ps
+at ff (``term_step``), against 408 ps before. The differential level still
+dips by 7.4 to 7.8% for about 20 ps while the legs hand over, because for a
+few ps the pads see a code near 63 or 0. A break-before-make order would
+shrink the dip in one direction and grow it in the other, so the buffers are
+left matched.
+
+5.14 Replica mismatch above 2% at ff
+------------------------------------
+
+Sixteen seeds of threshold offset (15 mV / sqrt(nfin)) on the replica pair,
+switch and tail and on the main tap's pair, switch and tail moved the
+replica-to-output ratio by up to 2.08% at ff and 0 C with a 160-fin replica
+tail, against 2% in the swing budget (``F3``). The replica is now 0.15 of the
+main tap (192-fin tail, 1.2 mA) with a 6:5 ZQ mirror, so ZQ still carries an
+eighth of the main tap. The worst departure is now 1.26% at ss, 1.61% at tt
+and 1.91% at ff (``replica_mismatch``, F4).
+
+5.15 Replica sweeps take 12 to 60 s a point
+-------------------------------------------
+
+Plain Newton never converges on the bias and replica, so every operating
+point went through about 600 iterations of gmin stepping (0.4 s each). Going
+straight to source stepping (``option noopiter gminsteps=0``) gives the same
+ZQ within 59 uV in an eighth of the time, 12 s for the 192 codes of a point
+at ss. About one point in a hundred fails that way and is run again on its
+own with the full fallbacks, which made the typical corner take 58 s a point.
+A DC sweep or a smoothed code ramp was no faster, because the iterations per
+point stay above 60 even for quarter-code steps.
 
 6. CMOS tree and kit cells
 ==========================
@@ -236,3 +592,435 @@ The kit flip-flop with its clock low, and four tree cells without flip-flops,
 fail their operating point at ff. The whole lane failed the same way. The lane
 now starts from zero with its supplies ramped in 0.5 ns, as at power-up, and
 releases rst_n at 3 ns, once vbndrv has settled at every corner.
+
+7. Calibration comparator
+=========================
+
+7.1 Latch state leaked into the decision
+----------------------------------------
+
+The first cut drove a NAND SR latch straight from the StrongARM outputs. The
+NAND stack's source node under each input sits at vss or floats with the
+latch's state, so op and on saw different loads, and the comparator read
+high with inn 1 mV above inp at trim code 0 (schematic, tt, probe deck with
+the replica's trim path). One-fin inverters now buffer op and on into a NOR
+latch, so both outputs see the same load whatever was decided before, and
+the flip point at code 0 sits within 0.1 mV of zero at every corner.
+
+7.2 Timestep too small in the first picoseconds of every transient
+------------------------------------------------------------------
+
+The SR latch's operating point is its metastable point, and the first time
+steps resolved it with trapezoidal ringing on the latch and op/on, which
+ended in "Timestep too small" at steps above 5 ps. A nodeset did not hold.
+The bench decks now set the latch with `.ic` on q and qb, and use
+`chgtol=1e-18` (the default charge tolerance is larger than every
+capacitor of the cell) and Gear integration, since the regeneration at
+a rising edge still ran into the same error at ss with 100 ps steps.
+
+7.3 Trim with PMOS shorts gave a code-0 offset above 5 mV
+---------------------------------------------------------
+
+Disabled capacitors first had their bottom plates tied to the drain node by
+PMOS shorts (the bit as a NAND2 supplied from the drain node), so that no
+plate floats. At code 0 one side had one short on and the other two, and
+the comparator read high with inp 5 mV below inn (tt). The bit switches are
+now two PMOS in series to vdd, gated by the inverted magnitude bit and by
+trim5 or its inverse. A disabled plate starts at vdd and follows the drain
+node down, so it never passes a rail and its switch never conducts.
+Switches to vss were ruled out: a disabled plate would be pushed below vss
+and turn its own switch on.
+
+7.4 Trim range short at the slow corner
+--------------------------------------
+
+With a 250 aF unit the sample with no mismatch gave 2.27 mV LSB and 48.9 mV
+full scale at ff, but 2.13 mV and 41.1 mV at ss, where the shift per unit
+of capacitance falls off toward full scale (schematic,
+``benches/comparator.py`` nominal trim runs). A 300 aF unit gives 2.62 mV
+LSB and 43.7 mV at ss (``signoff sim`` of bench ``comparator``), still
+short of 45 mV. A larger unit alone would push the fast corner's first step
+above 3 mV. A fixed base capacitance on dp and dn, with a larger unit, should
+straighten the trim and was the next step planned. The cause lay elsewhere,
+and 7.6 gives the fix.
+
+7.5 Bench time
+--------------
+
+A decision is a two-period transient from a fresh operating point, about
+1 s of one core with the cell, the trim path and the kit flip-flop. Most of
+it is the BSIM-CMG load (about 7 us a device a Newton iteration) and the
+operating point, which needs gmin stepping (about 500 iterations). With
+32 seeds of 25 decisions and the 85 decisions of the trim steps the bench
+takes about 13 minutes a corner, against a plan of 5. A single transient
+with `stop when` and `resume`, altering the input between decisions, ran
+at 0.6 s a decision and decides in steady state, but hit "Timestep too
+small" on the altered source at tt and was not finished.
+
+7.6 Trim steps set by the switches and the plate wiring, not the capacitors
+---------------------------------------------------------------------------
+
+The falling shift per unit capacitance of 7.4 came from the trim cells, not
+from the drain node. Flip points of the sample with no mismatch at codes 1,
+2, 4, 8 and 16 (schematic, ss, nominal trim runs of ``benches/comparator.py``
+with variant cells, run folders under ``build/runs/comparator2/variants``)
+gave these shifts, each against binary weights of 1 to 16:
+
+- 300 aF unit, original switch stacks (one fin for up to 2.4 fF), plates reset
+  in precharge: 1.87, 3.55, 5.16, 6.21 and 19.1 mV, full scale 40.4 mV. The
+  two series one-fin PMOS do not charge 1.2 and 2.4 fF within the
+  integration, so bits 2 and 3 fall far short.
+- 100 aF unit, stacks of 2^k fins, one-fin reset: 0.27, 2.03, 7.62, 20.4
+  and 42.4 mV, with 0.84 mV at code 0. With the reset also of 2^k fins:
+  0.35, 1.45, 4.49, 11.2 and 23.3 mV. Now the small bits fall short, because
+  every plate carries the same 0.15 fF of wire, comparable to their
+  capacitors, and a disabled small bit still loads its drain through it.
+- Each bit as 2^k unit cells (a unit capacitor, a one-fin stack and 0.15 fF
+  of wire a cell, drawn as one cell of 2^k times each), 300 aF: 1.72, 3.40,
+  6.80, 13.4 and 25.7 mV without the plate reset, 1.25, 2.50, 5.00, 9.92 and
+  19.1 mV with it. Both are binary, with about 14% compression at full scale.
+
+The cell now has the unit-cell bits with the reset of 7.7. With a 460 aF
+unit the range at ff was 45.0 mV, so the unit was raised to 540 aF. The
+inverter that drives cki and the new reset clock ckr went from 2 and 1 fins
+to 4 and 2. The largest step and the smaller full scale of the sample with
+no mismatch, from ``signoff sim signoff/zardo.toml comparator`` (run folders
+under ``build/runs/comparator2``), are:
+
+=====================  ========  ==========  ===================
+Condition              LSB (mV)  Range (mV)  Run folder
+=====================  ========  ==========  ===================
+ss_0v665_100c          2.375     57.9        signoff_ss
+tt_0v700_25c           2.475     59.2        signoff_tt
+ff_0v735_0c            2.275     53.4        signoff_ff
+tt_0v700_25c, 0 C      2.525     59.9        signoff_tt_0c
+tt_0v700_25c, 100 C    2.325     55.5        signoff_tt_100c
+=====================  ========  ==========  ===================
+
+The worst residual offset after trim of the 32 seeds is 2.13 mV at ss
+(limit 8 mV), and the worst offset before trim 23.0 mV.
+
+7.7 A decision carried the history of earlier ones
+--------------------------------------------------
+
+A disabled plate floats, and its voltage at a decision depends on the
+decisions and codes before it. With the original cell, seed 1002 at ss read
+a residual of -1.13 mV when decided at the first clock edge after the
+operating point and -1.28 mV at the second (schematic, light bench, run
+folders ``fast_ss_try`` and ``seed_ss_0v665_100c_two`` under
+``build/runs/comparator2``), against -1.33 mV from the bench of 7.5
+(``reference/ref_ss.jsonl`` there). Every plate is now pulled to vdd by a
+PMOS on ckr while ck is low (a fin a unit cell, so a bit's reset kick scales
+with its capacitor and the bits stay binary). Six seeds at ss then read the
+same raw offset, code and residual at the first and the second edge
+(``build/runs/comparator2/check_ss_1p.jsonl`` and ``check_ss_2p.jsonl``),
+and the operating point has no floating plate left.
+
+7.8 Bench time
+--------------
+
+A decision is now a 1.5 ns transient from the precharged operating point,
+read 1 ns after the first rising edge, which 7.7 allows. The flip-flop load
+is replaced by the two 3-fin gates behind its D pin. Each run takes the
+operating point of the sample with no mismatch as a nodeset with its code's
+trim nodes set. An op at a code other than the nodeset's needed dynamic gmin
+stepping (about 650 iterations, against 8), so each trim-search decision at
+a new code is a run of its own. The searches were shortened: raw offset 10
+steps over +/-80 mV (156 uV bracket), residual 7 steps over +/-3.2 mV (50 uV,
+with the whole range searched again when it ends at a bracket's edge), and
+the trim steps' searches bracketed by the flip point at code 0. A seed takes
+23 decisions in seven runs. The bench took 280 s of one core at ss,
+277 s at tt and 296 s at ff, and 268 s and 248 s at tt's process at 0
+and 100 C (the ``signoff sim`` runs of 7.6, each beside another bench on a
+machine shared with other work), against about 17 minutes at ss before.
+
+Two faster ideas failed. A transient started from a saved operating point
+(``.ic`` of every node and ``uic``) left vmid and the tail settling for about
+2 ns, and moved the raw offset of seed 1001 by 0.16 mV (ss, run folders
+``build/runs/comparator2/uic_*``), so every decision keeps its own op. The
+difference of op and on at a fixed time after the edge is no measure of the
+offset: at tt it has a gain of 3.7 at 40 ps and is saturated at 60 ps for a
+0.2 mV input (``build/runs/comparator2/lin_tt.txt``), so the flip points
+still come from bisection.
+
+7.9 Timestep too small on ck
+----------------------------
+
+Runs stopped now and then with "Timestep too small ... trouble with node ck"
+during the rising clock edge. A charge tolerance of 1e-14 to 1e-17, itl4 =
+40, relaxed vntol and abstol, trapezoidal integration and a resistor-driven
+ck all failed the same way. A 1 fF load on ckb removed it on the deck tried,
+which points at the clock inverter as ckb swings past a rail, but the cell
+was left alone. The bench now uses a 10 ps print step, which cleared the
+three decks that had failed with 1 ps, and runs a control block again with
+a 90, 110 or 80 ps maximum step if it still stalls. Blocks are short (at
+most 11 decisions), so a repeat costs little: the runs of 7.6 repeated 3
+of 232 ngspice runs at ss, 1 at 0 C and 2 at 100 C.
+
+7.10 Check of the fast bench against the bisection of 7.5
+---------------------------------------------------------
+
+The bench of 7.5 (a fresh operating point and two clock periods a decision,
+the kit flip-flop as load, 11 and 8 bisection steps) was run on the final
+cell for seeds 1001 to 1006 at ss (``build/runs/comparator2/reference``,
+with the 10 ps print step and the repeat of 7.9 added, since it stalled on
+seed 1001 at 1 ps). The fast bench's figures are from the ss run of 7.6.
+Both found the same code on every seed.
+
+=====  ================  ================  =================  =================
+Seed   Raw, fast (mV)    Raw, slow (mV)    Residual, fast     Residual, slow
+=====  ================  ================  =================  =================
+1001   -1.48             -1.52             -1.425             -1.425
+1002   -13.05            -13.01            -1.175             -1.225
+1003   -0.55             -0.51             -0.475             -0.475
+1004   -8.67             -8.63             -1.675             -1.725
+1005   +15.55            +15.51            +1.375             +1.425
+1006   -7.58             -7.54             -0.775             -0.775
+=====  ================  ================  =================  =================
+
+The largest difference is 0.05 mV, one step of either search.
+
+7.11 Comparator points for the blocks bench
+-------------------------------------------
+
+``comparator_points`` gives the offset and mean trim step of the sample with
+no mismatch at each temperature and supply. Each point is two short runs
+(code 0 within +/-0.8 mV to 0.1 mV, code +31 within 36 to 76 mV to 0.63 mV),
+with ``option temp`` and ``alter vdd`` in the control block. It took 39 s of
+one core for the 10 points at tt (one repeat of 7.9) and 33 s for the 9 at
+ss, against a plan of 20 s. The offset read -0.05 mV, the middle of its
+0.1 mV bracket, at every point. The mean step, code 0 to +31, is:
+
+============  ================  ================  ================
+Temperature   tt, 0.665 V       tt, 0.700 V       tt, 0.735 V
+============  ================  ================  ================
+0 C           1.855             1.936             2.017
+50 C          1.795             1.875             1.956
+100 C         1.714             1.795             1.855
+============  ================  ================  ================
+
+At ss (0.632, 0.665 and 0.698 V) it is 1.896, 1.996 and 2.097 mV at 0 C,
+1.855, 1.956 and 2.037 mV at 50 C, and 1.795, 1.875 and 1.936 mV at 100 C,
+and at tt's own point (25 C, 0.700 V) 1.916 mV (``build/runs/comparator2/
+points_tt.txt`` and ``points_ss.txt``).
+
+8. Logic
+========
+
+The logic's figures come from its cocotb bench on the behavioural plant
+(``model/zardo/plant.py``), not from transistors. Runs are those of
+``benches/logic.py`` in ``build/runs/logic/bench/PLANT`` with the plant sets
+``tests/cases/logic_*.json``.
+
+8.1 Outputs unknown with reset held from time zero
+--------------------------------------------------
+
+The first cocotb top gave rst_n the value 0 in its declaration. The
+asynchronous resets then saw no falling edge, and every output of
+zardo_digital was still unknown after 100 ns of reset (bringup case, tt set).
+Both the cocotb top and the Icarus reset test now leave rst_n unknown until
+the test drives it low, as at power-up. The reset test was checked against a
+copy of the RTL with the reset of ``selcur`` removed: it counted 52 unknown
+outputs and failed.
+
+8.2 Step time-out one unit long
+-------------------------------
+
+The sequencer compared its cycle count with ``{timeout, 4'hF}``, so the reset
+value of 16 fired after 272 ckcal cycles instead of 256. With the comparator
+stuck, the step failed 2161 ns after its first comparison against 2048 ns.
+The count is now compared with ``{timeout, 4'h0}`` and the stuck cases fail
+after 2041 ns in each of the three steps (stuck_high, stuck_low).
+
+8.3 Stuck comparator and code out of range looked alike
+-------------------------------------------------------
+
+Both end a search at a range end with the comparator unchanged, but a stuck
+comparator must end in the step's time-out. A search that ends at a range end
+is now followed by one comparison at that code with the trim pushed 31 steps
+against the decision. A comparator that switches then is working, and the
+step stops with a range failure. One that does not is taken as stalled, and
+the step searches again until its time-out. The trim step has no such check,
+because the offset lies well inside the trim range, so a trim search that
+ends at full magnitude always searches again. With ZQ 20 mV past VREF at
+either end of the swing range the swing step stops with a range failure,
+with ZQ 150 mV past it the swing step times out (vref_range, tt set).
+
+8.4 Tracking dead bands
+-----------------------
+
+The dead bands were chosen on the fast-corner set (trim LSB 1.5 mV, swing LSB
+1.17%, termination LSB 1.57%) by sweeping VREF and the termination target
+over one LSB in tenths, 1.5 us of settling and 3 us of watch each, with the
+band written through the register port. With no band every code moved about
+47 times in 3 us. With a swing band of one trim step the swing code dithered
+at 7 of the 11 positions (a 3 mV band against a 5.4 mV step), and with two
+steps it held at all of them. One termination step held at every position.
+On the slow-corner set (trim LSB 3 mV) one step held both. The defaults are
+one step for termination and two for swing. These sweeps were a probe outside
+the bench. The bench's dither case runs the same sweep at the defaults and
+finds no move at 0.9 LSB in 12 us nor at any tenth.
+
+8.5 Slow-corner plant set out of range after a supply drop
+----------------------------------------------------------
+
+The first slow-corner set worked its replica at 1.3 times the nominal
+current. At 100 C its swing code was 116, and the 5% supply drop (10% of
+current in that set) needed about 134, past the top code, so the swing
+settled 4.9% low at code 127. The set now works at 1.2 times nominal (code
+102, 122 after the drop). This is a limit of the test plant, and the same
+range question stands open for the transistor DAC (pending item
+``swing_code_range``).
+
+8.6 Tap limits of the presets
+-----------------------------
+
+The main DAC is 32 units and a preset may hold at most 48 units in all, but
+the short preset's reset value has 40 main units. The register block refuses
+any preset write above 48 units and does not cap the main field at 32, so
+the short preset as specified can be held. Whether the main tap may exceed 32
+units is open.
+
+9. Link model
+=============
+
+The link model (``model/zardo/link.py``) takes its driver from one block run
+at the corner (``benches/decks/link_driver.sp`` through
+``benches/link_runs.py``): the unit current from the far-end dc step with the
+main tap at 32 units, the small-signal resistance and capacitance of each pad
+from an ac run of the biased stage, and the 20-80% edge of the main pair's
+current from one rise and one fall. The driver figures below are schematic
+figures. Eyes, bounds and presets are model figures.
+
+9.1 Driver operating points settled on a balanced latch
+-------------------------------------------------------
+
+The first ``link_driver`` run put both main pre-driver outputs at 0.472 V and
+the two far-end levels within 2.5 mV of each other, against about 380 mV
+(schematic, tt). The clock was static in the operating point, so the latch
+that the mux selects was in hold, and its regeneration pair settled on its
+balanced state. The deck now holds both clock inputs at mid swing in the
+operating points of its dc and ac runs (the dc value of the clock sources), so
+both latches pass the bit and the mux output is whole. The transient starts
+from its own operating point and resolves at the first clock edge, well
+before the measured rise.
+
+9.2 Short-channel eye short of 200 mV with 32 main units
+--------------------------------------------------------
+
+Training at tt sets the short preset to main 32, post 4, pre 0, which opens
+168.0 mV by 0.65 UI at tt, 152.8 mV at ss and 172.4 mV at ff, against 200 mV
+(model, ``make training`` and ``benches/link_runs.py`` at each corner with
+its own calibrated codes). The search is a steepest ascent over the 26
+neighbours of a preset. An exhaustive run over all 2,120 legal presets, on
+an earlier tt driver, found the same preset as the search. The R5 bound
+(alternating pattern, all 48 units) is 239.6 mV at tt, 234.2 mV at ss and
+245.5 mV at ff, so the bound holds but no legal preset comes near it. The
+units that a preset adds sit on the post and pre taps, which subtract on
+runs of equal bits, so the isolated bit after a run closes the 0.65 UI window
+first.
+
+Three attempts were made on the model with the same drivers:
+
+1. The corner's own training. At ss main 32, post 5 opens 163.3 mV and at
+   ff main 32, post 5, pre 1 opens 177.2 mV.
+2. A smaller TX node. With 150 fF instead of the measured 214 fF (tt) and
+   236 fF (ss) the trained eye is 180.0 mV at tt and 174.2 mV at ss. The TX
+   node is not what limits the eye.
+3. The main tap above 32 units, within 48 in all, which the present preset
+   rules forbid (the main DAC itself has 63 codes). The search then takes
+   main 41 to 43 and post 5 to 7 and opens 224.8 mV at tt, 212.1 mV at ss
+   and 233.3 mV at ff.
+
+The row can be met by letting the short preset's main tap reach about 43
+units (48 in all). On an earlier ss driver, whose swing search ended at code
+127 with 239 uA a unit, the same search reached 191.7 mV, and 201.6 mV only
+with a TX node of 180 fF, so the margin at ss rests on the swing range of
+design notes 5.8.
+
+The plan's own fix for the short channel (design review R5) adds tap units
+on top of the 32 main units, up to 48 in all, and the main DAC's 6-bit code
+reaches past 32 units. Training now lets the main tap run to 48 units within
+the 48 in all. At tt, on the codes that the logic finds on the fitted plant,
+it sets the short preset to main 43, post 5, pre 0 (224.8 mV by 0.65 UI) and
+the long preset to main 34, post 14, pre 0 (88.8 mV by 0.45 UI, model,
+``make training``). Both are the reset values of the logic's LONG and SHORT
+registers.
+
+9.3 TX node above 180 fF, mostly on the conducting side (open)
+--------------------------------------------------------------
+
+The pad capacitance of the biased stage, Im(Y)/w at 8 GHz with both pads
+driven differentially, is 214 fF at tt, 236 fF at ss and 196 fF at ff,
+against 180 fF at ss (schematic, ``link_driver``). The side whose pair
+conducts shows 242 to 274 fF and the other side 153 to 206 fF, because the
+conducting pair reflects its common source, loaded by the code switches, onto
+the pad (design notes 5.7). The model takes the mean of the two sides. The
+small-signal resistance differs the same way, 48.1 against 49.9 ohm at tt
+and 44.0 against 49.8 ohm at ss.
+
+9.4 Pulse responses alias at sharp corners
+------------------------------------------
+
+The pulse response is the continuous spectrum of one UI of current through
+the edge filter and the transimpedance, sampled at UI/40. A response with a
+kink (no edge and a single pole of 5 ps) aliases to about 3% of its height
+next to the kink, which first failed the bathtub and training tests, whose
+drivers had 0.5 and 1 ps poles. Those tests now use poles of 3 to 5 ps and
+read away from the kinks. Every measured driver has an edge of at least 4 ps,
+whose Gaussian filter leaves nothing to alias on that grid.
+
+9.5 Model eye 15% above the lane at ss with one unit current
+------------------------------------------------------------
+
+With one unit current for every tap, the model's long eye at ss was 79.7 mV
+against 69.6 mV from the lane's waveform on the same cells (+14.6%; lane
+``build/runs/model/lane_ss``, eye re-measured on a grid of UI/40). With the
+long preset on, runs of equal bits reached the level of 15.1 units instead of
+16 (schematic, ``link_driver`` on the lane's cells), so the post and pre
+units carried 5.7% more than the main units there. The deck now also takes
+those runs, and the model scales the post and pre units to match them, which
+brings the model to 77.3 mV (+11.0%). At tt the model gives 79.3 mV against
+77.1 mV from the lane on the same cells (+2.9%, 1.7 mV rms between the two
+waveforms). The rest of the ss gap is a slow wander of about 5 mV with the
+data runs and isolated bits 5 to 7 mV lower in the lane, which the linear
+model does not hold. An isolated bit of the deck's own tap current carries
+99.7% of a UI of step current at ss, so the pre-driver is not the cause.
+
+10. Blocks and lane benches
+===========================
+
+10.1 Replica sweeps as DC sweeps did not converge
+-------------------------------------------------
+
+The plant fit needs ZQ against code at nine temperatures and supplies. A DC
+sweep of one control voltage, decoded into the code lines by behavioural
+sources, was tried so that each code would start from the last. The first
+code step already failed dynamic and true gmin stepping, source stepping and
+the transient operating point, because the replica's two amplifier loops and
+the start-up device leave plain Newton no way from one code to the next
+(``benches/tx.py``, tt, run folder ``build/runs/me/sweepsdc_tt_0v700_25c``).
+Each code is an operating point of its own again. The bench runs the codes
+that the fit and the comparison with the transistor replica need: every
+eighth code at the centre point and the corner's own, every fourth code
+within 16 codes of the centre's crossing at the nine drift points, and every
+code within 8 codes of the corner's own crossing.
+
+10.2 Eye window rounded to the time grid
+----------------------------------------
+
+On the UI/64 grid the 0.45 UI window held 0.4375 UI, so the eye read about
+2.4% high, and the first UI's window was cut at the start of the compared
+bits. The eye now refuses a grid on which its window is not whole and wants a
+UI of waveform beyond both ends. The lane resamples on UI/80 and the model
+on UI/40, on which both the 0.45 and 0.65 UI windows are whole. Unit tests
+hold a raised-cosine eye of known height, 2 A cos(0.225 pi), and a dip
+before the start that halves the eye.
+
+10.3 Short-preset limit in the driver runs
+------------------------------------------
+
+The first blocks run stopped with "preset short exceeds 32/15/7 units": the
+driver runs refused a main tap above 32 units, which the short preset needs
+(9.2). The check now holds post and pre to their DACs and the three taps to
+48 units in all.

@@ -160,6 +160,64 @@ def test_eye_worst_half(first, second):
     assert measured.one_low == pytest.approx(0.5 * A, abs=1e-12)
 
 
+def raised_cosine(levels, samples):
+    """Level j held at the centre of UI j, with a raised-cosine move between
+    neighbouring centres, sampled `samples` times a UI from the first centre."""
+    levels = np.asarray(levels, dtype=float)
+    position = np.arange((levels.size - 1) * samples + 1) / samples
+    index = np.minimum(np.floor(position).astype(int), levels.size - 2)
+    fraction = position - index
+    shape = (1 - np.cos(np.pi * fraction)) / 2
+    return (position + 0.5) * UI, levels[index] + (levels[index + 1] - levels[index]) * shape
+
+
+def test_eye_raised_cosine_known_height():
+    # A '1' next to a '0' has fallen to A cos(pi d) at d UI from its centre, so
+    # the 0.45 UI eye is 2 A cos(0.225 pi). A window rounded to 0.4375 UI
+    # would read 2.5% high.
+    t, v = raised_cosine(A * signed(BITS), 80)
+    known = 2 * A * np.cos(0.225 * np.pi)
+    height, phase = measure.eye_height(t, v, UI, START, STOP, 0.45, MEASURED)
+    assert height == pytest.approx(known, abs=1e-9)
+    assert known == pytest.approx(0.152081, abs=1e-6)
+    assert phase == pytest.approx(0.5 * UI, abs=1e-6 * UI)
+
+
+def test_eye_window_not_whole_on_grid():
+    # On UI/64 the 0.45 UI window would hold 0.4375 UI and read high
+    symbols = signed(BITS)
+    t, v = raised_cosine(A * symbols, 64)
+    with pytest.raises(ValueError, match="not whole"):
+        measure.eye_height(t, v, UI, START, STOP, 0.45, MEASURED)
+    assert measure.eye_height(t, v, UI, START, STOP, 0.5, MEASURED)[0] > 0
+
+
+def test_eye_first_window_taken_whole():
+    # Centres at 0.1 UI, so UI 0's 0.85 UI window starts 0.325 UI before
+    # `start`. A dip to zero there halves the eye.
+    t, v = nrz(A * signed(BITS), 0.25, delay_ui=-0.4)
+    first_one = int(np.argmax(MEASURED == 1))
+    start = START + first_one * UI
+    stop = start + 100 * UI
+    bits = MEASURED[first_one:first_one + 100]
+    clean = measure.eye(t, v, UI, start, stop, 0.85, bits)
+    assert clean.height == pytest.approx(1.2 * A, abs=1e-9)
+    assert clean.phase == pytest.approx(0.1 * UI, abs=1e-6 * UI)
+    dipped = v.copy()
+    dipped[np.argmin(np.abs(t - (start - 0.05 * UI)))] = 0.0
+    measured = measure.eye(t, dipped, UI, start, stop, 0.85, bits)
+    assert measured.one_low == pytest.approx(0.0, abs=1e-12)
+    assert measured.height == pytest.approx(0.6 * A, abs=1e-9)
+
+
+def test_eye_needs_a_ui_either_side():
+    t, v = nrz(A * signed(BITS), 0.25)
+    with pytest.raises(ValueError, match="outside"):
+        measure.eye_height(t, v, UI, 0.5 * UI, 100.5 * UI, 0.45, BITS[:100])
+    with pytest.raises(ValueError, match="outside"):
+        measure.eye_height(t, v, UI, 34.5 * UI, 134.5 * UI, 0.45, BITS[34:134])
+
+
 def test_eye_bad_input():
     t, v = nrz(A * signed(BITS), 0.25)
     broken = v.copy()

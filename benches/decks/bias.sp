@@ -26,7 +26,7 @@ xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd 0 z
 * ------------------------------------------------------------------------------
 * Loads: driver and replica tails, core tails, bias lines
 * ------------------------------------------------------------------------------
-Ndrvld ddrv   vbndrv  0 0 nmos_slvt l=20n nfin=1000
+Ndrvld ddrv   vbndrv  0 0 nmos_slvt l=20n nfin=4000
 Vddrv  ddrv   0  0.3
 Ncorld dcore  vbncore 0 0 nmos_slvt l=20n nfin=600
 Vdcore dcore  0  0.2

@@ -5,24 +5,27 @@
 * A settling time is measured from the select edge to the last time the net
 * is outside its band around the value at the end of the window.
 
-.param term_code = 32
-* zq sits near VREF at tt with vbn_scale 1.1
-.param vbn_scale = 1.1
 .param edge = 30p
 
 * ------------------------------------------------------------------------------
-* Supply, bias and codes
+* Supply, bias and codes (term0..5 and swing0..6 come in as deck parameters)
 * ------------------------------------------------------------------------------
 Vdd     vdd     0       {vdd}
-Iref    vdd     vbn     {250u*vbn_scale}
-Nref    vbn     vbn     0     0    nmos_slvt l=20n nfin=10
-
-Vt5     term5   0       {vdd*(floor(term_code/32) - 2*floor(term_code/64))}
-Vt4     term4   0       {vdd*(floor(term_code/16) - 2*floor(term_code/32))}
-Vt3     term3   0       {vdd*(floor(term_code/8)  - 2*floor(term_code/16))}
-Vt2     term2   0       {vdd*(floor(term_code/4)  - 2*floor(term_code/8))}
-Vt1     term1   0       {vdd*(floor(term_code/2)  - 2*floor(term_code/4))}
-Vt0     term0   0       {vdd*(term_code           - 2*floor(term_code/2))}
+Ven     en      vdd     0
+Vt5     term5   0       {vdd*term5}
+Vt4     term4   0       {vdd*term4}
+Vt3     term3   0       {vdd*term3}
+Vt2     term2   0       {vdd*term2}
+Vt1     term1   0       {vdd*term1}
+Vt0     term0   0       {vdd*term0}
+Vs6     swing6  0       {vdd*swing6}
+Vs5     swing5  0       {vdd*swing5}
+Vs4     swing4  0       {vdd*swing4}
+Vs3     swing3  0       {vdd*swing3}
+Vs2     swing2  0       {vdd*swing2}
+Vs1     swing1  0       {vdd*swing1}
+Vs0     swing0  0       {vdd*swing0}
+Xbias   swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbn vdd 0 zardo_bias
 
 * ------------------------------------------------------------------------------
 * Select sequence
@@ -39,17 +42,17 @@ Vcur    selcur  0       pwl(0 0 20n 0 {20n+edge} {vdd} 36n {vdd} {36n+edge} 0
 * Bench parts
 * ------------------------------------------------------------------------------
 Rcal    zq      0       450
-Cpad    zq      0       150f                            $ ZQ pad
+Cpad    zq      0       {150f*cscale}                   $ ZQ pad
 Vref    vrefsrc 0       0.450
 Rref    vrefsrc vref    1k
-Ccmpp   cmpp    0       5f
-Ccmpn   cmpn    0       5f
+
+* The comparator loads the mux, held in precharge: its clocked kickback is in the lane
+Vcmpck  cmpck   0       0
+Vtrim5  trim5   0       0
+Xcmp    cmpp cmpn cmpck trim5 0 0 0 0 0 cmpout vdd 0 zardo_comparator
 
 Xrep    term5 term4 term3 term2 term1 term0 selterm selcur seltrim zq vref cmpp cmpn
 +       vbn vdd 0 zardo_replica
-
-* The reference diode also has a solution near 2.6 V at ss
-.nodeset v(vbn)=0.5
 
 .control
 * A 10 ps maximum step stops some select edges with "Timestep too small"

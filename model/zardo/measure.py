@@ -204,15 +204,17 @@ def eye(t, v, ui, start, stop, window_ui, bits=None):
         raise ValueError(f"eye from {start:.6g} s to {stop:.6g} s is shorter than one UI ({ui:.6g} s)")
     if abs(span - count) > 1e-6:
         raise ValueError(f"eye from {start:.6g} s to {stop:.6g} s holds {span:.6f} UI, not a whole number")
-    _inside(t, start, stop, "eye")
+    # Every window whole: a centre lies within a UI of its UI's start, so the
+    # waveform must run one UI beyond both ends
+    _inside(t, start - ui, stop + ui, "eye with a UI either side")
     if bits is not None:
         bits = _bits(bits, "bits")
         if bits.size != count:
             raise ValueError(f"{bits.size} bits given for {count} UIs")
         decided = bits.astype(bool)
 
-    # Samples and their phases
-    selected = (t >= start - PHASE_RESOLUTION * ui) & (t < stop - PHASE_RESOLUTION * ui)
+    # Samples and their phases, on a grid on which the window is whole
+    selected = (t >= start - ui) & (t <= stop + ui)
     position = (t[selected] - start) / ui
     values = v[selected]
     ticks = int(round(1 / PHASE_RESOLUTION))
@@ -220,6 +222,13 @@ def eye(t, v, ui, start, stop, window_ui, bits=None):
     if phases.size > MAX_PHASES:
         raise ValueError(f"waveform holds {phases.size} sampling phases a UI (limit {MAX_PHASES}); "
                          f"resample it onto an even grid first")
+    steps = phases.size
+    spacing = np.diff(np.concatenate((phases, [phases[0] + 1.0])))
+    if np.any(np.abs(spacing - 1.0 / steps) > 1e-6):
+        raise ValueError(f"waveform's {steps} sampling phases a UI are not evenly spaced; resample it first")
+    if abs(window_ui * steps / 2 - round(window_ui * steps / 2)) > 1e-6:
+        raise ValueError(f"a {window_ui} UI window is not whole on a grid of UI/{steps}: "
+                         f"half of it is {window_ui * steps / 2:.4f} steps")
     if bits is None:
         centres = phases
     else:

@@ -56,18 +56,17 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
-def design_netlist(behavioural=False):
-    """Every block of circuits/ (or its behavioural views), for runs outside signoff."""
-    files = sorted((ROOT / "circuits" / ("behavioural" if behavioural else "")).glob("zardo_*.sp"))
+def design_netlist():
+    """Every block of circuits/, for runs outside signoff."""
+    files = sorted((ROOT / "circuits").glob("zardo_*.sp"))
     return "\n".join(path.read_text() for path in files if path.name != "zardo_tx.sp")
 
 
 class Setup:
     """Where a run's header and cells come from, and the corner it stands for."""
 
-    def __init__(self, corner=None, circuits=True, behavioural=False):
+    def __init__(self, corner=None, circuits=True):
         self.circuits = circuits
-        self.behavioural = behavioural
         self.under_signoff = "SIGNOFF_HEADER" in os.environ and corner is None
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -90,7 +89,7 @@ class Setup:
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = folder / "header.spice", folder / "cells.spice"
         header.write_text(f"* {self.corner}\n" + corner_header(self.corner))
-        netlist.write_text("* cells\n" + (design_netlist(self.behavioural) if self.circuits else ""))
+        netlist.write_text("* cells\n" + (design_netlist() if self.circuits else ""))
         return header, netlist
 
 
@@ -109,13 +108,25 @@ def _environment(folder):
     return environment
 
 
-def run(body, folder, name, setup, includes=(), minutes=30):
-    """Run one deck and return its log text. Any error raises SimulationError."""
+def code_params(name, value, width):
+    """Deck parameters NAMEk (0 or 1) for each bit of a code, most significant first."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+        raise ValueError(f"{name} code {value!r} does not fit {width} bits")
+    return {f"{name}{bit}": int(value) >> bit & 1 for bit in reversed(range(width))}
+
+
+def run(body, folder, name, setup, includes=(), minutes=30, params=None):
+    """Run one deck and return its log text. Any error raises SimulationError.
+
+    params become .param lines ahead of the body, so a deck body can read
+    codes and conditions as {name}.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = setup.files(folder)
     lines = [f"* {name} at {setup.corner}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in includes]
+    lines += [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
     log = folder / f"{name}.log"

@@ -1,0 +1,425 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# comparator.py : comparator offset and trim under seeded mismatch
+# ==============================================================================
+"""Comparator bench of ZARDO, run by signoff as the command bench `comparator`.
+
+Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
+
+    build/venv/bin/python benches/comparator.py --corner ss_0v665_100c --out build/runs/comparator/ss
+
+Each seed draws a threshold offset for every device of the comparator. One
+ngspice run searches the trim code as the calibration logic does and finds
+the flip point at code 0, and a second finds it at the code found. The bench
+prints `name = number` lines for figures only and exits non-zero when any
+simulation fails.
+
+A decision is a transient from the precharged operating point with the input
+and code applied, read 1 ns after the first rising clock edge. The trim
+plates are reset in every precharge, so no decision carries the history of
+earlier ones, and the first edge decides as every later one does (a read
+after the second edge gave the same flip points). The operating point of the
+sample with no mismatch is found once. Each run then takes it as a nodeset,
+with the trim nodes set for the run's code, so that its operating points
+converge in a few iterations without gmin stepping.
+
+The trim search is the one of rtl/zardo_cal.sv: the first decision, with both
+inputs on vmid and code 0, sets the sign (a high decision leaves trim5 low),
+then bits 4 to 0 are set in turn and each is kept while the decision matches
+the first one. The logic's checks of the code's neighbours that follow the
+search do not change the code, and are left out.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from zardo import kit, spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+
+SEEDS        = list(range(1001, 1033))      # 32 mismatch samples
+SIGMA_FIN    = 15e-3                        # delvtrand sigma of a one-fin device
+TRIM_BITS    = 6
+MAGNITUDE    = 31
+STOP         = 1.5e-9                       # read 1 ns after the first rising edge
+MAX_STEPS    = (100e-12, 90e-12, 110e-12, 80e-12)   # a run that stalls is run again with the next
+RAW_SPAN     = 80e-3                        # offset search from -80 to +80 mV
+RAW_STEPS    = 10                           # 156 uV bracket
+FINE_SPAN    = 3.2e-3                       # residual search within +/-3.2 mV, one LSB and a margin
+FINE_STEPS   = 7                            # 50 uV bracket
+STEP_SPAN    = 6.4e-3                       # trim steps: a first or last step within 6.4 mV
+STEP_STEPS   = 7
+CELL         = ROOT / "circuits" / "zardo_comparator.sp"
+FIXTURE      = ROOT / "benches" / "decks" / "comparator_mux.sp"
+
+INV = "INVx1_ASAP7_75t_R"
+KIT_SCHEMATIC = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
+
+DEVICE = re.compile(r"^(N\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+.*\bnfin\s*=\s*(\d+)", re.I)
+
+
+def comparator_devices():
+    """(name, nfin) of every transistor in zardo_comparator, in file order."""
+    devices, inside = [], False
+    for line in CELL.read_text().splitlines():
+        word = line.split(maxsplit=1)[0].lower() if line.strip() else ""
+        if word == ".subckt" and line.split()[1] == "zardo_comparator":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif inside:
+            match = DEVICE.match(line)
+            if match:
+                devices.append((match[1].lower(), int(match[2])))
+    if not devices:
+        raise ValueError(f"no devices found in {CELL}")
+    return devices
+
+
+def mismatch(seed, devices):
+    """{device: delvtrand in volts}, sigma 15 mV / sqrt(nfin), from default_rng(seed)."""
+    draw = np.random.default_rng(seed).standard_normal(len(devices))
+    return {name: SIGMA_FIN / np.sqrt(fins) * value for (name, fins), value in zip(devices, draw)}
+
+
+# ------------------------------------------------------------------------------
+# Control blocks
+# ------------------------------------------------------------------------------
+
+def decide(vdd, label):
+    """One decision: a transient from the operating point, out read at its end into vector label."""
+    return [f"tran 10p {STOP:.6g} 0 $maxstep",
+            f"let {label} = v(out)[length(v(out)) - 1] gt {vdd / 2:.6g}"]
+
+
+def set_input(expression):
+    return [f"let half = ({expression}) / 2", "let nhalf = -half",
+            "alter vdp dc = $&half", "alter vdn dc = $&nhalf"]
+
+
+def set_code(code, vdd):
+    lines = []
+    for bit in range(TRIM_BITS):
+        lines.append(f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0:.6g}")
+    return lines
+
+
+def flip_search(name, low, high, steps, vdd):
+    """Bisection on the differential input; prints NAME = flip point and its bracket."""
+    lines = [f"set lo = {low:.9g}", f"set hi = {high:.9g}", f"repeat {steps}",
+             "let mid = ($lo + $hi) / 2"]
+    lines += set_input("mid")
+    lines += decide(vdd, "high")
+    lines += ["if high", 'set hi = "$&mid"', "else", 'set lo = "$&mid"', "end", "destroy all", "end",
+              "let found = ($lo + $hi) / 2", f'echo "{name} = $&found"',
+              f'echo "{name}_low = $lo"', f'echo "{name}_high = $hi"']
+    return lines
+
+
+def trim_search(decide_at):
+    """The logic's search with both inputs on vmid: the sign from the first decision, then bits 4 to 0.
+
+    decide_at(code) is the comparator's decision at that code. A high first
+    decision leaves trim5 low, and each bit is kept while the decision
+    matches the first one.
+    """
+    first = decide_at(0)
+    code = 0 if first else 1 << MAGNITUDE.bit_length()
+    for bit in reversed(range(MAGNITUDE.bit_length())):
+        trial = code | 1 << bit
+        if decide_at(trial) == first:
+            code = trial
+    return code
+
+
+def decision_lines(vdd, name):
+    """One decision with both inputs on vmid, printed as NAME = 1 (out high) or 0."""
+    return set_input("0") + decide(vdd, "high") + [f'echo "{name} = $&high"', "destroy all"]
+
+
+def decision(found, name):
+    if found.get(name) not in (0.0, 1.0):
+        raise spice.SimulationError(f"no decision {name} printed")
+    return found[name] == 1.0
+
+
+def alter_lines(shifts):
+    return [f"alter @{name[0]}.xcmp.{name}[delvtrand] = {value:.6e}" for name, value in shifts.items()]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def fixture(kit_file, guess=""):
+    return f".include {kit_file}\n" + FIXTURE.read_text() + guess
+
+
+def run_control(folder, setup, name, kit_file, control, guess=""):
+    """Run a control block; on "Timestep too small" run it again with another maximum step.
+
+    The kit's BSIM-CMG now and then stalls Newton on ck during the clock
+    edge, at a time that moves with the step.
+    """
+    for attempt, max_step in enumerate(MAX_STEPS):
+        lines = [f"set maxstep = {max_step:.6g}", *control]
+        body = fixture(kit_file, guess) + "\n.control\n" + "\n".join(lines) + "\n.endc\n"
+        try:
+            return spice.values(spice.run(body, folder, name, setup, minutes=10))
+        except spice.SimulationError as failure:
+            if "Timestep too small" not in str(failure) or attempt == len(MAX_STEPS) - 1:
+                raise
+            print(f"{name}: timestep too small at {max_step * 1e12:.0f} ps maximum step, run again",
+                  file=sys.stderr)
+
+
+NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
+TRIM_NODE = re.compile(r"^(?:(trim)|xcmp\.(tb)|xcmp\.([cm][pn]))(\d)$")
+
+
+def node_voltages(log):
+    """{node: volts} of the `print all` after an op, internal device nodes left out."""
+    nodes = {match[1].lower(): float(match[2]) for match in NODE.finditer(log) if "#" not in match[1]}
+    if not {"inp", "inn", "xcmp.dp", "xcmp.dn", "xcmp.op", "xcmp.on"} <= set(nodes):
+        raise spice.SimulationError("the operating point printed no comparator nodes")
+    return nodes
+
+
+def nodeset(nodes, code, vdd):
+    """A .nodeset line from the op at code 0, its trim nodes set for code.
+
+    The code's bits and their inverses are rails, and every plate and stack
+    node sits at or near vdd in precharge. Left at their code-0 values these
+    nodes cost a gmin-stepped op of several hundred iterations.
+    """
+    values = {}
+    for name, value in nodes.items():
+        match = TRIM_NODE.match(name)
+        if match:
+            bit = code >> int(match[4]) & 1
+            value = vdd * bit if match[1] else vdd * (1 - bit) if match[2] else vdd
+        values[name] = value
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(values.items())) + "\n"
+
+
+def operating_point(folder, setup, kit_file):
+    """Node voltages of the sample with no mismatch, input zero and code 0."""
+    log = spice.run(fixture(kit_file) + "\n.control\nop\nprint all\n.endc\n",
+                    folder, "operating_point", setup, minutes=5)
+    return node_voltages(log)
+
+
+def flip_point(found, name, low, high):
+    """The flip point, refused when it sits at an end of its search bracket."""
+    value = found.get(name)
+    if value is None:
+        raise spice.SimulationError(f"no {name} printed")
+    if found[f"{name}_low"] <= low or found[f"{name}_high"] >= high:
+        return None
+    return value
+
+
+def sample(folder, setup, kit_file, seed, shifts, nodes):
+    """Offset before trim, trim code and residual offset of one sample, in volts.
+
+    The first decision of the trim search and the offset at code 0 share a
+    run. Every later decision and the residual's search are runs of their
+    own, each with a nodeset that matches its code.
+    """
+    vdd = setup.vdd
+    control = alter_lines(shifts) + set_code(0, vdd) + decision_lines(vdd, "d0")
+    control += flip_search("raw", -RAW_SPAN, RAW_SPAN, RAW_STEPS, vdd)
+    found = run_control(folder, setup, f"seed_{seed}", kit_file, control, nodeset(nodes, 0, vdd))
+    raw = flip_point(found, "raw", -RAW_SPAN, RAW_SPAN)
+
+    def decide_at(code):
+        if code == 0:
+            return decision(found, "d0")
+        control = alter_lines(shifts) + set_code(code, vdd) + decision_lines(vdd, "trial")
+        trial = run_control(folder, setup, f"seed_{seed}_code{code}", kit_file, control, nodeset(nodes, code, vdd))
+        return decision(trial, "trial")
+
+    code = trim_search(decide_at)
+
+    at_code = nodeset(nodes, code, vdd)
+    control = alter_lines(shifts) + set_code(code, vdd) + flip_search("residual", -FINE_SPAN, FINE_SPAN,
+                                                                       FINE_STEPS, vdd)
+    found = run_control(folder, setup, f"seed_{seed}_trimmed", kit_file, control, at_code)
+    residual = flip_point(found, "residual", -FINE_SPAN, FINE_SPAN)
+    if residual is None:
+        # a residual beyond the fine bracket, searched again over the whole range
+        control = alter_lines(shifts) + set_code(code, vdd) + flip_search("residual", -RAW_SPAN, RAW_SPAN,
+                                                                           RAW_STEPS + 3, vdd)
+        found = run_control(folder, setup, f"seed_{seed}_wide", kit_file, control, at_code)
+        residual = flip_point(found, "residual", -RAW_SPAN, RAW_SPAN)
+    # the flip point is the input that cancels the offset, so the offset is its negative
+    return {"raw": None if raw is None else -raw, "code": code,
+            "residual": None if residual is None else -residual}
+
+
+def trim_steps(folder, setup, kit_file, nodes, name="nominal_trim"):
+    """Flip points of the sample with no mismatch at codes 0, +/-1, +/-30, +/-31, a run a code.
+
+    Each search after code 0 is bracketed by one found before it: a first
+    step within STEP_SPAN of code 0, full scale beyond it, the step to full
+    scale within STEP_SPAN below it.
+    """
+    vdd = setup.vdd
+    flips = {}
+
+    def search(label, code, low, high, steps):
+        control = set_code(code, vdd) + flip_search(label, low, high, steps, vdd)
+        found = run_control(folder, setup, f"{name}_{label}", kit_file, control, nodeset(nodes, code, vdd))
+        value = flip_point(found, label, low, high)
+        if value is None:
+            raise spice.SimulationError(f"{name}: flip point of {label} outside "
+                                        f"{low * 1e3:+.1f} to {high * 1e3:+.1f} mV")
+        flips[label] = value
+
+    search("c0", 0, -STEP_SPAN, STEP_SPAN, STEP_STEPS + 1)
+    zero = flips["c0"]
+    for sign, side in ((1, "p"), (-1, "n")):
+        base = 0 if sign > 0 else 32
+        search(f"{side}1", base + 1, *sorted((zero, zero + sign * STEP_SPAN)), STEP_STEPS)
+        search(f"{side}31", base + 31, *sorted((zero + sign * STEP_SPAN, sign * RAW_SPAN)), RAW_STEPS + 1)
+        end = flips[f"{side}31"]
+        search(f"{side}30", base + 30, *sorted((end, end - sign * STEP_SPAN)), STEP_STEPS)
+    return flips
+
+
+def trim_figures(flips):
+    """Largest shift per code step and the smaller full-scale shift, in volts.
+
+    trim_volts(code) is the flip point's move from code 0. Steps are taken at
+    both ends of each sign's range, where a capacitive trim is least linear.
+    """
+    shift = {label: value - flips["c0"] for label, value in flips.items()}
+    steps = [shift["p1"], shift["p31"] - shift["p30"], shift["p31"] / MAGNITUDE,
+             -shift["n1"], shift["n30"] - shift["n31"], -shift["n31"] / MAGNITUDE]
+    if min(steps) <= 0:
+        raise spice.SimulationError(f"trim steps not monotonic: {[round(step * 1e3, 3) for step in steps]} mV")
+    return max(steps), min(shift["p31"], -shift["n31"])
+
+
+# ------------------------------------------------------------------------------
+# Blocks bench: nominal offset and LSB against temperature and supply
+# ------------------------------------------------------------------------------
+
+POINT_SEARCHES = {"c0": (0, -0.8e-3, 0.8e-3, 4),           # 100 uV bracket
+                  "p31": (31, 36e-3, 76e-3, 6)}            # 0.63 mV bracket, 0.02 mV on the LSB
+
+
+def point_lines(temp, vdd):
+    """Temperature and supply of one point, changed between searches of one run."""
+    return [f"option temp={temp:.6g}", f"alter vdd dc = {vdd:.6g}", f"alter vbench dc = {vdd:.6g}",
+            f"alter @vck[pulse] = [ {vdd:.6g} 0 0.5n 20p 20p 3.98n 8n ]"]
+
+
+def comparator_points(folder, setup, points):
+    """{(temp, vdd): {"offset_mv", "trim_lsb_mv"}} of the comparator with no mismatch.
+
+    Each point and code is a short run (a retry after a stalled timestep
+    then repeats little), with `option temp` and `alter vdd` setting the
+    condition. The LSB is the mean step from code 0 to
+    +31. The cell is symmetric, and the nominal trim steps of the bench put
+    -31 within 0.12 mV of the mirror of +31, so the negative side is left out.
+    """
+    folder = Path(folder).resolve()
+    kit_file = folder / "kit_cells.sp"
+    kit.extract([INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
+    nodes = operating_point(folder, setup, kit_file)
+    found = {}
+    for index, (temp, vdd) in enumerate(points):
+        for label, (code, low, high, steps) in POINT_SEARCHES.items():
+            control = point_lines(temp, vdd) + set_code(code, vdd)
+            control += flip_search(f"point{index}_{label}", low, high, steps, vdd)
+            found |= run_control(folder, setup, f"point{index}_{label}", kit_file, control,
+                                 nodeset(nodes, code, setup.vdd))
+    results = {}
+    for index, (temp, vdd) in enumerate(points):
+        flips = {label: flip_point(found, f"point{index}_{label}", low, high)
+                 for label, (_, low, high, _) in POINT_SEARCHES.items()}
+        if any(value is None for value in flips.values()):
+            raise spice.SimulationError(f"comparator point {temp} C, {vdd} V: flip point out of range")
+        results[(temp, vdd)] = {"offset_mv": -flips["c0"] * 1e3,
+                                "trim_lsb_mv": (flips["p31"] - flips["c0"]) / MAGNITUDE * 1e3}
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def report(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--seeds", type=int, help="first N seeds only (design runs only)")
+    args = parser.parse_args(argv)
+
+    setup = spice.Setup(args.corner)
+    if setup.under_signoff:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        seeds = SEEDS
+    else:
+        folder = Path(args.out or ROOT / "build" / "runs" / "comparator" / setup.corner).resolve()
+        seeds = SEEDS[:args.seeds] if args.seeds else SEEDS
+    folder.mkdir(parents=True, exist_ok=True)
+    kit_file = folder / "kit_cells.sp"
+    kit.extract([INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
+
+    # Trim steps of the sample with no mismatch
+    print(f"note: delvtrand on each of the comparator's devices, sigma {SIGMA_FIN * 1e3:.0f} mV / sqrt(nfin), "
+          f"seeds {seeds[0]} to {seeds[-1]}; inputs through a copy of the replica's trim path")
+    nodes = operating_point(folder, setup, kit_file)
+    lsb, span = trim_figures(trim_steps(folder, setup, kit_file, nodes))
+    report("trim_lsb_mv", lsb * 1e3)
+    report("trim_range_mv", span * 1e3)
+
+    # Mismatch samples
+    devices = comparator_devices()
+    raws, residuals, failed = [], [], 0
+    for seed in seeds:
+        result = sample(folder, setup, kit_file, seed, mismatch(seed, devices), nodes)
+        raw, residual = result["raw"], result["residual"]
+        print(f"note: seed {seed}: offset {'beyond range' if raw is None else f'{raw * 1e3:+.2f} mV'}, "
+              f"code {result['code']}, residual "
+              f"{'beyond range' if residual is None else f'{residual * 1e3:+.3f} mV'}")
+        if raw is None or residual is None:
+            failed += 1
+            continue
+        raws.append(abs(raw))
+        residuals.append(abs(residual))
+    if failed:
+        print(f"note: {failed} seeds had an offset outside +/-{RAW_SPAN * 1e3:.0f} mV and count as "
+              f"{RAW_SPAN * 1e3:.0f} mV")
+        raws += [RAW_SPAN] * failed
+        residuals += [RAW_SPAN] * failed
+    report("residual_offset_mv", max(residuals) * 1e3)
+    report("raw_offset_mv", max(raws) * 1e3)
+    report("raw_offset_sigma_mv", float(np.sqrt(np.mean(np.square(raws)))) * 1e3)
+    report("seeds", len(seeds))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"comparator failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,689 @@
+# ==============================================================================
+# driver_runs.py : output stage, replica and bias runs for the blocks bench
+# ==============================================================================
+"""Block runs of the output stage, the replica and the swing bias.
+
+Every deck drives the output stage from the real zardo_bias at the given swing
+code and the real pre-drivers (three zardo_mux_cml with static CML inputs and a
+static clock), and loads it with the 150 fF pads, the short channel, the
+far-end pads and 50 ohm to VTT = VDD. Each function runs its decks in its own
+subfolder, raises spice.SimulationError on any failed run or missing figure,
+and returns figures without printing them.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from zardo import spice, timing  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+
+WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7}
+LATCH_SWING = 0.32                    # static latch output, high at VDD
+CLOCK_SWING = 0.30                    # static mux clock, high at VDD
+RCAL        = 450.0
+VREF        = 0.450
+VREF_OHM    = 1e3
+TAPS0       = {"main": 32, "post": 0, "pre": 0}
+REPLICA     = 0.15                    # replica current over the main tap's at code 32
+MIRROR      = 5 / 6                   # zq current over the replica's
+CHANNEL     = "channels/zardo_channel_short.sp"
+
+# Replica mismatch: threshold offset of 15 mV for one fin over sqrt(nfin)
+MISMATCH_SIGMA_V = 15e-3
+MISMATCH_SEEDS   = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151, 163)
+
+
+def mux_settings(top=ROOT / "circuits" / "zardo_tx.sp"):
+    """Each tap mux's instance parameters (pre-driver current, trim) as the lane's top sets them."""
+    text = Path(top).read_text()
+    found = {}
+    for tap in ("pre", "main", "post"):
+        line = re.search(rf"^xmux{tap}\b.*\bzardo_mux_cml\b(.*)$", text, re.M | re.I)
+        if not line:
+            raise ValueError(f"{top} has no xmux{tap} instance of zardo_mux_cml")
+        found[tap] = line[1].strip()
+    return found
+
+
+class Deck:
+    """Lines of one deck body, with the control block kept apart. A temperature
+    given here replaces the corner's for every analysis of the deck."""
+
+    def __init__(self, temp=None):
+        self.lines, self.control = [], []
+        self.plain_newton = False
+        if temp is not None:
+            self.control.append(f"option temp={float(temp):g}")
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def run(self, *lines):
+        self.control.extend(lines)
+
+    def body(self):
+        # Source stepping straight away: plain Newton and gmin stepping fail on
+        # these blocks and cost about eight times as long before it is reached.
+        steps = [] if self.plain_newton else ["option noopiter gminsteps=0"]
+        return "\n".join(self.lines + [".control", "set num_threads=1"] + steps + self.control + [".endc"])
+
+
+def bit_names(name):
+    return [f"{name}{bit}" for bit in reversed(range(WIDTHS[name]))]
+
+
+def code_lines(name, prefix=""):
+    """Static code lines at {vdd} or 0, one a bit, read from the deck params NAMEk."""
+    return [f"v{prefix}{net} {prefix}{net} 0 {{vdd*{prefix}{net}}}" for net in bit_names(name)]
+
+
+def alter_code(name, value, vdd, prefix=""):
+    """Control lines that set a code's sources to a new value."""
+    if not 0 <= value < 2 ** WIDTHS[name]:
+        raise ValueError(f"{name} code {value} does not fit {WIDTHS[name]} bits")
+    return [f"alter v{prefix}{net} dc = {vdd if value >> bit & 1 else 0}"
+            for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name))]
+
+
+def preset_params(preset):
+    params = {}
+    for tap in ("main", "post", "pre"):
+        params.update(spice.code_params(tap, preset[tap], WIDTHS[tap]))
+    return params
+
+
+def check_preset(name, preset):
+    if set(preset) != {"main", "post", "pre"}:
+        raise ValueError(f"preset {name} needs main, post and pre")
+    for tap, value in preset.items():
+        if not 0 <= value < 2 ** WIDTHS[tap]:
+            raise ValueError(f"preset {name}: {tap} {value} out of range")
+    if preset["post"] > 15 or preset["pre"] > 7 or sum(preset.values()) > 48:
+        raise ValueError(f"preset {name} {preset} exceeds 15 post or 7 pre units, or 48 in all")
+
+
+# ------------------------------------------------------------------------------
+# Stage behind its bias and pre-drivers, into its load
+# ------------------------------------------------------------------------------
+
+def data_lines(tap, bit):
+    """Static latch levels on both inputs of a tap's mux, so the clock phase does not matter."""
+    high, low = ("{vdd}", f"{{vdd-{LATCH_SWING}}}") if bit else (f"{{vdd-{LATCH_SWING}}}", "{vdd}")
+    return [f"vd{tap}p d{tap}p 0 {high}", f"vd{tap}n d{tap}n 0 {low}"]
+
+
+def alter_data(tap, bit, vdd):
+    high, low = (vdd, vdd - LATCH_SWING) if bit else (vdd - LATCH_SWING, vdd)
+    return [f"alter vd{tap}p dc = {high:.6g}", f"alter vd{tap}n dc = {low:.6g}"]
+
+
+def stage(deck):
+    """Supply, bias, pre-drivers and output stage (instance xdrv) with pads, channel and far end."""
+    deck.add("vsup vdd 0 {vdd}", "ven en vdd 0")
+    deck.add(*code_lines("swing"))
+    deck.add("xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
+
+    # Pre-drivers, clock static with ckp high
+    deck.add("vckp ckp 0 {vdd}", f"vckn ckn 0 {{vdd-{CLOCK_SWING}}}")
+    settings = mux_settings()
+    for tap in ("pre", "main", "post"):
+        deck.add(*data_lines(tap, 1))
+        deck.add(f"xmux{tap} d{tap}p d{tap}n d{tap}p d{tap}n ckp ckn {tap}p {tap}n vbncore vdd 0 "
+                 f"zardo_mux_cml {settings[tap]}")
+        deck.add(f"cw{tap}p {tap}p 0 {{3f*wire*cscale}}", f"cw{tap}n {tap}n 0 {{3f*wire*cscale}}")
+
+    # Output stage
+    for tap in ("pre", "main", "post", "term"):
+        deck.add(*code_lines(tap))
+    deck.add("xdrv prep pren mainp mainn postp postn " + " ".join(bit_names("pre") + bit_names("main")
+             + bit_names("post") + bit_names("term")) + " txp txn vbndrv vdd 0 zardo_driver")
+    deck.add("cwtxp txp 0 {10f*wire*cscale}", "cwtxn txn 0 {10f*wire*cscale}",
+             "cpadp txp 0 {150f*cscale}", "cpadn txn 0 {150f*cscale}")
+    deck.add("xchannel txp txn rxp rxn zardo_channel_short",
+             "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
+             "rfarp rxp vdd 50", "rfarn rxn vdd 50")
+
+
+def forced_copy(deck):
+    """A second stage on the same gates and bias with its pads held by sources
+    (fp, fn) and codes of its own (prefix f). Held at the pad voltages that the
+    real load sets, it gives the stage's own admittance at that operating point
+    with the channel and far end taken out."""
+    for tap in ("pre", "main", "post", "term"):
+        deck.add(*code_lines(tap, "f"))
+    deck.add("xfrc prep pren mainp mainn postp postn " + " ".join(
+        "f" + net for net in bit_names("pre") + bit_names("main") + bit_names("post") + bit_names("term"))
+        + " fp fn vbndrv vdd 0 zardo_driver")
+    deck.add("vfp fp 0 dc {vdd-0.1} ac 0", "vfn fn 0 dc {vdd-0.1} ac 0")
+
+
+# ------------------------------------------------------------------------------
+# Output stage at DC: rout, branches, swing, de-emphasis, tails
+# ------------------------------------------------------------------------------
+
+def main_tails(code):
+    """Instance names of the main tap's unit tails that a main code turns on."""
+    return [f"xdrv.nmt{bit}" for bit in range(WIDTHS["main"]) if code >> bit & 1]
+
+
+def tail_drain(tail):
+    """The drain node of a main unit tail, whose source is on vss."""
+    return tail.replace("nmt", "tmain")
+
+
+def stage_admittance(deck, pad, tag):
+    """Small-signal conductance into one held pad of the copy, at 1 kHz, printed as tag."""
+    other = "fn" if pad == "fp" else "fp"
+    deck.run(f"alter v{pad} ac = 1", f"alter v{other} ac = 0", "ac lin 1 1k 1k",
+             f"let g_{tag} = -real(i(v{pad}))", f'echo "g_{tag} = $&g_{tag}"')
+
+
+def driver_deck(setup, preset, term, temp=None):
+    """One preset: rout of each side at both data states, branches at the low pad of
+    the transition state, and the main tails' operating points."""
+    vdd = setup.vdd
+    deck = Deck(temp)
+    stage(deck)
+    forced_copy(deck)
+    for tap in ("pre", "main", "post", "term"):
+        value = term if tap == "term" else preset[tap]
+        deck.run(*alter_code(tap, value, vdd, "f"))
+
+    # Steady bits: every tap carries the same data, as held at DC
+    for state in (1, 0):
+        for tap in ("pre", "main", "post"):
+            deck.run(*alter_data(tap, state, vdd))
+        deck.run("op", f"let vp = v(txp)", f"let vn = v(txn)",
+                 f'echo "pad_p_d{state} = $&vp"', f'echo "pad_n_d{state} = $&vn"',
+                 "alter vfp dc = $&vp", "alter vfn dc = $&vn")
+        for tail in main_tails(preset["main"]):
+            label = tail.replace("xdrv.", "")
+            deck.run(f"let vds = v({tail_drain(tail)})", f"let ratio = @n.{tail}[gm]/@n.{tail}[gds]",
+                     f'echo "vds_{label}_d{state} = $&vds"', f'echo "gmgds_{label}_d{state} = $&ratio"')
+        for pad, side in (("fp", "p"), ("fn", "n")):
+            stage_admittance(deck, pad, f"{side}_d{state}")
+
+    # Transition bits: post and pre against main, the lowest pad level. The
+    # branches are the held pad's conductance with the copy's taps on, less
+    # the same with its taps off.
+    for state in (1, 0):
+        low_pad, low_node = ("fn", "txn") if state else ("fp", "txp")
+        deck.run(*alter_data("main", state, vdd), *alter_data("post", 1 - state, vdd),
+                 *alter_data("pre", 1 - state, vdd))
+        deck.run("op", "let vp = v(txp)", "let vn = v(txn)", "alter vfp dc = $&vp", "alter vfn dc = $&vn",
+                 f"let vlow = v({low_node})", f'echo "low_pad_t{state} = $&vlow"')
+        for tail in main_tails(preset["main"]):
+            label = tail.replace("xdrv.", "")
+            deck.run(f"let vds = v({tail_drain(tail)})", f"let ratio = @n.{tail}[gm]/@n.{tail}[gds]",
+                     f'echo "vds_{label}_t{state} = $&vds"', f'echo "gmgds_{label}_t{state} = $&ratio"')
+        stage_admittance(deck, low_pad, f"on_t{state}")
+        for tap in ("pre", "main", "post"):
+            deck.run(*alter_code(tap, 0, vdd, "f"))
+        stage_admittance(deck, low_pad, f"off_t{state}")
+        for tap in ("pre", "main", "post"):
+            deck.run(*alter_code(tap, preset[tap], vdd, "f"))
+    return deck
+
+
+def read_driver(found, preset, name):
+    def need(key):
+        if key not in found:
+            raise spice.SimulationError(f"{name} printed no {key}")
+        return found[key]
+
+    rout = [1.0 / need(f"g_{side}_d{state}") for state in (1, 0) for side in ("p", "n")]
+    taps = [need(f"g_on_t{state}") - need(f"g_off_t{state}") for state in (1, 0)]
+    if min(taps) <= 0:
+        raise spice.SimulationError(f"{name}: the taps lowered the pad conductance")
+    branches = [1e-3 / value for value in taps]
+    tails = [key for key in found if key.startswith("vds_nmt")]
+    if preset["main"] and not tails:
+        raise spice.SimulationError(f"{name} printed no tail operating point")
+    vds = [found[key] for key in tails]
+    ratio = [found[key.replace("vds_", "gmgds_")] for key in tails]
+    pads = {key: need(key) for key in ("pad_p_d1", "pad_n_d1", "pad_p_d0", "pad_n_d0", "low_pad_t1", "low_pad_t0")}
+    return {"rout": rout, "branch_kohm": branches, "vds": vds, "gm_gds": ratio, "pads": pads}
+
+
+def deemph_deck(setup, temp=None):
+    """Post code p = 0..15 with main 32 - p: differential level of steady and transition bits."""
+    vdd = setup.vdd
+    deck = Deck(temp)
+    stage(deck)
+    deck.run(*alter_code("pre", 0, vdd), *alter_data("pre", 1, vdd), *alter_data("main", 1, vdd))
+    for post in range(16):
+        deck.run(*alter_code("main", 32 - post, vdd), *alter_code("post", post, vdd))
+        for kind, bit in (("steady", 1), ("transition", 0)):
+            deck.run(*alter_data("post", bit, vdd), "op", "let level = v(txp) - v(txn)",
+                     f'echo "level_{kind}_{post} = $&level"')
+    return deck
+
+
+def deemphasis(steady, transition):
+    """De-emphasis in dB for each post code, its extremes and its reversals.
+
+    steady and transition are the differential DC levels of the same post
+    codes, in order. A step whose de-emphasis does not rise is a reversal.
+    """
+    steady = np.asarray(steady, dtype=float)
+    transition = np.asarray(transition, dtype=float)
+    if steady.shape != transition.shape or steady.ndim != 1 or steady.size < 2:
+        raise ValueError("de-emphasis needs two level lists of the same length")
+    if not np.all(np.isfinite(steady)) or not np.all(np.isfinite(transition)):
+        raise ValueError("de-emphasis levels must be finite")
+    if np.any(steady == 0) or np.any(transition == 0) or np.any(np.sign(steady) != np.sign(transition)):
+        raise ValueError("steady and transition levels must be non-zero and of one sign")
+    db = 20 * np.log10(transition / steady)
+    rounded = [round(float(value), 2) + 0.0 for value in db]
+    reversals = int(np.sum(np.diff(db) <= 0))
+    return {"deemph_db": rounded, "deemph_min_db": min(rounded), "deemph_max_db": max(rounded),
+            "deemph_reversals": reversals}
+
+
+def swing_of(pads):
+    """Differential swing 2|V(txp) - V(txn)| at one state, checked against the other within 1%."""
+    first = 2 * abs(pads["pad_p_d1"] - pads["pad_n_d1"])
+    second = 2 * abs(pads["pad_p_d0"] - pads["pad_n_d0"])
+    if not (math.isfinite(first) and math.isfinite(second)) or first <= 0:
+        raise ValueError("swing levels must be finite and non-zero")
+    if abs(first - second) > 0.01 * max(first, second):
+        raise ValueError(f"swing differs between data states: {first * 1e3:.1f} and {second * 1e3:.1f} mVppd")
+    return first
+
+
+def driver_rows(folder, setup, term, swing, presets, temp=None):
+    """Output resistance, branches, swing, de-emphasis and tails at DC.
+
+    rout_ohm holds, for taps0, short and long in turn, txp and txn at data 1
+    and then at data 0. Each is the small-signal resistance of a copy of the
+    stage whose pads are held at the voltages that the real load sets, so the
+    channel and far end are not in it. branch_kohm is the smallest over
+    presets and sides of the held low pad's conductance with the taps on less
+    that with them off, at the transition bit (the lowest pad level). The
+    tails' Vds is their drain voltage (their sources are on vss) and gm/gds
+    comes from the model's operating-point variables, over every unit tail
+    that the main code turns on.
+    """
+    folder = Path(folder) / "driver"
+    if set(presets) != {"taps0", "short", "long"}:
+        raise ValueError("presets needs taps0, short and long")
+    for name, preset in presets.items():
+        check_preset(name, preset)
+    if presets["taps0"] != TAPS0:
+        raise ValueError(f"taps0 must be {TAPS0}")
+    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+
+    results = {}
+    for name in ("taps0", "short", "long"):
+        preset = presets[name]
+        deck = driver_deck(setup, preset, term, temp)
+        text = spice.run(deck.body(), folder, f"driver_{name}", setup, includes=[CHANNEL],
+                         params=params | preset_params(preset) | forced_params(preset, term))
+        results[name] = read_driver(spice.values(text), preset, f"driver_{name}")
+
+    text = spice.run(deemph_deck(setup, temp).body(), folder, "driver_deemph", setup, includes=[CHANNEL],
+                     params=params | preset_params(TAPS0))
+    found = spice.values(text)
+    try:
+        steady = [found[f"level_steady_{post}"] for post in range(16)]
+        transition = [found[f"level_transition_{post}"] for post in range(16)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"driver_deemph printed no {missing}") from None
+
+    try:
+        swing_v = swing_of(results["taps0"]["pads"])
+        rows = deemphasis(steady, transition)
+    except ValueError as problem:
+        raise spice.SimulationError(f"driver runs: {problem}") from None
+    rows |= {
+        "rout_ohm": [value for name in ("taps0", "short", "long") for value in results[name]["rout"]],
+        "branch_kohm": min(value for name in results for value in results[name]["branch_kohm"]),
+        "swing_mvppd": swing_v * 1e3,
+        "tail_vds_min_mv": min(value for name in results for value in results[name]["vds"]) * 1e3,
+        "tail_gm_gds_min": min(value for name in results for value in results[name]["gm_gds"]),
+    }
+    return rows
+
+
+def forced_params(preset, term):
+    params = {}
+    for tap in ("main", "post", "pre"):
+        params.update({"f" + key: value for key, value in spice.code_params(tap, preset[tap], WIDTHS[tap]).items()})
+    params.update({"f" + key: value for key, value in spice.code_params("term", term, 6).items()})
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Replica sweeps for the calibration plant
+# ------------------------------------------------------------------------------
+
+def replica_bench(deck):
+    """Bias and replica with RCAL and VREF, codes and selects as sources."""
+    deck.add("vsup vdd 0 {vdd}", "ven en vdd 0")
+    deck.add(*code_lines("swing"), *code_lines("term"))
+    deck.add("vselterm selterm 0 0", "vselcur selcur 0 0", "vseltrim seltrim 0 0")
+    deck.add("xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
+    deck.add("xrep " + " ".join(bit_names("term")) + " selterm selcur seltrim zq vref cmpp cmpn vbndrv vdd 0 "
+             "zardo_replica")
+    deck.add(f"rcal zq 0 {RCAL}", f"vvref vrefsource 0 {VREF}", f"rvref vrefsource vref {VREF_OHM:g}",
+             "ccmpp cmpp 0 5f", "ccmpn cmpn 0 5f", "cpadzq zq 0 {150f*cscale}")
+
+
+def code_steps(name, codes, vdd):
+    """Control lines that walk a code source through codes, altering only the bits that change."""
+    previous = None
+    for code in codes:
+        lines = []
+        for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name)):
+            level = code >> bit & 1
+            if previous is None or level != (previous >> bit & 1):
+                lines.append(f"alter v{net} dc = {vdd if level else 0:.6g}")
+        previous = code
+        yield code, lines
+
+
+def sweep_point(deck, index, temp, vdd, term, term_codes, swing_codes):
+    """Control lines of one (temp, vdd) point: the term codes with selterm high,
+    then the swing codes with selcur high."""
+    deck.run(f"option temp={temp:g}", f"alter vsup dc = {vdd:.6g}", f"alter ven dc = {vdd:.6g}",
+             "alter vselcur dc = 0", f"alter vselterm dc = {vdd:.6g}", *alter_code("swing", 64, vdd))
+    for code, lines in code_steps("term", term_codes, vdd):
+        deck.run(*lines, "op", f'echo "p{index}_term_{code} = $&v(zq)"')
+    deck.run("op", f'echo "p{index}_vmid = $&v(xrep.vmid)"')
+    deck.run("alter vselterm dc = 0", f"alter vselcur dc = {vdd:.6g}",
+             *alter_code("term", term if term is not None else 32, vdd))
+    for code, lines in code_steps("swing", swing_codes, vdd):
+        deck.run(*lines, "op", f'echo "p{index}_cur_{code} = $&v(zq)"')
+
+
+def sweep_deck(points, term, codes):
+    deck = Deck()
+    replica_bench(deck)
+    for index, (temp, vdd) in enumerate(points):
+        sweep_point(deck, index, temp, vdd, term, *codes[index])
+    return deck
+
+
+def retry_deck(points, term, missing):
+    """Each point that failed, again from its own fresh operating point with
+    ngspice's full fallbacks (plain Newton, gmin stepping, source stepping)."""
+    deck = Deck()
+    replica_bench(deck)
+    deck.plain_newton = True
+    deck.run("option gminsteps=10")
+    for index, kind, code in missing:
+        temp, vdd = points[index]
+        deck.run("reset")
+        if kind == "term":
+            sweep_point(deck, index, temp, vdd, term, [code], [])
+        else:
+            sweep_point(deck, index, temp, vdd, term, [], [code])
+    return deck
+
+
+def replica_sweeps(folder, setup, temps, vdds, term=None, plan=None, name="replica_sweeps"):
+    """ZQ against the term and swing codes at each (temp, vdd), for the plant fit.
+
+    Every code is run at each point of temps x vdds, or, given plan =
+    {(temp, vdd): (term codes, swing codes)}, those codes at those points. A
+    code not run reads NaN. The swing codes run at the term code given, or
+    at 32. An operating point that fails in the fast first pass is run again
+    on its own.
+    """
+    folder = Path(folder) / name
+    if plan is None:
+        plan = {(float(temp), float(vdd)): (range(64), range(128)) for temp in temps for vdd in vdds}
+    points = [(float(temp), float(vdd)) for temp, vdd in plan]
+    codes = [(sorted(set(term_codes)), sorted(set(swing_codes))) for term_codes, swing_codes in plan.values()]
+    if not points:
+        raise ValueError("replica_sweeps needs at least one temperature and one supply")
+    params = spice.code_params("term", 32, 6) | spice.code_params("swing", 64, 7)
+    wanted = [(index, "term", code) for index in range(len(points)) for code in codes[index][0]]
+    wanted += [(index, "cur", code) for index in range(len(points)) for code in codes[index][1]]
+    try:
+        found = spice.values(spice.run(sweep_deck(points, term, codes).body(), folder, name, setup, params=params))
+    except spice.SimulationError:
+        found = spice.values((folder / f"{name}.log").read_text())
+    missing = [key for key in wanted if f"p{key[0]}_{key[1]}_{key[2]}" not in found]
+    if missing:
+        found |= spice.values(spice.run(retry_deck(points, term, missing).body(), folder, f"{name}_retry",
+                                        setup, params=params))
+    data = {}
+    for index, point in enumerate(points):
+        term_zq, cur_zq = np.full(64, np.nan), np.full(128, np.nan)
+        try:
+            for code in codes[index][0]:
+                term_zq[code] = found[f"p{index}_term_{code}"]
+            for code in codes[index][1]:
+                cur_zq[code] = found[f"p{index}_cur_{code}"]
+            vmid = found[f"p{index}_vmid"]
+        except KeyError as missing_key:
+            raise spice.SimulationError(f"{name} printed no {missing_key}") from None
+        data[point] = {"term_zq": term_zq, "cur_zq": cur_zq, "vmid": vmid}
+    return data
+
+
+def search_code(measured, reference):
+    """The logic's successive approximation on a swept measure: from the top bit
+    down, a bit is kept while the measure at the trial code reads below the reference."""
+    measured = np.asarray(measured, dtype=float)
+    width = int(round(math.log2(measured.size)))
+    if measured.ndim != 1 or measured.size != 2 ** width or width < 1 or not np.all(np.isfinite(measured)):
+        raise ValueError("a swept measure needs 2^n finite values")
+    code = 0
+    for bit in reversed(range(width)):
+        trial = code | 1 << bit
+        if measured[trial] < reference:
+            code = trial
+    return code
+
+
+# ------------------------------------------------------------------------------
+# Replica against the output stage
+# ------------------------------------------------------------------------------
+
+REPLICA_PATH = ("xrep.npair", "xrep.nrsw", "xrep.nrt")
+MAIN_PATH    = ("xdrv.nmainp", "xdrv.nmainn", "xdrv.nmsw5", "xdrv.nmt5")
+
+
+def replica_deck(setup, temp=None):
+    """Output stage at main 32 with the taps at zero into its load, beside the
+    replica in the swing step on the same vbndrv, into RCAL."""
+    vdd = setup.vdd
+    deck = Deck(temp)
+    stage(deck)
+    deck.add("vselterm selterm 0 0", "vselcur selcur 0 {vdd}", "vseltrim seltrim 0 0",
+             "xrep " + " ".join(bit_names("term")) + " selterm selcur seltrim zq vref cmpp cmpn vbndrv vdd 0 "
+             "zardo_replica",
+             f"rcal zq 0 {RCAL}", f"vvref vrefsource 0 {VREF}", f"rvref vrefsource vref {VREF_OHM:g}",
+             "ccmpp cmpp 0 5f", "ccmpn cmpn 0 5f", "cpadzq zq 0 {150f*cscale}")
+    deck.run(*alter_data("main", 1, vdd))
+    return deck
+
+
+def ratio_lines(tag=""):
+    return ["op",
+            "let ireplica = @n.xrep.npair[ids]",
+            "let imain = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]",
+            "let iin = -@n.xrep.nmin[ids]",
+            "let iout = -@n.xrep.nmout[ids]",
+            f"let output_error = 100*(ireplica/({REPLICA}*imain) - 1)",
+            f"let mirror_error = 100*(iout/({MIRROR:.12g}*iin) - 1)",
+            f'echo "replica_to_output_pct_error{tag} = $&output_error"',
+            f'echo "mirror_ratio_pct_error{tag} = $&mirror_error"',
+            f'echo "zq_v{tag} = $&v(zq)"']
+
+
+def replica_rows(folder, setup, term, swing, temp=None):
+    folder = Path(folder) / "replica"
+    deck = replica_deck(setup, temp)
+    deck.run(*ratio_lines())
+    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    text = spice.run(deck.body(), folder, "replica_ratio", setup, includes=[CHANNEL], params=params)
+    found = spice.values(text)
+    rows = {}
+    for name in ("mirror_ratio_pct_error", "replica_to_output_pct_error"):
+        if name not in found:
+            raise spice.SimulationError(f"replica_ratio printed no {name}")
+        rows[name] = found[name]
+    return rows
+
+
+def mismatch_draws(seed, devices):
+    """Threshold offsets of one seed: MISMATCH_SIGMA_V / sqrt(nfin) for each (name, nfin), in order."""
+    generator = np.random.default_rng(seed)
+    return {name: float(generator.normal(0.0, MISMATCH_SIGMA_V / math.sqrt(nfin))) for name, nfin in devices}
+
+
+def instance_fins(setup, names):
+    """The fin count of each named instance, read from the cells that the run uses."""
+    text = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
+    fins = {}
+    for name in names:
+        cell, device = {"xrep": "zardo_replica", "xdrv": "zardo_driver"}[name.split(".")[0]], name.split(".")[1]
+        body = re.search(rf"^\.subckt {cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+        line = body and re.search(rf"^{device}\s.*?\bnfin=(\d+)", body.group(0), re.M | re.I)
+        if not line:
+            raise spice.SimulationError(f"no fin count for {name}")
+        fins[name] = int(line.group(1))
+    return fins
+
+
+def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
+    """Worst replica-to-output ratio error over the seeds, with a threshold
+    offset of MISMATCH_SIGMA_V / sqrt(nfin) on every device of the replica's
+    current path and of the main tap."""
+    folder = Path(folder) / "mismatch"
+    names = REPLICA_PATH + MAIN_PATH
+    fins = instance_fins(setup, names)
+    deck = replica_deck(setup, temp)
+    deck.run(*ratio_lines("_nominal"))
+
+    # An instance parameter that the model ignored would pass silently, so a
+    # 100 mV offset on the replica tail must move its current first.
+    deck.run("alter @n.xrep.nrt[delvtrand] = 0.1", "op", 'echo "probe_current = $&@n.xrep.nrt[ids]"',
+             "alter @n.xrep.nrt[delvtrand] = 0", "op", 'echo "probe_reference = $&@n.xrep.nrt[ids]"')
+    for seed in seeds:
+        draws = mismatch_draws(seed, [(name, fins[name]) for name in names])
+        deck.run(*[f"alter @n.{name}[delvtrand] = {value:.6e}" for name, value in draws.items()])
+        deck.run(*ratio_lines(f"_seed{seed}"))
+    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    text = spice.run(deck.body(), folder, "replica_mismatch", setup, includes=[CHANNEL], params=params)
+    found = spice.values(text)
+    if "probe_current" not in found or "probe_reference" not in found:
+        raise spice.SimulationError("replica_mismatch printed no delvtrand probe")
+    if abs(found["probe_current"] / found["probe_reference"] - 1) < 0.05:
+        raise spice.SimulationError("a 100 mV delvtrand moved the replica tail by under 5%: the model ignores it")
+    keys = ["replica_to_output_pct_error_nominal"] + [f"replica_to_output_pct_error_seed{seed}" for seed in seeds]
+    for key in keys:
+        if key not in found:
+            raise spice.SimulationError(f"replica_mismatch printed no {key}")
+
+    # The systematic ratio error is held by replica_rows, so the mismatch row
+    # is each seed's departure from the same deck without offsets.
+    errors = [found[key] - found[keys[0]] for key in keys[1:]]
+    return {"replica_mismatch_pct": worst_magnitude(errors), "replica_mismatch_seeds": len(errors)}
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, returned as that magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("worst_magnitude needs a list of finite values")
+    return float(np.max(np.abs(values)))
+
+
+# ------------------------------------------------------------------------------
+# Termination tracking step
+# ------------------------------------------------------------------------------
+
+# The step across the middle of the range switches all six bits, the worst case
+STEP_CODES  = (32, 31)
+STEP_AT     = (0.3e-9, 1.5e-9)        # down, then back up
+STEP_STOP   = 2.7e-9
+STEP_EDGE   = 15e-12                  # code lines from the logic's flip-flops
+
+
+def term_step_deck(setup, temp=None):
+    """Static data at main 32, taps at zero; the term code lines step 32 to 31 and back."""
+    vdd = setup.vdd
+    deck = Deck(temp)
+    stage(deck)
+    high, low = STEP_CODES
+    first, second = STEP_AT
+    sources = []
+    for bit, net in zip(reversed(range(WIDTHS["term"])), bit_names("term")):
+        a, b = (vdd if high >> bit & 1 else 0), (vdd if low >> bit & 1 else 0)
+        sources.append(f"vstep{net} {net} 0 pwl(0 {a} {first:.6g} {a} {first + STEP_EDGE:.6g} {b} "
+                       f"{second:.6g} {b} {second + STEP_EDGE:.6g} {a})")
+    deck.lines = [line for line in deck.lines if not line.startswith("vterm")] + sources
+    saved = ["v(txp)", "v(txn)"] + [f"v(xdrv.tb{bit})" for bit in range(WIDTHS["term"])]
+    deck.add(".save " + " ".join(saved), f".tran 1p {STEP_STOP:.6g} 0 2p")
+    deck.run("set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+             "wrdata term_step.dat " + " ".join(saved))
+    return deck
+
+
+def switching_spread(t, waves, level, start, stop):
+    """Spread of the first crossing of level by each wave within [start, stop).
+
+    Every wave must cross exactly once in the window, so a bit that fails to
+    switch or glitches is refused rather than measured.
+    """
+    times = []
+    for wave in waves:
+        edges = timing.all_crossings(t, wave, level)
+        edges = edges[(edges >= start) & (edges < stop)]
+        if edges.size != 1:
+            raise ValueError(f"a code line crosses {edges.size} times in its window, not once")
+        times.append(edges[0])
+    return float(max(times) - min(times))
+
+
+def largest_excursion(t, level, start, stop):
+    """Largest departure of a level from its value at start, over [start, stop), in % of that value."""
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if t.shape != level.shape or t.size < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("the waveform needs increasing times and one level per time")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("the window lies outside the waveform")
+    reference = float(np.interp(start, t, level))
+    if reference == 0 or not np.isfinite(reference):
+        raise ValueError("the level at the window start is zero")
+    window = (t >= start) & (t < stop)
+    return float(100 * np.max(np.abs(level[window] - reference)) / abs(reference))
+
+
+def term_step_rows(folder, setup, term, temp=None):
+    """Spread of the code lines' switching times and the level's excursion in a
+    32 to 31 and a 31 to 32 step, at swing code 64. The calibrated term code
+    is checked, but the step is always the one across the middle of the range."""
+    if not 0 <= term < 64:
+        raise ValueError(f"term code {term} does not fit 6 bits")
+    folder = Path(folder) / "term_step"
+    params = preset_params(TAPS0) | spice.code_params("term", STEP_CODES[0], 6) | spice.code_params("swing", 64, 7)
+    spice.run(term_step_deck(setup, temp).body(), folder, "term_step", setup, includes=[CHANNEL], params=params)
+    table = spice.read_table(folder / "term_step.dat")
+    t = table["time"]
+    lines = [table[f"v(xdrv.tb{bit})"] for bit in range(WIDTHS["term"])]
+    level = table["v(txp)"] - table["v(txn)"]
+    spreads, dips = [], []
+    for index, at in enumerate(STEP_AT):
+        stop = STEP_AT[index + 1] if index + 1 < len(STEP_AT) else STEP_STOP
+        try:
+            spreads.append(switching_spread(t, lines, setup.vdd / 2, at, stop))
+            dips.append(largest_excursion(t, level, at, stop))
+        except ValueError as problem:
+            raise spice.SimulationError(f"term_step: {problem}") from None
+    return {"term_step_spread_ps": max(spreads) * 1e12, "term_step_dip_pct": max(dips)}

@@ -1,0 +1,550 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tx.py : blocks and lane benches of the ZARDO slice
+# ==============================================================================
+"""Blocks and lane benches of ZARDO, run by signoff as the command benches
+`blocks` and `lane`.
+
+Both start alike: the replica, bias and comparator are run at 0, 50 and
+100 C and VDD +/- 5% at the corner's process, the calibration plant is
+fitted to them, and the RTL brings the slice up on that plant under cocotb
+and Icarus. `blocks` then drives the transistor output stage with the
+logic's codes and runs the link model's short-channel eye and tracking
+loops. `lane` runs the whole transistor lane on the logic's codes and sets
+the link model's long-channel eye beside it.
+
+Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
+
+    build/venv/bin/python benches/tx.py lane --corner tt_0v700_25c --out build/runs/lane/tt
+
+It prints `name = number` lines for figures and `progress:` lines to
+stderr. It exits non-zero when any simulation or case fails to run.
+"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
+
+from zardo import fit, kit, link, measure, plant as calibration, prbs, spice, timing  # noqa: E402
+
+import clock_runs   # noqa: E402
+import comparator   # noqa: E402
+import driver_runs  # noqa: E402
+import link_runs    # noqa: E402
+import runner       # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Lane constants
+# ------------------------------------------------------------------------------
+
+BIT_RATE    = 16e9
+UI          = 1 / BIT_RATE
+CLOCK       = 8e9
+WORD        = 8 / BIT_RATE            # one ck2g period carries eight serial bits
+CAL_PERIOD  = 8e-9                    # comparator clock, 125 MHz
+BITS        = 254                     # PRBS7 bits compared, two whole periods
+RCAL        = calibration.RCAL
+VREF        = calibration.VREF
+RAMP        = 0.5e-9                  # supplies rise from zero, as at power-up
+RESET_AT    = 3.0e-9                  # rst_n released once the biases have settled
+PIPELINE    = 4.0e-9                  # first ck2g edge to first far-end bit compared
+TAIL        = 0.6e-9
+STEP        = 1e-12
+GRID        = UI / 80                 # both eye windows (0.45 and 0.65 UI) whole on it
+DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
+EDGE        = 15e-12
+CLOCK_SWING = 0.30                    # bench clock, per side, high at VDD
+WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7, "trim": 6}
+
+# Drift runs: temperatures and supplies relative to the corner's nominal
+DRIFT_TEMPS = (0.0, 50.0, 100.0)
+DRIFT_VDDS  = (0.95, 1.00, 1.05)
+
+# Kit cells from the schematic netlist: the extracted one holds aF parasitics
+# that made the lane run six times slower.
+DFF = "DFFHQNx1_ASAP7_75t_R"          # CLK D QN VDD VSS
+INV = "INVx1_ASAP7_75t_R"             # A VDD VSS Y
+KIT_SCHEMATIC = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
+
+
+def progress(message):
+    print(f"progress: {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
+
+
+def report(name, value, digits=6):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    print(f"{name} = {value + 0.0:.{digits}g}", flush=True)
+
+
+def bit_names(name):
+    return [f"{name}{bit}" for bit in reversed(range(WIDTHS[name]))]
+
+
+def process_of(setup):
+    return os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]
+
+
+# ------------------------------------------------------------------------------
+# Calibration by the logic on the model
+# ------------------------------------------------------------------------------
+
+def drift_points(setup):
+    return [(temp, round(setup.vdd * scale, 6)) for temp in DRIFT_TEMPS for scale in DRIFT_VDDS]
+
+
+def crossing(zq, reference):
+    """First code run whose ZQ reaches the reference (NaN codes were not run)."""
+    reached = np.flatnonzero(np.isfinite(zq) & (zq >= reference))
+    return int(reached[0]) if reached.size else len(zq) - 1
+
+
+def replica_decision(zq, reference):
+    """The code that a successive-approximation search with an ideal comparator
+    ends on, for ZQ rising with code: the last code whose ZQ reads below the
+    reference. The codes on both sides of the crossing must have been run."""
+    below = np.flatnonzero(np.isfinite(zq) & (zq < reference))
+    above = np.flatnonzero(np.isfinite(zq) & (zq >= reference))
+    if below.size == 0:
+        return 0
+    decision = int(below[-1])
+    if decision + 1 < len(zq) and (above.size == 0 or above[0] != decision + 1):
+        raise ValueError(f"the codes beside the crossing at {decision} were not run")
+    return decision
+
+
+def window(centre, half, step, size):
+    return range(max(0, centre - half), min(size, centre + half + 1), step)
+
+
+def replica_runs(folder, setup):
+    """ZQ sweeps for the fit: a coarse pass at the corner's own temperature
+    and supply, then every fourth code near its working codes at every drift
+    point and every code beside its own crossing. Each code is an operating
+    point of its own: a DC sweep of decoded code lines fails to converge from
+    one code to the next in the replica's loops."""
+    own = (float(setup.temp), round(setup.vdd, 6))
+    coarse_plan = {own: (list(range(0, 64, 8)) + [63], list(range(0, 128, 8)) + [127])}
+    coarse = driver_runs.replica_sweeps(folder, setup, (), (), plan=coarse_plan, name="coarse")
+
+    term_cross = crossing(coarse[own]["term_zq"], coarse[own]["vmid"])
+    swing_cross = crossing(coarse[own]["cur_zq"], VREF)
+    half = fit.FIT_HALF_WIDTH
+    plan = {point: (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
+            for point in drift_points(setup)}
+    near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
+    plan[own] = tuple(sorted(set(plan.get(own, ((), ()))[kind]) | set(near[kind])) for kind in (0, 1))
+    sweeps = driver_runs.replica_sweeps(folder, setup, (), (), plan=plan, name="window")
+    return sweeps, own
+
+
+def calibrate_on_model(folder, setup):
+    """Drift runs, plant fit and the RTL's bring-up on it: the logic's codes."""
+    progress("replica and comparator at 0, 50 and 100 C and VDD +/- 5%")
+    sweeps, own = replica_runs(folder / "sweeps", setup)
+    points = drift_points(setup)
+    comparator_figures = comparator.comparator_points(folder / "comparator", setup,
+                                                      points if own in points else points + [own])
+
+    progress("plant fit at the corner's own temperature and supply")
+    plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
+    plant.temp = float(setup.temp)
+    plant_file = folder / "plant.json"
+    plant.save(plant_file)
+    report("fit_term_residual_lsb", residual["term"], 4)
+    report("fit_swing_residual_lsb", residual["swing"], 4)
+    for name in ("term_drift", "cur_drift"):
+        drift = getattr(plant, name)
+        report(f"fit_{name}_t1_ppm_per_k", drift.t1 * 1e6, 4)
+        report(f"fit_{name}_v1", drift.v1, 4)
+    report("fit_offset_mv", plant.offset_v * 1e3, 4)
+    report("fit_trim_lsb_mv", plant.trim_lsb_v * 1e3, 4)
+
+    progress("bring-up by the RTL on the model")
+    found = runner.run_cases(["bringup"], plant_file, folder / "logic")["bringup"]
+    if not found.get("passed"):
+        raise spice.SimulationError(f"the logic's bring-up on the model failed: {found}")
+    codes = {name: int(found[f"{name}_code"]) for name in ("term", "swing", "trim")}
+    for name in ("term", "swing"):
+        report(f"{name}_code", codes[name])
+        report(f"{name}_code_margin_lsb", min(codes[name], 2 ** WIDTHS[name] - 1 - codes[name]))
+    report("trim_code", codes["trim"])
+
+    # LSBs at the working codes, and the distance from the transistor
+    # replica's own decision at the corner
+    report("term_lsb_pct", 100 * plant.term_slope / (plant.term_slope * (codes["term"] + plant.term_offset)), 4)
+    report("swing_lsb_pct", 100 / (codes["swing"] + plant.cur_offset), 4)
+    report("term_code_vs_replica_lsb", codes["term"] - replica_decision(sweeps[own]["term_zq"], sweeps[own]["vmid"]))
+    report("swing_code_vs_replica_lsb", codes["swing"] - replica_decision(sweeps[own]["cur_zq"], VREF))
+    presets = {"taps0": {"main": 32, "post": 0, "pre": 0},
+               "short": dict(found["short_preset"]), "long": dict(found["long_preset"])}
+    return plant, plant_file, codes, presets
+
+
+def model_driver(folder, setup, codes):
+    driver, details = link_runs.driver_parameters(folder / "link", setup, codes["term"], codes["swing"])
+    report("model_c_tx_ff", driver.c_tx_f * 1e15, 4)
+    report("model_edge_ps", driver.edge_s * 1e12, 4)
+    report("model_unit_current_ua", driver.unit_current_a * 1e6, 4)
+    return driver
+
+
+# ------------------------------------------------------------------------------
+# Blocks bench
+# ------------------------------------------------------------------------------
+
+def temperature_end(setup):
+    """True in a run at another temperature than the corner's own (the rows
+    with `at = {temp = ...}`): only the calibration and the output stage's
+    rows are asked there."""
+    own = float(spice.corners()[setup.corner]["temp"])
+    return abs(float(setup.temp) - own) > 1e-9
+
+
+def blocks(folder, setup):
+    plant, plant_file, codes, presets = calibrate_on_model(folder, setup)
+
+    progress("output stage with the logic's codes")
+    rows = driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets)
+    for value in rows["rout_ohm"]:
+        report("rout_ohm", value, 5)
+    for number, name in enumerate(("taps0", "short", "long")):
+        report(f"rout_{name}_min_ohm", min(rows["rout_ohm"][4 * number:4 * number + 4]), 5)
+    report("swing_mvppd", rows["swing_mvppd"], 5)
+    for name in ("deemph_min_db", "deemph_max_db"):
+        report(name, round(rows[name], 2), 4)
+    report("deemph_reversals", rows["deemph_reversals"])
+    report("branch_kohm", rows["branch_kohm"], 4)
+    report("tail_vds_min_mv", rows["tail_vds_min_mv"], 4)
+    if temperature_end(setup):
+        progress(f"{setup.temp:g} C is a temperature end of {setup.corner}: the rows asked here are printed")
+        return 0
+
+    progress("replica against the output stage")
+    for name, value in driver_runs.replica_rows(folder / "replica", setup, codes["term"], codes["swing"]).items():
+        report(name, value, 4)
+    text = spice.run((ROOT / "benches" / "decks" / "replica_switch.sp").read_text(), folder / "replica_switch",
+                     "replica_switch", setup,
+                     params=spice.code_params("term", codes["term"], 6) | spice.code_params("swing", codes["swing"], 7))
+    switched = spice.values(text)
+    for figure, name in (("mux_settle_ns", "r8_mux_settle_ns"), ("zq_settle_startup_ns", "s1_zq_settle_after_startup_ns")):
+        if figure not in switched:
+            raise spice.SimulationError(f"replica_switch printed no {figure}")
+        report(name, switched[figure], 4)
+    for name, value in driver_runs.term_step_rows(folder / "term_step", setup, codes["term"]).items():
+        report(name, value, 4)
+    for name, value in driver_runs.mismatch_rows(folder / "mismatch", setup, codes["term"], codes["swing"]).items():
+        report(name, value, 4)
+
+    progress("clock chain and muxes")
+    for name, value in (clock_runs.clock_chain_rows(folder / "clock", setup)
+                        | clock_runs.mux_rows(folder / "mux", setup)).items():
+        report(name, value, 5)
+
+    progress("link model, short channel")
+    driver = model_driver(folder, setup, codes)
+    bits = prbs.prbs7(4 * prbs.prbs7_period())
+    report("model_eye_mv_short", link.eye_height(driver, "short", presets["short"], bits, 0.65) * 1e3, 4)
+    report("model_bound_mv_short", link.short_bound(driver) * 1e3, 4)
+
+    progress("tracking loops on the model")
+    loops = runner.run_cases(["ramp", "supply_step"], plant_file, folder / "loops")
+    for case, figures in (("ramp", ("ramp_swing_dev_pct", "ramp_code_moves")),
+                          ("supply_step", ("step_recovery_us",))):
+        if not loops[case].get("passed"):
+            progress(f"the {case} case did not pass on this corner's plant: {loops[case]}")
+        missing = [name for name in figures if name not in loops[case]]
+        if missing:
+            raise spice.SimulationError(f"the {case} case printed no {missing}: {loops[case]}")
+        for name in figures:
+            report(name, loops[case][name], 4)
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Whole lane deck
+# ------------------------------------------------------------------------------
+
+SAVED = ["v(rxp)", "v(rxn)", "i(vmeter)", "v(ck2g)", "v(xtx.ck2b)", "v(xtx.ck8p)", "v(xtx.ck8n)",
+         "v(xtx.ck8lp)", "v(xtx.ck8ln)", "v(xtx.even)", "v(xtx.odd)"]
+SAVED += [f"v(d{index})" for index in range(8)]
+SAVED += [f"v(xtx.l{name}{side})" for name in "acdefg" for side in "pn"]
+SAVED += [f"v(xtx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]
+
+
+def code_sources(name, value, change=None):
+    """Code lines at vdd or 0, most significant bit first. change = (time, new
+    value) steps the code there with the bench's edge, as tracking does."""
+    if not 0 <= value < 2 ** WIDTHS[name]:
+        raise ValueError(f"{name} code {value} does not fit {WIDTHS[name]} bits")
+    lines = []
+    for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name)):
+        level = "{vdd}" if value >> bit & 1 else "0"
+        if change is None or (change[1] >> bit & 1) == (value >> bit & 1):
+            lines.append(f"v{net} {net} 0 {level}")
+        else:
+            new = "{vdd}" if change[1] >> bit & 1 else "0"
+            lines.append(f"v{net} {net} 0 pwl(0 {level} {change[0]:.6g} {level} {change[0] + EDGE:.6g} {new})")
+    return lines
+
+
+def tracking_step(value, width):
+    """The one-LSB step from value that switches the most code bits."""
+    steps = [new for new in (value - 1, value + 1) if 0 <= new < 2 ** width]
+    return max(steps, key=lambda new: bin(new ^ value).count("1"))
+
+
+def pulse_clock(name, node, period, high, delay):
+    return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})"
+
+
+def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_change=None):
+    """The whole transistor lane. data is None for the clock-only first run."""
+    period = 1 / CLOCK
+    high = period * DUTY[process_of(setup)] - EDGE
+    ramp = f"pwl(0 0 {RAMP:.3g} {{vdd}})"
+    steps = steps or {}
+    lines = [f".include {kit_file}", f"vdd vdd 0 {ramp}", f"vbench vddbench 0 {ramp}", f"vtt vtt 0 {ramp}",
+             "vmeter vssdata 0 0", "ven en vdd 0"]
+
+    # Bench clock through 50 ohm, high at VDD
+    low_level = f"{{vdd-{CLOCK_SWING}}}"
+    lines += [
+        f"vckp ckpsource 0 pulse({low_level} {{vdd}} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
+        f"vckn cknsource 0 pulse({{vdd}} {low_level} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
+        "rckp ckpsource ckinp 50", "rckn cknsource ckinn 50"]
+
+    # rst_n and the comparator clock through kit inverters, as the logic drives them
+    lines += [f"vrst rstsource 0 pwl(0 0 {RAMP:.3g} {{vdd}} {RESET_AT:.6g} {{vdd}} {RESET_AT + 20e-12:.6g} 0)",
+              f"xrstinv rstsource vddbench 0 rstb {INV}",
+              pulse_clock("cmpck", "cmpcksource", CAL_PERIOD, CAL_PERIOD / 2 - EDGE, RESET_AT),
+              f"xcmpckinv cmpcksource vddbench 0 cmpck {INV}"]
+
+    # Codes from the logic, the presets' taps, and the replica's selects
+    for name in ("pre", "main", "post", "term", "swing", "trim"):
+        lines += code_sources(name, codes[name], steps.get(name))
+    if select_change is None:
+        lines += ["vselterm selterm 0 {vdd}", "vselcur selcur 0 0"]
+    else:
+        at = select_change
+        lines += [f"vselterm selterm 0 pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + EDGE:.6g} 0)",
+                  f"vselcur selcur 0 pwl(0 0 {at + 0.1e-9:.6g} 0 {at + 0.1e-9 + EDGE:.6g} {{vdd}})"]
+    lines += ["vseltrim seltrim 0 0"]
+
+    # RCAL returns through the meter, so the replica's current is counted
+    lines += [f"rcal zq vssdata {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
+
+    # Comparator output into the logic's flip-flop
+    lines += [f"xcmpff cmpck cmpout cmpq vddbench 0 {DFF}"]
+
+    # Eight kit flip-flops on ck2g, each D from a kit inverter, so QN carries the bit
+    for index in range(8):
+        source = data[index] if data is not None else "0"
+        lines += [f"vdata{index} dsource{index} 0 {source}",
+                  f"xdinv{index} dsource{index} vddbench 0 dbar{index} {INV}",
+                  f"xff{index} ck2g dbar{index} d{index} vddbench 0 {DFF}"]
+
+    # Lane
+    pins = ["ckinp ckinn rstb en", " ".join(f"d{index}" for index in range(8)), "ck2g",
+            " ".join(bit_names("pre") + bit_names("main") + bit_names("post")),
+            " ".join(bit_names("term")), " ".join(bit_names("swing")),
+            "selterm selcur seltrim zq vref cmpp cmpn cmpck", " ".join(bit_names("trim")),
+            "cmpout txp txn vdd vssdata"]
+    lines.append("xtx " + " ".join(pins) + " zardo_tx")
+
+    # Long channel, far-end pads and termination to VTT
+    lines += ["xchannel txp txn rxp rxn zardo_channel_long",
+              "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
+              "rfarp rxp vtt 50", "rfarn rxn vtt 50"]
+
+    # The run starts from zero with the supplies, as at power-up. The kit
+    # flip-flops and the tree have no operating point at the fast corner.
+    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              "wrdata lane.dat " + " ".join(SAVED), ".endc"]
+    return "\n".join(lines)
+
+
+def data_sources(first_edge, words, serial):
+    """PWL of each flip-flop's input, changing half a ck2g period before each edge."""
+    sources = []
+    for index in range(8):
+        level = serial[index]
+        points = [f"0 {'{vdd}' if level else '0'}"]
+        for word in range(1, words):
+            new = serial[word * 8 + index]
+            if new != level:
+                change = first_edge + (word - 0.5) * WORD
+                points.append(f"{change:.6g} {'{vdd}' if level else '0'} {change + EDGE:.6g} {'{vdd}' if new else '0'}")
+                level = new
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+# ------------------------------------------------------------------------------
+# Lane bench
+# ------------------------------------------------------------------------------
+
+def lane(folder, setup, eye_png=None):
+    vdd = setup.vdd
+    plant, plant_file, found, presets = calibrate_on_model(folder, setup)
+    codes = dict(presets["long"], term=found["term"], swing=found["swing"], trim=found["trim"])
+    driver = model_driver(folder, setup, found)
+
+    kit_file = folder / "kit_cells.sp"
+    kit.extract([DFF, INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
+
+    # Clock-only run: where ck2g's rising edges fall after reset
+    progress("lane, clock-only run")
+    clock_stop = RESET_AT + 1.6e-9
+    spice.run(lane_deck(setup, codes, clock_stop, kit_file=kit_file), folder, "lane_clock", setup,
+              includes=["circuits/zardo_tx.sp", "channels/zardo_channel_long.sp"], minutes=20)
+    table = spice.read_table(folder / "lane.dat")
+    edges = timing.crossings(table["time"], table["v(ck2g)"], vdd / 2, True)
+    edges = edges[edges > RESET_AT]
+    if edges.size < 3:
+        raise spice.SimulationError(f"ck2g shows {edges.size} rising edges in 1.6 ns after reset")
+    periods = np.diff(edges[-3:])
+    if np.max(np.abs(periods - WORD)) > 5e-12:
+        raise spice.SimulationError(f"ck2g periods {periods * 1e12} ps, not {WORD * 1e12:.0f} ps")
+    first_edge = edges[-1] - WORD * round((edges[-1] - edges[0]) / WORD)
+    report("div_first_edge_ns", (first_edge - RESET_AT) * 1e9)
+
+    # Whole run. Tracking steps the termination and swing codes by one LSB
+    # inside the compared bits, and the replica switches from termination to
+    # swing halfway through the energy window.
+    compare_start = first_edge + PIPELINE
+    stop = compare_start + BITS * UI + TAIL
+    words = int(math.ceil((stop - first_edge) / WORD)) + 2
+    serial = prbs.prbs7(words * 8)
+    steps = {"term": (compare_start + 0.4 * BITS * UI, tracking_step(codes["term"], WIDTHS["term"])),
+             "swing": (compare_start + 0.6 * BITS * UI, tracking_step(codes["swing"], WIDTHS["swing"]))}
+    report("term_step_to", steps["term"][1])
+    report("swing_step_to", steps["swing"][1])
+    progress(f"lane, {stop * 1e9:.1f} ns with {BITS} compared bits")
+    spice.run(lane_deck(setup, codes, stop, data_sources(first_edge, words, serial), kit_file, steps,
+                        select_change=compare_start + BITS * UI / 2),
+              folder, "lane", setup, includes=["circuits/zardo_tx.sp", "channels/zardo_channel_long.sp"],
+              minutes=40)
+    table = spice.read_table(folder / "lane.dat")
+    t = table["time"]
+
+    # Far-end slicer, aligner and eye
+    progress("lane measurements")
+    grid, far = measure.resample(t, table["v(rxp)"] - table["v(rxn)"], GRID)
+    compare_start = grid[0] + round((compare_start - grid[0]) / GRID) * GRID
+    compare_stop = compare_start + BITS * UI
+    phase = measure.best_phase(grid, far, UI, compare_start, compare_stop, 0.45)
+    received = measure.slice_bits(grid, far, UI, compare_start + phase, BITS)
+    periodic = prbs.prbs7(BITS + prbs.prbs7_period())
+    offset, errors, compared = measure.align(received, periodic, prbs.prbs7_period())
+    sent = periodic[offset:offset + BITS]
+    height, phase = measure.eye_height(grid, far, UI, compare_start, compare_stop, 0.45, sent)
+    report("errors_long", errors)
+    report("bits_long", compared)
+    report("eye_mv_long", height * 1e3, 4)
+    if eye_png:
+        from zardo import eye_plot
+        eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_stop,
+                          f"Long channel, far end, {setup.corner} (transistors)", 0.45, sent)
+
+    # The model on the same bits and preset
+    model_height = link.eye_height(driver, "long", presets["long"], sent, 0.45)
+    report("model_eye_mv_long", model_height * 1e3, 4)
+    report("model_eye_error_pct", 100 * abs(model_height - height) / height, 4)
+
+    # Energy over two whole PRBS periods, every current that the slice draws
+    power = measure.average_power(t, table["i(vmeter)"], vdd, compare_start, prbs.prbs7_period() * UI, 2)
+    report("energy_pj_per_bit", measure.energy_per_bit(power, BIT_RATE), 4)
+    report("slice_ma", power / vdd * 1e3, 4)
+
+    interface_rows(table, first_edge, stop, vdd)
+    return 0
+
+
+def interface_rows(table, first_edge, stop, vdd):
+    """Section-5 interface margins, tap crossing times and the main tap's edge."""
+    t = table["time"]
+    window = (t > first_edge + WORD) & (t < stop - TAIL)
+    tw = t[window]
+
+    def edges_of(name):
+        return timing.all_crossings(tw, table[name][window], vdd / 2)
+
+    data_edges = np.sort(np.concatenate([edges_of(f"v(d{index})") for index in range(8)]))
+    first_sample = timing.crossings(tw, table["v(xtx.ck2b)"][window], vdd / 2, True)
+    setup_ps, hold_ps = timing.window_margins(data_edges, first_sample)
+    report("rtl_tree_setup_ps", setup_ps * 1e12, 4)
+    report("rtl_tree_hold_ps", hold_ps * 1e12, 4)
+
+    # The latches run on ck8l, delayed behind the muxes' ck8
+    tree_edges = np.sort(np.concatenate([edges_of("v(xtx.even)"), edges_of("v(xtx.odd)")]))
+    clock8 = table["v(xtx.ck8p)"][window] - table["v(xtx.ck8n)"][window]
+    rising8, falling8 = timing.crossings(tw, clock8, 0.0, True), timing.crossings(tw, clock8, 0.0, False)
+    latch_clock = table["v(xtx.ck8lp)"][window] - table["v(xtx.ck8ln)"][window]
+    setup_ps, hold_ps = timing.window_margins(tree_edges, timing.crossings(tw, latch_clock, 0.0, True))
+    report("tree_latch_setup_ps", setup_ps * 1e12, 4)
+    report("tree_latch_hold_ps", hold_ps * 1e12, 4)
+
+    def differential(name):
+        return table[f"v(xtx.{name}p)"][window] - table[f"v(xtx.{name}n)"][window]
+
+    setups, holds = [], []
+    for name, held in (("la", "high"), ("lc", "low"), ("ld", "high"), ("le", "low"), ("lf", "high"), ("lg", "low")):
+        data = timing.all_crossings(tw, differential(name), 0.0)
+        opens, closes = (rising8, falling8) if held == "high" else (falling8, rising8)
+        setup_value, hold_value = timing.phase_margins(data, opens, closes)
+        setups.append(setup_value)
+        holds.append(hold_value)
+    report("latch_mux_setup_ps", min(setups) * 1e12, 4)
+    report("latch_mux_hold_ps", min(holds) * 1e12, 4)
+
+    clock_edges = np.sort(np.concatenate([rising8, falling8]))
+    delays = {}
+    for tap in ("pre", "main", "post"):
+        delays[tap] = timing.delay_after(timing.all_crossings(tw, differential(tap), 0.0), clock_edges)
+        report(f"{tap}_cross_ps", delays[tap] * 1e12, 4)
+    report("tap_skew_ps", (max(delays.values()) - min(delays.values())) * 1e12, 4)
+    main_swing = np.percentile(np.abs(differential("main")), 90) * 2
+    report("main_edge_ps", timing.rise_time(tw, differential("main"), main_swing, UI) * 1e12, 4)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=("blocks", "lane"))
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--eye-png", help="lane: write the far-end eye here")
+    args = parser.parse_args(argv)
+
+    setup = spice.Setup(args.corner)
+    if setup.under_signoff:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = Path(args.out or ROOT / "build" / "runs" / args.bench / setup.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.bench == "blocks":
+        return blocks(folder, setup)
+    return lane(folder, setup, args.eye_png)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, KeyError) as failure:
+        print(f"{Path(sys.argv[0]).name} failed: {failure!r}", file=sys.stderr)
+        sys.exit(1)

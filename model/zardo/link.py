@@ -1,0 +1,516 @@
+# ==============================================================================
+# link.py : driver, channel and far end, bit by bit
+# ==============================================================================
+"""Link model of the slice: a linear driver into a channel and the far end.
+
+Each side of the output stage is a current source at its pad, with the
+termination r_side and the TX node capacitance c_tx. The channel is its
+ABCD matrix from channel.py, and the far end is c_far to ground and 50 ohm
+to VTT on each side. One side's far-end voltage per ampere drawn at its pad
+is
+
+    Z(f) = 1 / (Y_tx (A + B Y_far) + C + D Y_far),
+    Y_tx = 1 / r_side + j w c_tx,     Y_far = 1 / 50 + j w c_far.
+
+The stage steers the tap currents from one side to the other, so the
+far-end differential voltage is Z(f) times the signed current
+
+    I[n] = unit * (main b[n] - s post b[n-1] - s pre b[n+1]),   b = +1 or -1,
+
+with s the post and pre unit over the main unit (side_unit_ratio), and its
+edges are Gaussian with the measured 20-80% time. One UI of unit
+current gives the pulse response h(t), and the waveform is the sum of
+I[n] h(t - n UI) over the bits, which numba's loop adds up. A bit sequence
+is taken as one period of a repeating pattern, as the lane's PRBS7 is.
+
+Errors are estimated at the far-end slicer from the ISI at each phase with
+Gaussian random jitter and noise (RJ_RMS, NOISE_RMS). They are estimates
+from a linear model, not counted errors.
+"""
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import asdict, dataclass
+from typing import NamedTuple
+
+import numpy as np
+from numba import njit
+from scipy.special import log_ndtr, logsumexp
+
+from . import channel as channels
+from . import measure, prbs
+
+BIT_RATE   = 16e9
+UI         = 1 / BIT_RATE
+STEP       = UI / 40             # 0.65 and 0.45 UI windows are whole steps
+FAR_OHM    = 50.0                # far-end termination, each side to VTT
+PAD_F      = 150e-15             # pad capacitance before cscale
+RJ_RMS     = 0.3e-12             # random jitter at the far-end slicer
+NOISE_RMS  = 1.0e-3              # noise at the far end, differential
+
+# 20-80% time of a Gaussian step, in standard deviations
+EDGE_SIGMAS = 2 * 0.8416212335729143
+
+# Pulse responses are computed over this span and kept where they exceed
+# PULSE_FLOOR of their peak. The long channel's skin-effect tail falls
+# below it within about 3 ns.
+PULSE_SPAN  = 32e-9
+PULSE_FLOOR = 1e-4
+
+# The main DAC's 6-bit code reaches past 32 units. With the taps at zero it
+# runs 32, and a preset may add units on top, up to 48 in all (design review R5).
+MAX_UNITS = {"main": 48, "post": 15, "pre": 7}
+MAX_TOTAL = 48
+MIN_MAIN  = 16
+
+
+# ------------------------------------------------------------------------------
+# Driver and presets
+# ------------------------------------------------------------------------------
+
+class Preset(NamedTuple):
+    main: int
+    post: int
+    pre: int
+
+    @classmethod
+    def of(cls, value):
+        """A checked preset from a Preset, a (main, post, pre) tuple or a dict."""
+        if isinstance(value, dict):
+            missing = {"main", "post", "pre"} - set(value)
+            if missing:
+                raise ValueError(f"preset lacks {sorted(missing)}")
+            value = (value["main"], value["post"], value["pre"])
+        if len(value) != 3:
+            raise ValueError(f"preset needs main, post and pre, got {value!r}")
+        preset = cls(*value)
+        for name, units in preset._asdict().items():
+            if isinstance(units, (bool, np.bool_)) or not isinstance(units, (int, np.integer)):
+                raise ValueError(f"preset {name} must be an integer, got {units!r}")
+            if not 0 <= units <= MAX_UNITS[name]:
+                raise ValueError(f"preset {name} = {units} is outside 0..{MAX_UNITS[name]}")
+        if preset.main < MIN_MAIN:
+            raise ValueError(f"preset main = {preset.main} is below {MIN_MAIN}")
+        if sum(preset) > MAX_TOTAL:
+            raise ValueError(f"preset {tuple(preset)} holds {sum(preset)} units, above {MAX_TOTAL}")
+        return cls(*(int(units) for units in preset))
+
+    def __str__(self):
+        return f"main {self.main}, post {self.post}, pre {self.pre}"
+
+
+# The driver deck's runs: the main tap alone, then runs of equal bits with this preset
+RUN_PRESET = Preset(32, 14, 2)
+
+
+@dataclass(frozen=True)
+class Driver:
+    unit_current_a: float     # one tap unit
+    r_side_ohm: float         # small-signal resistance of one side at its pad
+    c_tx_f: float             # TX node: pad, wire and the stage's own
+    edge_s: float             # 20-80% of the tap current step
+    c_far_f: float = PAD_F    # far-end pad, each side
+    side_unit_ratio: float = 1.0   # post and pre unit over main unit, with the long preset on
+    corner: str = ""
+
+    def __post_init__(self):
+        for name in ("unit_current_a", "r_side_ohm", "c_tx_f", "edge_s", "c_far_f", "side_unit_ratio"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+                raise ValueError(f"driver: {name} must be a finite number, got {value!r}")
+            positive = name in ("unit_current_a", "r_side_ohm", "side_unit_ratio")
+            if value < 0 or (positive and value == 0):
+                raise ValueError(f"driver: {name} must be {'positive' if positive else 'at least 0'}, got {value}")
+
+    @classmethod
+    def from_runs(cls, figures, edge_s, cscale, corner="", channel_name="long"):
+        """The driver from the block run's figures (link_driver deck).
+
+        r_side and c_tx are the means of the two pads' admittance, Re(Y) at
+        the low frequency and Im(Y)/w at 8 GHz, with the stage biased and
+        driven differentially. The unit current is the far-end differential
+        step between the two dc levels of the main tap alone, over twice the
+        model's own dc transimpedance into the deck's load, over its units.
+        The post and pre units are scaled so that runs of equal bits with
+        the long preset on reach the levels of the run.
+        """
+        needed = ("ac_f_low", "ac_f_high", "ac_yp_re_low", "ac_yn_re_low", "ac_yp_im_high", "ac_yn_im_high",
+                  "dc0_rxp", "dc0_rxn", "dc1_rxp", "dc1_rxn", "run0_rxp", "run0_rxn", "run1_rxp", "run1_rxn")
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise ValueError(f"driver runs lack {missing}")
+        for name in needed:
+            if not math.isfinite(figures[name]):
+                raise ValueError(f"driver runs: {name} is not finite")
+        conductance = (figures["ac_yp_re_low"] + figures["ac_yn_re_low"]) / 2
+        susceptance = (figures["ac_yp_im_high"] + figures["ac_yn_im_high"]) / 2
+        if conductance <= 0 or susceptance <= 0:
+            raise ValueError(f"driver runs: pad admittance {conductance:.4g} S, {susceptance:.4g} S is not physical")
+        r_side = 1 / conductance
+        c_tx = susceptance / (2 * math.pi * figures["ac_f_high"])
+        c_far = PAD_F * cscale
+
+        main = (figures["dc1_rxp"] - figures["dc1_rxn"]) - (figures["dc0_rxp"] - figures["dc0_rxn"])
+        run = (figures["run1_rxp"] - figures["run1_rxn"]) - (figures["run0_rxp"] - figures["run0_rxn"])
+        if main <= 0 or run <= 0:
+            raise ValueError(f"driver runs: far-end steps of {main * 1e3:.4g} and {run * 1e3:.4g} mV "
+                             f"have the wrong sign")
+        probe = cls(1.0, r_side, c_tx, edge_s, c_far, corner=corner)
+        dc = transimpedance(probe, channel_name, np.array([0.0])).real[0]
+        units = RUN_PRESET.main * run / main
+        side = (RUN_PRESET.main - units) / (RUN_PRESET.post + RUN_PRESET.pre)
+        return cls(float(main / (2 * dc) / RUN_PRESET.main), float(r_side), float(c_tx), float(edge_s), float(c_far),
+                   float(side), corner)
+
+    def as_dict(self):
+        return asdict(self)
+
+
+def _channel(which):
+    if isinstance(which, channels.Channel):
+        return which
+    if which not in channels.CHANNELS:
+        raise ValueError(f"unknown channel {which!r} (have {', '.join(sorted(channels.CHANNELS))})")
+    return channels.CHANNELS[which]
+
+
+def _samples_per_ui(step):
+    step = float(step)
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"step must be a positive time, got {step}")
+    samples = round(UI / step)
+    if samples < 4 or abs(samples * step - UI) > 1e-9 * UI:
+        raise ValueError(f"step {step:.6g} s must divide the UI ({UI:.6g} s) at least 4 times")
+    if samples % 2:
+        raise ValueError(f"step {step:.6g} s gives {samples} samples a UI; an even count is needed")
+    return samples
+
+
+def _bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2:
+        raise ValueError("bits: needs a 1-D array of at least 2 bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be 0 or 1")
+    return bits.astype(np.int8)
+
+
+# ------------------------------------------------------------------------------
+# Channel with driver and far end
+# ------------------------------------------------------------------------------
+
+def transimpedance(driver, which, f):
+    """One side's far-end voltage per ampere drawn from its pad."""
+    (a, b), (c, d) = channels.abcd(_channel(which), f)
+    omega = 2 * np.pi * np.asarray(f, dtype=float)
+    y_tx = 1 / driver.r_side_ohm + 1j * omega * driver.c_tx_f
+    y_far = 1 / FAR_OHM + 1j * omega * driver.c_far_f
+    return 1 / (y_tx * (a + b * y_far) + c + d * y_far)
+
+
+def edge_filter(driver, f):
+    sigma = driver.edge_s / EDGE_SIGMAS
+    return np.exp(-0.5 * (2 * np.pi * np.asarray(f) * sigma) ** 2)
+
+
+class Pulse(NamedTuple):
+    samples: np.ndarray   # V for one UI of 1 A, from `first` on
+    first: int            # index of samples[0] after the pulse starts
+    step: float           # s
+
+    @property
+    def peak_time(self):
+        return (self.first + int(np.argmax(self.samples))) * self.step
+
+
+def pulse_response(driver, which, step=STEP):
+    """Far-end differential voltage for one UI of 1 A steered at the pads."""
+    _samples_per_ui(step)
+    size = 1 << int(math.ceil(math.log2(PULSE_SPAN / step)))
+    f = np.fft.rfftfreq(size, step)
+
+    # One UI of current, its continuous spectrum sampled
+    current = UI * np.sinc(f * UI) * np.exp(-1j * np.pi * f * UI)
+    response = np.fft.irfft(current * edge_filter(driver, f) * transimpedance(driver, which, f), size) / step
+
+    # Kept where it exceeds the floor. The Gaussian edge is not causal and
+    # wraps a vanishing pre-echo to the end of the span, so only the first
+    # three quarters are searched.
+    usable = response[: 3 * size // 4]
+    above = np.flatnonzero(np.abs(usable) >= PULSE_FLOOR * np.abs(usable).max())
+    first, last = int(above[0]), int(above[-1])
+    return Pulse(usable[first:last + 1].copy(), first, step)
+
+
+def ladder_check(which, folder):
+    """(peak error, rms error) of the ngspice ladder's pulse against the FFT of
+    the channel's S21, both as fractions of the model's peak."""
+    which = _channel(which)
+    _, _, _, t, ladder_p, ladder_n = channels.run_ladder(which, folder)
+    source = channels.trapezoid(t, channels.PULSE_START, channels.UI, channels.EDGE)
+    model = channels.pulse_response(which, source, t[1] - t[0])
+    ladder = (ladder_p - ladder_n) / 2
+    peak = model.max()
+    return float(abs(ladder.max() - peak) / peak), float(np.sqrt(np.mean((ladder - model) ** 2)) / peak)
+
+
+# ------------------------------------------------------------------------------
+# Bit-by-bit loop
+# ------------------------------------------------------------------------------
+
+@njit
+def bit_loop(bits, main, post, pre, unit, pulse, first, samples_per_ui):
+    """Far-end waveform of one period of bits, sample k at k * UI / samples_per_ui."""
+    count = bits.size
+    size = count * samples_per_ui
+    wave = np.zeros(size)
+    for n in range(count):
+        now = 2.0 * bits[n] - 1.0
+        before = 2.0 * bits[n - 1] - 1.0
+        after = 2.0 * bits[(n + 1) % count] - 1.0
+        current = unit * (main * now - post * before - pre * after)
+        start = (n * samples_per_ui + first) % size
+
+        # Contiguous part first, so that it vectorises, then the wrap
+        straight = min(pulse.size, size - start)
+        for k in range(straight):
+            wave[start + k] += current * pulse[k]
+        for k in range(straight, pulse.size):
+            wave[(start + k) % size] += current * pulse[k]
+    return wave
+
+
+def _waveform(driver, pulse, bits, preset, samples):
+    side = driver.side_unit_ratio
+    return bit_loop(bits, float(preset.main), preset.post * side, preset.pre * side, driver.unit_current_a,
+                    pulse.samples, pulse.first, samples)
+
+
+def far_end(driver, which, preset, bits, step=STEP):
+    """(t, v): the far-end differential waveform over one period of bits, steady state."""
+    preset = Preset.of(preset)
+    bits = _bits(bits)
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    wave = _waveform(driver, pulse, bits, preset, samples)
+    return np.arange(wave.size) * step, wave
+
+
+# ------------------------------------------------------------------------------
+# Eyes
+# ------------------------------------------------------------------------------
+
+def _aligned(wave, pulse, samples):
+    """The periodic waveform turned so that each UI holds its own bit's cursor
+    at mid-UI, with one UI repeated before and after, and its times."""
+    shift = int(round(pulse.peak_time / pulse.step)) - samples // 2
+    turned = np.roll(wave, -shift)
+    extended = np.concatenate([turned[-samples:], turned, turned[:samples + 1]])
+    t = (np.arange(extended.size) - samples) * pulse.step
+    return t, extended
+
+
+def _eye_of_wave(wave, pulse, bits, window_ui):
+    samples = round(UI / pulse.step)
+    t, v = _aligned(wave, pulse, samples)
+    return measure.eye(t, v, UI, 0.0, bits.size * UI, window_ui, bits)
+
+
+def eye(driver, which, preset, bits, window_ui, step=STEP):
+    """measure.Eye of the far-end waveform, its phase from the start of each UI
+    whose centre is the cursor's peak."""
+    preset = Preset.of(preset)
+    bits = _bits(bits)
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    wave = _waveform(driver, pulse, bits, preset, samples)
+    return _eye_of_wave(wave, pulse, bits, window_ui)
+
+
+def eye_height(driver, which, preset, bits, window_ui, step=STEP):
+    """The smallest opening held across window_ui at the best phase, V (zardo.measure.eye)."""
+    return eye(driver, which, preset, bits, window_ui, step).height
+
+
+def short_bound(driver, window_ui=0.65, units=MAX_TOTAL, which="short", step=STEP):
+    """Eye of the alternating pattern with every unit on: no preset opens more.
+
+    Whatever the taps, 1010... gives main b[n] - post b[n-1] - pre b[n+1] =
+    (main + post + pre) b[n], the full peak swing, and every other pattern
+    holds less at the edges of its window.
+    """
+    if isinstance(units, bool) or not isinstance(units, (int, np.integer)) or not 1 <= units <= MAX_TOTAL:
+        raise ValueError(f"units must be 1..{MAX_TOTAL}, got {units!r}")
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    bits = np.array([1, 0], dtype=np.int8)
+    wave = bit_loop(bits, float(units), 0.0, 0.0, driver.unit_current_a, pulse.samples, pulse.first, samples)
+    return _eye_of_wave(wave, pulse, bits, window_ui).height
+
+
+# ------------------------------------------------------------------------------
+# Bathtub and error rate
+# ------------------------------------------------------------------------------
+
+def bathtub(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP):
+    """(phase, log10 error rate) across one UI, phase from the start of the UI
+    centred on the cursor's peak.
+
+    At each phase every bit's sample v and slope s are taken from the
+    waveform, and the bit is wrong with probability Q(|v| / sigma) when v has
+    the bit's sign (1 - Q when not), sigma^2 = noise_rms^2 + (s rj_rms)^2.
+    """
+    for name, value in (("rj_rms", rj_rms), ("noise_rms", noise_rms)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be a finite time or voltage at least 0, got {value}")
+    if rj_rms == 0 and noise_rms == 0:
+        raise ValueError("bathtub needs some noise or jitter")
+    preset = Preset.of(preset)
+    bits = _bits(bits)
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    wave = _waveform(driver, pulse, bits, preset, samples)
+    _, v = _aligned(wave, pulse, samples)
+    slope = np.gradient(v, step)
+    body = slice(samples, samples + bits.size * samples)
+    values = v[body].reshape(bits.size, samples)
+    slopes = slope[body].reshape(bits.size, samples)
+    sign = np.where(bits == 1, 1.0, -1.0)[:, None]
+    sigma = np.sqrt(noise_rms ** 2 + (slopes * rj_rms) ** 2)
+    log_error = log_ndtr(-sign * values / sigma)
+    log10_rate = (logsumexp(log_error, axis=0) - math.log(bits.size)) / math.log(10)
+    return np.arange(samples) * step, log10_rate
+
+
+def error_rate(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP):
+    """(log10 error rate, phase) at the bathtub's best phase: an estimate."""
+    phase, log10_rate = bathtub(driver, which, preset, bits, rj_rms, noise_rms, step)
+    best = int(np.argmin(log10_rate))
+    return float(log10_rate[best]), float(phase[best])
+
+
+# ------------------------------------------------------------------------------
+# Training
+# ------------------------------------------------------------------------------
+
+class TrainingStep(NamedTuple):
+    step: int
+    preset: Preset
+    eye_v: float
+
+
+def _neighbours(preset):
+    for change in np.ndindex(3, 3, 3):
+        if change == (1, 1, 1):
+            continue
+        candidate = (preset.main + change[0] - 1, preset.post + change[1] - 1, preset.pre + change[2] - 1)
+        try:
+            yield Preset.of(candidate)
+        except ValueError:
+            continue
+
+
+def train(driver, which, window_ui, bits=None, start=(32, 0, 0), step=STEP, max_steps=200):
+    """(best preset, trace) by steepest ascent of the eye over PRBS7.
+
+    From the start preset every neighbour (each tap moved by -1, 0 or +1
+    unit, 26 in all) is tried, and the search moves to the one with the
+    largest eye until none is larger. The eye is linear in each tap's
+    waveform, so those are computed once. The trace holds the eye after
+    every step, the start as step 0.
+    """
+    bits = _bits(prbs.prbs7(prbs.prbs7_period()) if bits is None else bits)
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    side = driver.side_unit_ratio
+    waves = [bit_loop(bits, *taps, driver.unit_current_a, pulse.samples, pulse.first, samples)
+             for taps in ((1.0, 0.0, 0.0), (0.0, side, 0.0), (0.0, 0.0, side))]
+
+    heights = {}
+
+    def height(preset):
+        if preset not in heights:
+            wave = preset.main * waves[0] + preset.post * waves[1] + preset.pre * waves[2]
+            heights[preset] = _eye_of_wave(wave, pulse, bits, window_ui).height
+        return heights[preset]
+
+    current = Preset.of(start)
+    trace = [TrainingStep(0, current, height(current))]
+    for number in range(1, max_steps + 1):
+        best = max(_neighbours(current), key=lambda candidate: (height(candidate), -sum(candidate)))
+        if height(best) <= height(current):
+            break
+        current = best
+        trace.append(TrainingStep(number, current, height(current)))
+    return current, trace
+
+
+def plot_training(path, trace, title=""):
+    """Eye against search step, with the presets, into a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
+
+    if not trace:
+        raise ValueError("training trace is empty")
+    steps = [entry.step for entry in trace]
+    eyes = [entry.eye_v * 1e3 for entry in trace]
+    figure = Figure(figsize=(5, 3.2), dpi=90)
+    axes = figure.add_subplot()
+    axes.plot(steps, eyes, "o-", color="tab:blue", markersize=3)
+    for entry in (trace[0], trace[-1]):
+        axes.annotate(f"{entry.preset.main}/{entry.preset.post}/{entry.preset.pre}",
+                      (entry.step, entry.eye_v * 1e3), textcoords="offset points", xytext=(4, -12), fontsize=8)
+    axes.set(xlabel="search step", ylabel="eye (mV)", title=title)
+    axes.xaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.title.set_fontsize(9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+# ------------------------------------------------------------------------------
+# Speed of the loop
+# ------------------------------------------------------------------------------
+
+def loop_speed(driver, which="long", count=1_000_000, preset=(32, 14, 2), step=STEP):
+    """Bits a second through bit_loop on this core, after the compile."""
+    preset = Preset.of(preset)
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    bits = prbs.prbs7(count).astype(np.int8)
+    bit_loop(bits[:16], 1.0, 0.0, 0.0, 1.0, pulse.samples, pulse.first, samples)
+    begin = time.perf_counter()
+    bit_loop(bits, float(preset.main), float(preset.post), float(preset.pre), driver.unit_current_a,
+             pulse.samples, pulse.first, samples)
+    return count / (time.perf_counter() - begin), pulse.samples.size
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+# A driver close to the typical corner's block runs, for the speed run only
+NOMINAL = Driver(unit_current_a=250e-6, r_side_ohm=48.5, c_tx_f=213e-15, edge_s=7.3e-12, corner="nominal")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Link model: speed of the bit-by-bit loop.")
+    parser.add_argument("--speed", action="store_true", help="time 10^6 PRBS7 bits through the loop")
+    parser.add_argument("--bits", type=int, default=1_000_000)
+    args = parser.parse_args(argv)
+    if not args.speed:
+        parser.error("nothing to do: give --speed")
+    for which in ("short", "long"):
+        rate, length = loop_speed(NOMINAL, which, args.bits)
+        print(f"loop_bits_per_s_{which} = {rate:.4g}")
+        print(f"pulse_samples_{which} = {length}")
+    print(f"note: {args.bits} PRBS7 bits on one core after the compile, {round(UI / STEP)} samples a UI")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

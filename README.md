@@ -65,6 +65,33 @@ make check
 
 `make check` runs the unit tests, prints the open items of `signoff/pending`, and then runs `signoff run signoff/zardo.toml`, whose last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which CI prints.
 
+## Register map
+
+The logic's register port runs on ckcal, which leaves the logic as cmpck. Address, data and write enable are taken on the rising edge of cmpck, and reg_rdata shows the register addressed at the previous rising edge. Addresses are four bits and data sixteen. The registers are listed below, with their fields and reset values.
+
+| Address | Register | Bits | Reset | Access | Contents |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | 0 | W | restart: writing 1 runs bring-up again from the trim step, with data_en low |
+| | | 1 | 1 | RW | track_en: tracking moves the codes |
+| | | 3:2 | 0 | RW | tap weights applied: 0 LONG, 1 SHORT, 2 or 3 TAPS |
+| 0x1 | LONG | 5:0, 11:8, 14:12 | 34, 14, 0 | RW | long preset: main, post and pre units |
+| 0x2 | SHORT | 5:0, 11:8, 14:12 | 43, 5, 0 | RW | short preset: main, post and pre units |
+| 0x3 | TAPS | 5:0, 11:8, 14:12 | 32, 0, 0 | RW | tap weights of software's own: main, post and pre units |
+| 0x4 | FORCE_TERM | 5:0, 15 | 32, 0 | RW | termination code and its override |
+| 0x5 | FORCE_SWING | 6:0, 15 | 64, 0 | RW | swing code and its override |
+| 0x6 | FORCE_TRIM | 5:0, 15 | 0, 0 | RW | trimmed comparator threshold (sign-magnitude) and its override |
+| 0x7 | BAND | 2:0, 6:4 | 1, 2 | RW | tracking dead bands of termination and swing, in trim steps |
+| 0x8 | TIMEOUT | 7:0 | 16 | RW | time-out of each search step, in units of 16 ckcal cycles (128 ns) |
+| 0x9 | STATUS | 2:0 | 0 | R | step: 0 idle, 1 trim, 2 termination, 3 swing, 4 tracking, 5 stopped |
+| | | 3 | 0 | R | data_en |
+| | | 5:4 | 0 | R | failed step: 0 none, 1 trim, 2 termination, 3 swing |
+| | | 6 | 0 | R | cause of the failure: 1 code at a range end with the comparator working, 0 time-out |
+| | | 7 | 0 | R | the last write to LONG, SHORT or TAPS was refused |
+| 0xA | CODES | 5:0, 14:8 | 32, 64 | R | termination and swing codes on the pins |
+| 0xB | TRIM | 5:0 | 0 | R | trimmed comparator threshold |
+
+A write to LONG, SHORT or TAPS whose units add up to more than 48 is refused, and the register keeps its value. An override takes effect at once, its search step is skipped at the next bring-up, and tracking leaves that code alone until the override is released. A failed step stops bring-up, returns the swing code to 64 and leaves data_en low until a restart or a reset.
+
 ## 4. Repository
 
 | Folder | Contents |
