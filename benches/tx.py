@@ -140,10 +140,10 @@ def replica_runs(folder, setup):
     term_cross = crossing(coarse[own]["term_zq"], coarse[own]["vmid"])
     swing_cross = crossing(coarse[own]["cur_zq"], VREF)
     half = fit.FIT_HALF_WIDTH
-    plan = {point: (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
-            for point in drift_points(setup)}
+    spread = (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
+    plan = {point: spread for point in drift_points(setup)}
     near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
-    plan[own] = tuple(sorted(set(plan.get(own, ((), ()))[kind]) | set(near[kind])) for kind in (0, 1))
+    plan[own] = tuple(sorted(set(spread[kind]) | set(near[kind])) for kind in (0, 1))
     sweeps = driver_runs.replica_sweeps(folder, setup, (), (), plan=plan, name="window")
     return sweeps, own
 
@@ -204,10 +204,14 @@ def model_driver(folder, setup, codes):
 # ------------------------------------------------------------------------------
 
 def temperature_end(setup):
-    """True in a run at another temperature than the corner's own (the rows
-    with `at = {temp = ...}`): only the calibration and the output stage's
-    rows are asked there."""
+    """True in a run for the rows with `at = {temp = ...}`: only the
+    calibration and the output stage's rows are asked there. signoff runs
+    them in a folder of their own (CORNER_temp_T), also where T is the
+    corner's own temperature, and judges every other row on the corner's
+    own run."""
     own = float(spice.corners()[setup.corner]["temp"])
+    if setup.under_signoff:
+        return Path(os.environ["SIGNOFF_DIR"]).name != setup.corner or abs(float(setup.temp) - own) > 1e-9
     return abs(float(setup.temp) - own) > 1e-9
 
 

@@ -1024,3 +1024,28 @@ The first blocks run stopped with "preset short exceeds 32/15/7 units": the
 driver runs refused a main tap above 32 units, which the short preset needs
 (9.2). The check now holds post and pre to their DACs and the three taps to
 48 units in all.
+
+10.4 Output resistance with the short preset (open)
+---------------------------------------------------
+
+With the trained short preset (main 43, post 5) the side whose main pair
+conducts reads 42.1 ohm at ss and 100 C, against 46 to 54 ohm, while the
+taps at zero and the long preset read 47.2 to 49.9 ohm there (blocks bench,
+``signoff sim ... blocks --corner ss_0v665_100c``, schematic). The
+termination is calibrated to 50 ohm on its own, and the 43 units of the
+conducting pair sit at a pad of about 0.37 V, where the tap branches present
+only 0.19 kohm. The attempts on the branches so far:
+
+1. Saturated unit tails, 40 fins at 6.25 uA a fin (5.9). The branches rose
+   from 0.12 to 0.2 to 0.4 kohm, and rout with the taps at zero and the long
+   preset came inside 46 to 54 ohm at every corner and temperature end.
+2. A 900-fin main pair (5.10): 0.86 kohm with the taps at zero only, at 50%
+   more load on the main pre-driver. Not kept.
+3. Two stacked tail devices (5.6): 7.9 against 6.9 kohm a unit. Not kept.
+
+The short-channel eye needs the main tap above 32 units (9.2), so a smaller
+short preset trades one locked row for the other: main 40, post 4 read 43.5
+ohm and a 199.6 mV short eye at ss. A termination leg in the replica that
+carries a copy of the conducting branch at the selected preset, so that
+calibration sets the termination and the branches together, is the next
+attempt. The row stays on the pending list.

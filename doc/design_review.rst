@@ -28,9 +28,9 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - The dividers leave reset with the rst_n pin. A synchroniser releases
        the logic reset once ck2g runs.
      - Lane: ``div_first_edge_ns``, the first ck2g edge after rst_n rises,
-       with the dividers reset only by the pin. Still to come: the logic
-       bench case with a divider model that stands still while rst_n is low,
-       and the Icarus reset test with the same clocks.
+       with the dividers reset only by the pin. Logic bench: the cold_start
+       case, whose divider model stands still while rst_n is low, and the
+       Icarus reset test with the same clocks.
    * - R2
      - One swing-DAC bias fed every tail, so a swing search run to code 0 at
        the slow corner stopped the 8 GHz divider and the failure report.
@@ -38,17 +38,18 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - vbncore (fixed) feeds the clock chain, latches and muxes. vbndrv (swing
        DAC) feeds only the output stage and the replica. A failed step
        returns the swing code to its reset value.
-     - Lane: the clock chain with the swing code forced to 0 and to 127,
-       printing ck2g frequency and duty (``r2_*``). Still to come: the cocotb
-       case with VREF out of range.
+     - Blocks: the clock chain with the swing code forced to 0 and to 127 at
+       every corner, printing ck2g frequency and duty (``r2_*``). Logic
+       bench: the vref_range case, where the swing step fails, the swing
+       code returns to 64 and ck2g keeps running.
    * - R3
      - A 5-bit termination code could not cover the resistor spread with an
        LSB of 1.5%, so the slow corner ended at the top code.
      - high
      - term[5:0] with an LSB of at most 1.5% at every corner.
-     - Lane: ``term_code``, ``swing_code`` and their distance to the nearer
-       end in LSBs. Still to come: the same at both temperature ends in the
-       blocks bench, and the rout row.
+     - Blocks: ``term_code``, ``swing_code`` and their distance to the
+       nearer end in LSBs, at every corner and both temperature ends, and the
+       rout row.
    * - R4
      - The plain ZQ mirror and the replica sat away from the output stage's
        operating point, so swing error reached about 12%.
@@ -56,45 +57,50 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - RCAL 450 ohm, VREF 0.450 V, a regulated mirror whose amplifier holds
        the input drain at ZQ, and the replica's drain near the output low
        level.
-     - Lane: ``mirror_ratio_pct_error`` and ``replica_to_output_pct_error``.
-       Still to come: both temperature ends, the swing row, ramp_tracking.
+     - Blocks: ``mirror_ratio_pct_error`` and
+       ``replica_to_output_pct_error`` behind the real bias and
+       pre-drivers, the swing row and ramp_tracking.
    * - R5
      - With 32 units held, the short channel cannot give 200 mV by 0.65 UI.
      - high
      - A preset may add tap units above the 32 main units, up to 48. The TX
        node stays at most 180 fF and the output edge at most 12 ps at the
        slow corner.
-     - Still to come: the model's alternating-pattern bound with a known
-       answer, and the short_eye_model row.
+     - Unit test of the model's alternating-pattern bound against a lossless
+       line behind one 5 ps pole. Blocks: ``model_bound_mv_short`` beside
+       the short_eye_model row.
    * - R6
      - 6-bit swing and 5-bit termination LSBs used most of the 6% tracking
        band in dither.
      - medium
      - swing[6:0] with an LSB of at most 1.2% of the working current,
        term[5:0], and a dead band made with the trim.
-     - Still to come: the cocotb case at fast-corner parameters and the unit
-       test of the fitted LSBs.
+     - Logic bench: the dither case at fast-corner parameters with VREF and
+       the termination target 0.9 LSB off. Blocks: ``term_lsb_pct`` and
+       ``swing_lsb_pct`` from the fitted plant at every corner and both
+       temperature ends.
    * - R7
      - Pre-drivers budgeted alike for tap loads of 32:15:7 gave a slow main
        edge and 4 to 6 ps of tap skew.
      - medium
      - Pre-drivers of 1.9, 1.2 and 0.8 mA, each sized to its pair.
      - Lane: ``pre_cross_ps``, ``main_cross_ps``, ``post_cross_ps``,
-       ``tap_skew_ps`` and ``main_edge_ps``. Still to come: the long_eye row
-       at the slow corner.
+       ``tap_skew_ps`` and ``main_edge_ps``, and the long_eye row.
    * - R8
      - Nothing switched the comparator's inputs between the three
        measurements.
      - medium
      - A transmission-gate input mux in zardo_replica, driven by the selects.
-     - Lane: the mux and ZQ settling after each select change
-       (``r8_*``). Still to come: the cocotb check of the select sequence.
+     - Blocks: the mux and ZQ settling after each select change
+       (``r8_mux_settle_ns``). Logic bench: the select_order case.
    * - R9
      - The model had no drift to track.
      - medium
      - Every blocks and lane run also runs the bias, replica, termination and
        comparator at 0, 50 and 100 C and VDD +/- 5%, and fits the drift.
-     - Still to come with the blocks bench and the link model.
+     - Blocks and lane: the fitted drift coefficients
+       (``fit_*_drift_*``). Unit tests: a 15% drift over the ramp moves the
+       swing code at least 9 LSBs, and sweeps with no drift are refused.
 
 2. Second review
 ================
@@ -119,8 +125,9 @@ the design as built and held.
      - high
      - A start-up device in zardo_replica pulls the mirror gate low until ZQ
        rises.
-     - Replica switch run (``benches/decks/replica_switch.sp``): ZQ settles
-       within 8 ns of the switch. Run at each corner by the lane bench.
+     - Replica switch run (``benches/decks/replica_switch.sp``, behind
+       zardo_bias at the logic's codes): ZQ settles within 8 ns of the
+       switch. Run at each corner by the blocks bench.
    * - S2
      - With a preset, up to three tap branches conduct into one pad. At 2 kohm
        each they give 667 ohm, which with 50 ohm and one termination LSB
@@ -128,9 +135,9 @@ the design as built and held.
      - high
      - The 2 kohm minimum applies to all branches of a side together, at the
        lowest pad level.
-     - Driver DC run (``benches/decks/driver_dc.sp``) prints the branch
-       resistance with taps at zero and with a 44-unit preset. Still to come:
-       the rout row measured with both presets and taps at zero, worst taken.
+     - Blocks: ``branch_kohm`` and the rout row, measured with the taps at
+       zero and both presets behind the real bias and pre-drivers, worst
+       taken. Both are still missed with the short preset (pending).
    * - S3
      - With six latches the first even and odd latches capture on opposite
        8 GHz edges, so the tree's outputs, which change together, have a
@@ -141,7 +148,128 @@ the design as built and held.
        0.4 mA.
      - Lane: ``tree_latch_setup_ps`` and ``tree_latch_hold_ps``.
 
-3. Figures of the covering runs
+3. Review of the first lane
+===========================
+
+The first transistor lane was read as a design review: its netlists, its CI
+run's decks, logs and waveforms at the three corners, and its measurement code
+against a known eye. Every finding below was accepted and fixed, or stands on
+``signoff/pending`` with its best figure. "Blocks" and "lane" name the benches
+of ``benches/tx.py`` (``signoff/zardo.toml``), run on the transistor
+schematics.
+
+.. list-table:: Findings of the review of the first lane
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Behind the real bias at the calibrated code and the real pre-drivers,
+       the 32 unit tails sat at a Vds of 0.20 V at ss with gm/gds near 0.5,
+       so the tap branches of a side presented 0.5 kohm with the taps at zero
+       and 0.13 kohm with the long preset, and rout fell to 36 ohm. The
+       driver DC deck read 0.74 kohm because ideal sources drove it.
+     - high
+     - Unit tails of 40 fins at 6.25 uA a fin, saturated at every corner.
+       Every driver run is driven by zardo_bias and the three real
+       pre-drivers. The branches still read 0.2 to 0.4 kohm, now set by the
+       main pair's gm/gds at its 0.23 V Vds, and the 2 kohm rule stays open.
+     - Blocks: ``rout_ohm`` (each side, both states, taps at zero and both
+       presets, at both temperature ends), ``branch_kohm``,
+       ``tail_vds_min_mv``; rows rout and review_s2_branches.
+   * - L2
+     - The swing search ended at code 127 at ss, at 100 C and at 0 C.
+     - high
+     - With L1 the working current density fell, and the swing DAC's fixed
+       leg is 60 units, so the codes sit inside the range at every corner
+       and temperature end.
+     - Blocks: ``term_code_margin_lsb``, ``swing_code_margin_lsb``,
+       ``term_lsb_pct`` and ``swing_lsb_pct`` at each corner and both
+       temperature ends; rows review_l2_* and review_r6_*.
+   * - L3
+     - The replica read 2.5 to 3% more current than the output stage at ss,
+       because the main pre-driver's high level sat 18 to 25 mV below VDD,
+       where the replica pair's gate sits. The ratio deck read +0.02% behind
+       ideal sources.
+     - high
+     - The mux now turns the pre-driver's off side fully off (L4), so its
+       high level sits within 1.5 mV of VDD. The ratio run has the real
+       pre-drivers and bias.
+     - Blocks: ``replica_to_output_pct_error`` and
+       ``mirror_ratio_pct_error``; rows review_r4_*, swing.
+   * - L4
+     - The mux left 6.2% of the pre-driver's current in its off side at ss,
+       so the pre-driver swung 0.355 V against 0.40 V.
+     - medium
+     - Larger latch swing (1100 ohm loads), a mux of 1.0 mA into 550 ohm with
+       a cross-coupled PMOS pair on its loads, and 200-fin pre-driver pairs.
+     - Blocks: ``mux_off_side_pct`` and ``predriver_high_below_vdd_mv``,
+       behind real latches and into the real output stage; row
+       review_l4_mux_off.
+   * - L5
+     - A one-LSB termination step switched its top bit 408 ps after its
+       bottom bit, so the pads passed through code 63 and the level dropped
+       12% for about 10 UI.
+     - medium
+     - Three inverters a bit, sized to the bit's leg switches. The lane steps
+       the termination and swing codes by one LSB inside its compared bits.
+     - Blocks: ``term_step_spread_ps`` and ``term_step_dip_pct``; row
+       review_l5_term_step. Lane: ``errors_long`` with both steps inside
+       the 254 compared bits.
+   * - L6
+     - A 40-fin replica tail against the 320-fin main tail gave 2.6 to 4.0%
+       of 3-sigma ratio error by estimate, against 2% in the budget, and no
+       run covered it.
+     - medium
+     - A seeded run of replica against output stage (16 seeds, 15 mV over
+       the square root of the fin count). The replica is now 0.15 of the
+       main tap with a 6:5 mirror, so ZQ still carries 1 mA.
+     - Blocks: ``replica_mismatch_pct``; row review_l6_mismatch.
+   * - L7
+     - The energy missed the replica: ZQ's current returned to ground outside
+       the meter, and the replica never left the termination step.
+     - low
+     - RCAL returns through the meter, and the replica switches from the
+       termination to the swing step halfway through the energy window.
+     - Lane: ``energy_pj_per_bit`` and ``slice_ma``; row energy.
+   * - L8
+     - On the UI/64 grid the 0.45 UI window held 0.4375 UI, and the long
+       channel's eye read about 2.4% high.
+     - medium
+     - The eye refuses a grid on which its window is not whole. The lane and
+       the model use UI/80 and UI/40.
+     - Unit tests: a raised-cosine eye of known height (2 A cos(0.225 pi)),
+       and the refusal of the UI/64 grid.
+   * - L9
+     - The first and last UI's windows were cut at the start and the stop,
+       so a dip in UI 0's window before the start was missed.
+     - low
+     - Every window is taken whole, and the waveform must run a UI beyond
+       both ends.
+     - Unit tests: a dip before the start that halves the eye, and the
+       refusal of a waveform without the margin.
+   * - L10
+     - R2 fails at the slow corner, but its clock-chain runs were made at tt
+       only, from two copies of one deck.
+     - medium
+     - One deck with the swing code as a parameter, two ck2g periods after
+       reset, at every corner.
+     - Blocks: ``r2_swing0_ck2g_duty_pct`` and
+       ``r2_swing127_ck2g_duty_pct``; rows review_r2_*.
+   * - L11
+     - The lane bench ran the review's block decks on its own path, so CI
+       spent 29 minutes of wall time on it.
+     - medium
+     - The block decks run in the blocks bench beside the lane. A blocks run
+       at a temperature end runs only the calibration and the output stage.
+       ``make lane`` runs the lane alone and prints its progress.
+     - ``.ci/run`` prints its CPU and wall time at its end.
+
+4. Figures of the covering runs
 ===============================
 
 The lane bench prints these figures on the transistor schematics (``signoff
