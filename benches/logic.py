@@ -93,7 +93,8 @@ def reset_test(folder):
     commands.write_text("+timescale+1ns/1ps\n")
     image = folder / "reset.vvp"
     files = [str(path) for path in sources() if path.name != "zardo_bench.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-f", str(commands), "-o", str(image), "-s", "zardo_reset_tb",
+    build = subprocess.run(["iverilog", "-g2012", "-f", str(commands), "-I", str(ROOT / "tb"), "-o", str(image),
+                            "-s", "zardo_reset_tb",
                             *files, str(ROOT / "tb" / "zardo_reset_tb.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:

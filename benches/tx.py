@@ -208,11 +208,11 @@ def temperature_end(setup):
     calibration and the output stage's rows are asked there. signoff runs
     them in a folder of their own (CORNER_temp_T), also where T is the
     corner's own temperature, and judges every other row on the corner's
-    own run."""
+    own run. A design run outside signoff runs everything."""
+    if not setup.under_signoff:
+        return False
     own = float(spice.corners()[setup.corner]["temp"])
-    if setup.under_signoff:
-        return Path(os.environ["SIGNOFF_DIR"]).name != setup.corner or abs(float(setup.temp) - own) > 1e-9
-    return abs(float(setup.temp) - own) > 1e-9
+    return Path(os.environ["SIGNOFF_DIR"]).name != setup.corner or abs(float(setup.temp) - own) > 1e-9
 
 
 def blocks(folder, setup):
@@ -533,9 +533,17 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--eye-png", help="lane: write the far-end eye here")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="design runs: cross the corner with another vdd, temp, rscale, cscale or wire")
     args = parser.parse_args(argv)
 
-    setup = spice.Setup(args.corner)
+    overrides = {}
+    for item in args.at:
+        name, _, value = item.partition("=")
+        overrides[name.strip()] = float(value)
+    if overrides and not args.corner:
+        raise ValueError("--at serves design runs outside signoff, with --corner")
+    setup = spice.Setup(args.corner, overrides=overrides)
     if setup.under_signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:

@@ -1,6 +1,6 @@
-=================
+==================
 ZARDO design notes
-=================
+==================
 
 Each design failure met while building ZARDO is kept here with its cause and
 its fix, newest last within each section. Every figure comes from ngspice runs
@@ -632,7 +632,7 @@ Switches to vss were ruled out: a disabled plate would be pushed below vss
 and turn its own switch on.
 
 7.4 Trim range short at the slow corner
---------------------------------------
+---------------------------------------
 
 With a 250 aF unit the sample with no mismatch gave 2.27 mV LSB and 48.9 mV
 full scale at ff, but 2.13 mV and 41.1 mV at ss, where the shift per unit
@@ -1030,7 +1030,7 @@ driver runs refused a main tap above 32 units, which the short preset needs
 
 With the trained short preset (main 43, post 5) the side whose main pair
 conducts reads 42.1 ohm at ss and 100 C, against 46 to 54 ohm, while the
-taps at zero and the long preset read 47.2 to 49.9 ohm there (blocks bench,
+taps at zero and the long preset read 46.6 to 49.9 ohm there (blocks bench,
 ``signoff sim ... blocks --corner ss_0v665_100c``, schematic). The
 termination is calibrated to 50 ohm on its own, and the 43 units of the
 conducting pair sit at a pad of about 0.37 V, where the tap branches present
@@ -1049,3 +1049,28 @@ ohm and a 199.6 mV short eye at ss. A termination leg in the replica that
 carries a copy of the conducting branch at the selected preset, so that
 calibration sets the termination and the branches together, is the next
 attempt. The row stays on the pending list.
+
+10.5 Crossed corners
+--------------------
+
+The blocks bench (``benches/tx.py blocks --at``, schematic and model) was run
+once, outside CI, at four crossings that the specification's ranges allow,
+with run folders under ``build/runs/crossed``:
+
+- ss devices at 0 C (``ss_cold``). The swing code is 122, 5 LSBs from the
+  top. After a 5% supply drop, to 0.632 V, the loop reaches the top code and the swing
+  settles 7.3% low, so the model's recovery reads 3.99 us against 2 us. The
+  short preset's rout reads 44.2 ohm (10.4).
+- ff devices at 100 C and 0.665 V (``ff_hot_low``). The main pre-driver's
+  off side carries 1.36% of its current against 1%, and the short preset's
+  rout reads 44.2 ohm.
+- ss devices with fast passives, rscale and cscale 0.8
+  (``ss_fast_passives``). ck2g does not start in the clock-chain run: the
+  8 GHz buffer's outputs swing from 0.13 to 0.66 V, so the first divider
+  sees a clock far below its input range and stands still.
+- ff devices with slow passives, rscale and cscale 1.2
+  (``ff_slow_passives``). Every row holds. The divider tails dip to 149 mV,
+  the short preset's rout reads 46.1 ohm.
+
+These cases are not mended yet and stand on the pending list. The comparator
+and lane benches were not run at the crossings.

@@ -1,6 +1,6 @@
-==============================
+===============================
 ZARDO design review of the plan
-==============================
+===============================
 
 1. Findings
 ===========
@@ -272,11 +272,13 @@ schematics.
 4. Figures of the covering runs
 ===============================
 
-The lane bench prints these figures on the transistor schematics (``signoff
-run signoff/zardo.toml``, bench ``lane``). The review rows of
+The blocks, lane and comparator benches print these figures on the
+transistor schematics, in one whole run of ``.ci/run`` on a clean clone of
+commit 597343c (``signoff run signoff/zardo.toml``). The codes come from the
+logic's bring-up on the plant fitted at each corner. The review rows of
 ``signoff/zardo.toml`` hold them to the plan's limits, and the rows not met
-stand on ``signoff/pending``. The clock-chain runs are printed at the typical
-corner only.
+stand on ``signoff/pending``. Where a figure is also taken at 0 and 100 C,
+the table gives the worst of the three temperatures.
 
 .. list-table:: Review figures by corner
    :header-rows: 1
@@ -288,59 +290,98 @@ corner only.
      - ss_0v665_100c
      - ff_0v735_0c
    * - R1
-     - ``div_first_edge_ns``, first ck2g edge after rst_n rises
+     - ``div_first_edge_ns``, first ck2g edge after rst_n rises (lane)
      - runs
-     - 0.091 ns
-     - 0.237 ns
-     - 0.081 ns
-   * - R2
-     - ck2g duty with swing code 0 and 127
+     - 0.093 ns
+     - 0.238 ns
+     - 0.083 ns
+   * - R2, L10
+     - ck2g duty with swing code 0 and 127 (blocks)
      - 50 +/- 3%
-     - 51.19% and 51.19%
-     - not run
-     - not run
-   * - R3
-     - term and swing codes, distance to the nearer end
+     - 51.19%, 51.19%
+     - 51.62%, 51.62%
+     - 50.84%, 50.84%
+   * - R3, L2
+     - term and swing codes, and the smaller distance to the nearer end at
+       the corner, 0 and 100 C (blocks)
      - at least 2 LSBs
-     - 32 (31), 62 (62)
-     - 54 (9), 127 (0)
-     - 10 (10), 20 (20)
-   * - R4
-     - mirror ratio error, replica-to-output ratio error
+     - 32 (31), 58 (42)
+     - 54 (9), 96 (5)
+     - 10 (10), 18 (5)
+   * - R4, L3
+     - mirror ratio error, replica-to-output ratio error (blocks)
      - within 1%
-     - +0.16%, +0.05%
-     - +0.09%, +0.02%
-     - +0.15%, -0.02%
+     - +0.26%, +0.02%
+     - +0.44%, +0.15%
+     - +0.17%, +0.00%
+   * - R5
+     - short-channel eye and its bound, TX node, output current edge (model
+       on block runs)
+     - 200 mV, 180 fF and 12 ps at ss
+     - 224.8 mV (239.6), 214 fF, 4.8 ps
+     - 208.8 mV (234.2), 236 fF, 5.8 ps
+     - 227.2 mV (245.5), 196 fF, 4.8 ps
+   * - R6
+     - termination and swing LSB at the working codes, worst of three
+       temperatures (blocks)
+     - 1.5% and 1.2%
+     - 0.94%, 0.82%
+     - 0.77%, 0.51%
+     - 1.18%, 1.26%
    * - R7
-     - tap skew, main tap's edge
+     - tap skew, main tap's edge (lane)
      - 2 ps, 12 ps at ss
-     - 0.48 ps, 12.7 ps
-     - 0.47 ps, 15.5 ps
-     - 0.75 ps, 10.7 ps
+     - 0.63 ps, 8.5 ps
+     - 0.87 ps, 11.3 ps
+     - 0.51 ps, 6.7 ps
    * - R8
-     - comparator input mux settling
+     - comparator input mux settling (blocks)
      - 8 ns
-     - 3.3 ns
-     - 3.6 ns
-     - 2.1 ns
+     - 2.9 ns
+     - 4.5 ns
+     - 1.8 ns
    * - S1
-     - ZQ settling after termination, a gap and swing
+     - ZQ settling after termination, a gap and swing (blocks)
      - 8 ns
      - 2.2 ns
-     - 3.0 ns
-     - 1.9 ns
-   * - S2
-     - tap branches of a side with a 44-unit preset
+     - 3.9 ns
+     - 1.7 ns
+   * - S2, L1
+     - tap branches of a side, worst preset and temperature (blocks)
      - at least 2 kohm
-     - 0.36 kohm
-     - 0.26 kohm
-     - 0.45 kohm
+     - 0.30 kohm
+     - 0.19 kohm
+     - 0.37 kohm
    * - S3
-     - tree-to-latch setup and hold margins
+     - tree-to-latch setup and hold margins (lane)
      - at least 15 ps
-     - 68 ps, 53 ps
-     - 44 ps, 77 ps
-     - 82 ps, 40 ps
+     - 84 ps, 36 ps
+     - 66 ps, 53 ps
+     - 93 ps, 28 ps
+   * - L4
+     - main pre-driver's off side, its high level below VDD (blocks)
+     - 1%
+     - 0.21%, 0.06 mV
+     - 0.66%, 1.4 mV
+     - 0.38%, 0.10 mV
+   * - L5
+     - code lines' spread and level dip in a one-LSB termination step
+       (blocks)
+     - 62.5 ps
+     - 6.7 ps, 7.8%
+     - 7.5 ps, 7.5%
+     - 6.9 ps, 7.9%
+   * - L6
+     - worst replica-to-output deviation over 16 seeds (blocks)
+     - 2%
+     - 1.61%
+     - 1.26%
+     - 1.91%
+   * - L7
+     - energy with every current of the slice (lane)
+     - 2 pJ/bit at tt
+     - 1.41 pJ/bit
+     - 1.14 pJ/bit
+     - 1.79 pJ/bit
 
-These figures are from one whole run of ``.ci/run`` on a clean clone. Every
-CI run prints them again.
+Every CI run prints these figures again.

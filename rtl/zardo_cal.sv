@@ -2,7 +2,9 @@
 // zardo_cal.sv : offset trim, code searches, tracking, comparator selects
 // ==============================================================================
 
-module zardo_cal #(
+module zardo_cal
+    import zardo_pkg::*;
+#(
     parameter logic [5:0] TERM_RESET  = 6'd32,
     parameter logic [6:0] SWING_RESET = 7'd64
 ) (
@@ -34,12 +36,6 @@ module zardo_cal #(
 );
 
     // Step codes, shared with zardo_sequencer
-    localparam logic [2:0] STEP_IDLE  = 3'd0;
-    localparam logic [2:0] STEP_TRIM  = 3'd1;
-    localparam logic [2:0] STEP_TERM  = 3'd2;
-    localparam logic [2:0] STEP_SWING = 3'd3;
-    localparam logic [2:0] STEP_TRACK = 3'd4;
-    localparam logic [2:0] STEP_FAIL  = 3'd5;
 
     typedef enum logic [2:0] {
         SEARCH, VERIFY_KEEP, VERIFY_FLIP, CHECK_END, FINISHED, AT_END

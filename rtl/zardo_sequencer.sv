@@ -2,7 +2,9 @@
 // zardo_sequencer.sv : bring-up order, time-outs and failure codes
 // ==============================================================================
 
-module zardo_sequencer (
+module zardo_sequencer
+    import zardo_pkg::*;
+(
     input  logic       ckcal,
     input  logic       rst_n,
 
@@ -22,12 +24,6 @@ module zardo_sequencer (
 );
 
     // Step codes, shared with zardo_cal
-    localparam logic [2:0] STEP_IDLE  = 3'd0;
-    localparam logic [2:0] STEP_TRIM  = 3'd1;
-    localparam logic [2:0] STEP_TERM  = 3'd2;
-    localparam logic [2:0] STEP_SWING = 3'd3;
-    localparam logic [2:0] STEP_TRACK = 3'd4;
-    localparam logic [2:0] STEP_FAIL  = 3'd5;
 
     logic [11:0] elapsed;
     logic        searching;

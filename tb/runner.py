@@ -16,7 +16,9 @@ CASES = ("bringup", "vref_range", "stuck_high", "stuck_low", "cold_start", "ramp
 
 
 def sources():
-    return sorted(ROOT.glob("rtl/*.sv")) + [TB / "zardo_bench.sv"]
+    """The RTL with its package first, then the cocotb top."""
+    rtl = sorted(ROOT.glob("rtl/*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    return rtl + [TB / "zardo_bench.sv"]
 
 
 def _results(xml_path):
@@ -57,7 +59,7 @@ def run_cases(names, plant_file, folder, seed=1):
     runner = get_runner("icarus")
     log = folder / "run.log"
     try:
-        runner.build(sources=sources(), hdl_toplevel="zardo_bench", build_dir=folder, always=True,
+        runner.build(sources=sources(), includes=[TB], hdl_toplevel="zardo_bench", build_dir=folder, always=True,
                      timescale=("1ns", "1ps"), log_file=folder / "build.log")
         runner.test(test_module="test_zardo", hdl_toplevel="zardo_bench", build_dir=folder, test_dir=folder,
                     seed=seed, log_file=log, results_xml=str(folder / "results.xml"),

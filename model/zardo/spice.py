@@ -44,15 +44,24 @@ def corners():
     return {entry["name"]: entry for entry in limits["corner"]}
 
 
-def corner_header(name):
-    """The header that signoff writes for a corner: models, seed, temperature, parameters."""
+def corner_header(name, overrides=None):
+    """The header that signoff writes for a corner: models, seed, temperature,
+    parameters. overrides (vdd, temp, rscale, cscale, wire) cross the corner
+    with other conditions, as signoff's --at does."""
     entry = corners()[name]
+    overrides = dict(overrides or {})
+    unknown = set(overrides) - {"vdd", "temp", "rscale", "cscale", "wire"}
+    if unknown:
+        raise ValueError(f"no such corner condition: {sorted(unknown)}")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimulationError("PDK_ROOT is not set")
+    params = dict(entry.get("params", {}))
+    params.update({key: value for key, value in overrides.items() if key in params})
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
-             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+             ".option seed=1", f".temp {overrides.get('temp', entry['temp'])}",
+             f".param vdd={overrides.get('vdd', entry['vdd'])}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -65,8 +74,9 @@ def design_netlist():
 class Setup:
     """Where a run's header and cells come from, and the corner it stands for."""
 
-    def __init__(self, corner=None, circuits=True):
+    def __init__(self, corner=None, circuits=True, overrides=None):
         self.circuits = circuits
+        self.overrides = dict(overrides or {})
         self.under_signoff = "SIGNOFF_HEADER" in os.environ and corner is None
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -78,8 +88,11 @@ class Setup:
         else:
             self.corner = corner or "tt_0v700_25c"
             entry = corners()[self.corner]
-            self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
+            corner_header(self.corner, self.overrides)
+            self.vdd = float(self.overrides.get("vdd", entry["vdd"]))
+            self.temp = float(self.overrides.get("temp", entry["temp"]))
             self.params = dict(entry.get("params", {}))
+            self.params.update({key: value for key, value in self.overrides.items() if key in self.params})
             self.header_path = self.netlist_path = None
 
     def files(self, folder):
@@ -88,7 +101,7 @@ class Setup:
             return self.header_path, self.netlist_path
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = folder / "header.spice", folder / "cells.spice"
-        header.write_text(f"* {self.corner}\n" + corner_header(self.corner))
+        header.write_text(f"* {self.corner} {self.overrides or ''}\n" + corner_header(self.corner, self.overrides))
         netlist.write_text("* cells\n" + (design_netlist() if self.circuits else ""))
         return header, netlist
 

@@ -1,0 +1,41 @@
+# ==============================================================================
+# test_spice.py : corner headers for design runs
+# ==============================================================================
+
+import pytest
+
+from zardo import spice
+
+
+def test_corner_header_as_signoff_writes_it(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    header = spice.corner_header("ss_0v665_100c").splitlines()
+    assert header[0] == ".include /pdk/asap7/models/ngspice/7nm_SS.pm"
+    assert ".temp 100" in header and ".param vdd=0.665" in header
+    assert ".param rscale=1.2" in header and ".param cscale=1.2" in header
+
+
+def test_crossed_corner(monkeypatch):
+    # Fast devices, hot, at the low supply, with slow passives
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    overrides = {"temp": 100, "vdd": 0.665, "rscale": 1.2, "cscale": 1.2}
+    header = spice.corner_header("ff_0v735_0c", overrides).splitlines()
+    assert header[0].endswith("7nm_FF.pm")
+    assert ".temp 100" in header and ".param vdd=0.665" in header
+    assert ".param rscale=1.2" in header and ".param wire=1.0" in header
+    setup = spice.Setup("ff_0v735_0c", overrides=overrides)
+    assert (setup.vdd, setup.temp, setup.params["rscale"]) == (0.665, 100.0, 1.2)
+
+
+@pytest.mark.parametrize("overrides", [{"process": 1.0}, {"vdd ": 0.7}, {"nokit": 1}])
+def test_unknown_condition_refused(monkeypatch, overrides):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(ValueError):
+        spice.corner_header("tt_0v700_25c", overrides)
+
+
+def test_code_params():
+    assert spice.code_params("term", 37, 6) == {"term5": 1, "term4": 0, "term3": 0, "term2": 1, "term1": 0, "term0": 1}
+    for bad in (64, -1, 3.0, True):
+        with pytest.raises(ValueError):
+            spice.code_params("term", bad, 6)

@@ -29,19 +29,36 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 ## 2. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone (13 minutes on 8 cores), on the transistor schematics of every block of the data path, run in ngspice by `signoff run signoff/zardo.toml` (bench `lane`, `benches/lane.py`). No block is drawn, so no figure comes from an extracted layout, and no figure here comes from the link model, which is not built yet. Each corner's lane sends 254 PRBS7 bits through the long channel after a warm-up and compares them at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 597343c (19.8 minutes on 8 cores, 85.9 CPU minutes), run by `signoff run signoff/zardo.toml`. "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, and "logic" figures come from the RTL under cocotb and Icarus. No block is drawn, so no figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`) and `logic` (`benches/logic.py`). Figures in italics are printed at a corner where the row does not apply.
 
-| Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c |
-|---|---|---|---|---|
-| PRBS7 errors over the long channel (bits compared) | 0 errors, 254 bits | 0 (254) | 0 (254) | 0 (254) |
-| Far-end eye height by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | 82.4 mV | 69.6 mV | 81.5 mV |
-| Energy of the data path | at most 2 pJ/bit at tt (stretch 1.3) | 1.09 pJ/bit | 0.87 pJ/bit | 1.37 pJ/bit |
-| Termination and swing codes found | at least two LSBs from either end | 32 and 62 | 54 and 127 | 10 and 20 |
-| Tap skew, main tap's edge (20-80%) | at most 2 ps, 12 ps at ss | 0.48 ps, 12.7 ps | 0.47 ps, 15.5 ps | 0.75 ps, 10.7 ps |
+| Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors over the long channel | 0 | 0 | 0 | 0 | schematic | lane |
+| PRBS7 bits compared | at least 254 | 254 | 254 | 254 | schematic | lane |
+| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *86.6 mV* | 80.2 mV | *79.9 mV* | schematic | lane |
+| Model's long eye against the transistors' | at most 20% | 2.6% | 11.8% | 14.2% | model and schematic | lane |
+| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.41 pJ/bit | *1.14 pJ/bit* | *1.79 pJ/bit* | schematic | lane |
+| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 224.8 mV | 208.8 mV | 227.2 mV | model | blocks |
+| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 44.9 to 50.0 ohm | 42.1 to 49.9 ohm | 46.0 to 50.4 ohm | schematic | blocks |
+| Swing after calibration, taps at zero | 360 to 440 mVppd | 399.5 | 397.1 | 403.1 | schematic | blocks |
+| De-emphasis at post code 0 (main 32) | at most 0 dB | 0.00 dB | 0.00 dB | 0.00 dB | schematic | blocks |
+| De-emphasis at post code 15 (main 17) | at least 9 dB | 22.4 dB | 21.3 dB | 22.6 dB | schematic | blocks |
+| Post codes whose de-emphasis does not rise | 0 | 0 | 0 | 0 | schematic | blocks |
+| Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.33 mV* | 2.13 mV | *2.23 mV* | schematic | comparator |
+| Comparator offset before trim, worst of 32 seeds | reported | 22.1 mV | 23.0 mV | 21.6 mV | schematic | comparator |
+| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.09% | 1.35% | 1.55% | model | blocks |
+| Time back within 6% after a 5% supply step | at most 2 µs | 0.38 µs | 0.44 µs | 0.38 µs | model | blocks |
+| Failed cases of the logic bench | 0 | 0 | | | logic | logic |
+| Cases of the logic bench | at least 9 | 12 | | | logic | logic |
+| Logic's flow: period, derate, slack, route | flow rows | not built | | | | |
 
-The long preset used by the lane is main 32, post 14 and pre 2 units, a first guess from a peak-distortion estimate on the channel model until the model's training sets it. The termination and swing codes come from a successive-approximation search that the lane bench runs on the transistor replica against RCAL and VREF, standing in for the calibration logic. At the slow corner that search ends at swing code 127 with ZQ 8 mV below VREF, so the swing there is below its target and the range is open on the pending list.
+Output resistance is the one locked row still missed. It holds from 46.6 to 50.4 ohm at every corner and temperature end with the taps at zero and the long preset, but the side whose main pair conducts reads 42.1 ohm at ss and 44.9 ohm at tt and 100 °C with the short preset's 43 main units, because the tap branches present only 0.19 to 0.4 kohm at the low pad level (`doc/design_notes.rst`, 10.4). The flow rows wait for the logic's OpenROAD flow. Both stand on `signoff/pending`, with the review rows still missed and the parts not built yet.
 
-The eye at the typical corner, written by `make lane`:
+The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 32, 54 and 10, swing 58, 96 and 18 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. Each lane sends 254 PRBS7 bits through the long channel after a warm-up, steps the termination and the swing code by one LSB inside the compared bits, switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
+
+The presets are the model's training at the typical corner (`make training`): main 34, post 14, pre 0 for the long channel and main 43, post 5, pre 0 for the short one. They are the reset values of the logic's LONG and SHORT registers.
+
+The eye at the typical corner, written by `make lane` on the same commit:
 
 ![Far-end eye, long channel, typical corner](doc/plots/eye_long_tt_0v700_25c.png)
 
@@ -49,7 +66,11 @@ The channels, from the model (`model/zardo/channel.py`) and their ngspice ladder
 
 ![Channel loss and pulse response](doc/plots/channels.png)
 
-Every other row of the specification stands on `signoff/pending` with its reason: the short-channel eye, output resistance, swing, de-emphasis, comparator offset, tracking and supply-step rows, the model's agreement, the logic's bench and its flow. The design's own failures and their fixes are kept in `doc/design_notes.rst`, and the design review's cases with their tests in `doc/design_review.rst`.
+The training of the short preset (model):
+
+![FFE training, short channel](doc/plots/training_short.png)
+
+The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
 ## 3. Use
 
