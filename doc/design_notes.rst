@@ -1050,7 +1050,32 @@ carries a copy of the conducting branch at the selected preset, so that
 calibration sets the termination and the branches together, is the next
 attempt. The row stays on the pending list.
 
-10.5 Crossed corners
+10.5 Plant fitted at 50 C missed the slow corner's code by 2 LSBs
+-----------------------------------------------------------------
+
+With the line fitted at 50 C and the nominal supply, the slow corner's
+bring-up at 100 C took its swing code from the drift scale alone, 26 codes
+away from the fitted window, and the logic ended on swing code 98 against
+the transistor replica's own 96 (fit residual 3.8 LSBs, blocks bench,
+``signoff sim ... blocks --corner ss_0v665_100c``, model against schematic).
+The line is now fitted at the corner's own temperature and supply, with a
+size term beside the drift coefficients, and the sweeps are taken around
+that point's crossing. The codes then agree within one LSB at every corner
+and temperature end. The first version of those sweeps left the typical
+corner's own point (25 C, not a drift point) with too few codes in the
+window, and the bench stopped; the corner's point now carries the drift
+points' codes as well.
+
+10.6 Preset reset values held in two places
+-------------------------------------------
+
+The trained presets were first written into the register block's defaults
+only. The logic's top passes its own copies of the same parameters down, so
+the registers kept the old values and the presets case of the logic bench
+failed (``benches/logic.py``, logic). The trained values now stand at the
+top, which sets them.
+
+10.7 Crossed corners
 --------------------
 
 The blocks bench (``benches/tx.py blocks --at``, schematic and model) was run
