@@ -6,9 +6,13 @@ BOOT_PYTHON ?= /usr/bin/python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CORNER      ?= tt_0v700_25c
+WIRE_JOBS   ?= 3
+WIRE_OUT    ?= build/wire
+WIRE_BASE   ?= build/signoff/zardo
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv build tables channels lane blocks check test pending signoff plots clean training model-speed
+.PHONY: all venv build tables channels lane blocks check test pending signoff plots clean training model-speed bathtub \
+        wire-study wire-report
 
 all: build
 
@@ -50,6 +54,11 @@ blocks: venv
 plots: venv
 	$(PYTHON) -m zardo.channel --plot doc/plots/channels.png
 
+# Long-channel bathtub by corner, model and lane, from a finished signoff run
+bathtub: RUN ?= build/signoff/zardo
+bathtub: venv
+	$(PYTHON) benches/margin_scan.py --run $(RUN) --png doc/plots/bathtub_long.png
+
 # ------------------------------------------------------------------------------
 # Link model: FFE training at the typical corner's driver, loop speed
 # ------------------------------------------------------------------------------
@@ -59,6 +68,16 @@ training: venv
 
 model-speed: venv
 	$(PYTHON) -m zardo.link --speed
+
+# ------------------------------------------------------------------------------
+# Wire-load study: every bench and corner at wire = 2, against a whole signoff run
+# ------------------------------------------------------------------------------
+
+wire-study: venv
+	$(PYTHON) benches/wire_study.py --out $(WIRE_OUT) --jobs $(WIRE_JOBS)
+
+wire-report: venv
+	$(PYTHON) benches/wire_report.py --base $(WIRE_BASE) --wire $(WIRE_OUT) --out doc/wire_loads.rst
 
 # ------------------------------------------------------------------------------
 # Checks

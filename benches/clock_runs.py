@@ -26,8 +26,8 @@ CLOCK_DUTY = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 SWING_CODES = (0, 127)
 CHAIN_PERIODS = 2                     # whole ck2g periods measured
 CHAIN_SETTLE = 0.45e-9                # after rst_n rises, before the first measured edge
-BIAS_NODES = ("enb", "ra", "nref", "pref", "legf", "leg6", "leg5", "leg4", "leg3", "leg2", "leg1", "leg0",
-              "zdrv", "kick", "pc", "vbncore", "vbndrv")
+BIAS_NODES = ("enb", "ra", "nref", "pref", "ta", "tb", "legf", "leg6", "leg5", "leg4", "leg3", "leg2", "leg1",
+              "leg0", "zdrv", "kick", "pc", "vbncore", "vbndrv")
 
 # Serial slots of the mux deck's pattern that end its two long runs. The
 # levels are read over the last two slots of each run, once settled.

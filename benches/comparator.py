@@ -317,7 +317,7 @@ def trim_figures(flips):
 # ------------------------------------------------------------------------------
 
 POINT_SEARCHES = {"c0": (0, -0.8e-3, 0.8e-3, 4),           # 100 uV bracket
-                  "p31": (31, 36e-3, 76e-3, 6)}            # 0.63 mV bracket, 0.02 mV on the LSB
+                  "p31": (31, 16e-3, 80e-3, 7)}            # 0.5 mV bracket, 0.02 mV on the LSB
 
 
 def point_lines(temp, vdd):

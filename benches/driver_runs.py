@@ -78,6 +78,20 @@ class Deck:
         return "\n".join(self.lines + [".control", "set num_threads=1"] + steps + self.control + [".endc"])
 
 
+def run_deck(deck, folder, name, setup, **options):
+    """Run a deck. Source stepping fails now and then on one operating point of
+    a long deck at a random code, so a failed deck is run once more, whole,
+    with plain Newton and gmin stepping first (as NAME_retry)."""
+    try:
+        return spice.run(deck.body(), folder, name, setup, **options)
+    except spice.SimulationError:
+        if deck.plain_newton:
+            raise
+    deck.plain_newton = True
+    deck.control.insert(0, "option gminsteps=10")
+    return spice.run(deck.body(), folder, f"{name}_retry", setup, **options)
+
+
 def bit_names(name):
     return [f"{name}{bit}" for bit in reversed(range(WIDTHS[name]))]
 
@@ -327,12 +341,12 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
     for name in ("taps0", "short", "long"):
         preset = presets[name]
         deck = driver_deck(setup, preset, term, temp)
-        text = spice.run(deck.body(), folder, f"driver_{name}", setup, includes=[CHANNEL],
-                         params=params | preset_params(preset) | forced_params(preset, term))
+        text = run_deck(deck, folder, f"driver_{name}", setup, includes=[CHANNEL],
+                        params=params | preset_params(preset) | forced_params(preset, term))
         results[name] = read_driver(spice.values(text), preset, f"driver_{name}")
 
-    text = spice.run(deemph_deck(setup, temp).body(), folder, "driver_deemph", setup, includes=[CHANNEL],
-                     params=params | preset_params(TAPS0))
+    text = run_deck(deemph_deck(setup, temp), folder, "driver_deemph", setup, includes=[CHANNEL],
+                    params=params | preset_params(TAPS0))
     found = spice.values(text)
     try:
         steady = [found[f"level_steady_{post}"] for post in range(16)]
@@ -529,7 +543,7 @@ def replica_rows(folder, setup, term, swing, temp=None):
     deck = replica_deck(setup, temp)
     deck.run(*ratio_lines())
     params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
-    text = spice.run(deck.body(), folder, "replica_ratio", setup, includes=[CHANNEL], params=params)
+    text = run_deck(deck, folder, "replica_ratio", setup, includes=[CHANNEL], params=params)
     found = spice.values(text)
     rows = {}
     for name in ("mirror_ratio_pct_error", "replica_to_output_pct_error"):
@@ -537,6 +551,48 @@ def replica_rows(folder, setup, term, swing, temp=None):
             raise spice.SimulationError(f"replica_ratio printed no {name}")
         rows[name] = found[name]
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Swing DAC range
+# ------------------------------------------------------------------------------
+
+def dac_range_deck(setup, swing, temp=None):
+    """Main tap current with taps at zero at swing code 0, the working code and
+    the top code, behind the real bias and pre-drivers, into the load."""
+    vdd = setup.vdd
+    deck = Deck(temp)
+    stage(deck)
+    deck.run(*alter_data("main", 1, vdd))
+    for code in (0, swing, 2 ** WIDTHS["swing"] - 1):
+        deck.run(*alter_code("swing", code, vdd), "op",
+                 "let imain = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]", f'echo "imain_{code} = $&imain"')
+    return deck
+
+
+def dac_range(bottom, working, top):
+    """(low, high): the currents at the ends of the code range over that at the working code."""
+    currents = np.array([bottom, working, top], dtype=float)
+    if not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise ValueError(f"DAC currents must be finite and positive, got {currents}")
+    if not bottom <= working <= top or not bottom < top:
+        raise ValueError(f"DAC currents do not rise with code: {currents}")
+    return bottom / working, top / working
+
+
+def dac_range_rows(folder, setup, term, swing, temp=None):
+    folder = Path(folder) / "dac_range"
+    top = 2 ** WIDTHS["swing"] - 1
+    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    found = spice.values(run_deck(dac_range_deck(setup, swing, temp), folder, "dac_range", setup,
+                                  includes=[CHANNEL], params=params))
+    try:
+        low, high = dac_range(found["imain_0"], found[f"imain_{swing}"], found[f"imain_{top}"])
+    except KeyError as missing:
+        raise spice.SimulationError(f"dac_range printed no {missing}") from None
+    except ValueError as problem:
+        raise spice.SimulationError(f"dac_range: {problem}") from None
+    return {"swing_dac_low_ratio": low, "swing_dac_high_ratio": high}
 
 
 def mismatch_draws(seed, devices):
@@ -578,7 +634,7 @@ def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
         deck.run(*[f"alter @n.{name}[delvtrand] = {value:.6e}" for name, value in draws.items()])
         deck.run(*ratio_lines(f"_seed{seed}"))
     params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
-    text = spice.run(deck.body(), folder, "replica_mismatch", setup, includes=[CHANNEL], params=params)
+    text = run_deck(deck, folder, "replica_mismatch", setup, includes=[CHANNEL], params=params)
     found = spice.values(text)
     if "probe_current" not in found or "probe_reference" not in found:
         raise spice.SimulationError("replica_mismatch printed no delvtrand probe")

@@ -25,6 +25,7 @@ stderr. It exits non-zero when any simulation or case fails to run.
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -206,13 +207,20 @@ def model_driver(folder, setup, codes):
 def temperature_end(setup):
     """True in a run for the rows with `at = {temp = ...}`: only the
     calibration and the output stage's rows are asked there. signoff runs
-    them in a folder of their own (CORNER_temp_T), also where T is the
-    corner's own temperature, and judges every other row on the corner's
-    own run. A design run outside signoff runs everything."""
+    them in a folder of their own (CORNER_temp_T, with _wire_2.0 and the
+    like after it under --at), also where T is the corner's own
+    temperature, and judges every other row on the corner's own run. A
+    design run outside signoff runs everything."""
     if not setup.under_signoff:
         return False
     own = float(spice.corners()[setup.corner]["temp"])
-    return Path(os.environ["SIGNOFF_DIR"]).name != setup.corner or abs(float(setup.temp) - own) > 1e-9
+    return is_temperature_folder(Path(os.environ["SIGNOFF_DIR"]).name) or \
+        abs(float(setup.temp) - own) > 1e-9
+
+
+def is_temperature_folder(name):
+    """A run folder of a row's temperature end: _temp_T among its parameters."""
+    return re.search(r"_temp_-?[0-9.]+(_|$)", name) is not None
 
 
 def blocks(folder, setup):
@@ -236,6 +244,9 @@ def blocks(folder, setup):
 
     progress("replica against the output stage")
     for name, value in driver_runs.replica_rows(folder / "replica", setup, codes["term"], codes["swing"]).items():
+        report(name, value, 4)
+    swing_range = driver_runs.dac_range_rows(folder / "dac_range", setup, codes["term"], codes["swing"])
+    for name, value in swing_range.items():
         report(name, value, 4)
     text = spice.run((ROOT / "benches" / "decks" / "replica_switch.sp").read_text(), folder / "replica_switch",
                      "replica_switch", setup,

@@ -12,27 +12,40 @@ Nenn   enb   en     vss  vss  nmos_slvt l=20n nfin=2
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* Resistor from vdd into a subthreshold diode, 12 uA at tt. The current follows
-* supply, temperature and rscale on purpose: calibration removes that drift.
+* Resistor from vdd into a subthreshold diode, 12 uA at tt, for the core bias.
+* The current follows supply, temperature and rscale.
 Nswr   ra    enb    vdd  vdd  pmos_slvt l=20n nfin=8      $ enable switch, small beside Rref
 Rref   ra    nref   {44k*rscale}
 Nref   nref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ 0.4 uA/fin at Vgs 0.16 V (tt table), 0.53 V left on Rref
 Noffr  nref  enb    vss  vss  nmos_slvt l=20n nfin=2      $ off state
 
+* ------------------------------------------------------------------------------
 * DAC unit gate
-Nmp    pref  nref   vss  vss  nmos_slvt l=20n nfin=32     $ copies Nref
-Npref  pref  pref   vdd  vdd  pmos_slvt l=20n nfin=47     $ centres the codes over corners and temperatures
+* ------------------------------------------------------------------------------
+* Threshold-referenced loop: Nvt2 holds the gate-source voltage of Nvt1 across
+* Rvt, and Npref carries that current. RCAL and VREF fix the swing current, so
+* the DAC unit should not move, but the resistor reference above gave a unit
+* 2.35 times larger at ff and 100 C than at ss and 0 C. Here the threshold
+* rises at ss together with rscale, and Nvt1's drift cancels the rise of the
+* DAC mirror with temperature, so the unit spans 1.68 over the corners and
+* temperature ends and moves by 1.7% in a 5% supply step.
+Npref  pref  pref   vdd  vdd  pmos_slvt l=20n nfin=47     $ 0.3 uA/fin at tt, the DAC legs copy it
 Noffp  pref  en     vdd  vdd  pmos_slvt l=20n nfin=2      $ off state
+Nvt1   tb    ta     vss  vss  nmos_slvt l=20n nfin=2      $ 4.2 uA/fin, Vgs 0.26 V at tt
+Nvt2   pref  tb     ta   vss  nmos_slvt l=20n nfin=32     $ subthreshold, leaves Nvtp 0.17 V at ss, 0 C and 0.632 V
+Rvt    ta    vss    {18.2k*rscale}                       $ 14 uA at tt
+Nvtp   tb    pref   vdd  vdd  pmos_slvt l=20n nfin=24     $ about 0.6 of Npref's current
+Rst    ra    tb     {1meg*rscale}                        $ start-up, 2 to 4% of Nvt1's current
+Noffb  tb    enb    vss  vss  nmos_slvt l=20n nfin=2      $ off state
 
 * ------------------------------------------------------------------------------
 * Swing DAC, I = Iunit * (60 + code)
 * ------------------------------------------------------------------------------
 * Each leg is a PMOS source of 2^k unit fins with a switch of 2^k fins, so
-* every leg is an exact copy of the unit. The fixed leg of 60 units puts the
-* codes that the corners and temperature ends need (a spread of 2.8 in
-* current) five to six LSBs inside the range. The DAC spans 0.51 to 1.58 of
-* the typical working current. The legs all end on zdrv, which the
-* follower below holds near 0.3 V, so the leg currents do not move with code.
+* every leg is an exact copy of the unit. With the fixed leg of 60 units the
+* working codes sit near 27 at ff, 64 at tt and 100 at ss, at both temperature
+* ends. The legs all end on zdrv, which the follower below holds near 0.3 V,
+* so the leg currents do not move with code.
 * A 1-fin pull-up holds an idle leg at vdd. A floating leg node stops the
 * operating point from converging.
 Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=60     $ 0.39 uA/fin at Vgs 0.16 V (tt table)
@@ -99,6 +112,8 @@ Cwenb  enb   vss {0.15f*wire*cscale}
 Cwra   ra    vss {0.15f*wire*cscale}
 Cwnref nref  vss {0.15f*wire*cscale}
 Cwpref pref  vss {0.15f*wire*cscale}
+Cwta   ta    vss {0.15f*wire*cscale}
+Cwtb   tb    vss {0.15f*wire*cscale}
 Cwlegf legf  vss {0.15f*wire*cscale}
 Cwleg6 leg6  vss {0.15f*wire*cscale}
 Cwleg5 leg5  vss {0.15f*wire*cscale}

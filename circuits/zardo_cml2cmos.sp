@@ -9,8 +9,8 @@
 .subckt zardo_cml2cmos inp inn out outb vdd vss
 
 * input stage, 0.2 mA
-R1     vdd   o1    {2.4k*rscale}                             $ o1, o2 swing 0.32 to 0.68 V
-R2     vdd   o2    {2.4k*rscale}
+R1     vdd   o1    {3.0k*rscale}                             $ o1, o2 swing 0.27 to 0.69 V
+R2     vdd   o2    {3.0k*rscale}
 Na     o2    inp   s    vss  nmos_slvt l=20n nfin=8          $ 11 uA/fin balanced at Vgs 0.35 V, gm/ID 8.2 /V (tt table)
 Nb     o1    inn   s    vss  nmos_slvt l=20n nfin=8
 Rt     s     vss   {1k*rscale}                               $ tail set by the input level

@@ -20,8 +20,8 @@ Rmp    vdd   mp    {680m/itail*rscale}                       $ 0.34 V at itail/2
 Rmn    vdd   mn    {680m/itail*rscale}
 Nmdp   mn    qn    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}   $ 21 uA/fin at Vgs 0.45 V, gm/ID 4.8 /V (tt table)
 Nmdn   mp    qp    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
-Nmhp   mn    mp    ym   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}   $ 5.2 uA/fin balanced at Vgs 0.28 V, gm/ID 14 /V (tt table): gm R 2.4
-Nmhn   mp    mn    ym   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}
+Nmhp   mn    mp    ym   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}   $ 3.5 uA/fin balanced at Vgs 0.26 V, gm/ID 17 /V (tt table): gm R 2.8
+Nmhn   mp    mn    ym   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
 Nmct   xm    ckn   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}   $ triode switch, wide to hold the tail above 0.15 V at ss
 Nmch   ym    ckp   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}
 Nmt    tm    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}   $ itail/2 on vbncore, 19 uA/fin at Vgs 0.43 V (tt table)
@@ -34,8 +34,8 @@ Rsp    vdd   qp    {680m/itail*rscale}
 Rsn    vdd   qn    {680m/itail*rscale}
 Nsdp   qn    mp    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}   $ as the master
 Nsdn   qp    mn    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
-Nshp   qn    qp    ys   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}
-Nshn   qp    qn    ys   vss  nmos_slvt l=20n nfin={max(1,floor(48*itail/1m+0.5))}
+Nshp   qn    qp    ys   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
+Nshn   qp    qn    ys   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
 Nsct   xs    ckp   ts   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}
 Nsch   ys    ckn   ts   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}
 Nst    ts    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}

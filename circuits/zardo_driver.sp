@@ -62,44 +62,52 @@ Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
 * ------------------------------------------------------------------------------
 * Termination
 * ------------------------------------------------------------------------------
-* 71.5 ohm fixed, in parallel with six binary legs to vdd: leg k is
-* 5000/2^k ohm under a pmos_slvt switch of 20*2^k fins, which stays at 6.3 to
-* 8.0% of its leg over the corners, the same share on every leg. A term bit
-* at 1 turns its leg on, so a higher code gives a lower resistance. The
-* replica leg copies this with resistors x4 and switch fins /4.
-Rtpf    txp  vdd  {71.5*rscale}
-Rtp5    txp  lp5  {156.25*rscale}
-Rtp4    txp  lp4  {312.5*rscale}
-Rtp3    txp  lp3  {625*rscale}
-Rtp2    txp  lp2  {1250*rscale}
-Rtp1    txp  lp1  {2500*rscale}
-Rtp0    txp  lp0  {5000*rscale}
-Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=640           $ 6.5% of its leg at tt, as every leg
-Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=320
-Nsp3    lp3  tb3  vdd  vdd  pmos_slvt l=20n nfin=160
-Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=80
-Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=40
-Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=20
+* A fixed leg and six binary legs to vdd, each a resistor under a pmos_slvt,
+* the fixed one always on. A term bit at 1 turns its leg on, so a higher code
+* gives a lower resistance. The replica leg copies this with a quarter of the
+* fins.
+* The pmos share of each leg is large on purpose. Its incremental resistance
+* rises with the drop across the leg, and on the side whose main pair
+* conducts that offsets the tap branches, which present only 0.17 kohm at ss
+* and 100 C with the short preset. The replica sets the chord resistance at
+* its own drop of 4/13 vdd, so the resistors are 4 to 5% above a quarter of
+* the replica's, which centres both sides and data states on 50 ohm.
+Rtpf    txp  lpf  {31.2*rscale}
+Rtp5    txp  lp5  {100*rscale}
+Rtp4    txp  lp4  {200*rscale}
+Rtp3    txp  lp3  {400*rscale}
+Rtp2    txp  lp2  {800*rscale}
+Rtp1    txp  lp1  {1600*rscale}
+Rtp0    txp  lp0  {3200*rscale}
+Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=184           $ 55% of the fixed leg at tt, always on
+Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=128           $ 35% of its leg at tt, as every switched leg
+Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=64
+Nsp3    lp3  tb3  vdd  vdd  pmos_slvt l=20n nfin=32
+Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=16
+Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=8
+Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=4
 
-Rtnf    txn  vdd  {71.5*rscale}
-Rtn5    txn  ln5  {156.25*rscale}
-Rtn4    txn  ln4  {312.5*rscale}
-Rtn3    txn  ln3  {625*rscale}
-Rtn2    txn  ln2  {1250*rscale}
-Rtn1    txn  ln1  {2500*rscale}
-Rtn0    txn  ln0  {5000*rscale}
-Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=640
-Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=320
-Nsn3    ln3  tb3  vdd  vdd  pmos_slvt l=20n nfin=160
-Nsn2    ln2  tb2  vdd  vdd  pmos_slvt l=20n nfin=80
-Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=40
-Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=20
+Rtnf    txn  lnf  {31.2*rscale}
+Rtn5    txn  ln5  {100*rscale}
+Rtn4    txn  ln4  {200*rscale}
+Rtn3    txn  ln3  {400*rscale}
+Rtn2    txn  ln2  {800*rscale}
+Rtn1    txn  ln1  {1600*rscale}
+Rtn0    txn  ln0  {3200*rscale}
+Nsnf    lnf  vss  vdd  vdd  pmos_slvt l=20n nfin=184
+Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=128
+Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=64
+Nsn3    ln3  tb3  vdd  vdd  pmos_slvt l=20n nfin=32
+Nsn2    ln2  tb2  vdd  vdd  pmos_slvt l=20n nfin=16
+Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=8
+Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=4
 
 * Code buffers
 * Three inverters a bit, sized to the bit's two leg switches (40 x 2^k fins of
 * gate) at a fanout of 8, then 4, so that every bit of a one-LSB tracking step
 * switches within a few ps of the others. The first stage is a small load on
-* the code line.
+* the code line. The switches now carry a fifth of that gate, and the buffers
+* were kept, so the last stage runs at a fanout near 2.
 Nb5ap   ta5  term5  vdd  vdd  pmos_slvt l=20n nfin=10
 Nb5an   ta5  term5  vss  vss  nmos_slvt l=20n nfin=10
 Nb5bp   tc5  ta5    vdd  vdd  pmos_slvt l=20n nfin=40
@@ -156,12 +164,14 @@ Cwp0    tpost0  vss  {0.15f*wire*cscale}
 Cwr2    tpre2   vss  {0.15f*wire*cscale}
 Cwr1    tpre1   vss  {0.15f*wire*cscale}
 Cwr0    tpre0   vss  {0.15f*wire*cscale}
+Cwlpf   lpf     vss  {0.15f*wire*cscale}
 Cwlp5   lp5     vss  {0.15f*wire*cscale}
 Cwlp4   lp4     vss  {0.15f*wire*cscale}
 Cwlp3   lp3     vss  {0.15f*wire*cscale}
 Cwlp2   lp2     vss  {0.15f*wire*cscale}
 Cwlp1   lp1     vss  {0.15f*wire*cscale}
 Cwlp0   lp0     vss  {0.15f*wire*cscale}
+Cwlnf   lnf     vss  {0.15f*wire*cscale}
 Cwln5   ln5     vss  {0.15f*wire*cscale}
 Cwln4   ln4     vss  {0.15f*wire*cscale}
 Cwln3   ln3     vss  {0.15f*wire*cscale}

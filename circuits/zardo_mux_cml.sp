@@ -10,11 +10,12 @@
 * ------------------------------------------------------------------------------
 * Mux, 1.0 mA
 * ------------------------------------------------------------------------------
-* The mux must swing to about 0.21 V at ss, so that the pre-driver's off side
-* carries under 1% of its current. Every device below the loads is wide to
-* leave that headroom, and the tail runs near 0.11 V.
-Rmp    vdd  mp   {550*rscale}                               $ 0.42 V at ss
-Rmn    vdd  mn   {550*rscale}
+* The mux must swing down to about 0.19 V at ss, and to 0.20 V with ff
+* devices at 100 C on 0.665 V, so that the pre-driver's off side carries under
+* 1% of its current. Every device below the loads is wide to leave that
+* headroom, and the tail runs near 0.11 V.
+Rmp    vdd  mp   {650*rscale}                               $ 0.44 V at ss, 0.43 V with ff devices at 100 C on 0.665 V
+Rmn    vdd  mn   {650*rscale}
 
 * With the latch swing of 0.4 V at ss the off data device still carries a
 * few percent of the mux current, which held the high level 30 to 60 mV

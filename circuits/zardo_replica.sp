@@ -1,9 +1,10 @@
 * ==============================================================================
 * zardo_replica.sp : calibration replica, ZQ mirror and comparator input mux
 * ==============================================================================
-* The termination leg is one side of the zardo_driver termination with
-* resistors x4 and switch fins /4. The swing replica is 0.15 of the main tap
-* at code 32, mirrored 6:5 into zq, so zq carries 1/8 of the main tap. In
+* The termination leg is one side of the zardo_driver termination with a
+* quarter of its pmos fins and resistors 3.8 to 3.86 times its own. The swing
+* replica is 0.15 of the main tap at code 32, mirrored 6:5 into zq, so zq
+* carries 1/8 of the main tap. In
 * swing mode the mirror amplifier holds md at rd, so both mirror halves see
 * the same source-drain voltage, and the drain amplifier sets md (and so the
 * replica drain) to vtgt, near the output low level, by trimming the drop
@@ -36,26 +37,27 @@ Nib0p   tb0    term0   vdd   vdd  pmos_lvt  l=20n nfin=2
 Nib0n   tb0    term0   vss   vss  nmos_lvt  l=20n nfin=2
 
 * ------------------------------------------------------------------------------
-* Termination leg, 200 ohm near code 32
+* Termination leg, 200 ohm near code 27
 * ------------------------------------------------------------------------------
 * The leg switch is rvt because its leakage reaches zq during swing
 * measurements. 10000 fins give 0.4% of the leg at tt (0.6% at ss) and leak
 * about 3 uA at 100 C, where slvt of the same resistance would leak 40 uA.
 Nleg    vterm  termb   vdd   vdd  pmos_rvt  l=20n nfin=10000   $ 0.4% of the leg at tt
 
-Rrf     zq     vterm   {286*rscale}
-Rr5     zq     lr5     {625*rscale}
-Rr4     zq     lr4     {1250*rscale}
-Rr3     zq     lr3     {2500*rscale}
-Rr2     zq     lr2     {5000*rscale}
-Rr1     zq     lr1     {10000*rscale}
-Rr0     zq     lr0     {20000*rscale}
-Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=160   $ driver switch fins /4
-Nsr4    lr4    tb4     vterm vdd  pmos_slvt l=20n nfin=80
-Nsr3    lr3    tb3     vterm vdd  pmos_slvt l=20n nfin=40
-Nsr2    lr2    tb2     vterm vdd  pmos_slvt l=20n nfin=20
-Nsr1    lr1    tb1     vterm vdd  pmos_slvt l=20n nfin=10
-Nsr0    lr0    tb0     vterm vdd  pmos_slvt l=20n nfin=5
+Rrf     zq     lrf     {120.4*rscale}
+Rr5     zq     lr5     {380*rscale}
+Rr4     zq     lr4     {760*rscale}
+Rr3     zq     lr3     {1520*rscale}
+Rr2     zq     lr2     {3040*rscale}
+Rr1     zq     lr1     {6080*rscale}
+Rr0     zq     lr0     {12160*rscale}
+Nsrf    lrf    vss     vterm vdd  pmos_slvt l=20n nfin=46    $ driver fins /4
+Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=32
+Nsr4    lr4    tb4     vterm vdd  pmos_slvt l=20n nfin=16
+Nsr3    lr3    tb3     vterm vdd  pmos_slvt l=20n nfin=8
+Nsr2    lr2    tb2     vterm vdd  pmos_slvt l=20n nfin=4
+Nsr1    lr1    tb1     vterm vdd  pmos_slvt l=20n nfin=2
+Nsr0    lr0    tb0     vterm vdd  pmos_slvt l=20n nfin=1
 
 * ------------------------------------------------------------------------------
 * Reference divider, vmid = 9/13 vdd, vtgt = 0.7135 vdd
@@ -155,6 +157,7 @@ Cwtb2   tb2    vss  {0.15f*wire*cscale}
 Cwtb1   tb1    vss  {0.15f*wire*cscale}
 Cwtb0   tb0    vss  {0.15f*wire*cscale}
 Cwvterm vterm  vss  {0.15f*wire*cscale}
+Cwlrf   lrf    vss  {0.15f*wire*cscale}
 Cwlr5   lr5    vss  {0.15f*wire*cscale}
 Cwlr4   lr4    vss  {0.15f*wire*cscale}
 Cwlr3   lr3    vss  {0.15f*wire*cscale}

@@ -168,6 +168,199 @@ corner at 100 C misses the 1.2% limit. A reference that follows the
 calibrated termination, or one referred to a threshold voltage, would cut
 the spread enough for a fixed leg of 84 units. The item stays open.
 
+3.10 Threshold-referenced DAC unit
+----------------------------------
+
+The swing current that calibration asks for hardly moves. ZQ must reach
+VREF through RCAL, and the current into the vbndrv diode at the working code
+reads 47 to 52 uA at every corner, temperature end and supply. The DAC unit
+moved instead. It came from the core reference (a resistor from vdd into a
+subthreshold diode) through two subthreshold mirrors, and it was 2.35 times
+larger at ff and 100 C than at ss and 0 C. The resistor spread gave 1.5 of
+that, the supply and the diode's Vgs 1.25, and the mirrors' drain-voltage
+offsets another 1.26 that rose with temperature. The working codes therefore
+ran from 6 at ff and 100 C (swing LSB 1.256% against 1.2%) to 122 at ss and
+0 C, where a 5% supply drop to 0.632 V asked for more than code 127.
+
+The DAC unit now has a reference of its own, a threshold-referenced loop.
+Nvt2 holds the Vgs of Nvt1 (2 fins near 4 uA a fin) across Rvt (18.2 kohm
+times rscale), and Npref, the diode that the DAC legs copy, carries that
+current. Nvtp returns about 0.6 of it into Nvt1, and a 1 Mohm resistor from
+the switched supply node starts the loop (2 to 4% of Nvt1's current). The
+core reference is unchanged and feeds vbncore alone, so the clock chain does
+not see the change. Three effects now cancel. The threshold is higher at ss,
+where rscale is also higher, Nvt1's Vgs falls with temperature while the DAC
+mirror's gain rises, and the reference no longer depends on the supply. The
+unit spans 1.68 over the corners and temperature ends (against 2.35), and in
+a 5% supply drop the drive current at a fixed code falls 1.7%. The fixed leg
+stays 60 units, and the working codes are 26 to 27 at ff, 62 to 64 at tt and
+98 to 104 at ss. The typical code is now the logic's reset value of 64.
+
+The operating point has 0.17 V left across Nvtp and 0.18 V across Nvt2 at ss,
+0 C and 0.632 V. vbndrv settles within 1% in 3.1 ns at ss from a supply ramp
+(2.7 ns before, ``benches/decks/bias.sp``), and the bias draws 2 to 5 uA more.
+
+The design was first checked by replica sweeps alone. The table gives the
+working code found where ZQ crosses VREF (interpolated over every fourth
+code, replica at termination code 32), from
+``build/swing_runs/eval_base`` and ``eval_b`` (schematic).
+
+.. list-table:: Working swing codes from replica sweeps (schematic)
+   :header-rows: 1
+
+   * - Point
+     - Resistor reference
+     - Threshold-referenced loop
+   * - ss, 0 C, 0.665 V
+     - 122.5
+     - 98.7
+   * - ss, 0 C, 0.632 V
+     - above 127
+     - 105.1
+   * - ss, 100 C
+     - 96.7
+     - 104.1
+   * - tt, 0 C
+     - 62.3
+     - 63.0
+   * - tt, 25 C
+     - 58.8
+     - 64.7
+   * - tt, 100 C
+     - 42.7
+     - 63.2
+   * - ff, 0 C
+     - 18.2
+     - 27.4
+   * - ff, 100 C
+     - 6.1
+     - 26.4
+
+The blocks bench was then run with the change at the three corners and
+their temperature ends (``signoff sim -j 1 signoff/zardo.toml blocks
+--corner CORNER``, folders ``build/swing_runs/new_tt``, ``new_ss`` and
+``new_ff``), at ff and 100 C alone as signoff runs it
+(``new_ff_temp100``), and at the crossed point of ss devices at 0 C by
+hand, outside signoff, so that the tracking loops run too
+(``benches/tx.py blocks --corner ss_0v665_100c --at temp=0``,
+``new_ss_cold2``). The same two single runs were made on the unchanged
+design (``base_ff_temp100``, ``base_ss_cold``). Every folder named here lies
+under ``build/swing_runs``. The table gives the
+figures that the change moves (schematic, the last three rows model).
+
+.. list-table:: Swing calibration with the threshold-referenced unit
+   :header-rows: 1
+
+   * - Figure
+     - tt 0 / 25 / 100 C
+     - ss 0 / 100 C
+     - ff 0 / 100 C
+   * - Swing code
+     - 62 / 64 / 63
+     - 98 / 104
+     - 27 / 26
+   * - Swing LSB (limit 1.2%)
+     - 0.71 / 0.69 / 0.67%
+     - 0.56 / 0.49%
+     - 0.97 / 0.95%
+   * - Swing code margin (limit 2)
+     - 62 / 63 / 63
+     - 29 / 23
+     - 27 / 26
+   * - Swing, taps at zero
+     - 399.1 / 400.0 / 399.3 mVppd
+     - 398.9 / 398.1 mVppd
+     - 402.3 / 398.5 mVppd
+   * - Short preset's lowest rout
+     - 46.05 / 45.77 / 44.84 ohm
+     - 44.26 / 42.02 ohm
+     - 46.34 / 45.89 ohm
+   * - Ramp deviation (limit 6%)
+     - 1.49% at 25 C
+     - 1.06% at 100 C
+     - 1.10% at 0 C
+   * - Supply step recovery (limit 2 us)
+     - 0 us
+     - 0 / 0 us
+     - 0 us
+   * - Short-channel eye (limit 200 mV)
+     - 225.0 mV
+     - 209.9 / 209.3 mV
+     - 226.8 mV
+
+The lane was run at tt and ss (``signoff sim -j 1 signoff/zardo.toml lane
+--corner CORNER``, ``new_lane_tt`` and ``new_lane_ss``) on swing codes 64
+and 104. Both send PRBS7 with no error over 254 bits, the long eye reads
+86.63 and 80.26 mV (86.6 and 80.2 mV before) and the energy 1.415 and
+1.145 pJ/bit (1.41 and 1.14 before). Every lane row holds as before, and
+the energy stretch of 1.3 pJ/bit at tt stays missed.
+
+The swing code agrees with the transistor replica's own decision (0 LSB) at
+every run. At the crossed point (ss devices at 0 C) the code is 98 and the
+swing stays within 6% through the model's 5% supply drop, so the recovery
+reads 0 us, against code 122 and 3.99 us before. The ff run at 100 C gives
+0.9545% against 1.256% before. The duty rows (51.19%, 51.62% and 50.84%),
+the mirror and replica ratios, the mismatch (1.60%, 1.26% and 1.91%), the
+start-up and mux settling rows and the de-emphasis rows are met as before.
+The fitted current drift falls from 1421 to 93 ppm/K at ff and 100 C and
+from 1166 to -271 ppm/K at ss and 0 C. Through the model's ramp the code
+moves 6 times at ss and 0 C, against 21 times before, and 6, 3 and 1 times at
+the three corners.
+
+The calibrated swing now lands within a finer LSB below the target: 398.5
+mVppd at ff and 100 C, against 395.1 mVppd before. With that 0.9% more
+current the short preset's lowest rout there reads 45.89 ohm, against 46.000
+ohm before. The unchanged design gives 45.84 ohm at that point too once its
+code is one higher (code 6, 400.0 mVppd, driver decks alone,
+``build/swing_runs/base_rout_code6``), so the old figure held only because
+its coarse LSB left the swing 1.2% low. The rout row was already missed at
+ss and at tt and 100 C (10.4), so its state does not change, but ff and
+100 C now misses it by 0.11 ohm too.
+
+3.11 Swing range printed by the blocks bench
+--------------------------------------------
+
+The blocks bench now prints the main tap's current, taps at zero, at swing
+codes 0 and 127 over that at the working code, behind the real bias and
+pre-drivers and into the load (``swing_dac_low_ratio``,
+``swing_dac_high_ratio``, ``driver_runs.dac_range_rows``). The ratio is
+checked and taken by ``driver_runs.dac_range``, with its known answers in
+``tests/test_driver_runs.py``.
+
+.. list-table:: Swing range against the working code (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Working code
+     - Code 0
+     - Code 127
+   * - tt_0v700_25c
+     - 64
+     - 0.543
+     - 1.393
+   * - ss_0v665_100c
+     - 104
+     - 0.437
+     - 1.099
+   * - ss devices at 0 C
+     - 98
+     - 0.429
+     - 1.148
+   * - ff_0v735_0c
+     - 27
+     - 0.736
+     - 1.821
+
+The DAC alone, the current into the vbndrv diode, spans 0.513 to 1.460 of
+the working current at tt (replica sweeps above). The stage compresses that
+to 0.543 to 1.393, because its tails lose drain voltage as the pad low level
+falls with the current. The range at tt therefore misses the plan's 0.5 to
+1.5 at both ends, and the item stays open. From the leg ratios, a fixed
+leg of 54 units, with the unit raised to keep the typical code at 64, would
+bring the DAC itself to about 0.49 to 1.49, but not the stage. That was not
+run.
+
+
 4. Latch and mux
 ================
 
@@ -250,7 +443,7 @@ mux's off data device conducted enough to hold the mux high level 137 mV
 under vdd, so the pre-driver's source sat low. The latch
 loads are now 1100 ohm (0.44 V at 0.4 mA), and a cross-coupled pmos pair on
 the mux loads pulls the high side back to vdd. The mux runs 1.0 mA into 550
-ohm, with 80-fin data pairs, 160-fin clock pairs and a 75-fin tail near 0.11
+ohm (650 ohm since 10.9), with 80-fin data pairs, 160-fin clock pairs and a 75-fin tail near 0.11
 V. The pre-driver pair is 200 fins.
 
 The main pre-driver's figures with the driver at main 32, term 32 and swing
@@ -566,6 +759,121 @@ at ss. About one point in a hundred fails that way and is run again on its
 own with the full fallbacks, which made the typical corner take 58 s a point.
 A DC sweep or a smoothed code ramp was no faster, because the iterations per
 point stay above 60 even for quarter-code steps.
+
+5.16 Termination that rises with its drop
+-----------------------------------------
+
+With the short preset the tap branches of the conducting side present 0.17
+kohm at ss and 100 C, because the main pair's gm/gds is only 2.2 at its Vds
+of 0.23 V (43 units, 10 mA) and the tails' 5.4 at 0.16 V. Against a
+termination calibrated to 50 ohm that side read 42.1 ohm, and none of the
+repairs of the branches came near the 0.58 kohm that 46 ohm needs (10.4).
+The branch conductance rises with the tap current, and so does the drop
+across the conducting side's termination. The termination is therefore now
+made to rise with its own drop.
+
+Every termination leg, the fixed one included, now has a large pmos_slvt
+share: about 55% of the fixed leg (184 fins, always on) and 35% of each
+switched leg (4 x 2^k fins) at tt, against 6.5% of the switched legs and none
+of the fixed leg before. The pmos's incremental resistance rises as its drop
+nears its overdrive. At ss and 100 C the conducting side's termination reads
+about 13% above the other side's at the taps-at-zero level (0.2 V drop) and
+about 33% above at the short preset's level (0.26 V drop), which offsets
+branches of 0.85 and 0.17 kohm. The replica leg keeps a quarter of the fins.
+The code range was moved so that the codes stay at least 4 LSBs from either
+end at every corner and temperature end. The replica sets the chord
+resistance at its own drop of 4/13 VDD, and the side that does not conduct
+reads its incremental resistance, which lies below the chord. The driver's
+resistors are therefore 3.7 to 5.3% above a quarter of the replica's (31.2
+ohm fixed, 100 ohm for the largest leg), which centres the readings.
+
+A copy of the conducting branch in the replica's termination leg, the
+attempt that 10.4 names, was not built. The comparator sees the leg's DC
+current into RCAL at one voltage. A branch copy adds its whole bias current
+there rather than its incremental conductance, so it would move the code
+instead of compensating the branch.
+
+The table below gives ``rout_ohm`` over the three presets, both sides and
+both data states at the logic's codes (blocks bench, ``signoff sim
+signoff/zardo.toml blocks --corner CORNER``, schematic, with the temperature
+ends that the row's ``at`` runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Before
+     - After
+     - Short preset, conducting side
+     - Term code (margin)
+   * - ss_0v665_100c, 100 C
+     - 42.1 to 49.9 ohm
+     - 47.3 to 51.3 ohm
+     - 47.3 ohm
+     - 59 (4)
+   * - ss_0v665_100c, 0 C
+     - 44.2 to 49.8 ohm
+     - 48.4 to 52.6 ohm
+     - 50.6 ohm
+     - 48 (15)
+   * - tt_0v700_25c, 25 C
+     - 44.9 to 50.0 ohm (over 0 to 100 C)
+     - 48.5 to 52.4 ohm
+     - 52.0 ohm
+     - 27 (27)
+   * - tt_0v700_25c, 0 C
+     -
+     - 48.5 to 52.4 ohm
+     - 52.2 ohm
+     - 25 (25)
+   * - tt_0v700_25c, 100 C
+     -
+     - 48.4 to 51.8 ohm
+     - 50.6 ohm
+     - 33 (30)
+   * - ff_0v735_0c, 0 C
+     - 46.0 to 50.4 ohm (over 0 to 100 C)
+     - 48.8 to 52.1 ohm
+     - 51.9 ohm
+     - 5 (5)
+   * - ff_0v735_0c, 100 C
+     -
+     - 48.4 to 51.5 ohm
+     - 51.2 ohm
+     - 11 (11)
+
+The branch figure does not move (0.175 kohm at ss and 0.348 kohm at tt), so
+``review_s2_branches`` stays open: the branches are compensated, not raised.
+The other rows of the blocks bench held at ss and tt: swing 399.9 and 401.9
+mVppd, de-emphasis 0.00 to 21.28 and 22.44 dB with no reversal, short-channel
+eye 213.3 and 226.0 mV (208.8 and 224.8 before), mirror ratio 0.44 and 0.26%,
+replica ratio 0.18 and 0.03%, mismatch 1.26 and 1.61%, termination LSB 0.84
+to 1.11% (1.33 to 1.40% at ff, against 1.5%, where the codes sit lowest), term step 7.3 and 6.3 ps, ramp 1.75 and 1.59%, supply recovery
+0.38 us. The TX node reads 210.9 fF at tt and 236.9 fF at ss
+(``model_c_tx_ff``), because the switches sit behind their resistors. The
+lane (``signoff sim signoff/zardo.toml lane``) sent 254 PRBS7 bits over the
+long channel with no error at tt and at ss. The far-end eye is 87.9 mV at tt
+(86.6 before) and 80.8 mV at ss (80.2 before), the model agrees within 1.0
+and 9.9%, and the energy is 1.413 pJ/bit at tt (1.41 before). Every lane
+row at those two corners is met, the main tap's edge at 11.3 ps at ss among
+them.
+
+The termination now drifts with temperature. The fitted term drift is -860
+to -990 ppm/K against -29 ppm/K before, and the fit residual rose from 0.21
+to 0.44 to 0.56 LSB. At the 0 C ends of ss and tt the logic's term code is
+one above the replica's own decision, the edge of the
+``calibration_term_vs_replica`` limit, which is judged at each corner's own
+temperature, where it reads 0. The code buffers were kept at their old sizes
+and now drive a fifth of their old load.
+
+Run folders: ``build/rout_runs/ss_0`` (before), ``ss_1``, ``tt_1``, ``ff_1``,
+``lane_tt_1`` and ``lane_ss_1`` (after). The probe
+runs that chose the pmos share and the resistor offset (replica decision and
+the three presets at seven corner and temperature points) are in
+``build/rout_runs/r_*``. Schematic. The comparator bench and the
+lane at ff were not run, and neither was the logic bench, which this change
+does not touch.
+
 
 6. CMOS tree and kit cells
 ==========================
@@ -1025,8 +1333,8 @@ driver runs refused a main tap above 32 units, which the short preset needs
 (9.2). The check now holds post and pre to their DACs and the three taps to
 48 units in all.
 
-10.4 Output resistance with the short preset (open)
----------------------------------------------------
+10.4 Output resistance with the short preset
+--------------------------------------------
 
 With the trained short preset (main 43, post 5) the side whose main pair
 conducts reads 42.1 ohm at ss and 100 C, against 46 to 54 ohm, while the
@@ -1046,9 +1354,12 @@ only 0.19 kohm. The attempts on the branches so far:
 The short-channel eye needs the main tap above 32 units (9.2), so a smaller
 short preset trades one locked row for the other: main 40, post 4 read 43.5
 ohm and a 199.6 mV short eye at ss. A termination leg in the replica that
-carries a copy of the conducting branch at the selected preset, so that
-calibration sets the termination and the branches together, is the next
-attempt. The row stays on the pending list.
+carries a copy of the conducting branch was named as the next attempt, but
+the comparator sees that leg's DC current, not its conductance, so the copy
+was not built (5.16). The fourth attempt is a termination whose resistance
+rises with its drop (5.16). rout reads 47.3 to 52.6 ohm over every preset,
+side, data state, corner and temperature end, and the row is met. The
+branches themselves still read 0.175 to 0.37 kohm.
 
 10.5 Plant fitted at 50 C missed the slow corner's code by 2 LSBs
 -----------------------------------------------------------------
@@ -1097,5 +1408,340 @@ with run folders under ``build/runs/crossed``:
   (``ff_slow_passives``). Every row holds. The divider tails dip to 149 mV,
   the short preset's rout reads 46.1 ohm.
 
-These cases are not mended yet and stand on the pending list. The comparator
-and lane benches were not run at the crossings.
+The comparator and lane benches were not run at the crossings. The clock
+chain with fast passives and the off side with ff devices hot at low supply
+are mended in 10.8 and 10.9, and the cold ss supply step is open.
+
+10.8 Clock chain with fast passives at ss
+-----------------------------------------
+
+With ss devices and rscale and cscale 0.8 (``ss_fast_passives``, 10.7), ck2g
+did not start. The 0.13 V low of ck8 quoted in 10.7 is the start from zero.
+Once rst_n has risen, ck8 swings from 0.41 to 0.66 V (0.25 V against 0.31 V
+at ss), and the first divider does run, but its outputs swing only from 0.44
+to 0.63 V. With that clock the second divider settles to balanced outputs
+(ck2p 0.53 to 0.55 V, as in 3.3), and the 4 GHz converter's cross-coupled
+pair never flips (o1 and o2 from 0.40 to 0.58 V).
+
+Every load in the chain falls to two thirds of its value at ss (0.8 against
+1.2), but the tails carry only 17% more. The reference follows rscale (Nref
+9.72 uA at ss, 14.05 uA with fast passives), and the higher vbncore that
+goes with it (0.514 V against 0.476 V) leaves Npcore a drain voltage of
+0.15 V, so the core diode's copy ratio falls from 6.82 to 5.72 of its 8 and
+the core current rises from 76.1 to 88.8 uA only (``bias_point``, code 64,
+``build/runs/clock/bias_base``).
+The chain's swings thus fall to about 0.78 of those at ss. A core mirror of
+6 and 48 fins kept a ratio of 6.21 against 7.37 at ss, because the diode's
+Vgs rises with its current and 0.665 V leaves no more headroom. It was
+taken back.
+
+The chain was therefore made to run on the smaller swing. The table lists
+the attempts. Each is a clock-chain run at swing code 0 with the cells
+changed as named, at the crossing and, where given, at ss (run folders
+``build/runs/clock/e_*``). The divider tail is the lowest of both dividers once
+they run.
+
+.. list-table:: Attempts on the clock chain with fast passives (schematic)
+   :header-rows: 1
+
+   * - Change
+     - ck2g duty, fast passives
+     - Lowest divider tail at ss
+   * - None
+     - stopped (second divider and 4 GHz converter)
+     - 152.8 mV
+   * - 8 GHz buffer loads 480 mV/itail
+     - stopped (second divider)
+     - -
+   * - Divider loads 850 mV/itail
+     - stopped (4 GHz converter)
+     - 134.1 mV
+   * - Divider loads 850 mV/itail, converter loads 3.0 kohm
+     - 51.03%
+     - -
+   * - Second divider's loads 850 mV/itail, converter loads 3.0 kohm
+     - stopped (4 GHz converter)
+     - 136.8 mV
+   * - Divider loads 760 mV/itail, converter loads 3.0 kohm
+     - stopped (second divider)
+     - 143.4 mV
+   * - As above, second divider's hold pairs 72 fins a milliampere
+     - 50.96%
+     - -
+   * - Hold pairs 72 fins a milliampere, no other change
+     - stopped (4 GHz converter)
+     - -
+   * - Hold pairs 64 fins a milliampere, converter loads 3.0 kohm
+     - 50.70%
+     - -
+   * - Hold pairs 72 fins a milliampere, converter loads 3.0 kohm
+     - 50.76%
+     - 151.6 mV
+
+Larger divider loads restore the swing, but at ss, where the loads are 1.2
+times nominal, the larger swing lowers the common mode that the next stage's
+tails sit under, and the tails fell to 134 mV. The hold pair instead raises
+the loop gain at the same swing. At 72 fins a milliampere it runs at 3.5
+uA/fin with a gm/ID of 17 /V (tt table), for a gm R of 2.8 against 2.4, and
+the first divider's outputs then swing from 0.40 to 0.66 V with fast
+passives. The converter's input stage has a resistor tail, so its swing does
+not depend on rscale, but its gain does. Its loads are now 3.0 kohm, and o1
+and o2 swing from 0.27 to 0.69 V at tt. The data pairs, clock pairs, tails
+and the 8 GHz buffers are unchanged, so the muxes and latches see the same
+clock.
+
+The table gives the chain after the change (``clock_chain``, both swing
+codes, which agree to 0.001%). Run folders are ``build/runs/clock/v1_*`` and
+``v2_ssfp``.
+
+.. list-table:: ck2g after the change (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+     - ss, rscale and cscale 0.8
+     - ff, rscale and cscale 1.2
+   * - Duty, before
+     - 51.19%
+     - 51.62%
+     - 50.84%
+     - stopped
+     - -
+   * - Duty, after
+     - 50.97%
+     - 51.25%
+     - 50.67%
+     - 50.77%
+     - 50.94%
+   * - Frequency
+     - 2.000 GHz
+     - 2.000 GHz
+     - 2.000 GHz
+     - 2.000 GHz
+     - 2.000 GHz
+   * - Lowest divider tail, before
+     - 156.4 mV
+     - 152.8 mV
+     - 163.1 mV
+     - -
+     - 149 mV
+   * - Lowest divider tail, after
+     - 155.6 mV
+     - 151.6 mV
+     - 162.3 mV
+     - 175.1 mV
+     - 149.4 mV
+
+10.9 Pre-driver off side with ff devices at 100 C on 0.665 V
+-------------------------------------------------------------
+
+With ff devices at 100 C and 0.665 V (``ff_hot_low``, 10.7), the main
+pre-driver's off side carried 1.36% of its current (38 uA of 2.83 mA). The
+ff corner's loads are at rscale 0.8, so the mux's 550 ohm are 440 ohm there,
+and it swung from 0.217 to 0.631 V, 34 mV under vdd. At ss the mux reached
+0.210 V and the off side carried 0.66%, so the hot ff pair needs a lower off
+gate than the ss pair for the same share.
+
+The table lists the attempts, all in the mux deck at the crossing (run
+folders ``build/runs/clock/mx_*``).
+
+.. list-table:: Attempts on the off share, ff devices at 100 C on 0.665 V (schematic)
+   :header-rows: 1
+
+   * - Change
+     - Mux low, high
+     - Off share
+   * - None
+     - 0.217 V, 0.631 V
+     - 1.37%
+   * - Cross-coupled pmos of 64 fins
+     - -
+     - 1.24%
+   * - Mux loads 600 ohm
+     - -
+     - 1.07%
+   * - Mux loads 600 ohm, cross-coupled pmos of 64 fins
+     - -
+     - 0.95%
+   * - Mux loads 650 ohm
+     - 0.196 V, 0.622 V
+     - 0.86%
+
+The mux loads are now 650 ohm. The cross-coupled pmos keeps its 48 fins.
+The mux reaches 0.188 V at ss and 0.181 V at ff, and its tail at ss
+averages 0.106 V against 0.113 V before (lowest 0.090 V against 0.099 V).
+The table gives the mux deck's figures after the change (run folders
+``build/runs/clock/m2_*``, ``mx_X3*`` and ``v2_ffhl``).
+
+.. list-table:: Main pre-driver and taps in the mux deck after the change (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+     - ff at 100 C, 0.665 V
+     - ff, rscale and cscale 1.2
+   * - Off share, before
+     - 0.21%
+     - 0.66%
+     - 0.39%
+     - 1.37%
+     - -
+   * - Off share, after
+     - 0.10%
+     - 0.39%
+     - 0.19%
+     - 0.86%
+     - 0.08%
+   * - Main edge, 20-80% differential
+     - 8.3 ps
+     - 10.7 ps
+     - 7.2 ps
+     - 8.8 ps
+     - 8.8 ps
+   * - Tap skew
+     - 0.32 ps
+     - 0.24 ps
+     - 0.65 ps
+     - 1.00 ps
+     - 0.16 ps
+   * - Main tap crossing after the mux clock
+     - 11.8 ps
+     - 14.0 ps
+     - 10.4 ps
+     - 11.3 ps
+     - 13.4 ps
+
+The larger loads delay every tap's crossing by 0.5 to 0.6 ps at ss, ff and
+the crossing (13.4, 9.9 and 10.8 ps before), and move the main edge by less
+than 0.1 ps.
+
+10.10 Benches after 10.8 and 10.9
+---------------------------------
+
+The blocks bench was run at the three corners and the lane at ss on the
+changes of 10.8 and 10.9 (``signoff sim signoff/zardo.toml``, run folders
+``build/runs/clock/final_*``). The rows that miss are the ones that missed
+before (rout, review_s2_branches, and review_r6_swing_lsb at ff and 100 C).
+The driver runs contain the real pre-drivers, and their rows (rout, swing,
+de-emphasis) agree with the README's figures to its printed digits, except
+the swing at ss (397.2 against 397.1 mVppd). The table lists the rows that
+the changes touch.
+
+.. list-table:: Rows after the change (schematic)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - review_r2_duty_swing0 and swing127
+     - 47 to 53%
+     - 50.97%
+     - 51.25%
+     - 50.67%
+   * - review_l4_mux_off
+     - at most 1%
+     - 0.10%
+     - 0.39%
+     - 0.19%
+   * - review_r7_skew (lane)
+     - at most 2 ps
+     - not run
+     - 0.86 ps
+     - not run
+   * - review_r7_main_edge (lane)
+     - at most 12 ps at ss
+     - not run
+     - 11.37 ps
+     - not run
+   * - Tree-to-latch setup, hold (lane)
+     - at least 15 ps
+     - not run
+     - 74.8, 45.0 ps
+     - not run
+   * - Latch-to-mux setup, hold (lane)
+     - at least 15 ps
+     - not run
+     - 25.0, 34.2 ps
+     - not run
+   * - Flip-flop-to-tree setup, hold (lane)
+     - at least 15 ps
+     - not run
+     - 202.2, 293.5 ps
+     - not run
+   * - Far-end eye, long channel (lane)
+     - at least 40 mV at ss
+     - not run
+     - 80.9 mV
+     - not run
+   * - Energy (lane)
+     - at most 2 pJ/bit at tt
+     - not run
+     - 1.14 pJ/bit
+     - not run
+
+Before the change the lane at ss read 0.87 ps of skew, an 11.3 ps main edge,
+66 and 53 ps of tree-to-latch setup and hold, and 80.2 mV of eye. The
+tree-to-latch margins moved by 8 to 9 ps, setup up and hold down, and the
+smaller is 45 ps. The lane was not run at tt or ff, so the energy at tt was
+not measured on the change. At ss the dividers draw 1.17 mA against 1.15 mA
+and the converters 0.30 mA against 0.32 mA, and the main tap draws 3.56 mA
+at tt in the mux deck against 3.63 mA before, so the energy at tt is not
+expected to rise. The comparator and logic benches were not run, and the
+blocks bench was not run at the crossings, whose figures above come from the
+clock-chain and mux decks alone.
+
+10.11 Driver decks retried with plain Newton
+--------------------------------------------
+
+With the new reference the ss run at 0 C found swing code 98, and the
+long preset's driver deck stopped on one operating point: source stepping
+failed and the transient operating point gave "timestep too small". The
+old bias fails on the same deck at code 98 too, and the new one converges
+at codes 97 and 99, so it is the random failure of the OSDI models met in
+the bias deck. The same deck with plain Newton and gmin stepping converges
+in 7.5 s. The driver, de-emphasis, replica-ratio, mismatch and range decks
+are now run once more, whole, with plain Newton and ten gmin steps when a
+first run fails (``driver_runs.run_deck``, log ``NAME_retry.log``). Only the
+two runs at ss and 0 C needed it, both on the long preset's deck
+(``new_ss_cold2`` and ``new_ss/spec/blocks/ss_0v665_100c_temp_0``).
+
+Not run with the change: the lane at ff, the comparator bench (its fixture
+has no zardo_bias), the logic bench (the logic is unchanged), the other
+three crossed points of 10.7 and the wire-load study.
+
+
+11. Wire-load study
+===================
+
+11.1 Calibration stopped with doubled wire loads
+------------------------------------------------
+
+The first wire = 2 run of the blocks and lane benches (``benches/wire_study.py``
+on commit 8783aa6, schematic) stopped at every corner in the calibration's
+comparator points: ``comparator point 0.0 C, 0.665 V: flip point out of
+range``. The comparator bench at wire = 2 gave a full-scale trim of 31.5 to
+34.7 mV and a trim LSB of 1.2 to 1.3 mV (55 to 58 mV and 2.4 mV at wire 1),
+and the plant's search for the +31 flip point was bracketed from 36 to 76 mV.
+A disabled trim plate floats, so its capacitor still loads the drain through
+the plate's own wire capacitance in series, and a larger plate wire leaves
+less difference between an enabled and a disabled cell. The bracket is now
+16 to 80 mV with one more bisection step (0.5 mV, 0.02 mV on the LSB). The
+residual offset after trim is still met at wire 2 (1.0 to 1.3 mV against 8
+mV), because the largest offset before trim is 23 mV, but the review row
+``comparator_trim_range`` (at least 45 mV) is missed there.
+
+11.2 Every blocks row read as a temperature end
+-----------------------------------------------
+
+In the second wire = 2 run the blocks bench printed only the calibration and
+output-stage rows at each corner's own temperature. The bench took any run
+folder not named after its corner for a row's temperature end, and under
+``--at wire=2`` signoff names the corner's own folder
+``CORNER_wire_2.0``. A temperature end is now a folder with ``_temp_T`` among
+its parameters (``tests/test_tx_folders.py``).

@@ -205,7 +205,7 @@ schematics.
      - The mux left 6.2% of the pre-driver's current in its off side at ss,
        so the pre-driver swung 0.355 V against 0.40 V.
      - medium
-     - Larger latch swing (1100 ohm loads), a mux of 1.0 mA into 550 ohm with
+     - Larger latch swing (1100 ohm loads), a mux of 1.0 mA into 550 ohm (now 650, design notes 10.9) with
        a cross-coupled PMOS pair on its loads, and 200-fin pre-driver pairs.
      - Blocks: ``mux_off_side_pct`` and ``predriver_high_below_vdd_mv``,
        behind real latches and into the real output stage; row

@@ -167,3 +167,32 @@ def test_mismatch_draws_repeat_and_scale():
     assert first["a"] == pytest.approx(generator.normal(0.0, 15e-3))
     assert first["b"] == pytest.approx(generator.normal(0.0, 15e-3 / 20))
     assert len(set(driver_runs.MISMATCH_SEEDS)) >= 16
+
+
+# ------------------------------------------------------------------------------
+# Swing DAC range
+# ------------------------------------------------------------------------------
+
+def test_dac_range_known_answer():
+    low, high = driver_runs.dac_range(3.0e-3, 6.0e-3, 9.0e-3)
+    assert low == pytest.approx(0.5)
+    assert high == pytest.approx(1.5)
+
+
+def test_dac_range_at_an_end_of_the_codes():
+    assert driver_runs.dac_range(4.0e-3, 4.0e-3, 8.0e-3) == pytest.approx((1.0, 2.0))
+    assert driver_runs.dac_range(4.0e-3, 8.0e-3, 8.0e-3) == pytest.approx((0.5, 1.0))
+
+
+@pytest.mark.parametrize("bottom, working, top", [
+    (6.0e-3, 3.0e-3, 9.0e-3),
+    (3.0e-3, 9.5e-3, 9.0e-3),
+    (5.0e-3, 5.0e-3, 5.0e-3),
+    (0.0, 6.0e-3, 9.0e-3),
+    (-3.0e-3, 6.0e-3, 9.0e-3),
+    (3.0e-3, float("nan"), 9.0e-3),
+    (3.0e-3, 6.0e-3, float("inf")),
+])
+def test_dac_range_refuses_garbled_currents(bottom, working, top):
+    with pytest.raises(ValueError):
+        driver_runs.dac_range(bottom, working, top)

@@ -17,7 +17,7 @@ xbias   swing6 swing5 swing4 swing3 swing2 swing1 swing0 vdd vbncore vbndrv vdd 
 
 .control
 op
-foreach node enb ra nref pref legf leg6 leg5 leg4 leg3 leg2 leg1 leg0 zdrv kick pc
+foreach node enb ra nref pref ta tb legf leg6 leg5 leg4 leg3 leg2 leg1 leg0 zdrv kick pc
   let value = v(xbias.$node)
   echo "bias_$node = $&value"
 end

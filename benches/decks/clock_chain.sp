@@ -32,6 +32,7 @@ Cwcore  vbncore 0 {2f*wire*cscale}
 Cwdrv   vbndrv  0 {2f*wire*cscale}
 
 .ic v(xbias.enb)={bias_enb} v(xbias.ra)={bias_ra} v(xbias.nref)={bias_nref} v(xbias.pref)={bias_pref}
+.ic v(xbias.ta)={bias_ta} v(xbias.tb)={bias_tb}
 .ic v(xbias.legf)={bias_legf} v(xbias.leg6)={bias_leg6} v(xbias.leg5)={bias_leg5} v(xbias.leg4)={bias_leg4}
 .ic v(xbias.leg3)={bias_leg3} v(xbias.leg2)={bias_leg2} v(xbias.leg1)={bias_leg1} v(xbias.leg0)={bias_leg0}
 .ic v(xbias.zdrv)={bias_zdrv} v(xbias.kick)={bias_kick} v(xbias.pc)={bias_pc} v(vbncore)={bias_vbncore}

@@ -334,6 +334,37 @@ def eye_height(driver, which, preset, bits, window_ui, step=STEP):
     return eye(driver, which, preset, bits, window_ui, step).height
 
 
+def eye_frame(driver, which, preset, bits, step=STEP):
+    """(t, v): the far-end waveform in the frame of eye() and bathtub(), where
+    UI k runs from k UI and holds its bit's cursor at mid-UI, with one UI more
+    at each end."""
+    preset = Preset.of(preset)
+    bits = _bits(bits)
+    samples = _samples_per_ui(step)
+    pulse = pulse_response(driver, which, step)
+    return _aligned(_waveform(driver, pulse, bits, preset, samples), pulse, samples)
+
+
+def _first_sample(first_ui, samples):
+    if not math.isfinite(first_ui):
+        raise ValueError(f"first_ui must be finite, got {first_ui}")
+    shift = round(first_ui * samples)
+    if not (abs(shift - first_ui * samples) < 1e-6 and -samples < shift < samples):
+        raise ValueError(f"first_ui must be a whole number of steps above -1 and below 1 UI, got {first_ui}")
+    return shift
+
+
+def eye_openings(driver, which, preset, bits, first_ui=0.0, step=STEP):
+    """(phase, opening in V) across one UI from first_ui UI in the frame of
+    bathtub(), with no noise or jitter (zardo.measure.eye_openings). Every
+    phase is read against its own UI's bit."""
+    samples = _samples_per_ui(step)
+    first = _first_sample(first_ui, samples)
+    t, v = eye_frame(driver, which, preset, bits, step)
+    return ((first + np.arange(samples)) * step,
+            measure.eye_openings(t, v, UI, first * step, _bits(bits), np.arange(samples) * step))
+
+
 def short_bound(driver, window_ui=0.65, units=MAX_TOTAL, which="short", step=STEP):
     """Eye of the alternating pattern with every unit on: no preset opens more.
 
@@ -354,9 +385,11 @@ def short_bound(driver, window_ui=0.65, units=MAX_TOTAL, which="short", step=STE
 # Bathtub and error rate
 # ------------------------------------------------------------------------------
 
-def bathtub(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP):
-    """(phase, log10 error rate) across one UI, phase from the start of the UI
-    centred on the cursor's peak.
+def bathtub(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP, first_ui=0.0):
+    """(phase, log10 error rate) across one UI from first_ui UI, phase from
+    the start of the UI centred on the cursor's peak. Every phase is read
+    against its own UI's bit, so a frame whose edge falls in an open eye can
+    be moved into the closed part with a negative first_ui.
 
     At each phase every bit's sample v and slope s are taken from the
     waveform, and the bit is wrong with probability Q(|v| / sigma) when v has
@@ -367,21 +400,19 @@ def bathtub(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, ste
             raise ValueError(f"{name} must be a finite time or voltage at least 0, got {value}")
     if rj_rms == 0 and noise_rms == 0:
         raise ValueError("bathtub needs some noise or jitter")
-    preset = Preset.of(preset)
-    bits = _bits(bits)
     samples = _samples_per_ui(step)
-    pulse = pulse_response(driver, which, step)
-    wave = _waveform(driver, pulse, bits, preset, samples)
-    _, v = _aligned(wave, pulse, samples)
+    first = _first_sample(first_ui, samples)
+    bits = _bits(bits)
+    _, v = eye_frame(driver, which, preset, bits, step)
     slope = np.gradient(v, step)
-    body = slice(samples, samples + bits.size * samples)
+    body = slice(samples + first, samples + first + bits.size * samples)
     values = v[body].reshape(bits.size, samples)
     slopes = slope[body].reshape(bits.size, samples)
     sign = np.where(bits == 1, 1.0, -1.0)[:, None]
     sigma = np.sqrt(noise_rms ** 2 + (slopes * rj_rms) ** 2)
     log_error = log_ndtr(-sign * values / sigma)
     log10_rate = (logsumexp(log_error, axis=0) - math.log(bits.size)) / math.log(10)
-    return np.arange(samples) * step, log10_rate
+    return (first + np.arange(samples)) * step, log10_rate
 
 
 def error_rate(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP):

@@ -299,6 +299,77 @@ def best_phase(t, v, ui, start, stop, window_ui):
 
 
 # ------------------------------------------------------------------------------
+# Eye against sampling phase
+# ------------------------------------------------------------------------------
+
+def eye_openings(t, v, ui, start, bits, phases):
+    """Vertical opening at each sampling phase, V, negative where the eye is closed.
+
+    UI k starts at start + k * ui and carries bits[k]. At a phase p (s, in
+    [0, ui)) every UI is sampled once, at start + k * ui + p, and the opening
+    is the lowest '1' sample minus the highest '0' sample.
+    """
+    t, v = checked_waveform(t, v)
+    ui = _positive(ui, "ui")
+    start = _number(start, "start")
+    bits = _bits(bits, "bits")
+    if bits.all() or not bits.any():
+        raise ValueError("bits: needs both '1' and '0' bits")
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0:
+        raise ValueError("phases: needs a non-empty 1-D array")
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("phases hold NaN or infinity")
+    if np.any(phases < 0) or np.any(phases >= ui):
+        raise ValueError(f"phases must lie in [0, ui), got {phases.min():.6g} s to {phases.max():.6g} s")
+
+    times = start + ui * np.arange(bits.size)[:, None] + phases[None, :]
+    _inside(t, times.min(), times.max(), "sampling")
+    samples = np.interp(times, t, v)
+    is_one = bits.astype(bool)
+    return samples[is_one].min(axis=0) - samples[~is_one].max(axis=0)
+
+
+def open_edges(phases, values, level, period):
+    """(left, right): where a periodic curve, sampled at even phases over one
+    period, falls to level on each side of its largest value, by linear
+    interpolation. left lies within the period that the phases span and
+    right after it, so right may pass that period. Raises ValueError when the
+    curve never rises above level or never falls to it.
+    """
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    period = _positive(period, "period")
+    level = _number(level, "level")
+    if phases.ndim != 1 or phases.size < 2 or values.shape != phases.shape:
+        raise ValueError(f"needs matching 1-D phases and values, got {phases.shape} and {values.shape}")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise ValueError("phases or values hold NaN or infinity")
+    step = period / phases.size
+    if np.any(np.abs(np.diff(phases) - step) > 1e-6 * step):
+        raise ValueError(f"phases must be evenly spaced by period / {phases.size}")
+
+    best = int(np.argmax(values))
+    if values[best] <= level:
+        raise ValueError(f"the curve never rises above {level:.6g}")
+    if np.all(values > level):
+        raise ValueError(f"the curve never falls to {level:.6g}")
+    size = phases.size
+
+    # Walk out from the best sample until the level is reached
+    def edge(direction):
+        index = best
+        while values[(index + direction) % size] > level:
+            index += direction
+        inside, outside = values[index % size], values[(index + direction) % size]
+        return phases[best] + (index - best + direction * (inside - level) / (inside - outside)) * step
+
+    left, right = edge(-1), edge(+1)
+    turns = np.floor((left - phases[0]) / period)
+    return float(left - turns * period), float(right - turns * period)
+
+
+# ------------------------------------------------------------------------------
 # Power and energy
 # ------------------------------------------------------------------------------
 
