@@ -11,7 +11,7 @@ WIRE_OUT    ?= build/wire
 WIRE_BASE   ?= build/signoff/zardo
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv build tables channels lane blocks check test pending signoff plots clean training model-speed bathtub \
+.PHONY: all venv build tables channels lane blocks review check test pending signoff plots clean training model-speed bathtub \
         wire-study wire-report
 
 all: build
@@ -50,6 +50,9 @@ lane: venv
 
 blocks: venv
 	$(PYTHON) benches/tx.py blocks --corner $(CORNER) --out build/runs/blocks/$(CORNER)
+
+review: venv
+	$(PYTHON) benches/tx.py review --corner $(CORNER) --out build/runs/review/$(CORNER)
 
 plots: venv
 	$(PYTHON) -m zardo.channel --plot doc/plots/channels.png

@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tx.py : blocks and lane benches of the ZARDO slice
+# tx.py : blocks, review and lane benches of the ZARDO slice
 # ==============================================================================
-"""Blocks and lane benches of ZARDO, run by signoff as the command benches
-`blocks` and `lane`.
+"""Blocks, review and lane benches of ZARDO, run by signoff as the command
+benches `blocks`, `review` and `lane`.
 
-Both start alike: the replica, bias and comparator are run at 0, 50 and
+All start alike: the replica, bias and comparator are run at 0, 50 and
 100 C and VDD +/- 5% at the corner's process, the calibration plant is
 fitted to them, and the RTL brings the slice up on that plant under cocotb
 and Icarus. `blocks` then drives the transistor output stage with the
 logic's codes and runs the link model's short-channel eye and tracking
-loops. `lane` runs the whole transistor lane on the logic's codes and sets
-the link model's long-channel eye beside it.
+loops. `review` runs the design review's block decks (replica against the
+output stage, comparator input mux, termination step, mismatch, clock
+chain and muxes) on the same codes. `lane` runs the whole transistor lane
+on the logic's codes and sets the link model's long-channel eye beside it.
 
 Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
@@ -242,6 +244,30 @@ def blocks(folder, setup):
         progress(f"{setup.temp:g} C is a temperature end of {setup.corner}: the rows asked here are printed")
         return 0
 
+    progress("link model, short channel")
+    driver = model_driver(folder, setup, codes)
+    bits = prbs.prbs7(4 * prbs.prbs7_period())
+    report("model_eye_mv_short", link.eye_height(driver, "short", presets["short"], bits, 0.65) * 1e3, 4)
+    report("model_bound_mv_short", link.short_bound(driver) * 1e3, 4)
+
+    progress("tracking loops on the model")
+    loops = runner.run_cases(["ramp", "supply_step"], plant_file, folder / "loops")
+    for case, figures in (("ramp", ("ramp_swing_dev_pct", "ramp_code_moves")),
+                          ("supply_step", ("step_recovery_us",))):
+        if not loops[case].get("passed"):
+            progress(f"the {case} case did not pass on this corner's plant: {loops[case]}")
+        missing = [name for name in figures if name not in loops[case]]
+        if missing:
+            raise spice.SimulationError(f"the {case} case printed no {missing}: {loops[case]}")
+        for name in figures:
+            report(name, loops[case][name], 4)
+    return 0
+
+
+def review(folder, setup):
+    """Block runs of the design review's cases, on the logic's codes."""
+    codes = calibrate_on_model(folder, setup)[2]
+
     progress("replica against the output stage")
     for name, value in driver_runs.replica_rows(folder / "replica", setup, codes["term"], codes["swing"]).items():
         report(name, value, 4)
@@ -265,24 +291,6 @@ def blocks(folder, setup):
     for name, value in (clock_runs.clock_chain_rows(folder / "clock", setup)
                         | clock_runs.mux_rows(folder / "mux", setup)).items():
         report(name, value, 5)
-
-    progress("link model, short channel")
-    driver = model_driver(folder, setup, codes)
-    bits = prbs.prbs7(4 * prbs.prbs7_period())
-    report("model_eye_mv_short", link.eye_height(driver, "short", presets["short"], bits, 0.65) * 1e3, 4)
-    report("model_bound_mv_short", link.short_bound(driver) * 1e3, 4)
-
-    progress("tracking loops on the model")
-    loops = runner.run_cases(["ramp", "supply_step"], plant_file, folder / "loops")
-    for case, figures in (("ramp", ("ramp_swing_dev_pct", "ramp_code_moves")),
-                          ("supply_step", ("step_recovery_us",))):
-        if not loops[case].get("passed"):
-            progress(f"the {case} case did not pass on this corner's plant: {loops[case]}")
-        missing = [name for name in figures if name not in loops[case]]
-        if missing:
-            raise spice.SimulationError(f"the {case} case printed no {missing}: {loops[case]}")
-        for name in figures:
-            report(name, loops[case][name], 4)
     return 0
 
 
@@ -540,7 +548,7 @@ def interface_rows(table, first_edge, stop, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("blocks", "lane"))
+    parser.add_argument("bench", choices=("blocks", "review", "lane"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--eye-png", help="lane: write the far-end eye here")
@@ -562,6 +570,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     if args.bench == "blocks":
         return blocks(folder, setup)
+    if args.bench == "review":
+        return review(folder, setup)
     return lane(folder, setup, args.eye_png)
 
 

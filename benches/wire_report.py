@@ -28,7 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 COLUMNS  = ("row", "where", "value", "unit", "netlist")
-BENCHES  = ("lane", "blocks", "comparator", "logic")
+BENCHES  = ("lane", "blocks", "review", "comparator", "logic")
 TITLE    = "ZARDO wire-load study"
 RUN_LOG_LINES = 3
 
@@ -356,10 +356,14 @@ def list_table(caption, header, widths, body):
 
 
 def text_block(words):
-    """Wrap a paragraph at 78 columns."""
+    """Wrap a paragraph at 78 columns. A line never starts with a number and
+    a stop, which reStructuredText would read as a list."""
     lines, line = [], ""
     for word in " ".join(words).split():
         if line and len(line) + 1 + len(word) > 78:
+            if re.match(r"\(?\d+[.)]", word) and " " in line:
+                line, carried = line.rsplit(" ", 1)
+                word = f"{carried} {word}"
             lines.append(line)
             line = word
         else:
@@ -403,12 +407,16 @@ def render(rows, corners, base, wire, lines, factor=2.0):
     # Summary
     page += title("1. Summary", "=")
     applied = len(lines)
+    locked = [line for line in failing if line.row.locked and (line.base is not None or line.wire is not None)]
+    unbuilt = sorted({line.row.bench for line in failing if line.base is None and line.wire is None})
     page += text_block([
         f"The study judges {len({line.row.name for line in lines})} rows at {applied} row and corner pairs.",
-        f"At wire = {factor:g}, {len(failing)} binding pair{'s' * (len(failing) != 1)} fail{'s' * (len(failing) == 1)},",
+        f"At wire = {factor:g}, {len(failing)} gating pair{'s' * (len(failing) != 1)} fail{'s' * (len(failing) == 1)},",
         f"{len(breaking)} of which {'is' if len(breaking) == 1 else 'are'} met at wire = 1.",
-        "A pair with no figure counts as failed.",
-    ])
+        "A pair with no figure counts as failed. A gating row is any row but a stretch row, and",
+        f"{len(locked)} of the failing pairs with a figure belong to the specification's own rows.",
+    ] + ([f"The rows of the {', '.join(unbuilt)} bench{'es' * (len(unbuilt) != 1)} have no figure in either run."]
+         if unbuilt else []))
     if broken_runs := [record for record in wire.runs if record.get("failed")]:
         page += text_block([
             f"{len(broken_runs)} of the study's {len(wire.runs)} runs failed "
@@ -416,13 +424,13 @@ def render(rows, corners, base, wire, lines, factor=2.0):
             "so the rows of those benches have no figure there. Section 5 gives their last log lines.",
         ])
     if failing:
-        page += text_block(["The binding pairs that fail at wire 2 are listed below."])
-        page += list_table("Binding rows that fail at wire 2", ["Row", "Corner", "Limit", "Wire 1", "Wire 2", "Status"],
+        page += text_block(["The gating pairs that fail at wire 2 are listed below."])
+        page += list_table("Gating rows that fail at wire 2", ["Row", "Corner", "Limit", "Wire 1", "Wire 2", "Status"],
                            [24, 14, 16, 14, 14, 18],
                            [[line.row.name, line.corner, line.row.limit, figure_cell(line.row, line.base),
                              figure_cell(line.row, line.wire), line.status] for line in failing])
     else:
-        page += text_block(["No binding row fails at wire 2."])
+        page += text_block(["No gating row fails at wire 2."])
 
     # Tables of rows
     margin_note = text_block([
@@ -461,11 +469,18 @@ def render(rows, corners, base, wire, lines, factor=2.0):
     page += title("5. Runs of the study", "=")
     if wire.runs:
         summary = wire.summary
-        page += text_block([
-            f"The study ran {len(wire.runs)} bench and corner runs at {summary.get('jobs', '?')} at a time, one",
-            f"core each, in {summary.get('wall_s', 0) / 60:.1f} minutes of wall time and",
-            f"{summary.get('cpu_s', 0) / 60:.1f} CPU minutes. The runs are listed below.",
-        ])
+        if summary.get("wall_s") is None:
+            page += text_block([
+                f"The study's {len(wire.runs)} bench and corner runs, one core each, were gathered from",
+                f"several invocations of the study ({summary.get('note', 'no note given')}), and took",
+                f"{summary.get('cpu_s', 0) / 60:.1f} CPU minutes. The runs are listed below.",
+            ])
+        else:
+            page += text_block([
+                f"The study ran {len(wire.runs)} bench and corner runs at {summary.get('jobs', '?')} at a time, one",
+                f"core each, in {summary['wall_s'] / 60:.1f} minutes of wall time and",
+                f"{summary.get('cpu_s', 0) / 60:.1f} CPU minutes. The runs are listed below.",
+            ])
         page += list_table("Runs at wire 2", ["Bench", "Corner", "Exit code", "Wall (min)", "CPU (min)", "Outcome"],
                            [12, 16, 10, 10, 10, 30],
                            [[record["bench"], record["corner"], str(record.get("exit_code")),

@@ -1745,3 +1745,103 @@ folder not named after its corner for a row's temperature end, and under
 ``--at wire=2`` signoff names the corner's own folder
 ``CORNER_wire_2.0``. A temperature end is now a folder with ``_temp_T`` among
 its parameters (``tests/test_tx_folders.py``).
+
+
+11.3 Margins with doubled wire loads
+------------------------------------
+
+With every wire load doubled (``make wire-study`` on commit d00bb8b against
+the whole signoff run of the same commit, ``doc/wire_loads.rst``), every row
+of the specification is met at every corner where it applies (schematic and
+model). The long-channel eye at ss falls from 81.7 to 80.9 mV, the energy at
+tt rises from 1.405 to 1.408 pJ/bit, and the model's short eye at tt falls
+from 226.5 to 221.3 mV. The DC rows (rout, swing, the replica's ratios) do
+not move. Two review rows break:
+
+- review_r7_main_edge at ss reads 12.24 ps against 12 ps (11.39 ps at wire 1).
+  The main pre-driver's output nets drive the output stage's main pair, and
+  their doubled wire loads slow a pole that the plan sets at ss with 0.6 ps
+  to spare.
+- comparator_trim_range reads 31.5 to 34.7 mV against 45 mV (53 to 59 mV at
+  wire 1), through the floating trim plates of 11.1. The comparator offset
+  after trim still reads 1.3 mV at ss against 8 mV, because the largest
+  offset before trim is 23 mV.
+
+The smallest margin that moves is the latch-to-mux setup at ss, 17.6 ps
+against 15 ps (25.0 ps at wire 1). No repair was tried, because neither row
+is a row of the specification. Both stand on the pending list as wire-load
+items.
+
+
+12. Planted faults
+==================
+
+Four slips are kept as patches in ``tests/faults/``, and signoff's
+``[[fault]]`` entries apply each to a copy of the project and rerun the row
+that must catch it. The first three were checked on commit 8783aa6 with
+``signoff sim`` at the row's corners, one thread a run (schematic, model and
+logic as the rows are). The table lists them with those figures.
+
+.. list-table:: Planted faults and the rows that catch them
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row, bench and corners
+     - With the patch (without)
+   * - ``tracking_sign.patch``
+     - the swing code's tracking step runs the wrong way in ``rtl/zardo_cal.sv``
+     - logic_bench, logic
+     - 3 failed cases: ramp and supply_step on the tt, ss and ff plants, and
+       presets (0)
+   * - ``replica_mirror_ratio.patch``
+     - the ZQ mirror's input device drawn with 244 fins instead of 264, so
+       calibration sets the output stage about 7% low
+     - short_eye_model, blocks, every corner
+     - 194.3 mV at ss (208.8 mV); review_r4_mirror +8.3% at every corner, swing
+       369.7 mVppd at ss, still inside 360
+   * - ``driver_tail_size.patch``
+     - the main tap's 32-unit tail drawn with 1600 fins instead of 1280
+     - swing, blocks, every corner
+     - 480.8 mVppd at ss (401.1 mVppd), checked on the tree of 12.2
+   * - ``comparator_trim_side.patch``
+     - both bit-3 trim capacitors tied to the opposite drains
+     - comparator_offset, comparator, ss (release only, 12.2)
+     - 27.7 mV (2.1 mV)
+
+12.1 Slips that stopped a bench instead of failing a row
+--------------------------------------------------------
+
+A fault must turn a met row into a missed one, and a bench that stops is no
+catch. The first candidates did stop. The ZQ mirror's output device at 240
+fins voided the replica mismatch deck at tt, because one seed's operating
+point (seed 41, swing code 47) went to NaN, while codes 46 and 48 converge
+(``replica_mismatch_retry`` on the pending list). At 264 fins (1:1) the ff
+swing code fell to 2 and the bring-up at ff and 100 C found no code. In the
+comparator, an input pair of one fin and a single bit-3 capacitor moved to
+the other drain each put a flip point of the nominal trim steps outside its
+search bracket (6.4 mV). Swapping two trim bits' gates on one side was
+estimated at 6 to 10 mV of residual and not run, being too close to the
+limit to be a sure catch.
+
+12.2 Fault reruns past 30 minutes
+---------------------------------
+
+The first whole run with the faults (``.ci/run`` on a clean clone of commit
+d00bb8b) took 41.5 minutes on 8 cores and 125.8 CPU minutes, on a machine
+shared with the wire-load study for its first 11 minutes. The spec check took
+26 minutes and the faults another 14, since signoff reruns a fault's bench
+after the whole check, and the mirror fault reran the whole blocks bench,
+with the review's decks, at three corners on two cores. Every fault was
+caught (faults 3 of 3). The review's decks (replica against the output stage,
+mux and ZQ settling, termination step, mismatch, clock chain and muxes) are
+now a bench of their own, ``review``, which runs the calibration again, so a
+fault aimed at a row of ``blocks`` reruns only the calibration, the output
+stage and the model, about 3.5 minutes a corner. The comparator fault, whose
+bench takes 9.2 minutes of one core with the patch, runs only with
+``--release``, and a slip in the output stage, the main tap's tail drawn at
+40 units (``driver_tail_size``), takes its place in CI. It was checked with
+``signoff sim ... blocks --corner ss_0v665_100c`` on the split benches
+(schematic): the swing reads 480.8 mVppd against 360 to 440, and rout and
+review_s2_branches move too.
+

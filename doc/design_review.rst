@@ -38,7 +38,7 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - vbncore (fixed) feeds the clock chain, latches and muxes. vbndrv (swing
        DAC) feeds only the output stage and the replica. A failed step
        returns the swing code to its reset value.
-     - Blocks: the clock chain with the swing code forced to 0 and to 127 at
+     - Review: the clock chain with the swing code forced to 0 and to 127 at
        every corner, printing ck2g frequency and duty (``r2_*``). Logic
        bench: the vref_range case, where the swing step fails, the swing
        code returns to 64 and ck2g keeps running.
@@ -57,7 +57,7 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - RCAL 450 ohm, VREF 0.450 V, a regulated mirror whose amplifier holds
        the input drain at ZQ, and the replica's drain near the output low
        level.
-     - Blocks: ``mirror_ratio_pct_error`` and
+     - Review: ``mirror_ratio_pct_error`` and
        ``replica_to_output_pct_error`` behind the real bias and
        pre-drivers, the swing row and ramp_tracking.
    * - R5
@@ -91,7 +91,7 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
        measurements.
      - medium
      - A transmission-gate input mux in zardo_replica, driven by the selects.
-     - Blocks: the mux and ZQ settling after each select change
+     - Review: the mux and ZQ settling after each select change
        (``r8_mux_settle_ns``). Logic bench: the select_order case.
    * - R9
      - The model had no drift to track.
@@ -154,9 +154,10 @@ the design as built and held.
 The first transistor lane was read as a design review: its netlists, its CI
 run's decks, logs and waveforms at the three corners, and its measurement code
 against a known eye. Every finding below was accepted and fixed, or stands on
-``signoff/pending`` with its best figure. "Blocks" and "lane" name the benches
-of ``benches/tx.py`` (``signoff/zardo.toml``), run on the transistor
-schematics.
+``signoff/pending`` with its best figure. "Blocks", "review" and "lane" name
+the benches of ``benches/tx.py`` (``signoff/zardo.toml``), run on the
+transistor schematics. The review's decks ran inside the blocks bench until
+the faults' reruns made them a bench of their own.
 
 .. list-table:: Findings of the review of the first lane
    :header-rows: 1
@@ -199,7 +200,7 @@ schematics.
      - The mux now turns the pre-driver's off side fully off (L4), so its
        high level sits within 1.5 mV of VDD. The ratio run has the real
        pre-drivers and bias.
-     - Blocks: ``replica_to_output_pct_error`` and
+     - Review: ``replica_to_output_pct_error`` and
        ``mirror_ratio_pct_error``; rows review_r4_*, swing.
    * - L4
      - The mux left 6.2% of the pre-driver's current in its off side at ss,
@@ -207,7 +208,7 @@ schematics.
      - medium
      - Larger latch swing (1100 ohm loads), a mux of 1.0 mA into 550 ohm (now 650, design notes 10.9) with
        a cross-coupled PMOS pair on its loads, and 200-fin pre-driver pairs.
-     - Blocks: ``mux_off_side_pct`` and ``predriver_high_below_vdd_mv``,
+     - Review: ``mux_off_side_pct`` and ``predriver_high_below_vdd_mv``,
        behind real latches and into the real output stage; row
        review_l4_mux_off.
    * - L5
@@ -217,7 +218,7 @@ schematics.
      - medium
      - Three inverters a bit, sized to the bit's leg switches. The lane steps
        the termination and swing codes by one LSB inside its compared bits.
-     - Blocks: ``term_step_spread_ps`` and ``term_step_dip_pct``; row
+     - Review: ``term_step_spread_ps`` and ``term_step_dip_pct``; row
        review_l5_term_step. Lane: ``errors_long`` with both steps inside
        the 254 compared bits.
    * - L6
@@ -228,7 +229,7 @@ schematics.
      - A seeded run of replica against output stage (16 seeds, 15 mV over
        the square root of the fin count). The replica is now 0.15 of the
        main tap with a 6:5 mirror, so ZQ still carries 1 mA.
-     - Blocks: ``replica_mismatch_pct``; row review_l6_mismatch.
+     - Review: ``replica_mismatch_pct``; row review_l6_mismatch.
    * - L7
      - The energy missed the replica: ZQ's current returned to ground outside
        the meter, and the replica never left the termination step.
@@ -258,7 +259,7 @@ schematics.
      - medium
      - One deck with the swing code as a parameter, two ck2g periods after
        reset, at every corner.
-     - Blocks: ``r2_swing0_ck2g_duty_pct`` and
+     - Review: ``r2_swing0_ck2g_duty_pct`` and
        ``r2_swing127_ck2g_duty_pct``; rows review_r2_*.
    * - L11
      - The lane bench ran the review's block decks on its own path, so CI
@@ -274,7 +275,7 @@ schematics.
 
 The blocks, lane and comparator benches print these figures on the
 transistor schematics, in one whole run of ``.ci/run`` on a clean clone of
-commit 597343c (``signoff run signoff/zardo.toml``). The codes come from the
+commit d00bb8b (``signoff run signoff/zardo.toml``). The codes come from the
 logic's bring-up on the plant fitted at each corner. The review rows of
 ``signoff/zardo.toml`` hold them to the plan's limits, and the rows not met
 stand on ``signoff/pending``. Where a figure is also taken at 0 and 100 C,
@@ -292,96 +293,96 @@ the table gives the worst of the three temperatures.
    * - R1
      - ``div_first_edge_ns``, first ck2g edge after rst_n rises (lane)
      - runs
-     - 0.093 ns
-     - 0.238 ns
-     - 0.083 ns
+     - 0.091 ns
+     - 0.233 ns
+     - 0.082 ns
    * - R2, L10
-     - ck2g duty with swing code 0 and 127 (blocks)
+     - ck2g duty with swing code 0 and 127 (review)
      - 50 +/- 3%
-     - 51.19%, 51.19%
-     - 51.62%, 51.62%
-     - 50.84%, 50.84%
+     - 50.97%, 50.97%
+     - 51.25%, 51.25%
+     - 50.67%, 50.67%
    * - R3, L2
      - term and swing codes, and the smaller distance to the nearer end at
        the corner, 0 and 100 C (blocks)
      - at least 2 LSBs
-     - 32 (31), 58 (42)
-     - 54 (9), 96 (5)
-     - 10 (10), 18 (5)
+     - 27 (25), 64 (62)
+     - 59 (4), 104 (23)
+     - 5 (5), 27 (26)
    * - R4, L3
-     - mirror ratio error, replica-to-output ratio error (blocks)
+     - mirror ratio error, replica-to-output ratio error (review)
      - within 1%
      - +0.26%, +0.02%
-     - +0.44%, +0.15%
-     - +0.17%, +0.00%
+     - +0.45%, +0.16%
+     - +0.17%, 0.00%
    * - R5
      - short-channel eye and its bound, TX node, output current edge (model
        on block runs)
      - 200 mV, 180 fF and 12 ps at ss
-     - 224.8 mV (239.6), 214 fF, 4.8 ps
-     - 208.8 mV (234.2), 236 fF, 5.8 ps
-     - 227.2 mV (245.5), 196 fF, 4.8 ps
+     - 226.5 mV (242.0), 211 fF, 4.6 ps
+     - 214.0 mV (234.5), 237 fF, 5.7 ps
+     - 230.0 mV (246.6), 188 fF, 4.6 ps
    * - R6
      - termination and swing LSB at the working codes, worst of three
        temperatures (blocks)
      - 1.5% and 1.2%
-     - 0.94%, 0.82%
-     - 0.77%, 0.51%
-     - 1.18%, 1.26%
+     - 1.11%, 0.71%
+     - 0.91%, 0.56%
+     - 1.40%, 0.97%
    * - R7
      - tap skew, main tap's edge (lane)
      - 2 ps, 12 ps at ss
-     - 0.63 ps, 8.5 ps
-     - 0.87 ps, 11.3 ps
-     - 0.51 ps, 6.7 ps
+     - 0.62 ps, 8.6 ps
+     - 0.86 ps, 11.4 ps
+     - 0.50 ps, 6.7 ps
    * - R8
-     - comparator input mux settling (blocks)
+     - comparator input mux settling (review)
      - 8 ns
      - 2.9 ns
-     - 4.5 ns
+     - 4.6 ns
      - 1.8 ns
    * - S1
-     - ZQ settling after termination, a gap and swing (blocks)
+     - ZQ settling after termination, a gap and swing (review)
      - 8 ns
      - 2.2 ns
      - 3.9 ns
-     - 1.7 ns
+     - 1.6 ns
    * - S2, L1
      - tap branches of a side, worst preset and temperature (blocks)
      - at least 2 kohm
-     - 0.30 kohm
-     - 0.19 kohm
-     - 0.37 kohm
+     - 0.28 kohm
+     - 0.17 kohm
+     - 0.35 kohm
    * - S3
      - tree-to-latch setup and hold margins (lane)
      - at least 15 ps
-     - 84 ps, 36 ps
-     - 66 ps, 53 ps
-     - 93 ps, 28 ps
+     - 90 ps, 31 ps
+     - 75 ps, 45 ps
+     - 97 ps, 25 ps
    * - L4
-     - main pre-driver's off side, its high level below VDD (blocks)
+     - main pre-driver's off side, its high level below VDD (review)
      - 1%
-     - 0.21%, 0.06 mV
-     - 0.66%, 1.4 mV
-     - 0.38%, 0.10 mV
+     - 0.10%, -0.12 mV
+     - 0.39%, 0.69 mV
+     - 0.19%, -0.13 mV
    * - L5
      - code lines' spread and level dip in a one-LSB termination step
-       (blocks)
+       (review)
      - 62.5 ps
-     - 6.7 ps, 7.8%
-     - 7.5 ps, 7.5%
-     - 6.9 ps, 7.9%
+     - 6.3 ps, 3.3%
+     - 7.3 ps, 2.9%
+     - 5.9 ps, 3.6%
    * - L6
-     - worst replica-to-output deviation over 16 seeds (blocks)
+     - worst replica-to-output deviation over 16 seeds (review)
      - 2%
-     - 1.61%
+     - 1.60%
      - 1.26%
      - 1.91%
    * - L7
      - energy with every current of the slice (lane)
      - 2 pJ/bit at tt
-     - 1.41 pJ/bit
-     - 1.14 pJ/bit
-     - 1.79 pJ/bit
+     - 1.405 pJ/bit
+     - 1.139 pJ/bit
+     - 1.776 pJ/bit
 
 Every CI run prints these figures again.

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -105,7 +106,7 @@ def test_page_marks_failures_and_is_well_formed(tmp_path):
     assert "   * - energy\n     - tt_0v700_25c" in summary
     assert "   * - long_eye" not in summary
     assert "**breaks**" in text and "**no figure**" in text and "**missing**" in text
-    assert "3 binding pairs fail, 2 of which are met at wire = 1" in words
+    assert "3 gating pairs fail, 2 of which are met at wire = 1" in words
 
 
 def test_check_rst_finds_a_short_underline():
@@ -176,3 +177,9 @@ def test_figure_with_no_wire_1_figure_is_labelled(tmp_path):
     assert eye.base is None and eye.wire.value == 45.0
     assert eye.status == "met, no wire-1 figure" and eye.fails is False
     assert wire_report.moved(eye) == "missing"
+
+
+def test_paragraph_line_never_starts_as_a_list():
+    lines = wire_report.text_block(["x" * 70, "wire =", "1. More words follow here."])
+    assert all(not re.match(r"\(?\d+[.)]", line) for line in lines)
+    assert " ".join(lines).split() == ["x" * 70, "wire", "=", "1.", "More", "words", "follow", "here."]

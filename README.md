@@ -29,36 +29,38 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 ## 2. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 597343c (19.8 minutes on 8 cores, 85.9 CPU minutes), run by `signoff run signoff/zardo.toml`. "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, and "logic" figures come from the RTL under cocotb and Icarus. No block is drawn, so no figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`) and `logic` (`benches/logic.py`). Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit d00bb8b (41.5 minutes on 8 cores, shared with the wire-load study for its first 11 minutes, and 125.8 CPU minutes), run by `signoff run signoff/zardo.toml`. "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, and "logic" figures come from the RTL under cocotb and Icarus. No block is drawn, so no figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`) and `logic` (`benches/logic.py`). In the run of d00bb8b the review's decks were still part of `blocks`, and they now form the `review` bench, with the same decks and codes. Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over the long channel | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared | at least 254 | 254 | 254 | 254 | schematic | lane |
-| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *86.6 mV* | 80.2 mV | *79.9 mV* | schematic | lane |
-| Model's long eye against the transistors' | at most 20% | 2.6% | 11.8% | 14.2% | model and schematic | lane |
-| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.41 pJ/bit | *1.14 pJ/bit* | *1.79 pJ/bit* | schematic | lane |
-| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 224.8 mV | 208.8 mV | 227.2 mV | model | blocks |
-| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 44.9 to 50.0 ohm | 42.1 to 49.9 ohm | 46.0 to 50.4 ohm | schematic | blocks |
-| Swing after calibration, taps at zero | 360 to 440 mVppd | 399.5 | 397.1 | 403.1 | schematic | blocks |
+| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *88.5 mV* | 81.7 mV | *82.7 mV* | schematic | lane |
+| Model's long eye against the transistors' | at most 20% | 0.5% | 9.0% | 9.9% | model and schematic | lane |
+| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.405 pJ/bit | *1.139 pJ/bit* | *1.776 pJ/bit* | schematic | lane |
+| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 226.5 mV | 214.0 mV | 230.0 mV | model | blocks |
+| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 48.4 to 52.4 ohm | 47.2 to 52.6 ohm | 48.4 to 52.1 ohm | schematic | blocks |
+| Swing after calibration, taps at zero | 360 to 440 mVppd | 402.4 | 401.1 | 403.3 | schematic | blocks |
 | De-emphasis at post code 0 (main 32) | at most 0 dB | 0.00 dB | 0.00 dB | 0.00 dB | schematic | blocks |
-| De-emphasis at post code 15 (main 17) | at least 9 dB | 22.4 dB | 21.3 dB | 22.6 dB | schematic | blocks |
+| De-emphasis at post code 15 (main 17) | at least 9 dB | 22.4 dB | 21.3 dB | 22.7 dB | schematic | blocks |
 | Post codes whose de-emphasis does not rise | 0 | 0 | 0 | 0 | schematic | blocks |
 | Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.33 mV* | 2.13 mV | *2.23 mV* | schematic | comparator |
 | Comparator offset before trim, worst of 32 seeds | reported | 22.1 mV | 23.0 mV | 21.6 mV | schematic | comparator |
-| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.09% | 1.35% | 1.55% | model | blocks |
-| Time back within 6% after a 5% supply step | at most 2 µs | 0.38 µs | 0.44 µs | 0.38 µs | model | blocks |
+| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.83% | 1.42% | 1.36% | model | blocks |
+| Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
 | Cases of the logic bench | at least 9 | 12 | | | logic | logic |
 | Logic's flow: period, derate, slack, route | flow rows | not built | | | | |
 
-Output resistance is the one locked row still missed. It holds from 46.6 to 50.4 ohm at every corner and temperature end with the taps at zero and the long preset, but the side whose main pair conducts reads 42.1 ohm at ss and 44.9 ohm at tt and 100 °C with the short preset's 43 main units, because the tap branches present only 0.19 to 0.4 kohm at the low pad level (`doc/design_notes.rst`, 10.4). The flow rows wait for the logic's OpenROAD flow. Both stand on `signoff/pending`, with the review rows still missed and the parts not built yet.
+Output resistance is met at every corner and temperature end, from 47.2 to 52.6 ohm over both sides, both data states, the taps at zero and both presets. The tap branches of the conducting side still present only 0.17 to 0.37 kohm, and the termination now rises with its own drop to offset them (`doc/design_notes.rst`, 5.16). The flow rows remain the locked rows not built, and wait for the logic's OpenROAD flow. They stand on `signoff/pending`, with the review rows still missed and the parts not built yet.
 
-The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 32, 54 and 10, swing 58, 96 and 18 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. Each lane sends 254 PRBS7 bits through the long channel after a warm-up, steps the termination and the swing code by one LSB inside the compared bits, switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
+The energy at tt is 1.405 pJ/bit, so its stretch row of 1.3 pJ/bit is missed, while the long-channel eye at ss (81.7 mV) meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner, so the time back reads 0 µs.
+
+The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 27, 59 and 5, swing 64, 104 and 27 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. Each lane sends 254 PRBS7 bits through the long channel after a warm-up, steps the termination and the swing code by one LSB inside the compared bits, switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
 
 The presets are the model's training at the typical corner (`make training`): main 34, post 14, pre 0 for the long channel and main 43, post 5, pre 0 for the short one. They are the reset values of the logic's LONG and SHORT registers.
 
-The eye at the typical corner, written by `make lane` on the same commit:
+The eye at the typical corner, written by `make lane` on commit 1f3081f, before the repairs of d00bb8b:
 
 ![Far-end eye, long channel, typical corner](doc/plots/eye_long_tt_0v700_25c.png)
 
@@ -69,6 +71,25 @@ The channels, from the model (`model/zardo/channel.py`) and their ngspice ladder
 The training of the short preset (model):
 
 ![FFE training, short channel](doc/plots/training_short.png)
+
+The margin of the long channel at each corner, written by `make bathtub` (`benches/margin_scan.py`) from the lane folders of the same CI run of d00bb8b with no simulation of its own. The upper panel holds the link model's error-rate estimate against the sampling phase, with the driver from each lane's own block run and the long preset that the logic found, and marks where the schematic lane's eye closes, at one error in the 254 compared bits. The lower panel holds the eye height at each phase, model and lane, on the same bits. The estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end. The lane's eye is 54.0 to 55.6 ps wide at zero, against the model's 56.6 ps, and its best opening is 122 to 127 mV, against the model's 133 to 138 mV.
+
+![Bathtub and eye opening against phase, long channel](doc/plots/bathtub_long.png)
+
+### 2.1 Wire loads doubled
+
+Every net carries a wire capacitor of the plan's table, and `make wire-study` runs every bench at every corner with all of them doubled (wire = 2), about where extracted routing would put them. `doc/wire_loads.rst` gives every row at wire 1 and at wire 2 by corner, with the margin that each leaves, and names both runs. Both runs are of commit d00bb8b: the wire-1 figures are the CI run's above, and the wire-2 figures come from `make wire-study`. Every row of the specification holds at wire 2 at every corner (schematic and model): the long-channel eye at ss reads 80.9 mV, the energy at tt 1.408 pJ/bit and the model's short eye 214.3 mV at ss. Two review rows break there, the main pre-driver's edge at ss (12.24 ps against 12 ps) and the comparator's full-scale trim (31.5 to 34.7 mV against 45 mV), and both stand on `signoff/pending` (`doc/design_notes.rst`, 11.3).
+
+### 2.2 Planted faults
+
+Four slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it. `comparator_trim_side` runs only with `--release`, because the comparator bench takes about 9 minutes of one core with it, which would hold CI past 30 minutes after the lane. In the CI run of d00bb8b, `tracking_sign`, `replica_mirror_ratio` and `comparator_trim_side` were each caught (faults, 3 of 3). `driver_tail_size` was added after it and checked at ss with `signoff sim` (480.8 mVppd against 440).
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step and presets cases fail |
+| `replica_mirror_ratio` | the ZQ mirror's input device drawn with 244 fins instead of 264, so calibration sets the output current about 7% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV |
+| `driver_tail_size` | the main tap's 32-unit tail drawn with 1600 fins instead of 1280, so the output stage no longer matches the replica (`circuits/zardo_driver.sp`) | swing: the calibrated swing exceeds 440 mVppd |
+| `comparator_trim_side` | both bit-3 trim capacitors tied to the opposite drains (`circuits/zardo_comparator.sp`) | comparator_offset: the residual offset at ss exceeds 8 mV |
 
 The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
@@ -81,9 +102,13 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 | Target | What it runs |
 |---|---|
 | `make lane` | the calibration on the model, then the transistor lane; writes `doc/plots/eye_long_CORNER.png` |
-| `make blocks` | the calibration on the model, the block runs, the model's short eye and the tracking loops |
+| `make blocks` | the calibration on the model, the output stage, the model's short eye and the tracking loops |
+| `make review` | the calibration on the model and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
 | `make training` | the model's FFE training at the typical corner; writes `doc/plots/training_*.png` |
 | `make model-speed` | the bit-by-bit loop's speed on one core |
+| `make bathtub RUN=folder` | the long-channel bathtub by corner from a finished `signoff run` folder; writes `doc/plots/bathtub_long.png` |
+| `make wire-study` | every bench at every corner with wire = 2, into `build/wire` (`WIRE_JOBS` runs at once, 3 by default) |
+| `make wire-report WIRE_BASE=folder` | `doc/wire_loads.rst` from a whole `signoff run` folder (wire = 1) and `build/wire` |
 | `make check` | the unit tests, the pending list and `signoff run signoff/zardo.toml`, as CI does |
 
 `make check` runs the unit tests, prints the open items of `signoff/pending`, and then runs `signoff run signoff/zardo.toml`, whose last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which CI prints. CI (`.ci/run`) prints its CPU and wall time at its end.
@@ -121,11 +146,11 @@ A write to LONG, SHORT or TAPS whose units add up to more than 48 is refused, an
 |---|---|
 | `circuits/` | leaf blocks and the top (`zardo_tx.sp`) |
 | `channels/` | generated channel ladders |
-| `benches/` | the blocks and lane benches (`tx.py`), the comparator and logic benches, the block runs they call (`driver_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
+| `benches/` | the blocks, review and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the margin scan, the block runs they call (`driver_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
 | `rtl/` | the calibration logic, serializer and PRBS7 in SystemVerilog |
 | `tb/` | the logic's cocotb cases, its Icarus reset test and their runner |
 | `model/zardo/` | Python package: link model, calibration plant and its fit, channels, measurements, ngspice runs, kit cells, device tables |
 | `tables/` | device tables with their generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots |
+| `doc/` | design review, design notes, wire-load study, plots |
 | `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files from elsewhere, `faults/` planted bugs |
