@@ -1728,9 +1728,10 @@ comparator points: ``comparator point 0.0 C, 0.665 V: flip point out of
 range``. The comparator bench at wire = 2 gave a full-scale trim of 31.5 to
 34.7 mV and a trim LSB of 1.2 to 1.3 mV (55 to 58 mV and 2.4 mV at wire 1),
 and the plant's search for the +31 flip point was bracketed from 36 to 76 mV.
-A disabled trim plate floats, so its capacitor still loads the drain through
-the plate's own wire capacitance in series, and a larger plate wire leaves
-less difference between an enabled and a disabled cell. The bracket is now
+A cell that does not load its drain floats on its plate and on its switch
+stack's node, so its capacitor still loads the drain through those nodes'
+wire capacitance in series, and larger wire loads there leave less
+difference between an enabled and a disabled cell (11.4). The bracket is now
 16 to 80 mV with one more bisection step (0.5 mV, 0.02 mV on the LSB). The
 residual offset after trim is still met at wire 2 (1.0 to 1.3 mV against 8
 mV), because the largest offset before trim is 23 mV, but the review row
@@ -1763,7 +1764,7 @@ not move. Two review rows break:
   their doubled wire loads slow a pole that the plan sets at ss with 0.6 ps
   to spare.
 - comparator_trim_range reads 31.5 to 34.7 mV against 45 mV (53 to 59 mV at
-  wire 1), through the floating trim plates of 11.1. The comparator offset
+  wire 1), through the floating trim plates and stack nodes of 11.1 and 11.4. The comparator offset
   after trim still reads 1.3 mV at ss against 8 mV, because the largest
   offset before trim is 23 mV.
 
@@ -1772,6 +1773,90 @@ against 15 ps (25.0 ps at wire 1). No repair was tried, because neither row
 is a row of the specification. Both stand on the pending list as wire-load
 items.
 
+
+11.4 Which wire loads shrink the trim range
+-------------------------------------------
+
+The comparator bench's trim-step search (``trim_steps`` in
+``benches/comparator.py``) was run at tt on 8783aa6 with the netlist edited
+so that only some of the comparator's wire capacitors were doubled
+(schematic, one script outside the benches). The trim plates' wire (cp, cn)
+and the stack nodes' wire (mp, mn) each take about half of the loss, and the
+rest of the comparator's wire loads do not reduce the range.
+
+.. list-table:: Trim range at tt with some wire loads doubled (schematic)
+   :header-rows: 1
+
+   * - Doubled
+     - Trim range
+     - Trim LSB
+   * - none (wire 1)
+     - 59.23 mV
+     - 2.475 mV
+   * - every net (wire 2)
+     - 34.69 mV
+     - 1.275 mV
+   * - plates and stack nodes only
+     - 33.72 mV
+     - 1.225 mV
+   * - every net but the plates and stack nodes
+     - 60.24 mV
+     - 2.575 mV
+   * - plates only
+     - 43.10 mV
+     - 1.575 mV
+   * - stack nodes only
+     - 44.67 mV
+     - 1.825 mV
+
+At full code the cells of the unused side have their bit switch on and their
+sign switch off, so each of their plates floats on its stack node as well as
+on its own wire. Their series load on the drain then grows with both wire
+loads, and it works against the loaded side. A repair has to cut the wire on
+the stack node as much as on the plate.
+
+11.5 Latch-to-mux setup at ss broke on 8783aa6
+----------------------------------------------
+
+The lane and blocks benches of 8783aa6 were run at wire 2 on a scratch clone
+with the code-31 bracket at 16 to 76 mV and the temperature-end test of 11.2
+(6 runs, 55.9 minutes of wall time, 108.3 CPU minutes, schematic). Every run
+gave its figures. Against the lane at ss of an interrupted whole signoff run
+of the same commit (its lane at ss had printed every figure), two rows broke:
+
+.. list-table:: Lane at ss on 8783aa6 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Wire 1
+     - Wire 2
+   * - Latch-to-mux setup, hold
+     - 25.08, 34.09 ps
+     - 10.54, 37.50 ps
+   * - Tree-to-latch setup, hold
+     - 66.13, 53.10 ps
+     - 48.79, 69.81 ps
+   * - Flip-flop-to-tree setup, hold
+     - 202.2, 293.6 ps
+     - 193.2, 303.6 ps
+   * - Main tap's edge (review_r7_main_edge)
+     - 11.31 ps
+     - 12.16 ps
+   * - Far-end eye, long channel
+     - 80.17 mV
+     - 79.26 mV
+
+The tree's data window at the latches moved 17 ps late against the 8 GHz
+CML clocks with its width held, and the flip-flops' window at the tree 9 to
+10 ps. The CMOS path from the dividers through the converters, the kit
+flip-flops and the tree (1 fF nets) slows, and the half-rate latches,
+transparent when the data arrives, pass the delay on to the muxes, where the
+window also narrowed from 59.2 to 48.0 ps. No run split the nets. On d00bb8b, after the clock-chain repairs, the same
+setup reads 17.6 ps at wire 2 (11.3), so this is the margin to watch if the clock chain
+changes again. Every other row of the blocks bench and of the lane at ss
+stayed within its limit, and rout, review_s2_branches and
+review_r6_swing_lsb at ff and 100 C read the same figures as at wire 1. The
+lane at tt and ff has no wire-1 figures of this commit to compare with.
 
 12. Planted faults
 ==================
@@ -1840,8 +1925,17 @@ fault aimed at a row of ``blocks`` reruns only the calibration, the output
 stage and the model, about 3.5 minutes a corner. The comparator fault, whose
 bench takes 9.2 minutes of one core with the patch, runs only with
 ``--release``, and a slip in the output stage, the main tap's tail drawn at
-40 units (``driver_tail_size``), takes its place in CI. It was checked with
+40 units (``driver_tail_size``), took its place in CI. It was checked with
 ``signoff sim ... blocks --corner ss_0v665_100c`` on the split benches
 (schematic): the swing reads 480.8 mVppd against 360 to 440, and rout and
 review_s2_branches move too.
+
+The whole CI run of commit 1a0a2b5, with the split benches and the faults
+tracking_sign, replica_mirror_ratio and driver_tail_size, took 31.7 minutes
+on 8 cores and 137.5 CPU minutes (SIGNOFF OPEN, faults 3 of 3). The spec
+check took 25.9 minutes, the lanes at tt and ff being the critical path
+(about 24 minutes each beside 18 other runs), and the faults 4.9 minutes,
+because signoff gave each of the three two cores and the blocks reruns at
+three corners took two rounds. driver_tail_size now runs only with
+``--release`` too, so that CI's two faults get four cores each.
 

@@ -13,22 +13,10 @@ from zardo import link, measure, prbs, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import margin_scan  # noqa: E402
+from test_measure import SAMPLES, UI, nrz  # noqa: E402
 
-UI = 62.5e-12
 UI_MODEL = link.UI
 A = 0.1
-SAMPLES = 80
-
-
-def nrz(levels, rise_ui, delay_ui=0.0):
-    """Bit j at levels[j] from delay + j UI, with linear edges of rise_ui
-    (0-100%) centred on the boundaries, SAMPLES points a UI."""
-    levels = np.asarray(levels, dtype=float)
-    boundaries = delay_ui + np.arange(1, levels.size)
-    corners = np.ravel(np.column_stack((boundaries - rise_ui / 2, boundaries + rise_ui / 2)))
-    values = np.ravel(np.column_stack((levels[:-1], levels[1:])))
-    position = np.arange(levels.size * SAMPLES + 1) / SAMPLES
-    return position * UI, np.interp(position, corners, values)
 
 
 # ------------------------------------------------------------------------------

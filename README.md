@@ -82,7 +82,7 @@ Every net carries a wire capacitor of the plan's table, and `make wire-study` ru
 
 ### 2.2 Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it. `comparator_trim_side` runs only with `--release`, because the comparator bench takes about 9 minutes of one core with it, which would hold CI past 30 minutes after the lane. In the CI run of d00bb8b, `tracking_sign`, `replica_mirror_ratio` and `comparator_trim_side` were each caught (faults, 3 of 3). `driver_tail_size` was added after it and checked at ss with `signoff sim` (480.8 mVppd against 440).
+Four slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio`, and the two others run only with `--release`, because CI would otherwise pass 30 minutes on 8 cores. In the CI run of d00bb8b, `tracking_sign`, `replica_mirror_ratio` and `comparator_trim_side` were each caught (faults, 3 of 3), and in that of 1a0a2b5, `tracking_sign`, `replica_mirror_ratio` and `driver_tail_size` (3 of 3, 31.7 minutes on 8 cores).
 
 | Fault | Slip | Caught by |
 |---|---|---|
