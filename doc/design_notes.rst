@@ -1937,5 +1937,12 @@ check took 25.9 minutes, the lanes at tt and ff being the critical path
 (about 24 minutes each beside 18 other runs), and the faults 4.9 minutes,
 because signoff gave each of the three two cores and the blocks reruns at
 three corners took two rounds. driver_tail_size now runs only with
-``--release`` too, so that CI's two faults get four cores each.
+``--release`` too, in the hope that CI's two faults would get more cores.
+They did not: signoff gave each two cores again, and the CI run of commit
+4b2ac2d took 35.1 minutes on 8 cores and 145.8 CPU minutes (SIGNOFF OPEN,
+faults 2 of 2, the same figures), with a spec check of 28.6 minutes and
+faults of 5.1. The lanes set the spec check's length, so CI's time stays
+open on the pending list. Shorter lanes (7.8 of the 23.7 ns simulated lie
+outside the 254 compared bits) or a lighter calibration in the lane are the
+next steps.
 

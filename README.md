@@ -82,7 +82,7 @@ Every net carries a wire capacitor of the plan's table, and `make wire-study` ru
 
 ### 2.2 Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio`, and the two others run only with `--release`, because CI would otherwise pass 30 minutes on 8 cores. In the CI run of d00bb8b, `tracking_sign`, `replica_mirror_ratio` and `comparator_trim_side` were each caught (faults, 3 of 3), and in that of 1a0a2b5, `tracking_sign`, `replica_mirror_ratio` and `driver_tail_size` (3 of 3, 31.7 minutes on 8 cores).
+Four slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio`, and the two others run only with `--release`, because CI would otherwise pass 30 minutes on 8 cores. In the CI run of d00bb8b, `tracking_sign`, `replica_mirror_ratio` and `comparator_trim_side` were each caught (faults, 3 of 3), and in that of 1a0a2b5, `tracking_sign`, `replica_mirror_ratio` and `driver_tail_size` (3 of 3, 31.7 minutes on 8 cores). The CI run of 4b2ac2d, with the two faults of CI, caught both (2 of 2) and ended SIGNOFF OPEN with the same figures, but took 35.1 minutes on 8 cores and 145.8 CPU minutes, over the 30 minutes that CI aims at: the spec check alone took 28.6 minutes, with the lanes at tt and ff as its critical path (26 minutes each beside the other runs), and the faults 5.1 more. It stands on `signoff/pending`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
