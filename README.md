@@ -72,7 +72,7 @@ The training of the short preset (model):
 
 ![FFE training, short channel](doc/plots/training_short.png)
 
-The margin of the long channel at each corner, written by `make bathtub` (`benches/margin_scan.py`) from the lane folders of the same CI run of d00bb8b with no simulation of its own. The upper panel holds the link model's error-rate estimate against the sampling phase, with the driver from each lane's own block run and the long preset that the logic found, and marks where the schematic lane's eye closes, at one error in the 254 compared bits. The lower panel holds the eye height at each phase, model and lane, on the same bits. The estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end. The lane's eye is 54.0 to 55.6 ps wide at zero, against the model's 56.6 ps, and its best opening is 122 to 127 mV, against the model's 133 to 138 mV.
+The margin of the long channel at each corner, written by `make bathtub` (`benches/margin_scan.py`) from the lane folders of the same CI run of d00bb8b with no simulation of its own. The upper panel holds the link model's error-rate estimate against the sampling phase, with the driver from each lane's own block run and the long preset that the logic found, and marks where the schematic lane's eye closes, at one error in the 254 compared bits. The lower panel holds the eye height at each phase, model and lane, on the same bits. The estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end. The lane's eye is 54.0 to 55.6 ps wide at zero, against the model's 56.6 ps, and its best opening is 122 to 132 mV, against the model's 133 to 138 mV.
 
 ![Bathtub and eye opening against phase, long channel](doc/plots/bathtub_long.png)
 
