@@ -12,7 +12,7 @@ WIRE_BASE   ?= build/signoff/zardo
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all venv build tables channels lane blocks review check test pending signoff plots clean training model-speed bathtub \
-        wire-study wire-report
+        wire-study wire-report datasheet
 
 all: build
 
@@ -38,7 +38,7 @@ tables: venv
 	$(PYTHON) tables/sweep_devices.py build/tables
 
 channels: venv
-	$(PYTHON) -m zardo.channel build/channels
+	$(PYTHON) -m zardo_sim.ladder build/channels
 
 # ------------------------------------------------------------------------------
 # Main jobs: the transistor lane and the blocks bench at one corner
@@ -46,7 +46,7 @@ channels: venv
 
 lane: venv
 	$(PYTHON) benches/tx.py lane --corner $(CORNER) --out build/runs/lane/$(CORNER) \
-	    --eye-png doc/plots/eye_long_$(CORNER).png
+	    --eye-png build/runs/lane/$(CORNER)/eye_long.png
 
 blocks: venv
 	$(PYTHON) benches/tx.py blocks --corner $(CORNER) --out build/runs/blocks/$(CORNER)
@@ -55,12 +55,12 @@ review: venv
 	$(PYTHON) benches/tx.py review --corner $(CORNER) --out build/runs/review/$(CORNER)
 
 plots: venv
-	$(PYTHON) -m zardo.channel --plot doc/plots/channels.png
+	$(PYTHON) -m zardo_sim.ladder --plot doc/plots/channels.png
 
-# Long-channel bathtub by corner, model and lane, from a finished signoff run
+# Long-channel bathtub and lane eyes by corner, from a finished signoff run
 bathtub: RUN ?= build/signoff/zardo
 bathtub: venv
-	$(PYTHON) benches/margin_scan.py --run $(RUN) --png doc/plots/bathtub_long.png
+	$(PYTHON) benches/margin_scan.py --run $(RUN) --png doc/plots/bathtub_long.png --eyes doc/plots
 
 # ------------------------------------------------------------------------------
 # Link model: FFE training at the typical corner's driver, loop speed
@@ -81,6 +81,15 @@ wire-study: venv
 
 wire-report: venv
 	$(PYTHON) benches/wire_report.py --base $(WIRE_BASE) --wire $(WIRE_OUT) --out doc/wire_loads.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet tables from a finished signoff run, named by LABEL
+# ------------------------------------------------------------------------------
+
+datasheet: RUN ?= build/signoff/zardo
+datasheet: venv
+	@test -n "$(LABEL)" || { echo 'make datasheet needs LABEL, e.g. LABEL="CI run of 1234567"' >&2; exit 2; }
+	$(PYTHON) benches/datasheet_rows.py --run $(RUN) --label "$(LABEL)" --out doc/datasheet_rows.rst
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -18,7 +18,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo import spice, timing  # noqa: E402
+from zardo import timing  # noqa: E402
+from zardo_sim import spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 UI = 62.5e-12

@@ -42,7 +42,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo import kit, spice  # noqa: E402
+from zardo_sim import kit, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants

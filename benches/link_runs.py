@@ -24,11 +24,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from zardo import link, measure, prbs, spice, timing  # noqa: E402
+from zardo import link, measure, prbs, timing  # noqa: E402
+from zardo_sim import ladder, spice  # noqa: E402
 
 DECK         = ROOT / "benches" / "decks" / "link_driver.sp"
 LANE_BITS    = 254                 # the lane's compared bits, two PRBS7 periods
-LANE_TAIL    = 0.6e-9              # the lane's run past its last compared bit
+LANE_TAIL    = 0.2e-9              # the lane's run past its last compared bit
 WINDOWS      = {"short": 0.65, "long": 0.45}
 LONG_PRESET  = link.Preset(34, 14, 0)
 
@@ -134,8 +135,8 @@ def lane_eye(path, window_ui, step=link.STEP):
     """Eye of a lane waveform file (v(rxp), v(rxn)) over its last compared bits,
     found as the lane finds them: best phase, slicer, aligner, then the eye
     with the sent bits."""
-    t, p = measure.read_waveform(path, "v(rxp)")
-    _, n = measure.read_waveform(path, "v(rxn)")
+    t, p = spice.read_waveform(path, "v(rxp)")
+    _, n = spice.read_waveform(path, "v(rxn)")
     start = t[-1] - LANE_TAIL - LANE_BITS * link.UI
     grid, far = measure.resample(t, p - n, step)
     start = grid[0] + round((start - grid[0]) / step) * step
@@ -233,7 +234,7 @@ def main(argv=None):
     # Ladders against the model's S21
     if args.ladder_check:
         for name in WINDOWS:
-            peak, rms = link.ladder_check(name, folder / f"ladder_{name}")
+            peak, rms = ladder.check(name, folder / f"ladder_{name}")
             report(f"ladder_pulse_peak_error_pct_{name}", peak * 100, 3)
             report(f"ladder_pulse_rms_error_pct_{name}", rms * 100, 3)
 

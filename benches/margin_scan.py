@@ -26,7 +26,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from zardo import link, measure, prbs, spice  # noqa: E402
+from zardo import link, measure, prbs  # noqa: E402
+from zardo_sim import spice  # noqa: E402
 
 import link_runs  # noqa: E402
 import tx         # noqa: E402
@@ -145,6 +146,16 @@ def lane_frame(folder, figures, corner):
                          f"{height * 1e3:.4g} mV eye, the lane printed {figures['errors_long']:g}, "
                          f"{figures['bits_long']:g} and {figures['eye_mv_long']:g} mV")
     return grid, far, compare_start, sent
+
+
+def plot_lane_eye(path, run, corner, commit):
+    """The far-end eye of a corner's lane, from its waveform, as the lane measured it."""
+    from zardo import eye_plot
+    folder = lane_folder(run, corner)
+    grid, far, compare_start, sent = lane_frame(folder, lane_figures(folder), corner)
+    title = f"Long channel, far end, {corner}, schematic lane\nwhole signoff run of {commit}, {sent.size} bits"
+    return eye_plot.plot_eye(path, grid, far, tx.UI, compare_start, compare_start + sent.size * tx.UI,
+                             title, WINDOW, sent)
 
 
 def delay_to_model(grid, far, compare_start, model_t, model_v, bits):
@@ -343,6 +354,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/zardo", help="a finished signoff run folder")
     parser.add_argument("--png", default="doc/plots/bathtub_long.png")
     parser.add_argument("--commit", help="the run's commit, for a run folder copied out of its repository")
+    parser.add_argument("--eyes", metavar="FOLDER", help="also draw each corner's far-end lane eye there")
     parser.add_argument("--model-only", action="store_true",
                         help="draw the model alone, for a run whose lanes did not finish (never to doc/plots)")
     args = parser.parse_args(argv)
@@ -358,6 +370,11 @@ def main(argv=None):
         print_figures(result)
     size = plot(args.png, results, commit)
     print(f"note: wrote {args.png} ({size} bytes) from {run}, commit {commit}")
+    if args.eyes:
+        for corner in CORNERS:
+            path = Path(args.eyes) / f"eye_long_{corner}.png"
+            measured = plot_lane_eye(path, run, corner, commit)
+            print(f"note: wrote {path} ({measured.height * 1e3:.1f} mV by {WINDOW:g} UI) from {run}, commit {commit}")
     return 0
 
 

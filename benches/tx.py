@@ -37,7 +37,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from zardo import fit, kit, link, measure, plant as calibration, prbs, spice, timing  # noqa: E402
+from zardo import fit, link, measure, plant as calibration, prbs, timing  # noqa: E402
+from zardo_sim import kit, spice  # noqa: E402
 
 import clock_runs   # noqa: E402
 import comparator   # noqa: E402
@@ -58,10 +59,11 @@ BITS        = 254                     # PRBS7 bits compared, two whole periods
 RCAL        = calibration.RCAL
 VREF        = calibration.VREF
 RAMP        = 0.5e-9                  # supplies rise from zero, as at power-up
-RESET_AT    = 3.0e-9                  # rst_n released once the biases have settled
-PIPELINE    = 4.0e-9                  # first ck2g edge to first far-end bit compared
-TAIL        = 0.6e-9
+RESET_AT    = 2.0e-9                  # rst_n released once the biases have settled
+PIPELINE    = 3.5e-9                  # first ck2g edge to first far-end bit compared
+TAIL        = link_runs.LANE_TAIL
 STEP        = 1e-12
+MAX_STEP    = 2e-12                   # see design notes, lane run time
 GRID        = UI / 80                 # both eye windows (0.45 and 0.65 UI) whole on it
 DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
@@ -392,7 +394,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
 
     # The run starts from zero with the supplies, as at power-up. The kit
     # flip-flops and the tree have no operating point at the fast corner.
-    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic",
+    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "wrdata lane.dat " + " ".join(SAVED), ".endc"]
     return "\n".join(lines)

@@ -512,7 +512,14 @@ def _clip(text, size=200):
     text = " ".join(text.split())
     text = re.sub(r"^\d+ of \d+ runs gave no value: at [^,]*, ", "", text)
     text = re.sub(r"; see \S+$", "", text)
-    return text if len(text) <= size else text[:size - 3] + "..."
+    return escaped(text if len(text) <= size else text[:size - 3] + "...")
+
+
+def escaped(text):
+    """Free text as plain reStructuredText. A run's own message may hold a
+    star, a backquote, a bar or a word ending in an underscore, which docutils
+    would read as markup and warn about."""
+    return re.sub(r"([\\*`|]|_(?=\W|$))", r"\\\1", text)
 
 
 # ------------------------------------------------------------------------------

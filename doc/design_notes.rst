@@ -23,7 +23,7 @@ sized from the tables.
 1.2 A converged operating point was taken for a failure
 -------------------------------------------------------
 
-The run helper of ``model/zardo/spice.py`` first treated every line ending in
+The run helper of ``model/zardo_sim/spice.py`` first treated every line ending in
 "failed" as fatal, so the warning "Dynamic gmin stepping failed", after which
 source stepping converged, voided the slow-corner inverter run of the tables.
 The helper now fails on ngspice's errors and on failed measures only.
@@ -1946,3 +1946,71 @@ open on the pending list. Shorter lanes (7.8 of the 23.7 ns simulated lie
 outside the 254 compared bits) or a lighter calibration in the lane are the
 next steps.
 
+
+12.3 Lane run time
+------------------
+
+The lane's transient was run with a 1 ps maximum step, and ngspice kept to
+that step almost everywhere: the clock-only deck at tt (4.6 ns) wrote 5032
+points and took 161 s of one core. With the maximum step at 2 ps it wrote
+2751 points in 96 s, and ck2g, ck2b and ck8 edges moved by at most 0.15 ps and
+the far-end and supply-current waveforms by at most 40 uV. At 4 ps it took
+64 s but the ck8 edges moved by up to 0.4 ps and one edge was lost near the
+end of the run, so the lane now runs with a 2 ps maximum step.
+
+The run before the compared bits was also shortened. The slice's current
+settles about 1.5 ns after the supplies start at tt, so rst_n is released at
+2 ns rather than 3 ns. The first far-end bit sampled after the first ck2g edge
+arrives 2.9 ns later (tree, latches, muxes, output stage and 1.7 ns of
+channel), so the compared bits start 3.5 ns after that edge rather than 4 ns,
+which still leaves about ten PRBS bits of history ahead of the first one. The
+run ends 0.2 ns after the last compared bit rather than 0.6 ns. The lane is
+21.7 ns long rather than 23.6 ns.
+
+Measured with ``benches/tx.py lane`` outside signoff on the same design
+(schematic), each run alone beside a few other single-core jobs:
+
+.. list-table:: Lane before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1 ps, 23.6 ns
+     - tt, 2 ps, 21.7 ns
+     - ss, 2 ps, 21.8 ns
+   * - errors in 254 bits
+     - 0
+     - 0
+     - 0
+   * - eye by 0.45 UI, mV
+     - 88.51
+     - 89.50
+     - 81.02
+   * - model agreement, %
+     - 0.49
+     - 0.62
+     - 9.91
+   * - energy, pJ/bit
+     - 1.405
+     - 1.405
+     - 1.139
+   * - latch-to-mux setup / hold, ps
+     - 33.2 / 27.3
+     - 33.2 / 27.4
+     - 24.9 / 34.2
+   * - main edge, ps
+     - 8.61
+     - 8.71
+     - 11.52
+   * - clock-only run, minutes
+     - 2.6
+     - 1.1
+     - 0.9
+   * - lane transient, minutes
+     - 13.2
+     - 7.1
+     - 6.9
+
+The eye at tt moved by 1 mV, mostly because the 254 compared bits now start
+eight bits earlier in the PRBS. The whole lane bench, calibration included,
+takes about 10 minutes of one core at tt rather than 18 (runs in
+``build/runs/lane_base_tt`` and ``build/runs/lane_new_*``).

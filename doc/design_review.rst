@@ -9,7 +9,7 @@ The plan was read by reviewers who had only the specification, the plan and
 the locked limits, and who reported only faults that they could show with a
 failing case. Every finding below was accepted and the plan was changed. The
 table gives each finding with its severity, the fix, and the test or run that
-covers it. A run named "lane" is printed by the lane bench (``benches/lane.py``,
+covers it. A run named "lane" is printed by the lane bench (``benches/tx.py``,
 bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
 
 .. list-table:: Findings of the first review

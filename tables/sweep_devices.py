@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zardo import spice
+from zardo_sim import spice
 
 FLAVOURS = ("rvt", "lvt", "slvt")
 DEVICES = tuple(f"{polarity}_{flavour}" for polarity in ("nmos", "pmos") for flavour in FLAVOURS)

@@ -7,88 +7,48 @@ import math
 import numpy as np
 import pytest
 
-from zardo import channel, spice
+from zardo import channel
+from zardo_sim import ladder, spice
 
 RUNS = spice.ROOT / "build" / "tests" / "channel"
 UI, EDGE, START = 62.5e-12, 15e-12, 100e-12
 
 
-def ngspice(name, body, which):
-    """Run a deck around one channel in its own folder; returns the folder."""
-    folder = RUNS / name
-    spice.run(body, folder, name, spice.Setup("tt_0v700_25c", circuits=False), includes=[f"channels/{which.subcircuit}.sp"])
-    return folder
-
-
-def bench(which, analysis):
-    """50 ohm source on each side, the n side driven inverted, 50 ohm loads."""
-    pulse = "pulse(0 {} 100p 15p 15p 47.5p 1u)"
-    return "\n".join([
-        f"vsp sp 0 dc 0 ac 1 {pulse.format(1)}",
-        f"vsn sn 0 dc 0 ac 1 {pulse.format(-1)}",
-        "rsp sp inp 50",
-        "rsn sn inn 50",
-        f"xchannel inp inn outp outn {which.subcircuit}",
-        "rlp outp 0 50",
-        "rln outn 0 50",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *analysis,
-        ".endc",
-    ])
+@pytest.fixture(scope="module", params=sorted(channel.CHANNELS))
+def ladder_run(request):
+    """AC and pulse runs of one committed ladder, once for the tests below."""
+    which = channel.CHANNELS[request.param]
+    return which, ladder.run_ladder(which, RUNS / request.param)
 
 
 # ------------------------------------------------------------------------------
 # Ladder against the model
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(channel.CHANNELS))
-def test_pulse_response(name):
-    which = channel.CHANNELS[name]
-    stop = which.delay + 3e-9
-    folder = ngspice(f"pulse_{name}", bench(which, [
-        f"tran 1p {stop * 1e12:.0f}p 0 1p",
-        "linearize",
-        "wrdata tran.txt v(outp) v(outn)"]), which)
-    table = spice.read_table(folder / "tran.txt")
-    t = table["time"]
+def test_pulse_response(ladder_run):
+    which, (_, _, _, t, v_p, v_n) = ladder_run
     dt = t[1] - t[0]
     assert dt == pytest.approx(1e-12, rel=1e-6)
 
     model = channel.pulse_response(which, channel.trapezoid(t, START, UI, EDGE), dt)
     peak = model.max()
-    for side in (table["v(outp)"], -table["v(outn)"]):
+    for side in (v_p, -v_n):
         assert side.max() == pytest.approx(peak, rel=0.03)
         assert abs(t[np.argmax(side)] - t[np.argmax(model)]) <= 2e-12
         assert np.sqrt(np.mean((side - model) ** 2)) < 0.01 * peak
 
 
-@pytest.mark.parametrize("name", sorted(channel.CHANNELS))
-def test_ac_loss(name):
-    which = channel.CHANNELS[name]
-    folder = ngspice(f"ac_{name}", bench(which, [
-        "ac lin 400 100meg 40g",
-        "let lossp = -db(2 * v(outp))",
-        "let lossn = -db(2 * v(outn))",
-        "wrdata ac.txt lossp lossn"]), which)
-    table = spice.read_table(folder / "ac.txt")
-    f = np.real(table["frequency"])
+def test_ac_loss(ladder_run):
+    which, (f, s21_p, s21_n, _, _, _) = ladder_run
     at_nyquist = np.argmin(np.abs(f - 8e9))
     assert f[at_nyquist] == pytest.approx(8e9)
 
     model = channel.loss_db(which, f)
     band = (f >= 1e9) & (f <= 16e9)
-    for loss in (table["lossp"], table["lossn"]):
-        assert loss[at_nyquist] == pytest.approx(channel.TARGET_LOSS_DB[name], abs=0.5)
+    for s21 in (s21_p, s21_n):
+        loss = -20 * np.log10(np.abs(s21))
+        assert loss[at_nyquist] == pytest.approx(channel.TARGET_LOSS_DB[which.name], abs=0.5)
         assert np.max(np.abs(loss[band] - model[band])) < 0.5
-
-
-def test_committed_ladders_are_current():
-    for which in channel.CHANNELS.values():
-        text = channel.netlist(which)
-        assert text == channel.netlist(which)
-        assert (spice.ROOT / "channels" / f"{which.subcircuit}.sp").read_text() == text
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import comparator  # noqa: E402
-from zardo import spice  # noqa: E402
+from zardo_sim import spice  # noqa: E402
 
 
 def linear_flips(lsb, offset=0.0):

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from zardo import kit
+from zardo_sim import kit
 
 FLIP_FLOP = "DFFHQNx1_ASAP7_75t_R"
 

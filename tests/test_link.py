@@ -11,7 +11,8 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import erf, ndtr
 
-from zardo import channel, link, prbs, spice
+from zardo import channel, link, prbs
+from zardo_sim import spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import link_runs  # noqa: E402

@@ -9,11 +9,12 @@ import numpy as np
 import pytest
 from scipy.special import log_ndtr
 
-from zardo import link, measure, prbs, spice
+from zardo import link, measure, prbs
+from zardo_sim import spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import margin_scan  # noqa: E402
-from test_measure import SAMPLES, UI, nrz  # noqa: E402
+from test_measure import UI, nrz  # noqa: E402
 
 UI_MODEL = link.UI
 A = 0.1

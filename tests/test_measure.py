@@ -337,20 +337,6 @@ def test_resample_bad_input(t, v, step):
         measure.resample(t, v, step)
 
 
-def test_read_waveform(tmp_path):
-    table = tmp_path / "far_end.txt"
-    table.write_text(" time v(diff)\n 0 0.1\n 1e-12 -0.1\n 3e-12 0.05\n")
-    t, v = measure.read_waveform(table, "v(diff)")
-    assert np.array_equal(t, [0, 1e-12, 3e-12]) and np.array_equal(v, [0.1, -0.1, 0.05])
-    with pytest.raises(ValueError):
-        measure.read_waveform(tmp_path / "missing.txt", "v(diff)")
-    with pytest.raises(ValueError):
-        measure.read_waveform(table, "v(outp)")
-    table.write_text(" time v(diff)\n 0 0.1\n 1e-12 nan\n")
-    with pytest.raises(ValueError):
-        measure.read_waveform(table, "v(diff)")
-
-
 # ------------------------------------------------------------------------------
 # Power and energy
 # ------------------------------------------------------------------------------

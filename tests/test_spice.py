@@ -1,10 +1,11 @@
 # ==============================================================================
-# test_spice.py : corner headers for design runs
+# test_spice.py : corner headers and waveform files of design runs
 # ==============================================================================
 
+import numpy as np
 import pytest
 
-from zardo import spice
+from zardo_sim import spice
 
 
 def test_corner_header_as_signoff_writes_it(monkeypatch):
@@ -39,3 +40,17 @@ def test_code_params():
     for bad in (64, -1, 3.0, True):
         with pytest.raises(ValueError):
             spice.code_params("term", bad, 6)
+
+
+def test_read_waveform(tmp_path):
+    table = tmp_path / "far_end.txt"
+    table.write_text(" time v(diff)\n 0 0.1\n 1e-12 -0.1\n 3e-12 0.05\n")
+    t, v = spice.read_waveform(table, "v(diff)")
+    assert np.array_equal(t, [0, 1e-12, 3e-12]) and np.array_equal(v, [0.1, -0.1, 0.05])
+    with pytest.raises(ValueError):
+        spice.read_waveform(tmp_path / "missing.txt", "v(diff)")
+    with pytest.raises(ValueError):
+        spice.read_waveform(table, "v(outp)")
+    table.write_text(" time v(diff)\n 0 0.1\n 1e-12 nan\n")
+    with pytest.raises(ValueError):
+        spice.read_waveform(table, "v(diff)")

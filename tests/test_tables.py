@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from zardo import tables
-from zardo.tables import TableError
+from zardo_sim import tables
+from zardo_sim.tables import TableError
 
 CORNERS = ("tt_0v700_25c", "ss_0v665_100c", "ff_0v735_0c")
 VDD = {"tt_0v700_25c": 0.700, "ss_0v665_100c": 0.665, "ff_0v735_0c": 0.735}

@@ -168,6 +168,21 @@ def test_failed_study_run_is_reported(tmp_path):
     assert "SIGNOFF ERROR: no cores" in text and "**failed**" in text
 
 
+def test_fault_text_with_markup_renders(tmp_path):
+    from test_docs import docutils_messages
+    (tmp_path / "results.json").write_text(json.dumps({
+        "commit": "1234567abcdef", "jobs": 1, "wall_s": 60, "cpu_s": 60, "runs": [
+            {"bench": "blocks", "corner": "tt_0v700_25c", "exit_code": 0, "failed": False, "values_file": "",
+             "rows": {"rout": {"status": "not measured", "text": "the *tail of `rout_ failed"}},
+             "wall_s": 60, "cpu_s": 60}]}))
+    rows, corners = wire_report.read_config(CONFIG)
+    wire = wire_report.read_wire(tmp_path)
+    base = wire_report.read_base(BASE)
+    text = wire_report.render(rows, corners, base, wire, wire_report.compare(rows, corners, base, wire))
+    assert "the \\*tail of \\`rout\\_ failed" in text
+    assert docutils_messages(text, tmp_path / "wire_loads.rst") == []
+
+
 def test_figure_with_no_wire_1_figure_is_labelled(tmp_path):
     base = tmp_path / "values.csv"
     base.write_text("\n".join(line for line in BASE.read_text().split("\n") if not line.startswith("long_eye")))

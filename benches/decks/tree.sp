@@ -1,7 +1,7 @@
 * ==============================================================================
 * tree.sp : CMOS 8:2 mux tree fed by kit flip-flops
 * ==============================================================================
-* Needs the kit cells: python3 -m zardo.kit build/kit/asap7_cells.sp
+* Needs the kit cells: python3 -m zardo_sim.kit build/kit/asap7_cells.sp
 * DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R, then --include build/kit/asap7_cells.sp.
 *
 * Each input i carries serial bits 8k+i (k = 0..31) of PRBS7 (x^7 + x^6 + 1,

@@ -27,6 +27,7 @@ import math
 
 import numpy as np
 
+from .corners import corners
 from .plant import RCAL, SWING_BITS, T_CENTRE, TERM_BITS, VMID_RATIO, VREF, Drift, Plant
 
 TEMPS      = (0.0, 50.0, 100.0)
@@ -158,9 +159,8 @@ def drift_span(drift, vdd_nominal):
 
 def _bring_up_temp(corner):
     """The corner's own temperature, or the plant's default for a corner not in the table."""
-    from . import spice
     try:
-        return float(spice.corners()[corner]["temp"])
+        return float(corners()[corner]["temp"])
     except (KeyError, OSError):
         return Plant.temp
 

@@ -168,14 +168,6 @@ class Driver:
         return asdict(self)
 
 
-def _channel(which):
-    if isinstance(which, channels.Channel):
-        return which
-    if which not in channels.CHANNELS:
-        raise ValueError(f"unknown channel {which!r} (have {', '.join(sorted(channels.CHANNELS))})")
-    return channels.CHANNELS[which]
-
-
 def _samples_per_ui(step):
     step = float(step)
     if not (math.isfinite(step) and step > 0):
@@ -203,7 +195,7 @@ def _bits(bits):
 
 def transimpedance(driver, which, f):
     """One side's far-end voltage per ampere drawn from its pad."""
-    (a, b), (c, d) = channels.abcd(_channel(which), f)
+    (a, b), (c, d) = channels.abcd(channels.lookup(which), f)
     omega = 2 * np.pi * np.asarray(f, dtype=float)
     y_tx = 1 / driver.r_side_ohm + 1j * omega * driver.c_tx_f
     y_far = 1 / FAR_OHM + 1j * omega * driver.c_far_f
@@ -242,18 +234,6 @@ def pulse_response(driver, which, step=STEP):
     above = np.flatnonzero(np.abs(usable) >= PULSE_FLOOR * np.abs(usable).max())
     first, last = int(above[0]), int(above[-1])
     return Pulse(usable[first:last + 1].copy(), first, step)
-
-
-def ladder_check(which, folder):
-    """(peak error, rms error) of the ngspice ladder's pulse against the FFT of
-    the channel's S21, both as fractions of the model's peak."""
-    which = _channel(which)
-    _, _, _, t, ladder_p, ladder_n = channels.run_ladder(which, folder)
-    source = channels.trapezoid(t, channels.PULSE_START, channels.UI, channels.EDGE)
-    model = channels.pulse_response(which, source, t[1] - t[0])
-    ladder = (ladder_p - ladder_n) / 2
-    peak = model.max()
-    return float(abs(ladder.max() - peak) / peak), float(np.sqrt(np.mean((ladder - model) ** 2)) / peak)
 
 
 # ------------------------------------------------------------------------------

@@ -8,12 +8,9 @@ is a pair of arrays (t, v) with t strictly increasing and every value finite.
 Every function raises ValueError on input that it cannot measure.
 """
 
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-
-from . import spice
 
 # Phases closer than this (in UI) count as one; it also absorbs the rounding
 # of a grid built from a step that divides the UI.
@@ -99,22 +96,6 @@ def _inside(t, first, last, what):
 # ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------
-
-def read_waveform(path, name):
-    """Time and one vector from a wrdata table (wr_singlescale, wr_vecnames)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such waveform file")
-    try:
-        table = spice.read_table(path)
-    except spice.SimulationError as error:
-        raise ValueError(str(error)) from None
-    if "time" not in table:
-        raise ValueError(f"{path}: no time column")
-    if name.lower() not in table:
-        raise ValueError(f"{path}: no column {name} (has {', '.join(sorted(table))})")
-    return checked_waveform(table["time"], table[name.lower()], str(path))
-
 
 def resample(t, v, step):
     """The waveform interpolated onto t[0] + k * step, up to t[-1]."""

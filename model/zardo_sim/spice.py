@@ -14,14 +14,16 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from zardo.corners import corners
+from zardo.measure import checked_waveform
+
 ROOT = Path(__file__).resolve().parents[2]
 
-# Lines of an ngspice log that make its results worthless
+# Fatal log lines
 FATAL = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -38,11 +40,6 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Corner header and netlist
 # ------------------------------------------------------------------------------
-
-def corners():
-    limits = tomllib.loads((ROOT / "signoff" / "zardo.limits.toml").read_text())
-    return {entry["name"]: entry for entry in limits["corner"]}
-
 
 def corner_header(name, overrides=None):
     """The header that signoff writes for a corner: models, seed, temperature,
@@ -174,6 +171,22 @@ def read_table(path):
     if data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path} holds {data.shape[1] if data.size else 0} columns for {len(names)} names")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def read_waveform(path, name):
+    """Time and one vector from a wrdata table (wr_singlescale, wr_vecnames)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such waveform file")
+    try:
+        table = read_table(path)
+    except SimulationError as error:
+        raise ValueError(str(error)) from None
+    if "time" not in table:
+        raise ValueError(f"{path}: no time column")
+    if name.lower() not in table:
+        raise ValueError(f"{path}: no column {name} (has {', '.join(sorted(table))})")
+    return checked_waveform(table["time"], table[name.lower()], str(path))
 
 
 # ------------------------------------------------------------------------------

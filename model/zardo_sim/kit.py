@@ -4,7 +4,7 @@
 """Copy standard cells, with the parasitic subcircuits they use, out of the
 ASAP7 extracted netlist into a file that ngspice with the OSDI BSIM-CMG reads.
 
-    python3 -m zardo.kit OUT CELL...
+    python3 -m zardo_sim.kit OUT CELL...
 """
 
 import os
@@ -130,7 +130,7 @@ def extract(names, out_path, netlist=None):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 2:
-        print("usage: python3 -m zardo.kit OUT CELL...", file=sys.stderr)
+        print("usage: python3 -m zardo_sim.kit OUT CELL...", file=sys.stderr)
         return 2
     try:
         written = extract(argv[1:], argv[0])

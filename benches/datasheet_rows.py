@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet_rows.py : datasheet tables from a signoff run
+# ==============================================================================
+"""Write the datasheet's row tables from a finished signoff run.
+
+    build/venv/bin/python benches/datasheet_rows.py --run build/signoff/zardo \\
+        --label "CI run of 1234567" --out doc/datasheet_rows.rst
+
+The run is read as the wire-load report reads its wire-1 run. A value that
+cannot be read, a row that the configuration lacks or a run at another wire
+load stops the tables before anything is written.
+"""
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from wire_report import (InputError, Point, Row, check_factor, check_rst, escaped, list_table,  # noqa: E402
+                         number, read_base, read_config, text_block, worst)
+
+NOT_RUN = "not run"
+MARKER  = ".. open items"
+SOURCES = {"flow": "logic's layout", "logic": "logic"}
+
+
+# ------------------------------------------------------------------------------
+# Rows by corner
+# ------------------------------------------------------------------------------
+
+def source(row):
+    """Where a row's figure comes from: the bench for the logic and its
+    layout, else the row's own words."""
+    if row.bench in SOURCES:
+        return SOURCES[row.bench]
+    found = row.source
+    if found == "not stated":
+        raise InputError(f"row {row.name} does not say whether its figure comes from the model or the schematic")
+    return found
+
+
+@dataclass
+class Entry:
+    row: Row
+    corner: str
+    point: Point = None
+
+    @property
+    def margin(self):
+        return None if self.point is None else self.row.margin(self.point.value)
+
+    @property
+    def status(self):
+        if self.point is None:
+            return NOT_RUN
+        word = "met" if self.margin >= 0 else "missed"
+        return f"{word}, stretch" if self.row.stretch else word
+
+
+def entries(rows, corners, run):
+    found = []
+    for row in rows:
+        for corner in row.corners or corners:
+            points = [point for point in run.values.get(row.name, []) if point.corner == corner]
+            found.append(Entry(row, corner, worst(row, points)))
+    if unknown := sorted(set(run.values) - {row.name for row in rows}):
+        raise InputError(f"the run holds rows that the configuration lacks: {', '.join(unknown)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def with_unit(text, unit):
+    return f"{text} {unit}" if unit else text
+
+
+def figure_cell(entry):
+    if entry.point is None:
+        return NOT_RUN
+    text = with_unit(number(entry.point.value), entry.row.unit)
+    temp = entry.point.conditions.get("temp")
+    return text + (f" at {float(temp):g} °C" if temp is not None else "")
+
+
+def margin_cell(entry):
+    margin = entry.margin
+    if margin is None:
+        return NOT_RUN
+    text = "+0" if margin == 0 else f"{margin:+.3g}"
+    return with_unit(text, entry.row.unit)
+
+
+def status_cell(entry):
+    return f"**{entry.status}**" if entry.status == "missed" else entry.status
+
+
+# ------------------------------------------------------------------------------
+# Open items
+# ------------------------------------------------------------------------------
+
+def read_pending(path):
+    """[(key, reason)] of the pending list, in file order."""
+    items = []
+    for line_number, line in enumerate(Path(path).read_text().split("\n"), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise InputError(f"{path}:{line_number}: {key} has no reason")
+        items.append((key, " ".join(reason.split())))
+    return items
+
+
+def pending_row(key):
+    """The row name of a NAME:spec:ROW key, else None."""
+    parts = key.split(":")
+    if len(parts) == 3 and parts[1] == "spec":
+        return parts[2].split("/")[0]
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Page
+# ------------------------------------------------------------------------------
+
+HEADER = ["Row", "Corner", "Limit", "Figure", "Margin", "Status", "Source", "Run"]
+WIDTHS = [18, 12, 12, 14, 10, 9, 10, 15]
+
+
+def row_table(caption, chosen, label):
+    body = [[entry.row.name, entry.corner, entry.row.limit, figure_cell(entry), margin_cell(entry),
+             status_cell(entry), source(entry.row), escaped(label)] for entry in chosen]
+    return list_table(caption, HEADER, WIDTHS, body)
+
+
+def render(found, pending, run, folder, label):
+    page = [".. Generated by benches/datasheet_rows.py (make datasheet) from the signoff run",
+            f"   in {folder} ({label}). Edit the generator, not this file.", ""]
+    verdict = run.summary.get("verdict")
+    page += text_block([
+        f"The figures below come from the {escaped(label)}, read from {escaped(folder)}"
+        + (f", whose verdict was {verdict}." if verdict else "."),
+        "Margins are in the row's unit, from the nearer limit, and negative when the row is missed.",
+        "The figure is the worst of the row's points at that corner, with its temperature end where",
+        "the row has its own. A row with no figure in the run is marked not run.",
+    ])
+
+    binding = [entry for entry in found if entry.row.locked and not entry.row.stretch]
+    stretch = [entry for entry in found if entry.row.stretch]
+    review = [entry for entry in found if not entry.row.locked and not entry.row.stretch]
+    groups = (
+        ("Binding rows", "The binding rows of the specification are given below at every corner where each applies.",
+         binding),
+        ("Stretch rows", "The stretch rows below are printed and gate nothing.", stretch),
+        ("Review and interface rows",
+         "The design review's rows, the serializer interfaces and the calibration's own checks are given below.",
+         review))
+    for caption, words, chosen in groups:
+        if chosen:
+            page += text_block([words])
+            page += row_table(caption, chosen, label)
+
+    missed = [entry for entry in found if entry.status == "missed"]
+    absent = [entry for entry in found if entry.point is None]
+    page += text_block([
+        f"Of {len(found)} row and corner pairs, {len(missed)} gating pair{'s' * (len(missed) != 1)} "
+        f"{'are' if len(missed) != 1 else 'is'} missed and {len(absent)} "
+        f"{'are' if len(absent) != 1 else 'is'} not run."])
+
+    # Open items, with the run's figures beside the rows. The datasheet
+    # includes them in a section of their own, from the marker on.
+    page += [MARKER, ""]
+    by_row = {}
+    for entry in found:
+        by_row.setdefault(entry.row.name, []).append(entry)
+    rows = [(key, reason) for key, reason in pending if pending_row(key)]
+    others = [(key, reason) for key, reason in pending if not pending_row(key)]
+    if rows:
+        page += text_block(["The rows on the pending list are given below with their figures in the run."])
+        body = []
+        for key, reason in rows:
+            chosen = by_row.get(pending_row(key), [])
+            figures = "; ".join(f"{entry.corner} {figure_cell(entry)}" for entry in chosen) or "no such row"
+            limit = chosen[0].row.limit if chosen else ""
+            body.append([pending_row(key), limit, figures, escaped(reason)])
+        page += list_table("Pending rows", ["Row", "Limit", "Figures in the run", "Reason"], [16, 12, 24, 48], body)
+    if others:
+        page += text_block(["The parts not built yet and the open items of the design are listed below."])
+        page += list_table("Other open items", ["Item", "Reason"], [20, 80],
+                           [[key, escaped(reason)] for key, reason in others])
+    if not pending:
+        page += text_block(["Nothing stands on the pending list."])
+    return "\n".join(page).rstrip("\n") + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "zardo.toml"))
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--run", required=True, help="whole signoff run: its folder or values.csv")
+    parser.add_argument("--label", required=True, help='the run as the datasheet names it, e.g. "CI run of 1234567"')
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet_rows.rst"))
+    args = parser.parse_args(argv)
+    label = " ".join(args.label.split())
+    try:
+        if not label:
+            raise InputError("the run needs a label")
+        rows, corners = read_config(args.config)
+        run = read_base(args.run)
+        check_factor(run.values, 1.0, args.run)
+        found = entries(rows, corners, run)
+        text = render(found, read_pending(args.pending), run, Path(args.run).as_posix(), label)
+    except (InputError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(f"datasheet_rows: {error}", file=sys.stderr)
+        return 2
+    if problems := check_rst(text):
+        print("datasheet_rows: the tables are malformed:\n  " + "\n  ".join(problems), file=sys.stderr)
+        return 2
+    Path(args.out).write_text(text)
+    missed = [entry for entry in found if entry.status == "missed"]
+    absent = [entry for entry in found if entry.point is None]
+    print(f"wrote {args.out}: {len(found)} row and corner pairs, {len(missed)} missed, {len(absent)} not run")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,771 @@
+===============
+ZARDO datasheet
+===============
+
+1. Description
+==============
+
+ZARDO is a 16 Gb/s NRZ current-mode (CML) transmitter slice, from a 32-bit
+parallel word to the pads, for board and short-cable links between
+accelerator chips. It is a pre-layout design on the ASAP7 predictive FinFET
+models at 0.7 V. One build drives a 4 dB package-to-package route and a 14 dB
+board trace with a connector (both losses at 8 GHz) through a three-tap FFE.
+
+The swing and termination of a CML driver drift with process, supply and
+temperature. ZARDO applies the resistance compensation of off-chip drivers
+(VLSI-2: Off-chip Driver/Receiver Design, sections "Impedance Control" and
+"Buffer Resistance Compensation") to its output stage. A replica of the stage
+is compared against a precise resistor (RCAL) and a reference voltage (VREF).
+At bring-up the logic sets a 6-bit termination code and a 7-bit swing code by
+successive approximation, and a background loop then tracks both in one-LSB
+steps while data flows. The replica is separate from the output stage, so
+tracking never interrupts traffic.
+
+The slice is built from the blocks below. Every analog block is a
+hand-written ngspice subcircuit, and the logic is synthesisable
+SystemVerilog.
+
+::
+
+    word[31:0] 500 MHz -> logic 32:8 @ 2 GHz -> 8 kit flip-flops on ck2g
+      -> CMOS 8:2 tree (6 x zardo_mux2_cmos) -> even, odd at 8 Gb/s
+      -> 7 half-rate CML latches (zardo_latch_cml) -> pre, main, post pairs
+      -> 3 CML 2:1 muxes with tap pre-drivers (zardo_mux_cml) -> 3 x 16 Gb/s
+      -> output stage (zardo_driver: tap DACs 32/15/7 units, 6-bit termination)
+      -> 150 fF pads -> channel -> 150 fF pads -> 50 ohm to VTT
+
+    bench clock 8 GHz -> zardo_clkbuf (ck8) -> muxes, zardo_div2 (4 GHz) -> zardo_div2 (2 GHz)
+      ck8 -> two delay stages and a buffer (ck8l) -> latches
+      -> two zardo_cml2cmos (4 and 2 GHz) -> tree, ck2g to the logic
+    rst_n -> divider reset only
+
+    zardo_bias: vbncore (fixed) -> clock chain, latches, muxes
+                vbndrv (7-bit swing DAC) -> output stage, replica
+    zardo_replica: 0.15 replica, 6:5 ZQ mirror, 1/4 termination leg,
+                   comparator input mux, ZQ pad (RCAL), VREF
+      -> zardo_comparator (StrongARM, 6-bit offset trim, 125 MHz) -> calibration logic
+
+No block is drawn yet. Every figure in this datasheet comes from the
+transistor schematics in ngspice, from the link model and its calibration
+plant, or from the logic under cocotb and Icarus, and each says which. The
+rows of the logic's flow will come from its layout.
+
+2. Operating conditions
+=======================
+
+2.1 Corners
+-----------
+
+The design is judged at the three corners below, which are locked with the
+limits. Resistors and capacitors are ideal and spread with the corner
+(``rscale`` and ``cscale``). RCAL, VREF, the far-end terminations and the
+channels are bench parts and do not spread.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 22 12 12 16 12 12 12
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - rscale
+     - cscale
+     - wire
+   * - tt_0v700_25c
+     - tt
+     - 0.700 V
+     - 25 °C
+     - 1.0
+     - 1.0
+     - 1.0
+   * - ss_0v665_100c
+     - ss
+     - 0.665 V
+     - 100 °C
+     - 1.2
+     - 1.2
+     - 1.0
+   * - ff_0v735_0c
+     - ff
+     - 0.735 V
+     - 0 °C
+     - 0.8
+     - 0.8
+     - 1.0
+
+The output resistance and the rows of the codes' margins and LSBs are also
+run at both temperature ends (0 and 100 °C) at each corner's process and
+supply. The
+calibration plant is fitted to transistor runs of the replica and comparator
+at 0, 50 and 100 °C and at VDD and VDD ± 5% at the corner's process.
+Mismatch is a threshold offset of 15 mV sigma on a one-fin device, divided by
+the square root of the fin count and drawn from fixed seeds.
+
+2.2 Bench conditions
+--------------------
+
+The benches drive and load the slice as listed below.
+
+.. list-table:: Bench conditions
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Condition
+   * - Bench clock
+     - 8 GHz through 50 ohm per side, 0.3 V a side with its high level at
+       VDD, 15 ps edges, 50% duty at tt, 49% at ss and 51% at ff
+   * - Data inputs of the tree
+     - eight kit flip-flops (DFFHQNx1) on ck2g, each fed by a kit inverter
+   * - Far end
+     - 150 fF pad and 50 ohm to VTT = VDD on each side
+   * - RCAL
+     - 450 ohm from the ZQ pad (150 fF) to VSS
+   * - VREF
+     - 0.450 V through 1 kohm
+   * - Comparator clock
+     - 125 MHz (cmpck), through a kit inverter
+
+2.3 Wire loads
+--------------
+
+Every net carries a capacitor to ground of ``{C*wire*cscale}``, with C from
+the wire-load table of the ZARDO architecture (section 2), given below. The
+factor ``wire`` is 1 at every corner. Section 7 gives the margins with every
+wire load doubled.
+
+.. list-table:: Wire loads
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Net class
+     - C
+   * - Net inside a leaf cell
+     - 0.15 fF
+   * - Net between neighbouring cells of one block
+     - 1 fF
+   * - 8 GHz clock spine, each side
+     - 5 fF
+   * - Pre-driver to output stage, each side
+     - 3 fF
+   * - Output stage to pad, each side
+     - 10 fF
+   * - Bias and code lines
+     - 2 fF
+
+3. Pins
+=======
+
+3.1 Analog top
+--------------
+
+The analog top (``zardo_tx``) has the pins below. Code buses are separate
+pins, most significant bit first.
+
+.. list-table:: Pins of zardo_tx
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Direction
+     - Function
+   * - ckinp, ckinn
+     - in
+     - 8 GHz CML bench clock
+   * - rstb
+     - in
+     - rst_n, active low. It resets only the dividers.
+   * - en
+     - in
+     - enable of the core bias (vbncore)
+   * - d0 to d7
+     - in
+     - serial bits from the logic at 2 Gb/s each, d0 sent first
+   * - ck2g
+     - out
+     - 2 GHz CMOS clock to the logic
+   * - pre2 to pre0, main5 to main0, post3 to post0
+     - in
+     - tap weights in units (250 µA a unit at nominal swing)
+   * - term5 to term0
+     - in
+     - termination code of the output stage and the replica leg
+   * - swing6 to swing0
+     - in
+     - swing code of the bias DAC (vbndrv)
+   * - selterm, selcur, seltrim
+     - in
+     - comparator input select: termination, swing or offset trim
+   * - zq
+     - inout
+     - ZQ pad, RCAL to VSS
+   * - vref
+     - in
+     - reference of the swing step
+   * - cmpp, cmpn
+     - out
+     - comparator inputs, for observation
+   * - cmpck
+     - in
+     - comparator clock, 125 MHz
+   * - trim5 to trim0
+     - in
+     - comparator offset trim, sign-magnitude (trim5 the sign)
+   * - cmpout
+     - out
+     - comparator decision
+   * - txp, txn
+     - out
+     - transmitter pads
+   * - vdd, vss
+     - supply
+     - 0.7 V supply and ground
+
+3.2 Logic
+---------
+
+The logic's top (``zardo_digital``) has the ports below. It runs on ck2g and
+on two clocks divided from it, ckword (500 MHz) and ckcal (125 MHz). ckcal
+leaves the logic as cmpck.
+
+.. list-table:: Ports of zardo_digital
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ck2g
+     - 1
+     - in
+     - 2 GHz clock from zardo_tx
+   * - rst_n
+     - 1
+     - in
+     - reset, released two ck2g edges after rst_n rises, then in each
+       divided domain on its own clock
+   * - cmpout
+     - 1
+     - in
+     - comparator decision, taken on the falling edge of ckcal
+   * - reg_addr, reg_wdata, reg_we
+     - 4, 16, 1
+     - in
+     - register port, taken on the rising edge of cmpck
+   * - reg_rdata
+     - 16
+     - out
+     - register addressed at the previous rising edge of cmpck
+   * - word_sel
+     - 1
+     - in
+     - 0 sends PRBS7 (x^7 + x^6 + 1), 1 sends word
+   * - word
+     - 32
+     - in
+     - parallel word, taken on the rising edge of ckword
+   * - ckword
+     - 1
+     - out
+     - 500 MHz word clock
+   * - d
+     - 8
+     - out
+     - serial bits to the tree, d[0] sent first
+   * - term, swing, trim
+     - 6, 7, 6
+     - out
+     - codes to the output stage, replica and comparator
+   * - selterm, selcur, seltrim
+     - 1 each
+     - out
+     - comparator input select
+   * - cmpck
+     - 1
+     - out
+     - comparator clock (ckcal)
+   * - pre, main, post
+     - 3, 6, 4
+     - out
+     - tap weights in units
+   * - data_en
+     - 1
+     - out
+     - bring-up finished, tracking runs
+   * - cal_step
+     - 3
+     - out
+     - bring-up step, coded as in STATUS
+   * - cal_fail, fail_step, fail_range
+     - 1, 2, 1
+     - out
+     - failure flag, failed step and its cause, as in STATUS
+
+4. Register map
+===============
+
+Addresses are four bits and data sixteen. The registers are listed below
+with their fields and reset values. Bits not listed read 0.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 8 14 14 10 7 47
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Access
+     - Contents
+   * - 0x0
+     - CTRL
+     - 0
+     - 0
+     - W
+     - restart: writing 1 runs bring-up again from the trim step, with
+       data_en low
+   * -
+     -
+     - 1
+     - 1
+     - RW
+     - track_en: tracking moves the codes
+   * -
+     -
+     - 3:2
+     - 0
+     - RW
+     - tap weights applied: 0 LONG, 1 SHORT, 2 or 3 TAPS
+   * - 0x1
+     - LONG
+     - 5:0, 11:8, 14:12
+     - 34, 14, 0
+     - RW
+     - long preset: main, post and pre units
+   * - 0x2
+     - SHORT
+     - 5:0, 11:8, 14:12
+     - 43, 5, 0
+     - RW
+     - short preset: main, post and pre units
+   * - 0x3
+     - TAPS
+     - 5:0, 11:8, 14:12
+     - 32, 0, 0
+     - RW
+     - tap weights set by software: main, post and pre units
+   * - 0x4
+     - FORCE_TERM
+     - 5:0, 15
+     - 32, 0
+     - RW
+     - termination code and its override
+   * - 0x5
+     - FORCE_SWING
+     - 6:0, 15
+     - 64, 0
+     - RW
+     - swing code and its override
+   * - 0x6
+     - FORCE_TRIM
+     - 5:0, 15
+     - 0, 0
+     - RW
+     - trimmed comparator threshold (sign-magnitude) and its override
+   * - 0x7
+     - BAND
+     - 2:0, 6:4
+     - 1, 2
+     - RW
+     - tracking dead bands of termination and swing, in trim steps
+   * - 0x8
+     - TIMEOUT
+     - 7:0
+     - 16
+     - RW
+     - time-out of each search step, in units of 16 ckcal cycles (128 ns)
+   * - 0x9
+     - STATUS
+     - 2:0
+     - 0
+     - R
+     - step: 0 idle, 1 trim, 2 termination, 3 swing, 4 tracking, 5 stopped
+   * -
+     -
+     - 3
+     - 0
+     - R
+     - data_en
+   * -
+     -
+     - 5:4
+     - 0
+     - R
+     - failed step: 0 none, 1 trim, 2 termination, 3 swing
+   * -
+     -
+     - 6
+     - 0
+     - R
+     - cause of the failure: 1 code at a range end with the comparator
+       working, 0 time-out
+   * -
+     -
+     - 7
+     - 0
+     - R
+     - the last write to LONG, SHORT or TAPS was refused
+   * - 0xA
+     - CODES
+     - 5:0, 14:8
+     - 32, 64
+     - R
+     - termination and swing codes on the pins
+   * - 0xB
+     - TRIM
+     - 5:0
+     - 0
+     - R
+     - trimmed comparator threshold
+
+A write to LONG, SHORT or TAPS whose units add up to more than 48 is refused,
+and the register keeps its value. An override takes effect at once, its
+search step is skipped at the next bring-up, and tracking leaves that code
+alone until the override is released. The presets are the reset values of
+the logic and come from the link model's FFE training at the typical corner.
+On commit c3a52ca the training finds main 33 and post 15 for the long channel,
+whose model eye at 0.45 UI is 90.2 mV against 89.0 mV for the reset preset.
+
+5. Calibration and tracking
+===========================
+
+5.1 Measurements
+----------------
+
+The comparator input mux in the replica connects one of three pairs to the
+comparator, and the logic reads one decision per ckcal cycle. The pairs and
+the balance that each step seeks are given below.
+
+.. list-table:: Comparator inputs
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - Step
+     - Select
+     - Balance
+   * - Offset trim
+     - seltrim
+     - both inputs on vmid (9/13 of VDD, an ideal divider)
+   * - Termination
+     - selterm
+     - ZQ against vmid. The replica leg, four times the resistance of one
+       side's termination at the same code, runs from VDD to ZQ, so ZQ
+       reaches vmid when the leg is 200 ohm and a side 50 ohm.
+   * - Swing
+     - selcur
+     - ZQ against VREF. The replica current is mirrored into RCAL through a
+       regulated mirror, so ZQ reaches 0.450 V at 1 mA, which is 8 mA in the
+       main tap at 32 units (400 mVppd).
+
+The calibration plant of the link model (``model/zardo/plant.py``) holds the
+same measurement in closed form. With a leg conductance g(term) and a replica
+current i(swing), each linear in its code and scaled by a drift factor
+1 + t1 dT + t2 dT^2 + v1 dV (dT from 50 °C, dV the relative supply error):
+
+* termination step: ZQ = VDD g / (g + 1/RCAL), against 9/13 VDD,
+* swing step: ZQ = k i RCAL, against VREF, with k the mirror ratio,
+* decision: high when cmpp - cmpn + offset(T) - trim + noise > 0.
+
+A high decision means that ZQ reads above its reference, so the code is too
+high. The plant is fitted at each corner to the transistor runs of section
+2.1, and the logic's codes on it are compared with the transistor replica's
+own decision by the calibration rows.
+
+5.2 Bring-up
+------------
+
+The dividers leave reset with the rst_n pin, because the logic's clocks come
+from them. Once ck2g runs, the logic leaves reset and the sequencer runs the
+steps below in order, skipping any step whose code is forced. Each search
+takes one comparison every two ckcal cycles (16 ns).
+
+.. list-table:: Bring-up steps
+   :header-rows: 1
+   :widths: 16 12 12 60
+
+   * - Step
+     - Code
+     - Comparisons with no retry
+     - Search
+   * - Offset trim
+     - trim, 6 bits
+     - 8
+     - The decision at code 0 sets the sign, then bits 4 to 0 are set in
+       turn and each is kept while the decision matches the first. The code
+       is then bracketed by its two neighbours.
+   * - Termination
+     - term, 6 bits
+     - 8
+     - Successive approximation from code 32, then the bracket check.
+   * - Swing
+     - swing, 7 bits
+     - 9
+     - Successive approximation from code 64, then the bracket check.
+   * - Tracking
+     - term and swing
+     - continuous
+     - data_en is asserted, and tracking starts (section 5.3).
+
+A step fails when it does not finish within its time-out (TIMEOUT, 2.05 µs at
+reset), or when its code ends at either end of its range while the whole trim
+still moves the comparator. A failed step stops the sequence, returns the
+swing code to 64, keeps data_en low and reports the step and the cause in
+STATUS until a restart or a reset.
+
+5.3 Tracking
+------------
+
+Tracking compares on every ckcal edge. Four comparisons of the termination
+are followed by four of the swing, and each group alternates between two
+thresholds set with the trim, one dead band above and one below the trimmed
+threshold (BAND, in trim steps). A code moves by one LSB only when all four
+of its decisions lie on the same side of both thresholds, so each code can
+move one LSB every 64 ns and a settled code does not dither. Tracking stops
+moving the codes while track_en is low.
+
+The code ranges and steps are given below.
+
+.. list-table:: Codes
+   :header-rows: 1
+   :widths: 16 10 30 44
+
+   * - Code
+     - Bits
+     - Step
+     - Range
+   * - term
+     - 6
+     - at most 1.5% of 50 ohm
+     - resistor spread ± 20% and switch spread
+   * - swing
+     - 7
+     - at most 1.2% of the working current
+     - 0.5 to 1.5 times nominal (see section 10)
+   * - trim
+     - 6
+     - at most 3 mV
+     - at least ± 45 mV
+   * - main, post, pre
+     - 6, 4, 3
+     - one unit
+     - 0 to 32, 0 to 15, 0 to 7, at most 48 in all
+
+6. Results by row
+=================
+
+Every row of the specification and of the configuration is given below at
+every corner where it applies, with its limit, its figure, its margin, the
+source of the figure and the run that made it. The binding rows and their
+limits are those of the specification, and no limit is eased. Schematic
+figures are ngspice runs of the transistor schematics. Model figures come from
+the link model or its calibration plant, fitted to transistor runs at the same
+corner. Logic figures come from the RTL under cocotb and Icarus, and the
+figures of the logic's layout from its flow. The tables are generated from a
+whole ``signoff run`` by ``make datasheet``.
+
+.. include:: datasheet_rows.rst
+   :end-before: .. open items
+
+7. Wire loads doubled
+=====================
+
+The wire-load study (`ZARDO wire-load study <wire_loads.rst>`_) runs every
+bench at every corner with every wire load doubled (wire = 2), about where
+extracted routing would put the nets, and compares every row with a whole
+run at wire = 1. Both runs are of commit d00bb8b. Every row of the
+specification holds at wire = 2 at every corner. For example, the long-channel
+eye at ss reads 80.9 mV, the energy at tt 1.408 pJ/bit and the model's short
+eye at ss 214.3 mV.
+
+Two review rows that are met at wire = 1 are missed at wire = 2. They are
+given below, with the rows that miss at both loads.
+
+.. list-table:: Rows missed at wire = 2
+   :header-rows: 1
+   :widths: 24 16 16 14 14 16
+
+   * - Row
+     - Corner
+     - Limit
+     - Wire 1
+     - Wire 2
+     - Status
+   * - review_r7_main_edge
+     - ss_0v665_100c
+     - at most 12 ps
+     - 11.39 ps
+     - 12.24 ps
+     - breaks
+   * - comparator_trim_range
+     - tt_0v700_25c
+     - at least 45 mV
+     - 59.23 mV
+     - 34.69 mV
+     - breaks
+   * - comparator_trim_range
+     - ss_0v665_100c
+     - at least 45 mV
+     - 57.94 mV
+     - 33.22 mV
+     - breaks
+   * - comparator_trim_range
+     - ff_0v735_0c
+     - at least 45 mV
+     - 53.44 mV
+     - 31.51 mV
+     - breaks
+   * - review_s2_branches
+     - tt, ss, ff
+     - at least 2 kohm
+     - 0.346, 0.172, 0.370 kohm
+     - the same
+     - missed at both
+
+The flow rows have no figure in either run. The trim range shrinks because
+the wire load on the floating trim plates and switch-stack nodes appears in
+series with the trim capacitors, and the offset after trim still holds
+(1.3 mV at ss). No repair of either row has been tried yet (ZARDO design
+notes, sections 11.3 and 11.4).
+
+8. Error-rate estimate
+======================
+
+The transistor lane compares 254 PRBS7 bits at each corner, after a warm-up,
+and counts errors. A run of that length proves no low error rate, and
+ngspice's devices add no noise in a transient, so no error rate is claimed
+from the lane.
+
+The link model gives an estimate instead (``model/zardo/link.py``). At each
+sampling phase it takes every bit's sample and slope from the model's
+waveform over two PRBS7 periods, adds Gaussian noise and Gaussian random
+jitter, and averages the probability that each bit is read wrong. It assumes
+the values below and nothing else, so crosstalk, supply noise, clock duty
+error and any deterministic jitter beyond the channel's ISI are left out.
+
+.. list-table:: Assumptions of the estimate
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - Value
+     - Where
+   * - Random jitter
+     - 0.3 ps rms
+     - at the far-end slicer
+   * - Noise
+     - 1 mV rms
+     - differential, at the far end
+   * - Bits
+     - 254
+     - two PRBS7 periods, as in the lane
+
+At the typical corner on commit c3a52ca (the command of ``make training``, on
+the driver from the schematic's block run at the logic's codes, term 27 and
+swing 64), the estimates at the best phase are given below.
+
+.. list-table:: Error-rate estimate at tt_0v700_25c
+   :header-rows: 1
+   :widths: 16 22 20 20 22
+
+   * - Channel
+     - Preset (main, post, pre)
+     - Window
+     - Model eye
+     - log10 of the estimate
+   * - long
+     - 34, 14, 0
+     - 0.45 UI
+     - 89.0 mV
+     - -968
+   * - short
+     - 43, 5, 0
+     - 0.65 UI
+     - 226.5 mV
+     - -8086
+
+These estimates lie far below any rate that a measurement could check, and
+they follow from the assumed noise and jitter alone. The bathtub of section 9
+shows the estimate against phase at every corner.
+
+9. Plots
+========
+
+The channels' loss and pulse response come from the model and from their
+ngspice ladders.
+
+.. figure:: plots/channels.png
+   :width: 90%
+
+   Channel loss and pulse response, model and ladders.
+
+The far-end eyes of the transistor lane over the long channel are shown
+below at each corner (``make lane CORNER=...``). The eye at the typical
+corner was written on commit 1f3081f, before the repairs of d00bb8b, and the
+eyes at ss and ff are written by the next lane runs.
+
+.. figure:: plots/eye_long_tt_0v700_25c.png
+   :width: 70%
+
+   Far-end eye, long channel, tt_0v700_25c (schematic).
+
+.. figure:: plots/eye_long_ss_0v665_100c.png
+   :width: 70%
+
+   Far-end eye, long channel, ss_0v665_100c (schematic).
+
+.. figure:: plots/eye_long_ff_0v735_0c.png
+   :width: 70%
+
+   Far-end eye, long channel, ff_0v735_0c (schematic).
+
+The bathtub (``make bathtub``) holds the model's error-rate estimate against
+the sampling phase at each corner, with the driver from each lane's own block
+run, and marks where the transistor lane's eye closes. Its lower panel holds
+the eye height at each phase, model and lane, on the same bits. It was
+written from the lane folders of the CI run of d00bb8b.
+
+.. figure:: plots/bathtub_long.png
+   :width: 90%
+
+   Bathtub and eye opening against phase, long channel (model and schematic).
+
+The FFE training of the model at the typical corner (``make training``)
+gives the presets.
+
+.. figure:: plots/training_short.png
+   :width: 70%
+
+   FFE training, short channel (model).
+
+.. figure:: plots/training_long.png
+   :width: 70%
+
+   FFE training, long channel (model).
+
+The logic's layout is written by its flow, which is not built yet.
+
+.. figure:: plots/logic_layout.png
+   :width: 70%
+
+   Layout of the logic (logic's layout).
+
+10. Open items
+==============
+
+The items on the pending list are given below. The rows are shown with their
+figures in the run of section 6.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. open items

@@ -1,0 +1,194 @@
+# ==============================================================================
+# test_datasheet_rows.py : datasheet tables from a made-up run
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import datasheet_rows  # noqa: E402
+import wire_report     # noqa: E402
+from test_docs import docutils_messages  # noqa: E402
+
+CASES   = Path(__file__).resolve().parent / "cases"
+CONFIG  = CASES / "datasheet_config.toml"
+RUN     = CASES / "datasheet_run"
+PENDING = CASES / "datasheet_pending"
+LABEL   = "CI run of 1234567"
+
+
+def found():
+    rows, corners = wire_report.read_config(CONFIG)
+    return datasheet_rows.entries(rows, corners, wire_report.read_base(RUN))
+
+
+def entry_of(entries, row, corner):
+    [entry] = [entry for entry in entries if entry.row.name == row and entry.corner == corner]
+    return entry
+
+
+def generate(tmp_path, run=RUN, label=LABEL):
+    out = tmp_path / "datasheet_rows.rst"
+    code = datasheet_rows.main(["--config", str(CONFIG), "--pending", str(PENDING), "--run", str(run),
+                                "--label", label, "--out", str(out)])
+    return code, out
+
+
+# ------------------------------------------------------------------------------
+# Rows, margins and sources
+# ------------------------------------------------------------------------------
+
+def test_known_answer_of_a_min_row():
+    eye = entry_of(found(), "long_eye", "ss_0v665_100c")
+    assert eye.point.value == 80.0 and eye.margin == pytest.approx(40.0)
+    assert datasheet_rows.figure_cell(eye) == "80 mV"
+    assert datasheet_rows.margin_cell(eye) == "+40 mV"
+    assert eye.status == "met"
+    assert datasheet_rows.source(eye.row) == "schematic"
+
+
+def test_known_answer_of_a_max_row():
+    energy = entry_of(found(), "energy", "tt_0v700_25c")
+    assert energy.margin == pytest.approx(0.6)
+    assert datasheet_rows.margin_cell(energy) == "+0.6 pJ/bit"
+    assert energy.status == "met"
+
+
+def test_two_sided_row_takes_its_worst_point_either_side():
+    entries = found()
+    tt, ss = entry_of(entries, "rout", "tt_0v700_25c"), entry_of(entries, "rout", "ss_0v665_100c")
+    # 47 ohm is 1 ohm inside the minimum, 53.5 ohm 0.5 ohm inside the maximum
+    assert tt.point.value == 53.5 and tt.margin == pytest.approx(0.5)
+    assert datasheet_rows.figure_cell(tt) == "53.5 ohm at 100 °C"
+    assert ss.point.value == 55.0 and ss.margin == pytest.approx(-1.0)
+    assert ss.status == "missed" and datasheet_rows.status_cell(ss) == "**missed**"
+
+
+def test_margin_sign_follows_the_limit_side():
+    rows, _ = wire_report.read_config(CONFIG)
+    by_name = {row.name: row for row in rows}
+    eye, energy = by_name["long_eye"], by_name["energy"]
+    assert eye.margin(41.0) > 0 > eye.margin(39.0)
+    assert energy.margin(1.9) > 0 > energy.margin(2.1)
+    missed = datasheet_rows.Entry(energy, "tt_0v700_25c", wire_report.Point("tt_0v700_25c", {}, 2.5))
+    assert datasheet_rows.margin_cell(missed) == "-0.5 pJ/bit" and missed.status == "missed"
+
+
+def test_stretch_row_is_marked_and_not_bold():
+    stretch = entry_of(found(), "energy_stretch", "tt_0v700_25c")
+    assert stretch.margin == pytest.approx(-0.1)
+    assert stretch.status == "missed, stretch"
+    assert datasheet_rows.status_cell(stretch) == "missed, stretch"
+
+
+def test_sources_of_model_logic_and_layout():
+    sources = {row.name: datasheet_rows.source(row) for row in wire_report.read_config(CONFIG)[0]}
+    assert sources["ramp_tracking"] == "model"
+    assert sources["model_agreement"] == "model and schematic"
+    assert sources["logic_cases"] == "logic"
+    assert sources["flow_route"] == "logic's layout"
+
+
+def test_row_of_no_stated_source_fails():
+    row = wire_report.Row(name="mystery", figure="blocks.mystery", about="A figure of some kind")
+    with pytest.raises(wire_report.InputError, match="mystery"):
+        datasheet_rows.source(row)
+
+
+# ------------------------------------------------------------------------------
+# Missing figures
+# ------------------------------------------------------------------------------
+
+def test_missing_figure_prints_not_run():
+    entries = found()
+    for row, corner in (("flow_route", "tt_0v700_25c"), ("ramp_tracking", "ss_0v665_100c")):
+        entry = entry_of(entries, row, corner)
+        assert entry.point is None and entry.margin is None and entry.status == "not run"
+        assert datasheet_rows.figure_cell(entry) == "not run"
+        assert datasheet_rows.margin_cell(entry) == "not run"
+
+
+# ------------------------------------------------------------------------------
+# Page
+# ------------------------------------------------------------------------------
+
+def test_page_names_its_run_and_renders(tmp_path):
+    code, out = generate(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    assert text.startswith(".. Generated by benches/datasheet_rows.py (make datasheet)")
+    assert "(CI run of 1234567)" in text.split("\n")[1]
+    assert "SIGNOFF OPEN" in " ".join(text.split())
+    assert "   * - flow_route\n     - tt_0v700_25c\n     - at most 0\n     - not run\n     - not run\n" in text
+    assert "   * - long_eye\n     - ss_0v665_100c\n     - at least 40 mV\n     - 80 mV\n     - +40 mV\n     - met\n" \
+           "     - schematic\n     - CI run of 1234567\n" in text
+    assert wire_report.check_rst(text) == []
+    assert docutils_messages(text, out) == []
+
+
+def test_open_items_follow_the_marker(tmp_path):
+    _, out = generate(tmp_path)
+    head, marker, tail = out.read_text().partition(datasheet_rows.MARKER)
+    assert marker and "Pending rows" not in head
+    assert ("   * - rout\n     - 46 to 54 ohm\n"
+            "     - tt_0v700_25c 53.5 ohm at 100 °C; ss_0v665_100c 55 ohm at 100 °C\n") in tail
+    assert "   * - bench_flow\n     - flow bench not built yet\n" in tail
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must stop the tables
+# ------------------------------------------------------------------------------
+
+def test_garbled_run_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             "long_eye,ss_0v665_100c,about 80,mV,configured\n")
+    code, out = generate(tmp_path, run)
+    assert code != 0 and not out.exists()
+
+
+def test_run_with_no_values_fails(tmp_path):
+    (tmp_path / "run").mkdir()
+    code, out = generate(tmp_path, tmp_path / "run")
+    assert code != 0 and not out.exists()
+
+
+def test_run_at_another_wire_load_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nlong_eye,ss_0v665_100c wire=2.0,80.0,mV,configured\n")
+    code, out = generate(tmp_path, values)
+    assert code != 0 and not out.exists()
+
+
+def test_unknown_row_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((RUN / "spec" / "values.csv").read_text() + "eye_typo,ss_0v665_100c,80.0,mV,configured\n")
+    code, out = generate(tmp_path, values)
+    assert code != 0 and not out.exists()
+
+
+def test_blank_label_fails(tmp_path):
+    code, out = generate(tmp_path, label="  ")
+    assert code != 0 and not out.exists()
+
+
+def test_pending_key_with_no_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("zardo:spec:rout\n")
+    with pytest.raises(wire_report.InputError, match=":1:"):
+        datasheet_rows.read_pending(pending)
+
+
+def test_free_text_with_markup_renders(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("zardo:spec:rout   the *hot side reads `high, see notes_ and a|b\n"
+                       "fault_layout     waits for the *layout\n")
+    out = tmp_path / "datasheet_rows.rst"
+    code = datasheet_rows.main(["--config", str(CONFIG), "--pending", str(pending), "--run", str(RUN),
+                                "--label", "CI run *draft*", "--out", str(out)])
+    assert code == 0
+    assert docutils_messages(out.read_text(), out) == []
