@@ -623,20 +623,23 @@ def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
     folder = Path(folder) / "mismatch"
     names = REPLICA_PATH + MAIN_PATH
     fins = instance_fins(setup, names)
-    deck = replica_deck(setup, temp)
-    deck.run(*ratio_lines("_nominal"))
+    draws = {seed: mismatch_draws(seed, [(name, fins[name]) for name in names]) for seed in seeds}
+    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
 
     # An instance parameter that the model ignored would pass silently, so a
     # 100 mV offset on the replica tail must move its current first.
+    deck = replica_deck(setup, temp)
+    deck.run(*ratio_lines("_nominal"))
     deck.run("alter @n.xrep.nrt[delvtrand] = 0.1", "op", 'echo "probe_current = $&@n.xrep.nrt[ids]"',
              "alter @n.xrep.nrt[delvtrand] = 0", "op", 'echo "probe_reference = $&@n.xrep.nrt[ids]"')
+    whole = replica_deck(setup, temp)
+    whole.control = list(deck.control)
     for seed in seeds:
-        draws = mismatch_draws(seed, [(name, fins[name]) for name in names])
-        deck.run(*[f"alter @n.{name}[delvtrand] = {value:.6e}" for name, value in draws.items()])
-        deck.run(*ratio_lines(f"_seed{seed}"))
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
-    text = run_deck(deck, folder, "replica_mismatch", setup, includes=[CHANNEL], params=params)
-    found = spice.values(text)
+        whole.run(*seed_lines(draws[seed]), *ratio_lines(f"_seed{seed}"))
+    try:
+        found = spice.values(run_deck(whole, folder, "replica_mismatch", setup, includes=[CHANNEL], params=params))
+    except spice.SimulationError:
+        found = seeds_alone(folder, setup, temp, deck, draws, params)
     if "probe_current" not in found or "probe_reference" not in found:
         raise spice.SimulationError("replica_mismatch printed no delvtrand probe")
     if abs(found["probe_current"] / found["probe_reference"] - 1) < 0.05:
@@ -650,6 +653,25 @@ def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
     # is each seed's departure from the same deck without offsets.
     errors = [found[key] - found[keys[0]] for key in keys[1:]]
     return {"replica_mismatch_pct": worst_magnitude(errors), "replica_mismatch_seeds": len(errors)}
+
+
+def seed_lines(draws):
+    return [f"alter @n.{name}[delvtrand] = {value:.6e}" for name, value in draws.items()]
+
+
+def seeds_alone(folder, setup, temp, nominal, draws, params):
+    """Every seed in a deck of its own, after the whole mismatch deck failed
+    twice: one operating point that fails to converge after the previous
+    seed's offsets stops the whole deck, so each seed starts afresh here.
+    A seed that still fails stops the row."""
+    found = spice.values(run_deck(nominal, folder, "replica_mismatch_nominal", setup, includes=[CHANNEL],
+                                  params=params))
+    for seed, values in draws.items():
+        deck = replica_deck(setup, temp)
+        deck.run(*seed_lines(values), *ratio_lines(f"_seed{seed}"))
+        found |= spice.values(run_deck(deck, folder, f"replica_mismatch_seed{seed}", setup, includes=[CHANNEL],
+                                       params=params))
+    return found
 
 
 def worst_magnitude(values):
@@ -686,7 +708,7 @@ def term_step_deck(setup, temp=None):
     deck.lines = [line for line in deck.lines if not line.startswith("vterm")] + sources
     saved = ["v(txp)", "v(txn)"] + [f"v(xdrv.tb{bit})" for bit in range(WIDTHS["term"])]
     deck.add(".save " + " ".join(saved), f".tran 1p {STEP_STOP:.6g} 0 2p")
-    deck.run("set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+    deck.run("set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
              "wrdata term_step.dat " + " ".join(saved))
     return deck
 

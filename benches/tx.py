@@ -395,7 +395,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     # The run starts from zero with the supplies, as at power-up. The kit
     # flip-flops and the tree have no operating point at the fast corner.
     lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
               "wrdata lane.dat " + " ".join(SAVED), ".endc"]
     return "\n".join(lines)
 

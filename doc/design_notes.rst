@@ -1716,6 +1716,24 @@ has no zardo_bias), the logic bench (the logic is unchanged), the other
 three crossed points of 10.7 and the wire-load study.
 
 
+10.12 Mismatch seeds retried alone
+----------------------------------
+
+One seed's failed operating point (seen at tt with the ZQ mirror output at
+240 fins, seed 41, swing code 47, where codes 46 and 48 converge) had voided
+the whole replica mismatch run. When the whole mismatch deck fails twice
+(source stepping, then plain Newton with gmin stepping), each seed is now run
+in a deck of its own after the deck without offsets
+(``driver_runs.seeds_alone``, logs ``replica_mismatch_seedN.log``), and a seed
+that still fails stops the row. Unit tests cover the whole deck, the seeds
+alone in both orders and a seed that fails alone. On the current design the
+recorded case no longer fails: with the mirror output at 240 fins and swing
+code 47 at tt the whole deck converges and reads 1.73% (one-off run of
+``driver_runs.mismatch_rows``, schematic). The row is unchanged on the
+design as it stands, 1.60% at tt with codes 27 and 64, from both the old and
+the new code.
+
+
 11. Wire-load study
 ===================
 
@@ -2011,6 +2029,15 @@ Measured with ``benches/tx.py lane`` outside signoff on the same design
      - 6.9
 
 The eye at tt moved by 1 mV, mostly because the 254 compared bits now start
-eight bits earlier in the PRBS. The whole lane bench, calibration included,
+eight bits earlier in the PRBS. At ff (same runs) the lane reads 0 errors,
+an 83.16 mV eye, 9.27% model agreement, 1.777 pJ/bit, latch-to-mux setup and
+hold of 37.6 and 21.9 ps and a 6.93 ps main edge.
+
+The first ff run with the 2 ps step stopped in its measurements: "time does
+not increase at point 12443". ngspice had taken several steps of under
+1e-15 s after a breakpoint at 20.72 ns, and the waveform file, written with 7
+digits, printed them at the same time. The lane's and the termination
+step's waveform files are now written with 10 digits, and the ff run was
+repeated with them. The whole lane bench, calibration included,
 takes about 10 minutes of one core at tt rather than 18 (runs in
 ``build/runs/lane_base_tt`` and ``build/runs/lane_new_*``).

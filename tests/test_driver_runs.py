@@ -196,3 +196,51 @@ def test_dac_range_at_an_end_of_the_codes():
 def test_dac_range_refuses_garbled_currents(bottom, working, top):
     with pytest.raises(ValueError):
         driver_runs.dac_range(bottom, working, top)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch run, each seed alone after the whole deck fails
+# ------------------------------------------------------------------------------
+
+class FakeSetup:
+    vdd = 0.7
+
+
+def fake_mismatch(monkeypatch, fail_whole, fail_seed=None):
+    names = []
+
+    def run_deck(deck, folder, name, setup, **options):
+        names.append(name)
+        if name == "replica_mismatch" and fail_whole:
+            raise driver_runs.spice.SimulationError("operating point failed")
+        if fail_seed is not None and name == f"replica_mismatch_seed{fail_seed}":
+            raise driver_runs.spice.SimulationError("operating point failed")
+        lines = ["probe_current = 2e-4", "probe_reference = 1e-4", "replica_to_output_pct_error_nominal = 0.5"]
+        for seed in (3, 5):
+            if name in ("replica_mismatch", f"replica_mismatch_seed{seed}"):
+                lines.append(f"replica_to_output_pct_error_seed{seed} = {0.5 + (1.5 if seed == 3 else -2.5)}")
+        return "\n".join(lines)
+
+    monkeypatch.setattr(driver_runs, "run_deck", run_deck)
+    monkeypatch.setattr(driver_runs, "instance_fins", lambda setup, names: {name: 4 for name in names})
+    return names
+
+
+def test_mismatch_whole_deck(monkeypatch, tmp_path):
+    names = fake_mismatch(monkeypatch, fail_whole=False)
+    found = driver_runs.mismatch_rows(tmp_path, FakeSetup(), 20, 60, seeds=(3, 5))
+    assert names == ["replica_mismatch"]
+    assert found == {"replica_mismatch_pct": pytest.approx(2.5), "replica_mismatch_seeds": 2}
+
+
+def test_mismatch_seeds_alone_after_whole_deck_fails(monkeypatch, tmp_path):
+    names = fake_mismatch(monkeypatch, fail_whole=True)
+    found = driver_runs.mismatch_rows(tmp_path, FakeSetup(), 20, 60, seeds=(5, 3))
+    assert names == ["replica_mismatch", "replica_mismatch_nominal", "replica_mismatch_seed5", "replica_mismatch_seed3"]
+    assert found == {"replica_mismatch_pct": pytest.approx(2.5), "replica_mismatch_seeds": 2}
+
+
+def test_mismatch_seed_that_fails_alone_stops_the_row(monkeypatch, tmp_path):
+    fake_mismatch(monkeypatch, fail_whole=True, fail_seed=5)
+    with pytest.raises(driver_runs.spice.SimulationError):
+        driver_runs.mismatch_rows(tmp_path, FakeSetup(), 20, 60, seeds=(3, 5))
