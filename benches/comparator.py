@@ -53,7 +53,9 @@ SIGMA_FIN    = 15e-3                        # delvtrand sigma of a one-fin devic
 TRIM_BITS    = 6
 MAGNITUDE    = 31
 STOP         = 1.5e-9                       # read 1 ns after the first rising edge
-MAX_STEPS    = (100e-12, 90e-12, 110e-12, 80e-12)   # a run that stalls is run again with the next
+MAX_STEPS    = (100e-12, 90e-12, 110e-12, 80e-12,   # a run that stalls is run again with the next
+                70e-12, 120e-12, 60e-12, 95e-12)
+TIGHT_RELTOL = 1e-4                         # then again at the first four with this relative tolerance
 RAW_SPAN     = 80e-3                        # offset search from -80 to +80 mV
 RAW_STEPS    = 10                           # 156 uV bracket
 FINE_SPAN    = 3.2e-3                       # residual search within +/-3.2 mV, one LSB and a margin
@@ -167,25 +169,34 @@ def fixture(kit_file, guess=""):
 
 
 def run_control(folder, setup, name, kit_file, control, guess=""):
-    """Run a control block; on "Timestep too small" run it again with another maximum step.
+    """Run a control block; on "Timestep too small" run it again with another
+    maximum step, and then with the first steps at a tighter relative tolerance.
 
     The kit's BSIM-CMG now and then stalls Newton on ck during the clock
-    edge, at a time that moves with the step.
+    edge, at a time that moves with the step. Near a flip point about one
+    decision in ten stalls at ss with the base load on the drains, and a run
+    of several decisions can stall at every step. None of those stalled at a
+    reltol of 1e-4, which takes twice as long, but at 0 C and 0.632 V that
+    tolerance failed an operating point that the default passed, so it comes
+    last. A failed operating point that reports the same stall is run again
+    as well.
     """
-    for attempt, max_step in enumerate(MAX_STEPS):
-        lines = [f"set maxstep = {max_step:.6g}", *control]
+    attempts = [(step, None) for step in MAX_STEPS] + [(step, TIGHT_RELTOL) for step in MAX_STEPS[:4]]
+    for attempt, (max_step, reltol) in enumerate(attempts):
+        lines = [f"set maxstep = {max_step:.6g}"] + ([f"option reltol={reltol:g}"] if reltol else []) + list(control)
         body = fixture(kit_file, guess) + "\n.control\n" + "\n".join(lines) + "\n.endc\n"
         try:
             return spice.values(spice.run(body, folder, name, setup, minutes=10))
         except spice.SimulationError as failure:
-            if "Timestep too small" not in str(failure) or attempt == len(MAX_STEPS) - 1:
+            if "timestep too small" not in str(failure).lower() or attempt == len(attempts) - 1:
                 raise
-            print(f"{name}: timestep too small at {max_step * 1e12:.0f} ps maximum step, run again",
+            tolerance = f" and reltol {reltol:g}" if reltol else ""
+            print(f"{name}: timestep too small at {max_step * 1e12:.0f} ps maximum step{tolerance}, run again",
                   file=sys.stderr)
 
 
 NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
-TRIM_NODE = re.compile(r"^(?:(trim)|xcmp\.(tb)|xcmp\.([cm][pn]))(\d)$")
+TRIM_NODE = re.compile(r"^(?:(trim)|xcmp\.(tb)|xcmp\.(c[pn])|xcmp\.g([pn])|xcmp\.(k[pn]))(\d)$")
 
 
 def node_voltages(log):
@@ -199,16 +210,27 @@ def node_voltages(log):
 def nodeset(nodes, code, vdd):
     """A .nodeset line from the op at code 0, its trim nodes set for code.
 
-    The code's bits and their inverses are rails, and every plate and stack
-    node sits at or near vdd in precharge. Left at their code-0 values these
-    nodes cost a gmin-stepped op of several hundred iterations.
+    The code's bits, tb5 and the switch gates are rails, every plate sits at
+    or near vdd in precharge, and the gates' stack nodes near vss. Left at
+    their code-0 values these nodes cost a gmin-stepped op of several hundred
+    iterations.
     """
+    sign = code >> MAGNITUDE.bit_length() & 1
     values = {}
     for name, value in nodes.items():
         match = TRIM_NODE.match(name)
         if match:
-            bit = code >> int(match[4]) & 1
-            value = vdd * bit if match[1] else vdd * (1 - bit) if match[2] else vdd
+            bit = code >> int(match[6]) & 1
+            if match[1]:
+                value = vdd * bit
+            elif match[2]:
+                value = vdd * (1 - bit)
+            elif match[3]:
+                value = vdd
+            elif match[4]:
+                value = 0.0 if bit and (match[4] == "n") == bool(sign) else vdd
+            else:
+                value = 0.0
         values[name] = value
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(values.items())) + "\n"
 

@@ -65,7 +65,7 @@ xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vss zardo_latch_cml
 * Full-rate muxes with tap pre-drivers
 * ------------------------------------------------------------------------------
 xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=1.0m trim=1.3f
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=2.8m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=3.2m
 xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.5m trim=2.3f
 
 * ------------------------------------------------------------------------------

@@ -361,6 +361,49 @@ bring the DAC itself to about 0.49 to 1.49, but not the stage. That was not
 run.
 
 
+3.12 Smaller fixed leg
+----------------------
+
+The DAC was given a fixed leg of 46 units instead of 60, with Npref cut from
+47 to 42 fins so that the unit rises by 12% and the typical code stays near
+64 (the sizing of 3.11 taken further, so that the top end gains too). The
+review bench was run with that bias on commit c3a52ca, without the changes
+of 11.6 and 11.7 (``signoff sim signoff/zardo.toml review --corner
+tt_0v700_25c``, run folder ``build/runs/wire2/dac_review_tt``, schematic).
+The other column comes from the review run of 11.6 at tt.
+
+.. list-table:: Swing range with a fixed leg of 46 units, tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Fixed leg 60 (now)
+     - Fixed leg 46
+   * - Working code
+     - 64
+     - 62
+   * - Main tap at code 0
+     - 0.543
+     - 0.489
+   * - Main tap at code 127
+     - 1.391
+     - 1.453
+   * - Swing LSB at the working code
+     - 0.69%
+     - 0.79%
+
+The low end now reaches 0.5, but the top end does not reach 1.5. At code 127
+the DAC itself gives (46 + 127) / (46 + 62) = 1.60 of the working current,
+and the stage keeps 1.453 of it, 9% less, because the tails lose drain
+voltage as the pad's low level falls with the current. A stage reading of
+1.5 needs the DAC near 1.66, a fixed leg of about 32 units, and the swing
+LSB grows as the fixed leg shrinks. At ff and 0 C it reads 0.97% now, and
+from the fitted offsets of the two tt runs (81 and 64 units) it would reach
+about 1.08% with 46 units and about 1.25% with 32, past the 1.2% of
+``review_r6_swing_lsb``. A 7-bit DAC with a fixed leg cannot hold both ends
+of 0.5 to 1.5 and the 1.2% LSB at ff behind this stage. The change was not
+kept, and the blocks bench was not run on it.
+
+
 4. Latch and mux
 ================
 
@@ -875,6 +918,69 @@ lane at ff were not run, and neither was the logic bench, which this change
 does not touch.
 
 
+5.17 Replica current against its mismatch
+-----------------------------------------
+
+The plan gives the replica 1.0 mA, and 5.14 raised it to 1.2 mA to hold the
+seeded ratio error under 2% at ff. The seeds follow the tail's area at a
+fixed current density: 2.08% with a 160-fin tail at 1.0 mA (``F3``) and
+1.91% with 192 fins at 1.2 mA (``F4``), a ratio of 1.089 against
+sqrt(1.2) = 1.095. The replica at 1.0 mA therefore reads 2.08% at ff with
+these seeds, whatever its other devices.
+
+The density could cut the spread at 1.0 mA, but only the whole stage's
+density, because the replica must run the main units' density to track them
+over the corners. The offset of a tail's current is (gm/ID) times 15 mV
+over sqrt(nfin), and at a fixed current nfin is ID over the current a fin,
+so the spread goes as gm/ID times sqrt(ID a fin). The table gives that
+product for one nmos_slvt fin at ff (device table, Vds 0.37 V).
+
+.. list-table:: Tail spread against density, 1.0 mA at ff (device table)
+   :header-rows: 1
+
+   * - Current a fin
+     - Vgs
+     - gm/ID
+     - gm/ID x sqrt(uA)
+     - Sigma of a 1.0 mA tail
+   * - 1.56 uA
+     - 0.205 V
+     - 26.8 /V
+     - 33.4
+     - 1.59%
+   * - 3.13 uA
+     - 0.234 V
+     - 20.9 /V
+     - 36.9
+     - 1.75%
+   * - 6.25 uA (now)
+     - 0.273 V
+     - 14.8 /V
+     - 37.1
+     - 1.76%
+   * - 12.5 uA
+     - 0.332 V
+     - 9.5 /V
+     - 33.6
+     - 1.59%
+   * - 25 uA
+     - 0.429 V
+     - 5.3 /V
+     - 26.4
+     - 1.25%
+
+The present density sits at the peak of the product. The 10% that 1.0 mA
+needs (2.08% down to under 1.9%) asks for 12.5 uA a fin or more, which
+raises the tails' Vgs by 59 mV at ff and 93 mV at ss (device tables), where
+5.8 and 5.9 moved from 25 to 6.25 uA a fin to keep the tails saturated under
+the 0.665 V supply. The other way, 1.56 uA a fin, gains 10% with four times
+the tail fins behind every unit of the output stage. Neither was run. The
+first takes back the saturated tails that the swing search and the output
+resistance rest on (5.8, 5.9), and the second adds to the common source that
+sets the TX node (9.3, 9.6). The replica stays at 1.2 mA, 0.2 mA above the
+plan, about 0.009 pJ/bit.
+
+
 6. CMOS tree and kit cells
 ==========================
 
@@ -1294,6 +1400,49 @@ waveforms). The rest of the ss gap is a slow wander of about 5 mV with the
 data runs and isolated bits 5 to 7 mV lower in the lane, which the linear
 model does not hold. An isolated bit of the deck's own tap current carries
 99.7% of a UI of step current at ss, so the pre-driver is not the cause.
+
+9.6 TX node against the pad's own capacitance
+---------------------------------------------
+
+The plan's 180 fF at ss cannot be met behind the specified pad. The pad is
+150 fF with the capacitors' 20% spread, 180 fF at ss (cscale 1.2), and its
+10 fF of wire adds 12 fF there, so the node holds 192 fF at ss before any
+device, 160 fF at tt and 128 fF at ff. The stage adds the rest. The table
+splits the node as the blocks bench reads it (``model_c_tx_ff``, Im(Y)/w at
+8 GHz of the biased stage, schematic, run folders ``build/runs/wire2/blocks_*``).
+
+.. list-table:: TX node, pad and stage (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - TX node
+     - Pad and its wire
+     - Stage
+   * - tt_0v700_25c
+     - 209.6 fF
+     - 160 fF
+     - 49.6 fF
+   * - ss_0v665_100c
+     - 235.6 fF
+     - 192 fF
+     - 43.6 fF
+   * - ff_0v735_0c
+     - 186.4 fF
+     - 128 fF
+     - 58.4 fF
+
+At ss the stage would need a negative capacitance. Even at tt, 180 fF would
+leave the stage 20 fF for the drains of 1012 pair fins a side, the
+termination's pmos fins and the common source that the conducting pair
+reflects (9.3), which together give more than twice that. The limit comes
+from the plan's short-channel bound (about 44 units, a node of at most
+180 fF and a 12 ps edge at ss). The short-channel eye row is met with the
+measured node (213.6 mV at ss on this run), because training lets the main
+tap reach 43 units (9.2). With 32 main units, 9.2's second attempt showed
+that a 150 fF node raises the trained eye only to 180.0 mV at tt and
+174.2 mV at ss. The item stays open, since the pad alone exceeds the figure
+at its slow corner.
+
 
 10. Blocks and lane benches
 ===========================
@@ -1875,6 +2024,335 @@ changes again. Every other row of the blocks bench and of the lane at ss
 stayed within its limit, and rout, review_s2_branches and
 review_r6_swing_lsb at ff and 100 C read the same figures as at wire 1. The
 lane at tt and ff has no wire-1 figures of this commit to compare with.
+
+11.6 Main pre-driver edge with doubled wire loads
+-------------------------------------------------
+
+The main tap's edge at ss read 12.24 ps in the lane at wire 2 against 12 ps,
+and 11.39 ps at wire 1 (11.3). The review bench's mux deck
+(``clock_runs.mux_figures``, the main pre-driver behind real latches and
+into the output stage) follows the lane about 0.8 ps lower, with 10.62 ps at
+wire 1 and 11.44 ps at wire 2. Doubling the 3 fF of wire on mainp and mainn
+(to 7.2 fF at ss) adds the 0.8 ps, but the pre-driver's load resistor does
+not set the edge. The mux in front of it has an edge of 15.5 ps at ss
+(16.1 ps at wire 2) into the 200-fin pair, and the pre-driver mostly
+sharpens that edge, so raising the pre-driver's current alone, with its load
+scaled to hold the swing, gained only 0.2 to 0.35 ps.
+
+The table lists the attempts. Each is the mux deck at ss and wire 2, run by
+a script outside the benches that calls ``clock_runs.mux_figures`` with the
+cells and deck edited as named (``--at wire=2`` as signoff sets it, run
+folders under ``build/runs/wire2/mux``). The pmos rows change the
+cross-coupled pair of every mux, so all three taps move together.
+
+.. list-table:: Attempts on the main edge, ss at wire 2 (schematic, mux deck)
+   :header-rows: 1
+
+   * - Change
+     - Main edge
+     - Tap skew
+     - Off share
+     - Run folder
+   * - None
+     - 11.44 ps
+     - 0.55 ps
+     - 0.34%
+     - ``base_ss_w2``
+   * - Main pre-driver at 3.0 mA
+     - 11.23 ps
+     - 0.74 ps
+     - 0.35%
+     - ``ipd30_ss_w2``
+   * - Main pre-driver at 3.2 mA
+     - 11.10 ps
+     - 0.92 ps
+     - 0.35%
+     - ``ipd32_ss_w2``
+   * - Main mux at 1.3 mA, its devices and loads scaled
+     - 11.14 ps
+     - 1.35 ps
+     - 0.43%
+     - ``mux13_ss_w2``
+   * - Cross-coupled pmos of 32 fins
+     - 12.09 ps
+     - 0.59 ps
+     - 0.42%
+     - ``xc32_ss_w2``
+   * - Cross-coupled pmos of 56 fins
+     - 11.29 ps
+     - 0.53 ps
+     - 0.32%
+     - ``xc56_ss_w2``
+   * - Cross-coupled pmos of 64 fins
+     - 11.19 ps
+     - 0.51 ps
+     - 0.30%
+     - ``xc64_ss_w2``
+   * - Main pre-driver at 3.2 mA, pmos of 56 fins
+     - 10.89 ps
+     - 0.88 ps
+     - 0.33%
+     - ``c56_32_ss_w2``
+   * - Main pre-driver at 3.2 mA, pmos of 64 fins
+     - 10.80 ps
+     - 0.85 ps
+     - 0.31%
+     - ``c64_32_ss_w2``
+
+The larger main mux loads its latches with 24 more data-pair fins and cut the
+latch-to-mux setup in the deck from 24.2 to 23.1 ps, the margin that 11.5
+names, so it was not kept. The cross-coupled pair speeds the mux's final
+swing, and at 56 fins it also lowers the off share, but it adds hysteresis.
+A DC sweep of one mux at ff, input a selected and the differential input
+swept both ways, shows a band of +/-8 mV at 48 fins, +/-14 mV at 56 and
++/-18 mV at 64, against a latch swing of 0.44 V a side
+(``build/runs/wire2/hyst``). The cell's note that 48 fins left no hysteresis
+at ff held for the mux deck's transient only.
+
+The main pre-driver now runs at 3.2 mA into 160 ohm (tail 160 fins) and the
+cross-coupled pmos of every mux is 56 fins. The post and pre trims are
+unchanged. The mux and clock-chain decks carry the same settings. The
+table gives the mux deck at wire 1 after the change (``new_*_w1``), with the
+edge before it from 10.9 at tt and ff and from ``base_ss_w1`` at ss.
+
+.. list-table:: Main pre-driver after the change, wire 1 (schematic, mux deck)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Main edge, before
+     - 8.3 ps
+     - 10.62 ps
+     - 7.2 ps
+   * - Main edge, after
+     - 7.71 ps
+     - 10.18 ps
+     - 6.49 ps
+   * - Tap skew
+     - 0.04 ps
+     - 0.16 ps
+     - 0.32 ps
+   * - Off share
+     - 0.09%
+     - 0.37%
+     - 0.16%
+   * - Pre-driver swing
+     - 455 mV
+     - 409 mV
+     - 485 mV
+   * - Main tap current (before)
+     - 3.87 mA (3.56)
+     - 2.94 mA (2.71)
+     - 5.17 mA
+   * - Latch-to-mux setup, hold
+     - 34.8, 27.4 ps
+     - 27.6, 34.5 ps
+     - 40.6, 21.7 ps
+
+The lane at ss and wire 2 (``signoff sim signoff/zardo.toml lane --corner
+ss_0v665_100c --at wire=2``, run folder ``build/runs/wire2/lane_ss_w2``)
+reads a main edge of 11.53 ps against 12.24 ps before, with a tap skew of
+1.23 ps (limit 2 ps), a latch-to-mux setup of 17.64 ps (17.6 ps before) and
+a long-channel eye of 81.9 mV (80.9 mV before), and every row of the lane is
+met there. The blocks and review benches were run at the three corners at
+wire 1 with this change and that of 11.7 together (``signoff sim
+signoff/zardo.toml BENCH --corner CORNER``, run folders
+``build/runs/wire2/blocks_*`` and ``review_*``). Every row is met but
+``review_s2_branches``, which reads 0.346, 0.171 and 0.370 kohm as before.
+The table lists the rows and figures that the pre-driver change moves.
+
+.. list-table:: Rows after the change, wire 1 (schematic)
+   :header-rows: 1
+
+   * - Row or figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - review_l4_mux_off (at most 1%)
+     - 0.090%
+     - 0.374%
+     - 0.156%
+   * - review_r2_duty_swing0 and swing127
+     - 50.97%
+     - 51.25%
+     - 50.67%
+   * - Lowest divider tail
+     - 155.7 mV
+     - 151.8 mV
+     - 162.4 mV
+   * - Model edge
+     - 4.26 ps
+     - 5.48 ps
+     - 4.29 ps
+   * - short_eye_model (at least 200 mV)
+     - 227.4 mV
+     - 213.6 mV
+     - 230.9 mV
+
+The lane at tt and wire 1 (``lane_tt``) sent 254 PRBS7 bits with no error and
+meets every row but the energy stretch. It reads 1.42 pJ/bit (1.413 before,
+against 2 pJ/bit and the 1.3 pJ/bit stretch), a long-channel eye of 87.5 mV
+(87.9 mV before), a main edge of 8.03 ps, a tap skew of 0.63 ps, a
+latch-to-mux setup and hold of 33.2 and 27.3 ps and a tree-to-latch setup and
+hold of 89.7 and 31.4 ps. The lane was not run at ss or ff at wire 1. The
+main edge at ss and wire 2 is met, so ``wire2_main_edge`` is off the pending
+list.
+
+11.7 Trim range with doubled wire loads
+---------------------------------------
+
+The comparator's full-scale trim read 31.5 to 34.7 mV at wire 2 against
+45 mV (53 to 59 mV at wire 1), through the floating plates and stack nodes
+of the cells that do not load their drain (11.4). The wire-2 range and the
+wire-1 largest step (at most 3 mV) pull the unit capacitor in opposite
+directions, so what counts is their ratio. Before the change the wire-2 range
+at ff over the wire-1 step at tt was 31.5 / 2.475 = 12.7, against the 15 that
+both rows need.
+
+The table lists the attempts. Each row is the bench's trim-step search
+(``trim_steps`` and ``trim_figures`` of ``benches/comparator.py``) on the
+sample with no mismatch, run by a script outside the benches with the cell
+edited as named, at tt unless a corner is named (run folders under
+``build/runs/wire2/comparator``). The range is the smaller full-scale shift
+and the step the largest, as the rows read them.
+
+.. list-table:: Attempts on the trim range (schematic, sample with no mismatch)
+   :header-rows: 1
+
+   * - Cell
+     - Wire 1, step and range
+     - Wire 2, step and range
+     - Run folders
+   * - Two-device stacks, 540 aF (before, 11.4)
+     - 2.475 and 59.23 mV
+     - 1.275 and 34.69 mV
+     - 11.4
+   * - Attempt 1, one switch a cell, 540 aF
+     - 5.75 mV and beyond 80 mV
+     - not run
+     - ``cv1_540_tt_w1``
+   * - Attempt 1, one switch a cell, 250 aF
+     - 2.775 and 64.47 mV
+     - 1.475 and 39.15 mV
+     - ``cv1_250_tt_w*``
+   * - Attempt 2, switch on the drain side, 250 aF
+     - 4.25 mV and beyond 80 mV
+     - 5.05 mV and beyond 80 mV
+     - ``cv2_250_tt_w*``
+   * - Attempt 2, switch on the drain side, 60 aF
+     - 4.35 mV
+     - not run
+     - ``cv2_60_tt_w1``
+   * - Attempt 3, as 1 with a 4 fF base load, 350 aF
+     - 2.225 and 55.38 mV
+     - 1.425 and 38.03 mV
+     - ``cv1b_350_tt_w*``
+   * - Attempt 3, as 1 with an 8 fF base load, 450 aF
+     - 2.175 and 53.70 mV
+     - 1.475 and 39.47 mV (37.53 mV at ff)
+     - ``cv1b8_450_*``
+   * - Attempt 3, as 1 with an 8 fF base load, 560 aF
+     - 2.775 and 65.95 mV
+     - 48.09 mV at ff
+     - ``cv1b8_560_*``
+
+1. One switch a cell. Each cell's plate goes to vdd through a single PMOS of
+   a fin a unit, gated by a NAND of its magnitude bit and its side's select
+   (trim5 or its inverse), so no cell has a stack node. The shift per unit
+   more than doubled, because the unused side no longer hangs the stack
+   node's wire and junctions on its plates. With the unit cut to 250 aF to
+   bring the step back under 3 mV, the wire-2 range over the wire-1 step is
+   14.1, against 14.0 before at tt. A smaller unit makes the plate's wire a
+   larger share of the disabled cell's load, so the gain went into the unit
+   and not into the wire ratio.
+2. Switch on the drain side. Each cell hangs from its drain through its
+   switch, with the capacitor to vdd, so a disabled cell shows only its
+   switch's junction. The switch and reset junctions and the wire of the
+   node between switch and capacitor then load the drain in every enabled
+   cell, and at a fin a unit they alone give a first step above 4 mV at
+   wire 1, rising with the wire. The unit cannot take the step under 3 mV.
+3. One switch a cell with a fixed base load on both drains. The base
+   capacitor dilutes the change in drain load from code 0 to full scale, so
+   the trim is straighter (range over step 24.7 against 23.2 without it),
+   and the plates' wire is a smaller share of the whole drain load (the
+   wire-2 range is 0.73 of the wire-1 range, against 0.61). 8 fF and a
+   560 aF unit give 48.1 mV at ff and wire 2 with a step of 2.78 mV at tt
+   and wire 1.
+
+The cell now has attempt 3 with the 540 aF unit kept, 8 fF on dp and dn and
+one switch a cell, with ten NAND2 gates of one lvt fin a device decoding the
+switches. The nodesets of the comparator bench set the new gate nodes for
+each code. The planted fault ``comparator_trim_side`` was redrawn on the new
+cell (the same two capacitors moved).
+
+The comparator bench was run at the three corners at wire 1 (``signoff sim
+signoff/zardo.toml comparator --corner CORNER``, run folders
+``build/runs/wire2/cmp_*``), and the trim-step search at wire 2 with the
+script of the attempts (``final_cmp_*_w2``). The table gives both beside the
+figures of 7.6.
+
+.. list-table:: Comparator with one switch a cell and the base load (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Largest step, wire 1 (at most 3 mV)
+     - 2.675 mV (2.475)
+     - 2.625 mV (2.375)
+     - 2.525 mV (2.275)
+   * - Full-scale trim, wire 1 (at least 45 mV)
+     - 63.83 mV (59.2)
+     - 63.00 mV (57.9)
+     - 61.53 mV (53.4)
+   * - Residual offset after trim (at most 8 mV)
+     - 2.425 mV
+     - 2.425 mV (2.13)
+     - 2.525 mV
+   * - Largest offset before trim
+     - 25.86 mV
+     - 27.58 mV (23.0)
+     - 25.23 mV
+   * - Full-scale trim, wire 2
+     - 48.09 mV (34.69)
+     - 47.52 mV (33.22)
+     - 46.22 mV (31.51)
+   * - Largest step, wire 2
+     - 1.875 mV (1.275)
+     - 1.875 mV
+     - 1.775 mV
+
+The residual after trim stays within one step, so it grew with the step.
+With the base load the largest offset before trim rose to 27.58 mV at ss,
+on the same draws for the clock, latch and pair devices, well inside the
+range. The calibration's comparator points in the blocks and review runs
+read a mean step near 2.0 mV at ss (``fit_trim_lsb_mv``), inside the +31
+bracket of 16 to 80 mV.
+
+Near a flip point at ss about one decision in ten stalled with "Timestep too
+small" on ck at every maximum step the bench tries. A sweep of 41 inputs
+across the -31 flip point of the sample with no mismatch gave 4 stalls with
+the base load and 2 with the cell before the change
+(``build/runs/wire2/timestep``), and the first comparator run at ss and the
+first run of the planted fault stopped on it. A relative tolerance of 1e-4
+removed every stall of the sweep and of the stopped runs, at twice the run
+time, but failed the operating point of a calibration point at 0 C and
+0.632 V that passed at the default with a 70 ps step. A stalled run is now
+run again at eight maximum steps and then at the first four with reltol
+1e-4, and a failed operating point that reports the stall is run again too
+(``run_control``). A 1 fF load on ckb, the remedy that 7.9 names, cleared
+one stopped run but not another and was not kept.
+
+The planted fault ``comparator_trim_side``, redrawn on the new cell, reads a
+residual offset of 31.24 mV at ss against 8 mV, where section 12 gives
+27.7 mV on the cell before, so the comparator_offset row still catches it
+(``fault_cmp_ss``). The
+full-scale trim at wire 2 is met at every corner, so
+``wire2_comparator_trim_range`` is off the pending list.
+
 
 12. Planted faults
 ==================

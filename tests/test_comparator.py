@@ -118,7 +118,9 @@ xcmp.op = 7.0000000000e-01
 xcmp.on = 7.0000000000e-01
 xcmp.tb3 = 6.9999900000e-01
 xcmp.cp3 = 6.6000000000e-01
-xcmp.mn0 = 6.5000000000e-01
+xcmp.gp3 = 7.0000000000e-01
+xcmp.gn3 = 7.0000000000e-01
+xcmp.kn3 = 3.0000000000e-01
 n.xcmp.nip#di = 4.8000000000e-01
 """
 
@@ -146,10 +148,14 @@ def test_nodeset_sets_trim_nodes_for_code():
     assert float(values["v(trim3)"]) == pytest.approx(0.7)
     assert float(values["v(xcmp.tb3)"]) == 0
     assert float(values["v(xcmp.cp3)"]) == pytest.approx(0.7)
-    assert float(values["v(xcmp.mn0)"]) == pytest.approx(0.7)
+    assert float(values["v(xcmp.gp3)"]) == 0 and float(values["v(xcmp.gn3)"]) == pytest.approx(0.7)
+    assert float(values["v(xcmp.kn3)"]) == 0
     assert float(values["v(xcmp.dp)"]) == pytest.approx(0.699985)
     code0 = dict(word.split("=") for word in comparator.nodeset(nodes, 0, 0.7).split()[1:])
     assert float(code0["v(trim3)"]) == 0 and float(code0["v(xcmp.tb3)"]) == pytest.approx(0.7)
+    assert float(code0["v(xcmp.gp3)"]) == pytest.approx(0.7)
+    negative = dict(word.split("=") for word in comparator.nodeset(nodes, 0b101000, 0.7).split()[1:])
+    assert float(negative["v(xcmp.gn3)"]) == 0 and float(negative["v(xcmp.gp3)"]) == pytest.approx(0.7)
 
 
 # ------------------------------------------------------------------------------

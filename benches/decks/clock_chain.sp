@@ -105,7 +105,7 @@ xle     dhi dlo ck8lp ck8ln le1 le2 vbncore vdd 0 zardo_latch_cml
 xlf     dhi dlo ck8ln ck8lp lf1 lf2 vbncore vdd 0 zardo_latch_cml
 xlg     dhi dlo ck8lp ck8ln lg1 lg2 vbncore vdd 0 zardo_latch_cml
 xmpre   dhi dlo dlo dhi ck8p ck8n mp1 mp2 vbncore vdd 0 zardo_mux_cml ipd=1.0m trim=1.3f
-xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vbncore vdd 0 zardo_mux_cml ipd=2.8m
+xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vbncore vdd 0 zardo_mux_cml ipd=3.2m
 xmpost  dhi dlo dlo dhi ck8p ck8n mq1 mq2 vbncore vdd 0 zardo_mux_cml ipd=1.5m trim=2.3f
 
 * ------------------------------------------------------------------------------

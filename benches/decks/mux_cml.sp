@@ -95,7 +95,7 @@ Cwrbn  rbn 0 {1f*wire*cscale}
 * ------------------------------------------------------------------------------
 * Muxes and pre-drivers, as in the lane
 * ------------------------------------------------------------------------------
-xmmain map man mbp mbn ck8p ck8n mainp mainn vbncore vddmain 0 zardo_mux_cml ipd=2.8m
+xmmain map man mbp mbn ck8p ck8n mainp mainn vbncore vddmain 0 zardo_mux_cml ipd=3.2m
 xmpost sap san sbp sbn ck8p ck8n postp postn vbncore vddpost 0 zardo_mux_cml ipd=1.5m trim=2.3f
 xmpre  rap ran rbp rbn ck8p ck8n prep  pren  vbncore vddpre  0 zardo_mux_cml ipd=1.0m trim=1.3f
 Cwmp   mainp 0 {3f*wire*cscale}
