@@ -12,7 +12,7 @@ WIRE_BASE   ?= build/signoff/zardo
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all venv build tables channels lane blocks review check test pending signoff plots clean training model-speed bathtub \
-        wire-study wire-report datasheet
+        wire-study wire-report datasheet flow layout-png
 
 all: build
 
@@ -90,6 +90,19 @@ datasheet: RUN ?= build/signoff/zardo
 datasheet: venv
 	@test -n "$(LABEL)" || { echo 'make datasheet needs LABEL, e.g. LABEL="CI run of 1234567"' >&2; exit 2; }
 	$(PYTHON) benches/datasheet_rows.py --run $(RUN) --label "$(LABEL)" --out doc/datasheet_rows.rst
+
+# ------------------------------------------------------------------------------
+# Logic layout: stock OpenROAD flow, then a picture of a finished run
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+flow: venv
+	$(PYTHON) flow/flow.py --out build/runs/flow
+
+layout-png: RUN ?= build/runs/flow
+layout-png:
+	$(PYTHON_EXE) flow/layout_png.py --run $(RUN) --png doc/plots/logic_layout.png
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -2357,7 +2357,7 @@ full-scale trim at wire 2 is met at every corner, so
 12. Planted faults
 ==================
 
-Four slips are kept as patches in ``tests/faults/``, and signoff's
+Five slips are kept as patches in ``tests/faults/``, and signoff's
 ``[[fault]]`` entries apply each to a copy of the project and rerun the row
 that must catch it. The first three were checked on commit 8783aa6 with
 ``signoff sim`` at the row's corners, one thread a run (schematic, model and
@@ -2389,6 +2389,10 @@ logic as the rows are). The table lists them with those figures.
      - both bit-3 trim capacitors tied to the opposite drains
      - comparator_offset, comparator, ss (release only, 12.2)
      - 27.7 mV (2.1 mV)
+   * - ``flow_early_derate.patch``
+     - the logic's flow derated on the late side only
+     - flow_derate, flow (release only, 13.5)
+     - 0% (5%)
 
 12.1 Slips that stopped a bench instead of failing a row
 --------------------------------------------------------
@@ -2519,3 +2523,142 @@ step's waveform files are now written with 10 digits, and the ff run was
 repeated with them. The whole lane bench, calibration included,
 takes about 10 minutes of one core at tt rather than 18 (runs in
 ``build/runs/lane_base_tt`` and ``build/runs/lane_new_*``).
+
+
+13. Logic layout flow
+=====================
+
+The logic is laid out by the stock OpenROAD-flow-scripts flow on the asap7
+platform (``flow/flow.py``, bench ``flow``). Synthesis maps to the slow
+Liberty, and placement, clock tree and routing repair timing at the slow and
+the fast Liberty corners together, with 20 ps of setup and hold margin. After
+the flow, OpenSTA times the routed netlist with its extracted parasitics, one
+corner loaded at a time, and the bench reads its figures from those reports,
+the routed SDC and the router's metrics. ck2g is constrained at 500 ps, with
+ckword (divided by 4) and ckcal (divided by 16) generated from it. Ports take
+20% of their clock's period, cmpout 3 ns of ckcal's, and a 5% derate is set on
+both the early and the late side.
+
+The table gives the bench's figures from ``signoff sim signoff/zardo.toml flow
+--corner tt_0v700_25c`` on this configuration. The logic synthesises to 1875
+cells (259 registers), which fill 62% of the core of a 23.4 um square die.
+
+.. list-table:: Routed logic at the flow's slow and fast corners
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Fastest clock period
+     - 0.500 ns
+     - at most 0.5 ns
+   * - Derate
+     - 5%
+     - at least 5%
+   * - Setup slack, slow and fast
+     - 40.2 and 285.0 ps
+     - at least 0
+   * - Hold slack, slow and fast
+     - 57.4 and 26.3 ps
+     - at least 0
+   * - Router violations
+     - 0
+     - 0
+
+The worst setup path at the slow corner runs from the ckword source through a
+half adder of the divider and the serializer's load decode into ``d[7]``.
+ckword is also data to the divider, so the clock reaches the load decode and
+the tree builder puts clock buffers on it.
+
+The flow's own repair, with both corners loaded in one session, reports about
+-135 ps of removal slack on ``rstcal_pipe`` (reset from ``rst2g_n``) and
+leaves it. Timed one corner at a time, the same check reads +65.0 ps at slow
+and +30.9 ps at fast, so the bench takes its figures from the single-corner
+runs only.
+
+13.1 Generated clocks moved onto cloned inverters
+-------------------------------------------------
+
+The asap7 registers have only an inverted output, so ckword and ckcal leave
+the divider through an inverter each, and the generated clocks were placed on
+those inverters. The flow's ``repair_clock_inverters`` cloned them next to
+their loads before the tree was built, and the written SDC then named clone
+instances as the clocks' sources. The repair saw -511 ps of setup slack and
+stopped. The inverters are now kept (``set_dont_touch`` in
+``flow/clock_sources.tcl``, run after the floorplan).
+
+13.2 A port buffer stopped the ckword tree
+------------------------------------------
+
+The placement step buffered every port, and the tree builder then skipped the
+ckword net because it already had a clock buffer, the one on the output port
+(CTS-0105). ckword's 41 registers were driven by a single inverter and the
+repair could not close setup. Only the inputs are buffered now
+(``BUFFER_PORTS_ARGS = -inputs``).
+
+13.3 Comparator capture register without a clock
+------------------------------------------------
+
+Synthesis clocks the negative-edge register that takes cmpout straight from
+the ckcal divider register's inverted output, ahead of the ckcal inverter, so
+OpenSTA found it unclocked and left cmpout untimed. A generated clock on that
+output, or on the register's clock pin, crashed the tree builder (signal 11).
+The floorplan hook now gives the register a buffer of its own and places the
+generated clock ckcal_n, ckcal inverted, on the buffer. The bench fails when
+check_setup reports an unclocked register.
+
+13.4 Run time
+-------------
+
+The flow was meant to take at most 6 minutes of one core. It takes 12 to 16
+CPU minutes, depending on the other runs on the machine, 7.5 to 10 of them in
+detailed routing. The router's first pass leaves about 400 end-of-line and
+spacing violations on M2 and M3, and clearing them takes three passes more.
+Global routing is not congested (M2 at 28%, M3 at 23%). The attempts are listed
+below, each a whole flow with one thread, the first before the fix of 13.3.
+Padding placed cells one site apart cut pin access from about 60 to 20
+seconds, but the later routing passes took longer.
+
+.. list-table:: Floorplan attempts and detailed routing time
+   :header-rows: 1
+
+   * - Utilisation, density, padding
+     - Detailed routing
+     - Whole flow (CPU)
+   * - 40%, 0.60, none
+     - 9.7 min, 4 passes
+     - 13.8 min
+   * - 30%, 0.45, none, no repair after global routing
+     - stopped by hand in the second pass
+     - not finished
+   * - 40%, 0.60, one site
+     - stopped by hand in the second pass, which took over 4 minutes
+     - not finished
+   * - 35%, 0.60, one site, no adder cells
+     - stopped by hand in the second pass
+     - not finished
+   * - 45%, 0.65, one site
+     - 15.2 min, 7 passes
+     - 18.2 min
+   * - 65%, 0.75, none
+     - 8.4 min, 4 passes
+     - 13.2 min
+   * - 55%, 0.65, none (kept)
+     - 7.5 min, 4 passes
+     - 12.0 min
+
+13.5 Layout fault
+-----------------
+
+The first slip tried was the fast corner left out of the flow (no
+``CORNERS``), so that only the slow corner is repaired. It was not caught:
+hold repair at the slow corner with its 20 ps margin left 16.7 ps of hold
+slack at the fast corner (``flow/flow.py --out`` on a patched copy, 848 s
+wall). The planted fault is now a derate set on the late side only
+(``tests/faults/flow_early_derate.patch``), which times and repairs hold with
+no early derate. The routed SDC then carries ``set_timing_derate -late 1.05``
+alone and the bench reads a derate of 0% against at least 5% (row
+flow_derate). The other figures stay met: setup slack 41.9 and 285.4 ps, hold
+slack 64.0 and 29.5 ps at slow and fast, no router violations. The patched
+flow took 923 s wall and 917 s CPU beside other runs, so the fault runs only
+with ``--release``.
