@@ -1218,6 +1218,104 @@ At ss (0.632, 0.665 and 0.698 V) it is 1.896, 1.996 and 2.097 mV at 0 C,
 and at tt's own point (25 C, 0.700 V) 1.916 mV (``build/runs/comparator2/
 points_tt.txt`` and ``points_ss.txt``).
 
+7.12 Trim-path copy against the real replica
+--------------------------------------------
+
+The comparator bench takes its inputs from a copy of the replica's trim path
+(the divider, its 100 fF and the trim select gates) rather than from
+zardo_replica and zardo_bias. To check the copy, ``benches/comparator_replica.py``
+runs the bench's searches and mismatch draws on a deck in which zardo_replica
+in trim mode (seltrim high, selterm and selcur low) drives the comparator.
+Its vbndrv comes from zardo_bias at the blocks bench's codes (term 59 and
+swing 104 at ss, term 27 and swing 64 at tt). RCAL (450 ohm) returns zq to
+vss and VREF feeds vref through 1 kohm, as in the lane, with the slice's wire
+loads on these nets. Clock, load and comparator are those of the bench.
+
+The first eight seeds at ss compare as follows, offsets in mV:
+
+=====  ===========  ===========  ===========  ===========  ================  ================
+Seed   Raw, copy    Raw, real    Code, copy   Code, real   Residual, copy    Residual, real
+=====  ===========  ===========  ===========  ===========  ================  ================
+1001   -1.48        -1.64        32           32           -1.425            -1.525
+1002   -13.05       -13.20       37           37           -1.175            -1.275
+1003   -0.55        -0.70        32           32           -0.475            -0.575
+1004   -8.67        -8.67        35           35           -1.675            -1.775
+1005   +15.55       +15.39       6            6            +1.375            +1.275
+1006   -7.58        -7.58        35           35           -0.775            -0.875
+1007   +16.33       +16.17       7            6            +0.025            +2.175
+1008   -4.45        -4.45        33           33           -1.975            -2.075
+=====  ===========  ===========  ===========  ===========  ================  ================
+
+With selterm and selcur low, cmpp still sits on two off select gates into
+zq, which RCAL holds at 3.7 mV. At 100 C their leakage puts cmpp 0.116 mV
+below cmpn at the operating point, where the copy has both on vmid. A seed
+that keeps its code therefore reads a raw offset up to 0.16 mV lower (one
+step of the raw search) and a residual 0.10 mV lower. The sample with no
+mismatch reads -0.125 mV at code 0 against -0.025 mV, with the same LSB
+(2.375 mV) and range (57.9 mV). Seed 1007 sits 0.025 mV from a code
+boundary on the copy, so the shift turns the search's last bit and the real
+replica ends one code lower, with a residual one LSB larger.
+
+Two more runs at ss separate the leakage from the kickback. With RCAL
+returned to 0.460 V, close to vmid, instead of vss (``--zq-return
+0.460229``), the real replica found the copy's code on all eight seeds and
+read its raw offsets and residuals within one step of either search (0.15
+and 0.05 mV), and the sample with no mismatch read -0.025 mV at code 0, as
+on the copy. The copy with the term and current select gates added, held
+off, zq on RCAL and vref through 1 kohm (a variant of the bench's deck),
+found the real replica's code on
+all eight seeds and read its raw offsets within 0.15 mV and its residuals
+within 0.05 mV. The copy reproduces the kickback onto vmid, and the
+difference comes from the leakage of the gates it leaves out.
+
+At tt (25 C) cmpp sits 16 uV below cmpn. The codes agree on all eight
+seeds, the residuals within 0.05 mV and the raw offsets within 0.16 mV.
+
+All 32 seeds were run at ss on both decks. Two end one code apart, seed 1007
+(7 on the copy, 6 on the replica) and seed 1018 (38 and 39). The other 30
+read residuals 0.10 to 0.15 mV lower on the replica. The worst residual is
+2.125 mV on the copy (seed 1018) and 2.175 mV on the replica (seed 1007),
+against the 8 mV limit, and the worst raw offset is 23.05 and 23.20 mV
+(seed 1012). The 32 seeds took 509 s of one core on the replica without the
+trim steps and 250 s on the copy with them, each beside other runs.
+
+The copy does not agree with the real replica within a small fraction of a
+trim LSB on every seed. The largest seed-by-seed difference is 2.15 mV in
+the residual, from the one-code change of seed 1007, and 0.16 mV in the raw
+offset. Where the code is the same, the residuals differ by 0.15 mV at most
+(0.06 LSB). The runs were made with
+
+- ``build/venv/bin/python benches/comparator.py --corner CORNER --seeds 8 --out FOLDER``
+  for the copy (``--seeds`` left out for 32),
+- ``build/venv/bin/python benches/comparator_replica.py --corner CORNER --seeds 8 --out FOLDER``
+  for the real replica (``--steps`` adds the trim steps, ``--zq-return`` moves RCAL's far end),
+
+with run folders under ``build/runs/fixture``. Those of the copy are
+``ss_fixture``, ``tt_fixture`` and ``ss_fixture_32``, those of the real
+replica ``ss_replica_script``, ``tt_replica_script``, ``ss_replica_32``,
+``ss_replica_steps`` and ``ss_replica_zqmid``, and that of the copy with the
+off gates ``ss_offgates``.
+
+7.13 Off select gates in the trim-path copy
+-------------------------------------------
+
+The comparator bench's copy of the trim path (``benches/decks/comparator_mux.sp``)
+now holds the replica's off termination and current select gates on cmpp and
+cmpn, with RCAL on zq and VREF through 1 kohm, as in zardo_replica. The
+comparator is that of 11.7 (one decoded switch a trim cell and the base load).
+The first 8 seeds at ss, run through the copy
+(``benches/comparator.py --corner ss_0v665_100c --seeds 8``, run
+``build/runs/fx_fixture_ss``) and through zardo_replica in trim mode with
+zardo_bias at swing code 104 (``benches/comparator_replica.py --corner
+ss_0v665_100c --seeds 8``, run ``build/runs/fx_replica_ss``), schematic,
+give the same trim code on every seed, raw offsets equal within 0.01 mV and
+residuals within 0.1 mV (two fine search steps). The worst residual of the 8
+is 2.425 mV in both. The real replica's op puts cmpp 0.116 mV below cmpn at
+zq = 3.7 mV. The copy keeps the bench at about its former run time, so it
+stays, and ``benches/comparator_replica.py`` is kept as the design run that
+checks it.
+
+
 8. Logic
 ========
 

@@ -30,6 +30,21 @@ Nntrp   cmpn  0     vmid  vdd  pmos_slvt l=20n nfin=2
 Cwcmpp  cmpp  0     {1f*wire*cscale}
 Cwcmpn  cmpn  0     {1f*wire*cscale}
 
+* Off select gates of the termination and current steps. Their leakage pulls
+* cmpp toward zq at 100 C by about 0.1 mV, which the trim search sees.
+Nptmn   cmpp  0     zq    0    nmos_slvt l=20n nfin=2
+Nptmp   cmpp  vdd   zq    vdd  pmos_slvt l=20n nfin=2
+Nntmn   cmpn  0     vmid  0    nmos_slvt l=20n nfin=2
+Nntmp   cmpn  vdd   vmid  vdd  pmos_slvt l=20n nfin=2
+Npcun   cmpp  0     zq    0    nmos_slvt l=20n nfin=2
+Npcup   cmpp  vdd   zq    vdd  pmos_slvt l=20n nfin=2
+Nncun   cmpn  0     vref  0    nmos_slvt l=20n nfin=2
+Nncup   cmpn  vdd   vref  vdd  pmos_slvt l=20n nfin=2
+Rcal    zq    0     450
+Cpadzq  zq    0     {150f*cscale}
+Vvref   vrefsource 0 0.45
+Rvref   vrefsource vref 1k
+
 * ------------------------------------------------------------------------------
 * Differential input and trim code, set by the bench's control block
 * ------------------------------------------------------------------------------
