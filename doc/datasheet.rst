@@ -633,11 +633,33 @@ given below, with the rows that miss at both loads.
      - the same
      - missed at both
 
-The flow rows have no figure in either run. The trim range shrinks because
-the wire load on the floating trim plates and switch-stack nodes appears in
-series with the trim capacitors, and the offset after trim still holds
-(1.3 mV at ss). No repair of either row has been tried yet (ZARDO design
-notes, sections 11.3 and 11.4).
+The flow rows have no figure in either run. The trim range shrank because
+the wire load on the floating trim plates and switch-stack nodes appeared in
+series with the trim capacitors. Both rows are repaired since, on the design
+of the release run (ZARDO design notes, sections 11.6 and 11.7). Their
+figures after the repair, from single bench runs at wire = 2 (schematic) and
+from the release run at wire = 1, are given below. The whole study was not
+run again on the repaired design.
+
+.. list-table:: The two rows after their repair
+   :header-rows: 1
+   :widths: 26 20 18 18 18
+
+   * - Row
+     - Corner
+     - Limit
+     - Wire 1
+     - Wire 2
+   * - review_r7_main_edge
+     - ss_0v665_100c
+     - at most 12 ps
+     - 10.91 ps
+     - 11.53 ps
+   * - comparator_trim_range
+     - tt, ss, ff
+     - at least 45 mV
+     - 63.8, 63.0, 61.5 mV
+     - 48.1, 47.5, 46.2 mV
 
 8. Error-rate estimate
 ======================
@@ -695,6 +717,12 @@ swing 64), the estimates at the best phase are given below.
      - 226.5 mV
      - -8086
 
+On the long channel the margin scan of the release run of bf627f1
+(``make bathtub``, the driver from each lane's own block run and the long
+preset that the logic found) gives log10 estimates of -971 at tt, -924 at ss
+and -1004 at ff at the best phase, and eye widths of 51.0 to 51.1 ps at an
+estimate of 1e-12.
+
 These estimates lie far below any rate that a measurement could check, and
 they follow from the assumed noise and jitter alone. The bathtub of section 9
 shows the estimate against phase at every corner.
@@ -711,9 +739,8 @@ ngspice ladders.
    Channel loss and pulse response, model and ladders.
 
 The far-end eyes of the transistor lane over the long channel are shown
-below at each corner (``make lane CORNER=...``). The eye at the typical
-corner was written on commit 1f3081f, before the repairs of d00bb8b, and the
-eyes at ss and ff are written by the next lane runs.
+below at each corner. They are drawn by ``make bathtub`` from the lane
+waveforms of the release run of bf627f1, with no simulation of their own.
 
 .. figure:: plots/eye_long_tt_0v700_25c.png
    :width: 70%
@@ -734,7 +761,7 @@ The bathtub (``make bathtub``) holds the model's error-rate estimate against
 the sampling phase at each corner, with the driver from each lane's own block
 run, and marks where the transistor lane's eye closes. Its lower panel holds
 the eye height at each phase, model and lane, on the same bits. It was
-written from the lane folders of the CI run of d00bb8b.
+written from the lane folders of the release run of bf627f1.
 
 .. figure:: plots/bathtub_long.png
    :width: 90%
@@ -754,7 +781,9 @@ gives the presets.
 
    FFE training, long channel (model).
 
-The logic's layout is written by its flow, which is not built yet.
+The routed logic is drawn by ``make layout-png`` (``flow/layout_png.py``,
+with the klayout module) from the final GDS of a ``make flow`` run, whose
+figures equal those of the flow bench in section 6.
 
 .. figure:: plots/logic_layout.png
    :width: 70%

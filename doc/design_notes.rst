@@ -1279,9 +1279,23 @@ against the 8 mV limit, and the worst raw offset is 23.05 and 23.20 mV
 (seed 1012). The 32 seeds took 509 s of one core on the replica without the
 trim steps and 250 s on the copy with them, each beside other runs.
 
+The same comparison on the cell of 11.7 (one decoded switch a trim cell and
+the base load, LSB 2.625 mV) found the same codes on the first eight seeds
+at ss, with residuals 0.05 to 0.10 mV lower on the replica. Of all 32 seeds
+three ended one code apart, 1016 (+0.075 mV at code 4 on the copy, +2.525 mV
+at code 3 on the replica), 1029 (-2.425 mV at code 33, +0.025 mV at code 34)
+and 1032 (+0.075 mV at code 4, +2.475 mV at code 3), and the other 29 read
+residuals 0.05 to 0.15 mV lower on the replica. The worst residual was
+2.425 mV on the copy and 2.525 mV on the replica, and the largest
+seed-by-seed difference 2.45 mV. The 32 seeds took 1134 s of one core on the
+replica without the trim steps and 561 s on the copy with them (run folders
+``ss_fixture``, ``ss_fixture_32``, ``ss_replica`` and ``ss_replica_32`` in a
+checkout of c15f5db).
+
 The copy does not agree with the real replica within a small fraction of a
 trim LSB on every seed. The largest seed-by-seed difference is 2.15 mV in
-the residual, from the one-code change of seed 1007, and 0.16 mV in the raw
+the residual on the earlier cell (seed 1007) and 2.45 mV on the cell of 11.7
+(seeds 1016 and 1029), each from a one-code change, and 0.16 mV in the raw
 offset. Where the code is the same, the residuals differ by 0.15 mV at most
 (0.06 LSB). The runs were made with
 

@@ -23,7 +23,7 @@ A CML driver's swing and termination drift with process, supply and temperature.
       -> zardo_comparator (StrongARM, 6-bit offset trim, 125 MHz) -> calibration logic (rtl/)
 ```
 
-The lane is hand-written ngspice subcircuits in `circuits/`, one block a file, with the top in `circuits/zardo_tx.sp`. The channels in `channels/` are RLGC ladders generated from the link model's line values (`model/zardo/channel.py`) by `model/zardo_sim/ladder.py`. Every device is sized from the device tables in `tables/`, swept from the kit's models by `tables/sweep_devices.py`. The logic is synthesisable SystemVerilog in `rtl/`, and its cocotb bench is in `tb/`.
+The lane is hand-written ngspice subcircuits in `circuits/`, one block a file, with the top in `circuits/zardo_tx.sp`. The channels in `channels/` are RLGC ladders generated from the link model's line values (`model/zardo/channel.py`) by `model/zardo_sim/ladder.py`. Every device is sized from the device tables in `tables/`, swept from the kit's models by `tables/sweep_devices.py`. The logic is synthesisable SystemVerilog in `rtl/`, and its cocotb bench is in `tb/`. The logic is the one part that is drawn: `flow/flow.py` takes it through the stock OpenROAD flow on ASAP7 and times the routed result at the slow and the fast corner.
 
 The link model (`model/zardo/link.py`) is linear: each side is a current source at its pad with the measured termination and TX node capacitance, the taps' currents have Gaussian edges with the measured 20-80% time, and the channels' transimpedance comes from the same RLGC values as the ladders. A bit-by-bit loop (numba) adds the pulse responses on a UI/40 grid. Its calibration plant (`model/zardo/plant.py`) holds the replica, RCAL, VREF and the comparator, fitted (`model/zardo/fit.py`) to transistor sweeps of the replica and the comparator at 0, 50 and 100 °C and VDD ±5% at the corner's process. The loop runs 3.9·10^5 bits a second on the short channel and 1.2·10^5 on the long one on one core (`make model-speed`, 10^6 PRBS7 bits after the compile).
 
@@ -31,40 +31,46 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row at every corner with its margin, the wire-load study, the model's error-rate estimate and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit d00bb8b (41.5 minutes on 8 cores, shared with the wire-load study for its first 11 minutes, and 125.8 CPU minutes), run by `signoff run signoff/zardo.toml`. "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, and "logic" figures come from the RTL under cocotb and Icarus. No block is drawn, so no figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`) and `logic` (`benches/logic.py`). In the run of d00bb8b the review's decks were still part of `blocks`, and they now form the `review` bench, with the same decks and codes. Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `signoff run signoff/zardo.toml --release` on a clean clone of commit bf627f1 with `shared/` beside it (32.5 minutes on 8 cores and 143.5 CPU minutes, the five faults included). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over the long channel | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared | at least 254 | 254 | 254 | 254 | schematic | lane |
-| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *88.5 mV* | 81.7 mV | *82.7 mV* | schematic | lane |
-| Model's long eye against the transistors' | at most 20% | 0.5% | 9.0% | 9.9% | model and schematic | lane |
-| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.405 pJ/bit | *1.139 pJ/bit* | *1.776 pJ/bit* | schematic | lane |
-| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 226.5 mV | 214.0 mV | 230.0 mV | model | blocks |
-| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 48.4 to 52.4 ohm | 47.2 to 52.6 ohm | 48.4 to 52.1 ohm | schematic | blocks |
-| Swing after calibration, taps at zero | 360 to 440 mVppd | 402.4 | 401.1 | 403.3 | schematic | blocks |
+| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *88.3 mV* | 80.2 mV | *82.5 mV* | schematic | lane |
+| Model's long eye against the transistors' | at most 20% | 1.0% | 11.4% | 10.0% | model and schematic | lane |
+| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.420 pJ/bit | *1.150 pJ/bit* | *1.797 pJ/bit* | schematic | lane |
+| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 227.4 mV | 213.6 mV | 230.9 mV | model | blocks |
+| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 48.4 to 52.4 ohm | 47.1 to 53.0 ohm | 48.4 to 52.1 ohm | schematic | blocks |
+| Swing after calibration, taps at zero | 360 to 440 mVppd | 402.4 | 400.9 | 403.3 | schematic | blocks |
 | De-emphasis at post code 0 (main 32) | at most 0 dB | 0.00 dB | 0.00 dB | 0.00 dB | schematic | blocks |
 | De-emphasis at post code 15 (main 17) | at least 9 dB | 22.4 dB | 21.3 dB | 22.7 dB | schematic | blocks |
 | Post codes whose de-emphasis does not rise | 0 | 0 | 0 | 0 | schematic | blocks |
-| Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.33 mV* | 2.13 mV | *2.23 mV* | schematic | comparator |
-| Comparator offset before trim, worst of 32 seeds | reported | 22.1 mV | 23.0 mV | 21.6 mV | schematic | comparator |
-| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.83% | 1.42% | 1.36% | model | blocks |
+| Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.43 mV* | 2.63 mV | *2.53 mV* | schematic | comparator |
+| Comparator offset before trim, worst of 32 seeds | reported | 25.9 mV | 27.6 mV | 25.2 mV | schematic | comparator |
+| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.96% | 1.45% | 1.60% | model | blocks |
 | Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
 | Cases of the logic bench | at least 9 | 12 | | | logic | logic |
-| Logic's flow: period, derate, slack, route | flow rows | not built | | | | |
+| Period of ck2g in the flow | at most 0.5 ns | 0.5 ns | | | layout | flow |
+| On-chip variation derate in the flow | at least 5% | 5% | | | layout | flow |
+| Setup and hold slack, routed logic, slow corner | at least 0 | 40.2 ps, 57.4 ps | | | layout | flow |
+| Setup and hold slack, routed logic, fast corner | at least 0 | 285.0 ps, 26.3 ps | | | layout | flow |
+| Router violations | 0 | 0 | | | layout | flow |
 
-Output resistance is met at every corner and temperature end, from 47.2 to 52.6 ohm over both sides, both data states, the taps at zero and both presets. The tap branches of the conducting side still present only 0.17 to 0.37 kohm, and the termination now rises with its own drop to offset them (`doc/design_notes.rst`, 5.16). The flow rows remain the locked rows not built, and wait for the logic's OpenROAD flow. They stand on `signoff/pending`, with the review rows still missed and the parts not built yet.
+Every row of the specification is met at every corner where it applies (50 of the 51 items of the spec check, the release run's `spec` line). The one item missed is a review row of this configuration, review_s2_branches: the tap branches of the conducting side present only 0.17 to 0.37 kohm against 2 kohm. Output resistance is met without it, from 47.1 to 53.0 ohm over both sides, both data states, the taps at zero and both presets at every corner and temperature end, because the termination rises with its own drop (`doc/design_notes.rst`, 5.16). The row stands on `signoff/pending` with its three recorded attempts.
 
-The energy at tt is 1.405 pJ/bit, so its stretch row of 1.3 pJ/bit is missed, while the long-channel eye at ss (81.7 mV) meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner, so the time back reads 0 µs.
+The energy at tt is 1.420 pJ/bit, so its stretch row of 1.3 pJ/bit is missed, while the long-channel eye at ss (80.2 mV) meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner, so the time back reads 0 µs.
 
 The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 27, 59 and 5, swing 64, 104 and 27 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. Each lane sends 254 PRBS7 bits through the long channel after a warm-up, steps the termination and the swing code by one LSB inside the compared bits, switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
 
 The presets are the model's training at the typical corner (`make training`): main 34, post 14, pre 0 for the long channel and main 43, post 5, pre 0 for the short one. They are the reset values of the logic's LONG and SHORT registers.
 
-The eye at the typical corner, written by `make lane` on commit 1f3081f, before the repairs of d00bb8b:
+The far-end eyes of the lanes, drawn by `make bathtub` from the release run's lane waveforms (schematic), at tt, ss and ff:
 
 ![Far-end eye, long channel, typical corner](doc/plots/eye_long_tt_0v700_25c.png)
+![Far-end eye, long channel, slow corner](doc/plots/eye_long_ss_0v665_100c.png)
+![Far-end eye, long channel, fast corner](doc/plots/eye_long_ff_0v735_0c.png)
 
 The channels, from the model (`model/zardo/channel.py`) and their ngspice ladders (`model/zardo_sim/ladder.py`):
 
@@ -74,30 +80,35 @@ The training of the short preset (model):
 
 ![FFE training, short channel](doc/plots/training_short.png)
 
-The margin of the long channel at each corner, written by `make bathtub` (`benches/margin_scan.py`) from the lane folders of the same CI run of d00bb8b with no simulation of its own. The upper panel holds the link model's error-rate estimate against the sampling phase, with the driver from each lane's own block run and the long preset that the logic found, and marks where the schematic lane's eye closes, at one error in the 254 compared bits. The lower panel holds the eye height at each phase, model and lane, on the same bits. The estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end. The lane's eye is 54.0 to 55.6 ps wide at zero, against the model's 56.6 ps, and its best opening is 122 to 132 mV, against the model's 133 to 138 mV.
+The margin of the long channel at each corner, written by `make bathtub` (`benches/margin_scan.py`) from the lane folders of the same release run of bf627f1 with no simulation of its own. The upper panel holds the link model's error-rate estimate against the sampling phase, with the driver from each lane's own block run and the long preset that the logic found, and marks where the schematic lane's eye closes, at one error in the 254 compared bits. The lower panel holds the eye height at each phase, model and lane, on the same bits. The estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end. The lane's eye is 54.2 to 55.4 ps wide at zero, against the model's 56.1 to 56.7 ps, and its best opening is 122 to 134 mV, against the model's 133 to 138 mV.
 
 ![Bathtub and eye opening against phase, long channel](doc/plots/bathtub_long.png)
 
 ### 2.1 Wire loads doubled
 
-Every net carries a wire capacitor of the plan's table, and `make wire-study` runs every bench at every corner with all of them doubled (wire = 2), about where extracted routing would put them. `doc/wire_loads.rst` gives every row at wire 1 and at wire 2 by corner, with the margin that each leaves, and names both runs. Both runs are of commit d00bb8b: the wire-1 figures are the CI run's above, and the wire-2 figures come from `make wire-study`. Every row of the specification holds at wire 2 at every corner (schematic and model): the long-channel eye at ss reads 80.9 mV, the energy at tt 1.408 pJ/bit and the model's short eye 214.3 mV at ss. Two review rows break there, the main pre-driver's edge at ss (12.24 ps against 12 ps) and the comparator's full-scale trim (31.5 to 34.7 mV against 45 mV), and both stand on `signoff/pending` (`doc/design_notes.rst`, 11.3).
+Every net carries a wire capacitor of the plan's table, and `make wire-study` runs every bench at every corner with all of them doubled (wire = 2), about where extracted routing would put them. `doc/wire_loads.rst` gives every row at wire 1 and at wire 2 by corner, with the margin that each leaves, and names both runs. Both runs on that page are of commit d00bb8b: the wire-1 figures come from its CI run, and the wire-2 figures from `make wire-study`. Every row of the specification held at wire 2 at every corner (schematic and model): the long-channel eye at ss read 80.9 mV, the energy at tt 1.408 pJ/bit and the model's short eye 214.3 mV at ss. Two review rows broke there, the main pre-driver's edge at ss (12.24 ps against 12 ps) and the comparator's full-scale trim (31.5 to 34.7 mV against 45 mV). Both are repaired since (`doc/design_notes.rst`, 11.6 and 11.7): with the main pre-driver at 3.2 mA and 56-fin mux loads the lane's main edge at ss reads 11.53 ps at wire 2 (10.91 ps at wire 1 in the release run), and with one decoded switch a trim cell and a base load the full-scale trim reads 46.2 to 48.1 mV at wire 2 (61.5 to 63.8 mV at wire 1). Those wire-2 figures come from single bench runs at wire 2, not from a whole study, which was not run again on the repaired design.
 
 ### 2.2 Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio`, and the two others run only with `--release`, because CI would otherwise pass 30 minutes on 8 cores. In the CI run of d00bb8b, `tracking_sign`, `replica_mirror_ratio` and `comparator_trim_side` were each caught (faults, 3 of 3), and in that of 1a0a2b5, `tracking_sign`, `replica_mirror_ratio` and `driver_tail_size` (3 of 3, 31.7 minutes on 8 cores). The CI run of 4b2ac2d, with the two faults of CI, caught both (2 of 2) and ended SIGNOFF OPEN with the same figures, but took 35.1 minutes on 8 cores and 145.8 CPU minutes, over the 30 minutes that CI aims at: the spec check alone took 28.6 minutes, with the lanes at tt and ff as its critical path (26 minutes each beside the other runs), and the faults 5.1 more. It stands on `signoff/pending`.
+Five slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio`, and the three others run only with `--release`, because each reruns a bench of 10 to 16 CPU minutes and CI would otherwise pass its 150 CPU minutes. The release run of bf627f1 caught all five (faults, 5 of 5, 13.8 minutes).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step and presets cases fail |
-| `replica_mirror_ratio` | the ZQ mirror's input device drawn with 244 fins instead of 264, so calibration sets the output current about 7% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV |
-| `driver_tail_size` | the main tap's 32-unit tail drawn with 1600 fins instead of 1280, so the output stage no longer matches the replica (`circuits/zardo_driver.sp`) | swing: the calibrated swing exceeds 440 mVppd |
-| `comparator_trim_side` | both bit-3 trim capacitors tied to the opposite drains (`circuits/zardo_comparator.sp`) | comparator_offset: the residual offset at ss exceeds 8 mV |
+| `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step and presets cases fail (3 failures) |
+| `replica_mirror_ratio` | the ZQ mirror's input device drawn with 244 fins instead of 264, so calibration sets the output current about 7% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV (197.6 mV at ss) |
+| `driver_tail_size` | the main tap's 32-unit tail drawn with 1600 fins instead of 1280, so the output stage no longer matches the replica (`circuits/zardo_driver.sp`) | swing: the calibrated swing exceeds 440 mVppd (480.4 to 500.0 mVppd) |
+| `comparator_trim_side` | both bit-3 trim capacitors tied to the opposite drains (`circuits/zardo_comparator.sp`) | comparator_offset: the residual offset at ss exceeds 8 mV (31.4 mV) |
+| `flow_early_derate` | the flow's on-chip variation derate set on the late side only, so hold is timed and repaired without it (`flow/constraint.sdc`) | flow_derate: the routed logic's derate reads 0% |
+
+### 2.3 Release run
+
+`signoff run signoff/zardo.toml --release` was run once, on a clean clone of commit bf627f1 with `shared/` beside it, and ended `SIGNOFF FAIL` (exit 1, 32.5 minutes on 8 cores, 143.5 CPU minutes). Its spec check passed 50 of 51 items, its faults 5 of 5, and its lock and rebuilt checks passed. It failed because a release admits no open item, and review_s2_branches is missed at every corner (0.17 to 0.37 kohm against 2 kohm). That row is not one of the specification's, and carries three recorded attempts and its best figure on `signoff/pending` (`doc/design_notes.rst`, 5.6, 5.9 and 5.10). The other open items are the project's own, from the plan: the swing DAC's range (attempts in 3.11 and 3.12, best 0.489 to 1.453 against 0.5 to 1.5), the TX node's capacitance (9.3 and 9.6, where the specified pad alone holds 192 fF of the 180 fF at ss, so it is out of reach behind that pad) and the replica's current (5.14 and 5.17, 1.2 mA against 1.0 mA, kept for the replica's mismatch at ff). Each stands on `signoff/pending` with its best figure.
 
 The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
 ## 3. Use
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Verilog, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. The Python packages that the code imports (numpy, scipy, matplotlib, pillow, numba, cocotb and pytest) are installed into `build/venv` by the Makefile.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (with Yosys, OpenSTA and KLayout), GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. The layout plot needs the klayout Python module of `$PYTHON_EXE`. The Python packages that the code imports (numpy, scipy, matplotlib, pillow, numba, cocotb, pytest and docutils) are installed into `build/venv` by the Makefile.
 
 The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks another) and print a progress line for each stage:
 
@@ -112,6 +123,8 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 | `make wire-study` | every bench at every corner with wire = 2, into `build/wire` (`WIRE_JOBS` runs at once, 3 by default) |
 | `make wire-report WIRE_BASE=folder` | `doc/wire_loads.rst` from a whole `signoff run` folder (wire = 1) and `build/wire` |
 | `make datasheet RUN=folder LABEL="..."` | `doc/datasheet_rows.rst`, the datasheet's row tables, from a whole `signoff run` folder, naming the run by LABEL |
+| `make flow` | the logic through the stock OpenROAD flow on ASAP7 into `build/runs/flow`, timed at the slow and the fast corner (12 to 16 minutes of one core) |
+| `make layout-png RUN=folder` | `doc/plots/logic_layout.png` from a finished flow run, drawn with the klayout module of `$PYTHON_EXE` |
 | `make check` | the unit tests, the pending list and `signoff run signoff/zardo.toml`, as CI does |
 
 `make check` runs the unit tests, prints the open items of `signoff/pending`, and then runs `signoff run signoff/zardo.toml`, whose last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which CI prints. CI (`.ci/run`) prints its CPU and wall time at its end.
@@ -128,6 +141,7 @@ The logic's register port, its twelve registers with their fields and reset valu
 | `channels/` | generated channel ladders |
 | `benches/` | the blocks, review and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the margin scan, the block runs they call (`driver_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
 | `rtl/` | the calibration logic, serializer and PRBS7 in SystemVerilog |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints, and the layout plot's generator |
 | `tb/` | the logic's cocotb cases, its Icarus reset test and their runner |
 | `model/zardo/` | the link model: driver, channels' S21, calibration plant and its fit, measurements, PRBS, timing |
 | `model/zardo_sim/` | beside the model: the ngspice runner, kit-cell extraction, device-table reader and the channel ladder generator |
@@ -153,6 +167,6 @@ Each block is listed below with its source, the decks and bench functions that r
 | Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` (blocks, review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, review_r2_duty_swing0, review_r2_duty_swing127 |
 | Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, review, lane), `replica_switch.sp` (review) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
 | Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
-| Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) | logic_bench, logic_cases, and the flow rows (flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route) once the flow is built |
+| Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) | logic_bench, logic_cases, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
 | Link model and calibration plant | `model/zardo/link.py`, `plant.py`, `fit.py` | `link_runs.driver_parameters` through `tx.model_driver` (blocks, lane), `fit.plant_from_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `benches/link_runs.py` (`make training`), `benches/margin_scan.py` (`make bathtub`) | short_eye_model, model_agreement, ramp_tracking, supply_step, and through the fitted plant the calibration rows of the replica |
 | Channels | `channels/zardo_channel_long.sp`, `channels/zardo_channel_short.sp`, written by `model/zardo_sim/ladder.py` from the RLGC values of `model/zardo/channel.py` (`make channels`) | the long ladder in `tx.lane_deck` (lane) and `link_driver.sp` (blocks, lane), the short ladder in `driver_runs.stage` (blocks, review), the same RLGC values in the model's S21 (`model/zardo/link.py`) | long_eye, prbs_corners, short_eye_model, and the load of rout, swing and the de-emphasis rows |
