@@ -2637,6 +2637,23 @@ takes about 10 minutes of one core at tt rather than 18 (runs in
 ``build/runs/lane_base_tt`` and ``build/runs/lane_new_*``).
 
 
+12.4 CI time with the shorter lanes and the flow
+------------------------------------------------
+
+The CI run of commit d85d2bb (``.ci/run`` on a clean clone with ``shared/``
+beside it) took 27.2 minutes on 8 cores and 118.4 CPU minutes, and ended
+SIGNOFF OPEN with the faults tracking_sign and replica_mirror_ratio caught
+(2 of 2). The spec check took 19.4 minutes and the faults 6.9. The lanes at
+all three corners were done within 12 minutes of the start, so the critical
+path is now the flow bench, which signoff starts after the other benches
+because its rows come last in the locked limits, and which ran alone for its
+last 6 minutes. Its figures equal those of the release run of bf627f1 (the
+values file is identical). The three faults that rerun a bench of 10 to 16
+CPU minutes (driver_tail_size, comparator_trim_side and flow_early_derate)
+run only with ``--release``; the release run took 32.5 minutes and 143.5 CPU
+minutes with all five.
+
+
 13. Logic layout flow
 =====================
 

@@ -31,7 +31,7 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row at every corner with its margin, the wire-load study, the model's error-rate estimate and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `signoff run signoff/zardo.toml --release` on a clean clone of commit bf627f1 with `shared/` beside it (32.5 minutes on 8 cores and 143.5 CPU minutes, the five faults included). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `signoff run signoff/zardo.toml --release` on a clean clone of commit bf627f1 with `shared/` beside it (32.5 minutes on 8 cores and 143.5 CPU minutes, the five faults included). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply. The CI run of commit d85d2bb, whose code is that of bf627f1, gave the same figures (its values file is identical), ended `SIGNOFF OPEN` with exit 0, and took 27.2 minutes on 8 cores and 118.4 CPU minutes, the flow bench being its critical path.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
