@@ -1327,7 +1327,8 @@ residuals within 0.1 mV (two fine search steps). The worst residual of the 8
 is 2.425 mV in both. The real replica's op puts cmpp 0.116 mV below cmpn at
 zq = 3.7 mV. The copy keeps the bench at about its former run time, so it
 stays, and ``benches/comparator_replica.py`` is kept as the design run that
-checks it.
+checks it. The bench still does not instantiate zardo_replica and zardo_bias
+themselves, so the item stays on the pending list with these figures.
 
 
 8. Logic

@@ -102,7 +102,7 @@ Five slips that a designer could make are kept as patches in `tests/faults/`, an
 
 ### 2.3 Release run
 
-`signoff run signoff/zardo.toml --release` was run once, on a clean clone of commit bf627f1 with `shared/` beside it, and ended `SIGNOFF FAIL` (exit 1, 32.5 minutes on 8 cores, 143.5 CPU minutes). Its spec check passed 50 of 51 items, its faults 5 of 5, and its lock and rebuilt checks passed. It failed because a release admits no open item, and review_s2_branches is missed at every corner (0.17 to 0.37 kohm against 2 kohm). That row is not one of the specification's, and carries three recorded attempts and its best figure on `signoff/pending` (`doc/design_notes.rst`, 5.6, 5.9 and 5.10). The other open items are the project's own, from the plan: the swing DAC's range (attempts in 3.11 and 3.12, best 0.489 to 1.453 against 0.5 to 1.5), the TX node's capacitance (9.3 and 9.6, where the specified pad alone holds 192 fF of the 180 fF at ss, so it is out of reach behind that pad) and the replica's current (5.14 and 5.17, 1.2 mA against 1.0 mA, kept for the replica's mismatch at ff). Each stands on `signoff/pending` with its best figure.
+`signoff run signoff/zardo.toml --release` was run once, on a clean clone of commit bf627f1 with `shared/` beside it, and ended `SIGNOFF FAIL` (exit 1, 32.5 minutes on 8 cores, 143.5 CPU minutes). Its spec check passed 50 of 51 items, its faults 5 of 5, and its lock and rebuilt checks passed. It failed because a release admits no open item, and review_s2_branches is missed at every corner (0.17 to 0.37 kohm against 2 kohm). That row is not one of the specification's, and carries three recorded attempts and its best figure on `signoff/pending` (`doc/design_notes.rst`, 5.6, 5.9 and 5.10). The other open items are the project's own, from the plan: the swing DAC's range (attempts in 3.11 and 3.12, best 0.489 to 1.453 against 0.5 to 1.5), the TX node's capacitance (9.3 and 9.6, where the specified pad alone holds 192 fF of the 180 fF at ss, so it is out of reach behind that pad) and the replica's current (5.14 and 5.17, 1.2 mA against 1.0 mA, kept for the replica's mismatch at ff). The comparator bench also stands there: it drives the comparator through a copy of the replica's trim-mode input path, which matches zardo_replica with zardo_bias on every trim code of 8 seeds at ss (7.12, 7.13), rather than through those blocks themselves. Each stands on `signoff/pending` with its best figure.
 
 The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
