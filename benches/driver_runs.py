@@ -510,6 +510,10 @@ def search_code(measured, reference):
 REPLICA_PATH = ("xrep.npair", "xrep.nrsw", "xrep.nrt")
 MAIN_PATH    = ("xdrv.nmainp", "xdrv.nmainn", "xdrv.nmsw5", "xdrv.nmt5")
 
+# The main tap's current through both of its pairs, and the replica's through its copies
+MAIN_CURRENT    = " + ".join(f"@n.xdrv.{name}[ids]" for name in ("nmainp", "nmainn", "nmainlp", "nmainln"))
+REPLICA_CURRENT = "@n.xrep.npair[ids] + @n.xrep.npairl[ids]"
+
 
 def replica_deck(setup, temp=None):
     """Output stage at main 32 with the taps at zero into its load, beside the
@@ -528,8 +532,8 @@ def replica_deck(setup, temp=None):
 
 def ratio_lines(tag=""):
     return ["op",
-            "let ireplica = @n.xrep.npair[ids]",
-            "let imain = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]",
+            f"let ireplica = {REPLICA_CURRENT}",
+            f"let imain = {MAIN_CURRENT}",
             "let iin = -@n.xrep.nmin[ids]",
             "let iout = -@n.xrep.nmout[ids]",
             f"let output_error = 100*(ireplica/({REPLICA}*imain) - 1)",
@@ -567,7 +571,7 @@ def dac_range_deck(setup, swing, temp=None):
     deck.run(*alter_data("main", 1, vdd))
     for code in (0, swing, 2 ** WIDTHS["swing"] - 1):
         deck.run(*alter_code("swing", code, vdd), "op",
-                 "let imain = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]", f'echo "imain_{code} = $&imain"')
+                 f"let imain = {MAIN_CURRENT}", f'echo "imain_{code} = $&imain"')
     return deck
 
 

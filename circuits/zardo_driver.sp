@@ -8,15 +8,24 @@
 * ------------------------------------------------------------------------------
 * Tap pairs
 * ------------------------------------------------------------------------------
-* Main 600 fins steers 32 units to within 0.5% with 0.35 V at ss. Post and
-* pre keep the same fins per unit of their largest code. Post and pre cross
-* their drains, so their units subtract.
-Nmainp  txn  mainp  smain  vss  nmos_slvt l=20n nfin=600       $ 13 uA/fin at code 32, Vgs 0.37 V (tt table)
-Nmainn  txp  mainn  smain  vss  nmos_slvt l=20n nfin=600
-Npostp  txp  postp  spost  vss  nmos_slvt l=20n nfin=280       $ 13 uA/fin at code 15
-Npostn  txn  postn  spost  vss  nmos_slvt l=20n nfin=280
-Nprep   txp  prep   spre   vss  nmos_slvt l=20n nfin=132       $ 13 uA/fin at code 7
-Npren   txn  pren   spre   vss  nmos_slvt l=20n nfin=132
+* The gates swing up to vdd while the largest preset (48 units) takes its
+* pad down to 0.36 V at ss, so a pair's gate sits 0.3 V above its drain. An
+* rvt pair stays saturated there (gm/gds 3.5 at ss and 100 C, against 1.1 for
+* the slvt pair it replaces) and its common source stays put when the pad
+* falls. Every pair runs 31 fins a unit at its largest code.
+* The main tap has one pair under its 32-unit tail and one under bits 0 to
+* 4, so the 32-unit pair runs the same current density at every main code
+* and its common source, and with it the tail's drain, does not move between
+* the taps at zero and the presets. Post and pre cross their drains, so
+* their units subtract.
+Nmainp  txn  mainp  smain  vss  nmos_rvt  l=20n nfin=1000      $ bit 5, 8 uA/fin, Vgs 0.47 V (ss table)
+Nmainn  txp  mainn  smain  vss  nmos_rvt  l=20n nfin=1000
+Nmainlp txn  mainp  smainl vss  nmos_rvt  l=20n nfin=500       $ bits 0 to 4, sized for the presets' 16 units
+Nmainln txp  mainn  smainl vss  nmos_rvt  l=20n nfin=500
+Npostp  txp  postp  spost  vss  nmos_rvt  l=20n nfin=470       $ 15 units
+Npostn  txn  postn  spost  vss  nmos_rvt  l=20n nfin=470
+Nprep   txp  prep   spre   vss  nmos_rvt  l=20n nfin=220       $ 7 units
+Npren   txn  pren   spre   vss  nmos_rvt  l=20n nfin=220
 
 * ------------------------------------------------------------------------------
 * Tap DACs
@@ -32,15 +41,15 @@ Npren   txn  pren   spre   vss  nmos_slvt l=20n nfin=132
 * it conducts.
 Nmsw5   smain  main5  tmain5  vss  nmos_lvt  l=20n nfin=3840   $ 3 switch fins a tail fin
 Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=1280   $ 32 units at 6.25 uA/fin, Vgs 0.29 V (tt table)
-Nmsw4   smain  main4  tmain4  vss  nmos_lvt  l=20n nfin=1920
+Nmsw4   smainl main4  tmain4  vss  nmos_lvt  l=20n nfin=1920
 Nmt4    tmain4 vbn    vss     vss  nmos_slvt l=20n nfin=640
-Nmsw3   smain  main3  tmain3  vss  nmos_lvt  l=20n nfin=960
+Nmsw3   smainl main3  tmain3  vss  nmos_lvt  l=20n nfin=960
 Nmt3    tmain3 vbn    vss     vss  nmos_slvt l=20n nfin=320
-Nmsw2   smain  main2  tmain2  vss  nmos_lvt  l=20n nfin=480
+Nmsw2   smainl main2  tmain2  vss  nmos_lvt  l=20n nfin=480
 Nmt2    tmain2 vbn    vss     vss  nmos_slvt l=20n nfin=160
-Nmsw1   smain  main1  tmain1  vss  nmos_lvt  l=20n nfin=240
+Nmsw1   smainl main1  tmain1  vss  nmos_lvt  l=20n nfin=240
 Nmt1    tmain1 vbn    vss     vss  nmos_slvt l=20n nfin=80
-Nmsw0   smain  main0  tmain0  vss  nmos_lvt  l=20n nfin=120
+Nmsw0   smainl main0  tmain0  vss  nmos_lvt  l=20n nfin=120
 Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=40
 
 Npsw3   spost  post3  tpost3  vss  nmos_rvt  l=20n nfin=960    $ as the main units
@@ -149,6 +158,7 @@ Nb0cn   tb0  tc0    vss  vss  nmos_slvt l=20n nfin=5
 * Wire loads
 * ------------------------------------------------------------------------------
 Cwsm    smain   vss  {0.15f*wire*cscale}
+Cwsml   smainl  vss  {0.15f*wire*cscale}
 Cwsp    spost   vss  {0.15f*wire*cscale}
 Cwsr    spre    vss  {0.15f*wire*cscale}
 Cwm5    tmain5  vss  {0.15f*wire*cscale}

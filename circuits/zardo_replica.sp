@@ -70,12 +70,13 @@ Cmid    vmid   vss     {100f*cscale}                       $ against comparator 
 * ------------------------------------------------------------------------------
 * Swing replica, 0.15 of the main tap at code 32
 * ------------------------------------------------------------------------------
-* The off units of main4 to main0 are copied too: their switches leak 0.3 to
-* 0.6% of the main tap at 100 C.
-Npair   rd     vdd     rs    vss  nmos_slvt l=20n nfin=90    $ 0.15 x 600, gate at the pre-driver high level
+* The off units of main4 to main0 are copied too, under a copy of their own
+* pair: their switches leak 0.3 to 0.6% of the main tap at 100 C.
+Npair   rd     vdd     rs    vss  nmos_rvt  l=20n nfin=150    $ 0.15 x 1000, gate at the pre-driver high level
 Nrsw    rs     vdd     rt    vss  nmos_lvt  l=20n nfin=576   $ 0.15 x 3840, held on
 Nrt     rt     vbn     vss   vss  nmos_slvt l=20n nfin=192   $ 0.15 x 1280, for 2% of mismatch at ff
-Nroff   rs     vss     ro    vss  nmos_lvt  l=20n nfin=558   $ 0.15 x 3720, held off
+Npairl  rd     vdd     rsl   vss  nmos_rvt  l=20n nfin=75     $ 0.15 x 500
+Nroff   rsl    vss     ro    vss  nmos_lvt  l=20n nfin=558   $ 0.15 x 3720, held off
 Nrot    ro     vbn     vss   vss  nmos_slvt l=20n nfin=186   $ 0.15 x 1240
 
 * ------------------------------------------------------------------------------
@@ -168,6 +169,7 @@ Cwvtgt  vtgt   vss  {0.15f*wire*cscale}
 Cwvmid  vmid   vss  {0.15f*wire*cscale}
 Cwrd    rd     vss  {0.15f*wire*cscale}
 Cwrs    rs     vss  {0.15f*wire*cscale}
+Cwrsl   rsl    vss  {0.15f*wire*cscale}
 Cwrt    rt     vss  {0.15f*wire*cscale}
 Cwro    ro     vss  {0.15f*wire*cscale}
 Cwmg    mg     vss  {0.15f*wire*cscale}

@@ -173,10 +173,10 @@ echo "ac_yn_im_high = $&yn_im_high"
 * ------------------------------------------------------------------------------
 * One rise and one fall of the main tap
 * ------------------------------------------------------------------------------
-save v(txp) v(txn) v(rxp) v(rxn) v(mainp) v(mainn) @n.xdrv.nmainp[ids] @n.xdrv.nmainn[ids]
+save v(txp) v(txn) v(rxp) v(rxn) v(mainp) v(mainn) @n.xdrv.nmainp[ids] @n.xdrv.nmainn[ids] @n.xdrv.nmainlp[ids] @n.xdrv.nmainln[ids]
 tran 0.5p 1450p 0 0.5p
 linearize
-let itap = @n.xdrv.nmainp[ids] - @n.xdrv.nmainn[ids]
+let itap = @n.xdrv.nmainp[ids] + @n.xdrv.nmainlp[ids] - @n.xdrv.nmainn[ids] - @n.xdrv.nmainln[ids]
 let vpad = v(txp) - v(txn)
 let vin = v(mainp) - v(mainn)
 wrdata edge.txt itap vpad vin
