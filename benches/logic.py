@@ -50,6 +50,7 @@ CASE_PLANTS = {
     "select_order": ("tt",),
     "presets":      ("tt",),
     "prbs":         ("tt",),
+    "drift":        CORNER_SETS,
 }
 
 # A 15% drift over the ramp must move the swing code this far (R9)
@@ -67,6 +68,8 @@ def summary(name, result):
         "prbs": ("prbs_bits", "prbs_matched", "external_word"),
         "select_order": ("comparisons", "not_one_hot", "wrong_select_for_step", "tracking_runs"),
         "presets": ("checks", "failed"),
+        "drift": ("drift_term_code_min", "drift_term_code_max", "drift_swing_code_min", "drift_swing_code_max",
+                  "drift_settle_rounds_max", "drift_unsettled", "drift_prbs_errors"),
     }.get(name, ())
     parts = []
     for key in keys:

@@ -196,6 +196,26 @@ def calibrate_on_model(folder, setup):
     return plant, plant_file, codes, presets
 
 
+def tracked_codes(plant_file, folder, points):
+    """The codes that the tracking loop holds at each (temp, vdd) of `points`
+    after bring-up at the plant's own point, from the logic's drift case:
+    ({point: {"term": code, "swing": code}}, {"term", "swing", "trim"} after
+    calibration). A drift case that does not pass raises."""
+    result = runner.run_cases(["drift"], plant_file, folder, points=points)["drift"]
+    if not result.get("passed"):
+        brief = {name: figure for name, figure in result.items() if name != "drift_points"}
+        raise spice.SimulationError(f"the drift case did not pass: {brief}")
+    codes = {}
+    for point in points:
+        found = [held for held in result["drift_points"] if math.isclose(held["temp"], point[0], abs_tol=1e-6)
+                 and math.isclose(held["vdd"], point[1], abs_tol=1e-6)]
+        if len(found) != 1:
+            raise spice.SimulationError(f"the drift case held {len(found)} codes at {point}")
+        codes[tuple(point)] = {"term": int(found[0]["term"]), "swing": int(found[0]["swing"])}
+    calibrated = {name: int(result["drift_calibrated"][name]) for name in ("term", "swing", "trim")}
+    return codes, calibrated
+
+
 def model_driver(folder, setup, codes):
     driver, details = link_runs.driver_parameters(folder / "link", setup, codes["term"], codes["swing"])
     report("model_c_tx_ff", driver.c_tx_f * 1e15, 4)
@@ -254,15 +274,30 @@ def blocks(folder, setup):
 
     progress("tracking loops on the model")
     loops = runner.run_cases(["ramp", "supply_step"], plant_file, folder / "loops")
-    for case, figures in (("ramp", ("ramp_swing_dev_pct", "ramp_code_moves")),
+    failed = []
+    for case, figures in (("ramp", ("ramp_swing_dev_pct", "ramp_code_moves", "ramp_term_code_min",
+                                    "ramp_term_code_max", "ramp_swing_code_min", "ramp_swing_code_max")),
                           ("supply_step", ("step_recovery_us",))):
         if not loops[case].get("passed"):
             progress(f"the {case} case did not pass on this corner's plant: {loops[case]}")
+            failed.append(case)
         missing = [name for name in figures if name not in loops[case]]
         if missing:
             raise spice.SimulationError(f"the {case} case printed no {missing}: {loops[case]}")
         for name in figures:
             report(name, loops[case][name], 4)
+
+    progress("codes held at the drift points")
+    try:
+        tracked, calibrated = tracked_codes(plant_file, folder / "drift", drift_points(setup))
+        progress(f"after calibration term {calibrated['term']} swing {calibrated['swing']}; held (C, V: term, swing) "
+                 + ", ".join(f"{temp:g}, {vdd:.4g}: {held['term']}, {held['swing']}"
+                             for (temp, vdd), held in tracked.items()))
+    except spice.SimulationError as failure:
+        progress(str(failure))
+        failed.append("drift")
+    if failed:
+        raise spice.SimulationError(f"loop cases that did not pass on this corner's plant: {failed}")
     return 0
 
 

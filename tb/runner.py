@@ -12,7 +12,7 @@ TB = Path(__file__).resolve().parent
 ROOT = TB.parent
 
 CASES = ("bringup", "vref_range", "stuck_high", "stuck_low", "cold_start", "ramp", "supply_step", "dither",
-         "select_order", "presets", "prbs")
+         "select_order", "presets", "prbs", "drift")
 
 
 def sources():
@@ -32,11 +32,13 @@ def _results(xml_path):
     return outcome
 
 
-def run_cases(names, plant_file, folder, seed=1):
+def run_cases(names, plant_file, folder, seed=1, points=None):
     """Build the RTL in `folder` and run the named cases on the plant in `plant_file`.
 
-    Returns {name: {"passed": bool, figure: value, ...}}. A case that did not
-    run is reported as failed with its reason.
+    `points`, a list of (temp, vdd), replaces the drift case's nine points
+    around the plant's own supply. Returns {name: {"passed": bool, figure:
+    value, ...}}. A case that did not run is reported as failed with its
+    reason.
     """
     from cocotb_tools.runner import get_runner
 
@@ -47,8 +49,14 @@ def run_cases(names, plant_file, folder, seed=1):
     folder.mkdir(parents=True, exist_ok=True)
     figures_folder = folder / "figures"
     figures_folder.mkdir(exist_ok=True)
-    for stale in list(figures_folder.glob("*.json")) + [folder / "results.xml"]:
+    points_file = folder / "points.json"
+    for stale in list(figures_folder.glob("*.json")) + [folder / "results.xml", points_file]:
         stale.unlink(missing_ok=True)
+    environment = {"ZARDO_PLANT": str(Path(plant_file).resolve()), "ZARDO_FIGURES": str(figures_folder),
+                   "ZARDO_POINTS": "", "PYTHONDONTWRITEBYTECODE": "1"}
+    if points is not None:
+        points_file.write_text(json.dumps([[float(temp), float(vdd)] for temp, vdd in points]) + "\n")
+        environment["ZARDO_POINTS"] = str(points_file)
 
     # cocotb hands the test process this process's sys.path
     if str(TB) not in sys.path:
@@ -64,9 +72,7 @@ def run_cases(names, plant_file, folder, seed=1):
         runner.test(test_module="test_zardo", hdl_toplevel="zardo_bench", build_dir=folder, test_dir=folder,
                     seed=seed, log_file=log, results_xml=str(folder / "results.xml"),
                     test_filter=r"^test_zardo\.(" + "|".join(names) + r")$",
-                    extra_env={"ZARDO_PLANT": str(Path(plant_file).resolve()),
-                               "ZARDO_FIGURES": str(figures_folder),
-                               "PYTHONDONTWRITEBYTECODE": "1"})
+                    extra_env=environment)
     except (Exception, SystemExit) as error:     # a build or simulator failure fails every case
         return {name: {"passed": False, "error": f"{type(error).__name__}: {error}"} for name in names}
     finally:

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import math
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -11,8 +12,8 @@ from zardo.plant import RCAL, T_CENTRE, VREF
 from zardo.prbs import prbs7
 from zardo_env import (BAND, CODES, CTRL, FORCE_SWING, FORCE_TERM, LONG, SHORT, STATUS, STEP_FAIL, STEP_IDLE,
                        STEP_NAMES, STEP_SWING, STEP_TERM, STEP_TRACK, STEP_TRIM, TAPS, TIMEOUT, TRIM, FallWatch, Loop,
-                       PrbsMonitor, comparator_residual, load_plant, now_ns, power_up, read, save_figures, settle,
-                       signed_trim, swing_switch, term_switch, value, write)
+                       PrbsMonitor, comparator_residual, drift_points, glide_ns, load_plant, now_ns, power_up, read,
+                       save_figures, settle, signed_trim, swing_switch, term_switch, tour, value, write)
 
 SWING_RESET = 64
 LONG_RESET = (34, 14, 0)
@@ -303,6 +304,10 @@ async def ramp(dut):
         "ramp_term_moves": max(excursion.term_codes) - min(excursion.term_codes),
         "ramp_swing_start": swing_start,
         "ramp_swing_span": [min(excursion.swing_codes), max(excursion.swing_codes)],
+        "ramp_term_code_min": min(excursion.term_codes),
+        "ramp_term_code_max": max(excursion.term_codes),
+        "ramp_swing_code_min": min(excursion.swing_codes),
+        "ramp_swing_code_max": max(excursion.swing_codes),
         "ramp_prbs_words": prbs.words,
         "ramp_prbs_errors": prbs.errors,
         "ramp_data_en_falls": data_falls.count,
@@ -591,3 +596,119 @@ async def prbs(dut):
     save_figures("prbs", figures)
     dut._log.info("prbs %s", figures)
     assert idle_zero and start % 8 == 0 and matched and external
+
+
+# ------------------------------------------------------------------------------
+# 12. Codes held at the drift points, with traffic
+# ------------------------------------------------------------------------------
+
+# One tracking round compares each code four times, one comparison a cycle
+ROUND_CYCLES = 8
+SETTLED_ROUNDS = 16
+SETTLE_LIMIT_ROUNDS = 128
+TERM_END = 63
+SWING_END = 127
+
+
+class CodeWatch:
+    """Code span and the tracking comparison of the last code move."""
+
+    def __init__(self, loop):
+        self.dut = loop.dut
+        self.comparisons = 0
+        self.last_move = 0
+        self.codes = (value(self.dut.term), value(self.dut.swing))
+        self.term_span = [self.codes[0]] * 2
+        self.swing_span = [self.codes[1]] * 2
+        loop.watchers.append(self)
+
+    def __call__(self, record):
+        if record[2] != STEP_TRACK:
+            return
+        self.comparisons += 1
+        now = (value(self.dut.term), value(self.dut.swing))
+        if now != self.codes:
+            self.last_move = self.comparisons
+            self.codes = now
+            for span, code in ((self.term_span, now[0]), (self.swing_span, now[1])):
+                span[0], span[1] = min(span[0], code), max(span[1], code)
+
+
+def glide(loop, target, vdd_nominal):
+    """Move the plant in a straight line to `target`; the glide time in ns."""
+    origin = (loop.temp, loop.vdd)
+    start = now_ns()
+    duration = glide_ns(origin, target, vdd_nominal)
+
+    def profile(time):
+        fraction = 1.0 if duration <= 0 else min(1.0, max(0.0, (time - start) / duration))
+        return tuple(a + fraction * (b - a) for a, b in zip(origin, target))
+
+    loop.profile = profile
+    return duration
+
+
+async def hold(dut, watch):
+    """Tracking rounds at a fixed point until no code has moved for SETTLED_ROUNDS
+    rounds: (settled, rounds from arrival to the last move)."""
+    arrival = watch.comparisons
+    for _ in range(SETTLE_LIMIT_ROUNDS * ROUND_CYCLES):
+        await RisingEdge(dut.cmpck)
+        await Timer(2, "ns")
+        since = max(watch.last_move, arrival)
+        if (watch.comparisons - since) // ROUND_CYCLES >= SETTLED_ROUNDS:
+            return True, math.ceil((since - arrival) / ROUND_CYCLES)
+    return False, SETTLE_LIMIT_ROUNDS
+
+
+@cocotb.test(timeout_time=1000, timeout_unit="us")
+async def drift(dut):
+    plant = load_plant()
+    loop = Loop(dut, plant)
+    points = drift_points(plant)
+    await bring_up(dut, loop)
+    term, swing, _ = codes(dut)
+    centre = await read(dut, TRIM)
+    calibrated = {"term": term, "swing": swing, "trim": centre}
+
+    prbs = PrbsMonitor(dut)
+    data_falls = FallWatch(dut.data_en)
+    watch = CodeWatch(loop)
+    started = now_ns()
+
+    # The supply and temperature glide at rates the loop follows one LSB a
+    # round, so each code reaches its point from the side it drifts from and
+    # may rest anywhere in its dead band; a jump is the supply_step case's.
+    held = []
+    for target in tour(points, (loop.temp, loop.vdd), plant.vdd_nominal):
+        glide_time = glide(loop, target, plant.vdd_nominal)
+        await Timer(math.ceil(glide_time) + ROUND_CYCLES * CKCAL_NS, "ns")
+        settled, rounds = await hold(dut, watch)
+        residual = comparator_residual(plant, centre, target[0])
+        held.append({
+            "temp": target[0], "vdd": target[1], "term": value(dut.term), "swing": value(dut.swing),
+            "term_ideal": term_switch(plant, target[0], target[1], residual),
+            "swing_ideal": swing_switch(plant, target[0], target[1], residual),
+            "settled": settled, "settle_rounds": rounds, "glide_us": round(glide_time / 1000.0, 3),
+        })
+    prbs.stop()
+    data_falls.stop()
+
+    unsettled = [(point["temp"], point["vdd"]) for point in held if not point["settled"]]
+    figures = {
+        "drift_points": held,
+        "drift_calibrated": calibrated,
+        "drift_term_code_min": watch.term_span[0], "drift_term_code_max": watch.term_span[1],
+        "drift_swing_code_min": watch.swing_span[0], "drift_swing_code_max": watch.swing_span[1],
+        "drift_settle_rounds_max": max(point["settle_rounds"] for point in held),
+        "drift_unsettled": len(unsettled),
+        "drift_tour_us": (now_ns() - started) / 1000.0,
+        "drift_prbs_words": prbs.words, "drift_prbs_errors": prbs.errors,
+        "drift_data_en_falls": data_falls.count,
+    }
+    save_figures("drift", figures)
+    dut._log.info("drift %s", figures)
+    assert not unsettled, f"codes still moving after {SETTLE_LIMIT_ROUNDS} rounds at {unsettled}"
+    assert 0 < watch.term_span[0] and watch.term_span[1] < TERM_END, f"termination code span {watch.term_span}"
+    assert 0 < watch.swing_span[0] and watch.swing_span[1] < SWING_END, f"swing code span {watch.swing_span}"
+    assert data_falls.count == 0 and prbs.errors == 0 and prbs.words > 0, "traffic stopped or broke during the drift"

@@ -134,6 +134,67 @@ def swing_switch(plant, temp, vdd, residual=0.0):
 
 
 # ------------------------------------------------------------------------------
+# Drift points and the tour through them
+# ------------------------------------------------------------------------------
+
+# The temperature moves at the ramp case's rate, the supply 5% in 2 us
+TEMP_RATE_C_PER_NS = 100.0 / 10000.0
+SUPPLY_RATE_PER_NS = 0.05 / 2000.0
+
+
+def drift_points(plant):
+    """(temp, vdd) pairs from the JSON list in $ZARDO_POINTS, else the fit's
+    nine points around the plant's own supply."""
+    path = os.environ.get("ZARDO_POINTS")
+    if not path:
+        from zardo.fit import TEMPS, VDD_RATIOS
+        return [(temp, round(plant.vdd_nominal * ratio, 6)) for temp in TEMPS for ratio in VDD_RATIOS]
+    return read_points(Path(path).read_text())
+
+
+def read_points(text):
+    data = json.loads(text)
+    if not isinstance(data, list) or not data:
+        raise ValueError("drift points must be a non-empty list of [temp, vdd]")
+    points = []
+    for item in data:
+        if not (isinstance(item, list) and len(item) == 2
+                and all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in item)):
+            raise ValueError(f"drift point {item!r} is not [temp, vdd]")
+        temp, vdd = float(item[0]), float(item[1])
+        if not (-55.0 <= temp <= 150.0 and 0.0 < vdd < 2.0):
+            raise ValueError(f"drift point {item!r} is outside -55 to 150 C or 0 to 2 V")
+        points.append((temp, vdd))
+    return points
+
+
+def glide_ns(start, end, vdd_nominal):
+    """Time to move the plant from one (temp, vdd) to another at the tour's rates."""
+    return max(abs(end[0] - start[0]) / TEMP_RATE_C_PER_NS,
+               abs(end[1] - start[1]) / vdd_nominal / SUPPLY_RATE_PER_NS)
+
+
+def tour(points, start, vdd_nominal):
+    """The points in visiting order: always the nearest by glide time. On a
+    tie a move of temperature or supply alone goes first (the smaller sum of
+    the two glide times), then the earlier listed."""
+    def distance(here, point):
+        both = abs(point[0] - here[0]) / TEMP_RATE_C_PER_NS \
+            + abs(point[1] - here[1]) / vdd_nominal / SUPPLY_RATE_PER_NS
+        return round(glide_ns(here, point, vdd_nominal), 3), round(both, 3)
+
+    left = list(points)
+    order = []
+    here = start
+    while left:
+        nearest = min(left, key=lambda point: distance(here, point))
+        left.remove(nearest)
+        order.append(nearest)
+        here = nearest
+    return order
+
+
+# ------------------------------------------------------------------------------
 # Reset, register port, bring-up
 # ------------------------------------------------------------------------------
 
