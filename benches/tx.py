@@ -290,8 +290,8 @@ def blocks(folder, setup):
     progress("codes held at the drift points")
     try:
         tracked, calibrated = tracked_codes(plant_file, folder / "drift", drift_points(setup))
-        progress(f"after calibration term {calibrated['term']} swing {calibrated['swing']}; held (C, V: term, swing) "
-                 + ", ".join(f"{temp:g}, {vdd:.4g}: {held['term']}, {held['swing']}"
+        progress(f"after calibration term {calibrated['term']} swing {calibrated['swing']}, held: "
+                 + "; ".join(f"{temp:g} C {vdd:.4g} V term {held['term']} swing {held['swing']}"
                              for (temp, vdd), held in tracked.items()))
     except spice.SimulationError as failure:
         progress(str(failure))

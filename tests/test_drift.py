@@ -87,6 +87,19 @@ def test_a_point_beyond_the_swing_range_fails(tmp_path, monkeypatch):
         tx.tracked_codes(plant_file, tmp_path / "again", NINE)
 
 
+def test_a_noisy_comparator_never_settles(tmp_path):
+    # 8 mV rms against dead bands of 2 and 4 mV: bring-up ends, the codes keep moving
+    plant = dataclasses.replace(Plant.load(TT_PLANT), noise_v=0.008)
+    plant_file = tmp_path / "plant.json"
+    plant.save(plant_file)
+
+    result = runner.run_cases(["drift"], plant_file, tmp_path / "run", points=NINE)["drift"]
+    assert not result["passed"]
+    assert result["drift_unsettled"] >= 1 and result["drift_settle_rounds_max"] == 128
+    assert 0 < result["drift_term_code_min"] and result["drift_term_code_max"] < 63
+    assert 0 < result["drift_swing_code_min"] and result["drift_swing_code_max"] < 127
+
+
 def test_a_point_not_held_fails(tmp_path, monkeypatch):
     held = [{"temp": temp, "vdd": vdd, "term": 30, "swing": 60} for temp, vdd in NINE[1:]]
     result = {"passed": True, "drift_points": held, "drift_calibrated": {"term": 30, "swing": 60, "trim": 2}}
