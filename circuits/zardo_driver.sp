@@ -76,46 +76,49 @@ Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
 * gives a lower resistance. The replica leg copies this with a quarter of the
 * fins.
 * The pmos share of each leg is large on purpose. Its incremental resistance
-* rises with the drop across the leg, and on the side whose main pair
-* conducts that offsets the tap branches, which present only 0.17 kohm at ss
-* and 100 C with the short preset. The replica sets the chord resistance at
-* its own drop of 4/13 vdd, so the resistors are 4 to 5% above a quarter of
-* the replica's, which centres both sides and data states on 50 ohm.
-Rtpf    txp  lpf  {31.2*rscale}
-Rtp5    txp  lp5  {100*rscale}
-Rtp4    txp  lp4  {200*rscale}
-Rtp3    txp  lp3  {400*rscale}
-Rtp2    txp  lp2  {800*rscale}
-Rtp1    txp  lp1  {1600*rscale}
-Rtp0    txp  lp0  {3200*rscale}
-Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=184           $ 55% of the fixed leg at tt, always on
-Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=128           $ 35% of its leg at tt, as every switched leg
-Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=64
-Nsp3    lp3  tb3  vdd  vdd  pmos_slvt l=20n nfin=32
-Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=16
-Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=8
-Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=4
+* rises with the drop across the leg, and on the side whose pairs conduct
+* that offsets the tap branches, which present only 0.31 kohm at ss and 100 C
+* in the presets' transition bits (0.8 to 1 kohm at tt and ff). The share was
+* cut from 55 and 35% when the rvt pairs raised the branches from 0.17 kohm,
+* because the conducting side then read up to 57.8 ohm at tt. The replica
+* sets the chord resistance at its own drop of 4/13 vdd, so the resistors
+* are 2 to 4% above a quarter of the replica's, which centres both sides and
+* every data state near 50 ohm.
+Rtpf    txp  lpf  {43.163*rscale}
+Rtp5    txp  lp5  {105.91*rscale}
+Rtp4    txp  lp4  {211.83*rscale}
+Rtp3    txp  lp3  {423.66*rscale}
+Rtp2    txp  lp2  {847.31*rscale}
+Rtp1    txp  lp1  {1694.6*rscale}
+Rtp0    txp  lp0  {3389.2*rscale}
+Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=230           $ about 49% of the fixed leg at tt, always on
+Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160           $ about 30% of its leg at tt, as every switched leg
+Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
+Nsp3    lp3  tb3  vdd  vdd  pmos_slvt l=20n nfin=40
+Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=20
+Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=10
+Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=5
 
-Rtnf    txn  lnf  {31.2*rscale}
-Rtn5    txn  ln5  {100*rscale}
-Rtn4    txn  ln4  {200*rscale}
-Rtn3    txn  ln3  {400*rscale}
-Rtn2    txn  ln2  {800*rscale}
-Rtn1    txn  ln1  {1600*rscale}
-Rtn0    txn  ln0  {3200*rscale}
-Nsnf    lnf  vss  vdd  vdd  pmos_slvt l=20n nfin=184
-Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=128
-Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=64
-Nsn3    ln3  tb3  vdd  vdd  pmos_slvt l=20n nfin=32
-Nsn2    ln2  tb2  vdd  vdd  pmos_slvt l=20n nfin=16
-Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=8
-Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=4
+Rtnf    txn  lnf  {43.163*rscale}
+Rtn5    txn  ln5  {105.91*rscale}
+Rtn4    txn  ln4  {211.83*rscale}
+Rtn3    txn  ln3  {423.66*rscale}
+Rtn2    txn  ln2  {847.31*rscale}
+Rtn1    txn  ln1  {1694.6*rscale}
+Rtn0    txn  ln0  {3389.2*rscale}
+Nsnf    lnf  vss  vdd  vdd  pmos_slvt l=20n nfin=230
+Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160
+Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
+Nsn3    ln3  tb3  vdd  vdd  pmos_slvt l=20n nfin=40
+Nsn2    ln2  tb2  vdd  vdd  pmos_slvt l=20n nfin=20
+Nsn1    ln1  tb1  vdd  vdd  pmos_slvt l=20n nfin=10
+Nsn0    ln0  tb0  vdd  vdd  pmos_slvt l=20n nfin=5
 
 * Code buffers
 * Three inverters a bit, sized to the bit's two leg switches (40 x 2^k fins of
 * gate) at a fanout of 8, then 4, so that every bit of a one-LSB tracking step
 * switches within a few ps of the others. The first stage is a small load on
-* the code line. The switches now carry a fifth of that gate, and the buffers
+* the code line. The switches now carry a quarter of that gate, and the buffers
 * were kept, so the last stage runs at a fanout near 2.
 Nb5ap   ta5  term5  vdd  vdd  pmos_slvt l=20n nfin=10
 Nb5an   ta5  term5  vss  vss  nmos_slvt l=20n nfin=10

@@ -2,7 +2,7 @@
 * zardo_replica.sp : calibration replica, ZQ mirror and comparator input mux
 * ==============================================================================
 * The termination leg is one side of the zardo_driver termination with a
-* quarter of its pmos fins and resistors 3.8 to 3.86 times its own. The swing
+* quarter of its pmos fins and resistors 3.86 to 3.92 times its own. The swing
 * replica is 0.15 of the main tap at code 32, mirrored 6:5 into zq, so zq
 * carries 1/8 of the main tap. In
 * swing mode the mirror amplifier holds md at rd, so both mirror halves see
@@ -44,18 +44,18 @@ Nib0n   tb0    term0   vss   vss  nmos_lvt  l=20n nfin=2
 * about 3 uA at 100 C, where slvt of the same resistance would leak 40 uA.
 Nleg    vterm  termb   vdd   vdd  pmos_rvt  l=20n nfin=10000   $ 0.4% of the leg at tt
 
-Rrf     zq     lrf     {120.4*rscale}
-Rr5     zq     lr5     {380*rscale}
-Rr4     zq     lr4     {760*rscale}
-Rr3     zq     lr3     {1520*rscale}
-Rr2     zq     lr2     {3040*rscale}
-Rr1     zq     lr1     {6080*rscale}
-Rr0     zq     lr0     {12160*rscale}
-Nsrf    lrf    vss     vterm vdd  pmos_slvt l=20n nfin=46    $ driver fins /4
-Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=32
-Nsr4    lr4    tb4     vterm vdd  pmos_slvt l=20n nfin=16
-Nsr3    lr3    tb3     vterm vdd  pmos_slvt l=20n nfin=8
-Nsr2    lr2    tb2     vterm vdd  pmos_slvt l=20n nfin=4
+Rrf     zq     lrf     {169.1*rscale}
+Rr5     zq     lr5     {408.6*rscale}
+Rr4     zq     lr4     {817.2*rscale}
+Rr3     zq     lr3     {1634.4*rscale}
+Rr2     zq     lr2     {3268.8*rscale}
+Rr1     zq     lr1     {6537.6*rscale}
+Rr0     zq     lr0     {13075*rscale}
+Nsrf    lrf    vss     vterm vdd  pmos_slvt l=20n nfin=58    $ driver fins /4, the two smallest legs rounded down
+Nsr5    lr5    tb5     vterm vdd  pmos_slvt l=20n nfin=40
+Nsr4    lr4    tb4     vterm vdd  pmos_slvt l=20n nfin=20
+Nsr3    lr3    tb3     vterm vdd  pmos_slvt l=20n nfin=10
+Nsr2    lr2    tb2     vterm vdd  pmos_slvt l=20n nfin=5
 Nsr1    lr1    tb1     vterm vdd  pmos_slvt l=20n nfin=2
 Nsr0    lr0    tb0     vterm vdd  pmos_slvt l=20n nfin=1
 
