@@ -14,6 +14,7 @@ and returns figures without printing them.
 import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -142,6 +143,13 @@ def alter_data(tap, bit, vdd):
     return [f"alter vd{tap}p dc = {high:.6g}", f"alter vd{tap}n dc = {low:.6g}"]
 
 
+def driver_nets(prefix="", pads=("txp", "txn")):
+    """Nets of a zardo_driver instance in port order, its codes named with prefix."""
+    codes = bit_names("pre") + bit_names("main") + bit_names("post") + bit_names("term")
+    return (["prep", "pren", "mainp", "mainn", "postp", "postn"] + [prefix + net for net in codes]
+            + list(pads) + ["vbndrv", "vdd", "0"])
+
+
 def stage(deck):
     """Supply, bias, pre-drivers and output stage (instance xdrv) with pads, channel and far end."""
     deck.add("vsup vdd 0 {vdd}", "ven en vdd 0")
@@ -160,8 +168,7 @@ def stage(deck):
     # Output stage
     for tap in ("pre", "main", "post", "term"):
         deck.add(*code_lines(tap))
-    deck.add("xdrv prep pren mainp mainn postp postn " + " ".join(bit_names("pre") + bit_names("main")
-             + bit_names("post") + bit_names("term")) + " txp txn vbndrv vdd 0 zardo_driver")
+    deck.add("xdrv " + " ".join(driver_nets()) + " zardo_driver")
     deck.add("cwtxp txp 0 {10f*wire*cscale}", "cwtxn txn 0 {10f*wire*cscale}",
              "cpadp txp 0 {150f*cscale}", "cpadn txn 0 {150f*cscale}")
     deck.add("xchannel txp txn rxp rxn zardo_channel_short",
@@ -176,98 +183,274 @@ def forced_copy(deck):
     with the channel and far end taken out."""
     for tap in ("pre", "main", "post", "term"):
         deck.add(*code_lines(tap, "f"))
-    deck.add("xfrc prep pren mainp mainn postp postn " + " ".join(
-        "f" + net for net in bit_names("pre") + bit_names("main") + bit_names("post") + bit_names("term"))
-        + " fp fn vbndrv vdd 0 zardo_driver")
+    deck.add("xfrc " + " ".join(driver_nets("f", ("fp", "fn"))) + " zardo_driver")
     deck.add("vfp fp 0 dc {vdd-0.1} ac 0", "vfn fn 0 dc {vdd-0.1} ac 0")
 
 
+def forced_params(preset, term):
+    params = {}
+    for tap in ("main", "post", "pre"):
+        params.update({"f" + key: value for key, value in spice.code_params(tap, preset[tap], WIDTHS[tap]).items()})
+    params.update({"f" + key: value for key, value in spice.code_params("term", term, 6).items()})
+    return params
+
+
 # ------------------------------------------------------------------------------
-# Output stage at DC: rout, branches, swing, de-emphasis, tails
+# Tap pairs and unit tails, from the netlist
 # ------------------------------------------------------------------------------
 
-def main_tails(code):
-    """Instance names of the main tap's unit tails that a main code turns on."""
-    return [f"xdrv.nmt{bit}" for bit in range(WIDTHS["main"]) if code >> bit & 1]
+Device = namedtuple("Device", "name tap drain source op")
 
 
-def tail_drain(tail):
-    """The drain node of a main unit tail, whose source is on vss."""
-    return tail.replace("nmt", "tmain")
+def cell_text(setup):
+    """The cells that a run uses: signoff's netlist, or circuits/ outside it."""
+    return Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
 
 
-def stage_admittance(deck, pad, tag):
-    """Small-signal conductance into one held pad of the copy, at 1 kHz, printed as tag."""
+def subcircuit(text, cell):
+    """(ports, {device: nodes and model}) of one subcircuit, with continuation
+    lines joined and comments dropped."""
+    cards = []
+    for line in text.splitlines():
+        line = re.sub(r"\s\$.*$", "", line).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    starts = [index for index, card in enumerate(cards)
+              if card.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise ValueError(f"the netlist holds {len(starts)} definitions of {cell}")
+    words = cards[starts[0]].split()
+    ports = [word.lower() for word in words[2:] if "=" not in word]
+    devices = {}
+    for card in cards[starts[0] + 1:]:
+        if card.lower().startswith(".ends"):
+            return ports, devices
+        devices[card.split()[0].lower()] = [word.lower() for word in card.split()[1:]]
+    raise ValueError(f"{cell} has no .ends")
+
+
+def output_devices(text, instance="xdrv", nets=None):
+    """Tap pairs and unit tails of a zardo_driver instance.
+
+    A tap pair device is an nmos whose drain is a pad, and its tap is the
+    start of its name (main, post or pre). A unit tail is an nmos whose gate
+    is on vbndrv and whose source is on ground. Nodes are given as the deck
+    names them.
+    """
+    nets = driver_nets() if nets is None else nets
+    ports, cards = subcircuit(text, "zardo_driver")
+    if len(ports) != len(nets):
+        raise ValueError(f"zardo_driver has {len(ports)} ports, the instance {len(nets)} nets")
+    mapping = dict(zip(ports, nets))
+    pads = {port for port in ports if mapping[port] in nets[-5:-3]}
+
+    def node(name):
+        return mapping.get(name, f"{instance}.{name}")
+
+    pairs, tails = [], []
+    for name, words in cards.items():
+        if not name.startswith("n") or len(words) < 5 or not words[4].startswith("nmos"):
+            continue
+        drain, gate, source = words[:3]
+        device = Device(name, None, node(drain), node(source), f"@n.{instance}.{name}")
+        if drain in pads:
+            taps = [tap for tap in ("main", "post", "pre") if name[1:].startswith(tap)]
+            if len(taps) != 1:
+                raise ValueError(f"pair device {name} of zardo_driver names no tap")
+            pairs.append(device._replace(tap=taps[0]))
+        elif node(gate) == "vbndrv" and node(source) == "0":
+            tails.append(device)
+    for tap in ("main", "post", "pre"):
+        if not any(device.tap == tap for device in pairs):
+            raise ValueError(f"zardo_driver has no pair device of the {tap} tap")
+    if not tails:
+        raise ValueError("zardo_driver has no unit tail on vbn")
+    return {"pairs": pairs, "tails": tails}
+
+
+def operating_lines(devices, tag):
+    """Control lines that print each device's ids, gm, gds and Vds after an op."""
+    lines = []
+    for device in devices:
+        label = f"{device.name}_{tag}"
+        source = "0" if device.source == "0" else f"v({device.source})"
+        lines += [f"let vds = v({device.drain}) - {source}", f'echo "vds_{label} = $&vds"']
+        lines += [f'echo "{quantity}_{label} = $&{device.op}[{quantity}]"' for quantity in ("ids", "gm", "gds")]
+    return lines
+
+
+def operating_points(found, devices, tag, name):
+    """{device: {ids, gm, gds, vds}} as printed by operating_lines."""
+    points = {}
+    for device in devices:
+        values = {}
+        for quantity in ("ids", "gm", "gds", "vds"):
+            key = f"{quantity}_{device.name}_{tag}"
+            if key not in found or not math.isfinite(found[key]):
+                raise spice.SimulationError(f"{name} printed no {key}")
+            values[quantity] = found[key]
+        points[device.name] = values
+    return points
+
+
+def tap_current(points, devices, taps=("main", "post", "pre")):
+    """Sum of the drain currents of the pair devices of the given taps."""
+    chosen = [device.name for device in devices["pairs"] if device.tap in taps]
+    if not chosen:
+        raise ValueError(f"no pair device of {taps}")
+    return sum(points[name]["ids"] for name in chosen)
+
+
+def unit_error_pct(currents, units, unit):
+    """Signed error of the tap current against units times the unit current, the
+    state of larger magnitude when several are given."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size == 0 or not np.all(np.isfinite(currents)):
+        raise ValueError("unit error needs a list of finite currents")
+    if units <= 0 or not math.isfinite(unit) or unit <= 0:
+        raise ValueError(f"unit error needs positive units and unit current, got {units} and {unit}")
+    errors = 100 * (currents / (units * unit) - 1)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def conducting_minima(states, devices, threshold):
+    """Smallest gm/gds and Vds of the pair devices and of the tails that carry
+    more than threshold, over the given states' operating points."""
+    found = {}
+    for group in ("pairs", "tails"):
+        ratios, drops = [], []
+        for points in states:
+            for device in devices[group]:
+                point = points[device.name]
+                if point["ids"] > threshold:
+                    if point["gds"] <= 0:
+                        raise ValueError(f"{device.name} has gds {point['gds']}")
+                    ratios.append(point["gm"] / point["gds"])
+                    drops.append(point["vds"])
+        if not ratios:
+            raise ValueError(f"no device of the {group} conducts")
+        found[group] = (min(ratios), min(drops))
+    return found
+
+
+def largest_presets(presets):
+    """The presets of most named units, every one of them when several tie."""
+    most = max(sum(preset.values()) for preset in presets.values())
+    return [name for name, preset in presets.items() if sum(preset.values()) == most]
+
+
+# ------------------------------------------------------------------------------
+# Output stage at DC: rout in every data state, branches, swing, de-emphasis
+# ------------------------------------------------------------------------------
+
+# Steady bits carry one data value on every tap. In the transition bits post
+# and pre carry the other, so every tap pulls the same pad: the lowest level.
+STATES  = (("d", 1), ("d", 0), ("t", 1), ("t", 0))
+SIDES   = (("fp", "p"), ("fn", "n"))
+BITS    = {"d": "steady", "t": "transition"}
+PRESETS = ("taps0", "short", "long")
+
+
+def set_state(kind, state, vdd):
+    other = state if kind == "d" else 1 - state
+    return alter_data("main", state, vdd) + alter_data("post", other, vdd) + alter_data("pre", other, vdd)
+
+
+def low_side(tag):
+    """The pad that every tap pulls in a transition bit."""
+    return "n" if tag.endswith("1") else "p"
+
+
+def held_point(tag):
+    """Operating point of the real stage, its pads printed and held on the copy."""
+    return ["op", "let vp = v(txp)", "let vn = v(txn)", f'echo "pad_p_{tag} = $&vp"',
+            f'echo "pad_n_{tag} = $&vn"', "alter vfp dc = $&vp", "alter vfn dc = $&vn"]
+
+
+def stage_admittance(deck, pad, tag, high=False):
+    """Small-signal conductance into one held pad of the copy at 1 kHz, printed
+    as g_TAG, and with high also its real part at 8 GHz as g8_TAG. Every ac
+    solves its operating point afresh, so both frequencies share one."""
     other = "fn" if pad == "fp" else "fp"
-    deck.run(f"alter v{pad} ac = 1", f"alter v{other} ac = 0", "ac lin 1 1k 1k",
-             f"let g_{tag} = -real(i(v{pad}))", f'echo "g_{tag} = $&g_{tag}"')
+    deck.run(f"alter v{pad} ac = 1", f"alter v{other} ac = 0")
+    if not high:
+        deck.run("ac lin 1 1k 1k", f"let g_{tag} = -real(i(v{pad}))", f'echo "g_{tag} = $&g_{tag}"')
+        return
+    deck.run("ac lin 3 1k 8g", f"let conductance = -real(i(v{pad}))", "let hertz = real(frequency)",
+             f"let g_{tag} = conductance[0]", f"let g8_{tag} = conductance[2]", f"let hz_{tag} = hertz[2]",
+             f'echo "g_{tag} = $&g_{tag}"', f'echo "g8_{tag} = $&g8_{tag}"', f'echo "hz_{tag} = $&hz_{tag}"')
 
 
-def driver_deck(setup, preset, term, temp=None):
-    """One preset: rout of each side at both data states, branches at the low pad of
-    the transition state, and the main tails' operating points."""
+def paired_admittance(deck, tag):
+    """Both held pads' conductance at 1 kHz from one ac, printed as g_p_TAG and
+    g_n_TAG. fp is driven in phase and fn in quadrature, so each pad's own
+    conductance lands in a part of its current of its own. What else lands
+    there is the pads' mutual susceptance, under 1e-7 of the conductance at
+    1 kHz."""
+    deck.run("alter vfp acmag = 1", "alter vfp acphase = 0", "alter vfn acmag = 1", "alter vfn acphase = 90",
+             "ac lin 1 1k 1k", f"let g_p_{tag} = -real(i(vfp))", f"let g_n_{tag} = -imag(i(vfn))",
+             f'echo "g_p_{tag} = $&g_p_{tag}"', f'echo "g_n_{tag} = $&g_n_{tag}"')
+
+    # alter of ac leaves the phase, so it must go back for stage_admittance
+    deck.run("alter vfn acphase = 0")
+
+
+def driver_deck(setup, preset, devices, temp=None):
+    """One preset in every data state: each side's conductance at DC and at
+    8 GHz, the branches at the transition bits, and the pair and tail devices'
+    operating points."""
     vdd = setup.vdd
     deck = Deck(temp)
     stage(deck)
     forced_copy(deck)
-    for tap in ("pre", "main", "post", "term"):
-        value = term if tap == "term" else preset[tap]
-        deck.run(*alter_code(tap, value, vdd, "f"))
+    for kind, state in STATES:
+        tag = f"{kind}{state}"
+        deck.run(*set_state(kind, state, vdd), *held_point(tag))
+        deck.run(*operating_lines(devices["pairs"] + devices["tails"], tag))
+        for pad, side in SIDES:
+            stage_admittance(deck, pad, f"{side}_{tag}", high=True)
 
-    # Steady bits: every tap carries the same data, as held at DC
-    for state in (1, 0):
-        for tap in ("pre", "main", "post"):
-            deck.run(*alter_data(tap, state, vdd))
-        deck.run("op", f"let vp = v(txp)", f"let vn = v(txn)",
-                 f'echo "pad_p_d{state} = $&vp"', f'echo "pad_n_d{state} = $&vn"',
-                 "alter vfp dc = $&vp", "alter vfn dc = $&vn")
-        for tail in main_tails(preset["main"]):
-            label = tail.replace("xdrv.", "")
-            deck.run(f"let vds = v({tail_drain(tail)})", f"let ratio = @n.{tail}[gm]/@n.{tail}[gds]",
-                     f'echo "vds_{label}_d{state} = $&vds"', f'echo "gmgds_{label}_d{state} = $&ratio"')
-        for pad, side in (("fp", "p"), ("fn", "n")):
-            stage_admittance(deck, pad, f"{side}_d{state}")
-
-    # Transition bits: post and pre against main, the lowest pad level. The
-    # branches are the held pad's conductance with the copy's taps on, less
-    # the same with its taps off.
-    for state in (1, 0):
-        low_pad, low_node = ("fn", "txn") if state else ("fp", "txp")
-        deck.run(*alter_data("main", state, vdd), *alter_data("post", 1 - state, vdd),
-                 *alter_data("pre", 1 - state, vdd))
-        deck.run("op", "let vp = v(txp)", "let vn = v(txn)", "alter vfp dc = $&vp", "alter vfn dc = $&vn",
-                 f"let vlow = v({low_node})", f'echo "low_pad_t{state} = $&vlow"')
-        for tail in main_tails(preset["main"]):
-            label = tail.replace("xdrv.", "")
-            deck.run(f"let vds = v({tail_drain(tail)})", f"let ratio = @n.{tail}[gm]/@n.{tail}[gds]",
-                     f'echo "vds_{label}_t{state} = $&vds"', f'echo "gmgds_{label}_t{state} = $&ratio"')
-        stage_admittance(deck, low_pad, f"on_t{state}")
-        for tap in ("pre", "main", "post"):
-            deck.run(*alter_code(tap, 0, vdd, "f"))
-        stage_admittance(deck, low_pad, f"off_t{state}")
-        for tap in ("pre", "main", "post"):
-            deck.run(*alter_code(tap, preset[tap], vdd, "f"))
+        # Branches: the low pad's conductance with the copy's taps off
+        if kind == "t":
+            for tap in ("pre", "main", "post"):
+                deck.run(*alter_code(tap, 0, vdd, "f"))
+            stage_admittance(deck, "f" + low_side(tag), f"off_{tag}")
+            for tap in ("pre", "main", "post"):
+                deck.run(*alter_code(tap, preset[tap], vdd, "f"))
     return deck
 
 
-def read_driver(found, preset, name):
-    def need(key):
-        if key not in found:
-            raise spice.SimulationError(f"{name} printed no {key}")
-        return found[key]
+def need(found, key, name):
+    if key not in found or not math.isfinite(found[key]):
+        raise spice.SimulationError(f"{name} printed no {key}")
+    return found[key]
 
-    rout = [1.0 / need(f"g_{side}_d{state}") for state in (1, 0) for side in ("p", "n")]
-    taps = [need(f"g_on_t{state}") - need(f"g_off_t{state}") for state in (1, 0)]
+
+def read_driver(found, devices, name):
+    """Resistances by (state tag, side), branches, pads and device operating points of one preset."""
+    rout, rout_8ghz = {}, {}
+    for kind, state in STATES:
+        tag = f"{kind}{state}"
+        for _, side in SIDES:
+            low, high = need(found, f"g_{side}_{tag}", name), need(found, f"g8_{side}_{tag}", name)
+            if abs(need(found, f"hz_{side}_{tag}", name) - 8e9) > 1:
+                raise spice.SimulationError(f"{name}: the high ac point of {side}_{tag} is not at 8 GHz")
+            if low <= 0 or high <= 0:
+                raise spice.SimulationError(f"{name}: {side}_{tag} has a conductance of {low} S, {high} S at 8 GHz")
+            rout[tag, side], rout_8ghz[tag, side] = 1 / low, 1 / high
+    taps = [need(found, f"g_{low_side(tag)}_{tag}", name) - need(found, f"g_off_{tag}", name) for tag in ("t1", "t0")]
     if min(taps) <= 0:
         raise spice.SimulationError(f"{name}: the taps lowered the pad conductance")
-    branches = [1e-3 / value for value in taps]
-    tails = [key for key in found if key.startswith("vds_nmt")]
-    if preset["main"] and not tails:
-        raise spice.SimulationError(f"{name} printed no tail operating point")
-    vds = [found[key] for key in tails]
-    ratio = [found[key.replace("vds_", "gmgds_")] for key in tails]
-    pads = {key: need(key) for key in ("pad_p_d1", "pad_n_d1", "pad_p_d0", "pad_n_d0", "low_pad_t1", "low_pad_t0")}
-    return {"rout": rout, "branch_kohm": branches, "vds": vds, "gm_gds": ratio, "pads": pads}
+    pads = {f"pad_{side}_{kind}{state}": need(found, f"pad_{side}_{kind}{state}", name)
+            for kind, state in STATES for side in "pn"}
+    points = {f"{kind}{state}": operating_points(found, devices["pairs"] + devices["tails"], f"{kind}{state}", name)
+              for kind, state in STATES}
+    return {"rout": rout, "rout_8ghz": rout_8ghz, "branch_kohm": [1e-3 / value for value in taps],
+            "pads": pads, "points": points}
 
 
 def deemph_deck(setup, temp=None):
@@ -316,35 +499,52 @@ def swing_of(pads):
     return first
 
 
-def driver_rows(folder, setup, term, swing, presets, temp=None):
-    """Output resistance, branches, swing, de-emphasis and tails at DC.
+def state_order():
+    """(state tag, side) in the order of rout_ohm within a preset."""
+    return [(f"{kind}{state}", side) for kind, state in STATES for side in "pn"]
 
-    rout_ohm holds, for taps0, short and long in turn, txp and txn at data 1
-    and then at data 0. Each is the small-signal resistance of a copy of the
-    stage whose pads are held at the voltages that the real load sets, so the
-    channel and far end are not in it. branch_kohm is the smallest over
-    presets and sides of the held low pad's conductance with the taps on less
-    that with them off, at the transition bit (the lowest pad level). The
-    tails' Vds is their drain voltage (their sources are on vss) and gm/gds
-    comes from the model's operating-point variables, over every unit tail
-    that the main code turns on.
+
+def state_label(preset, tag, side):
+    return f"{preset} {BITS[tag[0]]} data {tag[1]} tx{side}"
+
+
+def driver_rows(folder, setup, term, swing, presets, temp=None):
+    """Output resistance in every data state, branches, preset unit error,
+    swing, de-emphasis and the devices' operating points at DC.
+
+    rout_ohm holds, for taps0, short and long in turn, txp and txn in the
+    steady bits at data 1 and 0 and then in the transition bits at data 1
+    and 0 (state_order). Each is the small-signal resistance of a copy of
+    the stage whose pads are held at the voltages that the real load sets,
+    so the channel and far end are not in it, and rout_8ghz_ohm is 1/Re(Y)
+    of the same at 8 GHz. branch_kohm is the smallest over presets and
+    sides of the held low pad's conductance with the taps on less that
+    with them off, at the transition bit (the lowest pad level).
+
+    preset_unit_error_pct holds, for each preset, the current of every tap
+    pair at its transition bits against its named units (main + post + pre)
+    times the unit, which is the taps0 main pairs' current in the steady
+    bits over 32; of the two data states, the one of larger magnitude. The
+    pair and tail minima are taken over the devices that carry more than
+    half a unit at the transition bits of the largest preset (of each, when
+    several have as many units).
     """
     folder = Path(folder) / "driver"
-    if set(presets) != {"taps0", "short", "long"}:
+    if set(presets) != set(PRESETS):
         raise ValueError("presets needs taps0, short and long")
     for name, preset in presets.items():
         check_preset(name, preset)
     if presets["taps0"] != TAPS0:
         raise ValueError(f"taps0 must be {TAPS0}")
     params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    devices = output_devices(cell_text(setup))
 
     results = {}
-    for name in ("taps0", "short", "long"):
+    for name in PRESETS:
         preset = presets[name]
-        deck = driver_deck(setup, preset, term, temp)
-        text = run_deck(deck, folder, f"driver_{name}", setup, includes=[CHANNEL],
-                        params=params | preset_params(preset) | forced_params(preset, term))
-        results[name] = read_driver(spice.values(text), preset, f"driver_{name}")
+        text = run_deck(driver_deck(setup, preset, devices, temp), folder, f"driver_{name}", setup,
+                        includes=[CHANNEL], params=params | preset_params(preset) | forced_params(preset, term))
+        results[name] = read_driver(spice.values(text), devices, f"driver_{name}")
 
     text = run_deck(deemph_deck(setup, temp), folder, "driver_deemph", setup, includes=[CHANNEL],
                     params=params | preset_params(TAPS0))
@@ -358,24 +558,39 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
     try:
         swing_v = swing_of(results["taps0"]["pads"])
         rows = deemphasis(steady, transition)
+        steady_main = [tap_current(results["taps0"]["points"][tag], devices, ("main",)) for tag in ("d1", "d0")]
+        unit = float(np.mean(steady_main)) / TAPS0["main"]
+        errors = [unit_error_pct([tap_current(results[name]["points"][tag], devices) for tag in ("t1", "t0")],
+                                 sum(presets[name].values()), unit) for name in PRESETS]
+        largest = largest_presets(presets)
+        minima = conducting_minima([results[name]["points"][tag] for name in largest for tag in ("t1", "t0")],
+                                   devices, unit / 2)
     except ValueError as problem:
         raise spice.SimulationError(f"driver runs: {problem}") from None
+
+    states = [(name, tag, side, results[name]["rout"][tag, side], results[name]["rout_8ghz"][tag, side])
+              for name in PRESETS for tag, side in state_order()]
+    with open(folder / "rout_states.csv", "w") as table:
+        table.write("preset,bits,data,side,rout_ohm,rout_8ghz_ohm\n")
+        for name, tag, side, low, high in states:
+            table.write(f"{name},{BITS[tag[0]]},{tag[1]},tx{side},{low:.4f},{high:.4f}\n")
     rows |= {
-        "rout_ohm": [value for name in ("taps0", "short", "long") for value in results[name]["rout"]],
+        "rout_ohm": [state[3] for state in states],
+        "rout_8ghz_ohm": [state[4] for state in states],
+        "rout_states": states,
         "branch_kohm": min(value for name in results for value in results[name]["branch_kohm"]),
         "swing_mvppd": swing_v * 1e3,
-        "tail_vds_min_mv": min(value for name in results for value in results[name]["vds"]) * 1e3,
-        "tail_gm_gds_min": min(value for name in results for value in results[name]["gm_gds"]),
+        "unit_current_ua": unit * 1e6,
+        "preset_unit_error_pct": errors,
+        "largest_presets": largest,
+        "largest_low_pad_mv": min(min(results[name]["pads"]["pad_n_t1"], results[name]["pads"]["pad_p_t0"])
+                                  for name in largest) * 1e3,
+        "tap_pair_gm_gds_min": minima["pairs"][0],
+        "tap_pair_vds_min_mv": minima["pairs"][1] * 1e3,
+        "tail_gm_gds_min": minima["tails"][0],
+        "tail_vds_min_mv": minima["tails"][1] * 1e3,
     }
     return rows
-
-
-def forced_params(preset, term):
-    params = {}
-    for tap in ("main", "post", "pre"):
-        params.update({"f" + key: value for key, value in spice.code_params(tap, preset[tap], WIDTHS[tap]).items()})
-    params.update({"f" + key: value for key, value in spice.code_params("term", term, 6).items()})
-    return params
 
 
 # ------------------------------------------------------------------------------
@@ -511,25 +726,35 @@ REPLICA_PATH = ("xrep.npair", "xrep.nrsw", "xrep.nrt")
 MAIN_PATH    = ("xdrv.nmainp", "xdrv.nmainn", "xdrv.nmsw5", "xdrv.nmt5")
 
 
-def replica_deck(setup, temp=None):
-    """Output stage at main 32 with the taps at zero into its load, beside the
-    replica in the swing step on the same vbndrv, into RCAL."""
-    vdd = setup.vdd
-    deck = Deck(temp)
-    stage(deck)
+def swing_replica(deck):
+    """The replica in the swing step on the stage's term code lines and vbndrv, into RCAL."""
     deck.add("vselterm selterm 0 0", "vselcur selcur 0 {vdd}", "vseltrim seltrim 0 0",
              "xrep " + " ".join(bit_names("term")) + " selterm selcur seltrim zq vref cmpp cmpn vbndrv vdd 0 "
              "zardo_replica",
              f"rcal zq 0 {RCAL}", f"vvref vrefsource 0 {VREF}", f"rvref vrefsource vref {VREF_OHM:g}",
              "ccmpp cmpp 0 5f", "ccmpn cmpn 0 5f", "cpadzq zq 0 {150f*cscale}")
-    deck.run(*alter_data("main", 1, vdd))
+
+
+def replica_deck(setup, temp=None):
+    """Output stage at main 32 with the taps at zero into its load, beside the
+    replica in the swing step on the same vbndrv, into RCAL."""
+    deck = Deck(temp)
+    stage(deck)
+    swing_replica(deck)
+    deck.run(*alter_data("main", 1, setup.vdd))
     return deck
 
 
-def ratio_lines(tag=""):
-    return ["op",
+def main_current(setup):
+    """The main tap's current as an expression of its pair devices' ids."""
+    return " + ".join(f"{device.op}[ids]" for device in output_devices(cell_text(setup))["pairs"]
+                      if device.tap == "main")
+
+
+def ratio_lines(main, tag="", solve=True):
+    return (["op"] if solve else []) + [
             "let ireplica = @n.xrep.npair[ids]",
-            "let imain = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]",
+            f"let imain = {main}",
             "let iin = -@n.xrep.nmin[ids]",
             "let iout = -@n.xrep.nmout[ids]",
             f"let output_error = 100*(ireplica/({REPLICA}*imain) - 1)",
@@ -542,7 +767,7 @@ def ratio_lines(tag=""):
 def replica_rows(folder, setup, term, swing, temp=None):
     folder = Path(folder) / "replica"
     deck = replica_deck(setup, temp)
-    deck.run(*ratio_lines())
+    deck.run(*ratio_lines(main_current(setup)))
     params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
     text = run_deck(deck, folder, "replica_ratio", setup, includes=[CHANNEL], params=params)
     found = spice.values(text)
@@ -562,12 +787,13 @@ def dac_range_deck(setup, swing, temp=None):
     """Main tap current with taps at zero at swing code 0, the working code and
     the top code, behind the real bias and pre-drivers, into the load."""
     vdd = setup.vdd
+    main = main_current(setup)
     deck = Deck(temp)
     stage(deck)
     deck.run(*alter_data("main", 1, vdd))
     for code in (0, swing, 2 ** WIDTHS["swing"] - 1):
         deck.run(*alter_code("swing", code, vdd), "op",
-                 "let imain = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]", f'echo "imain_{code} = $&imain"')
+                 f"let imain = {main}", f'echo "imain_{code} = $&imain"')
     return deck
 
 
@@ -604,7 +830,7 @@ def mismatch_draws(seed, devices):
 
 def instance_fins(setup, names):
     """The fin count of each named instance, read from the cells that the run uses."""
-    text = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
+    text = cell_text(setup)
     fins = {}
     for name in names:
         cell, device = {"xrep": "zardo_replica", "xdrv": "zardo_driver"}[name.split(".")[0]], name.split(".")[1]
@@ -629,17 +855,18 @@ def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
     # An instance parameter that the model ignored would pass silently, so a
     # 100 mV offset on the replica tail must move its current first.
     deck = replica_deck(setup, temp)
-    deck.run(*ratio_lines("_nominal"))
+    main = main_current(setup)
+    deck.run(*ratio_lines(main, "_nominal"))
     deck.run("alter @n.xrep.nrt[delvtrand] = 0.1", "op", 'echo "probe_current = $&@n.xrep.nrt[ids]"',
              "alter @n.xrep.nrt[delvtrand] = 0", "op", 'echo "probe_reference = $&@n.xrep.nrt[ids]"')
     whole = replica_deck(setup, temp)
     whole.control = list(deck.control)
     for seed in seeds:
-        whole.run(*seed_lines(draws[seed]), *ratio_lines(f"_seed{seed}"))
+        whole.run(*seed_lines(draws[seed]), *ratio_lines(main, f"_seed{seed}"))
     try:
         found = spice.values(run_deck(whole, folder, "replica_mismatch", setup, includes=[CHANNEL], params=params))
     except spice.SimulationError:
-        found = seeds_alone(folder, setup, temp, deck, draws, params)
+        found = seeds_alone(folder, setup, temp, deck, draws, params, main)
     if "probe_current" not in found or "probe_reference" not in found:
         raise spice.SimulationError("replica_mismatch printed no delvtrand probe")
     if abs(found["probe_current"] / found["probe_reference"] - 1) < 0.05:
@@ -659,7 +886,7 @@ def seed_lines(draws):
     return [f"alter @n.{name}[delvtrand] = {value:.6e}" for name, value in draws.items()]
 
 
-def seeds_alone(folder, setup, temp, nominal, draws, params):
+def seeds_alone(folder, setup, temp, nominal, draws, params, main):
     """Every seed in a deck of its own, after the whole mismatch deck failed
     twice: one operating point that fails to converge after the previous
     seed's offsets stops the whole deck, so each seed starts afresh here.
@@ -668,7 +895,7 @@ def seeds_alone(folder, setup, temp, nominal, draws, params):
                                   params=params))
     for seed, values in draws.items():
         deck = replica_deck(setup, temp)
-        deck.run(*seed_lines(values), *ratio_lines(f"_seed{seed}"))
+        deck.run(*seed_lines(values), *ratio_lines(main, f"_seed{seed}"))
         found |= spice.values(run_deck(deck, folder, f"replica_mismatch_seed{seed}", setup, includes=[CHANNEL],
                                        params=params))
     return found

@@ -42,6 +42,7 @@ from zardo_sim import kit, spice  # noqa: E402
 
 import clock_runs   # noqa: E402
 import comparator   # noqa: E402
+import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
 import link_runs    # noqa: E402
 import runner       # noqa: E402
@@ -227,24 +228,66 @@ def is_temperature_folder(name):
     return re.search(r"_temp_-?[0-9.]+(_|$)", name) is not None
 
 
-def blocks(folder, setup):
-    plant, plant_file, codes, presets = calibrate_on_model(folder, setup)
-
-    progress("output stage with the logic's codes")
-    rows = driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets)
+def driver_report(rows):
+    """The output stage's figures, with a labelled line on stderr for each resistance."""
     for value in rows["rout_ohm"]:
         report("rout_ohm", value, 5)
-    for number, name in enumerate(("taps0", "short", "long")):
-        report(f"rout_{name}_min_ohm", min(rows["rout_ohm"][4 * number:4 * number + 4]), 5)
+    for name in driver_runs.PRESETS:
+        report(f"rout_{name}_min_ohm", min(state[3] for state in rows["rout_states"] if state[0] == name), 5)
+    for value in rows["rout_8ghz_ohm"]:
+        report("rout_8ghz_ohm", value, 5)
+    for name, tag, side, low, high in rows["rout_states"]:
+        print(f"rout of {driver_runs.state_label(name, tag, side)}: {low:.2f} ohm at DC, "
+              f"{high:.2f} ohm 1/Re(Y) at 8 GHz", file=sys.stderr, flush=True)
     report("swing_mvppd", rows["swing_mvppd"], 5)
     for name in ("deemph_min_db", "deemph_max_db"):
         report(name, round(rows[name], 2), 4)
     report("deemph_reversals", rows["deemph_reversals"])
     report("branch_kohm", rows["branch_kohm"], 4)
-    report("tail_vds_min_mv", rows["tail_vds_min_mv"], 4)
+    report("unit_current_ua", rows["unit_current_ua"], 5)
+    for name, value in zip(driver_runs.PRESETS, rows["preset_unit_error_pct"]):
+        report("preset_unit_error_pct", value, 4)
+        progress(f"preset unit error of {name}: {value:.2f}%")
+    progress(f"pair and tail minima at the transition bits of {' and '.join(rows['largest_presets'])}, "
+             f"lowest pad {rows['largest_low_pad_mv']:.1f} mV")
+    for name in ("tap_pair_gm_gds_min", "tap_pair_vds_min_mv", "tail_gm_gds_min", "tail_vds_min_mv"):
+        report(name, rows[name], 4)
+
+
+def drift_report(drift, points, tracked):
+    report("drift_reference_swing_mvppd", drift["drift_reference_swing_mvppd"], 5)
+    for prefix in ("drift_", "drift_frozen_"):
+        for name in ("swing_dev_pct", "rout_ohm", "replica_ratio_pct_error"):
+            for value in drift[prefix + name]:
+                report(prefix + name, value, 5)
+    for index, point in enumerate(points):
+        progress(f"drift point {point[0]:g} C {point[1]:g} V: tracked term {tracked[point]['term']} "
+                 f"swing {tracked[point]['swing']}, swing {drift['drift_swing_mvppd'][index]:.1f} mVppd tracked "
+                 f"and {drift['drift_frozen_swing_mvppd'][index]:.1f} mVppd frozen")
+
+
+def blocks(folder, setup):
+    plant, plant_file, codes, presets = calibrate_on_model(folder, setup)
+
+    progress("output stage with the logic's codes")
+    rows = driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets)
+    driver_report(rows)
     if temperature_end(setup):
         progress(f"{setup.temp:g} C is a temperature end of {setup.corner}: the rows asked here are printed")
         return 0
+
+    # The fitted plant's own search at each point stands in for the codes that
+    # the logic's tracking loop holds there, until a logic case reports them.
+    progress("output stage at the drift points")
+    points = drift_points(setup)
+    tracked = drift_runs.plant_codes(plant, codes["trim"], points)
+    started = os.times()
+    drift = drift_runs.drift_rows(folder / "drift", setup, points, tracked,
+                                  {"term": codes["term"], "swing": codes["swing"]}, presets)
+    finished = os.times()
+    drift_report(drift, points, tracked)
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    progress(f"drift runs: {cpu:.1f} CPU seconds")
 
     progress("link model, short channel")
     driver = model_driver(folder, setup, codes)

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +13,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
+from zardo import plant as calibration  # noqa: E402
+from zardo_sim import spice  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -204,6 +209,7 @@ def test_dac_range_refuses_garbled_currents(bottom, working, top):
 
 class FakeSetup:
     vdd = 0.7
+    under_signoff = False
 
 
 def fake_mismatch(monkeypatch, fail_whole, fail_seed=None):
@@ -244,3 +250,344 @@ def test_mismatch_seed_that_fails_alone_stops_the_row(monkeypatch, tmp_path):
     fake_mismatch(monkeypatch, fail_whole=True, fail_seed=5)
     with pytest.raises(driver_runs.spice.SimulationError):
         driver_runs.mismatch_rows(tmp_path, FakeSetup(), 20, 60, seeds=(3, 5))
+
+
+# ------------------------------------------------------------------------------
+# Tap pairs and tails from the netlist
+# ------------------------------------------------------------------------------
+
+PORTS = ("prep pren mainp mainn postp postn pre2 pre1 pre0 main5 main4 main3 main2 main1 main0 "
+         "post3 post2 post1 post0 term5 term4 term3 term2 term1 term0 txp txn vbn vdd vss").split()
+
+# The main pair split in two, as the redesign plans, with a comment, a
+# continuation line and a pmos on a pad
+SPLIT_DRIVER = f"""* other cells first
+.subckt zardo_other a b
+Nmainx a b a a nmos_slvt l=20n nfin=2
+.ends
+.subckt zardo_driver {" ".join(PORTS[:11])}
++ {" ".join(PORTS[11:])}
+* Tap pairs
+Nmainp  txn  mainp  smain  vss  nmos_rvt l=20n nfin=400   $ bit 5
+Nmainn  txp  mainn  smain  vss  nmos_rvt l=20n nfin=400
+Nmainlp txn  mainp  smainl vss  nmos_rvt l=20n nfin=400
+Nmainln txp  mainn  smainl vss
++ nmos_rvt l=20n nfin=400
+Npostp  txp  postp  spost  vss  nmos_rvt l=20n nfin=280
+Npostn  txn  postn  spost  vss  nmos_rvt l=20n nfin=280
+Nprep   txp  prep   spre   vss  nmos_rvt l=20n nfin=132
+Npren   txn  pren   spre   vss  nmos_rvt l=20n nfin=132
+Nmsw5   smain  main5  tmain5  vss  nmos_lvt  l=20n nfin=3840
+Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=1280
+Nmsw0   smainl main0  tmain0  vss  nmos_lvt  l=20n nfin=120
+Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=40
+Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=40
+Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
+Nsp5    txp    tb5    vdd     vdd  pmos_slvt l=20n nfin=128
+Nb5an   ta5    term5  vss     vss  nmos_slvt l=20n nfin=10
+.ends zardo_driver
+"""
+
+
+def test_output_devices_of_a_split_main_pair():
+    devices = driver_runs.output_devices(SPLIT_DRIVER)
+    pairs = {device.name: device for device in devices["pairs"]}
+    assert sorted(pairs) == ["nmainln", "nmainlp", "nmainn", "nmainp", "npostn", "npostp", "npren", "nprep"]
+    assert [pairs[name].tap for name in ("nmainlp", "npostn", "nprep")] == ["main", "post", "pre"]
+    assert (pairs["nmainlp"].drain, pairs["nmainlp"].source) == ("txn", "xdrv.smainl")
+    assert pairs["nmainp"].op == "@n.xdrv.nmainp"
+    assert [device.name for device in devices["tails"]] == ["nmt5", "nmt0", "npt0", "nrt0"]
+    assert devices["tails"][0].drain == "xdrv.tmain5" and devices["tails"][0].source == "0"
+
+
+def test_output_devices_of_the_held_copy():
+    nets = driver_runs.driver_nets("f", ("fp", "fn"))
+    devices = driver_runs.output_devices(SPLIT_DRIVER, "xfrc", nets)
+    first = devices["pairs"][0]
+    assert (first.drain, first.source, first.op) == ("fn", "xfrc.smain", "@n.xfrc.nmainp")
+
+
+def test_output_devices_of_the_circuit():
+    devices = driver_runs.output_devices(spice.design_netlist())
+    assert {device.tap for device in devices["pairs"]} == {"main", "post", "pre"}
+    assert all(device.drain in ("txp", "txn") for device in devices["pairs"])
+    assert len(devices["tails"]) >= 3
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("\n".join(line for line in SPLIT_DRIVER.split("\n") if not line.startswith("Npost")), "no pair device of the post"),
+    (SPLIT_DRIVER.replace("Nprep ", "Nfoop "), "names no tap"),
+    (SPLIT_DRIVER.replace(" vbn    vss", " vbx    vss"), "no unit tail"),
+    (SPLIT_DRIVER.replace(" vdd vss\n", " vdd vss extra\n", 1), "ports"),
+    (SPLIT_DRIVER.replace(".subckt zardo_driver", ".subckt zardo_drive"), "0 definitions"),
+    (SPLIT_DRIVER + SPLIT_DRIVER, "2 definitions"),
+    (SPLIT_DRIVER.replace(".ends zardo_driver", ""), "no .ends"),
+])
+def test_output_devices_refuse_a_garbled_netlist(text, problem):
+    with pytest.raises(ValueError, match=problem):
+        driver_runs.output_devices(text)
+
+
+def test_operating_lines_read_back():
+    devices = driver_runs.output_devices(SPLIT_DRIVER)
+    lines = driver_runs.operating_lines(devices["tails"][:1] + devices["pairs"][:1], "t1")
+    assert "let vds = v(xdrv.tmain5) - 0" in lines
+    assert "let vds = v(txn) - v(xdrv.smain)" in lines
+    assert 'echo "gds_nmainp_t1 = $&@n.xdrv.nmainp[gds]"' in lines
+    found = {f"{quantity}_{name}_t1": value for name in ("nmt5", "nmainp")
+             for quantity, value in (("ids", 1e-3), ("gm", 2e-2), ("gds", 1e-3), ("vds", 0.2))}
+    points = driver_runs.operating_points(found, devices["tails"][:1] + devices["pairs"][:1], "t1", "deck")
+    assert points["nmainp"] == {"ids": 1e-3, "gm": 2e-2, "gds": 1e-3, "vds": 0.2}
+    del found["gm_nmainp_t1"]
+    with pytest.raises(spice.SimulationError, match="gm_nmainp_t1"):
+        driver_runs.operating_points(found, devices["pairs"][:1], "t1", "deck")
+
+
+# ------------------------------------------------------------------------------
+# Preset units and device minima
+# ------------------------------------------------------------------------------
+
+def split_points(currents, gm=1e-2, gds=1e-3, vds=0.2):
+    """Operating points of SPLIT_DRIVER's devices with the given currents (others off)."""
+    devices = driver_runs.output_devices(SPLIT_DRIVER)
+    names = [device.name for group in devices.values() for device in group]
+    points = {name: {"ids": 1e-12, "gm": 1e-9, "gds": 1e-9, "vds": 0.0} for name in names}
+    for name, current in currents.items():
+        points[name] = {"ids": current, "gm": gm, "gds": gds, "vds": vds}
+    return devices, points
+
+
+def test_tap_current_sums_every_pair_device_of_the_taps():
+    devices, points = split_points({"nmainp": 4e-3, "nmainlp": 3e-3, "npostn": 1e-3, "nmt5": 7e-3})
+    assert driver_runs.tap_current(points, devices, ("main",)) == pytest.approx(7e-3, rel=1e-6)
+    assert driver_runs.tap_current(points, devices) == pytest.approx(8e-3, rel=1e-6)
+    assert driver_runs.tap_current(points, devices, ("pre",)) == pytest.approx(2e-12)
+
+
+def test_unit_error_known_answer_and_sign():
+    assert driver_runs.unit_error_pct([11.4e-3], 48, 250e-6) == pytest.approx(-5.0)
+    assert driver_runs.unit_error_pct([12.6e-3], 48, 250e-6) == pytest.approx(5.0)
+    assert driver_runs.unit_error_pct([8e-3], 32, 250e-6) == pytest.approx(0.0)
+
+
+def test_unit_error_keeps_the_worse_state_either_order():
+    assert driver_runs.unit_error_pct([11.4e-3, 12.3e-3], 48, 250e-6) == pytest.approx(-5.0)
+    assert driver_runs.unit_error_pct([12.3e-3, 11.4e-3], 48, 250e-6) == pytest.approx(-5.0)
+    assert driver_runs.unit_error_pct([11.7e-3, 12.6e-3], 48, 250e-6) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("currents, units, unit", [
+    ([], 48, 250e-6), ([float("nan")], 48, 250e-6), ([12e-3], 0, 250e-6), ([12e-3], 48, 0.0),
+    ([12e-3], 48, float("nan")), ([[12e-3]], 48, 250e-6),
+])
+def test_unit_error_refuses_garbled(currents, units, unit):
+    with pytest.raises(ValueError):
+        driver_runs.unit_error_pct(currents, units, unit)
+
+
+def test_conducting_minima_skip_the_off_devices():
+    devices, first = split_points({"nmainp": 8e-3, "npostn": 1e-3, "nmt5": 8e-3}, gm=1e-2, gds=1e-3, vds=0.2)
+    _, second = split_points({"nmainn": 8e-3, "npostp": 1e-3, "nmt5": 8e-3}, gm=1e-2, gds=5e-3, vds=0.15)
+    for states in ([first, second], [second, first]):
+        found = driver_runs.conducting_minima(states, devices, 125e-6)
+        assert found["pairs"] == pytest.approx((2.0, 0.15))
+        assert found["tails"] == pytest.approx((2.0, 0.15))
+    found = driver_runs.conducting_minima([first], devices, 2e-3)
+    assert found["pairs"] == pytest.approx((10.0, 0.2))
+
+
+def test_conducting_minima_refuse_no_conduction():
+    devices, points = split_points({"nmainp": 8e-3})
+    with pytest.raises(ValueError, match="tails"):
+        driver_runs.conducting_minima([points], devices, 125e-6)
+
+
+def test_largest_presets_tie():
+    presets = {"taps0": {"main": 32, "post": 0, "pre": 0}, "short": {"main": 43, "post": 5, "pre": 0},
+               "long": {"main": 34, "post": 14, "pre": 0}}
+    assert driver_runs.largest_presets(presets) == ["short", "long"]
+    presets["long"]["pre"] = 1
+    assert driver_runs.largest_presets(presets) == ["long"]
+
+
+# ------------------------------------------------------------------------------
+# Resistance in every data state
+# ------------------------------------------------------------------------------
+
+def driver_log(conductance, high, taps_off=0.015):
+    """What driver_deck prints: conductance[(tag, side)] at 1 kHz, high[...] at 8 GHz."""
+    devices = driver_runs.output_devices(SPLIT_DRIVER)
+    found = {}
+    for (tag, side), value in conductance.items():
+        found[f"g_{side}_{tag}"] = value
+        found[f"g8_{side}_{tag}"] = high[tag, side]
+        found[f"hz_{side}_{tag}"] = 8e9
+        found[f"pad_{side}_{tag}"] = 0.5
+    for tag in ("t1", "t0"):
+        found[f"g_off_{tag}"] = taps_off
+    for tag, _ in conductance:
+        for group in devices.values():
+            for device in group:
+                for quantity in ("ids", "gm", "gds", "vds"):
+                    found[f"{quantity}_{device.name}_{tag}"] = 1e-3
+    return found, devices
+
+
+def every_state(base=0.02):
+    order = driver_runs.state_order()
+    return {key: base * (1 + 0.01 * number) for number, key in enumerate(order)}
+
+
+def test_read_driver_known_answer():
+    conductance = every_state()
+    high = {key: 1.1 * value for key, value in conductance.items()}
+    found, devices = driver_log(conductance, high)
+    read = driver_runs.read_driver(found, devices, "deck")
+    assert read["rout"]["d1", "p"] == pytest.approx(50.0)
+    assert read["rout"]["t0", "n"] == pytest.approx(1 / (0.02 * 1.07))
+    assert read["rout_8ghz"]["t1", "n"] == pytest.approx(1 / (1.1 * 0.02 * 1.05))
+    # t1 pulls txn low and t0 txp, so the branches are taken on those sides
+    assert read["branch_kohm"] == pytest.approx([1e-3 / (0.02 * 1.05 - 0.015), 1e-3 / (0.02 * 1.06 - 0.015)])
+
+
+def test_state_order_and_labels():
+    assert driver_runs.state_order()[:3] == [("d1", "p"), ("d1", "n"), ("d0", "p")]
+    assert driver_runs.state_order()[-1] == ("t0", "n")
+    assert driver_runs.state_label("short", "t1", "n") == "short transition data 1 txn"
+    assert [driver_runs.low_side(tag) for tag in ("t1", "t0")] == ["n", "p"]
+
+
+@pytest.mark.parametrize("change", ["missing", "negative", "frequency", "taps"])
+def test_read_driver_refuses(change):
+    conductance = every_state()
+    found, devices = driver_log(conductance, dict(conductance))
+    if change == "missing":
+        del found["g8_n_t0"]
+    elif change == "negative":
+        found["g_p_d0"] = -0.02
+    elif change == "frequency":
+        found["hz_p_d1"] = 4e9
+    else:
+        found["g_off_t1"] = 0.05
+    with pytest.raises(spice.SimulationError):
+        driver_runs.read_driver(found, devices, "deck")
+
+
+def test_driver_deck_holds_every_state():
+    devices = driver_runs.output_devices(SPLIT_DRIVER)
+    setup = spice.Setup("ss_0v665_100c")
+    body = driver_runs.driver_deck(setup, {"main": 34, "post": 14, "pre": 0}, devices).body()
+    assert body.count("\nop\n") == 4 and body.count("ac lin 3 1k 8g") == 8 and body.count("ac lin 1 1k 1k") == 2
+    for kind, state in driver_runs.STATES:
+        assert f'echo "pad_p_{kind}{state} = $&vp"' in body
+    # Transition of data 1: main high, post and pre low
+    transition = body.split('echo "pad_p_d0')[1].split('echo "pad_p_t1')[0]
+    assert "alter vdmainp dc = 0.665" in transition and "alter vdpostp dc = 0.345" in transition
+
+
+# ------------------------------------------------------------------------------
+# Drift points
+# ------------------------------------------------------------------------------
+
+def test_expected_levels_known_answer():
+    codes = drift_runs.stage_codes({"main": 34, "post": 14, "pre": 0}, {"term": 59, "swing": 104})
+    levels = drift_runs.expected_levels(codes, 0.7)
+    assert levels["vdd"] == 0.7 and levels["ckn"] == pytest.approx(0.4)
+    assert levels["dmainn"] == pytest.approx(0.38) and levels["dpostp"] == 0.7
+    assert [levels[f"main{bit}"] for bit in (5, 4, 1, 0)] == [0.7, 0.0, 0.7, 0.0]
+    assert levels["fterm5"] == 0.7 and levels["fterm2"] == 0.0 and levels["swing0"] == 0.0
+    assert "fswing6" not in levels
+
+
+def test_check_levels_refuses_the_header_supply():
+    codes = {"term": 59, "swing": 104}
+    moved = {f"level_{net}": value for net, value in drift_runs.expected_levels(codes, 0.63175).items()}
+    drift_runs.check_levels(moved, codes, 0.63175)
+    header = {f"level_{net}": value for net, value in drift_runs.expected_levels(codes, 0.665).items()}
+    with pytest.raises(ValueError, match="off the supply"):
+        drift_runs.check_levels(header, codes, 0.63175)
+    header = dict(moved, level_term0=0.665)
+    with pytest.raises(ValueError, match="term0"):
+        drift_runs.check_levels(header, codes, 0.63175)
+    del moved["level_dpren"]
+    with pytest.raises(ValueError, match="dpren"):
+        drift_runs.check_levels(moved, codes, 0.63175)
+
+
+def test_check_temperature():
+    text = "Doing analysis at TEMP = 50.000000 and TNOM = 27.000000\n" * 3
+    drift_runs.check_temperature(text, 50.0)
+    with pytest.raises(ValueError):
+        drift_runs.check_temperature(text + "Doing analysis at TEMP = 100.000000 and TNOM = 27\n", 50.0)
+    with pytest.raises(ValueError):
+        drift_runs.check_temperature("no analysis", 50.0)
+
+
+@pytest.mark.skipif(not (shutil.which("ngspice") and os.environ.get("PDK_ROOT")), reason="needs ngspice and the kit")
+def test_a_later_vdd_param_moves_every_source(tmp_path):
+    """The stage's own sources, run through the corner's header with the
+    point's supply as a deck param, as drift_runs does."""
+    deck = driver_runs.Deck()
+    driver_runs.stage(deck)
+    driver_runs.forced_copy(deck)
+    deck.lines = [line for line in deck.lines if line[0] in "v"]
+    deck.run("op", *drift_runs.level_lines(drift_runs.STAGE_CODES))
+    codes = drift_runs.stage_codes({"main": 34, "post": 14, "pre": 0}, {"term": 59, "swing": 104})
+    params = (driver_runs.preset_params({"main": 34, "post": 14, "pre": 0})
+              | driver_runs.forced_params({"main": 34, "post": 14, "pre": 0}, 59)
+              | spice.code_params("term", 59, 6) | spice.code_params("swing", 104, 7))
+    setup = spice.Setup("ss_0v665_100c", circuits=False)
+    found = spice.values(spice.run(deck.body(), tmp_path, "moved", setup, params=params | {"vdd": 0.63175}))
+    drift_runs.check_levels(found, codes, 0.63175)
+    found = spice.values(spice.run(deck.body(), tmp_path, "header", setup, params=params))
+    with pytest.raises(ValueError):
+        drift_runs.check_levels(found, codes, 0.63175)
+
+
+def test_deviation_known_answer_and_sign():
+    assert drift_runs.deviation_pct([412.0, 388.0, 400.0], 400.0) == pytest.approx([3.0, -3.0, 0.0])
+    for values, reference in (([], 400.0), ([float("nan")], 400.0), ([400.0], 0.0), ([400.0], float("nan"))):
+        with pytest.raises(ValueError):
+            drift_runs.deviation_pct(values, reference)
+
+
+def test_plant_codes_known_answer():
+    # Termination crosses vmid at code 32.5 at 50 C, and its leg conductance
+    # falls 5% by 100 C, where it crosses at 36.7. The swing crosses VREF at
+    # 64.5, and with its current 5% low at 0.95 VDD at 71.2.
+    plant = calibration.Plant(term_offset=1 / 0.012 - 32.5, cur_offset=63.5, vdd_nominal=0.7,
+                              term_drift={"t1": -1e-3}, cur_drift={"v1": 1.0})
+    trim = 0
+    codes = drift_runs.plant_codes(plant, trim, [(50.0, 0.7), (100.0, 0.7), (50.0, 0.665)])
+    assert codes[50.0, 0.7] == {"term": 32, "swing": 64}
+    assert codes[100.0, 0.7] == {"term": 36, "swing": 64}
+    assert codes[50.0, 0.665] == {"term": 32, "swing": 71}
+
+
+def test_drift_rows_refuse_missing_codes(tmp_path):
+    setup = spice.Setup("ss_0v665_100c")
+    presets = {"taps0": dict(driver_runs.TAPS0), "long": {"main": 34, "post": 14, "pre": 0}}
+    points = [(0.0, 0.63175), (100.0, 0.665)]
+    with pytest.raises(ValueError, match="no tracked codes"):
+        drift_runs.drift_rows(tmp_path, setup, points, {(0.0, 0.63175): {"term": 50, "swing": 105}},
+                              {"term": 59, "swing": 104}, presets)
+    with pytest.raises(ValueError):
+        drift_runs.drift_rows(tmp_path, setup, points, {point: {"term": 64, "swing": 100} for point in points},
+                              {"term": 59, "swing": 104}, presets)
+
+
+@pytest.mark.skipif(not (shutil.which("ngspice") and os.environ.get("PDK_ROOT")), reason="needs ngspice and the kit")
+def test_paired_admittance_against_a_known_network(tmp_path):
+    # 1/50 + 1/100 S into fp and 1/40 + 1/100 S into fn, with a real cross
+    # term and capacitors at both pads and between them
+    deck = driver_runs.Deck()
+    deck.add("vfp fp 0 dc 0.5 ac 0", "vfn fn 0 dc 0.4 ac 0", "r1 fp 0 50", "r2 fn 0 40", "r3 fp fn 100",
+             "c1 fp 0 200f", "c2 fn 0 200f", "c3 fp fn 5f")
+    driver_runs.paired_admittance(deck, "known")
+    for pad, side in driver_runs.SIDES:
+        driver_runs.stage_admittance(deck, pad, f"{side}_alone")
+    found = spice.values(spice.run(deck.body(), tmp_path, "paired", spice.Setup("tt_0v700_25c", circuits=False)))
+    assert found["g_p_known"] == pytest.approx(0.03, rel=1e-6)
+    assert found["g_n_known"] == pytest.approx(0.035, rel=1e-6)
+    assert found["g_p_alone"] == pytest.approx(found["g_p_known"], rel=1e-6)
+    assert found["g_n_alone"] == pytest.approx(found["g_n_known"], rel=1e-6)

@@ -139,7 +139,7 @@ The logic's register port, its twelve registers with their fields and reset valu
 |---|---|
 | `circuits/` | leaf blocks and the top (`zardo_tx.sp`) |
 | `channels/` | generated channel ladders |
-| `benches/` | the blocks, review and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the margin scan, the block runs they call (`driver_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
+| `benches/` | the blocks, review and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
 | `rtl/` | the calibration logic, serializer and PRBS7 in SystemVerilog |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints, and the layout plot's generator |
 | `tb/` | the logic's cocotb cases, its Icarus reset test and their runner |
@@ -162,9 +162,9 @@ Each block is listed below with its source, the decks and bench functions that r
 | CMOS 8:2 tree | `circuits/zardo_mux2_cmos.sp` | `tree.sp` (design deck), `clock_chain.sp` as the converters' load (review) | interface_rtl_tree_setup, interface_rtl_tree_hold, review_s3_tree_setup, review_s3_tree_hold |
 | Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold |
 | CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (review), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge |
-| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (review), `mux_cml.sp` as the pre-drivers' load (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
-| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `driver_runs.replica_rows` and `mismatch_rows` (review), `replica_switch.sp` in `tx.review` (review) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, review_l6_mismatch, review_r8_mux, review_s1_startup |
-| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` (blocks, review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, review_r2_duty_swing0, review_r2_duty_swing127 |
+| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (blocks), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (review), `mux_cml.sp` as the pre-drivers' load (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
+| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `drift_runs.drift_rows` (blocks), `driver_runs.replica_rows` and `mismatch_rows` (review), `replica_switch.sp` in `tx.review` (review) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
+| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` and `drift_runs.py` (blocks, review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
 | Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, review, lane), `replica_switch.sp` (review) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
 | Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
 | Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) | logic_bench, logic_cases, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
