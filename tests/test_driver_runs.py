@@ -591,3 +591,32 @@ def test_paired_admittance_against_a_known_network(tmp_path):
     assert found["g_n_known"] == pytest.approx(0.035, rel=1e-6)
     assert found["g_p_alone"] == pytest.approx(found["g_p_known"], rel=1e-6)
     assert found["g_n_alone"] == pytest.approx(found["g_n_known"], rel=1e-6)
+
+
+def drift_log():
+    found = {"pad_p_taps0_d1": 0.70, "pad_n_taps0_d1": 0.50, "pad_p_taps0_d0": 0.50, "pad_n_taps0_d0": 0.70}
+    for preset, base in (("taps0", 0.02), ("long", 0.025)):
+        for number, (tag, side) in enumerate(driver_runs.state_order()):
+            found[f"g_{side}_{preset}_{tag}"] = base * (1 + 0.01 * number)
+    return found
+
+
+def test_read_point_known_answer():
+    read = drift_runs.read_point(drift_log(), ("taps0", "long"), "deck")
+    assert read["swing"] == pytest.approx(0.4)
+    assert len(read["rout"]) == 16
+    assert read["rout"][0] == pytest.approx(50.0)
+    assert read["rout"][8] == pytest.approx(40.0)
+    assert read["rout"][15] == pytest.approx(1 / (0.025 * 1.07))
+
+
+@pytest.mark.parametrize("key, value", [("g_n_long_t0", None), ("g_p_taps0_d0", -0.02), ("pad_n_taps0_d0", None),
+                                        ("pad_n_taps0_d0", 0.60)])
+def test_read_point_refuses(key, value):
+    found = drift_log()
+    if value is None:
+        del found[key]
+    else:
+        found[key] = value
+    with pytest.raises(spice.SimulationError):
+        drift_runs.read_point(found, ("taps0", "long"), "deck")
