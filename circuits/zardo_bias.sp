@@ -39,17 +39,19 @@ Rst    ra    tb     {1meg*rscale}                        $ start-up, 2 to 4% of 
 Noffb  tb    enb    vss  vss  nmos_slvt l=20n nfin=2      $ off state
 
 * ------------------------------------------------------------------------------
-* Swing DAC, I = Iunit * (60 + code)
+* Swing DAC, I = Iunit * (70 + code)
 * ------------------------------------------------------------------------------
 * Each leg is a PMOS source of 2^k unit fins with a switch of 2^k fins, so
-* every leg is an exact copy of the unit. With the fixed leg of 60 units the
-* working codes sit near 27 at ff, 64 at tt and 100 at ss, at both temperature
-* ends. The legs all end on zdrv, which the follower below holds near 0.3 V,
+* every leg is an exact copy of the unit. With the fixed leg of 70 units the
+* working codes sit near 20 at ff, 58 at tt and 103 at ss, and 14 to 116 over
+* the drift points. The rvt output pairs leave the tails less drain voltage
+* than the slvt ones did, and with 60 units the slow corner needed code 126
+* at 0.632 V. The legs all end on zdrv, which the follower below holds near 0.3 V,
 * so the leg currents do not move with code.
 * A 1-fin pull-up holds an idle leg at vdd. A floating leg node stops the
 * operating point from converging.
-Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=60     $ 0.39 uA/fin at Vgs 0.16 V (tt table)
-Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=60     $ triode, 3 mV drop
+Nsrcf  legf  pref   vdd  vdd  pmos_slvt l=20n nfin=70     $ 0.39 uA/fin at Vgs 0.16 V (tt table)
+Nswf   legf  en     zdrv vss  nmos_slvt l=20n nfin=70     $ triode, 3 mV drop
 Nsrc6  leg6  pref   vdd  vdd  pmos_slvt l=20n nfin=64
 Nsw6   leg6  swing6 zdrv vss  nmos_slvt l=20n nfin=64
 Nidl6  leg6  swing6 vdd  vdd  pmos_slvt l=20n nfin=1      $ idle pull-up

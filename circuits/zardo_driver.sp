@@ -82,15 +82,15 @@ Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
 * cut from 55 and 35% when the rvt pairs raised the branches from 0.17 kohm,
 * because the conducting side then read up to 57.8 ohm at tt. The replica
 * sets the chord resistance at its own drop of 4/13 vdd, so the resistors
-* are 2 to 4% above a quarter of the replica's, which centres both sides and
+* are 4.7 to 6.3% above a quarter of the replica's, which centres both sides and
 * every data state near 50 ohm.
-Rtpf    txp  lpf  {43.163*rscale}
-Rtp5    txp  lp5  {105.91*rscale}
-Rtp4    txp  lp4  {211.83*rscale}
-Rtp3    txp  lp3  {423.66*rscale}
-Rtp2    txp  lp2  {847.31*rscale}
-Rtp1    txp  lp1  {1694.6*rscale}
-Rtp0    txp  lp0  {3389.2*rscale}
+Rtpf    txp  lpf  {44.259*rscale}
+Rtp5    txp  lp5  {108.6*rscale}
+Rtp4    txp  lp4  {217.21*rscale}
+Rtp3    txp  lp3  {434.41*rscale}
+Rtp2    txp  lp2  {868.82*rscale}
+Rtp1    txp  lp1  {1737.6*rscale}
+Rtp0    txp  lp0  {3475.2*rscale}
 Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=230           $ about 49% of the fixed leg at tt, always on
 Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160           $ about 30% of its leg at tt, as every switched leg
 Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
@@ -99,13 +99,13 @@ Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=20
 Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=10
 Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=5
 
-Rtnf    txn  lnf  {43.163*rscale}
-Rtn5    txn  ln5  {105.91*rscale}
-Rtn4    txn  ln4  {211.83*rscale}
-Rtn3    txn  ln3  {423.66*rscale}
-Rtn2    txn  ln2  {847.31*rscale}
-Rtn1    txn  ln1  {1694.6*rscale}
-Rtn0    txn  ln0  {3389.2*rscale}
+Rtnf    txn  lnf  {44.259*rscale}
+Rtn5    txn  ln5  {108.6*rscale}
+Rtn4    txn  ln4  {217.21*rscale}
+Rtn3    txn  ln3  {434.41*rscale}
+Rtn2    txn  ln2  {868.82*rscale}
+Rtn1    txn  ln1  {1737.6*rscale}
+Rtn0    txn  ln0  {3475.2*rscale}
 Nsnf    lnf  vss  vdd  vdd  pmos_slvt l=20n nfin=230
 Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160
 Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
