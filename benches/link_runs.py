@@ -31,12 +31,16 @@ DECK         = ROOT / "benches" / "decks" / "link_driver.sp"
 LANE_BITS    = 254                 # the lane's compared bits, two PRBS7 periods
 LANE_TAIL    = 0.2e-9              # the lane's run past its last compared bit
 WINDOWS      = {"short": 0.65, "long": 0.45}
+SHORT_PRESET = link.Preset(43, 5, 0)
 LONG_PRESET  = link.Preset(34, 14, 0)
 
 # Settled levels of the tap current around the deck's rise (near 500 ps) and
-# fall (near 1125 ps)
+# fall (near 1125 ps), and the pads' edges
 LOW_WINDOW   = (300e-12, 480e-12)
 HIGH_WINDOW  = (700e-12, 1100e-12)
+FIRST_EDGE   = (300e-12, 1000e-12)
+SECOND_EDGE  = (1000e-12, 1500e-12)
+SMALL_SIGNAL_F = 8e9               # the AC sweeps' capacitances are printed here
 
 
 # ------------------------------------------------------------------------------
@@ -65,6 +69,7 @@ def tap_edge(t, current, low_window, high_window):
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+MUXES    = {"pre": "xmuxpre", "main": "xmuxmain", "post": "xmuxpost"}
 
 
 def _value(text, parameter):
@@ -73,12 +78,14 @@ def _value(text, parameter):
 
 
 def top_settings(top, cells=ROOT / "circuits"):
-    """The main mux's pre-driver current and the clock buffer's tail as the
-    lane's top sets them (or the cell's default), so that the deck drives
-    the stage as the lane does."""
+    """Each tap mux's pre-driver current and trim and the clock buffer's tail
+    as the lane's top sets them (or the cell's default), so that the deck
+    drives the stage as the lane does."""
+    wanted = [(f"{tap}_ipd", instance, "zardo_mux_cml", "ipd") for tap, instance in MUXES.items()]
+    wanted += [(f"{tap}_trim", instance, "zardo_mux_cml", "trim") for tap, instance in MUXES.items()]
+    wanted += [("clock_itail", "xclkbuf", "zardo_clkbuf", "itail")]
     found = {}
-    for name, instance, cell, parameter in (("main_ipd", "xmuxmain", "zardo_mux_cml", "ipd"),
-                                            ("clock_itail", "xclkbuf", "zardo_clkbuf", "itail")):
+    for name, instance, cell, parameter in wanted:
         line = re.search(rf"^{instance}\b[^\n]*", top, re.M | re.I)
         if not line:
             raise ValueError(f"the top has no {instance}")
@@ -92,32 +99,116 @@ def top_settings(top, cells=ROOT / "circuits"):
     return found
 
 
-def driver_parameters(folder, setup, term, swing):
-    """Driver parameters at the corner (unit current, r_side, c_tx, edge) and
-    the deck's own figures, from one run of link_driver.sp."""
+def pair_devices(netlist, tap):
+    """(devices on txp, devices on txn): the nmos devices of zardo_driver whose
+    drain is a pad, named after the tap that they steer."""
+    body = re.search(r"^\.subckt\s+zardo_driver\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise ValueError("the netlist holds no zardo_driver")
+    pads = {"txp": [], "txn": []}
+    for match in re.finditer(r"^(n\w+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(nmos\w*)", body[0], re.M | re.I):
+        name, drain = match[1].lower(), match[2].lower()
+        if drain in pads and re.fullmatch(rf"n{tap}[a-z]*", name):
+            pads[drain].append(name)
+    if not pads["txp"] or not pads["txn"]:
+        raise ValueError(f"zardo_driver has no {tap} pair on both pads: {pads}")
+    return pads["txp"], pads["txn"]
+
+
+def deck_text(netlist, which):
+    """link_driver.sp with its channel and the main tap's pair devices filled in.
+    The tap current is the current into txn's devices less that into txp's,
+    which rises with a 1."""
+    on_txp, on_txn = pair_devices(netlist, "main")
+    vectors = [f"@n.xdrv.{name}[ids]" for name in on_txp + on_txn]
+    current = " + ".join(vectors[len(on_txp):]) + " - " + " - ".join(vectors[:len(on_txp)])
+    text = DECK.read_text()
+    for marker, value in (("<channel>", f"zardo_channel_{which}"), ("<main_pair_vectors>", " ".join(vectors)),
+                          ("<main_pair_current>", current)):
+        if marker not in text:
+            raise ValueError(f"{DECK.name} holds no {marker}")
+        text = text.replace(marker, value)
+    return text
+
+
+def admittance(path):
+    """(f, yp, yn) from a wrdata table of the two pads' complex admittance."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if [name.lower() for name in names] != ["frequency", "yp", "yp", "yn", "yn"] or data.shape[1] != 5:
+        raise spice.SimulationError(f"{path} holds {names}, not the real and imaginary parts of yp and yn")
+    f = data[:, 0]
+    if f.size < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(f) <= 0):
+        raise spice.SimulationError(f"{path}: frequencies must rise and every value be finite")
+    return f, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def preset_params(preset):
+    preset = link.Preset.of(preset)
+    params = {}
+    for tap, width in (("main", 6), ("post", 4), ("pre", 3)):
+        params |= spice.code_params(tap, getattr(preset, tap), width)
+    return params
+
+
+def driver_parameters(folder, setup, term, swing, preset, which):
+    """The model's driver at one preset, into the channel that the preset
+    serves, and the deck's own figures, from one run of link_driver.sp."""
     folder = Path(folder).resolve()
-    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    netlist = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
+    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7) | preset_params(preset)
     params |= top_settings((ROOT / "circuits" / "zardo_tx.sp").read_text())
-    text = spice.run(DECK.read_text(), folder, "link_driver", setup,
-                     includes=["channels/zardo_channel_long.sp"], params=params)
-    figures = spice.values(text)
+    spice.run(deck_text(netlist, which), folder, "link_driver", setup, includes=[f"channels/zardo_channel_{which}.sp"],
+              params=params)
+    return saved_driver(folder, setup.params.get("cscale", 1.0), setup.corner, which, preset)
+
+
+def saved_driver(folder, cscale, corner, which, preset):
+    """(driver, details) from a finished link_driver run in folder."""
+    folder = Path(folder)
+    figures = spice.values((folder / "link_driver.log").read_text())
+    sweeps = {state: admittance(folder / f"admittance_{state}.txt") for state in ("run", "edge")}
     table = spice.read_table(folder / "edge.txt")
     edge, current_swing = tap_edge(table["time"], table["itap"], LOW_WINDOW, HIGH_WINDOW)
-    pad_edge, _ = tap_edge(table["time"], table["vpad"], LOW_WINDOW, HIGH_WINDOW)
 
-    cscale = setup.params.get("cscale", 1.0)
-    driver = link.Driver.from_runs(figures, edge, cscale, setup.corner, "long")
-    omega = 2 * math.pi * figures["ac_f_high"]
-    details = {
-        "tap_current_ma": current_swing / 2 * 1e3,
-        "pad_edge_ps": pad_edge * 1e12,
-        "r_high_side_ohm": 1 / figures["ac_yp_re_low"],
-        "r_low_side_ohm": 1 / figures["ac_yn_re_low"],
-        "c_tx_high_side_ff": figures["ac_yp_im_high"] / omega * 1e15,
-        "c_tx_low_side_ff": figures["ac_yn_im_high"] / omega * 1e15,
-        "far_end_step_mv": ((figures["dc1_rxp"] - figures["dc1_rxn"]) - (figures["dc0_rxp"] - figures["dc0_rxn"])) * 1e3,
-    }
+    # The tap's rise pulls txn down and lets txp up, and its fall the reverse
+    pads = {"fall": [], "rise": []}
+    for window, falling, rising in ((FIRST_EDGE, "v(txn)", "v(txp)"), (SECOND_EDGE, "v(txp)", "v(txn)")):
+        pads["fall"].append(link.pad_edge_time(table["time"], table[falling], *window))
+        pads["rise"].append(link.pad_edge_time(table["time"], table[rising], *window))
+    pads = {direction: float(np.mean(times)) for direction, times in pads.items()}
+
+    # Resistance at the lowest frequency, both sides of the edge state
+    f, yp, yn = sweeps["edge"]
+    r_side = 2 / (yp[0].real + yn[0].real)
+    probe = link.Driver(1.0, r_side, link.PAD_F, edge, link.PAD_F * cscale, corner=corner)
+    capacitance = {direction: link.fitted_capacitance(probe, which, time) for direction, time in pads.items()}
+    driver = link.Driver.from_runs(figures | {"r_side_ohm": r_side}, edge, capacitance["fall"], capacitance["rise"],
+                                   cscale, preset, corner, which)
+
+    details = {"tap_current_ma": current_swing / 2 * 1e3, "pad_fall_ps": pads["fall"] * 1e12,
+               "pad_rise_ps": pads["rise"] * 1e12}
+    for state, (f, yp, yn) in sweeps.items():
+        for side, y in (("p", yp), ("n", yn)):
+            details[f"r_{state}_tx{side}_ohm"] = 1 / y[0].real
+            details[f"c_{state}_tx{side}_ff"] = np.interp(SMALL_SIGNAL_F, f, y.imag / (2 * np.pi * f)) * 1e15
+    for state in ("run", "edge"):
+        high = figures[f"{state}1_rxp"] - figures[f"{state}1_rxn"]
+        low = figures[f"{state}0_rxp"] - figures[f"{state}0_rxn"]
+        details[f"far_end_{state}_step_mv"] = (high - low) * 1e3
+        details[f"low_pad_{state}_v"] = min(figures[f"{state}1_txn"], figures[f"{state}0_txp"])
     return driver, details
+
+
+def driver_figures(driver):
+    """The driver's parameters in the units that the benches print."""
+    return {"model_unit_current_ua": driver.unit_current_a * 1e6, "model_side_unit_ratio": driver.side_unit_ratio,
+            "model_r_side_ohm": driver.r_side_ohm, "model_c_tx_ff": driver.c_tx_f * 1e15,
+            "model_c_tx_rise_ff": driver.c_tx_rise_f * 1e15, "model_edge_ps": driver.edge_s * 1e12}
 
 
 def calibrated_codes(folder, setup):
@@ -170,7 +261,7 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder (default build/runs/link/CORNER)")
     parser.add_argument("--term", type=int, help="termination code (default: calibrate)")
     parser.add_argument("--swing", type=int, help="swing code (default: calibrate)")
-    parser.add_argument("--short-preset", type=preset_argument, help="main,post,pre (default: train here)")
+    parser.add_argument("--short-preset", type=preset_argument, default=SHORT_PRESET, help="main,post,pre")
     parser.add_argument("--long-preset", type=preset_argument, default=LONG_PRESET, help="main,post,pre")
     parser.add_argument("--train", action="store_true", help="train both channels and plot the searches")
     parser.add_argument("--plots", default="doc/plots", help="folder of the training plots")
@@ -191,45 +282,39 @@ def main(argv=None):
     report("term_code", term)
     report("swing_code", swing)
 
-    # Driver from the schematic
-    driver, details = driver_parameters(folder / "driver", setup, term, swing)
-    print("note: driver parameters from the schematic (benches/decks/link_driver.sp)")
-    report("unit_current_ua", driver.unit_current_a * 1e6)
-    report("r_side_ohm", driver.r_side_ohm)
-    report("c_tx_ff", driver.c_tx_f * 1e15)
-    report("edge_ps", driver.edge_s * 1e12)
-    report("side_unit_ratio", driver.side_unit_ratio)
-    for name, value in details.items():
-        report(name, value)
-
-    # Training at this corner's driver
+    # Drivers from the schematic, one a preset into its own channel
     presets = {"short": args.short_preset, "long": args.long_preset}
+    drivers = {}
+    print("note: driver parameters from the schematic (benches/decks/link_driver.sp)")
+    for name, preset in presets.items():
+        drivers[name], details = driver_parameters(folder / "driver" / name, setup, term, swing, preset, name)
+        print(f"preset_{name}: {preset}")
+        for figure, value in driver_figures(drivers[name]).items():
+            report(f"{figure}_{name}", value)
+        for figure, value in details.items():
+            report(f"{figure}_{name}", value)
+
+    # Training with each channel's driver, from the taps at zero
     if args.train:
         plots = Path(args.plots)
         plots.mkdir(parents=True, exist_ok=True)
         for name, window in WINDOWS.items():
-            best, trace = link.train(driver, name, window)
+            best, trace = link.train(drivers[name], name, window)
             link.plot_training(plots / f"training_{name}.png", trace,
                                f"{name} channel, {window} UI, {setup.corner} (model)")
             print(f"trained_{name}: {best} ({len(trace) - 1} steps)")
             report(f"trained_{name}_eye_mv", trace[-1].eye_v * 1e3, 4)
-            if name == "short" or presets[name] is None:
-                presets[name] = best
-        print(f"note: training plots in {plots}")
-    if presets["short"] is None:
-        presets["short"], _ = link.train(driver, "short", WINDOWS["short"])
+        print(f"note: training plots in {plots}, each with the driver fitted at the preset given")
 
     # Model figures
     print(f"note: model figures below, RJ {link.RJ_RMS * 1e12:.2g} ps rms and noise "
           f"{link.NOISE_RMS * 1e3:.2g} mV rms at the far end in the error-rate estimates")
     bits = prbs.prbs7(LANE_BITS)
     for name, window in WINDOWS.items():
-        preset = presets[name]
-        print(f"preset_{name}: {preset}")
-        report(f"eye_mv_{name}_model", link.eye_height(driver, name, preset, bits, window) * 1e3, 4)
-        rate, _ = link.error_rate(driver, name, preset, bits)
+        report(f"eye_mv_{name}_model", link.eye_height(drivers[name], name, presets[name], bits, window) * 1e3, 4)
+        rate, _ = link.error_rate(drivers[name], name, presets[name], bits)
         report(f"log10_error_rate_estimate_{name}", rate, 4)
-    report("short_bound_mv", link.short_bound(driver) * 1e3, 4)
+    report("short_bound_mv", link.short_bound(drivers["short"]) * 1e3, 4)
 
     # Ladders against the model's S21
     if args.ladder_check:
@@ -241,7 +326,7 @@ def main(argv=None):
     # Against the lane
     if args.lane_dat:
         lane, errors = lane_eye(args.lane_dat, WINDOWS["long"])
-        model = link.eye_height(driver, "long", presets["long"], bits, WINDOWS["long"])
+        model = link.eye_height(drivers["long"], "long", presets["long"], bits, WINDOWS["long"])
         print("note: lane eye re-measured on the model's grid (UI/40), transistors")
         report("lane_eye_mv_long", lane.height * 1e3, 4)
         report("lane_errors_long", errors)

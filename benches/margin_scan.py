@@ -42,7 +42,7 @@ MAX_PNG  = 150_000                 # bytes
 # Figures read back from command.log. The model's driver is printed before
 # the lane runs, and main_edge_ps last, so a log without it comes from a lane
 # that did not finish.
-MODEL_FIGURES = ("term_code", "swing_code", "model_c_tx_ff", "model_edge_ps", "model_unit_current_ua")
+MODEL_FIGURES = ("term_code", "swing_code", "model_c_tx_ff_long", "model_edge_ps_long", "model_unit_current_ua_long")
 LANE_FIGURES  = MODEL_FIGURES + ("div_first_edge_ns", "errors_long", "bits_long", "eye_mv_long",
                                  "model_eye_mv_long", "main_edge_ps")
 
@@ -103,18 +103,12 @@ def commit_of(run):
 # Model driver from the saved block run
 # ------------------------------------------------------------------------------
 
-def saved_driver(folder, corner, cscale, figures):
+def saved_driver(folder, corner, cscale, figures, preset):
     """The driver that link_runs.driver_parameters made in the lane, read back
-    from its log and edge table, checked against the lane's printed figures."""
-    link_folder = Path(folder) / "link"
-    log = link_folder / "link_driver.log"
-    if not log.is_file():
-        raise ValueError(f"{log} is missing")
-    table = spice.read_table(link_folder / "edge.txt")
-    edge, _ = link_runs.tap_edge(table["time"], table["itap"], link_runs.LOW_WINDOW, link_runs.HIGH_WINDOW)
-    driver = link.Driver.from_runs(spice.values(log.read_text()), edge, cscale, corner, "long")
-    for name, value in (("model_c_tx_ff", driver.c_tx_f * 1e15), ("model_edge_ps", driver.edge_s * 1e12),
-                        ("model_unit_current_ua", driver.unit_current_a * 1e6)):
+    from its run folder, checked against the lane's printed figures."""
+    driver, _ = link_runs.saved_driver(Path(folder) / "link" / "long", cscale, corner, "long", preset)
+    for name, value in (("model_c_tx_ff_long", driver.c_tx_f * 1e15), ("model_edge_ps_long", driver.edge_s * 1e12),
+                        ("model_unit_current_ua_long", driver.unit_current_a * 1e6)):
         if not same(value, figures[name], 4):
             raise ValueError(f"{corner}: {name} reads back as {value:.6g}, the lane printed {figures[name]:.6g}")
     return driver
@@ -197,7 +191,7 @@ def scan_corner(run, corner, first_ui=None, with_lane=True):
     preset = link.Preset.of(found["long_preset"])
     if found["term_code"] != figures["term_code"] or found["swing_code"] != figures["swing_code"]:
         raise ValueError(f"{corner}: the bring-up figures and command.log disagree on the codes")
-    driver = saved_driver(folder, corner, header["cscale"], figures)
+    driver = saved_driver(folder, corner, header["cscale"], figures, preset)
     if with_lane:
         grid, far, compare_start, sent = lane_frame(folder, figures, corner)
     else:

@@ -1,10 +1,12 @@
-* link_driver : output stage parameters of the link model
+* link_driver : output stage parameters of the link model at one preset
 
 * ==============================================================================
 * Supply, bias and codes
 * ==============================================================================
-* term5..term0 and swing6..swing0 come in as deck parameters (0 or 1), and
-* main_ipd and clock_itail as the lane's top sets them.
+* The codes come in as deck parameters (one 0 or 1 a bit), and the muxes'
+* pre-driver currents and trims as the lane's top sets them. link_runs.py
+* fills in the channel and the main tap's pair devices where the deck holds
+* <channel> and <main_pair_current>.
 Vdd      vdd     0  {vdd}
 Vtt      vtt     0  {vdd}
 Ven      en      vdd  0
@@ -22,17 +24,19 @@ Vt3      term3   0  {vdd*term3}
 Vt2      term2   0  {vdd*term2}
 Vt1      term1   0  {vdd*term1}
 Vt0      term0   0  {vdd*term0}
-
-* main 32, and post and pre at 0 until the last runs
-Vhi      hi      0  {vdd}
-Vlo      lo      0  0
-Vpo3     post3   0  0
-Vpo2     post2   0  0
-Vpo1     post1   0  0
-Vpo0     post0   0  0
-Vpr2     pre2    0  0
-Vpr1     pre1    0  0
-Vpr0     pre0    0  0
+Vm5      main5   0  {vdd*main5}
+Vm4      main4   0  {vdd*main4}
+Vm3      main3   0  {vdd*main3}
+Vm2      main2   0  {vdd*main2}
+Vm1      main1   0  {vdd*main1}
+Vm0      main0   0  {vdd*main0}
+Vpo3     post3   0  {vdd*post3}
+Vpo2     post2   0  {vdd*post2}
+Vpo1     post1   0  {vdd*post1}
+Vpo0     post0   0  {vdd*post0}
+Vpr2     pre2    0  {vdd*pre2}
+Vpr1     pre1    0  {vdd*pre1}
+Vpr0     pre0    0  {vdd*pre0}
 
 xbias    swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd 0 zardo_bias
 Cwcore   vbncore 0  {2f*wire*cscale}
@@ -59,7 +63,8 @@ Cwckn    ckn     0  {5f*wire*cscale}
 * ==============================================================================
 * Each latch input comes from a CMOS inverter pair fed with real edges. Both
 * latches see the same bit, so the mux output makes one rise near 500 ps and
-* one fall near 1125 ps. The dc values set the bit of the operating points.
+* one fall near 1125 ps. The dc values set the bit of the operating points,
+* 0 at first.
 Vda      dasp    0  dc {vdd}  PWL(0 {vdd} 420p {vdd} 430p 0 1045p 0 1055p {vdd})
 Vdan     dasn    0  dc 0      PWL(0 0 420p 0 430p {vdd} 1045p {vdd} 1055p 0)
 Vdb      dbsp    0  dc {vdd}  PWL(0 {vdd} 482.5p {vdd} 492.5p 0 1107.5p 0 1117.5p {vdd})
@@ -83,17 +88,28 @@ xmux     lap lan lbp lbn ckp ckn mainp mainn vbncore vdd 0 zardo_mux_cml ipd={ma
 Cwmainp  mainp   0  {3f*wire*cscale}
 Cwmainn  mainn   0  {3f*wire*cscale}
 
-* Post and pre pairs at the pre-drivers' static levels, holding a 1
-Vpostp   postp   0  {vdd}
-Vpostn   postn   0  {vdd-0.4}
-Vprep    prep    0  {vdd}
-Vpren    pren    0  {vdd-0.4}
+* ==============================================================================
+* Post and pre taps: their muxes and pre-drivers on static latch levels
+* ==============================================================================
+* Both mux inputs carry the same bit, so the clock does not matter. A 1 on
+* post (the bit before was a 1) steers its current from txp, against the main
+* tap's 1.
+Vdpostp  dpostp  0  {vdd}
+Vdpostn  dpostn  0  {vdd-0.32}
+Vdprep   dprep   0  {vdd}
+Vdpren   dpren   0  {vdd-0.32}
+xmuxpost dpostp dpostn dpostp dpostn ckp ckn postp postn vbncore vdd 0 zardo_mux_cml ipd={post_ipd} trim={post_trim}
+xmuxpre  dprep dpren dprep dpren ckp ckn prep pren vbncore vdd 0 zardo_mux_cml ipd={pre_ipd} trim={pre_trim}
+Cwpostp  postp   0  {3f*wire*cscale}
+Cwpostn  postn   0  {3f*wire*cscale}
+Cwprep   prep    0  {3f*wire*cscale}
+Cwpren   pren    0  {3f*wire*cscale}
 
 * ==============================================================================
-* Output stage, pads, long channel and far end
+* Output stage, pads, channel and far end
 * ==============================================================================
-xdrv     prep pren mainp mainn postp postn pre2 pre1 pre0 hi lo lo lo lo lo post3 post2 post1 post0
-+        term5 term4 term3 term2 term1 term0 txp txn vbndrv vdd 0 zardo_driver
+xdrv     prep pren mainp mainn postp postn pre2 pre1 pre0 main5 main4 main3 main2 main1 main0
++        post3 post2 post1 post0 term5 term4 term3 term2 term1 term0 txp txn vbndrv vdd 0 zardo_driver
 Cwtxp    txp     0  {10f*wire*cscale}
 Cwtxn    txn     0  {10f*wire*cscale}
 Cpadp    txp     0  {150f*cscale}
@@ -106,7 +122,7 @@ Iacn     0       txn  dc 0  ac 1 180
 Vmonp    txp     chp  0
 Vmonn    txn     chn  0
 
-xchannel chp chn rxp rxn zardo_channel_long
+xchannel chp chn rxp rxn <channel>
 Cfarp    rxp     0  {150f*cscale}
 Cfarn    rxn     0  {150f*cscale}
 Rfarp    rxp     vtt  50
@@ -117,91 +133,71 @@ set wr_singlescale
 set wr_vecnames
 
 * ------------------------------------------------------------------------------
-* DC levels with the bit at 0 and at 1
+* Four data states: a run (post and pre against main) and an edge (every tap
+* on one side), each with the bit at 1 and at 0
 * ------------------------------------------------------------------------------
+* Bit 0, post and pre holding 1: every tap on txp
 op
+echo "edge0_txp = $&v(txp)"
+echo "edge0_txn = $&v(txn)"
+echo "edge0_rxp = $&v(rxp)"
+echo "edge0_rxn = $&v(rxn)"
 let vdd_v = v(vdd)
 set supply = "$&vdd_v"
-let vlow_v = vdd_v - 0.4
+let vlow_v = vdd_v - 0.32
 set low = "$&vlow_v"
-echo "dc0_txp = $&v(txp)"
-echo "dc0_txn = $&v(txn)"
-echo "dc0_rxp = $&v(rxp)"
-echo "dc0_rxn = $&v(rxn)"
-echo "dc0_mainp = $&v(mainp)"
-echo "dc0_mainn = $&v(mainn)"
+
+* Bit 1, post and pre holding 1: a run of 1s
 alter vda dc = 0
 alter vdb dc = 0
 alter vdan dc = $supply
 alter vdbn dc = $supply
 op
-echo "dc1_txp = $&v(txp)"
-echo "dc1_txn = $&v(txn)"
-echo "dc1_rxp = $&v(rxp)"
-echo "dc1_rxn = $&v(rxn)"
-echo "dc1_mainp = $&v(mainp)"
-echo "dc1_mainn = $&v(mainn)"
-echo "dc1_lap = $&v(lap)"
-echo "dc1_lan = $&v(lan)"
-echo "check_smain_v = $&v(xdrv.smain)"
-echo "check_tmain5_v = $&v(xdrv.tmain5)"
-echo "check_vbndrv_v = $&v(vbndrv)"
-
-* ------------------------------------------------------------------------------
-* Pad admittance of the biased stage, differential drive
-* ------------------------------------------------------------------------------
-ac lin 80 0.1g 8g
-let yp = (1 - i(vmonp))/v(txp)
-let yn = (-1 - i(vmonn))/v(txn)
-let yp_re_low = real(yp[0])
-let yn_re_low = real(yn[0])
-let yp_re_high = real(yp[79])
-let yn_re_high = real(yn[79])
-let yp_im_high = imag(yp[79])
-let yn_im_high = imag(yn[79])
-let f_low = real(frequency[0])
-let f_high = real(frequency[79])
-echo "ac_f_low = $&f_low"
-echo "ac_f_high = $&f_high"
-echo "ac_yp_re_low = $&yp_re_low"
-echo "ac_yn_re_low = $&yn_re_low"
-echo "ac_yp_re_high = $&yp_re_high"
-echo "ac_yn_re_high = $&yn_re_high"
-echo "ac_yp_im_high = $&yp_im_high"
-echo "ac_yn_im_high = $&yn_im_high"
-
-* ------------------------------------------------------------------------------
-* One rise and one fall of the main tap
-* ------------------------------------------------------------------------------
-save v(txp) v(txn) v(rxp) v(rxn) v(mainp) v(mainn) @n.xdrv.nmainp[ids] @n.xdrv.nmainn[ids]
-tran 0.5p 1450p 0 0.5p
-linearize
-let itap = @n.xdrv.nmainp[ids] - @n.xdrv.nmainn[ids]
-let vpad = v(txp) - v(txn)
-let vin = v(mainp) - v(mainn)
-wrdata edge.txt itap vpad vin
-
-* ------------------------------------------------------------------------------
-* DC levels of runs of 1s and of 0s with the long preset (main 32, post 14, pre 2)
-* ------------------------------------------------------------------------------
-alter vpo3 dc = $supply
-alter vpo2 dc = $supply
-alter vpo1 dc = $supply
-alter vpr1 dc = $supply
-op
+echo "run1_txp = $&v(txp)"
+echo "run1_txn = $&v(txn)"
 echo "run1_rxp = $&v(rxp)"
 echo "run1_rxn = $&v(rxn)"
+
+ac dec 20 1meg 40g
+let yp = (1 - i(vmonp))/v(txp)
+let yn = (-1 - i(vmonn))/v(txn)
+wrdata admittance_run.txt yp yn
+
+* Bit 1, post and pre holding 0: every tap on txn
+alter vdpostp dc = $low
+alter vdpostn dc = $supply
+alter vdprep dc = $low
+alter vdpren dc = $supply
+op
+echo "edge1_txp = $&v(txp)"
+echo "edge1_txn = $&v(txn)"
+echo "edge1_rxp = $&v(rxp)"
+echo "edge1_rxn = $&v(rxn)"
+
+ac dec 20 1meg 40g
+let yp = (1 - i(vmonp))/v(txp)
+let yn = (-1 - i(vmonn))/v(txn)
+wrdata admittance_edge.txt yp yn
+
+* Bit 0, post and pre holding 0: a run of 0s
 alter vda dc = $supply
 alter vdb dc = $supply
 alter vdan dc = 0
 alter vdbn dc = 0
-alter vpostp dc = $low
-alter vpostn dc = $supply
-alter vprep dc = $low
-alter vpren dc = $supply
 op
+echo "run0_txp = $&v(txp)"
+echo "run0_txn = $&v(txn)"
 echo "run0_rxp = $&v(rxp)"
 echo "run0_rxn = $&v(rxn)"
-echo "check_run0_txp_v = $&v(txp)"
-echo "check_run0_txn_v = $&v(txn)"
+
+* ------------------------------------------------------------------------------
+* One rise and one fall of the main tap, post and pre holding 0
+* ------------------------------------------------------------------------------
+save v(txp) v(txn) v(rxp) v(rxn) v(mainp) v(mainn) <main_pair_vectors>
+tran 0.5p 1500p 0 0.5p
+linearize
+let itap = <main_pair_current>
+let vpad = v(txp) - v(txn)
+let vin = v(mainp) - v(mainn)
+wrdata edge.txt itap vpad vin v(txp) v(txn)
 .endc

@@ -3,25 +3,34 @@
 # ==============================================================================
 """Link model of the slice: a linear driver into a channel and the far end.
 
-Each side of the output stage is a current source at its pad, with the
-termination r_side and the TX node capacitance c_tx. The channel is its
-ABCD matrix from channel.py, and the far end is c_far to ground and 50 ohm
-to VTT on each side. One side's far-end voltage per ampere drawn at its pad
-is
+Each side of the output stage is a current source at its pad into its own
+admittance Y_tx. The channel is its ABCD matrix from channel.py, and the
+far end is c_far to ground and 50 ohm to VTT on each side. One side's
+far-end voltage per ampere drawn at its pad is
 
-    Z(f) = 1 / (Y_tx (A + B Y_far) + C + D Y_far),
-    Y_tx = 1 / r_side + j w c_tx,     Y_far = 1 / 50 + j w c_far.
+    Z(f; Y_tx) = 1 / (Y_tx (A + B Y_far) + C + D Y_far),     Y_far = 1 / 50 + j w c_far.
 
-The stage steers the tap currents from one side to the other, so the
+Y_tx is 1 / r_side + j w c_tx, or the AC sweep of the transistor stage at
+the preset's codes where the driver holds one. A side whose pairs conduct
+carries far more than the other: the pairs run near triode at the preset's
+levels and hang their common source's capacitance on the pad. Every main
+tap step steers the current from one side to the other, so the side that
+falls settles with the conducting admittance and the side that rises with
+the idle one, and the differential far end sees the mean of the two:
+
+    Z(f) = (Z(f; Y_conducting) + Z(f; Y_idle)) / 2.
+
+With one admittance on both sides this is the single-side model. The
 far-end differential voltage is Z(f) times the signed current
 
     I[n] = unit * (main b[n] - s post b[n-1] - s pre b[n+1]),   b = +1 or -1,
 
-with s the post and pre unit over the main unit (side_unit_ratio), and its
-edges are Gaussian with the measured 20-80% time. One UI of unit
-current gives the pulse response h(t), and the waveform is the sum of
-I[n] h(t - n UI) over the bits, which numba's loop adds up. A bit sequence
-is taken as one period of a repeating pattern, as the lane's PRBS7 is.
+with unit and s (side_unit_ratio, the post and pre unit over the main
+unit) fitted at the preset's own levels, and its edges are Gaussian with
+the measured 20-80% time. One UI of unit current gives the pulse response
+h(t), and the waveform is the sum of I[n] h(t - n UI) over the bits, which
+numba's loop adds up. A bit sequence is taken as one period of a repeating
+pattern, as the lane's PRBS7 is.
 
 Errors are estimated at the far-end slicer from the ISI at each phase with
 Gaussian random jitter and noise (RJ_RMS, NOISE_RMS). They are estimates
@@ -32,15 +41,16 @@ import argparse
 import math
 import sys
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from typing import NamedTuple
 
 import numpy as np
 from numba import njit
+from scipy.optimize import brentq
 from scipy.special import log_ndtr, logsumexp
 
 from . import channel as channels
-from . import measure, prbs
+from . import measure, prbs, timing
 
 BIT_RATE   = 16e9
 UI         = 1 / BIT_RATE
@@ -49,6 +59,12 @@ FAR_OHM    = 50.0                # far-end termination, each side to VTT
 PAD_F      = 150e-15             # pad capacitance before cscale
 RJ_RMS     = 0.3e-12             # random jitter at the far-end slicer
 NOISE_RMS  = 1.0e-3              # noise at the far end, differential
+PAD_SPAN   = 1e-9                # pad steps are drawn this far past the edge
+
+# Levels of a pad edge, from its 50% crossing, and the TX nodes searched
+EDGE_BEFORE = (-100e-12, -80e-12)
+EDGE_AFTER  = (280e-12, 300e-12)
+FIT_RANGE   = (10e-15, 1e-12)
 
 # 20-80% time of a Gaussian step, in standard deviations
 EDGE_SIGMAS = 2 * 0.8416212335729143
@@ -101,22 +117,21 @@ class Preset(NamedTuple):
         return f"main {self.main}, post {self.post}, pre {self.pre}"
 
 
-# The driver deck's runs: the main tap alone, then runs of equal bits with this preset
-RUN_PRESET = Preset(32, 14, 2)
-
-
 @dataclass(frozen=True)
 class Driver:
-    unit_current_a: float     # one tap unit
+    unit_current_a: float     # one main unit at the preset's levels
     r_side_ohm: float         # small-signal resistance of one side at its pad
-    c_tx_f: float             # TX node: pad, wire and the stage's own
+    c_tx_f: float             # TX node of a falling side, whose pairs turn on: pad, wire and the stage's own
     edge_s: float             # 20-80% of the tap current step
     c_far_f: float = PAD_F    # far-end pad, each side
-    side_unit_ratio: float = 1.0   # post and pre unit over main unit, with the long preset on
+    side_unit_ratio: float = 1.0   # post and pre unit over main unit at the preset's levels
     corner: str = ""
+    c_tx_rise_f: float = None # TX node of a rising side, whose pairs turn off; None: as c_tx_f
 
     def __post_init__(self):
-        for name in ("unit_current_a", "r_side_ohm", "c_tx_f", "edge_s", "c_far_f", "side_unit_ratio"):
+        if self.c_tx_rise_f is None:
+            object.__setattr__(self, "c_tx_rise_f", self.c_tx_f)
+        for name in ("unit_current_a", "r_side_ohm", "c_tx_f", "c_tx_rise_f", "edge_s", "c_far_f", "side_unit_ratio"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
                 raise ValueError(f"driver: {name} must be a finite number, got {value!r}")
@@ -125,44 +140,47 @@ class Driver:
                 raise ValueError(f"driver: {name} must be {'positive' if positive else 'at least 0'}, got {value}")
 
     @classmethod
-    def from_runs(cls, figures, edge_s, cscale, corner="", channel_name="long"):
-        """The driver from the block run's figures (link_driver deck).
+    def from_runs(cls, figures, edge_s, c_fall, c_rise, cscale, preset, corner="", channel_name="long"):
+        """The driver at one preset from its block run (link_driver deck).
 
-        r_side and c_tx are the means of the two pads' admittance, Re(Y) at
-        the low frequency and Im(Y)/w at 8 GHz, with the stage biased and
-        driven differentially. The unit current is the far-end differential
-        step between the two dc levels of the main tap alone, over twice the
-        model's own dc transimpedance into the deck's load, over its units.
-        The post and pre units are scaled so that runs of equal bits with
-        the long preset on reach the levels of the run.
+        The deck holds the stage at the preset's codes in four data states:
+        a run, where post and pre steer against main, and an edge, where
+        every tap steers to one side, each with the bit at 1 and at 0. The
+        far-end differential steps of the run and the edge states are
+        2 Z_dc unit (main -+ s (post + pre)), with Z_dc the model's own dc
+        transimpedance, which gives the unit current and the side ratio s
+        at the preset's own levels. r_side is the mean of the pads'
+        low-frequency resistance, and c_fall and c_rise are the TX node
+        capacitances fitted to the pads' own edges (fitted_capacitance).
         """
-        needed = ("ac_f_low", "ac_f_high", "ac_yp_re_low", "ac_yn_re_low", "ac_yp_im_high", "ac_yn_im_high",
-                  "dc0_rxp", "dc0_rxn", "dc1_rxp", "dc1_rxn", "run0_rxp", "run0_rxn", "run1_rxp", "run1_rxn")
+        preset = Preset.of(preset)
+        needed = ["r_side_ohm"] + [f"{state}{bit}_rx{side}" for state in ("run", "edge") for bit in (0, 1)
+                                   for side in "pn"]
         missing = [name for name in needed if name not in figures]
         if missing:
             raise ValueError(f"driver runs lack {missing}")
         for name in needed:
             if not math.isfinite(figures[name]):
                 raise ValueError(f"driver runs: {name} is not finite")
-        conductance = (figures["ac_yp_re_low"] + figures["ac_yn_re_low"]) / 2
-        susceptance = (figures["ac_yp_im_high"] + figures["ac_yn_im_high"]) / 2
-        if conductance <= 0 or susceptance <= 0:
-            raise ValueError(f"driver runs: pad admittance {conductance:.4g} S, {susceptance:.4g} S is not physical")
-        r_side = 1 / conductance
-        c_tx = susceptance / (2 * math.pi * figures["ac_f_high"])
-        c_far = PAD_F * cscale
 
-        main = (figures["dc1_rxp"] - figures["dc1_rxn"]) - (figures["dc0_rxp"] - figures["dc0_rxn"])
-        run = (figures["run1_rxp"] - figures["run1_rxn"]) - (figures["run0_rxp"] - figures["run0_rxn"])
-        if main <= 0 or run <= 0:
-            raise ValueError(f"driver runs: far-end steps of {main * 1e3:.4g} and {run * 1e3:.4g} mV "
-                             f"have the wrong sign")
-        probe = cls(1.0, r_side, c_tx, edge_s, c_far, corner=corner)
+        steps = {}
+        for state in ("run", "edge"):
+            steps[state] = ((figures[f"{state}1_rxp"] - figures[f"{state}1_rxn"])
+                            - (figures[f"{state}0_rxp"] - figures[f"{state}0_rxn"]))
+            if steps[state] <= 0:
+                raise ValueError(f"driver runs: the far-end {state} step of {steps[state] * 1e3:.4g} mV "
+                                 f"has the wrong sign")
+        side_units = preset.post + preset.pre
+        if side_units == 0 and abs(steps["edge"] - steps["run"]) > 1e-3 * steps["edge"]:
+            raise ValueError("driver runs: with post and pre at zero the run and edge steps must agree")
+        if side_units and steps["edge"] <= steps["run"]:
+            raise ValueError("driver runs: post and pre do not lift the edge step above the run step")
+
+        probe = cls(1.0, figures["r_side_ohm"], c_fall, edge_s, PAD_F * cscale, corner=corner, c_tx_rise_f=c_rise)
         dc = transimpedance(probe, channel_name, np.array([0.0])).real[0]
-        units = RUN_PRESET.main * run / main
-        side = (RUN_PRESET.main - units) / (RUN_PRESET.post + RUN_PRESET.pre)
-        return cls(float(main / (2 * dc) / RUN_PRESET.main), float(r_side), float(c_tx), float(edge_s), float(c_far),
-                   float(side), corner)
+        unit = (steps["edge"] + steps["run"]) / (4 * dc * preset.main)
+        side = (steps["edge"] - steps["run"]) / (4 * dc * unit * side_units) if side_units else 1.0
+        return replace(probe, unit_current_a=float(unit), side_unit_ratio=float(side))
 
     def as_dict(self):
         return asdict(self)
@@ -193,13 +211,83 @@ def _bits(bits):
 # Channel with driver and far end
 # ------------------------------------------------------------------------------
 
-def transimpedance(driver, which, f):
-    """One side's far-end voltage per ampere drawn from its pad."""
+def side_transimpedance(driver, which, f, c_tx):
+    """One side's far-end voltage per ampere drawn from its pad, with the TX node c_tx."""
     (a, b), (c, d) = channels.abcd(channels.lookup(which), f)
     omega = 2 * np.pi * np.asarray(f, dtype=float)
-    y_tx = 1 / driver.r_side_ohm + 1j * omega * driver.c_tx_f
+    y_tx = 1 / driver.r_side_ohm + 1j * omega * c_tx
     y_far = 1 / FAR_OHM + 1j * omega * driver.c_far_f
     return 1 / (y_tx * (a + b * y_far) + c + d * y_far)
+
+
+def transimpedance(driver, which, f):
+    """Far-end differential voltage per ampere steered: the mean of a falling
+    and a rising side's transimpedance."""
+    return (side_transimpedance(driver, which, f, driver.c_tx_f)
+            + side_transimpedance(driver, which, f, driver.c_tx_rise_f)) / 2
+
+
+def pad_step(driver, which, c_tx, step=0.25e-12, span=PAD_SPAN):
+    """(t, v): one side's pad voltage for 1 A drawn from it with the driver's
+    edge, centred on t = 0, with the TX node c_tx and the channel and far
+    end behind the pad."""
+    size = 1 << int(math.ceil(math.log2(4 * span / step)))
+    f = np.fft.rfftfreq(size, step)
+    (a, b), (c, d) = channels.abcd(channels.lookup(which), f)
+    omega = 2 * np.pi * f
+    y_far = 1 / FAR_OHM + 1j * omega * driver.c_far_f
+    y_pad = 1 / driver.r_side_ohm + 1j * omega * c_tx + (c + d * y_far) / (a + b * y_far)
+    impulse = np.fft.irfft(edge_filter(driver, f) / y_pad, size) / step
+
+    # The Gaussian edge is centred on zero, so its leading half wraps to the
+    # end of the span: the step is summed from a quarter of the span before zero.
+    lead = size // 4
+    stepped = -np.cumsum(np.roll(impulse, lead)) * step
+    t = (np.arange(size) - lead) * step
+    keep = t <= span
+    return t[keep], stepped[keep]
+
+
+def pad_edge_time(t, v, first, last):
+    """20-80% time of the one edge of a pad waveform in [first, last]. Its
+    levels are the means over EDGE_BEFORE and EDGE_AFTER from its first
+    50% crossing, so that a slow settling far from the edge counts alike
+    in the stage's waveform and the model's."""
+    t, v = measure.checked_waveform(t, v, "pad")
+    inside = (t >= first) & (t <= last)
+    if inside.sum() < 4:
+        raise ValueError(f"pad waveform holds no samples from {first:.4g} s to {last:.4g} s")
+    ends = v[inside][[0, -1]]
+    middle = timing.all_crossings(t[inside], v[inside], ends.mean())
+    if middle.size == 0:
+        raise ValueError(f"the pad makes no edge from {first:.4g} s to {last:.4g} s")
+    levels = []
+    for start, stop in (EDGE_BEFORE, EDGE_AFTER):
+        window = (t >= middle[0] + start) & (t <= middle[0] + stop)
+        if window.sum() < 2:
+            raise ValueError("the pad waveform ends before the edge's levels")
+        levels.append(float(np.mean(v[window])))
+    if abs(levels[1] - levels[0]) < 1e-6 * max(abs(levels[0]), abs(levels[1]), 1e-30):
+        raise ValueError("the pad's edge has no swing")
+    share = (v - levels[0]) / (levels[1] - levels[0])
+    near = (t >= middle[0] + EDGE_BEFORE[0]) & (t <= middle[0] + EDGE_AFTER[1])
+    return timing.rise_time(t[near], share[near] - 0.5, 1.0, UI)
+
+
+def fitted_capacitance(driver, which, edge_time):
+    """The TX node capacitance whose pad, in pad_step, shows this 20-80% time."""
+    if not (math.isfinite(edge_time) and edge_time > 0):
+        raise ValueError(f"pad edge time must be a positive time, got {edge_time}")
+
+    def excess(c_tx):
+        t, v = pad_step(driver, which, c_tx)
+        return pad_edge_time(t, v, t[0], t[-1]) - edge_time
+
+    low, high = FIT_RANGE
+    if excess(low) > 0 or excess(high) < 0:
+        raise ValueError(f"no TX node from {low * 1e15:.0f} to {high * 1e15:.0f} fF gives a "
+                         f"{edge_time * 1e12:.3g} ps pad edge")
+    return float(brentq(excess, low, high, xtol=1e-19))
 
 
 def edge_filter(driver, f):
