@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tx.py : blocks, review and lane benches of the ZARDO slice
+# tx.py : blocks, review, lane and short benches of the ZARDO slice
 # ==============================================================================
-"""Blocks, review and lane benches of ZARDO, run by signoff as the command
-benches `blocks`, `review` and `lane`.
+"""Blocks, review, lane and short benches of ZARDO, run by signoff as the
+command benches `blocks`, `review`, `lane` and `short`.
 
 All start alike: the replica, bias and comparator are run at 0, 50 and
 100 C and VDD +/- 5% at the corner's process, the calibration plant is
@@ -13,7 +13,11 @@ logic's codes and runs the link model's short-channel eye and tracking
 loops. `review` runs the design review's block decks (replica against the
 output stage, comparator input mux, termination step, mismatch, clock
 chain and muxes) on the same codes. `lane` runs the whole transistor lane
-on the logic's codes and sets the link model's long-channel eye beside it.
+into the long channel with the long preset, steps the termination and
+swing codes across the worst carry that tracking meets in the 0 to 100 C
+ramp, and sets the link model's long-channel eye beside it. `short` runs
+the whole lane into the short channel with the short preset at the
+calibrated codes, and sets the model's short-channel eye beside it.
 
 Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
@@ -69,6 +73,17 @@ DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
 CLOCK_SWING = 0.30                    # bench clock, per side, high at VDD
 WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7, "trim": 6}
+
+# Short route: two PRBS7 periods compared once the far end has settled. A
+# period is an odd count of UIs, so only over two does every bit come on
+# both half-rate clock phases.
+SHORT_WINDOW = 0.65
+SHORT_BITS   = 254
+SHORT_SETTLE = 4.5e-9                 # first ck2g edge to the first compared far-end bit
+LONG_WINDOW  = 0.45
+
+# Tracking: codes held through the 0 to 100 C ramp, at every degree
+RAMP_TEMPS   = np.linspace(0.0, 100.0, 101)
 
 # Drift runs: temperatures and supplies relative to the corner's nominal
 DRIFT_TEMPS = (0.0, 50.0, 100.0)
@@ -196,12 +211,16 @@ def calibrate_on_model(folder, setup):
     return plant, plant_file, codes, presets
 
 
-def model_driver(folder, setup, codes):
-    driver, details = link_runs.driver_parameters(folder / "link", setup, codes["term"], codes["swing"])
-    report("model_c_tx_ff", driver.c_tx_f * 1e15, 4)
-    report("model_edge_ps", driver.edge_s * 1e12, 4)
-    report("model_unit_current_ua", driver.unit_current_a * 1e6, 4)
-    return driver
+def model_driver(folder, setup, codes, presets):
+    """The link model's driver for each named preset, fitted at that preset's
+    codes and levels into the channel of the same name."""
+    drivers = {}
+    for name, preset in presets.items():
+        drivers[name], _ = link_runs.driver_parameters(folder / "link" / name, setup, codes["term"], codes["swing"],
+                                                       preset, name)
+        for figure, value in link_runs.driver_figures(drivers[name]).items():
+            report(f"{figure}_{name}", value, 4)
+    return drivers
 
 
 # ------------------------------------------------------------------------------
@@ -323,18 +342,52 @@ def code_sources(name, value, change=None):
     return lines
 
 
-def tracking_step(value, width):
-    """The one-LSB step from value that switches the most code bits."""
-    steps = [new for new in (value - 1, value + 1) if 0 <= new < 2 ** width]
-    return max(steps, key=lambda new: bin(new ^ value).count("1"))
+def held_codes(plant, trim, vdd, temps=RAMP_TEMPS):
+    """(term codes, swing codes): the code that the loop holds at each
+    temperature at this supply on the fitted plant, the last code whose ZQ
+    reads below its reference through the trimmed comparator."""
+    held = {"term": [], "cur": []}
+    for temp in temps:
+        for select, width in (("term", WIDTHS["term"]), ("cur", WIDTHS["swing"])):
+            below = [code for code in range(2 ** width)
+                     if not comparator_high(plant, select, code, trim, temp, vdd)]
+            held[select].append(max(below) if below else 0)
+    return np.array(held["term"]), np.array(held["cur"])
+
+
+def comparator_high(plant, select, code, trim, temp, vdd):
+    """The plant's comparator without noise: True when ZQ reads above its reference."""
+    term, swing = (code, 0) if select == "term" else (0, code)
+    cmpp, cmpn = plant.inputs(select, term, swing, temp, vdd)
+    offset = plant.offset_v + plant.offset_t1 * (temp - calibration.T_CENTRE)
+    return cmpp - cmpn + offset - plant.trim_volts(trim) > 0
+
+
+def worst_step(low, high, calibrated, width):
+    """(from, to): the one-LSB step between two codes of low..high that
+    switches the most code bits. Of equal steps the one nearest the
+    calibrated code is taken, from its code nearer the calibrated one."""
+    for value in (low, high, calibrated):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+            raise ValueError(f"code {value!r} does not fit {width} bits")
+    if high <= low:
+        raise ValueError(f"the code range {low}..{high} holds no step")
+
+    def distance(code):
+        return abs(int(code) - int(calibrated))
+
+    pairs = [(code, code + 1) for code in range(int(low), int(high))]
+    lower, upper = max(pairs, key=lambda pair: (bin(pair[0] ^ pair[1]).count("1"), -min(map(distance, pair))))
+    return (lower, upper) if distance(lower) <= distance(upper) else (upper, lower)
 
 
 def pulse_clock(name, node, period, high, delay):
     return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})"
 
 
-def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_change=None):
-    """The whole transistor lane. data is None for the clock-only first run."""
+def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_change=None, channel="long"):
+    """The whole transistor lane into the long or the short channel. data is
+    None for the clock-only first run."""
     period = 1 / CLOCK
     high = period * DUTY[process_of(setup)] - EDGE
     ramp = f"pwl(0 0 {RAMP:.3g} {{vdd}})"
@@ -387,8 +440,8 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
             "cmpout txp txn vdd vssdata"]
     lines.append("xtx " + " ".join(pins) + " zardo_tx")
 
-    # Long channel, far-end pads and termination to VTT
-    lines += ["xchannel txp txn rxp rxn zardo_channel_long",
+    # Channel, far-end pads and termination to VTT
+    lines += [f"xchannel txp txn rxp rxn zardo_channel_{channel}",
               "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
               "rfarp rxp vtt 50", "rfarn rxn vtt 50"]
 
@@ -420,22 +473,19 @@ def data_sources(first_edge, words, serial):
 # Lane bench
 # ------------------------------------------------------------------------------
 
-def lane(folder, setup, eye_png=None):
-    vdd = setup.vdd
-    plant, plant_file, found, presets = calibrate_on_model(folder, setup)
-    codes = dict(presets["long"], term=found["term"], swing=found["swing"], trim=found["trim"])
-    driver = model_driver(folder, setup, found)
-
+def lane_kit(folder):
     kit_file = folder / "kit_cells.sp"
     kit.extract([DFF, INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
+    return kit_file
 
-    # Clock-only run: where ck2g's rising edges fall after reset
+
+def lane_clock(folder, setup, codes, kit_file, channel):
+    """Clock-only run: the first ck2g rising edge of the word grid after reset."""
     progress("lane, clock-only run")
-    clock_stop = RESET_AT + 1.6e-9
-    spice.run(lane_deck(setup, codes, clock_stop, kit_file=kit_file), folder, "lane_clock", setup,
-              includes=["circuits/zardo_tx.sp", "channels/zardo_channel_long.sp"], minutes=20)
+    spice.run(lane_deck(setup, codes, RESET_AT + 1.6e-9, kit_file=kit_file, channel=channel), folder, "lane_clock",
+              setup, includes=["circuits/zardo_tx.sp", f"channels/zardo_channel_{channel}.sp"], minutes=20)
     table = spice.read_table(folder / "lane.dat")
-    edges = timing.crossings(table["time"], table["v(ck2g)"], vdd / 2, True)
+    edges = timing.crossings(table["time"], table["v(ck2g)"], setup.vdd / 2, True)
     edges = edges[edges > RESET_AT]
     if edges.size < 3:
         raise spice.SimulationError(f"ck2g shows {edges.size} rising edges in 1.6 ns after reset")
@@ -444,47 +494,82 @@ def lane(folder, setup, eye_png=None):
         raise spice.SimulationError(f"ck2g periods {periods * 1e12} ps, not {WORD * 1e12:.0f} ps")
     first_edge = edges[-1] - WORD * round((edges[-1] - edges[0]) / WORD)
     report("div_first_edge_ns", (first_edge - RESET_AT) * 1e9)
+    return first_edge
 
-    # Whole run. Tracking steps the termination and swing codes by one LSB
-    # inside the compared bits, and the replica switches from termination to
-    # swing halfway through the energy window.
-    compare_start = first_edge + PIPELINE
-    stop = compare_start + BITS * UI + TAIL
+
+def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=None, select_change=None):
+    """The whole lane with PRBS7 from the flip-flops up to stop: its saved waveforms."""
     words = int(math.ceil((stop - first_edge) / WORD)) + 2
     serial = prbs.prbs7(words * 8)
-    steps = {"term": (compare_start + 0.4 * BITS * UI, tracking_step(codes["term"], WIDTHS["term"])),
-             "swing": (compare_start + 0.6 * BITS * UI, tracking_step(codes["swing"], WIDTHS["swing"]))}
-    report("term_step_to", steps["term"][1])
-    report("swing_step_to", steps["swing"][1])
-    progress(f"lane, {stop * 1e9:.1f} ns with {BITS} compared bits")
+    progress(f"lane, {stop * 1e9:.1f} ns into the {channel} channel")
     spice.run(lane_deck(setup, codes, stop, data_sources(first_edge, words, serial), kit_file, steps,
-                        select_change=compare_start + BITS * UI / 2),
-              folder, "lane", setup, includes=["circuits/zardo_tx.sp", "channels/zardo_channel_long.sp"],
+                        select_change=select_change, channel=channel),
+              folder, "lane", setup, includes=["circuits/zardo_tx.sp", f"channels/zardo_channel_{channel}.sp"],
               minutes=40)
-    table = spice.read_table(folder / "lane.dat")
+    return spice.read_table(folder / "lane.dat")
+
+
+def far_end_bits(table, compare_start, bits, window_ui):
+    """The far end on the lane's grid, sliced at its best phase and aligned
+    with PRBS7: (grid, far, first compared UI, bits sent, errors, bits
+    compared, eye height with the bits sent)."""
+    grid, far = measure.resample(table["time"], table["v(rxp)"] - table["v(rxn)"], GRID)
+    compare_start = grid[0] + round((compare_start - grid[0]) / GRID) * GRID
+    compare_stop = compare_start + bits * UI
+    phase = measure.best_phase(grid, far, UI, compare_start, compare_stop, window_ui)
+    received = measure.slice_bits(grid, far, UI, compare_start + phase, bits)
+    periodic = prbs.prbs7(bits + prbs.prbs7_period())
+    offset, errors, compared = measure.align(received, periodic, prbs.prbs7_period())
+    sent = periodic[offset:offset + bits]
+    height, _ = measure.eye_height(grid, far, UI, compare_start, compare_stop, window_ui, sent)
+    return grid, far, compare_start, sent, errors, compared, height
+
+
+def lane(folder, setup, eye_png=None):
+    vdd = setup.vdd
+    plant, plant_file, found, presets = calibrate_on_model(folder, setup)
+
+    # Tracking steps across the worst carry in the codes held through the
+    # ramp. The lane runs at the code before each step.
+    term_held, swing_held = held_codes(plant, found["trim"], vdd)
+    starts = {}
+    for name, held in (("term", term_held), ("swing", swing_held)):
+        report(f"lane_{name}_range_min", held.min())
+        report(f"lane_{name}_range_max", held.max())
+        starts[name] = worst_step(int(held.min()), int(held.max()), found[name], WIDTHS[name])
+        report(f"{name}_step_from", starts[name][0])
+        report(f"{name}_step_to", starts[name][1])
+        report(f"lane_{name}_from_calibrated_lsb", starts[name][0] - found[name])
+    codes = dict(presets["long"], term=starts["term"][0], swing=starts["swing"][0], trim=found["trim"])
+    driver = model_driver(folder, setup, codes, {"long": presets["long"]})["long"]
+
+    kit_file = lane_kit(folder)
+    first_edge = lane_clock(folder, setup, codes, kit_file, "long")
+
+    # Whole run. Tracking steps the termination and swing codes inside the
+    # compared bits, and the replica switches from termination to swing
+    # halfway through the energy window.
+    compare_start = first_edge + PIPELINE
+    stop = compare_start + BITS * UI + TAIL
+    steps = {"term": (compare_start + 0.4 * BITS * UI, starts["term"][1]),
+             "swing": (compare_start + 0.6 * BITS * UI, starts["swing"][1])}
+    table = lane_run(folder, setup, codes, kit_file, first_edge, stop, "long", steps,
+                     select_change=compare_start + BITS * UI / 2)
     t = table["time"]
 
     # Far-end slicer, aligner and eye
     progress("lane measurements")
-    grid, far = measure.resample(t, table["v(rxp)"] - table["v(rxn)"], GRID)
-    compare_start = grid[0] + round((compare_start - grid[0]) / GRID) * GRID
-    compare_stop = compare_start + BITS * UI
-    phase = measure.best_phase(grid, far, UI, compare_start, compare_stop, 0.45)
-    received = measure.slice_bits(grid, far, UI, compare_start + phase, BITS)
-    periodic = prbs.prbs7(BITS + prbs.prbs7_period())
-    offset, errors, compared = measure.align(received, periodic, prbs.prbs7_period())
-    sent = periodic[offset:offset + BITS]
-    height, phase = measure.eye_height(grid, far, UI, compare_start, compare_stop, 0.45, sent)
+    grid, far, compare_start, sent, errors, compared, height = far_end_bits(table, compare_start, BITS, LONG_WINDOW)
     report("errors_long", errors)
     report("bits_long", compared)
     report("eye_mv_long", height * 1e3, 4)
     if eye_png:
         from zardo import eye_plot
-        eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_stop,
-                          f"Long channel, far end, {setup.corner} (transistors)", 0.45, sent)
+        eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + BITS * UI,
+                          f"Long channel, far end, {setup.corner} (transistors)", LONG_WINDOW, sent)
 
-    # The model on the same bits and preset
-    model_height = link.eye_height(driver, "long", presets["long"], sent, 0.45)
+    # The model on the same bits, preset and codes
+    model_height = link.eye_height(driver, "long", presets["long"], sent, LONG_WINDOW)
     report("model_eye_mv_long", model_height * 1e3, 4)
     report("model_eye_error_pct", 100 * abs(model_height - height) / height, 4)
 
@@ -495,6 +580,84 @@ def lane(folder, setup, eye_png=None):
 
     interface_rows(table, first_edge, stop, vdd)
     return 0
+
+
+# ------------------------------------------------------------------------------
+# Short route
+# ------------------------------------------------------------------------------
+
+def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE):
+    """The whole lane into the short channel with the short preset at the
+    calibrated codes. Design runs may compare more bits from an earlier
+    start, to see where the far end settles."""
+    plant, plant_file, found, presets = calibrate_on_model(folder, setup)
+    codes = dict(presets["short"], term=found["term"], swing=found["swing"], trim=found["trim"])
+    driver = model_driver(folder, setup, codes, {"short": presets["short"]})["short"]
+
+    kit_file = lane_kit(folder)
+    first_edge = lane_clock(folder, setup, codes, kit_file, "short")
+    compare_start = first_edge + settle
+    stop = compare_start + bits * UI + TAIL
+    table = lane_run(folder, setup, codes, kit_file, first_edge, stop, "short")
+
+    progress("short route measurements")
+    grid, far, compare_start, sent, errors, compared, height = far_end_bits(table, compare_start, bits, SHORT_WINDOW)
+    report("errors_short", errors)
+    report("bits_short", compared)
+    report("eye_mv_short", height * 1e3, 4)
+    if eye_png:
+        from zardo import eye_plot
+        eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + bits * UI,
+                          f"Short channel, far end, {setup.corner} (transistors)", SHORT_WINDOW, sent)
+
+    model_height = link.eye_height(driver, "short", presets["short"], sent, SHORT_WINDOW)
+    report("model_eye_mv_short_lane", model_height * 1e3, 4)
+    report("model_eye_error_pct_short", 100 * abs(model_height - height) / height, 4)
+
+    if bits > 2 * prbs.prbs7_period():
+        difference = period_difference(grid, far, compare_start, bits)
+        np.savetxt(folder / "settling.txt", np.column_stack([
+            (compare_start - first_edge + UI * np.arange(difference.size)) * 1e9, difference * 1e3]),
+            header="ns_after_first_ck2g_edge rms_mv_against_two_periods_later", fmt="%.6g")
+        plot_settling(folder / "settling.png", difference, compare_start - first_edge,
+                      f"Short channel, far end, {setup.corner} (transistors)")
+        for first in range(0, difference.size, 16):
+            report(f"settle_rms_mv_ui{first}", np.sqrt(np.mean(difference[first:first + 16] ** 2)) * 1e3, 4)
+    return 0
+
+
+def period_difference(grid, far, compare_start, bits):
+    """RMS difference of each UI from the same bit two PRBS7 periods later,
+    over the UI's samples on the grid. A period is 127 UI, an odd count, so
+    only two periods later does the bit come on the same half-rate clock
+    phase: one period later the clock's duty error shows."""
+    later = 2 * prbs.prbs7_period()
+    if bits <= later:
+        raise ValueError(f"{bits} bits hold no bit two PRBS7 periods after another")
+    samples = int(round(UI / GRID))
+    first = int(round((compare_start - grid[0]) / GRID))
+    if first < 0 or first + bits * samples > far.size:
+        raise ValueError("the compared bits run outside the waveform")
+    uis = far[first:first + bits * samples].reshape(bits, samples)
+    return np.sqrt(np.mean((uis[:-later] - uis[later:]) ** 2, axis=1))
+
+
+def plot_settling(path, difference, offset, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6, 3.5), dpi=100)
+    axes = figure.add_subplot()
+    axes.semilogy((offset + UI * np.arange(difference.size)) * 1e9, np.maximum(difference, 1e-5) * 1e3, ".-",
+                  markersize=3, linewidth=0.6)
+    axes.axhline(1.0, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("UI start after the first ck2g edge (ns)")
+    axes.set_ylabel("rms difference from two periods later (mV)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
 
 
 def interface_rows(table, first_edge, stop, vdd):
@@ -550,10 +713,13 @@ def interface_rows(table, first_edge, stop, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("blocks", "review", "lane"))
+    parser.add_argument("bench", choices=("blocks", "review", "lane", "short"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="run folder outside signoff")
-    parser.add_argument("--eye-png", help="lane: write the far-end eye here")
+    parser.add_argument("--eye-png", help="lane and short: write the far-end eye here")
+    parser.add_argument("--bits", type=int, default=SHORT_BITS, help="short, design runs: bits compared")
+    parser.add_argument("--settle-ns", type=float, default=SHORT_SETTLE * 1e9,
+                        help="short, design runs: first ck2g edge to the first compared bit")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="design runs: cross the corner with another vdd, temp, rscale, cscale or wire")
     args = parser.parse_args(argv)
@@ -574,6 +740,8 @@ def main(argv=None):
         return blocks(folder, setup)
     if args.bench == "review":
         return review(folder, setup)
+    if args.bench == "short":
+        return short(folder, setup, args.eye_png, args.bits, args.settle_ns * 1e-9)
     return lane(folder, setup, args.eye_png)
 
 

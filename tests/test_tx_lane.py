@@ -1,0 +1,130 @@
+# ==============================================================================
+# test_tx_lane.py : tracking steps and settling of the lane benches
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zardo import plant, prbs
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import tx  # noqa: E402
+
+VDD = 0.700
+
+
+# ------------------------------------------------------------------------------
+# Worst step in a code range
+# ------------------------------------------------------------------------------
+
+def test_step_crosses_the_middle_carry():
+    assert tx.worst_step(25, 33, 27, 6) == (31, 32)
+    assert tx.worst_step(25, 33, 33, 6) == (32, 31)
+    assert tx.worst_step(28, 35, 27, 6) == (31, 32)
+
+
+def test_step_without_the_middle_carry_takes_the_most_bits():
+    # 59 to 60 switches three bits, 57 to 58 and 61 to 62 two
+    assert tx.worst_step(56, 63, 59, 6) == (59, 60)
+    assert tx.worst_step(56, 63, 62, 6) == (60, 59)
+    # 45 to 46 switches two bits, 44 to 45 one
+    assert tx.worst_step(44, 46, 44, 6) == (45, 46)
+    # single-bit steps only: the one nearest the calibrated code
+    assert tx.worst_step(40, 41, 41, 6) == (41, 40)
+    assert tx.worst_step(100, 105, 104, 7) == (104, 103)
+
+
+def test_swing_step_across_the_seven_bit_carry():
+    assert tx.worst_step(58, 70, 64, 7) == (64, 63)
+    assert tx.worst_step(58, 70, 60, 7) == (63, 64)
+
+
+@pytest.mark.parametrize("low, high, calibrated, width", [
+    (30, 30, 30, 6), (33, 31, 32, 6), (60, 64, 62, 6), (-1, 3, 1, 6), (10, 12, 64, 6), (30.0, 32, 31, 6)])
+def test_bad_ranges_fail(low, high, calibrated, width):
+    with pytest.raises(ValueError):
+        tx.worst_step(low, high, calibrated, width)
+
+
+# ------------------------------------------------------------------------------
+# Codes held through the ramp
+# ------------------------------------------------------------------------------
+
+def drifting(term_t1, cur_t1):
+    return plant.Plant(corner="tt_0v700_25c", vdd_nominal=VDD, term_drift=plant.Drift(t1=term_t1),
+                       cur_drift=plant.Drift(t1=cur_t1), offset_v=2e-3, trim_lsb_v=2e-3)
+
+
+def switching_codes(source, trim, temp):
+    """The continuous codes at which the comparator flips, from the plant's equations."""
+    residual = source.offset_v - source.trim_volts(trim)
+    vmid = VDD * plant.VMID_RATIO
+    conductance = (vmid - residual) / (VDD - vmid + residual) / plant.RCAL
+    term = conductance / (source.term_slope * source.term_drift.factor(temp, VDD, VDD)) - source.term_offset
+    current = (plant.VREF - residual) / (source.mirror_ratio * plant.RCAL)
+    swing = current / (source.cur_slope * source.cur_drift.factor(temp, VDD, VDD)) - source.cur_offset
+    return term, swing
+
+
+def test_held_codes_follow_the_drift():
+    # Conductance falls 0.9 per mille a degree, the replica current 0.5
+    source = drifting(-9e-4, -5e-4)
+    temps = np.array([0.0, 37.0, 100.0])
+    term, swing = tx.held_codes(source, 1, VDD, temps)
+    for index, temp in enumerate(temps):
+        expected = switching_codes(source, 1, temp)
+        assert term[index] == math.floor(expected[0])
+        assert swing[index] == math.floor(expected[1])
+    assert term[-1] - term[0] >= 7 and swing[-1] - swing[0] >= 3
+
+
+def test_trim_moves_the_held_codes():
+    # A positive trim is taken from ZQ's side, so ZQ must rise further and the
+    # held codes rise with it
+    source = drifting(-9e-4, -5e-4)
+    low = tx.held_codes(source, 0, VDD, np.array([50.0]))
+    high = tx.held_codes(source, 4, VDD, np.array([50.0]))
+    assert high[0][0] > low[0][0] and high[1][0] > low[1][0]
+    assert high[0][0] == math.floor(switching_codes(source, 4, 50.0)[0])
+
+
+def test_no_drift_leaves_no_step():
+    term, swing = tx.held_codes(drifting(0.0, 0.0), 0, VDD)
+    assert term.min() == term.max() and swing.min() == swing.max()
+    with pytest.raises(ValueError):
+        tx.worst_step(int(term.min()), int(term.max()), int(term[0]), 6)
+
+
+# ------------------------------------------------------------------------------
+# Settling against the last PRBS7 period
+# ------------------------------------------------------------------------------
+
+def test_period_difference_known_answer():
+    samples = round(tx.UI / tx.GRID)
+    bits = prbs.prbs7(3 * 127)
+    levels = np.repeat(0.1 * (2.0 * bits - 1), samples)
+    grid = np.arange(levels.size + 4 * samples) * tx.GRID
+    far = np.concatenate([np.zeros(2 * samples), levels, np.zeros(2 * samples)])
+
+    # A 10 mV step that halves every UI on the first period, and a skew of
+    # the odd UIs that repeats every two periods
+    drift = np.zeros_like(far)
+    drift[2 * samples:2 * samples + 127 * samples] = 0.01 * 0.5 ** (np.arange(127 * samples) / samples)
+    skew = np.zeros_like(far)
+    for index in range(1, 3 * 127, 2):
+        skew[(2 + index) * samples:(3 + index) * samples] = 0.005
+    found = tx.period_difference(grid, far + drift + skew, 2 * tx.GRID * samples, 3 * 127)
+    assert found.shape == (127,)
+    assert found[0] == pytest.approx(np.sqrt(np.mean(drift[2 * samples:3 * samples] ** 2)), rel=1e-9)
+    assert found[1] == pytest.approx(np.sqrt(np.mean(drift[3 * samples:4 * samples] ** 2)), rel=1e-9)
+    assert found[3] < found[2] < found[1] < found[0]
+    assert found[-1] < 1e-3 * found[0]
+    with pytest.raises(ValueError):
+        tx.period_difference(grid, far, 2 * tx.GRID * samples, 254)
+    with pytest.raises(ValueError):
+        tx.period_difference(grid, far, 10 * tx.GRID * samples, 3 * 127)
