@@ -193,28 +193,152 @@ def test_training_plot(tmp_path):
 # Driver from the block runs
 # ------------------------------------------------------------------------------
 
-def run_figures(driver):
-    """The deck's figures that a known driver gives."""
-    omega = 2 * math.pi * 8e9
-    dc = link.transimpedance(driver, "long", np.array([0.0])).real[0]
-    half = 32 * driver.unit_current_a * dc
-    run = (32 - 16 * driver.side_unit_ratio) * driver.unit_current_a * dc
-    return {"ac_f_low": 1e8, "ac_f_high": 8e9,
-            "ac_yp_re_low": 1 / driver.r_side_ohm * 1.03, "ac_yn_re_low": 1 / driver.r_side_ohm * 0.97,
-            "ac_yp_im_high": driver.c_tx_f * omega * 0.8, "ac_yn_im_high": driver.c_tx_f * omega * 1.2,
-            "dc0_rxp": 0.6 - half / 2, "dc0_rxn": 0.6 + half / 2, "dc1_rxp": 0.6 + half / 2, "dc1_rxn": 0.6 - half / 2,
-            "run0_rxp": 0.6 - run / 2, "run0_rxn": 0.6 + run / 2, "run1_rxp": 0.6 + run / 2, "run1_rxn": 0.6 - run / 2}
+def run_figures(driver, preset, which="long"):
+    """The deck's far-end levels that a known driver gives at a preset."""
+    dc = link.transimpedance(driver, which, np.array([0.0])).real[0]
+    side = driver.side_unit_ratio * (preset[1] + preset[2])
+    figures = {"r_side_ohm": driver.r_side_ohm}
+    for state, units in (("run", preset[0] - side), ("edge", preset[0] + side)):
+        level = units * driver.unit_current_a * dc
+        figures |= {f"{state}1_rxp": 0.6 + level / 2, f"{state}1_rxn": 0.6 - level / 2,
+                    f"{state}0_rxp": 0.6 - level / 2, f"{state}0_rxn": 0.6 + level / 2}
+        figures |= {f"{state}1_txn": 0.55 - level / 2, f"{state}0_txp": 0.55 - level / 2}
+    return figures
+
+
+KNOWN = link.Driver(unit_current_a=240e-6, r_side_ohm=48.0, c_tx_f=300e-15, edge_s=7e-12, c_far_f=180e-15,
+                    side_unit_ratio=1.06, c_tx_rise_f=180e-15)
 
 
 def test_driver_from_runs_known_answer():
-    known = link.Driver(unit_current_a=240e-6, r_side_ohm=48.0, c_tx_f=210e-15, edge_s=7e-12, c_far_f=180e-15,
-                        side_unit_ratio=1.06)
-    built = link.Driver.from_runs(run_figures(known), 7e-12, 1.2)
-    assert built.r_side_ohm == pytest.approx(48.0, rel=1e-9)
-    assert built.c_tx_f == pytest.approx(210e-15, rel=1e-9)
-    assert built.c_far_f == pytest.approx(180e-15)
-    assert built.unit_current_a == pytest.approx(240e-6, rel=1e-9)
-    assert built.side_unit_ratio == pytest.approx(1.06, rel=1e-9)
+    for preset, which in (((43, 5, 0), "short"), ((34, 10, 3), "long")):
+        built = link.Driver.from_runs(run_figures(KNOWN, preset, which), 7e-12, 300e-15, 180e-15, 1.2, preset,
+                                      "ss_0v665_100c", which)
+        assert built.r_side_ohm == pytest.approx(48.0, rel=1e-9)
+        assert built.c_tx_f == pytest.approx(300e-15, rel=1e-9)
+        assert built.c_tx_rise_f == pytest.approx(180e-15, rel=1e-9)
+        assert built.c_far_f == pytest.approx(180e-15)
+        assert built.unit_current_a == pytest.approx(240e-6, rel=1e-9)
+        assert built.side_unit_ratio == pytest.approx(1.06, rel=1e-9)
+        assert built.corner == "ss_0v665_100c"
+    # With the taps at zero the two steps agree and the ratio stays 1
+    built = link.Driver.from_runs(run_figures(KNOWN, (32, 0, 0)), 7e-12, 300e-15, 180e-15, 1.2, (32, 0, 0))
+    assert built.unit_current_a == pytest.approx(240e-6, rel=1e-9) and built.side_unit_ratio == 1.0
+
+
+def test_equal_capacitances_reduce_to_one_side():
+    # The single-side model: 1/r + jwc, times the steered current
+    driver = link.Driver(unit_current_a=250e-6, r_side_ohm=48.5, c_tx_f=210e-15, edge_s=7e-12, c_far_f=180e-15)
+    f = np.linspace(0, 40e9, 161)
+    (a, b), (c, d) = channel.abcd(channel.LONG, f)
+    omega = 2 * np.pi * f
+    y_far = 1 / 50 + 1j * omega * 180e-15
+    single = 1 / ((1 / 48.5 + 1j * omega * 210e-15) * (a + b * y_far) + c + d * y_far)
+    assert driver.c_tx_rise_f == driver.c_tx_f
+    assert np.allclose(link.transimpedance(driver, "long", f), single, rtol=1e-12, atol=0)
+    both = dataclasses.replace(driver, c_tx_rise_f=210e-15)
+    bits = prbs.prbs7(127)
+    assert link.eye_height(both, "long", (34, 14, 0), bits, 0.45) == link.eye_height(driver, "long", (34, 14, 0),
+                                                                                      bits, 0.45)
+
+
+def test_two_sides_average_their_pulses():
+    # Each side settles with its own capacitance, and the differential far end
+    # holds the mean of the two sides' pulses
+    falling = one_pole(8e-12)
+    rising = one_pole(4e-12)
+    both = dataclasses.replace(falling, c_tx_rise_f=rising.c_tx_f)
+    pulses = [link.pulse_response(driver, LINE) for driver in (falling, rising, both)]
+    first = min(pulse.first for pulse in pulses)
+    size = max(pulse.first + pulse.samples.size for pulse in pulses) - first
+
+    def padded(pulse):
+        out = np.zeros(size)
+        out[pulse.first - first:pulse.first - first + pulse.samples.size] = pulse.samples
+        return out
+
+    mean = (padded(pulses[0]) + padded(pulses[1])) / 2
+    assert np.max(np.abs(padded(pulses[2]) - mean)) < 1e-4 * mean.max()
+    # and the eye of the pair lies between those of the two sides
+    bits = prbs.prbs7(127)
+    heights = [link.eye_height(driver, LINE, (32, 0, 0), bits, 0.65) for driver in (falling, both, rising)]
+    assert heights[0] < heights[1] < heights[2]
+
+
+# ------------------------------------------------------------------------------
+# TX node from the pads' edges
+# ------------------------------------------------------------------------------
+
+def test_pad_step_of_one_pole_and_its_fit():
+    # 50 ohm behind a matched lossless line with no far-end pad: the pad is
+    # 25 ohm and c_tx, a single pole whose 20-80% time is tau ln 4
+    driver = link.Driver(unit_current_a=1.0, r_side_ohm=50.0, c_tx_f=200e-15, edge_s=0.0, c_far_f=0.0)
+    t, v = link.pad_step(driver, LINE, 200e-15)
+    tau = 25.0 * 200e-15
+    after = t > 10e-12
+    assert np.allclose(v[after], -25.0 * (1 - np.exp(-t[after] / tau)), atol=0.01 * 25)
+    assert link.pad_edge_time(t, v, t[0], t[-1]) == pytest.approx(tau * math.log(4), rel=0.02)
+    assert link.fitted_capacitance(driver, LINE, tau * math.log(4)) == pytest.approx(200e-15, rel=0.02)
+    assert link.fitted_capacitance(driver, LINE, 2 * tau * math.log(4)) == pytest.approx(400e-15, rel=0.02)
+
+
+def test_pad_edge_time_either_direction():
+    t = np.arange(0, 1500e-12, 0.5e-12)
+    tau = 6e-12
+    fall = 0.7 - 0.3 * np.where(t > 500e-12, 1 - np.exp(-(t - 500e-12) / tau), 0.0)
+    assert link.pad_edge_time(t, fall, 300e-12, 1000e-12) == pytest.approx(tau * math.log(4), rel=0.02)
+    assert link.pad_edge_time(t, 1.2 - fall, 300e-12, 1000e-12) == pytest.approx(tau * math.log(4), rel=0.02)
+    with pytest.raises(ValueError):
+        link.pad_edge_time(t, fall, 600e-12, 1000e-12)
+    with pytest.raises(ValueError):
+        link.pad_edge_time(t, fall, 300e-12, 550e-12)
+    with pytest.raises(ValueError):
+        link.fitted_capacitance(one_pole(5e-12), LINE, 0.1e-12)
+    with pytest.raises(ValueError):
+        link.fitted_capacitance(one_pole(5e-12), LINE, math.nan)
+
+
+def write_driver_run(folder, driver, preset, which):
+    """The files of a link_driver run whose stage is the known driver: far-end
+    levels, admittance sweeps, and pads whose edges come from pad_step."""
+    figures = run_figures(driver, preset, which)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "link_driver.log").write_text("".join(f"{name} = {value:.12g}\n" for name, value in figures.items()
+                                                    if name != "r_side_ohm"))
+    f = np.logspace(6, math.log10(40e9), 94)
+    rows = np.column_stack([f, np.full(f.size, 1 / driver.r_side_ohm), 2 * np.pi * f * 350e-15,
+                            np.full(f.size, 1 / driver.r_side_ohm), 2 * np.pi * f * 200e-15])
+    for state in ("run", "edge"):
+        np.savetxt(folder / f"admittance_{state}.txt", rows, header="frequency yp yp yn yn", comments="")
+
+    t = np.arange(0, 1500e-12, 0.5e-12)
+
+    def shape(c_tx, at):
+        step_t, step_v = link.pad_step(driver, which, c_tx)
+        return np.interp(t - at, step_t, step_v / step_v[np.searchsorted(step_t, 300e-12)], left=0.0)
+
+    sigma = driver.edge_s / link.EDGE_SIGMAS
+    itap = 5e-3 * (erf((t - 500e-12) / (sigma * math.sqrt(2))) - erf((t - 1125e-12) / (sigma * math.sqrt(2))))
+    fall, rise = driver.c_tx_f, driver.c_tx_rise_f
+    txn = 0.68 - 0.25 * shape(fall, 500e-12) + 0.25 * shape(rise, 1125e-12)
+    txp = 0.43 + 0.25 * shape(rise, 500e-12) - 0.25 * shape(fall, 1125e-12)
+    np.savetxt(folder / "edge.txt", np.column_stack([t, itap, txp - txn, txp - txn, txp, txn]),
+               header="time itap vpad vin v(txp) v(txn)", comments="")
+
+
+def test_saved_driver_known_answer(tmp_path):
+    known = dataclasses.replace(KNOWN, edge_s=6e-12)
+    for preset, which in (((43, 5, 0), "short"), ((34, 14, 0), "long")):
+        write_driver_run(tmp_path / which, known, preset, which)
+        built, details = link_runs.saved_driver(tmp_path / which, 1.2, "ss_0v665_100c", which, preset)
+        assert built.edge_s == pytest.approx(6e-12, rel=0.02)
+        assert built.r_side_ohm == pytest.approx(48.0, rel=1e-9)
+        assert built.c_tx_f == pytest.approx(300e-15, rel=0.03)
+        assert built.c_tx_rise_f == pytest.approx(180e-15, rel=0.03)
+        assert built.unit_current_a == pytest.approx(240e-6, rel=0.01)
+        assert built.side_unit_ratio == pytest.approx(1.06, rel=0.01)
+        assert details["c_edge_txp_ff"] == pytest.approx(350.0) and details["c_edge_txn_ff"] == pytest.approx(200.0)
+        assert details["pad_fall_ps"] > details["pad_rise_ps"]
 
 
 def test_side_units_weigh_post_and_pre():
@@ -281,19 +405,82 @@ def test_bad_inputs_raise():
         link.short_bound(driver, units=49)
     with pytest.raises(ValueError):
         link.bathtub(driver, "short", (32, 0, 0), bits, rj_rms=0.0, noise_rms=0.0)
-    figures = run_figures(driver)
-    for broken in ({k: v for k, v in figures.items() if k != "dc1_rxp"},
-                   figures | {"ac_yp_im_high": math.nan},
-                   figures | {"dc1_rxp": figures["dc0_rxp"], "dc1_rxn": figures["dc0_rxn"]},
-                   figures | {"run1_rxp": figures["run0_rxp"], "run1_rxn": figures["run0_rxn"]}):
+    figures = run_figures(driver, (43, 5, 0))
+    for broken in ({k: v for k, v in figures.items() if k != "edge1_rxp"},
+                   figures | {"run1_rxn": math.nan},
+                   figures | {"edge1_rxp": figures["edge0_rxp"], "edge1_rxn": figures["edge0_rxn"]},
+                   figures | {"run1_rxp": figures["run0_rxp"], "run1_rxn": figures["run0_rxn"]},
+                   figures | {"edge1_rxp": figures["run1_rxp"], "edge1_rxn": figures["run1_rxn"],
+                              "edge0_rxp": figures["run0_rxp"], "edge0_rxn": figures["run0_rxn"]}):
         with pytest.raises(ValueError):
-            link.Driver.from_runs(broken, 7e-12, 1.0)
+            link.Driver.from_runs(broken, 7e-12, 300e-15, 200e-15, 1.0, (43, 5, 0))
+    with pytest.raises(ValueError):
+        link.Driver.from_runs(figures, 7e-12, 300e-15, 200e-15, 1.0, (43, 5, 0, 1))
+    with pytest.raises(ValueError):
+        # post and pre at zero, yet the edge step stands above the run's
+        link.Driver.from_runs(figures, 7e-12, 300e-15, 200e-15, 1.0, (43, 0, 0))
+    with pytest.raises(ValueError):
+        link.Driver.from_runs(figures, 7e-12, math.nan, 200e-15, 1.0, (43, 5, 0))
+
+
+MUX_LINES = ("xmuxpre a b c zardo_mux_cml ipd=1.0m trim=1.3f\n"
+             "xmuxmain a b c zardo_mux_cml ipd=2.8m\n"
+             "xmuxpost a b c zardo_mux_cml ipd=1.5m trim=2.3f\n")
 
 
 def test_top_settings_known_answer_and_missing():
-    top = "xmuxmain a b c zardo_mux_cml ipd=2.8m\nxclkbuf p n zardo_clkbuf itail=2m cload=3f\n"
-    assert link_runs.top_settings(top) == {"main_ipd": pytest.approx(2.8e-3), "clock_itail": pytest.approx(2e-3)}
-    defaults = link_runs.top_settings("xmuxmain a b zardo_mux_cml\nxclkbuf p n zardo_clkbuf\n")
+    top = MUX_LINES + "xclkbuf p n zardo_clkbuf itail=2m cload=3f\n"
+    found = link_runs.top_settings(top)
+    assert found == {"pre_ipd": pytest.approx(1.0e-3), "main_ipd": pytest.approx(2.8e-3),
+                     "post_ipd": pytest.approx(1.5e-3), "pre_trim": pytest.approx(1.3e-15), "main_trim": 0.0,
+                     "post_trim": pytest.approx(2.3e-15), "clock_itail": pytest.approx(2e-3)}
+    defaults = link_runs.top_settings(MUX_LINES.replace("ipd=2.8m", "") + "xclkbuf p n zardo_clkbuf\n")
     assert defaults["main_ipd"] > 0 and defaults["clock_itail"] > 0
     with pytest.raises(ValueError):
         link_runs.top_settings("xclkbuf p n zardo_clkbuf itail=2m\n")
+    with pytest.raises(ValueError):
+        link_runs.top_settings(MUX_LINES.replace("xmuxpost", "xmuxother") + "xclkbuf p n zardo_clkbuf\n")
+
+
+DRIVER_CELL = """.subckt zardo_driver prep pren mainp mainn postp postn txp txn vbn vdd vss
+Nmainp  txn  mainp  smain  vss  nmos_rvt l=20n nfin=600
+Nmainn  txp  mainn  smain  vss  nmos_rvt l=20n nfin=600
+{split}Npostp  txp  postp  spost  vss  nmos_rvt l=20n nfin=280
+Npostn  txn  postn  spost  vss  nmos_rvt l=20n nfin=280
+Nmsw5   smain  main5  tmain5  vss  nmos_lvt  l=20n nfin=3840
+Rtpf    txp  lpf  31.2
+Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=184
+.ends zardo_driver
+"""
+
+
+def test_main_pair_found_from_the_netlist():
+    plain = DRIVER_CELL.format(split="")
+    assert link_runs.pair_devices(plain, "main") == (["nmainn"], ["nmainp"])
+    assert link_runs.pair_devices(plain, "post") == (["npostp"], ["npostn"])
+    split = DRIVER_CELL.format(split="Nmainlp txn mainp smainl vss nmos_rvt l=20n nfin=300\n"
+                                     "Nmainln txp mainn smainl vss nmos_rvt l=20n nfin=300\n")
+    assert link_runs.pair_devices(split, "main") == (["nmainn", "nmainln"], ["nmainp", "nmainlp"])
+    text = link_runs.deck_text(split, "short")
+    assert "zardo_channel_short" in text and "<" not in text.replace("<=", "")
+    assert ("let itap = @n.xdrv.nmainp[ids] + @n.xdrv.nmainlp[ids] - @n.xdrv.nmainn[ids] - @n.xdrv.nmainln[ids]"
+            in text)
+    for broken in (plain.replace("zardo_driver", "zardo_other"), plain.replace("Nmainn  txp", "Nmainn  txq")):
+        with pytest.raises(ValueError):
+            link_runs.pair_devices(broken, "main")
+
+
+def test_admittance_table_read(tmp_path):
+    path = tmp_path / "admittance.txt"
+    path.write_text(" frequency yp yp yn yn\n 1e6 0.02 1e-6 0.022 2e-5\n 1e9 0.021 1e-3 0.024 2e-3\n")
+    f, yp, yn = link_runs.admittance(path)
+    assert f.tolist() == [1e6, 1e9]
+    assert yp[1] == pytest.approx(0.021 + 1e-3j) and yn[0] == pytest.approx(0.022 + 2e-5j)
+    for text in (" frequency yp yn\n 1e6 0.02 0.022\n", " frequency yp yp yn yn\n 1e9 0.02 1e-6 0.022 2e-5\n"
+                 " 1e6 0.021 1e-3 0.024 2e-3\n", " frequency yp yp yn yn\n 1e6 0.02 nan 0.022 2e-5\n"
+                 " 1e9 0.021 1e-3 0.024 2e-3\n"):
+        path.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            link_runs.admittance(path)
+    with pytest.raises(spice.SimulationError):
+        link_runs.admittance(tmp_path / "missing.txt")

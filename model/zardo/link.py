@@ -258,14 +258,17 @@ def pad_edge_time(t, v, first, last):
     if inside.sum() < 4:
         raise ValueError(f"pad waveform holds no samples from {first:.4g} s to {last:.4g} s")
     ends = v[inside][[0, -1]]
+    swing = abs(ends[1] - ends[0])
+    if swing == 0 or swing < 0.5 * np.ptp(v[inside]):
+        raise ValueError(f"the pad makes no single edge from {first:.4g} s to {last:.4g} s")
     middle = timing.all_crossings(t[inside], v[inside], ends.mean())
-    if middle.size == 0:
-        raise ValueError(f"the pad makes no edge from {first:.4g} s to {last:.4g} s")
+    if middle[0] + EDGE_BEFORE[0] < first or middle[0] + EDGE_AFTER[1] > last:
+        raise ValueError(f"the pad's edge at {middle[0]:.4g} s has its levels outside {first:.4g} to {last:.4g} s")
     levels = []
     for start, stop in (EDGE_BEFORE, EDGE_AFTER):
         window = (t >= middle[0] + start) & (t <= middle[0] + stop)
         if window.sum() < 2:
-            raise ValueError("the pad waveform ends before the edge's levels")
+            raise ValueError("the pad waveform holds too few samples at the edge's levels")
         levels.append(float(np.mean(v[window])))
     if abs(levels[1] - levels[0]) < 1e-6 * max(abs(levels[0]), abs(levels[1]), 1e-30):
         raise ValueError("the pad's edge has no swing")
