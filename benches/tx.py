@@ -64,7 +64,7 @@ RCAL        = calibration.RCAL
 VREF        = calibration.VREF
 RAMP        = 0.5e-9                  # supplies rise from zero, as at power-up
 RESET_AT    = 2.0e-9                  # rst_n released once the biases have settled
-PIPELINE    = 3.5e-9                  # first ck2g edge to first far-end bit compared
+PIPELINE    = 6.5e-9                  # first ck2g edge to first far-end bit compared, once settled
 TAIL        = link_runs.LANE_TAIL
 STEP        = 1e-12
 MAX_STEP    = 2e-12                   # see design notes, lane run time
@@ -586,41 +586,42 @@ def lane(folder, setup, eye_png=None):
 # Short route
 # ------------------------------------------------------------------------------
 
-def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE):
+def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE, channel="short"):
     """The whole lane into the short channel with the short preset at the
     calibrated codes. Design runs may compare more bits from an earlier
-    start, to see where the far end settles."""
+    start, to see where the far end settles, and may take the long channel
+    with the long preset instead, with no tracking steps."""
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
-    codes = dict(presets["short"], term=found["term"], swing=found["swing"], trim=found["trim"])
-    driver = model_driver(folder, setup, codes, {"short": presets["short"]})["short"]
+    codes = dict(presets[channel], term=found["term"], swing=found["swing"], trim=found["trim"])
+    driver = model_driver(folder, setup, codes, {channel: presets[channel]})[channel]
+    window = SHORT_WINDOW if channel == "short" else LONG_WINDOW
 
     kit_file = lane_kit(folder)
-    first_edge = lane_clock(folder, setup, codes, kit_file, "short")
+    first_edge = lane_clock(folder, setup, codes, kit_file, channel)
     compare_start = first_edge + settle
     stop = compare_start + bits * UI + TAIL
-    table = lane_run(folder, setup, codes, kit_file, first_edge, stop, "short")
+    table = lane_run(folder, setup, codes, kit_file, first_edge, stop, channel)
 
-    progress("short route measurements")
-    grid, far, compare_start, sent, errors, compared, height = far_end_bits(table, compare_start, bits, SHORT_WINDOW)
-    report("errors_short", errors)
-    report("bits_short", compared)
-    report("eye_mv_short", height * 1e3, 4)
+    progress(f"{channel} route measurements")
+    grid, far, compare_start, sent, errors, compared, height = far_end_bits(table, compare_start, bits, window)
+    report(f"errors_{channel}", errors)
+    report(f"bits_{channel}", compared)
+    report(f"eye_mv_{channel}", height * 1e3, 4)
+    title = f"{channel.capitalize()} channel, far end, {setup.corner} (transistors)"
     if eye_png:
         from zardo import eye_plot
-        eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + bits * UI,
-                          f"Short channel, far end, {setup.corner} (transistors)", SHORT_WINDOW, sent)
+        eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + bits * UI, title, window, sent)
 
-    model_height = link.eye_height(driver, "short", presets["short"], sent, SHORT_WINDOW)
-    report("model_eye_mv_short_lane", model_height * 1e3, 4)
-    report("model_eye_error_pct_short", 100 * abs(model_height - height) / height, 4)
+    model_height = link.eye_height(driver, channel, presets[channel], sent, window)
+    report(f"model_eye_mv_{channel}_lane", model_height * 1e3, 4)
+    report(f"model_eye_error_pct_{channel}", 100 * abs(model_height - height) / height, 4)
 
     if bits > 2 * prbs.prbs7_period():
         difference = period_difference(grid, far, compare_start, bits)
         np.savetxt(folder / "settling.txt", np.column_stack([
             (compare_start - first_edge + UI * np.arange(difference.size)) * 1e9, difference * 1e3]),
             header="ns_after_first_ck2g_edge rms_mv_against_two_periods_later", fmt="%.6g")
-        plot_settling(folder / "settling.png", difference, compare_start - first_edge,
-                      f"Short channel, far end, {setup.corner} (transistors)")
+        plot_settling(folder / "settling.png", difference, compare_start - first_edge, title)
         for first in range(0, difference.size, 16):
             report(f"settle_rms_mv_ui{first}", np.sqrt(np.mean(difference[first:first + 16] ** 2)) * 1e3, 4)
     return 0
@@ -720,6 +721,8 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=SHORT_BITS, help="short, design runs: bits compared")
     parser.add_argument("--settle-ns", type=float, default=SHORT_SETTLE * 1e9,
                         help="short, design runs: first ck2g edge to the first compared bit")
+    parser.add_argument("--channel", choices=("short", "long"), default="short",
+                        help="short, design runs: the channel and its preset")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="design runs: cross the corner with another vdd, temp, rscale, cscale or wire")
     args = parser.parse_args(argv)
@@ -741,7 +744,7 @@ def main(argv=None):
     if args.bench == "review":
         return review(folder, setup)
     if args.bench == "short":
-        return short(folder, setup, args.eye_png, args.bits, args.settle_ns * 1e-9)
+        return short(folder, setup, args.eye_png, args.bits, args.settle_ns * 1e-9, args.channel)
     return lane(folder, setup, args.eye_png)
 
 
