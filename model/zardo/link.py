@@ -3,25 +3,27 @@
 # ==============================================================================
 """Link model of the slice: a linear driver into a channel and the far end.
 
-Each side of the output stage is a current source at its pad into its own
-admittance Y_tx. The channel is its ABCD matrix from channel.py, and the
-far end is c_far to ground and 50 ohm to VTT on each side. One side's
-far-end voltage per ampere drawn at its pad is
+Each side of the output stage is a current source at its pad, with the
+termination r_side and a TX node capacitance of its own. The channel is its
+ABCD matrix from channel.py, and the far end is c_far to ground and 50 ohm
+to VTT on each side. One side's far-end voltage per ampere drawn at its pad
+is
 
-    Z(f; Y_tx) = 1 / (Y_tx (A + B Y_far) + C + D Y_far),     Y_far = 1 / 50 + j w c_far.
+    Z(f; c) = 1 / (Y_tx (A + B Y_far) + C + D Y_far),
+    Y_tx = 1 / r_side + j w c,     Y_far = 1 / 50 + j w c_far.
 
-Y_tx is 1 / r_side + j w c_tx, or the AC sweep of the transistor stage at
-the preset's codes where the driver holds one. A side whose pairs conduct
-carries far more than the other: the pairs run near triode at the preset's
-levels and hang their common source's capacitance on the pad. Every main
-tap step steers the current from one side to the other, so the side that
-falls settles with the conducting admittance and the side that rises with
-the idle one, and the differential far end sees the mean of the two:
+The stage's pads do not settle alike in both directions: the pairs that
+turn on as a pad falls run near triode at its low level and hang their
+common source on it. Every tap step steers current from one side to the
+other, so one side falls and the other rises, and the differential far end
+holds the mean of the two sides' responses:
 
-    Z(f) = (Z(f; Y_conducting) + Z(f; Y_idle)) / 2.
+    Z(f) = (Z(f; c_tx) + Z(f; c_tx_rise)) / 2,
 
-With one admittance on both sides this is the single-side model. The
-far-end differential voltage is Z(f) times the signed current
+c_tx for a falling pad and c_tx_rise for a rising one, each fitted so that
+the model's pad (pad_step) has the 20-80% time of the stage's own pad in
+that direction. With one capacitance on both sides this is the single-side
+model. The far-end differential voltage is Z(f) times the signed current
 
     I[n] = unit * (main b[n] - s post b[n-1] - s pre b[n+1]),   b = +1 or -1,
 
