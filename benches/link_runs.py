@@ -13,7 +13,6 @@ own parameters, which come from the schematic's block run.
 """
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
