@@ -9,10 +9,12 @@ CORNER      ?= tt_0v700_25c
 WIRE_JOBS   ?= 3
 WIRE_OUT    ?= build/wire
 WIRE_BASE   ?= build/signoff/zardo
+CROSS_JOBS  ?= 3
+CROSS_OUT   ?= build/crossings
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all venv build tables channels lane blocks review check test pending signoff plots clean training model-speed bathtub \
-        wire-study wire-report datasheet flow layout-png
+        wire-study wire-report crossings datasheet flow layout-png
 
 all: build
 
@@ -81,6 +83,13 @@ wire-study: venv
 
 wire-report: venv
 	$(PYTHON) benches/wire_report.py --base $(WIRE_BASE) --wire $(WIRE_OUT) --out doc/wire_loads.rst
+
+# ------------------------------------------------------------------------------
+# Crossed corners: blocks and lane where devices and passives or supply part
+# ------------------------------------------------------------------------------
+
+crossings: venv
+	$(PYTHON) benches/crossings.py --out $(CROSS_OUT) --jobs $(CROSS_JOBS) --page doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Datasheet tables from a finished signoff run, named by LABEL
