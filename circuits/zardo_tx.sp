@@ -26,8 +26,8 @@ xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vss
 * stays on ck8 timing: the first latches pass its data while transparent, and
 * on ck8l timing that data reached the muxes 6 ps before their phase (ss).
 xclkbuf ckinp ckinn ck8p  ck8n  vbncore vdd vss zardo_clkbuf itail=2.5m
-xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vdd vss zardo_clkbuf itail=0.75m cload=12f
-xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vdd vss zardo_clkbuf itail=0.75m cload=12f
+xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vdd vss zardo_clkbuf itail=0.75m cload=9.5f
+xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vdd vss zardo_clkbuf itail=0.75m cload=9.5f
 xcklat  ckd2p ckd2n ck8lp ck8ln vbncore vdd vss zardo_clkbuf itail=2m
 xdiv8   ck8p  ck8n  rstb ck4p ck4n vbncore vdd vss zardo_div2 itail=1m
 xdiv4   ck4p ck4n rstb ck2p ck2n vbncore vdd vss zardo_div2 itail=0.5m
@@ -50,23 +50,26 @@ xtreeo s1c s1d ck4b ck4 odd oddb vdd vss zardo_mux2_cmos
 * ------------------------------------------------------------------------------
 * Half-rate latches
 * ------------------------------------------------------------------------------
+* Latches d and e drive the main mux's 144-fin data pairs and run 0.6 mA.
 * Even and odd are captured on the same clock edge, so the tree gets the full
 * 125 ps window. The odd stream then takes one more latch than a six-latch
 * chain would.
 xla even evenb ck8ln ck8lp lap lan vbncore vdd vss zardo_latch_cml
 xlb odd  oddb  ck8ln ck8lp lbp lbn vbncore vdd vss zardo_latch_cml
 xlc lbp  lbn   ck8lp ck8ln lcp lcn vbncore vdd vss zardo_latch_cml
-xld lcp  lcn   ck8ln ck8lp ldp ldn vbncore vdd vss zardo_latch_cml
-xle lap  lan   ck8lp ck8ln lep len vbncore vdd vss zardo_latch_cml
+xld lcp  lcn   ck8ln ck8lp ldp ldn vbncore vdd vss zardo_latch_cml itail=0.6m
+xle lap  lan   ck8lp ck8ln lep len vbncore vdd vss zardo_latch_cml itail=0.6m
 xlf lep  len   ck8ln ck8lp lfp lfn vbncore vdd vss zardo_latch_cml
 xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vss zardo_latch_cml
 
 * ------------------------------------------------------------------------------
 * Full-rate muxes with tap pre-drivers
 * ------------------------------------------------------------------------------
-xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=1.0m trim=1.3f
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=3.2m
-xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.5m trim=2.3f
+* Each pre-driver's current follows its tap pair's gate fins (1500, 470 and
+* 220 rvt fins a side), so the three taps keep one delay with no trim.
+xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=0.8m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=5.4m
+xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------
 * Output stage and calibration replica

@@ -34,8 +34,8 @@ vckn   ckns  0  PULSE({vdd} {vdd-0.3} 45p 15p 15p 47.5p 125p)
 rckp   ckps  ckinp  50
 rckn   ckns  ckinn  50
 xclkbuf ckinp ckinn ck8p  ck8n  vbncore vddck 0 zardo_clkbuf itail=2.5m
-xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=12f
-xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=12f
+xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=9.5f
+xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=9.5f
 xcklat  ckd2p ckd2n ck8lp ck8ln vbncore vddck 0 zardo_clkbuf itail=2m
 Cw8p   ck8p  0 {5f*wire*cscale}
 Cw8n   ck8n  0 {5f*wire*cscale}
@@ -73,8 +73,8 @@ Nsb4   dbn  sbb  vdd  vdd  pmos_slvt l=20n nfin=12
 * ------------------------------------------------------------------------------
 * Latches, one pair a tap
 * ------------------------------------------------------------------------------
-xlma   dap dan ck8ln ck8lp map man vbncore vdd 0 zardo_latch_cml
-xlmb   dbp dbn ck8lp ck8ln mbp mbn vbncore vdd 0 zardo_latch_cml
+xlma   dap dan ck8ln ck8lp map man vbncore vdd 0 zardo_latch_cml itail=0.6m
+xlmb   dbp dbn ck8lp ck8ln mbp mbn vbncore vdd 0 zardo_latch_cml itail=0.6m
 xlsa   dap dan ck8ln ck8lp sap san vbncore vdd 0 zardo_latch_cml
 xlsb   dbp dbn ck8lp ck8ln sbp sbn vbncore vdd 0 zardo_latch_cml
 xlra   dap dan ck8ln ck8lp rap ran vbncore vdd 0 zardo_latch_cml
@@ -95,9 +95,9 @@ Cwrbn  rbn 0 {1f*wire*cscale}
 * ------------------------------------------------------------------------------
 * Muxes and pre-drivers, as in the lane
 * ------------------------------------------------------------------------------
-xmmain map man mbp mbn ck8p ck8n mainp mainn vbncore vddmain 0 zardo_mux_cml ipd=3.2m
-xmpost sap san sbp sbn ck8p ck8n postp postn vbncore vddpost 0 zardo_mux_cml ipd=1.5m trim=2.3f
-xmpre  rap ran rbp rbn ck8p ck8n prep  pren  vbncore vddpre  0 zardo_mux_cml ipd=1.0m trim=1.3f
+xmmain map man mbp mbn ck8p ck8n mainp mainn vbncore vddmain 0 zardo_mux_cml ipd=5.4m
+xmpost sap san sbp sbn ck8p ck8n postp postn vbncore vddpost 0 zardo_mux_cml ipd=1.7m
+xmpre  rap ran rbp rbn ck8p ck8n prep  pren  vbncore vddpre  0 zardo_mux_cml ipd=0.8m
 Cwmp   mainp 0 {3f*wire*cscale}
 Cwmn   mainn 0 {3f*wire*cscale}
 Cwsp   postp 0 {3f*wire*cscale}
