@@ -9,8 +9,12 @@
 .subckt zardo_clkbuf inp inn outp outn vbn vdd vss itail=3m cload=0
 
 * loads
-Rp     vdd   outp  {384m/itail*rscale}                       $ 0.35 V, 0.31 V at ss
-Rn     vdd   outn  {384m/itail*rscale}
+* With ss devices and fast passives every load falls by a third but the core
+* current rises by only a sixth. At 0.25 V a side the muxes' clock pairs no
+* longer moved their whole tail and the main tap's edge grew by 1.7 ps, so
+* the loads are sized for 0.29 V a side there.
+Rp     vdd   outp  {480m/itail*rscale}                       $ 0.37 V, 0.34 V at ss, 0.29 V at ss with fast passives
+Rn     vdd   outn  {480m/itail*rscale}
 
 * input pair
 Nip    outn  inp   tail vss  nmos_slvt l=20n nfin={max(2,floor(200*itail/3m+0.5))}   $ 15 uA/fin at Vgs 0.39 V, gm/ID 6.6 /V (tt table), tail at 0.22 V

@@ -9,10 +9,14 @@
 .subckt zardo_cml2cmos inp inn out outb vdd vss
 
 * input stage, 0.2 mA
-R1     vdd   o1    {3.0k*rscale}                             $ o1, o2 swing 0.27 to 0.69 V
+* With ss devices and fast passives the divider swings only 0.24 V a side.
+* An 8-fin pair then took o1 and o2 no further than 0.34 to 0.58 V, the first
+* inverters crossed late, and the converter's delay rose from 40 to 76 ps.
+* The 16-fin pair has the gain to swing them past the inverters' threshold.
+R1     vdd   o1    {3.0k*rscale}                             $ o1, o2 swing 0.23 to 0.68 V
 R2     vdd   o2    {3.0k*rscale}
-Na     o2    inp   s    vss  nmos_slvt l=20n nfin=8          $ 11 uA/fin balanced at Vgs 0.35 V, gm/ID 8.2 /V (tt table)
-Nb     o1    inn   s    vss  nmos_slvt l=20n nfin=8
+Na     o2    inp   s    vss  nmos_slvt l=20n nfin=16         $ 6 uA/fin balanced at Vgs 0.28 V, gm/ID 13 /V (tt table)
+Nb     o1    inn   s    vss  nmos_slvt l=20n nfin=16
 Rt     s     vss   {1k*rscale}                               $ tail set by the input level
 
 * first inverters, threshold near the 0.5 V middle of o1 and o2

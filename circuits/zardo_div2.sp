@@ -22,8 +22,8 @@ Nmdp   mn    qn    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))
 Nmdn   mp    qp    xm   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
 Nmhp   mn    mp    ym   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}   $ 3.5 uA/fin balanced at Vgs 0.26 V, gm/ID 17 /V (tt table): gm R 2.8
 Nmhn   mp    mn    ym   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
-Nmct   xm    ckn   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}   $ triode switch, wide to hold the tail above 0.15 V at ss
-Nmch   ym    ckp   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}
+Nmct   xm    ckn   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(128*itail/1m+0.5))}   $ triode switch, wide to hold the tail at 0.15 V at ss on a 0.34 V clock
+Nmch   ym    ckp   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(128*itail/1m+0.5))}
 Nmt    tm    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}   $ itail/2 on vbncore, 19 uA/fin at Vgs 0.43 V (tt table)
 Nmr    mp    rst   tm   vss  nmos_slvt l=20n nfin={max(1,floor(64*itail/1m+0.5))}   $ outweighs the clock pair
 
@@ -36,8 +36,8 @@ Nsdp   qn    mp    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))
 Nsdn   qp    mn    xs   vss  nmos_slvt l=20n nfin={max(1,floor(24*itail/1m+0.5))}
 Nshp   qn    qp    ys   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
 Nshn   qp    qn    ys   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
-Nsct   xs    ckp   ts   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}
-Nsch   ys    ckn   ts   vss  nmos_lvt  l=20n nfin={max(1,floor(96*itail/1m+0.5))}
+Nsct   xs    ckp   ts   vss  nmos_lvt  l=20n nfin={max(1,floor(128*itail/1m+0.5))}
+Nsch   ys    ckn   ts   vss  nmos_lvt  l=20n nfin={max(1,floor(128*itail/1m+0.5))}
 Nst    ts    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}
 Nsr    qp    rst   ts   vss  nmos_slvt l=20n nfin={max(1,floor(64*itail/1m+0.5))}
 
