@@ -137,3 +137,15 @@ def test_record_of_another_run_fails(tmp_path):
 def test_unfinished_folder_fails(tmp_path):
     with pytest.raises(wire_report.InputError, match="have not finished"):
         crossings.read_runs(tmp_path)
+
+
+def test_page_names_changed_files_but_not_untracked_ones(tmp_path):
+    folder = copy_of_runs(tmp_path)
+    results = folder / "results.json"
+    results.write_text(results.read_text().replace('"modified_files": []',
+                                                   '"modified_files": ["?? build", " M circuits/zardo_tx.sp"]'))
+    page = tmp_path / "crossings.rst"
+    crossings.write_page(folder, CONFIG, page)
+    text = " ".join(page.read_text().split())
+    assert "with uncommitted changes to circuits/zardo_tx.sp." in text
+    assert "build" not in text.split("uncommitted changes to")[1].split(".")[0]
