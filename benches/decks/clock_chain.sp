@@ -67,8 +67,8 @@ Cwrst   rstb 0 {1f*wire*cscale}
 * Clock chain, as in zardo_tx
 * ------------------------------------------------------------------------------
 xclkbuf ckinp ckinn ck8p  ck8n  vbncore vddck 0 zardo_clkbuf itail=2.5m
-xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=12f
-xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=12f
+xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=9.5f
+xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vddck 0 zardo_clkbuf itail=0.75m cload=9.5f
 xcklat  ckd2p ckd2n ck8lp ck8ln vbncore vddck 0 zardo_clkbuf itail=2m
 xdiv8   ck8p  ck8n  rstb ck4p ck4n vbncore vdddiv 0 zardo_div2 itail=1m
 xdiv4   ck4p  ck4n  rstb ck2p ck2n vbncore vdddiv 0 zardo_div2 itail=0.5m
@@ -100,13 +100,13 @@ vdlo    dlo 0 {vdd-0.4}
 xla     dhi dlo ck8ln ck8lp la1 la2 vbncore vdd 0 zardo_latch_cml
 xlb     dhi dlo ck8ln ck8lp lb1 lb2 vbncore vdd 0 zardo_latch_cml
 xlc     dhi dlo ck8lp ck8ln lc1 lc2 vbncore vdd 0 zardo_latch_cml
-xld     dhi dlo ck8ln ck8lp ld1 ld2 vbncore vdd 0 zardo_latch_cml
-xle     dhi dlo ck8lp ck8ln le1 le2 vbncore vdd 0 zardo_latch_cml
+xld     dhi dlo ck8ln ck8lp ld1 ld2 vbncore vdd 0 zardo_latch_cml itail=0.6m
+xle     dhi dlo ck8lp ck8ln le1 le2 vbncore vdd 0 zardo_latch_cml itail=0.6m
 xlf     dhi dlo ck8ln ck8lp lf1 lf2 vbncore vdd 0 zardo_latch_cml
 xlg     dhi dlo ck8lp ck8ln lg1 lg2 vbncore vdd 0 zardo_latch_cml
-xmpre   dhi dlo dlo dhi ck8p ck8n mp1 mp2 vbncore vdd 0 zardo_mux_cml ipd=1.0m trim=1.3f
-xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vbncore vdd 0 zardo_mux_cml ipd=3.2m
-xmpost  dhi dlo dlo dhi ck8p ck8n mq1 mq2 vbncore vdd 0 zardo_mux_cml ipd=1.5m trim=2.3f
+xmpre   dhi dlo dlo dhi ck8p ck8n mp1 mp2 vbncore vdd 0 zardo_mux_cml ipd=0.8m
+xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vbncore vdd 0 zardo_mux_cml ipd=5.4m
+xmpost  dhi dlo dlo dhi ck8p ck8n mq1 mq2 vbncore vdd 0 zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------
 * Loads: CMOS tree and the eight flip-flop clock pins

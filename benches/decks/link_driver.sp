@@ -78,8 +78,8 @@ Ndb2     dbdp    dbsp   vdd  vdd  pmos_slvt l=20n nfin=6
 Ndb3     dbdn    dbsn   0    0    nmos_slvt l=20n nfin=4
 Ndb4     dbdn    dbsn   vdd  vdd  pmos_slvt l=20n nfin=6
 
-xlata    dadp dadn ckn ckp lap lan vbncore vdd 0 zardo_latch_cml
-xlatb    dbdp dbdn ckp ckn lbp lbn vbncore vdd 0 zardo_latch_cml
+xlata    dadp dadn ckn ckp lap lan vbncore vdd 0 zardo_latch_cml itail=0.6m
+xlatb    dbdp dbdn ckp ckn lbp lbn vbncore vdd 0 zardo_latch_cml itail=0.6m
 Cwlap    lap     0  {1f*wire*cscale}
 Cwlan    lan     0  {1f*wire*cscale}
 Cwlbp    lbp     0  {1f*wire*cscale}
