@@ -21,6 +21,7 @@ export VERILOG_FILES      = $(ZARDO_ROOT)/rtl/zardo_pkg.sv \
                             $(ZARDO_ROOT)/rtl/zardo_digital.sv
 export SDC_FILE           = $(ZARDO_ROOT)/flow/constraint.sdc
 export POST_FLOORPLAN_TCL = $(ZARDO_ROOT)/flow/clock_sources.tcl
+export POST_PDN_TCL       = $(ZARDO_ROOT)/flow/routing_tracks.tcl
 
 # ------------------------------------------------------------------------------
 # Corners
@@ -44,3 +45,18 @@ export SETUP_SLACK_MARGIN = 20
 
 # A buffer on the ckword or cmpck port stops the tree builder on that net
 export BUFFER_PORTS_ARGS = -inputs
+
+# Cells one site apart, so that pin access checks each cell alone instead of
+# whole rows of abutted cells
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+# Clocks stay on M4-M5. Global routing leaves M6 and M7 empty, and their
+# tracks only slow the detailed router down.
+export MAX_ROUTING_LAYER = M5
+
+# Global routing has done pin access on the final placement already
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
