@@ -13,7 +13,7 @@ CROSS_JOBS  ?= 3
 CROSS_OUT   ?= build/crossings
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv build tables channels lane blocks review check test pending signoff plots clean training model-speed bathtub \
+.PHONY: all venv build tables channels lane short blocks review check test pending signoff plots clean training model-speed bathtub \
         wire-study wire-report crossings datasheet flow layout-png
 
 all: build
@@ -49,6 +49,10 @@ channels: venv
 lane: venv
 	$(PYTHON) benches/tx.py lane --corner $(CORNER) --out build/runs/lane/$(CORNER) \
 	    --eye-png build/runs/lane/$(CORNER)/eye_long.png
+
+short: venv
+	$(PYTHON) benches/tx.py short --corner $(CORNER) --out build/runs/short/$(CORNER) \
+	    --eye-png build/runs/short/$(CORNER)/eye_short.png
 
 blocks: venv
 	$(PYTHON) benches/tx.py blocks --corner $(CORNER) --out build/runs/blocks/$(CORNER)

@@ -185,12 +185,14 @@ def saved_driver(folder, cscale, corner, which, preset):
     f, yp, yn = sweeps["edge"]
     r_side = 2 / (yp[0].real + yn[0].real)
     probe = link.Driver(1.0, r_side, link.PAD_F, edge, link.PAD_F * cscale, corner=corner)
-    capacitance = {direction: link.fitted_capacitance(probe, which, time) for direction, time in pads.items()}
+    fitted = {direction: link.edge_capacitance(probe, which, time) for direction, time in pads.items()}
+    capacitance = {direction: value for direction, (value, _) in fitted.items()}
     driver = link.Driver.from_runs(figures | {"r_side_ohm": r_side}, edge, capacitance["fall"], capacitance["rise"],
                                    cscale, preset, corner, which)
 
     details = {"tap_current_ma": current_swing / 2 * 1e3, "pad_fall_ps": pads["fall"] * 1e12,
-               "pad_rise_ps": pads["rise"] * 1e12}
+               "pad_rise_ps": pads["rise"] * 1e12,
+               "floored": [direction for direction, (_, floored) in fitted.items() if floored]}
     for state, (f, yp, yn) in sweeps.items():
         for side, y in (("p", yp), ("n", yn)):
             details[f"r_{state}_tx{side}_ohm"] = 1 / y[0].real
@@ -291,6 +293,9 @@ def main(argv=None):
         for figure, value in driver_figures(drivers[name]).items():
             report(f"{figure}_{name}", value)
         for figure, value in details.items():
+            if figure == "floored":
+                print(f"note: {name} preset, TX node at the fit's floor for the pad's {' and '.join(value) or 'no'} edge")
+                continue
             report(f"{figure}_{name}", value)
 
     # Training with each channel's driver, from the taps at zero

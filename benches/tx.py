@@ -172,11 +172,11 @@ def replica_runs(folder, setup):
 
 def calibrate_on_model(folder, setup):
     """Drift runs, plant fit and the RTL's bring-up on it: the logic's codes."""
-    progress("replica and comparator at 0, 50 and 100 C and VDD +/- 5%")
+    progress("replica at 0, 50 and 100 C and VDD +/- 5%, comparator at 0, 50 and 100 C")
     sweeps, own = replica_runs(folder / "sweeps", setup)
-    points = drift_points(setup)
+    nominal = [point for point in drift_points(setup) if math.isclose(point[1], own[1], abs_tol=1e-9)]
     comparator_figures = comparator.comparator_points(folder / "comparator", setup,
-                                                      points if own in points else points + [own])
+                                                      nominal if own in nominal else nominal + [own])
 
     progress("plant fit at the corner's own temperature and supply")
     plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
@@ -238,8 +238,11 @@ def model_driver(folder, setup, codes, presets):
     codes and levels into the channel of the same name."""
     drivers = {}
     for name, preset in presets.items():
-        drivers[name], _ = link_runs.driver_parameters(folder / "link" / name, setup, codes["term"], codes["swing"],
-                                                       preset, name)
+        drivers[name], details = link_runs.driver_parameters(folder / "link" / name, setup, codes["term"],
+                                                             codes["swing"], preset, name)
+        for direction in details["floored"]:
+            progress(f"{name} preset: the pad's {direction} ({details[f'pad_{direction}_ps']:.2f} ps) is as fast "
+                     f"as the tap current allows, so its TX node stands at the fit's floor")
         for figure, value in link_runs.driver_figures(drivers[name]).items():
             report(f"{figure}_{name}", value, 4)
     return drivers
@@ -307,7 +310,7 @@ def drift_report(drift, points, tracked):
 
 
 def blocks(folder, setup):
-    plant, plant_file, codes, presets = calibrate_on_model(folder, setup)
+    _, plant_file, codes, presets = calibrate_on_model(folder, setup)
 
     progress("output stage with the logic's codes")
     rows = driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets)
@@ -337,33 +340,36 @@ def blocks(folder, setup):
         for name in figures:
             report(name, loops[case][name], 4)
 
-    progress("codes held at the drift points")
-    points = drift_points(setup)
-    try:
-        tracked, calibrated = tracked_codes(plant_file, folder / "drift", points)
-        progress(f"after calibration term {calibrated['term']} swing {calibrated['swing']}, held: "
-                 + "; ".join(f"{temp:g} C {vdd:.4g} V term {held['term']} swing {held['swing']}"
-                             for (temp, vdd), held in tracked.items()))
-    except spice.SimulationError as failure:
-        progress(str(failure))
-        failed.append("drift")
     if failed:
         raise spice.SimulationError(f"loop cases that did not pass on this corner's plant: {failed}")
-
-    progress("output stage at the drift points, with the held codes and with the codes frozen")
-    started = os.times()
-    drift = drift_runs.drift_rows(folder / "drift", setup, points, tracked,
-                                  {"term": codes["term"], "swing": codes["swing"]}, presets)
-    finished = os.times()
-    drift_report(drift, points, tracked)
-    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
-    progress(f"drift runs: {cpu:.1f} CPU seconds")
     return 0
 
 
+def drift(folder, setup, plant_file, codes, presets):
+    """The codes that the tracking loop holds at the drift points, and the
+    transistor output stage there with those codes and with the codes frozen."""
+    progress("codes held at the drift points")
+    points = drift_points(setup)
+    tracked, calibrated = tracked_codes(plant_file, folder / "drift", points)
+    progress(f"after calibration term {calibrated['term']} swing {calibrated['swing']}, held: "
+             + "; ".join(f"{temp:g} C {vdd:.4g} V term {held['term']} swing {held['swing']}"
+                         for (temp, vdd), held in tracked.items()))
+
+    progress("output stage at the drift points, with the held codes and with the codes frozen")
+    started = os.times()
+    rows = drift_runs.drift_rows(folder / "drift", setup, points, tracked,
+                                 {"term": codes["term"], "swing": codes["swing"]}, presets)
+    finished = os.times()
+    drift_report(rows, points, tracked)
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    progress(f"drift runs: {cpu:.1f} CPU seconds")
+
+
 def review(folder, setup):
-    """Block runs of the design review's cases, on the logic's codes."""
-    codes = calibrate_on_model(folder, setup)[2]
+    """Block runs of the design review's cases, on the logic's codes, and the
+    output stage at the drift points."""
+    _, plant_file, codes, presets = calibrate_on_model(folder, setup)
+    drift(folder, setup, plant_file, codes, presets)
 
     progress("replica against the output stage")
     for name, value in driver_runs.replica_rows(folder / "replica", setup, codes["term"], codes["swing"]).items():

@@ -270,7 +270,113 @@ the faults' reruns made them a bench of their own.
        ``make lane`` runs the lane alone and prints its progress.
      - ``.ci/run`` prints its CPU and wall time at its end.
 
-4. Figures of the covering runs
+4. Review of the built specification
+====================================
+
+Every row of the specification was printed as met when this review began.
+The review read the netlists and a clean-clone CI run's decks, logs and
+waveforms at the three corners, recomputed the benches' figures from their
+own logs, and ran lanes that CI did not run (the short route on transistors,
+crossed corners, a jittered clock). It found rows that read better than the
+design was. V4 (its faults), V5 and V8 are left for the work on faults,
+jitter and the datasheet that follows, and stand on ``signoff/pending``.
+V9 was fixed with the short route.
+
+.. list-table:: Findings of the review of the built specification
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - rout read only the steady bits. In the presets' transition bits at ss
+       and 100 C the conducting side read 44.7 ohm (short preset) and
+       45.8 ohm (long), a termination of 59.5 to 62.6 ohm pulled back by
+       0.17 kohm of tap branches.
+     - high
+     - rout over every data state: both sides, steady and transition bits,
+       taps at zero and both presets. The branches were raised at their cause
+       (V2) to 0.33 kohm at ss and 0.84 kohm at tt, and the termination's
+       pmos share was cut from 55 and 35% to about 49 and 30% (design notes
+       5.18, 5.19).
+     - Blocks: ``rout_ohm`` (24 values a run) at every corner and at 0 and
+       100 C, row rout; ``rout_8ghz_ohm``, each side's 1/Re(Y) at 8 GHz in
+       every state, printed with no row. CI_V1
+   * - V2
+     - At ss the main pair fell into triode at the presets' lowest pad
+       level (gm/gds 1.1), so the short preset delivered 40.6 of its 43 main
+       units. A transistor lane on the short route read 190.3 mV by 0.65 UI
+       against the model's 213.6 mV.
+     - high
+     - rvt tap pairs, and the main pair split into one under the 32-unit
+       tail and one under bits 0 to 4, so the 32-unit pair runs one current
+       density at every main code (5.18). Pre-drivers resized to the new
+       pairs (4.9). The model's driver fitted at each preset's own levels,
+       with a capacitance for each edge direction (9.7).
+     - Blocks: row preset_units. Short: rows short_errors, short_bits,
+       short_eye, short_model_agreement. Lane: row long_model_agreement_10.
+       CI_V2
+   * - V3
+     - The ramp and supply-step rows passed with the codes frozen, and no
+       run showed the output stage away from the corner's own point.
+     - high
+     - A logic case holds the codes at the nine drift points, and the
+       transistor stage runs there with those codes and with the codes
+       frozen. A loop case that fails fails the blocks bench.
+     - Blocks: rows tracked_swing, tracked_rout, tracked_replica_ratio;
+       ``drift_frozen_*`` printed with no row. CI_V3
+   * - V4
+     - Three faults ran only at release, and CI took 42.2 minutes.
+     - high
+     - CI time: CI_V4. The faults in CI are left for the work that follows.
+     - ``.ci/run`` prints its time. ``signoff/pending``:
+       review_v4_faults_in_ci.
+   * - V5
+     - The error-rate estimate assumed 0.3 ps of random jitter and 1 mV of
+       noise and nothing else.
+     - medium
+     - Left for the work that follows.
+     - ``signoff/pending``: review_v5_jitter_budget.
+   * - V6
+     - The lane stepped the termination code next to its calibrated value,
+       not across the worst carry in the ramp's code range.
+     - medium
+     - The lane steps the termination and swing codes across the pair that
+       switches the most bits inside the range that the fitted plant holds
+       from 0 to 100 C (31 to 32 at tt), and runs at the code before the step
+       (10.15).
+     - Lane: ``term_step_from``, ``term_step_to``, ``swing_step_from``,
+       ``swing_step_to`` and the ranges; rows prbs_corners and long_eye with
+       every bit compared. CI_V6
+   * - V7
+     - With ss devices and fast passives the latch-to-mux setup margin was
+       11.6 ps and the main edge 12.2 ps.
+     - medium
+     - The clock buffers' loads give ck8 0.29 V a side at that crossing, the
+       4 GHz converter's input pair was doubled, and the dividers' clock pairs
+       widened to keep their tails (design note 4.10).
+     - ``make crossings`` and ``doc/crossings.rst``, which run the blocks and
+       lane benches at the four crossings of design note 10.7. With ss
+       devices and fast passives the lane reads a latch-to-mux setup of
+       36.86 ps and a main edge of 10.64 ps (schematic, commit 6939a2c).
+   * - V8
+     - Two logic cases could not fail as written.
+     - low
+     - Left for the work that follows.
+     - ``signoff/pending``: review_v8_logic_cases.
+   * - V9
+     - The lane compared its first bits before the far end had settled
+       (8.3 mV rms at tt), which made the eye pessimistic.
+     - low
+     - The lane compares from 6.5 ns after the first ck2g edge and the
+       short route from 4.5 ns, where the rms difference from the same bit
+       two PRBS7 periods later is under 1 mV (10.14).
+     - Short: ``settle_rms_mv_ui*`` in design runs of more bits.
+
+5. Figures of the covering runs
 ===============================
 
 The blocks, lane and comparator benches print these figures on the

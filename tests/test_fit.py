@@ -122,6 +122,23 @@ def test_sweeps_with_codes_not_run():
     assert sparse.cur_drift.t1 == pytest.approx(full.cur_drift.t1, rel=1e-6)
 
 
+def test_comparator_at_the_nominal_supply_only():
+    # The plant's comparator has no supply term, so the supply points are not needed,
+    # and a missing nominal point still fails
+    plant = known()
+    sweeps, comparator = fit.sweeps_from_plant(plant)
+    full, _ = fit.plant_from_sweeps("tt_0v700_25c", VDD, sweeps, comparator)
+    nominal = {point: figures for point, figures in comparator.items() if math.isclose(point[1], VDD)}
+    assert len(nominal) == 3
+    fitted, _ = fit.plant_from_sweeps("tt_0v700_25c", VDD, sweeps, nominal)
+    assert fitted.offset_v == pytest.approx(full.offset_v, abs=1e-9)
+    assert fitted.offset_t1 == pytest.approx(full.offset_t1, abs=1e-12)
+    assert fitted.trim_lsb_v == pytest.approx(plant.trim_lsb_v, rel=1e-6)
+    del nominal[(100.0, VDD)]
+    with pytest.raises(ValueError):
+        fit.plant_from_sweeps("tt_0v700_25c", VDD, sweeps, nominal)
+
+
 @pytest.mark.parametrize("centre", [(0.0, VDD), (25.0, VDD), (100.0, round(VDD * 0.95, 6))])
 def test_centre_at_the_corners_point(centre):
     # A known plant comes back whichever point the line is fitted at, the

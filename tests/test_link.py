@@ -484,3 +484,19 @@ def test_admittance_table_read(tmp_path):
             link_runs.admittance(path)
     with pytest.raises(spice.SimulationError):
         link_runs.admittance(tmp_path / "missing.txt")
+
+
+def test_edge_capacitance_floor_and_fit():
+    # A pad edge slower than the bare driver's gives a fitted node; one as fast
+    # as the driver's own edge stands at the floor, flagged
+    driver = link.Driver(1.0, 50.0, link.PAD_F, 6e-12, link.PAD_F)
+    t, v = link.pad_step(driver, "short", 150e-15)
+    slow = link.pad_edge_time(t, v, t[0], t[-1])
+    fitted, floored = link.edge_capacitance(driver, "short", slow)
+    assert not floored
+    assert fitted == pytest.approx(150e-15, rel=1e-3)
+    t, v = link.pad_step(driver, "short", link.FIT_RANGE[0])
+    fastest = link.pad_edge_time(t, v, t[0], t[-1])
+    assert link.edge_capacitance(driver, "short", 0.9 * fastest) == (link.FIT_RANGE[0], True)
+    with pytest.raises(ValueError):
+        link.edge_capacitance(driver, "short", 1.0)

@@ -87,13 +87,17 @@ def _checked(sweeps, comparator, vdd_nominal, centre):
             raise ValueError(f"sweep at {where}: vmid {vmid!r} is not between 0 and vdd")
         if np.nanmin(term) <= 0 or np.nanmax(term) >= vdd or np.nanmin(current) <= 0:
             raise ValueError(f"sweep at {where}: ZQ outside 0 to vdd")
-        chosen = _find(comparator, temp, vdd, "comparator")
-        for name in ("offset_mv", "trim_lsb_mv"):
-            value = chosen.get(name) if isinstance(chosen, dict) else None
-            if not (isinstance(value, (int, float)) and math.isfinite(value)):
-                raise ValueError(f"comparator at {where}: {name} is missing or not finite")
-        if chosen["trim_lsb_mv"] <= 0:
-            raise ValueError(f"comparator at {where}: trim LSB must be positive")
+        # The plant's comparator has an offset linear in temperature and one
+        # trim LSB, and no supply term, so it is run at the nominal supply only.
+        chosen = None
+        if math.isclose(vdd, vdd_nominal, abs_tol=1e-6) or (temp, vdd) == tuple(centre):
+            chosen = _find(comparator, temp, vdd, "comparator")
+            for name in ("offset_mv", "trim_lsb_mv"):
+                value = chosen.get(name) if isinstance(chosen, dict) else None
+                if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                    raise ValueError(f"comparator at {where}: {name} is missing or not finite")
+            if chosen["trim_lsb_mv"] <= 0:
+                raise ValueError(f"comparator at {where}: trim LSB must be positive")
         rows.append((temp, vdd, term, current, vmid, chosen))
     return rows
 
@@ -202,7 +206,7 @@ def plant_from_sweeps(corner, vdd_nominal, sweeps, comparator, centre=None):
     temps = np.array([temp for temp, _ in nominal])
     offsets = np.array([chosen["offset_mv"] for _, chosen in nominal]) * 1e-3
     offset_t1, offset_centre = np.polyfit(temps - T_CENTRE, offsets, 1)
-    trim_lsb = float(np.mean([row[5]["trim_lsb_mv"] for row in rows])) * 1e-3
+    trim_lsb = float(np.mean([row[5]["trim_lsb_mv"] for row in rows if row[5] is not None])) * 1e-3
 
     plant = Plant(corner=corner, vdd_nominal=vdd_nominal, temp=_bring_up_temp(corner),
                   term_slope=term_slope, term_offset=term_offset, term_drift=term_drift,

@@ -295,6 +295,17 @@ def fitted_capacitance(driver, which, edge_time):
     return float(brentq(excess, low, high, xtol=1e-19))
 
 
+def edge_capacitance(driver, which, edge_time):
+    """(c_tx, floored): the TX node fitted to a pad edge, or the bottom of
+    FIT_RANGE with floored True where the pad moves as fast as the driver's
+    own edge allows. The stage's gate-drain charge can make a pad fall that
+    fast, which no positive capacitance behind the tap current reproduces."""
+    t, v = pad_step(driver, which, FIT_RANGE[0])
+    if math.isfinite(edge_time) and 0 < edge_time <= pad_edge_time(t, v, t[0], t[-1]):
+        return FIT_RANGE[0], True
+    return fitted_capacitance(driver, which, edge_time), False
+
+
 def edge_filter(driver, f):
     sigma = driver.edge_s / EDGE_SIGMAS
     return np.exp(-0.5 * (2 * np.pi * np.asarray(f) * sigma) ** 2)

@@ -95,7 +95,7 @@ Five slips that a designer could make are kept as patches in `tests/faults/`, an
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step and presets cases fail (3 failures) |
-| `replica_mirror_ratio` | the ZQ mirror's input device drawn with 244 fins instead of 264, so calibration sets the output current about 7% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV (197.6 mV at ss) |
+| `replica_mirror_ratio` | the ZQ mirror's input device drawn with the output device's 220 fins instead of 264, a 1:1 mirror for 6:5, so calibration sets the output current about 17% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV (191.1 mV at tt and 186.1 mV at ss in design runs of the patched copy) |
 | `driver_tail_size` | the main tap's 32-unit tail drawn with 1600 fins instead of 1280, so the output stage no longer matches the replica (`circuits/zardo_driver.sp`) | swing: the calibrated swing exceeds 440 mVppd (480.4 to 500.0 mVppd) |
 | `comparator_trim_side` | both bit-3 trim capacitors tied to the opposite drains (`circuits/zardo_comparator.sp`) | comparator_offset: the residual offset at ss exceeds 8 mV (31.4 mV) |
 | `flow_early_derate` | the flow's on-chip variation derate set on the late side only, so hold is timed and repaired without it (`flow/constraint.sdc`) | flow_derate: the routed logic's derate reads 0% |
@@ -115,12 +115,14 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 | Target | What it runs |
 |---|---|
 | `make lane` | the calibration on the model, then the transistor lane; writes its far-end eye into `build/runs/lane/CORNER/eye_long.png` |
-| `make blocks` | the calibration on the model, the output stage, the model's short eye and the tracking loops |
-| `make review` | the calibration on the model and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
+| `make short` | the calibration on the model, then the transistor lane into the short channel with the short preset; writes its far-end eye into `build/runs/short/CORNER/eye_short.png` |
+| `make blocks` | the calibration on the model, the output stage in every data state, the model's short eye and the tracking loops |
+| `make review` | the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
 | `make training` | the model's FFE training at the typical corner; writes `doc/plots/training_*.png` |
 | `make model-speed` | the bit-by-bit loop's speed on one core |
 | `make bathtub RUN=folder` | the long-channel bathtub and the lanes' far-end eyes by corner from a finished `signoff run` folder; writes `doc/plots/bathtub_long.png` and `doc/plots/eye_long_CORNER.png` |
 | `make wire-study` | every bench at every corner with wire = 2, into `build/wire` (`WIRE_JOBS` runs at once, 3 by default) |
+| `make crossings` | the blocks and lane benches at the four crossed corners of design note 10.7, into `build/crossings` (`CROSS_JOBS` at once, 3 by default), and `doc/crossings.rst` from them |
 | `make wire-report WIRE_BASE=folder` | `doc/wire_loads.rst` from a whole `signoff run` folder (wire = 1) and `build/wire` |
 | `make datasheet RUN=folder LABEL="..."` | `doc/datasheet_rows.rst`, the datasheet's row tables, from a whole `signoff run` folder, naming the run by LABEL |
 | `make flow` | the logic through the stock OpenROAD flow on ASAP7 into `build/runs/flow`, timed at the slow and the fast corner (12 to 16 minutes of one core) |
@@ -162,11 +164,11 @@ Each block is listed below with its source, the decks and bench functions that r
 | CMOS 8:2 tree | `circuits/zardo_mux2_cmos.sp` | `tree.sp` (design deck), `clock_chain.sp` as the converters' load (review) | interface_rtl_tree_setup, interface_rtl_tree_hold, review_s3_tree_setup, review_s3_tree_hold |
 | Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold |
 | CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (review), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge |
-| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (blocks), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (review), `mux_cml.sp` as the pre-drivers' load (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
-| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `drift_runs.drift_rows` (blocks), `driver_runs.replica_rows` and `mismatch_rows` (review), `replica_switch.sp` in `tx.review` (review) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
-| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` and `drift_runs.py` (blocks, review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
+| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (review), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (review), `mux_cml.sp` as the pre-drivers' load (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
+| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `drift_runs.drift_rows` (review), `driver_runs.replica_rows` and `mismatch_rows` (review), `replica_switch.sp` in `tx.review` (review) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
+| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` (blocks, review) and `drift_runs.py` (review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
 | Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, review, lane), `replica_switch.sp` (review) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
-| Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
-| Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) | logic_bench, logic_cases, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
+| Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops, and in `tx.short` (short), with the short channel and the short preset | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, long_model_agreement_10, short_errors, short_bits, short_eye, short_model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
+| Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) and the `drift` case in `tx.review` (review) | logic_bench, logic_cases, tracked_swing, tracked_rout and tracked_replica_ratio through the drift case's held codes, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
 | Link model and calibration plant | `model/zardo/link.py`, `plant.py`, `fit.py` | `link_runs.driver_parameters` through `tx.model_driver` (blocks, lane), `fit.plant_from_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `benches/link_runs.py` (`make training`), `benches/margin_scan.py` (`make bathtub`) | short_eye_model, model_agreement, ramp_tracking, supply_step, and through the fitted plant the calibration rows of the replica |
 | Channels | `channels/zardo_channel_long.sp`, `channels/zardo_channel_short.sp`, written by `model/zardo_sim/ladder.py` from the RLGC values of `model/zardo/channel.py` (`make channels`) | the long ladder in `tx.lane_deck` (lane) and `link_driver.sp` (blocks, lane), the short ladder in `driver_runs.stage` (blocks, review), the same RLGC values in the model's S21 (`model/zardo/link.py`) | long_eye, prbs_corners, short_eye_model, and the load of rout, swing and the de-emphasis rows |
