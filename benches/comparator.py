@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# comparator.py : comparator offset and trim under seeded mismatch
+# comparator.py : comparator trim steps, and offset and trim under seeded mismatch
 # ==============================================================================
-"""Comparator bench of ZARDO, run by signoff as the command bench `comparator`.
+"""Comparator benches of ZARDO, run by signoff as the command benches
+`trim` (the trim steps of the sample with no mismatch, at every corner) and
+`comparator` (offset and residual under seeded mismatch, where the
+specification judges it).
 
 Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
 
-    build/venv/bin/python benches/comparator.py --corner ss_0v665_100c --out build/runs/comparator/ss
+    build/venv/bin/python benches/comparator.py trim --corner tt_0v700_25c --out build/runs/trim/tt
+    build/venv/bin/python benches/comparator.py mismatch --corner ss_0v665_100c --out build/runs/comparator/ss
 
 Each seed draws a threshold offset for every device of the comparator. One
 ngspice run searches the trim code as the calibration logic does and finds
@@ -389,31 +393,36 @@ def report(name, value, digits=5):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("part", choices=("trim", "mismatch"), help="trim steps, or the mismatch samples")
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--seeds", type=int, help="first N seeds only (design runs only)")
     args = parser.parse_args(argv)
 
     setup = spice.Setup(args.corner)
+    bench = "trim" if args.part == "trim" else "comparator"
     if setup.under_signoff:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         seeds = SEEDS
     else:
-        folder = Path(args.out or ROOT / "build" / "runs" / "comparator" / setup.corner).resolve()
+        folder = Path(args.out or ROOT / "build" / "runs" / bench / setup.corner).resolve()
         seeds = SEEDS[:args.seeds] if args.seeds else SEEDS
     folder.mkdir(parents=True, exist_ok=True)
     kit_file = folder / "kit_cells.sp"
     kit.extract([INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
+    nodes = operating_point(folder, setup, kit_file)
 
     # Trim steps of the sample with no mismatch
-    print(f"note: delvtrand on each of the comparator's devices, sigma {SIGMA_FIN * 1e3:.0f} mV / sqrt(nfin), "
-          f"seeds {seeds[0]} to {seeds[-1]}; inputs through a copy of the replica's trim path")
-    nodes = operating_point(folder, setup, kit_file)
-    lsb, span = trim_figures(trim_steps(folder, setup, kit_file, nodes))
-    report("trim_lsb_mv", lsb * 1e3)
-    report("trim_range_mv", span * 1e3)
+    if args.part == "trim":
+        print("note: the sample with no mismatch; inputs through a copy of the replica's trim path")
+        lsb, span = trim_figures(trim_steps(folder, setup, kit_file, nodes))
+        report("trim_lsb_mv", lsb * 1e3)
+        report("trim_range_mv", span * 1e3)
+        return 0
 
     # Mismatch samples
+    print(f"note: delvtrand on each of the comparator's devices, sigma {SIGMA_FIN * 1e3:.0f} mV / sqrt(nfin), "
+          f"seeds {seeds[0]} to {seeds[-1]}; inputs through a copy of the replica's trim path")
     devices = comparator_devices()
     raws, residuals, failed = [], [], 0
     for seed in seeds:

@@ -1,23 +1,25 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tx.py : blocks, review, lane and short benches of the ZARDO slice
+# tx.py : blocks, review and lane benches of the ZARDO slice
 # ==============================================================================
-"""Blocks, review, lane and short benches of ZARDO, run by signoff as the
-command benches `blocks`, `review`, `lane` and `short`.
+"""Blocks, review and lane benches of ZARDO, run by signoff as the command
+benches `blocks`, `review` and `lane`, and the short route alone for design
+runs (`short`).
 
 All start alike: the replica, bias and comparator are run at 0, 50 and
 100 C and VDD +/- 5% at the corner's process, the calibration plant is
 fitted to them, and the RTL brings the slice up on that plant under cocotb
-and Icarus. `blocks` then drives the transistor output stage with the
+and Icarus. At a row's temperature end the blocks bench runs them at that
+point alone. `blocks` then drives the transistor output stage with the
 logic's codes and runs the link model's short-channel eye and tracking
 loops. `review` runs the design review's block decks (replica against the
 output stage, comparator input mux, termination step, mismatch, clock
-chain and muxes) on the same codes. `lane` runs the whole transistor lane
-into the long channel with the long preset, steps the termination and
-swing codes across the worst carry that tracking meets in the 0 to 100 C
-ramp, and sets the link model's long-channel eye beside it. `short` runs
-the whole lane into the short channel with the short preset at the
-calibrated codes, and sets the model's short-channel eye beside it.
+chain and muxes) and the drift points on the same codes. `lane` runs the
+whole transistor lane into the long channel with the long preset, steps
+the termination and swing codes across the worst carry that tracking
+meets in the 0 to 100 C ramp, and, beside it in a second ngspice run, the
+whole lane into the short channel with the short preset at the calibrated
+codes; the link model's eye of each route is set beside it.
 
 Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
@@ -34,6 +36,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -82,6 +85,7 @@ WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7, "trim": 6}
 SHORT_WINDOW = 0.65
 SHORT_BITS   = 127
 SHORT_SETTLE = 4.5e-9                 # first ck2g edge to the first compared far-end bit
+EDGE_MATCH   = 2e-12                  # the short route's ck2g against the clock-only run's
 LONG_WINDOW  = 0.45
 
 # Tracking: codes held through the 0 to 100 C ramp, at every degree
@@ -149,12 +153,12 @@ def window(centre, half, step, size):
     return range(max(0, centre - half), min(size, centre + half + 1), step)
 
 
-def replica_runs(folder, setup):
+def replica_runs(folder, setup, points):
     """ZQ sweeps for the fit: a coarse pass at the corner's own temperature
-    and supply, then every fourth code near its working codes at every drift
-    point and every code beside its own crossing. Each code is an operating
-    point of its own: a DC sweep of decoded code lines fails to converge from
-    one code to the next in the replica's loops."""
+    and supply, then every fourth code near its working codes at each of
+    `points` and at its own point, and every code beside its own crossing.
+    Each code is an operating point of its own: a DC sweep of decoded code
+    lines fails to converge from one code to the next in the replica's loops."""
     own = (float(setup.temp), round(setup.vdd, 6))
     coarse_plan = {own: (list(range(0, 64, 8)) + [63], list(range(0, 128, 8)) + [127])}
     coarse = driver_runs.replica_sweeps(folder, setup, (), (), plan=coarse_plan, name="coarse")
@@ -163,29 +167,41 @@ def replica_runs(folder, setup):
     swing_cross = crossing(coarse[own]["cur_zq"], VREF)
     half = fit.FIT_HALF_WIDTH
     spread = (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
-    plan = {point: spread for point in drift_points(setup)}
+    plan = {point: spread for point in points}
     near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
     plan[own] = tuple(sorted(set(spread[kind]) | set(near[kind])) for kind in (0, 1))
     sweeps = driver_runs.replica_sweeps(folder, setup, (), (), plan=plan, name="window")
     return sweeps, own
 
 
-def calibrate_on_model(folder, setup):
-    """Drift runs, plant fit and the RTL's bring-up on it: the logic's codes."""
-    progress("replica at 0, 50 and 100 C and VDD +/- 5%, comparator at 0, 50 and 100 C")
-    sweeps, own = replica_runs(folder / "sweeps", setup)
-    nominal = [point for point in drift_points(setup) if math.isclose(point[1], own[1], abs_tol=1e-9)]
-    comparator_figures = comparator.comparator_points(folder / "comparator", setup,
-                                                      nominal if own in nominal else nominal + [own])
+def calibrate_on_model(folder, setup, local=False):
+    """Drift runs, plant fit and the RTL's bring-up on it: the logic's codes.
 
-    progress("plant fit at the corner's own temperature and supply")
-    plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
+    With local set, the replica and comparator run at the run's own
+    temperature and supply alone and the plant is fitted there with no
+    drift: a bring-up at a row's temperature end needs nothing more, since
+    no loop there moves the temperature or the supply."""
+    own = (float(setup.temp), round(setup.vdd, 6))
+    if local:
+        progress(f"replica and comparator at {own[0]:g} C and {own[1]:g} V alone")
+        sweeps, own = replica_runs(folder / "sweeps", setup, [])
+        comparator_figures = comparator.comparator_points(folder / "comparator", setup, [own])
+        progress("plant fit at that point, with no drift")
+        plant, residual = fit.plant_at_point(setup.corner, setup.vdd, sweeps[own], comparator_figures[own], own)
+    else:
+        progress("replica at 0, 50 and 100 C and VDD +/- 5%, comparator at 0, 50 and 100 C")
+        sweeps, own = replica_runs(folder / "sweeps", setup, drift_points(setup))
+        nominal = [point for point in drift_points(setup) if math.isclose(point[1], own[1], abs_tol=1e-9)]
+        comparator_figures = comparator.comparator_points(folder / "comparator", setup,
+                                                          nominal if own in nominal else nominal + [own])
+        progress("plant fit at the corner's own temperature and supply")
+        plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
     plant.temp = float(setup.temp)
     plant_file = folder / "plant.json"
     plant.save(plant_file)
     report("fit_term_residual_lsb", residual["term"], 4)
     report("fit_swing_residual_lsb", residual["swing"], 4)
-    for name in ("term_drift", "cur_drift"):
+    for name in () if local else ("term_drift", "cur_drift"):
         drift = getattr(plant, name)
         report(f"fit_{name}_t1_ppm_per_k", drift.t1 * 1e6, 4)
         report(f"fit_{name}_v1", drift.v1, 4)
@@ -310,7 +326,7 @@ def drift_report(drift, points, tracked):
 
 
 def blocks(folder, setup):
-    _, plant_file, codes, presets = calibrate_on_model(folder, setup)
+    _, plant_file, codes, presets = calibrate_on_model(folder, setup, local=temperature_end(setup))
 
     progress("output stage with the logic's codes")
     rows = driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets)
@@ -623,20 +639,30 @@ def lane(folder, setup, eye_png=None):
         report(f"{name}_step_to", starts[name][1])
         report(f"lane_{name}_from_calibrated_lsb", starts[name][0] - found[name])
     codes = dict(presets["long"], term=starts["term"][0], swing=starts["swing"][0], trim=found["trim"])
+    short_codes = dict(presets["short"], term=found["term"], swing=found["swing"], trim=found["trim"])
     driver = model_driver(folder, setup, codes, {"long": presets["long"]})["long"]
+    short_driver = model_driver(folder, setup, short_codes, {"short": presets["short"]})["short"]
 
     kit_file = lane_kit(folder)
     first_edge = lane_clock(folder, setup, codes, kit_file, "long")
 
-    # Whole run. Tracking steps the termination and swing codes inside the
-    # compared bits, and the replica switches from termination to swing
-    # halfway through the energy window.
+    # Whole runs, the long and the short route side by side, one ngspice
+    # thread each, on the clock-only run's word grid. On the long route
+    # tracking steps the termination and swing codes inside the compared
+    # bits, and the replica switches from termination to swing halfway
+    # through the energy window. The short route runs at the calibrated codes.
     compare_start = first_edge + PIPELINE
     stop = compare_start + BITS * UI + TAIL
     steps = {"term": (compare_start + 0.4 * BITS * UI, starts["term"][1]),
              "swing": (compare_start + 0.6 * BITS * UI, starts["swing"][1])}
-    table = lane_run(folder, setup, codes, kit_file, first_edge, stop, "long", steps,
-                     select_change=compare_start + BITS * UI / 2)
+    short_start = first_edge + SHORT_SETTLE
+    short_stop = short_start + SHORT_BITS * UI + TAIL
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long_run = pool.submit(lane_run, folder, setup, codes, kit_file, first_edge, stop, "long", steps,
+                               select_change=compare_start + BITS * UI / 2)
+        short_run = pool.submit(lane_run, folder / "short", setup, short_codes, kit_file, first_edge, short_stop,
+                                "short")
+        table, short_table = long_run.result(), short_run.result()
     t = table["time"]
 
     # Far-end slicer, aligner and eye
@@ -661,6 +687,11 @@ def lane(folder, setup, eye_png=None):
     report("slice_ma", power / vdd * 1e3, 4)
 
     interface_rows(table, first_edge, stop, vdd)
+
+    same_word_grid(short_table, first_edge, vdd)
+    short_png = None if eye_png is None else Path(eye_png).with_name("eye_short.png")
+    short_figures(folder / "short", setup, short_table, first_edge, short_start, SHORT_BITS, "short",
+                  short_driver, presets["short"], short_png)
     return 0
 
 
@@ -669,21 +700,37 @@ def lane(folder, setup, eye_png=None):
 # ------------------------------------------------------------------------------
 
 def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE, channel="short"):
-    """The whole lane into the short channel with the short preset at the
-    calibrated codes. Design runs may compare more bits from an earlier
-    start, to see where the far end settles, and may take the long channel
-    with the long preset instead, with no tracking steps."""
+    """Design runs of the route alone: the whole lane into the short channel
+    with the short preset at the calibrated codes, as the lane bench runs it
+    beside the long route. A design run may compare more bits from an
+    earlier start, to see where the far end settles, and may take the long
+    channel with the long preset instead, with no tracking steps."""
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
     codes = dict(presets[channel], term=found["term"], swing=found["swing"], trim=found["trim"])
     driver = model_driver(folder, setup, codes, {channel: presets[channel]})[channel]
-    window = SHORT_WINDOW if channel == "short" else LONG_WINDOW
 
     kit_file = lane_kit(folder)
     first_edge = lane_clock(folder, setup, codes, kit_file, channel)
     compare_start = first_edge + settle
     stop = compare_start + bits * UI + TAIL
     table = lane_run(folder, setup, codes, kit_file, first_edge, stop, channel)
+    short_figures(folder, setup, table, first_edge, compare_start, bits, channel, driver, presets[channel], eye_png)
+    return 0
 
+
+def same_word_grid(table, first_edge, vdd):
+    """A run on another route keeps the clock-only run's ck2g: some rising
+    edge of its ck2g lies within EDGE_MATCH of first_edge, or it raises."""
+    edges = timing.crossings(table["time"], table["v(ck2g)"], vdd / 2, True)
+    if edges.size == 0 or np.min(np.abs(edges - first_edge)) > EDGE_MATCH:
+        nearest = "none" if edges.size == 0 else f"{np.min(np.abs(edges - first_edge)) * 1e12:.2f} ps away"
+        raise spice.SimulationError(f"the short route's ck2g has no rising edge within {EDGE_MATCH * 1e12:g} ps "
+                                    f"of the clock-only run's first edge ({nearest})")
+
+
+def short_figures(folder, setup, table, first_edge, compare_start, bits, channel, driver, preset, eye_png):
+    """Errors, bits and eye of a route's far end, and the model on the same bits."""
+    window = SHORT_WINDOW if channel == "short" else LONG_WINDOW
     progress(f"{channel} route measurements")
     grid, far, compare_start, sent, errors, compared, height = far_end_bits(table, compare_start, bits, window)
     report(f"errors_{channel}", errors)
@@ -694,7 +741,7 @@ def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE, cha
         from zardo import eye_plot
         eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + bits * UI, title, window, sent)
 
-    model_height = link.eye_height(driver, channel, presets[channel], sent, window)
+    model_height = link.eye_height(driver, channel, preset, sent, window)
     report(f"model_eye_mv_{channel}_lane", model_height * 1e3, 4)
     report(f"model_eye_error_pct_{channel}", 100 * abs(model_height - height) / height, 4)
 
@@ -706,7 +753,6 @@ def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE, cha
         plot_settling(folder / "settling.png", difference, compare_start - first_edge, title)
         for first in range(0, difference.size, 16):
             report(f"settle_rms_mv_ui{first}", np.sqrt(np.mean(difference[first:first + 16] ** 2)) * 1e3, 4)
-    return 0
 
 
 def period_difference(grid, far, compare_start, bits):

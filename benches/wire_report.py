@@ -28,7 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 COLUMNS  = ("row", "where", "value", "unit", "netlist")
-BENCHES  = ("lane", "blocks", "review", "comparator", "logic")
+BENCHES  = ("lane", "blocks", "review", "comparator", "trim", "logic")
 TITLE    = "ZARDO wire-load study"
 RUN_LOG_LINES = 3
 

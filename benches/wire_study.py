@@ -30,7 +30,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Longest benches first, so the last runs to start are the short ones
-ORDER     = ("lane", "review", "blocks", "comparator", "logic")
+ORDER     = ("lane", "review", "blocks", "comparator", "trim", "logic")
 LOG_LINES = 25
 
 ROW_LINE  = re.compile(r"^row (\S+), ([^:]+): (.*)$", re.M)

@@ -1840,6 +1840,21 @@ effective capacitance, and its physical reading is lost there. With the
 mirror fault (12.5) the pad's edge at ff is faster than a 10 fF node allows
 and the fit stops the bench.
 
+9.8 Pad edges as fast as the tap current
+----------------------------------------
+
+With the mirror fault of 12.5 at ff the short preset's falling pad took
+4.79 ps, no slower than the 5.07 ps tap current allows with any positive TX
+node, and the fit of 9.7 stopped the blocks bench, so that signoff read no
+value there and counted the fault as not caught (CI run of 0c0396b). On the
+design itself the same fit gave 58.6 fF at ff. The gate-drain charge of the
+1500 rvt fins of the main pair pulls the pad along with the pre-driver's
+edge, which the tap's channel current does not hold. A pad that moves as fast
+as the driver's own edge allows now stands at the fit's floor of 10 fF, and
+the bench says so on a progress line (``link.edge_capacitance``). The
+agreement rows judge the model that results. With the fault at ff the model's
+short eye then reads 196.7 mV (``/work/runs/me/fault3_ff``).
+
 10. Blocks and lane benches
 ===========================
 
@@ -2318,6 +2333,38 @@ it that switches the most bits, and runs at the code before the step. It
 prints the ranges and the codes stepped from and to. On the old stage the
 termination stepped 31 to 32 at tt, 56 to 55 at ss and 7 to 8 at ff, and the
 swing 64 to 63, 104 to 103 and 27 to 28 (``/work/runs/short/lane_*``).
+
+10.16 Calibration time and the fault reruns
+-------------------------------------------
+
+The CI run of 0c0396b took 48.6 minutes and 202.6 CPU minutes. Every blocks,
+review, lane and short job starts with the calibration on the model, which
+took 3.5 to 4.5 minutes, 2 to 3.3 of them in the comparator's runs at the
+nine drift points (``build/signoff/zardo/spec/*`` of that run, on a machine
+loaded with one more flow run). signoff reruns a fault's bench one corner at
+a time, so the mirror fault's three blocks runs of 8.5 minutes took most of
+the 13.4 minutes of faults. The plant's comparator holds an offset linear in
+temperature and one trim LSB, with no supply term, so the supply points fed
+only the LSB's mean: the comparator now runs at 0, 50 and 100 C at the
+nominal supply, which took the calibration to about 1 minute with the same
+codes (57 and 103 at ss, 29 and 58 at tt, ``/work/runs/me/b9_*``). The
+drift case and the drift points moved from the blocks bench to the review
+bench, so that the mirror fault reruns only the calibration, the output stage
+and the model.
+
+10.17 Crossed corners, blocks and lane
+--------------------------------------
+
+``make crossings`` runs the blocks and lane benches at the four crossings of
+10.7 (``benches/crossings.py``, CROSS_JOBS at once) and writes
+``doc/crossings.rst`` from their folders, failures included with their exit
+code and last log lines. The page in the repository comes from commit
+6939a2c, before the termination of 5.19 and the fixed leg of 3.13: all eight
+runs finished in 43.4 minutes and 82.5 CPU minutes, every lane row held at
+every crossing with no error (the smallest margin the tree-to-latch hold with
+ff devices and slow passives, 18.64 ps against 15), and the blocks bench
+missed rout at three crossings (55.8 to 57.8 ohm, the over-compensation that
+5.19 removed) and review_s2_branches at all four.
 
 11. Wire-load study
 ===================
@@ -3127,3 +3174,33 @@ flow_derate). The other figures stay met: setup slack 41.9 and 285.4 ps, hold
 slack 64.0 and 29.5 ps at slow and fast, no router violations. The patched
 flow took 923 s wall and 917 s CPU beside other runs, so the fault runs only
 with ``--release``.
+
+13.6 Detailed routing over the whole die
+----------------------------------------
+
+In a clean-clone CI run the detailed routing of the logic took 19.4 minutes
+of one thread. Every router pass covers the whole die: the first pass leaves
+about 430 violations spread over 33 of the die's 36 squares of 3.9 um, so the
+passes that reroute each tile holding a violation are full passes too. The
+violations are asap7 pin-access conflicts inside cells (248 of the 296 on M2
+lie inside one cell, mostly end-of-line keep-outs between neighbouring input
+pins 54 nm apart), led by AO221x1, AND4x1, AO32x1 and DFFASRHQNx1. The stock
+asap7 gcd design of ORFS shows the same density and the same cost per um2.
+The IO pins (1 violation within 1.1 um of the edge), the clock layers, the
+global router's M2 adjustment, the dont-touch clock inverters and the die
+size were each checked and ruled out (layout, ``/work/runs/flow``).
+
+Each pass was made cheaper where the flow did work that the design does not
+need. The router built its maze from the tracks of all ten asap7 layers,
+whose pitches above M4 miss the 36 nm grid, although nothing is routed above
+M5: ``MAX_ROUTING_LAYER = M5`` and ``flow/routing_tracks.tcl`` (after the
+power grid) remove those tracks, which cut a pass from 4:33 to 3:09 on the
+same guides. Cells sit one site apart, so pin access checks each cell alone
+(25 s instead of 79 s), and the detailed router reuses global routing's
+access points (``-no_pin_access``), which gave the same first pass. The
+whole flow took 1124 CPU seconds against 1554 s for the old configuration
+run beside it (28% less). Setup slack at slow fell from 40.2 to 27.3 ps,
+and every flow row holds. Routing up to M4 only was about 25% cheaper again
+but put the clocks on M3 and M4, where the removal check on rstcal_pipe
+failed by 13.7 ps at slow. The router still needs four passes (487, 57, 42
+and 0 violations), and the flow still takes about 16 to 19 CPU minutes.

@@ -304,7 +304,9 @@ V9 was fixed with the short route.
        5.18, 5.19).
      - Blocks: ``rout_ohm`` (24 values a run) at every corner and at 0 and
        100 C, row rout; ``rout_8ghz_ohm``, each side's 1/Re(Y) at 8 GHz in
-       every state, printed with no row. CI_V1
+       every state, printed with no row. In the CI run of CIREF rout reads
+       48.2 to 53.2 ohm over every state, corner and temperature end, and
+       1/Re(Y) at 8 GHz 44.3 to 53.4 ohm (schematic).
    * - V2
      - At ss the main pair fell into triode at the presets' lowest pad
        level (gm/gds 1.1), so the short preset delivered 40.6 of its 43 main
@@ -318,7 +320,11 @@ V9 was fixed with the short route.
        with a capacitance for each edge direction (9.7).
      - Blocks: row preset_units. Short: rows short_errors, short_bits,
        short_eye, short_model_agreement. Lane: row long_model_agreement_10.
-       CI_V2
+       In the CI run of CIREF the presets deliver their units within -1.03
+       to +0.40%, the short route reads 242.2, 211.3 and 249.7 mV by 0.65 UI
+       at tt, ss and ff with no error in 127 bits, the model agrees within
+       1.2% there, and within 1.0, 8.1 and 4.0% on the long route
+       (schematic and model).
    * - V3
      - The ramp and supply-step rows passed with the codes frozen, and no
        run showed the output stage away from the corner's own point.
@@ -327,12 +333,19 @@ V9 was fixed with the short route.
        transistor stage runs there with those codes and with the codes
        frozen. A loop case that fails fails the blocks bench.
      - Blocks: rows tracked_swing, tracked_rout, tracked_replica_ratio;
-       ``drift_frozen_*`` printed with no row. CI_V3
+       ``drift_frozen_*`` printed with no row. In the CI run of CIREF the
+       tracked swing stays within -1.36 to +0.88%, rout within 46.3 to
+       53.1 ohm and the replica ratio within 0.32%, while with the codes
+       frozen the swing moves by -6.3 to +8.0% and rout reaches 56.9 ohm.
    * - V4
      - Three faults ran only at release, and CI took 42.2 minutes.
      - high
-     - CI time: CI_V4. The faults in CI are left for the work that follows.
-     - ``.ci/run`` prints its time. ``signoff/pending``:
+     - The router's cost was found and cut by 28% (design note 13.6), the
+       comparator's calibration runs cut to the nominal supply, and the drift
+       points moved out of the bench that a circuit fault reruns (10.16).
+       CI still takes CITIME, over its 30 minutes and 150 CPU minutes. The
+       faults in CI are left for the work that follows.
+     - ``.ci/run`` prints its time. ``signoff/pending``: ci_time and
        review_v4_faults_in_ci.
    * - V5
      - The error-rate estimate assumed 0.3 ps of random jitter and 1 mV of
@@ -350,7 +363,8 @@ V9 was fixed with the short route.
        (10.15).
      - Lane: ``term_step_from``, ``term_step_to``, ``swing_step_from``,
        ``swing_step_to`` and the ranges; rows prbs_corners and long_eye with
-       every bit compared. CI_V6
+       every bit compared. In the CI run of CIREF the termination steps 31
+       to 32 at tt, 56 to 55 at ss and 11 to 12 at ff.
    * - V7
      - With ss devices and fast passives the latch-to-mux setup margin was
        11.6 ps and the main edge 12.2 ps.

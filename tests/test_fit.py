@@ -153,3 +153,52 @@ def test_centre_at_the_corners_point(centre):
     assert fitted.cur_offset == pytest.approx(plant.cur_offset, rel=1e-6)
     assert fitted.cur_drift.t1 == pytest.approx(plant.cur_drift.t1, rel=1e-6)
     assert fitted.term_drift.t1 == pytest.approx(plant.term_drift.t1, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# One point alone, for a bring-up at a temperature end
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp", [0.0, 100.0])
+def test_point_plant_holds_the_source_at_its_point(temp):
+    source = known()
+    sweeps, comparator = fit.sweeps_from_plant(source)
+    point = (temp, VDD)
+    fitted, residual = fit.plant_at_point("tt_0v700_25c", VDD, sweeps[point], comparator[point], point)
+    assert fitted.temp == temp
+    assert fitted.term_slope == pytest.approx(source.term_slope * source.term_drift.factor(temp, VDD, VDD), rel=1e-9)
+    assert fitted.cur_slope == pytest.approx(source.cur_slope * source.cur_drift.factor(temp, VDD, VDD), rel=1e-9)
+    assert fitted.term_offset == pytest.approx(source.term_offset, rel=1e-9)
+    assert fitted.cur_offset == pytest.approx(source.cur_offset, rel=1e-9)
+    assert fitted.offset_v == pytest.approx(source.offset_v + source.offset_t1 * (temp - plant.T_CENTRE), rel=1e-9)
+    assert fitted.offset_t1 == 0.0 and fitted.term_drift.t1 == 0.0 and fitted.cur_drift.v1 == 0.0
+    for ideal in (fit.ideal_swing_code, fit.ideal_term_code):
+        assert ideal(fitted, temp, VDD) == pytest.approx(ideal(source, temp, VDD), abs=1e-6)
+    assert residual["term"] < 1e-6 and residual["swing"] < 1e-6
+
+
+def test_point_plant_tells_the_cold_end_from_the_hot_end():
+    # the swing code falls from 0 C to 100 C with cur_t1 < 0 only if each end is read at its own point
+    source = known()
+    sweeps, comparator = fit.sweeps_from_plant(source)
+    codes = []
+    for temp in (0.0, 100.0):
+        point = (temp, VDD)
+        fitted, _ = fit.plant_at_point("tt_0v700_25c", VDD, sweeps[point], comparator[point], point)
+        codes.append(fit.ideal_swing_code(fitted, temp, VDD))
+    assert codes[0] - codes[1] == pytest.approx(fit.ideal_swing_code(source, 0.0, VDD)
+                                                - fit.ideal_swing_code(source, 100.0, VDD), abs=1e-6)
+    assert codes[0] < codes[1]
+
+
+def test_point_plant_refuses_garbled_input():
+    sweeps, comparator = fit.sweeps_from_plant(known())
+    point = (0.0, VDD)
+    with pytest.raises(ValueError, match="no cur_zq"):
+        fit.plant_at_point("tt_0v700_25c", VDD, {k: v for k, v in sweeps[point].items() if k != "cur_zq"},
+                           comparator[point], point)
+    with pytest.raises(ValueError, match="trim_lsb_mv"):
+        fit.plant_at_point("tt_0v700_25c", VDD, sweeps[point], {"offset_mv": 1.0}, point)
+    sparse = dict(sweeps[point], term_zq=np.full(64, np.nan))
+    with pytest.raises(ValueError, match="fewer than"):
+        fit.plant_at_point("tt_0v700_25c", VDD, sparse, comparator[point], point)

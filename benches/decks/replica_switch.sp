@@ -55,8 +55,10 @@ Xrep    term5 term4 term3 term2 term1 term0 selterm selcur seltrim zq vref cmpp 
 +       vbn vdd 0 zardo_replica
 
 .control
-* A 10 ps maximum step stops some select edges with "Timestep too small"
-tran 1p 73n 0 2p
+* A 10 ps maximum step stops the run near its start at tt and ff ("Timestep
+* too small" at xbias.enb). 5 ps keeps every settling time within 5 ps of a
+* 2 ps run at all three corners, in a third of its time.
+tran 1p 73n 0 5p
 
 * Last time in [start, finish] at which signal lies outside band around its
 * value at finish, or 0 when it never does

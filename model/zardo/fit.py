@@ -218,6 +218,54 @@ def plant_from_sweeps(corner, vdd_nominal, sweeps, comparator, centre=None):
     return plant, residual
 
 
+def plant_at_point(corner, vdd_nominal, sweep, comparator, point):
+    """(Plant, residual) fitted at one (temp, vdd) alone, with no drift, for a
+    bring-up that runs at that point and nowhere else (a row's temperature end).
+
+    Each line is fitted over every code run within FIT_HALF_WIDTH of the
+    point's own crossing, and the comparator's offset and LSB are the point's
+    own: the plant then holds at that point and says nothing of any other.
+    """
+    if not (isinstance(vdd_nominal, (int, float)) and math.isfinite(vdd_nominal) and vdd_nominal > 0):
+        raise ValueError(f"vdd_nominal must be a positive voltage, got {vdd_nominal!r}")
+    temp, vdd = float(point[0]), float(point[1])
+    where = f"{temp:g} C, {vdd:.4g} V"
+    term = _array(sweep, "term_zq", 2 ** TERM_BITS, where)
+    zq = _array(sweep, "cur_zq", 2 ** SWING_BITS, where)
+    vmid = float(sweep.get("vmid", math.nan))
+    if not (math.isfinite(vmid) and 0 < vmid < vdd):
+        raise ValueError(f"sweep at {where}: vmid {vmid!r} is not between 0 and vdd")
+    if np.nanmin(term) <= 0 or np.nanmax(term) >= vdd or np.nanmin(zq) <= 0:
+        raise ValueError(f"sweep at {where}: ZQ outside 0 to vdd")
+    for name in ("offset_mv", "trim_lsb_mv"):
+        value = comparator.get(name) if isinstance(comparator, dict) else None
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"comparator at {where}: {name} is missing or not finite")
+    if comparator["trim_lsb_mv"] <= 0:
+        raise ValueError(f"comparator at {where}: trim LSB must be positive")
+
+    def fitted(raw, values, reference):
+        codes = _window(raw, reference, raw.size)
+        codes = codes[np.isfinite(values[codes])]
+        if codes.size < MIN_CODES:
+            raise ValueError(f"only {codes.size} codes of the fit window were run at {where}")
+        slope, offset = _line(codes, values[codes])
+        worst = float(np.max(np.abs(values[codes] - slope * (codes + offset))) / slope)
+        return slope, offset, worst, codes
+
+    term_slope, term_offset, term_residual, term_codes = fitted(term, term / (RCAL * (vdd - term)), vmid)
+    cur_slope, cur_offset, cur_residual, cur_codes = fitted(zq, zq / RCAL, VREF)
+    plant = Plant(corner=corner, vdd_nominal=vdd_nominal, temp=temp,
+                  term_slope=term_slope, term_offset=term_offset, term_drift=Drift(),
+                  cur_slope=cur_slope, cur_offset=cur_offset, cur_drift=Drift(), mirror_ratio=1.0,
+                  offset_v=float(comparator["offset_mv"]) * 1e-3, offset_t1=0.0,
+                  trim_lsb_v=float(comparator["trim_lsb_mv"]) * 1e-3)
+    residual = {"term": term_residual, "swing": cur_residual,
+                "term_codes": (int(term_codes[0]), int(term_codes[-1])),
+                "swing_codes": (int(cur_codes[0]), int(cur_codes[-1]))}
+    return plant, residual
+
+
 # ------------------------------------------------------------------------------
 # Plant to sweeps, and the codes it calls for
 # ------------------------------------------------------------------------------

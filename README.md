@@ -31,40 +31,50 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row at every corner with its margin, the wire-load study, the model's error-rate estimate and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `signoff run signoff/zardo.toml --release` on a clean clone of commit bf627f1 with `shared/` beside it (32.5 minutes on 8 cores and 143.5 CPU minutes, the five faults included). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`), `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply. The CI run of commit d85d2bb, whose code is that of bf627f1, gave the same figures (its values file is identical), ended `SIGNOFF OPEN` with exit 0, and took 27.2 minutes on 8 cores and 118.4 CPU minutes, the flow bench being its critical path.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit CIREF with `shared/` beside it (CITIME). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`; the lane bench runs the short route beside the long one), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over the long channel | 0 | 0 | 0 | 0 | schematic | lane |
-| PRBS7 bits compared | at least 254 | 254 | 254 | 254 | schematic | lane |
-| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *88.3 mV* | 80.2 mV | *82.5 mV* | schematic | lane |
-| Model's long eye against the transistors' | at most 20% | 1.0% | 11.4% | 10.0% | model and schematic | lane |
-| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.420 pJ/bit | *1.150 pJ/bit* | *1.797 pJ/bit* | schematic | lane |
-| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 227.4 mV | 213.6 mV | 230.9 mV | model | blocks |
-| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 48.4 to 52.4 ohm | 47.1 to 53.0 ohm | 48.4 to 52.1 ohm | schematic | blocks |
-| Swing after calibration, taps at zero | 360 to 440 mVppd | 402.4 | 400.9 | 403.3 | schematic | blocks |
+| PRBS7 bits compared, long channel | at least 254 | 254 | 254 | 254 | schematic | lane |
+| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *92.3 mV* | 84.7 mV | *88.7 mV* | schematic | lane |
+| Model's long eye against the transistors' | at most 20% (locked), at most 10% | 1.0% | 8.1% | 4.0% | model and schematic | lane |
+| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.534 pJ/bit | *1.231 pJ/bit* | *1.958 pJ/bit* | schematic | lane |
+| PRBS7 errors over the short channel, short preset | 0 | 0 | 0 | 0 | schematic | lane |
+| PRBS7 bits compared, short channel, after the far end settled | at least 127 | 127 | 127 | 127 | schematic | lane |
+| Far-end eye by 0.65 UI, short channel, short preset | at least 200 mV | 242.2 mV | 211.3 mV | 249.7 mV | schematic | lane |
+| Model's short eye against the transistors', same bits | at most 10% | 1.2% | 0.4% | 0.4% | model and schematic | lane |
+| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 239.2 mV | 210.3 mV | 248.8 mV | model | blocks |
+| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 50.3 to 53.2 ohm | 48.2 to 52.7 ohm | 50.6 to 53.2 ohm | schematic | blocks |
+| Preset current at its transition level against its named units, at the corner and at 0 and 100 °C | -2 to 2% | -0.62 to 0.14% | -1.03 to 0.40% | -0.58 to 0.01% | schematic | blocks |
+| Swing after calibration, taps at zero | 360 to 440 mVppd | 405.5 | 403.3 | 409.1 | schematic | blocks |
 | De-emphasis at post code 0 (main 32) | at most 0 dB | 0.00 dB | 0.00 dB | 0.00 dB | schematic | blocks |
-| De-emphasis at post code 15 (main 17) | at least 9 dB | 22.4 dB | 21.3 dB | 22.7 dB | schematic | blocks |
+| De-emphasis at post code 15 (main 17) | at least 9 dB | 24.07 dB | 24.07 dB | 24.06 dB | schematic | blocks |
 | Post codes whose de-emphasis does not rise | 0 | 0 | 0 | 0 | schematic | blocks |
+| Swing at the drift points with the tracked codes, against the swing after calibration | -3 to 3% | 0.07 to 0.88% | -1.36 to 0.81% | -1.32 to 0.29% | schematic, codes from the logic on the model | review |
+| Output resistance at the drift points with the tracked codes, taps at zero and long preset, every side and data state | 46 to 54 ohm | 49.7 to 53.1 ohm | 46.3 to 52.5 ohm | 50.0 to 53.1 ohm | schematic, codes from the logic on the model | review |
+| Replica-to-output ratio error at the drift points with the tracked codes | -1 to 1% | -0.02 to 0.10% | -0.02 to 0.32% | -0.02 to 0.04% | schematic, codes from the logic on the model | review |
 | Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.43 mV* | 2.63 mV | *2.53 mV* | schematic | comparator |
 | Comparator offset before trim, worst of 32 seeds | reported | 25.9 mV | 27.6 mV | 25.2 mV | schematic | comparator |
-| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.96% | 1.45% | 1.60% | model | blocks |
+| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.84% | 1.20% | 2.03% | model | blocks |
 | Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
-| Cases of the logic bench | at least 9 | 12 | | | logic | logic |
+| Cases of the logic bench | at least 9 | 13 | | | logic | logic |
 | Period of ck2g in the flow | at most 0.5 ns | 0.5 ns | | | layout | flow |
 | On-chip variation derate in the flow | at least 5% | 5% | | | layout | flow |
-| Setup and hold slack, routed logic, slow corner | at least 0 | 40.2 ps, 57.4 ps | | | layout | flow |
-| Setup and hold slack, routed logic, fast corner | at least 0 | 285.0 ps, 26.3 ps | | | layout | flow |
+| Setup and hold slack, routed logic, slow corner | at least 0 | FLOWSLOW | | | layout | flow |
+| Setup and hold slack, routed logic, fast corner | at least 0 | FLOWFAST | | | layout | flow |
 | Router violations | 0 | 0 | | | layout | flow |
 
-Every row of the specification is met at every corner where it applies (50 of the 51 items of the spec check, the release run's `spec` line). The one item missed is a review row of this configuration, review_s2_branches: the tap branches of the conducting side present only 0.17 to 0.37 kohm against 2 kohm. Output resistance is met without it, from 47.1 to 53.0 ohm over both sides, both data states, the taps at zero and both presets at every corner and temperature end, because the termination rises with its own drop (`doc/design_notes.rst`, 5.16). The row stands on `signoff/pending` with its three recorded attempts.
+Every row of the specification is met at every corner where it applies. The one item of the spec check missed is a review row of this configuration, review_s2_branches: the tap branches of the conducting side present 0.31 to 0.95 kohm against 2 kohm. Output resistance is met without it over every side and data state of the taps at zero and both presets, at every corner and temperature end and at the drift points, because the termination rises with its own drop (`doc/design_notes.rst`, 5.16 and 5.19). Each side's 1/Re(Y) at 8 GHz is printed beside it in every state (`rout_8ghz_ohm`, no row) and reads 44.3 to 53.4 ohm. The row stands on `signoff/pending` with its four recorded attempts.
 
-The energy at tt is 1.420 pJ/bit, so its stretch row of 1.3 pJ/bit is missed, while the long-channel eye at ss (80.2 mV) meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner, so the time back reads 0 µs.
+The output stage was repaired at the cause that the review of the built specification found (`doc/design_review.rst`, V1 to V3): its tap pairs are rvt, which stay saturated with their gates 0.3 V above the lowest pad level at ss, and the main tap's pair is split at its 32-unit bit, so that pair runs one current density at every main code. Each preset now delivers the units it names within 1.03%, against 3.3 and 6.2% short before (`doc/design_notes.rst`, 5.18), and the short route on transistors carries PRBS7 with no error and an eye of 211.3 mV by 0.65 UI at ss, where it read 190.3 mV before.
 
-The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 27, 59 and 5, swing 64, 104 and 27 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. Each lane sends 254 PRBS7 bits through the long channel after a warm-up, steps the termination and the swing code by one LSB inside the compared bits, switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
+The energy at tt is 1.534 pJ/bit, so its stretch row of 1.3 pJ/bit is missed; the pre-drivers of the larger rvt pairs draw 2.5 mA more than before (4.9). The long-channel eye at ss (84.7 mV) meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner, so the time back reads 0 µs, but with the codes frozen at calibration the drift points move the swing by -6.3 to +8.0% and take rout to 56.9 ohm (`drift_frozen_*`, printed with no row), so the tracking rows fail with tracking off.
 
-The presets are the model's training at the typical corner (`make training`): main 34, post 14, pre 0 for the long channel and main 43, post 5, pre 0 for the short one. They are the reset values of the logic's LONG and SHORT registers.
+The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 29, 57 and 8, swing 58, 103 and 20 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. The logic's drift case then holds the codes at each drift point (0, 50 and 100 °C by VDD ±5% at the corner's process), and the transistor stage runs there with them. Each lane sends 254 PRBS7 bits through the long channel, compared from 6.5 ns after the first ck2g edge, where the far end has settled, steps the termination and the swing code across the code pair with the most switching bits in the range that the plant holds from 0 to 100 °C (31 to 32 at tt), switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. The short route compares one PRBS7 period from 4.5 ns. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
+
+The presets are the model's training at the typical corner (`make training`, on the driver before this repair): main 34, post 14, pre 0 for the long channel and main 43, post 5, pre 0 for the short one. They are the reset values of the logic's LONG and SHORT registers.
 
 The far-end eyes of the lanes, drawn by `make bathtub` from the release run's lane waveforms (schematic), at tt, ss and ff:
 
@@ -90,7 +100,7 @@ Every net carries a wire capacitor of the plan's table, and `make wire-study` ru
 
 ### 2.2 Planted faults
 
-Five slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio`, and the three others run only with `--release`, because each reruns a bench of 10 to 16 CPU minutes and CI would otherwise pass its 150 CPU minutes. The release run of bf627f1 caught all five (faults, 5 of 5, 13.8 minutes).
+Five slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, one corner at a time, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio` (FAULTCI), and the three others run only with `--release`, because each reruns a bench of 10 to 16 CPU minutes. The release run of bf627f1 caught all five (faults, 5 of 5, 13.8 minutes); `driver_tail_size` and `replica_mirror_ratio` have been redrawn since on the repaired stage, and the three release-only faults have not been run on it.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -114,8 +124,8 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 
 | Target | What it runs |
 |---|---|
-| `make lane` | the calibration on the model, then the transistor lane; writes its far-end eye into `build/runs/lane/CORNER/eye_long.png` |
-| `make short` | the calibration on the model, then the transistor lane into the short channel with the short preset; writes its far-end eye into `build/runs/short/CORNER/eye_short.png` |
+| `make lane` | the calibration on the model, then the transistor lane into the long channel and, beside it, into the short one; writes the far-end eyes into `build/runs/lane/CORNER/eye_long.png` and `eye_short.png` |
+| `make short` | the short route alone, as the lane bench runs it beside the long one: the calibration on the model, then the transistor lane into the short channel with the short preset; writes its far-end eye into `build/runs/short/CORNER/eye_short.png` |
 | `make blocks` | the calibration on the model, the output stage in every data state, the model's short eye and the tracking loops |
 | `make review` | the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
 | `make training` | the model's FFE training at the typical corner; writes `doc/plots/training_*.png` |
@@ -167,8 +177,8 @@ Each block is listed below with its source, the decks and bench functions that r
 | Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (review), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (review), `mux_cml.sp` as the pre-drivers' load (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
 | Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `drift_runs.drift_rows` (review), `driver_runs.replica_rows` and `mismatch_rows` (review), `replica_switch.sp` in `tx.review` (review) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
 | Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` (blocks, review) and `drift_runs.py` (review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
-| Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, review, lane), `replica_switch.sp` (review) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
-| Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops, and in `tx.short` (short), with the short channel and the short preset | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, long_model_agreement_10, short_errors, short_bits, short_eye, short_model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
+| Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, review, lane), `replica_switch.sp` (review) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
+| Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops, and beside it with the short channel and the short preset | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, long_model_agreement_10, short_errors, short_bits, short_eye, short_model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
 | Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) and the `drift` case in `tx.review` (review) | logic_bench, logic_cases, tracked_swing, tracked_rout and tracked_replica_ratio through the drift case's held codes, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
 | Link model and calibration plant | `model/zardo/link.py`, `plant.py`, `fit.py` | `link_runs.driver_parameters` through `tx.model_driver` (blocks, lane), `fit.plant_from_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `benches/link_runs.py` (`make training`), `benches/margin_scan.py` (`make bathtub`) | short_eye_model, model_agreement, ramp_tracking, supply_step, and through the fitted plant the calibration rows of the replica |
 | Channels | `channels/zardo_channel_long.sp`, `channels/zardo_channel_short.sp`, written by `model/zardo_sim/ladder.py` from the RLGC values of `model/zardo/channel.py` (`make channels`) | the long ladder in `tx.lane_deck` (lane) and `link_driver.sp` (blocks, lane), the short ladder in `driver_runs.stage` (blocks, review), the same RLGC values in the model's S21 (`model/zardo/link.py`) | long_eye, prbs_corners, short_eye_model, and the load of rout, swing and the de-emphasis rows |
