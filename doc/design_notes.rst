@@ -2358,13 +2358,19 @@ and the model.
 ``make crossings`` runs the blocks and lane benches at the four crossings of
 10.7 (``benches/crossings.py``, CROSS_JOBS at once) and writes
 ``doc/crossings.rst`` from their folders, failures included with their exit
-code and last log lines. The page in the repository comes from commit
-6939a2c, before the termination of 5.19 and the fixed leg of 3.13: all eight
-runs finished in 43.4 minutes and 82.5 CPU minutes, every lane row held at
-every crossing with no error (the smallest margin the tree-to-latch hold with
-ff devices and slow passives, 18.64 ps against 15), and the blocks bench
-missed rout at three crossings (55.8 to 57.8 ohm, the over-compensation that
-5.19 removed) and review_s2_branches at all four.
+code and last log lines. A first page, from commit 6939a2c before the
+termination of 5.19 and the fixed leg of 3.13, had rout missed at three
+crossings (55.8 to 57.8 ohm, the over-compensation that 5.19 removed). The
+page in the repository comes from commit 2fee7c4, the repaired stage: all
+eight runs finished in 28.3 minutes and 65.5 CPU minutes, every lane row held
+at every crossing with no error, and the only row missed is
+review_s2_branches (0.28 to 0.99 kohm, as at the locked corners). rout reads
+at most 53.36 ohm (ss devices with fast passives), the presets deliver their
+units within 1.05%, and ss devices with fast passives hold the latch-to-mux
+setup at 36.86 ps and the main edge at 10.67 ps. The smallest interface
+margin is the tree-to-latch hold with ff devices and slow passives, 18.61 ps
+against 15. The lane bench of that commit ran the long route only; the short
+route joined it later (10.18) and has not been run at the crossings.
 
 11. Wire-load study
 ===================
