@@ -86,6 +86,10 @@ SHORT_WINDOW = 0.65
 SHORT_BITS   = 127
 SHORT_SETTLE = 4.5e-9                 # first ck2g edge to the first compared far-end bit
 EDGE_MATCH   = 2e-12                  # the short route's ck2g against the clock-only run's
+
+# Runs side by side within one bench run, each a thread with one ngspice run
+WORKERS      = 4
+WINDOW_RUNS  = 3                      # the replica's window codes, split by point
 LONG_WINDOW  = 0.45
 
 # Tracking: codes held through the 0 to 100 C ramp, at every degree
@@ -153,25 +157,55 @@ def window(centre, half, step, size):
     return range(max(0, centre - half), min(size, centre + half + 1), step)
 
 
-def replica_runs(folder, setup, points):
-    """ZQ sweeps for the fit: a coarse pass at the corner's own temperature
-    and supply, then every fourth code near its working codes at each of
-    `points` and at its own point, and every code beside its own crossing.
-    Each code is an operating point of its own: a DC sweep of decoded code
-    lines fails to converge from one code to the next in the replica's loops."""
-    own = (float(setup.temp), round(setup.vdd, 6))
-    coarse_plan = {own: (list(range(0, 64, 8)) + [63], list(range(0, 128, 8)) + [127])}
-    coarse = driver_runs.replica_sweeps(folder, setup, (), (), plan=coarse_plan, name="coarse")
+def side_by_side(jobs):
+    """Run independent jobs, {name: (function, *args)}, each in a thread of
+    its own (each holds one ngspice run at a time, in a folder of its own),
+    and return {name: result}. A job that raises is raised here once every
+    job has ended. The jobs print nothing to stdout."""
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+        futures = {name: pool.submit(*job) for name, job in jobs.items()}
+    return {name: future.result() for name, future in futures.items()}
 
-    term_cross = crossing(coarse[own]["term_zq"], coarse[own]["vmid"])
-    swing_cross = crossing(coarse[own]["cur_zq"], VREF)
-    half = fit.FIT_HALF_WIDTH
-    spread = (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
-    plan = {point: spread for point in points}
-    near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
-    plan[own] = tuple(sorted(set(spread[kind]) | set(near[kind])) for kind in (0, 1))
-    sweeps = driver_runs.replica_sweeps(folder, setup, (), (), plan=plan, name="window")
-    return sweeps, own
+
+def calibration_runs(folder, setup, points, comparator_points):
+    """ZQ sweeps and comparator figures for the fit, WORKERS runs at a time.
+
+    The replica runs a coarse pass at the corner's own temperature and
+    supply, then every fourth code near its working codes at each of
+    `points` and at its own point, and every code beside its own crossing,
+    in WINDOW_RUNS runs of their own. Each code is an operating point of its
+    own: a DC sweep of decoded code lines fails to converge from one code to
+    the next in the replica's loops. The comparator runs each of
+    `comparator_points` in a folder of its own. Returns (sweeps, own point,
+    comparator figures)."""
+    own = (float(setup.temp), round(setup.vdd, 6))
+    sweeps_folder = folder / "sweeps"
+    coarse_plan = {own: (list(range(0, 64, 8)) + [63], list(range(0, 128, 8)) + [127])}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        coarse_run = pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=coarse_plan,
+                                 name="coarse")
+        comparator_runs = [pool.submit(comparator.comparator_points, folder / "comparator" / f"point{index}", setup,
+                                       [point]) for index, point in enumerate(comparator_points)]
+        coarse = coarse_run.result()
+
+        term_cross = crossing(coarse[own]["term_zq"], coarse[own]["vmid"])
+        swing_cross = crossing(coarse[own]["cur_zq"], VREF)
+        half = fit.FIT_HALF_WIDTH
+        spread = (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
+        plan = {point: spread for point in points}
+        near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
+        plan[own] = tuple(sorted(set(spread[kind]) | set(near[kind])) for kind in (0, 1))
+        items = list(plan.items())
+        parts = [dict(items[first::WINDOW_RUNS]) for first in range(min(WINDOW_RUNS, len(items)))]
+        window_runs = [pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=part,
+                                   name=f"window{index}") for index, part in enumerate(parts)]
+    sweeps = {}
+    for run in window_runs:
+        sweeps |= run.result()
+    figures = {}
+    for run in comparator_runs:
+        figures |= run.result()
+    return sweeps, own, figures
 
 
 def calibrate_on_model(folder, setup, local=False):
@@ -184,16 +218,14 @@ def calibrate_on_model(folder, setup, local=False):
     own = (float(setup.temp), round(setup.vdd, 6))
     if local:
         progress(f"replica and comparator at {own[0]:g} C and {own[1]:g} V alone")
-        sweeps, own = replica_runs(folder / "sweeps", setup, [])
-        comparator_figures = comparator.comparator_points(folder / "comparator", setup, [own])
+        sweeps, own, comparator_figures = calibration_runs(folder, setup, [], [own])
         progress("plant fit at that point, with no drift")
         plant, residual = fit.plant_at_point(setup.corner, setup.vdd, sweeps[own], comparator_figures[own], own)
     else:
         progress("replica at 0, 50 and 100 C and VDD +/- 5%, comparator at 0, 50 and 100 C")
-        sweeps, own = replica_runs(folder / "sweeps", setup, drift_points(setup))
         nominal = [point for point in drift_points(setup) if math.isclose(point[1], own[1], abs_tol=1e-9)]
-        comparator_figures = comparator.comparator_points(folder / "comparator", setup,
-                                                          nominal if own in nominal else nominal + [own])
+        sweeps, own, comparator_figures = calibration_runs(folder, setup, drift_points(setup),
+                                                           nominal if own in nominal else nominal + [own])
         progress("plant fit at the corner's own temperature and supply")
         plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
     plant.temp = float(setup.temp)
@@ -249,19 +281,28 @@ def tracked_codes(plant_file, folder, points):
     return codes, calibrated
 
 
-def model_driver(folder, setup, codes, presets):
+def fitted_drivers(folder, setup, codes, presets):
     """The link model's driver for each named preset, fitted at that preset's
-    codes and levels into the channel of the same name."""
-    drivers = {}
-    for name, preset in presets.items():
-        drivers[name], details = link_runs.driver_parameters(folder / "link" / name, setup, codes["term"],
-                                                             codes["swing"], preset, name)
+    codes and levels into the channel of the same name, one run a preset
+    side by side: {name: (driver, details)}. It prints nothing."""
+    return side_by_side({name: (link_runs.driver_parameters, folder / "link" / name, setup, codes[name]["term"],
+                                codes[name]["swing"], preset, name) for name, preset in presets.items()})
+
+
+def report_drivers(fitted):
+    """The fitted drivers' figures, and a progress line for a TX node at the fit's floor."""
+    for name, (driver, details) in fitted.items():
         for direction in details["floored"]:
             progress(f"{name} preset: the pad's {direction} ({details[f'pad_{direction}_ps']:.2f} ps) is as fast "
                      f"as the tap current allows, so its TX node stands at the fit's floor")
-        for figure, value in link_runs.driver_figures(drivers[name]).items():
+        for figure, value in link_runs.driver_figures(driver).items():
             report(f"{figure}_{name}", value, 4)
-    return drivers
+    return {name: driver for name, (driver, _) in fitted.items()}
+
+
+def model_driver(folder, setup, codes, presets):
+    """The link model's driver for each named preset at the same codes, with its figures printed."""
+    return report_drivers(fitted_drivers(folder, setup, {name: codes for name in presets}, presets))
 
 
 # ------------------------------------------------------------------------------
@@ -328,21 +369,28 @@ def drift_report(drift, points, tracked):
 def blocks(folder, setup):
     _, plant_file, codes, presets = calibrate_on_model(folder, setup, local=temperature_end(setup))
 
-    progress("output stage with the logic's codes")
-    rows = driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets)
-    driver_report(rows)
     if temperature_end(setup):
+        progress("output stage with the logic's codes")
+        driver_report(driver_runs.driver_rows(folder / "driver", setup, codes["term"], codes["swing"], presets))
         progress(f"{setup.temp:g} C is a temperature end of {setup.corner}: the rows asked here are printed")
         return 0
 
+    progress("output stage with the logic's codes, link model's short-channel driver and tracking loops on the "
+             "model, side by side")
+    found = side_by_side({
+        "rows": (driver_runs.driver_rows, folder / "driver", setup, codes["term"], codes["swing"], presets),
+        "drivers": (fitted_drivers, folder, setup, {"short": codes}, {"short": presets["short"]}),
+        "loops": (runner.run_cases, ["ramp", "supply_step"], plant_file, folder / "loops")})
+    driver_report(found["rows"])
+
     progress("link model, short channel")
-    driver = model_driver(folder, setup, codes, {"short": presets["short"]})["short"]
+    driver = report_drivers(found["drivers"])["short"]
     bits = prbs.prbs7(4 * prbs.prbs7_period())
     report("model_eye_mv_short", link.eye_height(driver, "short", presets["short"], bits, 0.65) * 1e3, 4)
     report("model_bound_mv_short", link.short_bound(driver) * 1e3, 4)
 
     progress("tracking loops on the model")
-    loops = runner.run_cases(["ramp", "supply_step"], plant_file, folder / "loops")
+    loops = found["loops"]
     failed = []
     for case, figures in (("ramp", ("ramp_swing_dev_pct", "ramp_code_moves", "ramp_term_code_min",
                                     "ramp_term_code_max", "ramp_swing_code_min", "ramp_swing_code_max")),
@@ -640,8 +688,9 @@ def lane(folder, setup, eye_png=None):
         report(f"lane_{name}_from_calibrated_lsb", starts[name][0] - found[name])
     codes = dict(presets["long"], term=starts["term"][0], swing=starts["swing"][0], trim=found["trim"])
     short_codes = dict(presets["short"], term=found["term"], swing=found["swing"], trim=found["trim"])
-    driver = model_driver(folder, setup, codes, {"long": presets["long"]})["long"]
-    short_driver = model_driver(folder, setup, short_codes, {"short": presets["short"]})["short"]
+    drivers = report_drivers(fitted_drivers(folder, setup, {"long": codes, "short": short_codes},
+                                            {"long": presets["long"], "short": presets["short"]}))
+    driver, short_driver = drivers["long"], drivers["short"]
 
     kit_file = lane_kit(folder)
     first_edge = lane_clock(folder, setup, codes, kit_file, "long")

@@ -318,8 +318,9 @@ V9 was fixed with the short route.
        density at every main code (5.18). Pre-drivers resized to the new
        pairs (4.9). The model's driver fitted at each preset's own levels,
        with a capacitance for each edge direction (9.7).
-     - Blocks: row preset_units. Short: rows short_errors, short_bits,
-       short_eye, short_model_agreement. Lane: row long_model_agreement_10.
+     - Blocks: row preset_units. Lane (the short route beside the long
+       one): rows short_errors, short_bits, short_eye, short_model_agreement
+       and long_model_agreement_10.
        In the CI run of CIREF the presets deliver their units within -1.03
        to +0.40%, the short route reads 242.2, 211.3 and 249.7 mV by 0.65 UI
        at tt, ss and ff with no error in 127 bits, the model agrees within
@@ -331,8 +332,8 @@ V9 was fixed with the short route.
      - high
      - A logic case holds the codes at the nine drift points, and the
        transistor stage runs there with those codes and with the codes
-       frozen. A loop case that fails fails the blocks bench.
-     - Blocks: rows tracked_swing, tracked_rout, tracked_replica_ratio;
+       frozen. A loop case that fails fails the bench.
+     - Review: rows tracked_swing, tracked_rout, tracked_replica_ratio;
        ``drift_frozen_*`` printed with no row. In the CI run of CIREF the
        tracked swing stays within -1.36 to +0.88%, rout within 46.3 to
        53.1 ohm and the replica ratio within 0.32%, while with the codes
@@ -375,7 +376,9 @@ V9 was fixed with the short route.
      - ``make crossings`` and ``doc/crossings.rst``, which run the blocks and
        lane benches at the four crossings of design note 10.7. With ss
        devices and fast passives the lane reads a latch-to-mux setup of
-       36.86 ps and a main edge of 10.64 ps (schematic, commit 6939a2c).
+       36.86 ps and a main edge of 10.67 ps (schematic, commit 2fee7c4, the
+       repaired stage), and every row but review_s2_branches holds at every
+       crossing.
    * - V8
      - Two logic cases could not fail as written.
      - low

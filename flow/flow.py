@@ -138,9 +138,14 @@ def route_violations(metrics_text):
 # Flow and timing runs
 # ------------------------------------------------------------------------------
 
+# Threads of the placer and router: the routed DEF and netlist are the same at
+# 1, 2 and 4, and 4 take the flow from 17.2 to 10.4 minutes for 17% more CPU
+THREADS = 4
+
+
 def make_command(folder, *targets):
     return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
-            "FLOW_VARIANT=base", "NUM_CORES=1", *targets]
+            "FLOW_VARIANT=base", f"NUM_CORES={THREADS}", *targets]
 
 
 def run_flow(folder):
