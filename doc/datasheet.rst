@@ -717,11 +717,11 @@ swing 64), the estimates at the best phase are given below.
      - 226.5 mV
      - -8086
 
-On the long channel the margin scan of the release run of bf627f1
+On the long channel the margin scan of the CI run of b36069e
 (``make bathtub``, the driver from each lane's own block run and the long
-preset that the logic found) gives log10 estimates of -971 at tt, -924 at ss
-and -1004 at ff at the best phase, and eye widths of 51.0 to 51.1 ps at an
-estimate of 1e-12.
+preset that the logic found) gives log10 estimates of -996 at tt, -947 at ss
+and -1038 at ff at the best phase, and eye widths of 51.0 to 51.3 ps at an
+estimate of 1e-12 (model).
 
 These estimates lie far below any rate that a measurement could check, and
 they follow from the assumed noise and jitter alone. The bathtub of section 9
@@ -740,7 +740,7 @@ ngspice ladders.
 
 The far-end eyes of the transistor lane over the long channel are shown
 below at each corner. They are drawn by ``make bathtub`` from the lane
-waveforms of the release run of bf627f1, with no simulation of their own.
+waveforms of the CI run of b36069e, with no simulation of their own.
 
 .. figure:: plots/eye_long_tt_0v700_25c.png
    :width: 70%
@@ -761,7 +761,7 @@ The bathtub (``make bathtub``) holds the model's error-rate estimate against
 the sampling phase at each corner, with the driver from each lane's own block
 run, and marks where the transistor lane's eye closes. Its lower panel holds
 the eye height at each phase, model and lane, on the same bits. It was
-written from the lane folders of the release run of bf627f1.
+written from the lane folders of the CI run of b36069e.
 
 .. figure:: plots/bathtub_long.png
    :width: 90%

@@ -2372,6 +2372,56 @@ margin is the tree-to-latch hold with ff devices and slow passives, 18.61 ps
 against 15. The lane bench of that commit ran the long route only; the short
 route joined it later (10.18) and has not been run at the crossings.
 
+10.18 CI time: benches cut to the rows they hold
+------------------------------------------------
+
+The CI run of d17de94 (``.ci/run`` on a clean clone with ``shared/`` beside
+it) took 32.2 minutes on 8 cores and 133.7 CPU minutes, against 48.6 and
+202.6 for 0c0396b, with every figure of the repository's tables unchanged.
+Four changes made it:
+
+- The comparator bench ran its 32 mismatch seeds at every corner, though the
+  specification judges the trimmed offset at ss alone. The trim steps of the
+  sample with no mismatch are now a bench of their own (``trim``, about one
+  minute a corner, rows comparator_trim_lsb and comparator_trim_range), and
+  the seeds run only at ss (11.5 minutes).
+- A blocks run at a row's temperature end fitted the whole drift plant, nine
+  drift points and three comparator temperatures, for a bring-up at one
+  point. It now fits the plant at that point alone with no drift
+  (``fit.plant_at_point``), in 40 to 60 s instead of 103 to 148 s. The codes
+  are the same at every temperature end but two swing codes, 97 to 96 at ss
+  and 0 C and 56 to 57 at tt and 0 C, which stay within one LSB of the
+  transistor replica's own decision.
+- The short route ran as a bench of its own, with its own calibration and
+  clock-only run. It now runs in the lane job beside the long route, a
+  second ngspice run on the same calibration and the clock-only run's word
+  grid, and its ck2g is checked against that grid within 2 ps. Its figures
+  are those of the short bench (242.2, 211.3 and 249.7 mV at tt, ss and ff).
+- The replica switch deck ran at a 2 ps maximum step over 73 ns. At 5 ps
+  every settling time stays within 5 ps of the 2 ps run at all three corners
+  in a third of the time; 10 ps stops near the start at tt and ff.
+
+The spec check then took 20.2 minutes, with the flow ending last, and the
+faults 10.3 minutes: signoff reruns a fault's bench one corner at a time, so
+the mirror fault's three blocks runs of about 195 s ran one after another.
+Two more changes shorten those paths, each with the same figures:
+
+- Inside one bench run the calibration's replica and comparator runs (the
+  coarse pass, the window split by drift point into three runs, each
+  comparator temperature in a folder of its own), the link model's drivers,
+  and the blocks bench's output stage, driver fit and loop cases run side by
+  side, four threads at most, each with one single-threaded ngspice run. A
+  blocks run at ff then took 117 s instead of 185 s, with every figure equal.
+- The flow's placer and router run on four threads (13.7).
+
+The CI run of b36069e took 27.6 minutes and 145.9 CPU minutes: the spec check
+20.0 minutes and the faults 5.3, with all 170 values of the spec check equal
+to those of d17de94. On a full machine the runs side by side shorten no path
+of the spec check, where every core is busy, and the threads cost 12 CPU
+minutes more; they pay in the faults, where signoff leaves cores idle. The
+4.1 CPU minutes left under 150 do not hold the three release-only faults
+(about 30 CPU minutes with their benches as they are).
+
 11. Wire-load study
 ===================
 
@@ -3210,3 +3260,17 @@ and every flow row holds. Routing up to M4 only was about 25% cheaper again
 but put the clocks on M3 and M4, where the removal check on rstcal_pipe
 failed by 13.7 ps at slow. The router still needs four passes (487, 57, 42
 and 0 violations), and the flow still takes about 16 to 19 CPU minutes.
+
+13.7 Router threads
+-------------------
+
+With the die, placement and router settings of 13.6 the flow gave the same
+routed DEF and netlist (byte for byte) on one, two and four threads
+(``NUM_CORES``, layout, ``/work/runs/me/flowexp``): 17.2 minutes and 994 CPU
+seconds on one thread, 13.2 minutes and 1150 s on two, 10.4 minutes and
+1165 s on four, beside other runs. The flow now runs on four threads, so that
+it no longer ends the spec check last. A lower cell density (utilisation
+40% for 55%, placement density 0.5 for 0.65) gave 886 CPU seconds, 11% less, with the same
+four router passes, and was not taken; at 30% the flow stopped in global
+routing's repair (ODB-0445).
+

@@ -304,7 +304,7 @@ V9 was fixed with the short route.
        5.18, 5.19).
      - Blocks: ``rout_ohm`` (24 values a run) at every corner and at 0 and
        100 C, row rout; ``rout_8ghz_ohm``, each side's 1/Re(Y) at 8 GHz in
-       every state, printed with no row. In the CI run of CIREF rout reads
+       every state, printed with no row. In the CI run of b36069e rout reads
        48.2 to 53.2 ohm over every state, corner and temperature end, and
        1/Re(Y) at 8 GHz 44.3 to 53.4 ohm (schematic).
    * - V2
@@ -321,7 +321,7 @@ V9 was fixed with the short route.
      - Blocks: row preset_units. Lane (the short route beside the long
        one): rows short_errors, short_bits, short_eye, short_model_agreement
        and long_model_agreement_10.
-       In the CI run of CIREF the presets deliver their units within -1.03
+       In the CI run of b36069e the presets deliver their units within -1.03
        to +0.40%, the short route reads 242.2, 211.3 and 249.7 mV by 0.65 UI
        at tt, ss and ff with no error in 127 bits, the model agrees within
        1.2% there, and within 1.0, 8.1 and 4.0% on the long route
@@ -334,7 +334,7 @@ V9 was fixed with the short route.
        transistor stage runs there with those codes and with the codes
        frozen. A loop case that fails fails the bench.
      - Review: rows tracked_swing, tracked_rout, tracked_replica_ratio;
-       ``drift_frozen_*`` printed with no row. In the CI run of CIREF the
+       ``drift_frozen_*`` printed with no row. In the CI run of b36069e the
        tracked swing stays within -1.36 to +0.88%, rout within 46.3 to
        53.1 ohm and the replica ratio within 0.32%, while with the codes
        frozen the swing moves by -6.3 to +8.0% and rout reaches 56.9 ohm.
@@ -344,10 +344,15 @@ V9 was fixed with the short route.
      - The router's cost was found and cut by 28% (design note 13.6), the
        comparator's calibration runs cut to the nominal supply, and the drift
        points moved out of the bench that a circuit fault reruns (10.16).
-       CI still takes CITIME, over its 30 minutes and 150 CPU minutes. The
-       faults in CI are left for the work that follows.
-     - ``.ci/run`` prints its time. ``signoff/pending``: ci_time and
-       review_v4_faults_in_ci.
+       Each bench now runs only what its rows hold: the mismatch seeds at ss
+       alone, a point fit at a temperature end, the short route beside the
+       long one in the lane job, and independent runs side by side (10.18);
+       the router runs on four threads (13.7). CI took 27.6 minutes on 8
+       cores and 145.9 CPU minutes, within its 30 minutes and 150 CPU
+       minutes with the two faults it runs. The three release-only faults
+       are left for the work that follows, and need more time cut first.
+     - ``.ci/run`` prints its time (CI run of b36069e).
+       ``signoff/pending``: review_v4_faults_in_ci.
    * - V5
      - The error-rate estimate assumed 0.3 ps of random jitter and 1 mV of
        noise and nothing else.
@@ -364,7 +369,7 @@ V9 was fixed with the short route.
        (10.15).
      - Lane: ``term_step_from``, ``term_step_to``, ``swing_step_from``,
        ``swing_step_to`` and the ranges; rows prbs_corners and long_eye with
-       every bit compared. In the CI run of CIREF the termination steps 31
+       every bit compared. In the CI run of b36069e the termination steps 31
        to 32 at tt, 56 to 55 at ss and 11 to 12 at ff.
    * - V7
      - With ss devices and fast passives the latch-to-mux setup margin was

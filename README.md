@@ -31,7 +31,7 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row at every corner with its margin, the wire-load study, the model's error-rate estimate and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit CIREF with `shared/` beside it (CITIME). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`; the lane bench runs the short route beside the long one), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit b36069e with `shared/` beside it (27.6 minutes on 8 cores and 145.9 CPU minutes). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`; the lane bench runs the short route beside the long one), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -62,8 +62,8 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Cases of the logic bench | at least 9 | 13 | | | logic | logic |
 | Period of ck2g in the flow | at most 0.5 ns | 0.5 ns | | | layout | flow |
 | On-chip variation derate in the flow | at least 5% | 5% | | | layout | flow |
-| Setup and hold slack, routed logic, slow corner | at least 0 | FLOWSLOW | | | layout | flow |
-| Setup and hold slack, routed logic, fast corner | at least 0 | FLOWFAST | | | layout | flow |
+| Setup and hold slack, routed logic, slow corner | at least 0 | 27.3 ps setup, 66.4 ps hold | | | layout | flow |
+| Setup and hold slack, routed logic, fast corner | at least 0 | 275.6 ps setup, 29.7 ps hold | | | layout | flow |
 | Router violations | 0 | 0 | | | layout | flow |
 
 Every row of the specification is met at every corner where it applies. The one item of the spec check missed is a review row of this configuration, review_s2_branches: the tap branches of the conducting side present 0.31 to 0.95 kohm against 2 kohm. Output resistance is met without it over every side and data state of the taps at zero and both presets, at every corner and temperature end and at the drift points, because the termination rises with its own drop (`doc/design_notes.rst`, 5.16 and 5.19). Each side's 1/Re(Y) at 8 GHz is printed beside it in every state (`rout_8ghz_ohm`, no row) and reads 44.3 to 53.4 ohm. The row stands on `signoff/pending` with its four recorded attempts.
@@ -100,11 +100,11 @@ Every net carries a wire capacitor of the plan's table, and `make wire-study` ru
 
 ### 2.2 Planted faults
 
-Five slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, one corner at a time, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio` (FAULTCI), and the three others run only with `--release`, because each reruns a bench of 10 to 16 CPU minutes. The release run of bf627f1 caught all five (faults, 5 of 5, 13.8 minutes); `driver_tail_size` and `replica_mirror_ratio` have been redrawn since on the repaired stage, and the three release-only faults have not been run on it.
+Five slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, one corner at a time, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio` (both caught in the CI run of b36069e: tracking_sign by logic_bench with 4 failed cases, replica_mirror_ratio by short_eye_model at all three corners, 186.1 to 196.7 mV), and the three others run only with `--release`, because each reruns a bench of 10 to 16 CPU minutes. The release run of bf627f1 caught all five (faults, 5 of 5, 13.8 minutes); `driver_tail_size` and `replica_mirror_ratio` have been redrawn since on the repaired stage, and the three release-only faults have not been run on it.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step and presets cases fail (3 failures) |
+| `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step, presets and drift cases fail (4 failures) |
 | `replica_mirror_ratio` | the ZQ mirror's input device drawn with the output device's 220 fins instead of 264, a 1:1 mirror for 6:5, so calibration sets the output current about 17% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV (191.1 mV at tt and 186.1 mV at ss in design runs of the patched copy) |
 | `driver_tail_size` | the main tap's 32-unit tail drawn with 1600 fins instead of 1280, so the output stage no longer matches the replica (`circuits/zardo_driver.sp`) | swing: the calibrated swing exceeds 440 mVppd (480.4 to 500.0 mVppd) |
 | `comparator_trim_side` | both bit-3 trim capacitors tied to the opposite drains (`circuits/zardo_comparator.sp`) | comparator_offset: the residual offset at ss exceeds 8 mV (31.4 mV) |
