@@ -409,13 +409,13 @@ kept, and the blocks bench was not run on it.
 The rvt pairs of 5.18 leave the unit tails about 40 mV less drain voltage at
 ss than the slvt pairs did, so each unit carries less current at a given
 vbndrv, and the logic's tracking loop held swing code 126 of 127 at ss,
-50 and 100 C and 0.632 V (blocks bench, drift case, ``/work/runs/me/b3_*``,
+50 and 100 C and 0.632 V (blocks bench, drift case, ``build/runs/me/b3_*``,
 model on the transistor-fitted plant). The working current spans 2.2 to 1
 over the corners and drift points, while the DAC spans 70 + 127 over 70
 units with a fixed leg of 70 (60 before). The fixed leg is now 70 units, so
 the codes run from 14 (ff, 100 C, 0.772 V) to 116 (ss, 0.632 V) over every
 drift point, and from 18 to 105 at the corners and temperature ends
-(``/work/runs/me/b4_*``). The swing LSB is set by the working current, not
+(``build/runs/me/b4_*``). The swing LSB is set by the working current, not
 by the fixed leg, and stays at 0.43 to 0.94% of it.
 
 4. Latch and mux
@@ -658,7 +658,7 @@ was not tried.
 The rvt pairs of 5.18 put 1500 rvt fins of gate a side on the main
 pre-driver (600 slvt fins before), 470 on post and 220 on pre. With the old
 pre-drivers the main edge read 17.1 ps at ss against 12 ps and the tap skew
-2.17 ps against 2 ps (lane into the short channel, ``/work/runs/me/shortlane_ss``).
+2.17 ps against 2 ps (lane into the short channel, ``build/runs/me/shortlane_ss``).
 The rvt pairs turn fully off on a smaller swing, so the pre-driver's load is
 now 380m/ipd (about 0.36 V at ss, 0.41 V before), where the main tap's off
 side carries 0.05% at ss. Every size of zardo_mux_cml follows ipd: the
@@ -672,7 +672,7 @@ give back the 3.8 ps that the larger clock loads took from the latch-to-mux
 setup. On the lane at ss the main edge reads 10.59 ps, the skew 0.58 ps, the
 latch-to-mux setup and hold 23.81 and 34.66 ps and the long eye 82.37 mV
 (80.2 mV before), and the energy at tt rose from 1.420 to 1.534 pJ/bit
-(``/work/runs/pre``, lanes of commit 6939a2c, schematic).
+(``build/runs/pre``, lanes of commit 6939a2c, schematic).
 
 4.10 Timing with ss devices and fast passives
 ---------------------------------------------
@@ -688,7 +688,7 @@ converter's input pair has 16 fins (8 before), which brings its delay back to
 42 ps, and the dividers' clock pairs have 128 fins a milliampere (96 before),
 to give back the 5 mV that the larger ck8 swing took from the divider tails
 (149.9 mV at ss). At the crossing the latch-to-mux setup reads 36.86 ps and
-the main edge 10.64 ps (``/work/runs/pre/lane_c3_ssfp``). Two earlier
+the main edge 10.64 ps (``build/runs/pre/lane_c3_ssfp``). Two earlier
 candidates stopped the lane there with "timestep too small" at 13.6 ns, where
 ck4, ck2g and the bench clock switch in one step inside the replica's select
 gap; the kept design runs to its end.
@@ -1043,7 +1043,7 @@ only the steady bits and that the main pair fell into triode at the presets'
 lowest pad level. The blocks bench now reads every data state (5.20), and at
 ss and 100 C on the old stage the short preset's transition bits read
 44.67 ohm and the preset unit error -6.21% (short) and -3.16% (long), against
-46 to 54 ohm and +/-2% (``/work/runs/drive/blocks_ss_0v665_100c``).
+46 to 54 ohm and +/-2% (``build/runs/drive/blocks_ss_0v665_100c``).
 
 With the long preset's transition bit the low pad sat at 0.368 V and the
 main pair's common source at 0.202 V. With its gate at vdd the slvt pair had
@@ -1057,7 +1057,7 @@ The attempts are listed below, each with every tap pair's current at the
 preset's transition level against its units times the taps-at-zero unit, at
 ss and 100 C with the swing code held at 104 unless marked (held-data
 operating points of ``driver_runs.stage`` at the calibrated codes, run
-folders ``/work/runs/me/pair`` and ``split``).
+folders ``build/runs/me/pair`` and ``split``).
 
 .. list-table::
    :header-rows: 1
@@ -1093,14 +1093,14 @@ fins under the 32-unit tail and one of 500 fins under bits 0 to 4, so the
 31 fins a unit (470 and 220 fins). The replica copies both main pairs at 0.15
 (150 and 75 fins, the off units of bits 0 to 4 under the smaller copy). Over
 the three corners and both temperature ends the preset error reads -1.03 to
-+0.42% (blocks bench, ``/work/runs/me/b4_*``). A pair of 1200 and 600 fins
++0.42% (blocks bench, ``build/runs/me/b4_*``). A pair of 1200 and 600 fins
 gave the same errors with more tail margin and was not kept, for its 20% more
 gate and pad capacitance. The pre-drivers drive 2.5 times the gate of the
 slvt pairs and were resized with them (4.9).
 
 The conducting side's capacitance at 8 GHz with the short preset's transition
 bit, at ss, was 151 fF before, 188 fF with this stage and 212 fF with the
-1200-fin pair (held copy, ``/work/runs/me/cap``). Switching the main tails at
+1200-fin pair (held copy, ``build/runs/me/cap``). Switching the main tails at
 their gates in place of the series switches cut it to 134 fF and the main
 tap's error to -0.6%, but left the post tap either behind series switches,
 its units then 3% below the main units, or leaking 0.07% of the main tap at
@@ -1110,7 +1110,7 @@ The branches of the conducting side rose from 0.171 to 0.327 kohm at ss and
 to 0.844 and 0.994 kohm at tt and ff (review_s2_branches, its fourth attempt).
 The tails now set them (gm/gds 4.8 at a Vds of 0.16 V at ss). Pairs of 1200
 and 1500 fins raised them only to 0.338 and 0.376 kohm
-(``/work/runs/me/branch``), and the 2 kohm of the plan stays out of reach
+(``build/runs/me/branch``), and the 2 kohm of the plan stays out of reach
 under a 0.33 V pad.
 
 5.19 Termination after the branch repair
@@ -1120,7 +1120,7 @@ With the branches of 5.18 the termination of 5.16, whose pmos share makes it
 rise with its drop, over-compensated: the conducting side read up to
 56.7 ohm at tt and 57.8 ohm at tt and 0 C in the transition bits (blocks
 bench and the held copy at the replica's own decision,
-``/work/runs/me/blocks1_*`` and ``term/base``). Every pmos fin of the
+``build/runs/me/blocks1_*`` and ``term/base``). Every pmos fin of the
 termination legs, in the driver and in the replica leg, was scaled by a
 factor and the resistors set to keep each leg's resistance at tt, and the
 fixed leg's resistor was raised a further 25% to bring the codes back to
@@ -1128,7 +1128,7 @@ the middle of their range. Over the corners, both temperature ends and five
 supply-drift points (ss at 0.632 V and 0 and 100 C, tt at 100 C and
 0.665 V, ff at 100 C and 0.698 V and at 0 C and 0.772 V), both sides of
 every data state of the taps at zero and both presets read as below
-(``/work/runs/me/term``, schematic).
+(``build/runs/me/term``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1155,10 +1155,10 @@ every data state of the taps at zero and both presets read as below
 The lowest reading is the conducting side in the transition bits at ss and
 100 C, where the branches are lowest. With the logic's held codes at the
 drift points it fell to 46.24 ohm (ss, 100 C, 0.632 V, long preset,
-``/work/runs/me/b3_ss_0v665_100c``), so the driver's resistors were raised
+``build/runs/me/b3_ss_0v665_100c``), so the driver's resistors were raised
 2.5% against the replica's, to 4.7 to 6.3% above a quarter of them. The
 stage then reads 48.2 to 53.2 ohm at the corners and temperature ends and
-46.4 to 53.1 ohm tracked at the drift points (``/work/runs/me/b4_*``). The
+46.4 to 53.1 ohm tracked at the drift points (``build/runs/me/b4_*``). The
 pmos carries about 49% of the fixed leg and 30% of each switched leg at tt.
 It stays large, because the branches at ss are still far below the 2 kohm
 at which a plain resistor would hold the output resistance.
@@ -1175,7 +1175,7 @@ levels that the real load sets. ``rout_8ghz_ohm`` gives each side's
 ``driver/driver/rout_states.csv`` in the run folder names every state. One ac
 analysis drives one held pad in phase and the other in quadrature and reads
 both conductances, which agree with one side at a time to six digits
-(``/work/runs/drive/smoke/compare``). The pair devices and tails are read
+(``build/runs/drive/smoke/compare``). The pair devices and tails are read
 from the netlist (an nmos of zardo_driver whose drain is a pad, and one whose
 gate is the vbn port and source the ground port), so the split main pair is
 counted whole.
@@ -1209,7 +1209,7 @@ seconds a corner, and run in the review bench with the drift case, so that a
 fault aimed at a row of the blocks bench does not rerun them.
 
 On the old stage at ss, tracked rout fell to 42.56 ohm in the long preset's
-transition bits at 100 C and 0.632 V (``/work/runs/drive/logic_codes_*``).
+transition bits at 100 C and 0.632 V (``build/runs/drive/logic_codes_*``).
 With the codes frozen, rout reached 56.45 ohm at tt, 100 C and 0.665 V and
 the swing moved by up to 6.8%, so the rows now fail without tracking.
 
@@ -1828,14 +1828,14 @@ the lowest pad level) were off by up to 18% at tt and ff, because a switching
 pad reaches that level only at the end of its edge. The kept form read within
 7.7% of the transistors on the six runs of the old stage (long route 2.0, 7.4
 and 7.7% at tt, ss and ff, short route 3.7, 4.8 and 1.2%,
-``/work/runs/short/lane_*`` and ``short_*``). The fitted TX nodes are
+``build/runs/short/lane_*`` and ``short_*``). The fitted TX nodes are
 effective values: the falling one at ff on the long route (108.6 fF) lies
 below the pad and its wire, because the pairs entering triode near the end of
 the fall steepen it. The post tap's pre-driver edge is 0.7 to 1.2 ps slower
 than the main tap's, which the model does not hold. On the repaired stage
 with its faster pre-drivers the falling TX node of the short preset at ff
 fits at 58.6 fF, less than half the pad and its wire
-(``/work/runs/me/b8_ff``): the fit carries the pairs' turn-on as an
+(``build/runs/me/b8_ff``): the fit carries the pairs' turn-on as an
 effective capacitance, and its physical reading is lost there. With the
 mirror fault (12.5) the pad's edge at ff is faster than a 10 fF node allows
 and the fit stops the bench.
@@ -1853,7 +1853,7 @@ edge, which the tap's channel current does not hold. A pad that moves as fast
 as the driver's own edge allows now stands at the fit's floor of 10 fF, and
 the bench says so on a progress line (``link.edge_capacitance``). The
 agreement rows judge the model that results. With the fault at ff the model's
-short eye then reads 196.7 mV (``/work/runs/me/fault3_ff``).
+short eye then reads 196.7 mV (``build/runs/me/fault3_ff``).
 
 10. Blocks and lane benches
 ===========================
@@ -2304,8 +2304,8 @@ later every bit comes on the other half-rate clock phase, and at ss the bench
 clock's 49% duty made a 127-bit eye move from 190.2 to 193.2 mV with its
 start. Over 254 bits every pattern is seen on both phases. On the old stage
 the short route read 225.3, 190.3 and 225.5 mV by 0.65 UI at tt, ss and ff
-with no error (``/work/runs/short/short_*``), and on the repaired stage
-with the old pre-drivers 195.5 mV at ss (``/work/runs/me/s5_ss``). The
+with no error (``build/runs/short/short_*``), and on the repaired stage
+with the old pre-drivers 195.5 mV at ss (``build/runs/me/s5_ss``). The
 bench is a job of its own beside the lane, so that the lane's wall time does
 not grow, and repeats the calibration (about 3.5 CPU minutes a corner).
 
@@ -2315,7 +2315,7 @@ not grow, and repeats the calibration (about 3.5 CPU minutes a corner).
 The review (V9) found the lane's first compared bits 8.3 mV rms from the
 same bits later. Each UI was compared with the same bit two PRBS7 periods
 later, in design runs of 381 bits from 2.5 ns after the first ck2g edge
-(``tx.py short --bits 381 --settle-ns 2.5``, ``/work/runs/short/settle_*``).
+(``tx.py short --bits 381 --settle-ns 2.5``, ``build/runs/short/settle_*``).
 The rms over 16 UI fell under 1 mV from 3.4 to 4.1 ns on the short route and
 from 6.8 to 7.2 ns on the long one. The short route now compares from 4.5 ns
 and the lane from 6.5 ns, where the long eye no longer moves (88.52 mV from
@@ -2332,7 +2332,7 @@ supply, steps the termination and the swing code across the adjacent pair in
 it that switches the most bits, and runs at the code before the step. It
 prints the ranges and the codes stepped from and to. On the old stage the
 termination stepped 31 to 32 at tt, 56 to 55 at ss and 7 to 8 at ff, and the
-swing 64 to 63, 104 to 103 and 27 to 28 (``/work/runs/short/lane_*``).
+swing 64 to 63, 104 to 103 and 27 to 28 (``build/runs/short/lane_*``).
 
 10.16 Calibration time and the fault reruns
 -------------------------------------------
@@ -2347,7 +2347,7 @@ the 13.4 minutes of faults. The plant's comparator holds an offset linear in
 temperature and one trim LSB, with no supply term, so the supply points fed
 only the LSB's mean: the comparator now runs at 0, 50 and 100 C at the
 nominal supply, which took the calibration to about 1 minute with the same
-codes (57 and 103 at ss, 29 and 58 at tt, ``/work/runs/me/b9_*``). The
+codes (57 and 103 at ss, 29 and 58 at tt, ``build/runs/me/b9_*``). The
 drift case and the drift points moved from the blocks bench to the review
 bench, so that the mirror fault reruns only the calibration, the output stage
 and the model.
@@ -3086,11 +3086,11 @@ minutes with all five.
 With the repaired stage and pre-drivers the model's short eye at ss rose
 from 213.6 to about 214 mV, and the mirror fault as drawn (input device 244
 fins for 264, current about 7% low) left it at 200.3 mV, inside its row
-(blocks bench on a patched copy, ``/work/runs/me/fault_rmr_ss``, model). The
+(blocks bench on a patched copy, ``build/runs/me/fault_rmr_ss``, model). The
 fault is now the slip of a 1:1 mirror, the input device drawn with the output
 device's 220 fins, which sets the current about 17% low: the model's short
 eye reads 191.1 mV at tt and 186.1 mV at ss and the swing 339 mVppd
-(``/work/runs/me/fault2_*``). At ff the fit of the model's driver (9.7) finds
+(``build/runs/me/fault2_*``). At ff the fit of the model's driver (9.7) finds
 no TX node for the pad's faster edge on the patched copy and stops the bench.
 
 13. Logic layout flow
@@ -3244,7 +3244,7 @@ pins 54 nm apart), led by AO221x1, AND4x1, AO32x1 and DFFASRHQNx1. The stock
 asap7 gcd design of ORFS shows the same density and the same cost per um2.
 The IO pins (1 violation within 1.1 um of the edge), the clock layers, the
 global router's M2 adjustment, the dont-touch clock inverters and the die
-size were each checked and ruled out (layout, ``/work/runs/flow``).
+size were each checked and ruled out (layout, ``build/runs/flow``).
 
 Each pass was made cheaper where the flow did work that the design does not
 need. The router built its maze from the tracks of all ten asap7 layers,
@@ -3266,7 +3266,7 @@ and 0 violations), and the flow still takes about 16 to 19 CPU minutes.
 
 With the die, placement and router settings of 13.6 the flow gave the same
 routed DEF and netlist (byte for byte) on one, two and four threads
-(``NUM_CORES``, layout, ``/work/runs/me/flowexp``): 17.2 minutes and 994 CPU
+(``NUM_CORES``, layout, ``build/runs/me/flowexp``): 17.2 minutes and 994 CPU
 seconds on one thread, 13.2 minutes and 1150 s on two, 10.4 minutes and
 1165 s on four, beside other runs. The flow now runs on four threads, so that
 it no longer ends the spec check last. A lower cell density (utilisation

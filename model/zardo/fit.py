@@ -69,6 +69,29 @@ def _array(point, name, size, where):
     return values
 
 
+def _sweep(point, vdd, where):
+    """(term ZQ, current ZQ, vmid) of one sweep point, checked."""
+    term = _array(point, "term_zq", 2 ** TERM_BITS, where)
+    current = _array(point, "cur_zq", 2 ** SWING_BITS, where)
+    vmid = float(point.get("vmid", math.nan))
+    if not (math.isfinite(vmid) and 0 < vmid < vdd):
+        raise ValueError(f"sweep at {where}: vmid {vmid!r} is not between 0 and vdd")
+    if np.nanmin(term) <= 0 or np.nanmax(term) >= vdd or np.nanmin(current) <= 0:
+        raise ValueError(f"sweep at {where}: ZQ outside 0 to vdd")
+    return term, current, vmid
+
+
+def _comparator_point(chosen, where):
+    """One comparator point's offset and trim LSB, checked."""
+    for name in ("offset_mv", "trim_lsb_mv"):
+        value = chosen.get(name) if isinstance(chosen, dict) else None
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"comparator at {where}: {name} is missing or not finite")
+    if chosen["trim_lsb_mv"] <= 0:
+        raise ValueError(f"comparator at {where}: trim LSB must be positive")
+    return chosen
+
+
 def _checked(sweeps, comparator, vdd_nominal, centre):
     if not (isinstance(vdd_nominal, (int, float)) and math.isfinite(vdd_nominal) and vdd_nominal > 0):
         raise ValueError(f"vdd_nominal must be a positive voltage, got {vdd_nominal!r}")
@@ -79,25 +102,12 @@ def _checked(sweeps, comparator, vdd_nominal, centre):
     rows = []
     for temp, vdd in points:
         where = f"{temp:g} C, {vdd:.4g} V"
-        point = _find(sweeps, temp, vdd, "sweeps")
-        term = _array(point, "term_zq", 2 ** TERM_BITS, where)
-        current = _array(point, "cur_zq", 2 ** SWING_BITS, where)
-        vmid = float(point.get("vmid", math.nan))
-        if not (math.isfinite(vmid) and 0 < vmid < vdd):
-            raise ValueError(f"sweep at {where}: vmid {vmid!r} is not between 0 and vdd")
-        if np.nanmin(term) <= 0 or np.nanmax(term) >= vdd or np.nanmin(current) <= 0:
-            raise ValueError(f"sweep at {where}: ZQ outside 0 to vdd")
+        term, current, vmid = _sweep(_find(sweeps, temp, vdd, "sweeps"), vdd, where)
         # The plant's comparator has an offset linear in temperature and one
         # trim LSB, and no supply term, so it is run at the nominal supply only.
         chosen = None
         if math.isclose(vdd, vdd_nominal, abs_tol=1e-6) or (temp, vdd) == tuple(centre):
-            chosen = _find(comparator, temp, vdd, "comparator")
-            for name in ("offset_mv", "trim_lsb_mv"):
-                value = chosen.get(name) if isinstance(chosen, dict) else None
-                if not (isinstance(value, (int, float)) and math.isfinite(value)):
-                    raise ValueError(f"comparator at {where}: {name} is missing or not finite")
-            if chosen["trim_lsb_mv"] <= 0:
-                raise ValueError(f"comparator at {where}: trim LSB must be positive")
+            chosen = _comparator_point(_find(comparator, temp, vdd, "comparator"), where)
         rows.append((temp, vdd, term, current, vmid, chosen))
     return rows
 
@@ -230,19 +240,8 @@ def plant_at_point(corner, vdd_nominal, sweep, comparator, point):
         raise ValueError(f"vdd_nominal must be a positive voltage, got {vdd_nominal!r}")
     temp, vdd = float(point[0]), float(point[1])
     where = f"{temp:g} C, {vdd:.4g} V"
-    term = _array(sweep, "term_zq", 2 ** TERM_BITS, where)
-    zq = _array(sweep, "cur_zq", 2 ** SWING_BITS, where)
-    vmid = float(sweep.get("vmid", math.nan))
-    if not (math.isfinite(vmid) and 0 < vmid < vdd):
-        raise ValueError(f"sweep at {where}: vmid {vmid!r} is not between 0 and vdd")
-    if np.nanmin(term) <= 0 or np.nanmax(term) >= vdd or np.nanmin(zq) <= 0:
-        raise ValueError(f"sweep at {where}: ZQ outside 0 to vdd")
-    for name in ("offset_mv", "trim_lsb_mv"):
-        value = comparator.get(name) if isinstance(comparator, dict) else None
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise ValueError(f"comparator at {where}: {name} is missing or not finite")
-    if comparator["trim_lsb_mv"] <= 0:
-        raise ValueError(f"comparator at {where}: trim LSB must be positive")
+    term, zq, vmid = _sweep(sweep, vdd, where)
+    comparator = _comparator_point(comparator, where)
 
     def fitted(raw, values, reference):
         codes = _window(raw, reference, raw.size)
