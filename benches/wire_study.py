@@ -55,6 +55,16 @@ def load_config(path):
     return merged
 
 
+def bench_corners(config, bench, corners):
+    """The corners of `corners` where a row of the bench applies, as signoff
+    runs it: a row with no corners of its own applies at every corner."""
+    wanted = set()
+    for row in config.get("spec", []):
+        if str(row.get("figure", "")).split(".")[0] == bench:
+            wanted |= set(row.get("corners") or corners)
+    return [corner for corner in corners if corner in wanted]
+
+
 def tail(path, lines=LOG_LINES):
     try:
         return Path(path).read_text(errors="replace").rstrip("\n").split("\n")[-lines:]
@@ -133,9 +143,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     config = load_config(ROOT / args.config)
-    benches = args.bench or sorted((entry["name"] for entry in config["bench"]),
+    benches = args.bench or sorted((entry["name"] for entry in config["bench"] if "no_corners" not in entry),
                                    key=lambda name: ORDER.index(name) if name in ORDER else len(ORDER))
     corners = args.corner or [entry["name"] for entry in config["corner"]]
+    pairs = [(bench, corner) for bench in benches for corner in bench_corners(config, bench, corners)]
     conditions = args.at or ["wire=2"]
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -158,7 +169,7 @@ def main(argv=None):
 
     started = time.time()
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        list(pool.map(job, [(bench, corner) for bench in benches for corner in corners]))
+        list(pool.map(job, pairs))
     wall = time.time() - started
 
     # Results
