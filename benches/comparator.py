@@ -39,6 +39,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +47,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo_sim import kit, spice  # noqa: E402
+from zardo_sim import kit, runtime, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -449,8 +450,11 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    started = time.time()
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError) as failure:
         print(f"comparator failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        runtime.report(started)

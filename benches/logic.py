@@ -24,8 +24,10 @@ sys.dont_write_bytecode = True
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))
 
 from runner import CASES, run_cases, sources  # noqa: E402
+from zardo_sim import runtime  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Plants of each case
@@ -155,4 +157,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    started = time.time()
+    try:
+        sys.exit(main())
+    finally:
+        runtime.report(started)

@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
 from zardo import fit, link, measure, plant as calibration, prbs, timing  # noqa: E402
-from zardo_sim import kit, spice  # noqa: E402
+from zardo_sim import kit, runtime, spice  # noqa: E402
 
 import clock_runs   # noqa: E402
 import comparator   # noqa: E402
@@ -926,8 +926,11 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    started = time.time()
     try:
         sys.exit(main())
     except (spice.SimulationError, ValueError, KeyError) as failure:
         print(f"{Path(sys.argv[0]).name} failed: {failure!r}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        runtime.report(started)

@@ -17,6 +17,10 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 
 ROOT       = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from zardo_sim import runtime  # noqa: E402
+
 CONFIG     = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "flow" / "time_routed.tcl"
 FLOW_HOME  = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -261,4 +265,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    started = time.time()
+    try:
+        sys.exit(main())
+    finally:
+        runtime.report(started)
