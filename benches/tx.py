@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tx.py : blocks, review and lane benches of the ZARDO slice
+# tx.py : blocks and lane benches of the ZARDO slice
 # ==============================================================================
-"""Blocks, review and lane benches of ZARDO, run by signoff as the command
-benches `blocks`, `review` and `lane`, and the short route alone for design
-runs (`short`).
+"""Blocks and lane benches of ZARDO, run by signoff as the command benches
+`blocks` and `lane`, and the short route and the review's decks alone for
+design runs (`short`, `review`).
 
 All start alike: the replica, bias and comparator are run at 0, 50 and
 100 C and VDD +/- 5% at the corner's process, the calibration plant is
@@ -12,14 +12,14 @@ fitted to them, and the RTL brings the slice up on that plant under cocotb
 and Icarus. At a row's temperature end the blocks bench runs them at that
 point alone. `blocks` then drives the transistor output stage with the
 logic's codes and runs the link model's short-channel eye and tracking
-loops. `review` runs the design review's block decks (replica against the
-output stage, comparator input mux, termination step, mismatch, clock
-chain and muxes) and the drift points on the same codes. `lane` runs the
-whole transistor lane into the long channel with the long preset, steps
-the termination and swing codes across the worst carry that tracking
-meets in the 0 to 100 C ramp, and, beside it in a second ngspice run, the
+loops. `lane` runs the whole transistor lane into the long channel with the
+long preset, steps the termination and swing codes across the worst carry
+that tracking meets in the 0 to 100 C ramp, and sets the link model's
+long-channel eye beside it. In a second thread beside that run it runs the
 whole lane into the short channel with the short preset at the calibrated
-codes; the link model's eye of each route is set beside it.
+codes, and then the design review's block decks (replica against the output
+stage, comparator input mux, termination step, mismatch, clock chain and
+muxes) and the output stage at the drift points on the same codes.
 
 Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
@@ -35,6 +35,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -106,15 +107,41 @@ INV = "INVx1_ASAP7_75t_R"             # A VDD VSS Y
 KIT_SCHEMATIC = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
 
 
+# A thread that runs beside others holds its lines until the bench prints them
+_held = threading.local()
+
+
+def emit(text, stream):
+    lines = getattr(_held, "lines", None)
+    if lines is None:
+        print(text, file=stream, flush=True)
+    else:
+        lines.append((stream, text))
+
+
+def held(function, *args):
+    """(result, lines) of function(*args), with every line that it reports held back."""
+    _held.lines = []
+    try:
+        return function(*args), _held.lines
+    finally:
+        del _held.lines
+
+
+def release(lines):
+    for stream, text in lines:
+        print(text, file=stream, flush=True)
+
+
 def progress(message):
-    print(f"progress: {time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
+    emit(f"progress: {time.strftime('%H:%M:%S')} {message}", sys.stderr)
 
 
 def report(name, value, digits=6):
     value = float(value)
     if not math.isfinite(value):
         raise ValueError(f"{name} is {value}")
-    print(f"{name} = {value + 0.0:.{digits}g}", flush=True)
+    emit(f"{name} = {value + 0.0:.{digits}g}", sys.stdout)
 
 
 def bit_names(name):
@@ -430,9 +457,16 @@ def drift(folder, setup, plant_file, codes, presets):
 
 
 def review(folder, setup):
+    """Design runs of the review's cases alone, as the lane bench runs them
+    beside the long route."""
+    _, plant_file, codes, presets = calibrate_on_model(folder, setup)
+    review_runs(folder, setup, plant_file, codes, presets)
+    return 0
+
+
+def review_runs(folder, setup, plant_file, codes, presets):
     """Block runs of the design review's cases, on the logic's codes, and the
     output stage at the drift points."""
-    _, plant_file, codes, presets = calibrate_on_model(folder, setup)
     drift(folder, setup, plant_file, codes, presets)
 
     progress("replica against the output stage")
@@ -458,7 +492,6 @@ def review(folder, setup):
     for name, value in (clock_runs.clock_chain_rows(folder / "clock", setup)
                         | clock_runs.mux_rows(folder / "mux", setup)).items():
         report(name, value, 5)
-    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -706,12 +739,18 @@ def lane(folder, setup, eye_png=None):
              "swing": (compare_start + 0.6 * BITS * UI, starts["swing"][1])}
     short_start = first_edge + SHORT_SETTLE
     short_stop = short_start + SHORT_BITS * UI + TAIL
+    def beside():
+        short_table = lane_run(folder / "short", setup, short_codes, kit_file, first_edge, short_stop, "short")
+        review_runs(folder / "review", setup, plant_file, found, presets)
+        return short_table
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         long_run = pool.submit(lane_run, folder, setup, codes, kit_file, first_edge, stop, "long", steps,
                                select_change=compare_start + BITS * UI / 2)
-        short_run = pool.submit(lane_run, folder / "short", setup, short_codes, kit_file, first_edge, short_stop,
-                                "short")
-        table, short_table = long_run.result(), short_run.result()
+        beside_run = pool.submit(held, beside)
+        table = long_run.result()
+        short_table, beside_lines = beside_run.result()
+    release(beside_lines)
     t = table["time"]
 
     # Far-end slicer, aligner and eye

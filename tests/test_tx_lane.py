@@ -128,3 +128,37 @@ def test_period_difference_known_answer():
         tx.period_difference(grid, far, 2 * tx.GRID * samples, 254)
     with pytest.raises(ValueError):
         tx.period_difference(grid, far, 10 * tx.GRID * samples, 3 * 127)
+
+
+# ------------------------------------------------------------------------------
+# Lines of a thread beside the lane, held until the bench prints them
+# ------------------------------------------------------------------------------
+
+def test_held_lines_wait_and_keep_their_order(capsys):
+    from concurrent.futures import ThreadPoolExecutor
+
+    def beside():
+        tx.report("first", 1.5)
+        tx.progress("beside")
+        tx.report("second", -2)
+        return 7
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        result, lines = pool.submit(tx.held, beside).result()
+    assert result == 7
+    assert capsys.readouterr().out == ""
+    tx.report("main", 3)
+    tx.release(lines)
+    out, err = capsys.readouterr()
+    assert out == "main = 3\nfirst = 1.5\nsecond = -2\n"
+    assert err.startswith("progress: ") and err.endswith(" beside\n")
+
+
+def test_held_lines_end_with_their_function():
+    def fails():
+        tx.report("lost", 1)
+        raise ValueError("no run")
+
+    with pytest.raises(ValueError, match="no run"):
+        tx.held(fails)
+    tx.report("after", 2)   # prints again, nothing held

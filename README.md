@@ -31,7 +31,7 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row at every corner with its margin, the wire-load study, the model's error-rate estimate and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit b36069e with `shared/` beside it (27.6 minutes on 8 cores and 145.9 CPU minutes). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks`, `review` and `lane` (`benches/tx.py`; the lane bench runs the short route beside the long one), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit b36069e with `shared/` beside it (27.6 minutes on 8 cores and 145.9 CPU minutes). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -51,9 +51,9 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | De-emphasis at post code 0 (main 32) | at most 0 dB | 0.00 dB | 0.00 dB | 0.00 dB | schematic | blocks |
 | De-emphasis at post code 15 (main 17) | at least 9 dB | 24.07 dB | 24.07 dB | 24.06 dB | schematic | blocks |
 | Post codes whose de-emphasis does not rise | 0 | 0 | 0 | 0 | schematic | blocks |
-| Swing at the drift points with the tracked codes, against the swing after calibration | -3 to 3% | 0.07 to 0.88% | -1.36 to 0.81% | -1.32 to 0.29% | schematic, codes from the logic on the model | review |
-| Output resistance at the drift points with the tracked codes, taps at zero and long preset, every side and data state | 46 to 54 ohm | 49.7 to 53.1 ohm | 46.3 to 52.5 ohm | 50.0 to 53.1 ohm | schematic, codes from the logic on the model | review |
-| Replica-to-output ratio error at the drift points with the tracked codes | -1 to 1% | -0.02 to 0.10% | -0.02 to 0.32% | -0.02 to 0.04% | schematic, codes from the logic on the model | review |
+| Swing at the drift points with the tracked codes, against the swing after calibration | -3 to 3% | 0.07 to 0.88% | -1.36 to 0.81% | -1.32 to 0.29% | schematic, codes from the logic on the model | lane |
+| Output resistance at the drift points with the tracked codes, taps at zero and long preset, every side and data state | 46 to 54 ohm | 49.7 to 53.1 ohm | 46.3 to 52.5 ohm | 50.0 to 53.1 ohm | schematic, codes from the logic on the model | lane |
+| Replica-to-output ratio error at the drift points with the tracked codes | -1 to 1% | -0.02 to 0.10% | -0.02 to 0.32% | -0.02 to 0.04% | schematic, codes from the logic on the model | lane |
 | Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.43 mV* | 2.63 mV | *2.53 mV* | schematic | comparator |
 | Comparator offset before trim, worst of 32 seeds | reported | 25.9 mV | 27.6 mV | 25.2 mV | schematic | comparator |
 | Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.84% | 1.20% | 2.03% | model | blocks |
@@ -127,7 +127,7 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 | `make lane` | the calibration on the model, then the transistor lane into the long channel and, beside it, into the short one; writes the far-end eyes into `build/runs/lane/CORNER/eye_long.png` and `eye_short.png` |
 | `make short` | the short route alone, as the lane bench runs it beside the long one: the calibration on the model, then the transistor lane into the short channel with the short preset; writes its far-end eye into `build/runs/short/CORNER/eye_short.png` |
 | `make blocks` | the calibration on the model, the output stage in every data state, the model's short eye and the tracking loops |
-| `make review` | the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
+| `make review` | as the lane bench runs them beside the long route: the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
 | `make training` | the model's FFE training at the typical corner; writes `doc/plots/training_*.png` |
 | `make model-speed` | the bit-by-bit loop's speed on one core |
 | `make bathtub RUN=folder` | the long-channel bathtub and the lanes' far-end eyes by corner from a finished `signoff run` folder; writes `doc/plots/bathtub_long.png` and `doc/plots/eye_long_CORNER.png` |
@@ -151,7 +151,7 @@ The logic's register port, its twelve registers with their fields and reset valu
 |---|---|
 | `circuits/` | leaf blocks and the top (`zardo_tx.sp`) |
 | `channels/` | generated channel ladders |
-| `benches/` | the blocks, review and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
+| `benches/` | the blocks and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
 | `rtl/` | the calibration logic, serializer and PRBS7 in SystemVerilog |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints, and the layout plot's generator |
 | `tb/` | the logic's cocotb cases, its Icarus reset test and their runner |
@@ -168,17 +168,17 @@ Each block is listed below with its source, the decks and bench functions that r
 
 | Block | Source | Decks and bench functions | Rows |
 |---|---|---|---|
-| CML clock buffer and ck8l delay stages | `circuits/zardo_clkbuf.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (review), `mux_cml.sp` in `clock_runs.mux_rows` (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_r2_duty_swing0, review_r2_duty_swing127 |
-| CML divider by 2 | `circuits/zardo_div2.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (review), `mux_cml.sp` in `clock_runs.mux_rows` (review) | review_r2_duty_swing0, review_r2_duty_swing127 |
-| CML-to-CMOS converter | `circuits/zardo_cml2cmos.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (review) | review_r2_duty_swing0, review_r2_duty_swing127, interface_rtl_tree_setup, interface_rtl_tree_hold |
-| CMOS 8:2 tree | `circuits/zardo_mux2_cmos.sp` | `tree.sp` (design deck), `clock_chain.sp` as the converters' load (review) | interface_rtl_tree_setup, interface_rtl_tree_hold, review_s3_tree_setup, review_s3_tree_hold |
-| Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold |
-| CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (review), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge |
-| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (review), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (review), `mux_cml.sp` as the pre-drivers' load (review), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
-| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `drift_runs.drift_rows` (review), `driver_runs.replica_rows` and `mismatch_rows` (review), `replica_switch.sp` in `tx.review` (review) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
-| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (review), every deck of `driver_runs.py` (blocks, review) and `drift_runs.py` (review), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
-| Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, review, lane), `replica_switch.sp` (review) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
+| CML clock buffer and ck8l delay stages | `circuits/zardo_clkbuf.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (lane), `mux_cml.sp` in `clock_runs.mux_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_r2_duty_swing0, review_r2_duty_swing127 |
+| CML divider by 2 | `circuits/zardo_div2.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (lane), `mux_cml.sp` in `clock_runs.mux_rows` (lane) | review_r2_duty_swing0, review_r2_duty_swing127 |
+| CML-to-CMOS converter | `circuits/zardo_cml2cmos.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (lane) | review_r2_duty_swing0, review_r2_duty_swing127, interface_rtl_tree_setup, interface_rtl_tree_hold |
+| CMOS 8:2 tree | `circuits/zardo_mux2_cmos.sp` | `tree.sp` (design deck), `clock_chain.sp` as the converters' load (lane) | interface_rtl_tree_setup, interface_rtl_tree_hold, review_s3_tree_setup, review_s3_tree_hold |
+| Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold |
+| CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (lane), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge |
+| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (lane), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (lane), `mux_cml.sp` as the pre-drivers' load (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
+| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, lane), `drift_runs.drift_rows` (lane), `driver_runs.replica_rows` and `mismatch_rows` (lane), `replica_switch.sp` in `tx.review` (lane) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
+| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (lane), every deck of `driver_runs.py` (blocks, lane) and `drift_runs.py` (lane), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
+| Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, lane), `replica_switch.sp` (lane) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
 | Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops, and beside it with the short channel and the short preset | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, long_model_agreement_10, short_errors, short_bits, short_eye, short_model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
-| Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, review, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) and the `drift` case in `tx.review` (review) | logic_bench, logic_cases, tracked_swing, tracked_rout and tracked_replica_ratio through the drift case's held codes, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
+| Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) and the `drift` case in `tx.review` (lane) | logic_bench, logic_cases, tracked_swing, tracked_rout and tracked_replica_ratio through the drift case's held codes, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
 | Link model and calibration plant | `model/zardo/link.py`, `plant.py`, `fit.py` | `link_runs.driver_parameters` through `tx.model_driver` (blocks, lane), `fit.plant_from_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `benches/link_runs.py` (`make training`), `benches/margin_scan.py` (`make bathtub`) | short_eye_model, model_agreement, ramp_tracking, supply_step, and through the fitted plant the calibration rows of the replica |
-| Channels | `channels/zardo_channel_long.sp`, `channels/zardo_channel_short.sp`, written by `model/zardo_sim/ladder.py` from the RLGC values of `model/zardo/channel.py` (`make channels`) | the long ladder in `tx.lane_deck` (lane) and `link_driver.sp` (blocks, lane), the short ladder in `driver_runs.stage` (blocks, review), the same RLGC values in the model's S21 (`model/zardo/link.py`) | long_eye, prbs_corners, short_eye_model, and the load of rout, swing and the de-emphasis rows |
+| Channels | `channels/zardo_channel_long.sp`, `channels/zardo_channel_short.sp`, written by `model/zardo_sim/ladder.py` from the RLGC values of `model/zardo/channel.py` (`make channels`) | the long ladder in `tx.lane_deck` (lane) and `link_driver.sp` (blocks, lane), the short ladder in `driver_runs.stage` (blocks, lane), the same RLGC values in the model's S21 (`model/zardo/link.py`) | long_eye, prbs_corners, short_eye_model, and the load of rout, swing and the de-emphasis rows |
