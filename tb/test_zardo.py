@@ -139,7 +139,7 @@ async def vref_range(dut):
         status = await read(dut, STATUS)
         await Timer(200, "ns")
 
-        # ck2g and cmpck keep running after the failure (R2)
+        # ck2g from the divider model and cmpck keep running after the failure (R2)
         ck2g = FallWatch(dut.dut.ck2g)
         cmpck = FallWatch(dut.cmpck)
         await Timer(1000, "ns")
@@ -369,6 +369,12 @@ DITHER_WATCH_US = 12.0
 SWEEP_SETTLE_US = 1.5
 SWEEP_WATCH_US = 3.0
 
+# Noisy pass: the comparator noise that the tt plant set carries, input-referred,
+# on a seed of its own. At ff the dead band clears one LSB by only 0.5 mV
+# (termination) and 0.75 mV (swing), the least of the three corners.
+DITHER_NOISE_V = 0.2e-3
+DITHER_SEED = 11
+
 
 def targets_off(base, term, swing, lsbs):
     """The plant with VREF and the termination target moved by `lsbs` code LSBs."""
@@ -381,23 +387,39 @@ def targets_off(base, term, swing, lsbs):
 
 
 class MoveCount:
+    """Moves of each code, and reversals: a move against the code's last one."""
+
     def __init__(self, loop):
         self.dut = loop.dut
         self.previous = (value(self.dut.term), value(self.dut.swing))
         self.moves = [0, 0]
+        self.reversals = [0, 0]
+        self.direction = [0, 0]
 
     def __call__(self, record):
         now = (value(self.dut.term), value(self.dut.swing))
         for index in (0, 1):
-            if now[index] != self.previous[index]:
+            step = now[index] - self.previous[index]
+            if step:
                 self.moves[index] += 1
+                direction = 1 if step > 0 else -1
+                if direction == -self.direction[index]:
+                    self.reversals[index] += 1
+                self.direction[index] = direction
         self.previous = now
 
 
-@cocotb.test(timeout_time=300, timeout_unit="us")
-async def dither(dut):
-    base = load_plant()
-    loop = Loop(dut, base)
+async def watch_moves(loop, watch_us):
+    count = MoveCount(loop)
+    loop.watchers.append(count)
+    await Timer(watch_us, "us")
+    loop.watchers.remove(count)
+    return count
+
+
+async def dither_pass(dut, loop, base):
+    """Bring-up on `base`, then the settled watch 0.9 LSB off and the sweep."""
+    loop.plant = base
     await bring_up(dut, loop)
     term, swing, _ = codes(dut)
 
@@ -405,31 +427,49 @@ async def dither(dut):
     loop.plant = targets_off(base, term, swing, 0.9)
     await Timer(DITHER_SETTLE_US, "us")
     settled = codes(dut)[:2]
-    count = MoveCount(loop)
-    loop.watchers.append(count)
-    await Timer(DITHER_WATCH_US, "us")
-    loop.watchers.remove(count)
+    watch = await watch_moves(loop, DITHER_WATCH_US)
 
     # Then every tenth of an LSB across one code
     sweep = []
     for tenth in range(11):
         loop.plant = targets_off(base, term, swing, tenth / 10.0)
         await Timer(SWEEP_SETTLE_US, "us")
-        step_count = MoveCount(loop)
-        loop.watchers.append(step_count)
-        await Timer(SWEEP_WATCH_US, "us")
-        loop.watchers.remove(step_count)
-        sweep.append(sum(step_count.moves))
+        sweep.append(await watch_moves(loop, SWEEP_WATCH_US))
+
+    return {
+        "calibrated": [term, swing], "settled": list(settled),
+        "term_moves": watch.moves[0], "swing_moves": watch.moves[1],
+        "term_reversals": watch.reversals[0], "swing_reversals": watch.reversals[1],
+        "sweep_moves": [sum(step.moves) for step in sweep],
+        "sweep_reversals": [sum(step.reversals) for step in sweep],
+    }
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def dither(dut):
+    quiet = load_plant()
+    loop = Loop(dut, quiet)
+    plain = await dither_pass(dut, loop, quiet)
+
+    # Again with a noisy comparator on its own seed
+    noisy_plant = dataclasses.replace(quiet, noise_v=DITHER_NOISE_V, seed=DITHER_SEED)
+    noisy = await dither_pass(dut, loop, noisy_plant)
 
     figures = {
-        "dither_term_moves": count.moves[0], "dither_swing_moves": count.moves[1],
-        "dither_calibrated": [term, swing], "dither_settled": list(settled),
-        "dither_watch_us": DITHER_WATCH_US, "dither_sweep_moves": sweep,
+        "dither_term_moves": plain["term_moves"], "dither_swing_moves": plain["swing_moves"],
+        "dither_calibrated": plain["calibrated"], "dither_settled": plain["settled"],
+        "dither_watch_us": DITHER_WATCH_US, "dither_sweep_moves": plain["sweep_moves"],
+        "dither_plant_noise_mv": quiet.noise_v * 1e3,
+        "dither_noise_mv": DITHER_NOISE_V * 1e3, "dither_noise_seed": DITHER_SEED,
+        **{f"dither_noisy_{key}": figure for key, figure in noisy.items()},
     }
     save_figures("dither", figures)
     dut._log.info("dither %s", figures)
-    assert count.moves == [0, 0], f"settled codes moved: {count.moves}"
-    assert not any(sweep), f"moves while settled, by tenth of an LSB: {sweep}"
+    assert plain["term_moves"] == plain["swing_moves"] == 0, \
+        f"settled codes moved: {plain['term_moves']}, {plain['swing_moves']}"
+    assert not any(plain["sweep_moves"]), f"moves while settled, by tenth of an LSB: {plain['sweep_moves']}"
+    hunted = noisy["term_reversals"] + noisy["swing_reversals"] + sum(noisy["sweep_reversals"])
+    assert hunted == 0, f"codes went back and forth with {DITHER_NOISE_V * 1e3:g} mV rms of noise: {noisy}"
 
 
 # ------------------------------------------------------------------------------
