@@ -1662,6 +1662,44 @@ so depend on the order in which the points are visited. The case refuses a
 point whose code lies beyond the range and a comparator with 8 mV rms of
 noise (``tests/test_drift.py``).
 
+8.8 ck2g from a divider model in the failing-reference case
+-----------------------------------------------------------
+
+The failing-reference case (``vref_range``) counted edges of a ck2g that the
+harness made itself and gated with rst_n alone, so no stopped divider could
+reach it (review V8). ``tb/zardo_harness.svh`` now runs an 8 GHz bench clock
+through two divide-by-2 stages that stand at 0 while rst_n is low and are set
+by the first bench-clock edge after release, as ``zardo_div2`` does, with an
+enable that a test can clear. The logic's ck2g pin is the divider's output.
+Every figure of the logic bench stayed the same but the bring-up times, 125 ps
+shorter because the first ck2g edge now comes on the first bench-clock edge
+after release (logic, ``build/runs/cases/baseline`` against ``divider1``).
+On a copy whose harness stops the dividers 150 ns after cal_fail rises, the
+case failed on all three of its runs with ck2g and cmpck read at 0 MHz
+against 2000 and 125 MHz; the design passed the same command
+(``build/runs/cases/patch_divider_stop``, ``unpatched/vref_range``).
+
+8.9 Dither with comparator noise
+--------------------------------
+
+The dither case now runs twice at ff: once on the plant as fitted, which must
+see no code move, and once with 0.2 mV rms of comparator noise (seed 11),
+which fails on any code that moves back against its own last move. 0.2 mV is
+the noise that the tt plant set already carries; no run of the project
+measures the comparator's noise, because ngspice's transient is silent. The
+case failed on a copy at 1.0 mV (25 termination reversals in the watch) and
+on a copy of ``zardo_cal`` that moves a code after two agreeing comparisons
+instead of four (5 swing reversals), which the noiseless pass alone read as
+no move at all (``build/runs/cases/patch_dither_noise``,
+``patch_dither_two_agree``). The design passed the same command.
+
+At ff the dead band clears one code LSB by only 0.50 mV (termination) and
+0.75 mV (swing), against 2.15 and 4.35 mV at tt. A sweep of the noise there
+found the swing code hunting by one LSB from 0.3 mV rms (2 reversals), and
+both codes at 1.0 mV (``build/runs/cases/explore/noise_*``, logic). The band's
+reset value at ff, or the trim LSB there, needs the comparator's own noise
+figure, which stands on the open list.
+
 9. Link model
 =============
 
