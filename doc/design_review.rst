@@ -387,8 +387,15 @@ V9 was fixed with the short route.
    * - V8
      - Two logic cases could not fail as written.
      - low
-     - Left for the work that follows.
-     - ``signoff/pending``: review_v8_logic_cases.
+     - The failing-reference case reads a ck2g from a model of the two
+       dividers on an 8 GHz bench clock, with an enable that stops them, and
+       the dither case runs a second pass with 0.2 mV rms of seeded
+       comparator noise that fails on any reversing code (design notes 8.8
+       and 8.9). Each failed once on a patched copy: a stopped divider, and
+       1.0 mV of noise or a two-comparison filter.
+     - Logic: rows logic_bench and logic_cases. The comparator's own noise
+       and the band at ff stand on ``signoff/pending``
+       (comparator_noise_band).
    * - V9
      - The lane compared its first bits before the far end had settled
        (8.3 mV rms at tt), which made the eye pessimistic.
