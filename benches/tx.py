@@ -73,6 +73,7 @@ PIPELINE    = 6.5e-9                  # first ck2g edge to first far-end bit com
 TAIL        = link_runs.LANE_TAIL
 STEP        = 1e-12
 MAX_STEP    = 2e-12                   # see design notes, lane run time
+RETRY_STEPS = (1.9e-12, 1.8e-12)      # a run that stalls is run again at these
 GRID        = UI / 80                 # both eye windows (0.45 and 0.65 UI) whole on it
 DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
@@ -564,7 +565,8 @@ def pulse_clock(name, node, period, high, delay):
     return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})"
 
 
-def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_change=None, channel="long"):
+def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_change=None, channel="long",
+              max_step=MAX_STEP):
     """The whole transistor lane into the long or the short channel. data is
     None for the clock-only first run."""
     period = 1 / CLOCK
@@ -626,7 +628,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
 
     # The run starts from zero with the supplies, as at power-up. The kit
     # flip-flops and the tree have no operating point at the fast corner.
-    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic",
+    lines += [".save " + " ".join(SAVED), f".tran {STEP:.3g} {stop:.6g} 0 {max_step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
               "wrdata lane.dat " + " ".join(SAVED), ".endc"]
     return "\n".join(lines)
@@ -681,10 +683,17 @@ def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=No
     words = int(math.ceil((stop - first_edge) / WORD)) + 2
     serial = prbs.prbs7(words * 8)
     progress(f"lane, {stop * 1e9:.1f} ns into the {channel} channel")
-    spice.run(lane_deck(setup, codes, stop, data_sources(first_edge, words, serial), kit_file, steps,
-                        select_change=select_change, channel=channel),
-              folder, "lane", setup, includes=["circuits/zardo_tx.sp", f"channels/zardo_channel_{channel}.sp"],
-              minutes=40)
+    for attempt, max_step in enumerate((MAX_STEP, *RETRY_STEPS)):
+        try:
+            spice.run(lane_deck(setup, codes, stop, data_sources(first_edge, words, serial), kit_file, steps,
+                                select_change=select_change, channel=channel, max_step=max_step),
+                      folder, "lane", setup, includes=["circuits/zardo_tx.sp", f"channels/zardo_channel_{channel}.sp"],
+                      minutes=40)
+            break
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or attempt == len(RETRY_STEPS):
+                raise
+            progress(f"{channel} lane: timestep too small at {max_step * 1e12:.1f} ps maximum step, run again")
     return spice.read_table(folder / "lane.dat")
 
 
