@@ -311,13 +311,18 @@ def main(argv=None):
         print(f"note: training plots in {plots}, each with the driver fitted at the preset given")
 
     # Model figures
-    print(f"note: model figures below, RJ {link.RJ_RMS * 1e12:.2g} ps rms and noise "
-          f"{link.NOISE_RMS * 1e3:.2g} mV rms at the far end in the error-rate estimates")
+    # The lane's tap skew and far-end noise are not run here, so these eyes
+    # at 1e-12 hold only the budget's stated terms
+    budget = link.stated_budget(0.0, 0.0)
+    print(f"note: model figures below, eyes at 1e-12 with RJ {budget.rj_rms * 1e12:.2g} ps rms, a "
+          f"{budget.duty_edge * 1e12:.3g} ps duty edge and {budget.noise_rms * 1e3:.2g} mV rms of noise, "
+          f"without the lane's tap skew and far-end noise")
     bits = prbs.prbs7(LANE_BITS)
     for name, window in WINDOWS.items():
         report(f"eye_mv_{name}_model", link.eye_height(drivers[name], name, presets[name], bits, window) * 1e3, 4)
-        rate, _ = link.error_rate(drivers[name], name, presets[name], bits)
-        report(f"log10_error_rate_estimate_{name}", rate, 4)
+        found = link.eye_at_rate(drivers[name], name, presets[name], bits, budget)
+        report(f"ber_height_mv_{name}_stated", found.height * 1e3, 4)
+        report(f"ber_width_ui_{name}_stated", found.width, 4)
     report("short_bound_mv", link.short_bound(drivers["short"]) * 1e3, 4)
 
     # Ladders against the model's S21

@@ -46,6 +46,9 @@ MODEL_FIGURES = ("term_code", "swing_code", "model_c_tx_ff_long", "model_edge_ps
 LANE_FIGURES  = MODEL_FIGURES + ("div_first_edge_ns", "errors_long", "bits_long", "eye_mv_long",
                                  "model_eye_mv_long", "main_edge_ps")
 
+# The lane's own terms of the jitter and noise budget, printed at its end
+BUDGET_FIGURES = ("tap_skew_ps", "noise_far_mv_long")
+
 
 # ------------------------------------------------------------------------------
 # Run folder
@@ -102,6 +105,14 @@ def commit_of(run):
 # ------------------------------------------------------------------------------
 # Model driver from the saved block run
 # ------------------------------------------------------------------------------
+
+def lane_budget(figures, corner):
+    """The stated budget with the lane's tap skew and far-end noise at the corner."""
+    missing = [name for name in BUDGET_FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"{corner}: command.log lacks {', '.join(missing)}, which the budget takes from the lane")
+    return link.stated_budget(figures["tap_skew_ps"] * 1e-12, figures["noise_far_mv_long"] * 1e-3)
+
 
 def saved_driver(folder, corner, cscale, figures, preset):
     """The driver that link_runs.driver_parameters made in the lane, read back
@@ -205,12 +216,13 @@ def scan_corner(run, corner, first_ui=None, with_lane=True):
     samples = round(link.UI / link.STEP)
     if first_ui is None:
         first_ui = round((model_eye.phase / link.UI - 0.5) * samples) / samples
-    phase, log10_rate = link.bathtub(driver, "long", preset, sent, first_ui=first_ui)
+    budget = lane_budget(figures, corner)
+    phase, log10_rate = link.bathtub(driver, "long", preset, sent, budget, first_ui=first_ui)
     _, model_opening = link.eye_openings(driver, "long", preset, sent, first_ui)
 
     result = {"corner": corner, "wire": header["wire"], "preset": preset, "phase": phase, "first_ui": first_ui,
               "log10_rate": log10_rate, "model_opening": model_opening, "bits": sent.size, "figures": figures,
-              "model_eye_mv": model_eye.height * 1e3, "lane_opening": None, "lane_edges": None}
+              "model_eye_mv": model_eye.height * 1e3, "lane_opening": None, "lane_edges": None, "budget": budget}
     result["model_edges"] = eye_edges(phase, model_opening, 0.0, corner, "model eye")
     result["rate_edges"] = eye_edges(phase, -log10_rate, math.log10(sent.size), corner, "bathtub")
     result["deep_edges"] = eye_edges(phase, -log10_rate, -DEEP, corner, "bathtub")
@@ -320,8 +332,10 @@ def plot(path, results, commit):
     lower.set_xlabel("sampling phase (UI), the model's cursor at 0.5 UI")
     lower.set_ylabel("eye height at the phase (mV)")
     lower.grid(alpha=0.3)
-    caption = (f"Model error rates assume RJ {link.RJ_RMS * 1e12:.1f} ps rms and {link.NOISE_RMS * 1e3:.0f} mV rms "
-               "noise at the far end. Eye heights hold no noise or jitter.\n")
+    budget = results[0]["budget"]
+    caption = (f"Model error rates take the stated budget: RJ {budget.rj_rms * 1e12:.2f} ps rms, a "
+               f"{budget.duty_edge * 1e12:.2f} ps duty edge, the lane's tap skew and far-end noise, and "
+               f"{link.NOISE_RECEIVER * 1e3:.0f} mV rms at the receiver. Eye heights hold no noise or jitter.\n")
     caption += ("The lane's delay is matched to the model's by waveform correlation. Same PRBS7 bits and long "
                 "preset in both." if lane else f"Two PRBS7 periods ({bits} bits) with the long preset that the "
                 "logic found at each corner.")

@@ -741,7 +741,72 @@ def lane(folder, setup, eye_png=None):
     short_png = None if eye_png is None else Path(eye_png).with_name("eye_short.png")
     short_figures(folder / "short", setup, short_table, first_edge, short_start, SHORT_BITS, "short",
                   short_driver, presets["short"], short_png)
+
+    # Eyes at 1e-12 against the stated budget. The short route's bits are a
+    # whole PRBS7 period, whose turn does not change the model's statistics.
+    skew = lane_tap_skew(table, first_edge, stop, vdd)
+    rate_eyes(folder, setup, skew, {"long": (driver, codes, presets["long"], sent),
+                                    "short": (short_driver, short_codes, presets["short"], prbs.prbs7(SHORT_BITS))})
     return 0
+
+
+def lane_tap_skew(table, first_edge, stop, vdd):
+    """tap_skew_ps of interface_rows, in seconds: the spread of the taps'
+    crossings after the clock edges, over the same window."""
+    t = table["time"]
+    window = (t > first_edge + WORD) & (t < stop - TAIL)
+    tw = t[window]
+    clock8 = table["v(xtx.ck8p)"][window] - table["v(xtx.ck8n)"][window]
+    clock_edges = np.sort(np.concatenate([timing.crossings(tw, clock8, 0.0, True),
+                                          timing.crossings(tw, clock8, 0.0, False)]))
+    delays = [timing.delay_after(timing.all_crossings(tw, table[f"v(xtx.{tap}p)"][window]
+                                                     - table[f"v(xtx.{tap}n)"][window], 0.0), clock_edges)
+              for tap in ("pre", "main", "post")]
+    return max(delays) - min(delays)
+
+
+def far_end_noise(folder, setup, term, swing, preset, which):
+    """Differential noise at the far end (V rms) of the output stage at the
+    preset's codes, its channel and both terminations, from a .noise run of
+    link_driver.sp with every tap on txp. It is integrated from 1 MHz, well
+    below the tracking loop's steps, up to the bit rate."""
+    netlist = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
+    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params |= link_runs.preset_params(preset) | link_runs.top_settings((ROOT / "circuits" / "zardo_tx.sp").read_text())
+    deck = link_runs.deck_text(netlist, which)
+    deck = deck[:deck.index(".control")] + "\n".join([
+        ".control", "op", "noise v(rxp,rxn) iacp dec 10 1meg 16g", "setplot noise2",
+        'echo "far_noise_v = $&onoise_total"', ".endc"])
+    text = spice.run(deck, folder, "far_noise", setup, includes=[f"channels/zardo_channel_{which}.sp"], params=params)
+    found = spice.values(text)
+    if "far_noise_v" not in found or not found["far_noise_v"] > 0:
+        raise spice.SimulationError(f"far_noise at {setup.corner}: no far-end noise printed; see {folder}")
+    return found["far_noise_v"]
+
+
+def rate_eyes(folder, setup, skew, routes):
+    """The model's eye at 1e-12 on each route, {name: (driver, codes, preset,
+    bits)}, against the stated budget with the lane's tap skew and the
+    route's own far-end noise."""
+    progress("eyes at 1e-12")
+    noise = side_by_side({name: (far_end_noise, folder / "link" / name / "noise", setup, codes["term"],
+                                 codes["swing"], preset, name)
+                          for name, (_, codes, preset, _) in routes.items()})
+    for name, (driver, _, preset, bits) in routes.items():
+        budget = link.stated_budget(skew, noise[name])
+        if name == "long":
+            for term in budget.terms:
+                scale, unit = (1e12, "ps") if term.unit == "s" else (1e3, "mV")
+                print(f"note: budget {term.name} {term.value * scale:.4g} {unit}"
+                      f"{' rms' if term.random else ''} at {name}, {term.source}")
+            report("ber_rj_ps", budget.rj_rms * 1e12, 4)
+            report("ber_duty_edge_ps", budget.duty_edge * 1e12, 4)
+            report("ber_tap_skew_ps", budget.tap_skew * 1e12, 4)
+        report(f"noise_far_mv_{name}", noise[name] * 1e3, 4)
+        report(f"ber_noise_mv_{name}", budget.noise_rms * 1e3, 4)
+        found = link.eye_at_rate(driver, name, preset, bits, budget)
+        report(f"ber_height_mv_{name}", found.height * 1e3, 4)
+        report(f"ber_width_ui_{name}", found.width, 4)
 
 
 # ------------------------------------------------------------------------------

@@ -23,6 +23,11 @@ LINE = channel.Channel("lossless", "test line", (channel.Trace(LOSSLESS, 0.05, 1
 DELAY = 0.05 * math.sqrt(LOSSLESS.inductance * LOSSLESS.capacitance)
 
 
+def gaussian(rj, noise):
+    """A budget of random jitter and noise alone."""
+    return link.Budget((("rj", rj, "s", True, "test"), ("noise", noise, "V", True, "test")))
+
+
 def one_pole(tau, unit=250e-6):
     """A driver whose only pole is tau: 50 ohm each end, no far-end pad, no edge."""
     return link.Driver(unit_current_a=unit, r_side_ohm=50.0, c_tx_f=tau / 25.0, edge_s=0.0, c_far_f=0.0)
@@ -141,24 +146,24 @@ def test_bathtub_noise_only_known_answer():
     driver = one_pole(5e-12, unit=2e-3 / (32 * 25.0))
     bits = prbs.prbs7(127)
     for noise, answer in ((1e-3, ndtr(-2.0)), (0.5e-3, ndtr(-4.0))):
-        phase, rates = link.bathtub(driver, LINE, (32, 0, 0), bits, rj_rms=0.0, noise_rms=noise)
+        phase, rates = link.bathtub(driver, LINE, (32, 0, 0), bits, gaussian(0.0, noise))
         # The pulse peaks at the end of its own UI, where the phase is UI/2.
         # Two steps before it the pole has settled and the kink's alias is gone.
         middle = len(phase) // 2 - 2
         assert rates[middle] == pytest.approx(math.log10(answer), abs=0.01)
-        best, at = link.error_rate(driver, LINE, (32, 0, 0), bits, rj_rms=0.0, noise_rms=noise)
+        best, at = link.error_rate(driver, LINE, (32, 0, 0), bits, gaussian(0.0, noise))
         assert rates[middle] - 0.05 < best <= rates[middle]
 
 
 def test_error_rate_best_phase_and_jitter():
     bits = prbs.prbs7(127)
     driver = link.Driver(unit_current_a=250e-6, r_side_ohm=48.5, c_tx_f=200e-15, edge_s=7e-12)
-    phase, rates = link.bathtub(driver, "long", (32, 14, 2), bits, noise_rms=10e-3)
-    best, at = link.error_rate(driver, "long", (32, 14, 2), bits, noise_rms=10e-3)
+    phase, rates = link.bathtub(driver, "long", (32, 14, 2), bits, gaussian(0.3e-12, 10e-3))
+    best, at = link.error_rate(driver, "long", (32, 14, 2), bits, gaussian(0.3e-12, 10e-3))
     assert best == pytest.approx(rates.min())
     assert at == phase[np.argmin(rates)]
     assert rates[0] > best + 1 and rates[-1] > best + 1
-    jittery, _ = link.error_rate(driver, "long", (32, 14, 2), bits, rj_rms=3e-12, noise_rms=10e-3)
+    jittery, _ = link.error_rate(driver, "long", (32, 14, 2), bits, gaussian(3e-12, 10e-3))
     assert jittery > best
 
 
@@ -404,7 +409,7 @@ def test_bad_inputs_raise():
     with pytest.raises(ValueError):
         link.short_bound(driver, units=49)
     with pytest.raises(ValueError):
-        link.bathtub(driver, "short", (32, 0, 0), bits, rj_rms=0.0, noise_rms=0.0)
+        link.bathtub(driver, "short", (32, 0, 0), bits, gaussian(0.0, 0.0))
     figures = run_figures(driver, (43, 5, 0))
     for broken in ({k: v for k, v in figures.items() if k != "edge1_rxp"},
                    figures | {"run1_rxn": math.nan},

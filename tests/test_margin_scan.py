@@ -18,6 +18,8 @@ from test_measure import UI, nrz  # noqa: E402
 
 UI_MODEL = link.UI
 A = 0.1
+STATED = link.stated_budget(0.0, 0.0)
+NOISE_ONLY = link.Budget((("noise", 1e-3, "V", True, "test"),))
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +73,7 @@ def test_model_openings_match_its_eye_and_bathtub():
     driver = link.Driver(unit_current_a=250e-6, r_side_ohm=48.5, c_tx_f=200e-15, edge_s=7e-12)
     bits = prbs.prbs7(254)
     phase, opening = link.eye_openings(driver, "long", (34, 14, 0), bits)
-    rate_phase, rates = link.bathtub(driver, "long", (34, 14, 0), bits, rj_rms=0.0)
+    rate_phase, rates = link.bathtub(driver, "long", (34, 14, 0), bits, NOISE_ONLY)
     assert np.array_equal(phase, rate_phase)
     assert opening.max() == pytest.approx(link.eye_height(driver, "long", (34, 14, 0), bits, 0.0), rel=1e-9)
 
@@ -88,14 +90,14 @@ def test_model_openings_match_its_eye_and_bathtub():
 def test_moved_frame_reads_each_phase_against_its_own_bit():
     driver = link.Driver(unit_current_a=250e-6, r_side_ohm=48.5, c_tx_f=200e-15, edge_s=7e-12)
     bits = prbs.prbs7(254)
-    phase, rates = link.bathtub(driver, "long", (34, 14, 0), bits)
-    same_phase, same = link.bathtub(driver, "long", (34, 14, 0), bits, first_ui=0.0)
+    phase, rates = link.bathtub(driver, "long", (34, 14, 0), bits, STATED)
+    same_phase, same = link.bathtub(driver, "long", (34, 14, 0), bits, STATED, first_ui=0.0)
     assert np.array_equal(phase, same_phase) and np.array_equal(rates, same)
 
     # Half a UI earlier: the second half of the moved frame is the first half
     # of the plain one, and the first half is the previous UI's end read
     # against the next bit, which is not the plain frame's end
-    early_phase, early = link.bathtub(driver, "long", (34, 14, 0), bits, first_ui=-0.5)
+    early_phase, early = link.bathtub(driver, "long", (34, 14, 0), bits, STATED, first_ui=-0.5)
     assert early_phase == pytest.approx(phase - 0.5 * UI_MODEL, abs=1e-18)
     assert early[20:] == pytest.approx(rates[:20], abs=1e-9)
     assert not np.allclose(early[:20], rates[20:])
@@ -105,15 +107,15 @@ def test_moved_frame_reads_each_phase_against_its_own_bit():
     assert opening[20:] == pytest.approx(plain[:20], abs=1e-12)
     for first in (-1.0, 1.0, 0.01, math.nan):
         with pytest.raises(ValueError):
-            link.bathtub(driver, "long", (34, 14, 0), bits, first_ui=first)
+            link.bathtub(driver, "long", (34, 14, 0), bits, STATED, first_ui=first)
 
 
 def test_model_bathtub_is_the_same_for_a_turn_of_the_bits():
     # The lane's bits are two PRBS7 periods from wherever the aligner found them
     driver = link.Driver(unit_current_a=250e-6, r_side_ohm=48.5, c_tx_f=200e-15, edge_s=7e-12)
     bits = prbs.prbs7(254)
-    _, rates = link.bathtub(driver, "long", (34, 14, 0), bits, first_ui=-0.1)
-    _, turned = link.bathtub(driver, "long", (34, 14, 0), np.roll(bits, 94), first_ui=-0.1)
+    _, rates = link.bathtub(driver, "long", (34, 14, 0), bits, STATED, first_ui=-0.1)
+    _, turned = link.bathtub(driver, "long", (34, 14, 0), np.roll(bits, 94), STATED, first_ui=-0.1)
     assert turned == pytest.approx(rates, abs=1e-9)
 
 

@@ -34,9 +34,25 @@ h(t), and the waveform is the sum of I[n] h(t - n UI) over the bits, which
 numba's loop adds up. A bit sequence is taken as one period of a repeating
 pattern, as the lane's PRBS7 is.
 
-Errors are estimated at the far-end slicer from the ISI at each phase with
-Gaussian random jitter and noise (RJ_RMS, NOISE_RMS). They are estimates
-from a linear model, not counted errors.
+Errors are estimated at the far-end slicer against a stated budget
+(stated_budget). Its deterministic terms move edges: the bench clock's duty
+error d makes the bits of one clock phase d shorter and the other's d
+longer, each centred on its nominal UI, so every edge moves by d/2, and the
+pre and post taps switch tap_skew before or after main. The pulse of bit n
+is then the response to
+
+    I_tap[n] rect((t - n UI - UI/2 - tau_tap) / w_n),   w_n = UI -+ d,
+
+summed over the taps. Its random terms are Gaussian, and at a sampling
+phase bit n's sample v and slope s give
+
+    P_n(y) = Q(b_n (v - y) / sigma_n),   sigma_n^2 = noise^2 + (s rj)^2
+
+for a slicer at y. The rate is the mean of P_n over the bits, and the eye at
+a rate is the span of y (height, at the best phase) and of phase at y = 0
+(width) where the rate stays below it, the worse of both clock phases and
+both signs of the skew. They are estimates from a linear model, not counted
+errors.
 """
 
 import argparse
@@ -48,8 +64,9 @@ from typing import NamedTuple
 
 import numpy as np
 from numba import njit
+from scipy import signal
 from scipy.optimize import brentq
-from scipy.special import log_ndtr, logsumexp
+from scipy.special import log_ndtr, logsumexp, ndtri_exp
 
 from . import channel as channels
 from . import measure, prbs, timing
@@ -59,8 +76,6 @@ UI         = 1 / BIT_RATE
 STEP       = UI / 40             # 0.65 and 0.45 UI windows are whole steps
 FAR_OHM    = 50.0                # far-end termination, each side to VTT
 PAD_F      = 150e-15             # pad capacitance before cscale
-RJ_RMS     = 0.3e-12             # random jitter at the far-end slicer
-NOISE_RMS  = 1.0e-3              # noise at the far end, differential
 PAD_SPAN   = 1e-9                # pad steps are drawn this far past the edge
 
 # Levels of a pad edge, from its 50% crossing, and the TX nodes searched
@@ -386,13 +401,19 @@ def far_end(driver, which, preset, bits, step=STEP):
 # Eyes
 # ------------------------------------------------------------------------------
 
-def _aligned(wave, pulse, samples):
+def _aligned(wave, pulse, samples, fine=1):
     """The periodic waveform turned so that each UI holds its own bit's cursor
-    at mid-UI, with one UI repeated before and after, and its times."""
-    shift = int(round(pulse.peak_time / pulse.step)) - samples // 2
+    at mid-UI, with one UI repeated before and after, and its times. fine
+    above 1 takes the waveform that many times more finely, which is exact
+    for a periodic one whose edges are well below the sampling rate."""
+    step = pulse.step
+    if fine > 1:
+        wave = signal.resample(wave, wave.size * fine)
+        step, samples = step / fine, samples * fine
+    shift = int(round(pulse.peak_time / step)) - samples // 2
     turned = np.roll(wave, -shift)
     extended = np.concatenate([turned[-samples:], turned, turned[:samples + 1]])
-    t = (np.arange(extended.size) - samples) * pulse.step
+    t = (np.arange(extended.size) - samples) * step
     return t, extended
 
 
@@ -466,44 +487,329 @@ def short_bound(driver, window_ui=0.65, units=MAX_TOTAL, which="short", step=STE
 
 
 # ------------------------------------------------------------------------------
-# Bathtub and error rate
+# Jitter and noise budget
 # ------------------------------------------------------------------------------
 
-def bathtub(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP, first_ui=0.0):
-    """(phase, log10 error rate) across one UI from first_ui UI, phase from
-    the start of the UI centred on the cursor's peak. Every phase is read
-    against its own UI's bit, so a frame whose edge falls in an open eye can
-    be moved into the closed part with a negative first_ui.
+CLOCK_PERIOD    = 2 * UI          # half-rate bench clock, 8 GHz
+DUTY_ERROR      = 0.01            # bench clock, 50 +/- 1%
+RJ_CLOCK        = 0.3e-12         # bench clock source, rms
+RJ_PATH         = 0.1e-12         # clock buffer, muxes and output stage, rms
+NOISE_RECEIVER  = 1.0e-3          # far-end receiver, input-referred rms
+TARGET_RATE     = 1e-12
+RATE_FINE       = 4               # eye at a rate on a grid of UI/160
+DETERMINISTIC   = ("duty_edge", "tap_skew")
 
-    At each phase every bit's sample v and slope s are taken from the
-    waveform, and the bit is wrong with probability Q(|v| / sigma) when v has
-    the bit's sign (1 - Q when not), sigma^2 = noise_rms^2 + (s rj_rms)^2.
-    """
-    for name, value in (("rj_rms", rj_rms), ("noise_rms", noise_rms)):
-        if not (math.isfinite(value) and value >= 0):
-            raise ValueError(f"{name} must be a finite time or voltage at least 0, got {value}")
-    if rj_rms == 0 and noise_rms == 0:
-        raise ValueError("bathtub needs some noise or jitter")
-    samples = _samples_per_ui(step)
-    first = _first_sample(first_ui, samples)
+
+class Term(NamedTuple):
+    name: str
+    value: float        # s or V: rms when random, a displacement when deterministic
+    unit: str           # "s" or "V"
+    random: bool
+    source: str
+
+
+def _term(name, value, unit, random, source):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+        raise ValueError(f"budget: {name} must be a finite number, got {value!r}")
+    if value < 0:
+        raise ValueError(f"budget: {name} must be at least 0, got {value}")
+    if unit not in ("s", "V"):
+        raise ValueError(f"budget: {name} has unit {unit!r}, not s or V")
+    return Term(name, float(value), unit, random, source)
+
+
+@dataclass(frozen=True)
+class Budget:
+    """Jitter and noise at the far-end slicer. The random terms add in
+    power, and the deterministic ones are edge displacements."""
+    terms: tuple
+
+    def __post_init__(self):
+        checked = tuple(_term(*term) for term in self.terms)
+        names = [term.name for term in checked]
+        if len(set(names)) != len(names):
+            raise ValueError(f"budget: a term is named twice in {names}")
+        object.__setattr__(self, "terms", checked)
+        for term in checked:
+            if not term.random and (term.name not in DETERMINISTIC or term.unit != "s"):
+                raise ValueError(f"budget: {term.name} is no deterministic edge term ({', '.join(DETERMINISTIC)})")
+        if self.noise_rms == 0:
+            raise ValueError("budget: the noise at the slicer must be above 0")
+
+    def _rss(self, unit):
+        return math.sqrt(sum(term.value ** 2 for term in self.terms if term.random and term.unit == unit))
+
+    def _fixed(self, name):
+        return sum(term.value for term in self.terms if term.name == name and not term.random)
+
+    @property
+    def rj_rms(self):
+        return self._rss("s")
+
+    @property
+    def noise_rms(self):
+        return self._rss("V")
+
+    @property
+    def duty_edge(self):
+        """Width error of every bit, shorter on one clock phase and longer on the other."""
+        return self._fixed("duty_edge")
+
+    @property
+    def tap_skew(self):
+        return self._fixed("tap_skew")
+
+
+def stated_budget(tap_skew_s, transmitter_noise_v):
+    """The budget at a corner: the lane's tap skew and the far-end noise of
+    the output stage, channel and terminations in its .noise run, with the
+    stated terms."""
+    return Budget((
+        ("rj_clock", RJ_CLOCK, "s", True,
+         "assumed, an LC PLL's random jitter at 8 GHz, outside the slice"),
+        ("rj_path", RJ_PATH, "s", True,
+         "assumed, the CML clock buffer, muxes and output stage"),
+        ("duty_edge", DUTY_ERROR * CLOCK_PERIOD, "s", False,
+         "bench clock at 50 +/- 1% duty, every other bit short"),
+        ("tap_skew", tap_skew_s, "s", False,
+         "tap_skew_ps, the lane's own at the corner"),
+        ("noise_transmitter", transmitter_noise_v, "V", True,
+         ".noise of the output stage, channel and terminations"),
+        ("noise_receiver", NOISE_RECEIVER, "V", True,
+         "assumed, the far-end receiver, outside the slice"),
+    ))
+
+
+# ------------------------------------------------------------------------------
+# Deterministic edges
+# ------------------------------------------------------------------------------
+
+@njit
+def current_loop(currents, pulse, first, samples_per_ui):
+    """Far-end waveform of one period, each UI's own current into one pulse shape."""
+    count = currents.size
+    size = count * samples_per_ui
+    wave = np.zeros(size)
+    for n in range(count):
+        current = currents[n]
+        if current == 0.0:
+            continue
+        start = (n * samples_per_ui + first) % size
+        straight = min(pulse.size, size - start)
+        for k in range(straight):
+            wave[start + k] += current * pulse[k]
+        for k in range(straight, pulse.size):
+            wave[(start + k) % size] += current * pulse[k]
+    return wave
+
+
+def shaped_pulses(driver, which, shapes, step=STEP):
+    """Pulses of one bit of 1 A, each (width, delay) of shapes a rectangle of
+    that width centred delay after the nominal UI's centre, trimmed alike."""
+    _samples_per_ui(step)
+    size = 1 << int(math.ceil(math.log2(PULSE_SPAN / step)))
+    f = np.fft.rfftfreq(size, step)
+    path = edge_filter(driver, f) * transimpedance(driver, which, f)
+    responses = []
+    for width, delay in shapes:
+        current = width * np.sinc(f * width) * np.exp(-1j * np.pi * f * UI) * np.exp(-2j * np.pi * f * delay)
+        responses.append(np.fft.irfft(current * path, size)[: 3 * size // 4] / step)
+    responses = np.array(responses)
+    above = np.flatnonzero((np.abs(responses) >= PULSE_FLOOR * np.abs(responses).max()).any(axis=0))
+    first, last = int(above[0]), int(above[-1])
+    return [Pulse(response[first:last + 1].copy(), first, step) for response in responses]
+
+
+def displaced_frames(driver, which, preset, bits, budget, step=STEP, fine=1):
+    """(bits, [(t, v)]): the far-end waveform in the frame of eye_frame(),
+    once for each placement of the deterministic terms. Both clock phases
+    take the short bit in turn, and the side taps are late and early by
+    the skew. An odd period is taken twice, so that each bit meets both
+    clock phases. fine divides the frame's step (see _aligned)."""
+    preset = Preset.of(preset)
     bits = _bits(bits)
-    _, v = eye_frame(driver, which, preset, bits, step)
+    if bits.size % 2:
+        bits = np.concatenate([bits, bits])
+    samples = _samples_per_ui(step)
+    duty, skew = budget.duty_edge, budget.tap_skew
+    if duty >= UI / 2 or skew >= UI / 2:
+        raise ValueError(f"budget: a duty edge of {duty * 1e12:.3g} ps or a skew of {skew * 1e12:.3g} ps "
+                         f"is beyond half a UI")
+    level = 2.0 * bits - 1.0
+    unit, side = driver.unit_current_a, driver.side_unit_ratio
+    main = unit * preset.main * level
+    sides = -unit * side * (preset.post * np.roll(level, 1) + preset.pre * np.roll(level, -1))
+    nominal = pulse_response(driver, which, step)
+    even = np.arange(bits.size) % 2 == 0
+
+    frames = []
+    for short_phase in ((True, False) if duty else (True,)):
+        for sign in ((1.0, -1.0) if skew and sides.any() else (0.0,)):
+            widths = (UI - duty, UI + duty) if short_phase else (UI + duty, UI - duty)
+            pulses = shaped_pulses(driver, which, [(widths[0], 0.0), (widths[0], sign * skew),
+                                                   (widths[1], 0.0), (widths[1], sign * skew)], step)
+            wave = np.zeros(bits.size * samples)
+            for mask, (main_pulse, side_pulse) in ((even, pulses[:2]), (~even, pulses[2:])):
+                wave += current_loop(np.where(mask, main, 0.0), main_pulse.samples, main_pulse.first, samples)
+                wave += current_loop(np.where(mask, sides, 0.0), side_pulse.samples, side_pulse.first, samples)
+            frames.append(_aligned(wave, nominal, samples, fine))
+    return bits, frames
+
+
+# ------------------------------------------------------------------------------
+# Bathtub and eye at a rate
+# ------------------------------------------------------------------------------
+
+def phase_samples(v, bits, first, step=STEP):
+    """(values, slopes), each bits x phases: every UI of a frame from
+    eye_frame() sampled across one UI from `first` steps."""
+    samples = _samples_per_ui(step)
     slope = np.gradient(v, step)
     body = slice(samples + first, samples + first + bits.size * samples)
-    values = v[body].reshape(bits.size, samples)
-    slopes = slope[body].reshape(bits.size, samples)
+    if v.size < body.stop:
+        raise ValueError("the frame ends before its last UI")
+    return v[body].reshape(bits.size, samples), slope[body].reshape(bits.size, samples)
+
+
+def log10_rate(values, slopes, bits, rj_rms, noise_rms, threshold=0.0):
+    """log10 of the mean error probability over the bits at each phase, for a
+    slicer at threshold (V, one a phase or one for all)."""
+    for name, value in (("rj_rms", rj_rms), ("noise_rms", noise_rms)):
+        if isinstance(value, bool) or not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be a finite time or voltage at least 0, got {value}")
+    if noise_rms == 0:
+        raise ValueError("the estimate needs noise at the slicer above 0")
+    bits = _bits(bits)
+    values, slopes = np.asarray(values, dtype=float), np.asarray(slopes, dtype=float)
+    if values.ndim != 2 or values.shape != slopes.shape or values.shape[0] != bits.size:
+        raise ValueError(f"values and slopes must be {bits.size} bits x phases, got {values.shape} and {slopes.shape}")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(slopes))):
+        raise ValueError("values or slopes hold NaN or infinity")
     sign = np.where(bits == 1, 1.0, -1.0)[:, None]
     sigma = np.sqrt(noise_rms ** 2 + (slopes * rj_rms) ** 2)
-    log_error = log_ndtr(-sign * values / sigma)
-    log10_rate = (logsumexp(log_error, axis=0) - math.log(bits.size)) / math.log(10)
-    return (first + np.arange(samples)) * step, log10_rate
+    log_error = log_ndtr(-sign * (values - threshold) / sigma)
+    return (logsumexp(log_error, axis=0) - math.log(bits.size)) / math.log(10)
 
 
-def error_rate(driver, which, preset, bits, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, step=STEP):
+def rate_heights(values, slopes, bits, rj_rms, noise_rms, rate=TARGET_RATE):
+    """The span of slicer levels (V) at each phase whose error rate stays at
+    or below rate, 0 where none does."""
+    if not (math.isfinite(rate) and 0 < rate < 0.5):
+        raise ValueError(f"rate must lie between 0 and 0.5, got {rate}")
+    bits = _bits(bits)
+    values, slopes = np.asarray(values, dtype=float), np.asarray(slopes, dtype=float)
+    ones, zeros = values[bits == 1], values[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise ValueError("bits: needs both '1' and '0' bits")
+    one_low, zero_high = ones.min(axis=0), zeros.max(axis=0)
+    level = math.log10(rate)
+
+    def excess(threshold):
+        return log10_rate(values, slopes, bits, rj_rms, noise_rms, threshold) - level
+
+    # Best level of each phase on a coarse grid between the noiseless levels
+    heights = np.zeros(values.shape[1])
+    open_ = one_low > zero_high
+    if not open_.any():
+        return heights
+    grid = zero_high + (one_low - zero_high) * np.linspace(0, 1, 65)[:, None]
+    trials = np.array([excess(row) for row in grid])
+    best = grid[np.argmin(trials, axis=0), np.arange(values.shape[1])]
+    open_ &= trials.min(axis=0) <= 0
+
+    # Bisection out to each edge, where a noiseless bit sits on the slicer
+    edges = []
+    for outside in (one_low, zero_high):
+        inside, far = best.copy(), outside.copy()
+        for _ in range(60):
+            middle = (inside + far) / 2
+            within = excess(middle) <= 0
+            inside = np.where(within, middle, inside)
+            far = np.where(within, far, middle)
+        edges.append(inside)
+    heights[open_] = (edges[0] - edges[1])[open_]
+    return heights
+
+
+class RateEye(NamedTuple):
+    height: float       # V, slicer levels at the best phase whose rate stays at or below the target
+    width: float        # UI, phases at a slicer at 0 whose rate stays at or below the target
+    phase: float        # s, the best phase for height, in the frame of eye_frame()
+
+
+def bathtub(driver, which, preset, bits, budget, step=STEP, first_ui=0.0):
+    """(phase, log10 error rate) across one UI from first_ui UI, phase from
+    the start of the UI centred on the cursor's peak, for a slicer at 0: the
+    worst over the placements of the deterministic terms. Every phase is
+    read against its own UI's bit, so a frame whose edge falls in an open
+    eye can be moved into the closed part with a negative first_ui."""
+    samples = _samples_per_ui(step)
+    first = _first_sample(first_ui, samples)
+    bits, frames = displaced_frames(driver, which, preset, bits, budget, step)
+    rates = []
+    for _, v in frames:
+        values, slopes = phase_samples(v, bits, first, step)
+        rates.append(log10_rate(values, slopes, bits, budget.rj_rms, budget.noise_rms))
+    return (first + np.arange(samples)) * step, np.max(rates, axis=0)
+
+
+def error_rate(driver, which, preset, bits, budget, step=STEP):
     """(log10 error rate, phase) at the bathtub's best phase: an estimate."""
-    phase, log10_rate = bathtub(driver, which, preset, bits, rj_rms, noise_rms, step)
-    best = int(np.argmin(log10_rate))
-    return float(log10_rate[best]), float(phase[best])
+    phase, log10_rates = bathtub(driver, which, preset, bits, budget, step)
+    best = int(np.argmin(log10_rates))
+    return float(log10_rates[best]), float(phase[best])
+
+
+def eye_at_rate(driver, which, preset, bits, budget, rate=TARGET_RATE, step=STEP):
+    """RateEye at an error rate: the worst height and the worst width over
+    the placements of the deterministic terms, each at its own best phase.
+    The width is found on a grid RATE_FINE times finer than step, and the
+    height on step's own grid. An eye closed at the rate reads 0."""
+    _samples_per_ui(step)
+    fine_step = step / RATE_FINE
+    samples = _samples_per_ui(fine_step)
+    bits, frames = displaced_frames(driver, which, preset, bits, budget, step, RATE_FINE)
+    level = math.log10(rate)
+    worst = None
+    for _, v in frames:
+        # Rates over three UIs of phase, each read against its own UI's bit,
+        # and the open part walked out from the lowest rate in the middle UI
+        rates = np.concatenate([log10_rate(*phase_samples(v, bits, start, fine_step), bits, budget.rj_rms,
+                                           budget.noise_rms) for start in (-samples, 0, samples)])
+        best = samples + int(np.argmin(rates[samples:2 * samples]))
+        width = 0.0
+        if rates[best] <= level:
+            edges = []
+            for direction in (-1, 1):
+                index = best
+                while rates[index + direction] <= level:
+                    index += direction
+                    if not 0 < index < rates.size - 1:
+                        raise ValueError(f"the eye is open at {rate:g} across the whole UI")
+                # Interpolated on the Q scale, on which a Gaussian tail is straight
+                inside, outside, target = ndtri_exp(np.array([rates[index], rates[index + direction], level])
+                                                    * math.log(10))
+                edges.append(index + direction * (target - inside) / (outside - inside))
+            width = (edges[1] - edges[0]) / samples
+            # A crossing narrower than the grid is stepped over
+            if width >= 1:
+                raise ValueError(f"the eye at {rate:g} reads {width:.4f} UI wide: its crossing is narrower "
+                                 f"than the step of {fine_step * 1e12:.3g} ps")
+
+        start = best - samples - samples // 2
+        values, slopes = phase_samples(v, bits, start, fine_step)
+        heights = rate_heights(values[:, ::RATE_FINE], slopes[:, ::RATE_FINE], bits, budget.rj_rms,
+                               budget.noise_rms, rate)
+        top = int(np.argmax(heights))
+        found = RateEye(float(heights[top]), float(width), float((start + top * RATE_FINE) * fine_step))
+        worst = found if worst is None else worse(worst, found)
+    return worst
+
+
+def worse(first, second):
+    """The lower height, at its own phase, and the lower width of two RateEyes."""
+    lower = first if first.height <= second.height else second
+    return RateEye(lower.height, min(first.width, second.width), lower.phase)
 
 
 # ------------------------------------------------------------------------------
