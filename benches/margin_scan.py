@@ -334,13 +334,13 @@ def plot(path, results, commit):
     lower.grid(alpha=0.3)
     budget = results[0]["budget"]
     caption = (f"Model error rates take the stated budget: RJ {budget.rj_rms * 1e12:.2f} ps rms, a "
-               f"{budget.duty_edge * 1e12:.2f} ps duty edge, the lane's tap skew and far-end noise, and "
+               f"{budget.duty_edge * 1e12:.2f} ps duty edge, the lane's tap skew and far-end noise,\nand "
                f"{link.NOISE_RECEIVER * 1e3:.0f} mV rms at the receiver. Eye heights hold no noise or jitter.\n")
     caption += ("The lane's delay is matched to the model's by waveform correlation. Same PRBS7 bits and long "
                 "preset in both." if lane else f"Two PRBS7 periods ({bits} bits) with the long preset that the "
                 "logic found at each corner.")
     figure.text(0.01, 0.008, caption, fontsize=6.5)
-    figure.tight_layout(rect=(0, 0.035, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
 
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)

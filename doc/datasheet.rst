@@ -669,63 +669,88 @@ and counts errors. A run of that length proves no low error rate, and
 ngspice's devices add no noise in a transient, so no error rate is claimed
 from the lane.
 
-The link model gives an estimate instead (``model/zardo/link.py``). At each
-sampling phase it takes every bit's sample and slope from the model's
-waveform over two PRBS7 periods, adds Gaussian noise and Gaussian random
-jitter, and averages the probability that each bit is read wrong. It assumes
-the values below and nothing else, so crosstalk, supply noise, clock duty
-error and any deterministic jitter beyond the channel's ISI are left out.
+The link model estimates the eye at an error rate of 1e-12 instead
+(``model/zardo/link.py``), against the jitter and noise budget below. The
+deterministic terms are applied to the model's edges. The duty-cycle error
+makes the bits of one half of the 8 GHz clock 1.25 ps shorter and those of
+the other half 1.25 ps longer, so every edge moves by 0.625 ps, and the pre
+and post taps switch the lane's tap skew before or after the main tap. The
+random terms are Gaussian and add in power. Random jitter reaches the slicer
+through the slope of each bit's sample.
 
-.. list-table:: Assumptions of the estimate
+.. list-table:: Jitter and noise budget at the far-end slicer
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 24 18 58
 
    * - Term
      - Value
-     - Where
-   * - Random jitter
+     - Source
+   * - Random jitter, clock source
      - 0.3 ps rms
-     - at the far-end slicer
-   * - Noise
+     - Assumed. The 8 GHz clock comes from an LC PLL outside the slice.
+   * - Random jitter, on-chip path
+     - 0.1 ps rms
+     - Assumed for the CML clock buffer, muxes and output stage. It is
+       about six times the clock buffer's own thermal jitter at ss, from a
+       ``.noise`` design run at its crossing (design notes).
+   * - Duty-cycle error
+     - 1.25 ps on every other bit
+     - The bench clock's duty cycle of 50 ± 1% in the specification, 1% of
+       its 125 ps period.
+   * - Tap skew
+     - ``tap_skew_ps`` of the lane
+     - The spread of the pre, main and post taps' crossings after the clock
+       edges, measured in the lane at the same corner.
+   * - Noise of the output stage, channel and terminations
+     - ``noise_far_mv_long``, ``noise_far_mv_short``
+     - A ``.noise`` run of the output stage at the route's codes and preset
+       (every tap on one side), with its channel and both terminations,
+       integrated from 1 MHz to 16 GHz at the far end, differential.
+   * - Noise of the receiver
      - 1 mV rms
-     - differential, at the far end
-   * - Bits
-     - 254
-     - two PRBS7 periods, as in the lane
+     - Assumed, input-referred. The far-end receiver is outside the slice.
 
-At the typical corner on commit c3a52ca (the command of ``make training``, on
-the driver from the schematic's block run at the logic's codes, term 27 and
-swing 64), the estimates at the best phase are given below.
+Supply-induced jitter, crosstalk and the receiver's own offset and jitter are
+not in the budget.
 
-.. list-table:: Error-rate estimate at tt_0v700_25c
+At each sampling phase the model takes every bit's sample and slope from its
+waveform with the deterministic terms in place, over two PRBS7 periods. With
+the slicer at a level y, a bit whose sample lies a distance d from y on its
+own side is read wrong with probability Q(d / sigma), and one on the wrong
+side with 1 - Q(d / sigma). Sigma combines the noise with the random jitter
+times the sample's slope, and the error rate is the mean over the bits. The
+height at 1e-12 is the span of slicer levels whose rate stays at or below
+1e-12 at the best phase. The width is the span of phases whose rate stays at
+or below 1e-12 with the slicer at zero. Both figures are the worse of the two
+assignments of the short bit to the clock halves and of the two signs of the
+skew. They are estimates from a linear model, fitted at each corner to the
+schematic, and not counted errors.
+
+The lane bench prints the estimate at every corner for both routes, the long
+channel with the long preset and the short channel with the short preset, on
+the drivers it fitted and the bits it sent. The figures are given below by
+name, and their values at each corner are those of the run in section 6.
+
+.. list-table:: Figures of the estimate
    :header-rows: 1
-   :widths: 16 22 20 20 22
+   :widths: 34 66
 
-   * - Channel
-     - Preset (main, post, pre)
-     - Window
-     - Model eye
-     - log10 of the estimate
-   * - long
-     - 34, 14, 0
-     - 0.45 UI
-     - 89.0 mV
-     - -968
-   * - short
-     - 43, 5, 0
-     - 0.65 UI
-     - 226.5 mV
-     - -8086
+   * - Figure
+     - Meaning
+   * - ``ber_height_mv_long``, ``ber_height_mv_short``
+     - Eye height at 1e-12, mV, at the best phase (model)
+   * - ``ber_width_ui_long``, ``ber_width_ui_short``
+     - Eye width at 1e-12, UI, slicer at zero (model)
+   * - ``ber_rj_ps``, ``ber_duty_edge_ps``, ``ber_tap_skew_ps``
+     - Random jitter in total, duty-cycle error and tap skew taken
+   * - ``ber_noise_mv_long``, ``ber_noise_mv_short``
+     - Noise in total at the slicer, transmitter and receiver
+   * - ``noise_far_mv_long``, ``noise_far_mv_short``
+     - Far-end noise of the ``.noise`` run (schematic)
 
-On the long channel the margin scan of the CI run of b36069e
-(``make bathtub``, the driver from each lane's own block run and the long
-preset that the logic found) gives log10 estimates of -996 at tt, -947 at ss
-and -1038 at ff at the best phase, and eye widths of 51.0 to 51.3 ps at an
-estimate of 1e-12 (model).
-
-These estimates lie far below any rate that a measurement could check, and
-they follow from the assumed noise and jitter alone. The bathtub of section 9
-shows the estimate against phase at every corner.
+The long route's eye at 1e-12 must be at least 40 mV high and 0.5 UI wide at
+every corner (rows ``ber_height_long`` and ``ber_width_long``). The bathtub
+of section 9 draws the same estimate against phase on the long channel.
 
 9. Plots
 ========

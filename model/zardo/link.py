@@ -508,7 +508,10 @@ class Term(NamedTuple):
     source: str
 
 
-def _term(name, value, unit, random, source):
+def _term(*fields):
+    if len(fields) != len(Term._fields):
+        raise ValueError(f"budget: a term needs {', '.join(Term._fields)}, got {fields!r}")
+    name, value, unit, random, source = fields
     if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
         raise ValueError(f"budget: {name} must be a finite number, got {value!r}")
     if value < 0:
