@@ -72,8 +72,8 @@ RESET_AT    = 2.0e-9                  # rst_n released once the biases have sett
 PIPELINE    = 6.5e-9                  # first ck2g edge to first far-end bit compared, once settled
 TAIL        = link_runs.LANE_TAIL
 STEP        = 1e-12
-MAX_STEP    = 2e-12                   # see design notes, lane run time
-RETRY_STEPS = (1.9e-12, 1.8e-12)      # a run that stalls is run again at these
+MAX_STEP    = 3e-12                   # see design notes, lane run time
+RETRY_STEPS = (2.5e-12, 2e-12)        # a run that stalls is run again at these
 GRID        = UI / 80                 # both eye windows (0.45 and 0.65 UI) whole on it
 DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
@@ -120,7 +120,7 @@ def emit(text, stream):
         lines.append((stream, text))
 
 
-def held(function, *args):
+def hold_lines(function, *args):
     """(result, lines) of function(*args), with every line that it reports held back."""
     _held.lines = []
     try:
@@ -129,7 +129,7 @@ def held(function, *args):
         del _held.lines
 
 
-def release(lines):
+def print_lines(lines):
     for stream, text in lines:
         print(text, file=stream, flush=True)
 
@@ -756,10 +756,10 @@ def lane(folder, setup, eye_png=None):
     with ThreadPoolExecutor(max_workers=2) as pool:
         long_run = pool.submit(lane_run, folder, setup, codes, kit_file, first_edge, stop, "long", steps,
                                select_change=compare_start + BITS * UI / 2)
-        beside_run = pool.submit(held, beside)
+        beside_run = pool.submit(hold_lines, beside)
         table = long_run.result()
         short_table, beside_lines = beside_run.result()
-    release(beside_lines)
+    print_lines(beside_lines)
     t = table["time"]
 
     # Far-end slicer, aligner and eye
@@ -783,7 +783,7 @@ def lane(folder, setup, eye_png=None):
     report("energy_pj_per_bit", measure.energy_per_bit(power, BIT_RATE), 4)
     report("slice_ma", power / vdd * 1e3, 4)
 
-    interface_rows(table, first_edge, stop, vdd)
+    skew = interface_rows(table, first_edge, stop, vdd)
 
     same_word_grid(short_table, first_edge, vdd)
     short_png = None if eye_png is None else Path(eye_png).with_name("eye_short.png")
@@ -792,25 +792,9 @@ def lane(folder, setup, eye_png=None):
 
     # Eyes at 1e-12 against the stated budget. The short route's bits are a
     # whole PRBS7 period, whose turn does not change the model's statistics.
-    skew = lane_tap_skew(table, first_edge, stop, vdd)
     rate_eyes(folder, setup, skew, {"long": (driver, codes, presets["long"], sent),
                                     "short": (short_driver, short_codes, presets["short"], prbs.prbs7(SHORT_BITS))})
     return 0
-
-
-def lane_tap_skew(table, first_edge, stop, vdd):
-    """tap_skew_ps of interface_rows, in seconds: the spread of the taps'
-    crossings after the clock edges, over the same window."""
-    t = table["time"]
-    window = (t > first_edge + WORD) & (t < stop - TAIL)
-    tw = t[window]
-    clock8 = table["v(xtx.ck8p)"][window] - table["v(xtx.ck8n)"][window]
-    clock_edges = np.sort(np.concatenate([timing.crossings(tw, clock8, 0.0, True),
-                                          timing.crossings(tw, clock8, 0.0, False)]))
-    delays = [timing.delay_after(timing.all_crossings(tw, table[f"v(xtx.{tap}p)"][window]
-                                                     - table[f"v(xtx.{tap}n)"][window], 0.0), clock_edges)
-              for tap in ("pre", "main", "post")]
-    return max(delays) - min(delays)
 
 
 def far_end_noise(folder, setup, term, swing, preset, which):
@@ -952,7 +936,8 @@ def plot_settling(path, difference, offset, title):
 
 
 def interface_rows(table, first_edge, stop, vdd):
-    """Section-5 interface margins, tap crossing times and the main tap's edge."""
+    """Section-5 interface margins, tap crossing times and the main tap's
+    edge. Returns the taps' skew in seconds."""
     t = table["time"]
     window = (t > first_edge + WORD) & (t < stop - TAIL)
     tw = t[window]
@@ -993,9 +978,11 @@ def interface_rows(table, first_edge, stop, vdd):
     for tap in ("pre", "main", "post"):
         delays[tap] = timing.delay_after(timing.all_crossings(tw, differential(tap), 0.0), clock_edges)
         report(f"{tap}_cross_ps", delays[tap] * 1e12, 4)
-    report("tap_skew_ps", (max(delays.values()) - min(delays.values())) * 1e12, 4)
+    skew = max(delays.values()) - min(delays.values())
+    report("tap_skew_ps", skew * 1e12, 4)
     main_swing = np.percentile(np.abs(differential("main")), 90) * 2
     report("main_edge_ps", timing.rise_time(tw, differential("main"), main_swing, UI) * 1e12, 4)
+    return skew
 
 
 # ------------------------------------------------------------------------------

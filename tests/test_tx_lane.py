@@ -144,11 +144,11 @@ def test_held_lines_wait_and_keep_their_order(capsys):
         return 7
 
     with ThreadPoolExecutor(max_workers=1) as pool:
-        result, lines = pool.submit(tx.held, beside).result()
+        result, lines = pool.submit(tx.hold_lines, beside).result()
     assert result == 7
     assert capsys.readouterr().out == ""
     tx.report("main", 3)
-    tx.release(lines)
+    tx.print_lines(lines)
     out, err = capsys.readouterr()
     assert out == "main = 3\nfirst = 1.5\nsecond = -2\n"
     assert err.startswith("progress: ") and err.endswith(" beside\n")
@@ -160,5 +160,5 @@ def test_held_lines_end_with_their_function():
         raise ValueError("no run")
 
     with pytest.raises(ValueError, match="no run"):
-        tx.held(fails)
+        tx.hold_lines(fails)
     tx.report("after", 2)   # prints again, nothing held
