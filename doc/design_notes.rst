@@ -1893,6 +1893,65 @@ the bench says so on a progress line (``link.edge_capacitance``). The
 agreement rows judge the model that results. With the fault at ff the model's
 short eye then reads 196.7 mV (``build/runs/me/fault3_ff``).
 
+9.9 Jitter and noise budget, and the eye at 1e-12
+-------------------------------------------------
+
+The model's error-rate estimate took 0.3 ps rms of random jitter and 1 mV rms
+of noise and nothing else, and printed log10 rates near -924 on the long
+route at ss (review V5). It now takes a stated budget (``link.stated_budget``),
+and the lane bench prints the eye at 1e-12 by height and width on both routes
+at every corner. The random terms add in power and reach the slicer through
+each sample's slope; the deterministic ones move the model's edges.
+
+.. list-table:: Budget terms
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Term
+     - Value
+     - Source
+   * - Random jitter, clock source
+     - 0.3 ps rms
+     - assumed, an LC PLL outside the slice
+   * - Random jitter, on-chip path
+     - 0.1 ps rms
+     - assumed; a ``.noise`` design run of the clock buffer at ss gives
+       16 fs rms at ck8's 39.4 V/ns crossing
+   * - Duty-cycle error
+     - 1.25 ps on alternate bits
+     - the specification's 50 +/- 1% on the 125 ps bench clock; the lane's
+       ck8 half periods read 61.3 and 63.7 ps at ss
+   * - Taps' skew
+     - tap_skew_ps of the lane
+     - measured in the same lane run
+   * - Transmitter and termination noise
+     - noise_far_mv of the route
+     - ``.noise`` of link_driver.sp with its channel and terminations,
+       1 MHz to 16 GHz (schematic)
+   * - Receiver noise
+     - 1 mV rms
+     - assumed, the receiver outside the slice
+
+Supply-induced jitter is not in the budget. The duty error is applied as a
+pulse width on alternate bits, both assignments and both skew signs are
+computed and the worst is taken, and an odd bit count is taken twice so that
+every pattern meets both clock halves. A first width search centred its phase
+frame on the lowest rate, which the short route's lopsided bathtub put in the
+open eye, and a clean line then read 1.005 UI because its crossing was
+narrower than the grid; the frame now walks out from the lowest rate over
+three UIs and the grid is UI/160 (``build/runs/jitter``).
+
+The far-end noise at ss is 0.71 mV rms, far above the terminations' own
+thermal noise (about 0.13 mV). Its density is flat near 50 nV/rtHz up to
+about 100 MHz, so a low-pass node behind every tap's current is the likely
+source (vbndrv, for instance); ngspice gives no per-device contributions for
+the OSDI devices, and it was not isolated. On the lane of commit 0b1aaaf at
+ss (``build/runs/jitter/lane_ss``) the long route reads 111.4 mV and
+0.777 UI at 1e-12 and the short route 395.2 mV and 0.889 UI (model). With
+1 ps rms and 5 mV rms in place of the budget's random terms the long route
+reads 64.8 mV and 0.518 UI, so the width row has little margin against a
+noisier clock.
+
 10. Blocks and lane benches
 ===========================
 
@@ -2459,6 +2518,31 @@ of the spec check, where every core is busy, and the threads cost 12 CPU
 minutes more; they pay in the faults, where signoff leaves cores idle. The
 4.1 CPU minutes left under 150 do not hold the three release-only faults
 (about 30 CPU minutes with their benches as they are).
+
+10.19 The review's decks in the lane job, and lane stalls
+---------------------------------------------------------
+
+With every fault in CI the review bench's own calibration at each corner (about
+two minutes of CPU) was more than CI could hold, so the review's decks and
+the drift points now run in the lane job, after the short route in the
+thread beside the long route, on the lane's calibration. A thread beside the
+long route holds its printed lines until the bench prints them
+(``tx.hold_lines``), so that no figure line is split. The review's rows read
+``lane.*`` figures.
+
+A 3 ps maximum step took the long lane at ss from about 12 to 8.5 minutes
+with the eye within 0.34% (85.02 against 84.73 mV), the interface margins
+within 0.1 ps and the main edge 0.18 ps slower (10.77 against 10.59 ps,
+``build/runs/me/lane_ss_step3``, schematic), but the typical lane stalled at
+3 ps with "timestep too small" (``build/runs/me/lane3_tt_0v700_25c``), so the
+lane stays at 2 ps. A lane that stalls is run again at 1.9 and then 1.8 ps.
+The wire-load study's lane at ff with wire 2 stalled at 2 ps on node ckinp at
+10.35 ns, in the long and the short run alike, and also at 1.9 ps (3.85 ns)
+and with Gear integration (9.85 ns) (``build/runs/me/retry19``, ``gear2``).
+ckinp is the clock input behind the bench's 50 ohm with a few fF on it, a
+time constant well under the step, which is the likely cause; a pad
+capacitance on the clock input would remove it but changes the clock edge,
+and is left open.
 
 11. Wire-load study
 ===================
@@ -3131,6 +3215,20 @@ eye reads 191.1 mV at tt and 186.1 mV at ss and the swing 339 mVppd
 (``build/runs/me/fault2_*``). At ff the fit of the model's driver (9.7) finds
 no TX node for the pad's faster edge on the patched copy and stops the bench.
 
+12.6 Every fault in CI
+----------------------
+
+The three faults that ran only with ``--release`` now run in every CI, each
+on the shortest bench that catches it. comparator_trim_side, whose bit-3
+trim capacitors are tied to the opposite drains, was aimed at the trimmed
+offset of the 32 mismatch seeds at ss (about 10 minutes of one core). The
+same patch takes the full-scale trim of the sample with no mismatch to 29.4,
+30.6 and 30.1 mV at ss, tt and ff against 45 mV (``build/runs/me/ftrim_run``,
+schematic), so it is now aimed at comparator_trim_range on the trim bench,
+about a minute a corner. driver_tail_size still reads 480.4 mVppd at ss on
+the repaired stage against 440 (``build/runs/me/ftail_ss``, schematic), on
+the blocks bench. flow_early_derate reruns the flow.
+
 13. Logic layout flow
 =====================
 
@@ -3311,4 +3409,15 @@ it no longer ends the spec check last. A lower cell density (utilisation
 40% for 55%, placement density 0.5 for 0.65) gave 886 CPU seconds, 11% less, with the same
 four router passes, and was not taken; at 30% the flow stopped in global
 routing's repair (ODB-0445).
+
+13.8 Router passes
+------------------
+
+Two more attempts to cut the router's four passes were run on four and two
+threads (layout, ``build/runs/me/flowexp``). Keeping one tie cell for all
+259 set pins of the async flip-flops (``SKIP_REPAIR_TIE_FANOUT``) left 2088
+cells but 764 violations after the first pass, worse than 487, and was
+stopped. Keeping the pin-dense cells out of synthesis (AO221x1, AO32x1,
+AND4x1, AND5x1, AO222x2, AOI221x1, OAI221x1) gave 545, 65, 12 and 0
+violations, four passes as before. Neither was taken.
 
