@@ -26,9 +26,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from zardo import link, measure, prbs, timing  # noqa: E402
 from zardo_sim import ladder, spice  # noqa: E402
 
+import lane_timing  # noqa: E402
+
 DECK         = ROOT / "benches" / "decks" / "link_driver.sp"
-LANE_BITS    = 254                 # the lane's compared bits, two PRBS7 periods
-LANE_TAIL    = 0.2e-9              # the lane's run past its last compared bit
 WINDOWS      = {"short": 0.65, "long": 0.45}
 SHORT_PRESET = link.Preset(43, 5, 0)
 LONG_PRESET  = link.Preset(34, 14, 0)
@@ -214,8 +214,8 @@ def driver_figures(driver):
 
 def calibrated_codes(folder, setup):
     """The codes that the logic finds on the plant fitted at the corner, as the blocks and lane benches find them."""
-    import tx
-    _, _, codes, _ = tx.calibrate_on_model(Path(folder).resolve(), setup)
+    import calibration
+    _, _, codes, _ = calibration.calibrate_on_model(Path(folder).resolve(), setup)
     return codes["term"], codes["swing"]
 
 
@@ -229,15 +229,15 @@ def lane_eye(path, window_ui, step=link.STEP):
     with the sent bits."""
     t, p = spice.read_waveform(path, "v(rxp)")
     _, n = spice.read_waveform(path, "v(rxn)")
-    start = t[-1] - LANE_TAIL - LANE_BITS * link.UI
+    start = t[-1] - lane_timing.TAIL - lane_timing.BITS * link.UI
     grid, far = measure.resample(t, p - n, step)
     start = grid[0] + round((start - grid[0]) / step) * step
-    stop = start + LANE_BITS * link.UI
+    stop = start + lane_timing.BITS * link.UI
     phase = measure.best_phase(grid, far, link.UI, start, stop, window_ui)
-    received = measure.slice_bits(grid, far, link.UI, start + phase, LANE_BITS)
-    periodic = prbs.prbs7(LANE_BITS + prbs.prbs7_period())
+    received = measure.slice_bits(grid, far, link.UI, start + phase, lane_timing.BITS)
+    periodic = prbs.prbs7(lane_timing.BITS + prbs.prbs7_period())
     offset, errors, _ = measure.align(received, periodic, prbs.prbs7_period())
-    sent = periodic[offset:offset + LANE_BITS]
+    sent = periodic[offset:offset + lane_timing.BITS]
     return measure.eye(grid, far, link.UI, start, stop, window_ui, sent), errors
 
 
@@ -317,7 +317,7 @@ def main(argv=None):
     print(f"note: model figures below, eyes at 1e-12 with RJ {budget.rj_rms * 1e12:.2g} ps rms, a "
           f"{budget.duty_edge * 1e12:.3g} ps duty edge and {budget.noise_rms * 1e3:.2g} mV rms of noise, "
           f"without the lane's tap skew and far-end noise")
-    bits = prbs.prbs7(LANE_BITS)
+    bits = prbs.prbs7(lane_timing.BITS)
     for name, window in WINDOWS.items():
         report(f"eye_mv_{name}_model", link.eye_height(drivers[name], name, presets[name], bits, window) * 1e3, 4)
         found = link.eye_at_rate(drivers[name], name, presets[name], bits, budget)

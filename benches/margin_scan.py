@@ -29,8 +29,8 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 from zardo import link, measure, prbs  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
-import link_runs  # noqa: E402
-import tx         # noqa: E402
+import lane_timing  # noqa: E402
+import link_runs    # noqa: E402
 
 CORNERS  = ("tt_0v700_25c", "ss_0v665_100c", "ff_0v735_0c")
 COLOURS  = {"tt_0v700_25c": "tab:blue", "ss_0v665_100c": "tab:red", "ff_0v735_0c": "tab:green"}
@@ -126,7 +126,7 @@ def saved_driver(folder, corner, cscale, figures, preset):
 
 
 # ------------------------------------------------------------------------------
-# Lane frame, as tx.lane measured it
+# Lane frame, as the lane bench measured it
 # ------------------------------------------------------------------------------
 
 def lane_frame(folder, figures, corner):
@@ -134,18 +134,18 @@ def lane_frame(folder, figures, corner):
     first compared UI and the bits sent there, checked against the lane's
     printed eye and error count."""
     table = spice.read_table(Path(folder) / "lane.dat")
-    grid, far = measure.resample(table["time"], table["v(rxp)"] - table["v(rxn)"], tx.GRID)
-    first_edge = tx.RESET_AT + figures["div_first_edge_ns"] * 1e-9
-    compare_start = first_edge + tx.PIPELINE
-    compare_start = grid[0] + round((compare_start - grid[0]) / tx.GRID) * tx.GRID
-    compare_stop = compare_start + tx.BITS * tx.UI
+    grid, far = measure.resample(table["time"], table["v(rxp)"] - table["v(rxn)"], lane_timing.GRID)
+    first_edge = lane_timing.RESET_AT + figures["div_first_edge_ns"] * 1e-9
+    compare_start = first_edge + lane_timing.PIPELINE
+    compare_start = grid[0] + round((compare_start - grid[0]) / lane_timing.GRID) * lane_timing.GRID
+    compare_stop = compare_start + lane_timing.BITS * lane_timing.UI
 
-    phase = measure.best_phase(grid, far, tx.UI, compare_start, compare_stop, WINDOW)
-    received = measure.slice_bits(grid, far, tx.UI, compare_start + phase, tx.BITS)
-    periodic = prbs.prbs7(tx.BITS + prbs.prbs7_period())
+    phase = measure.best_phase(grid, far, lane_timing.UI, compare_start, compare_stop, WINDOW)
+    received = measure.slice_bits(grid, far, lane_timing.UI, compare_start + phase, lane_timing.BITS)
+    periodic = prbs.prbs7(lane_timing.BITS + prbs.prbs7_period())
     offset, errors, compared = measure.align(received, periodic, prbs.prbs7_period())
-    sent = periodic[offset:offset + tx.BITS]
-    height, _ = measure.eye_height(grid, far, tx.UI, compare_start, compare_stop, WINDOW, sent)
+    sent = periodic[offset:offset + lane_timing.BITS]
+    height, _ = measure.eye_height(grid, far, lane_timing.UI, compare_start, compare_stop, WINDOW, sent)
     if errors != figures["errors_long"] or compared != figures["bits_long"] or not same(height * 1e3, figures["eye_mv_long"], 4):
         raise ValueError(f"{corner}: the rebuilt lane frame gives {errors} errors in {compared} bits and a "
                          f"{height * 1e3:.4g} mV eye, the lane printed {figures['errors_long']:g}, "
@@ -159,7 +159,7 @@ def plot_lane_eye(path, run, corner, commit):
     folder = lane_folder(run, corner)
     grid, far, compare_start, sent = lane_frame(folder, lane_figures(folder), corner)
     title = f"Long channel, far end, {corner}, schematic lane\nwhole signoff run of {commit}, {sent.size} bits"
-    return eye_plot.plot_eye(path, grid, far, tx.UI, compare_start, compare_start + sent.size * tx.UI,
+    return eye_plot.plot_eye(path, grid, far, lane_timing.UI, compare_start, compare_start + sent.size * lane_timing.UI,
                              title, WINDOW, sent)
 
 
@@ -168,11 +168,11 @@ def delay_to_model(grid, far, compare_start, model_t, model_v, bits):
     one UI either way, by the largest correlation of the two waveforms over
     the compared bits."""
     step = model_t[1] - model_t[0]
-    ratio = int(round(step / tx.GRID))
-    body = (model_t >= -step / 2) & (model_t < bits.size * tx.UI - step / 2)
+    ratio = int(round(step / lane_timing.GRID))
+    body = (model_t >= -step / 2) & (model_t < bits.size * lane_timing.UI - step / 2)
     model = model_v[body] - model_v[body].mean()
-    first = int(round((compare_start - grid[0]) / tx.GRID))
-    span = int(round(tx.UI / tx.GRID))
+    first = int(round((compare_start - grid[0]) / lane_timing.GRID))
+    span = int(round(lane_timing.UI / lane_timing.GRID))
     best, best_shift = -np.inf, 0
     for shift in range(-span, span + 1):
         lane = far[first + shift:first + shift + ratio * model.size:ratio]
@@ -182,7 +182,7 @@ def delay_to_model(grid, far, compare_start, model_t, model_v, bits):
         score = np.dot(lane, model) / math.sqrt(np.dot(lane, lane) * np.dot(model, model))
         if score > best:
             best, best_shift = score, shift
-    return best_shift * tx.GRID, best
+    return best_shift * lane_timing.GRID, best
 
 
 # ------------------------------------------------------------------------------
@@ -206,7 +206,7 @@ def scan_corner(run, corner, first_ui=None, with_lane=True):
     if with_lane:
         grid, far, compare_start, sent = lane_frame(folder, figures, corner)
     else:
-        sent = prbs.prbs7(tx.BITS)
+        sent = prbs.prbs7(lane_timing.BITS)
 
     # Model on the same bits and preset
     model_eye = link.eye(driver, "long", preset, sent, WINDOW)
@@ -231,7 +231,8 @@ def scan_corner(run, corner, first_ui=None, with_lane=True):
     if with_lane:
         model_t, model_v = link.eye_frame(driver, "long", preset, sent)
         delay, correlation = delay_to_model(grid, far, compare_start, model_t, model_v, sent)
-        opening = measure.eye_openings(grid, far, tx.UI, compare_start + delay + phase[0], sent, phase - phase[0])
+        opening = measure.eye_openings(grid, far, lane_timing.UI, compare_start + delay + phase[0], sent,
+                                       phase - phase[0])
         result.update(lane_opening=opening, delay=delay, correlation=correlation,
                       lane_edges=eye_edges(phase, opening, 0.0, corner, "lane eye"))
     return result

@@ -35,7 +35,6 @@ import math
 import os
 import re
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -45,104 +44,46 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from zardo import fit, link, measure, plant as calibration, prbs, timing  # noqa: E402
+from zardo import link, measure, plant, prbs, timing  # noqa: E402
 from zardo_sim import kit, runtime, spice  # noqa: E402
 
 import clock_runs   # noqa: E402
-import comparator   # noqa: E402
 import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
 import link_runs    # noqa: E402
 import runner       # noqa: E402
+from bench_output import hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
+from calibration import calibrate_on_model, drift_points, held_codes, tracked_codes  # noqa: E402
+from lane_timing import BIT_RATE, BITS, CLOCK, GRID, PIPELINE, RESET_AT, TAIL, UI, WORD  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane constants
 # ------------------------------------------------------------------------------
 
-BIT_RATE    = 16e9
-UI          = 1 / BIT_RATE
-CLOCK       = 8e9
-WORD        = 8 / BIT_RATE            # one ck2g period carries eight serial bits
 CAL_PERIOD  = 8e-9                    # comparator clock, 125 MHz
-BITS        = 254                     # PRBS7 bits compared, two whole periods
-RCAL        = calibration.RCAL
-VREF        = calibration.VREF
+RCAL        = plant.RCAL
+VREF        = plant.VREF
 RAMP        = 0.5e-9                  # supplies rise from zero, as at power-up
-RESET_AT    = 2.0e-9                  # rst_n released once the biases have settled
-PIPELINE    = 6.5e-9                  # first ck2g edge to first far-end bit compared, once settled
-TAIL        = link_runs.LANE_TAIL
 STEP        = 1e-12
 MAX_STEP    = 3e-12                   # see design notes, lane run time
 RETRY_STEPS = (2.5e-12, 2e-12)        # a run that stalls is run again at these
-GRID        = UI / 80                 # both eye windows (0.45 and 0.65 UI) whole on it
 DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
 CLOCK_SWING = 0.30                    # bench clock, per side, high at VDD
 WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7, "trim": 6}
 
-# Short route: one PRBS7 period compared once the far end has settled, to
-# keep CI within its CPU time. A period is an odd count of UIs, so each bit
-# comes on one half-rate clock phase only; design runs of 254 bits (--bits)
-# see both, and at ss read the same eye (211.3 mV) as 127 bits.
+# Short route
 SHORT_WINDOW = 0.65
-SHORT_BITS   = 127
+SHORT_BITS   = 127                    # one PRBS7 period, to keep CI within its CPU time
 SHORT_SETTLE = 4.5e-9                 # first ck2g edge to the first compared far-end bit
 EDGE_MATCH   = 2e-12                  # the short route's ck2g against the clock-only run's
-
-# Runs side by side within one bench run, each a thread with one ngspice run
-WORKERS      = 4
-WINDOW_RUNS  = 3                      # the replica's window codes, split by point
 LONG_WINDOW  = 0.45
 
-# Tracking: codes held through the 0 to 100 C ramp, at every degree
-RAMP_TEMPS   = np.linspace(0.0, 100.0, 101)
-
-# Drift runs: temperatures and supplies relative to the corner's nominal
-DRIFT_TEMPS = (0.0, 50.0, 100.0)
-DRIFT_VDDS  = (0.95, 1.00, 1.05)
-
-# Kit cells from the schematic netlist: the extracted one holds aF parasitics
-# that made the lane run six times slower.
+# Kit cells from the schematic netlist, as the extracted one holds aF
+# parasitics that made the lane run six times slower.
 DFF = "DFFHQNx1_ASAP7_75t_R"          # CLK D QN VDD VSS
 INV = "INVx1_ASAP7_75t_R"             # A VDD VSS Y
 KIT_SCHEMATIC = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
-
-
-# A thread that runs beside others holds its lines until the bench prints them
-_held = threading.local()
-
-
-def emit(text, stream):
-    lines = getattr(_held, "lines", None)
-    if lines is None:
-        print(text, file=stream, flush=True)
-    else:
-        lines.append((stream, text))
-
-
-def hold_lines(function, *args):
-    """(result, lines) of function(*args), with every line that it reports held back."""
-    _held.lines = []
-    try:
-        return function(*args), _held.lines
-    finally:
-        del _held.lines
-
-
-def print_lines(lines):
-    for stream, text in lines:
-        print(text, file=stream, flush=True)
-
-
-def progress(message):
-    emit(f"progress: {time.strftime('%H:%M:%S')} {message}", sys.stderr)
-
-
-def report(name, value, digits=6):
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is {value}")
-    emit(f"{name} = {value + 0.0:.{digits}g}", sys.stdout)
 
 
 def bit_names(name):
@@ -151,162 +92,6 @@ def bit_names(name):
 
 def process_of(setup):
     return os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]
-
-
-# ------------------------------------------------------------------------------
-# Calibration by the logic on the model
-# ------------------------------------------------------------------------------
-
-def drift_points(setup):
-    return [(temp, round(setup.vdd * scale, 6)) for temp in DRIFT_TEMPS for scale in DRIFT_VDDS]
-
-
-def crossing(zq, reference):
-    """First code run whose ZQ reaches the reference (NaN codes were not run)."""
-    reached = np.flatnonzero(np.isfinite(zq) & (zq >= reference))
-    return int(reached[0]) if reached.size else len(zq) - 1
-
-
-def replica_decision(zq, reference):
-    """The code that a successive-approximation search with an ideal comparator
-    ends on, for ZQ rising with code: the last code whose ZQ reads below the
-    reference. The codes on both sides of the crossing must have been run."""
-    below = np.flatnonzero(np.isfinite(zq) & (zq < reference))
-    above = np.flatnonzero(np.isfinite(zq) & (zq >= reference))
-    if below.size == 0:
-        return 0
-    decision = int(below[-1])
-    if decision + 1 < len(zq) and (above.size == 0 or above[0] != decision + 1):
-        raise ValueError(f"the codes beside the crossing at {decision} were not run")
-    return decision
-
-
-def window(centre, half, step, size):
-    return range(max(0, centre - half), min(size, centre + half + 1), step)
-
-
-def side_by_side(jobs):
-    """Run independent jobs, {name: (function, *args)}, each in a thread of
-    its own (each holds one ngspice run at a time, in a folder of its own),
-    and return {name: result}. A job that raises is raised here once every
-    job has ended. The jobs print nothing to stdout."""
-    with ThreadPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
-        futures = {name: pool.submit(*job) for name, job in jobs.items()}
-    return {name: future.result() for name, future in futures.items()}
-
-
-def calibration_runs(folder, setup, points, comparator_points):
-    """ZQ sweeps and comparator figures for the fit, WORKERS runs at a time.
-
-    The replica runs a coarse pass at the corner's own temperature and
-    supply, then every fourth code near its working codes at each of
-    `points` and at its own point, and every code beside its own crossing,
-    in WINDOW_RUNS runs of their own. Each code is an operating point of its
-    own: a DC sweep of decoded code lines fails to converge from one code to
-    the next in the replica's loops. The comparator runs each of
-    `comparator_points` in a folder of its own. Returns (sweeps, own point,
-    comparator figures)."""
-    own = (float(setup.temp), round(setup.vdd, 6))
-    sweeps_folder = folder / "sweeps"
-    coarse_plan = {own: (list(range(0, 64, 8)) + [63], list(range(0, 128, 8)) + [127])}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        coarse_run = pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=coarse_plan,
-                                 name="coarse")
-        comparator_runs = [pool.submit(comparator.comparator_points, folder / "comparator" / f"point{index}", setup,
-                                       [point]) for index, point in enumerate(comparator_points)]
-        coarse = coarse_run.result()
-
-        term_cross = crossing(coarse[own]["term_zq"], coarse[own]["vmid"])
-        swing_cross = crossing(coarse[own]["cur_zq"], VREF)
-        half = fit.FIT_HALF_WIDTH
-        spread = (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
-        plan = {point: spread for point in points}
-        near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
-        plan[own] = tuple(sorted(set(spread[kind]) | set(near[kind])) for kind in (0, 1))
-        items = list(plan.items())
-        parts = [dict(items[first::WINDOW_RUNS]) for first in range(min(WINDOW_RUNS, len(items)))]
-        window_runs = [pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=part,
-                                   name=f"window{index}") for index, part in enumerate(parts)]
-    sweeps = {}
-    for run in window_runs:
-        sweeps |= run.result()
-    figures = {}
-    for run in comparator_runs:
-        figures |= run.result()
-    return sweeps, own, figures
-
-
-def calibrate_on_model(folder, setup, local=False):
-    """Drift runs, plant fit and the RTL's bring-up on it: the logic's codes.
-
-    With local set, the replica and comparator run at the run's own
-    temperature and supply alone and the plant is fitted there with no
-    drift: a bring-up at a row's temperature end needs nothing more, since
-    no loop there moves the temperature or the supply."""
-    own = (float(setup.temp), round(setup.vdd, 6))
-    if local:
-        progress(f"replica and comparator at {own[0]:g} C and {own[1]:g} V alone")
-        sweeps, own, comparator_figures = calibration_runs(folder, setup, [], [own])
-        progress("plant fit at that point, with no drift")
-        plant, residual = fit.plant_at_point(setup.corner, setup.vdd, sweeps[own], comparator_figures[own], own)
-    else:
-        progress("replica at 0, 50 and 100 C and VDD +/- 5%, comparator at 0, 50 and 100 C")
-        nominal = [point for point in drift_points(setup) if math.isclose(point[1], own[1], abs_tol=1e-9)]
-        sweeps, own, comparator_figures = calibration_runs(folder, setup, drift_points(setup),
-                                                           nominal if own in nominal else nominal + [own])
-        progress("plant fit at the corner's own temperature and supply")
-        plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
-    plant.temp = float(setup.temp)
-    plant_file = folder / "plant.json"
-    plant.save(plant_file)
-    report("fit_term_residual_lsb", residual["term"], 4)
-    report("fit_swing_residual_lsb", residual["swing"], 4)
-    for name in () if local else ("term_drift", "cur_drift"):
-        drift = getattr(plant, name)
-        report(f"fit_{name}_t1_ppm_per_k", drift.t1 * 1e6, 4)
-        report(f"fit_{name}_v1", drift.v1, 4)
-    report("fit_offset_mv", plant.offset_v * 1e3, 4)
-    report("fit_trim_lsb_mv", plant.trim_lsb_v * 1e3, 4)
-
-    progress("bring-up by the RTL on the model")
-    found = runner.run_cases(["bringup"], plant_file, folder / "logic")["bringup"]
-    if not found.get("passed"):
-        raise spice.SimulationError(f"the logic's bring-up on the model failed: {found}")
-    codes = {name: int(found[f"{name}_code"]) for name in ("term", "swing", "trim")}
-    for name in ("term", "swing"):
-        report(f"{name}_code", codes[name])
-        report(f"{name}_code_margin_lsb", min(codes[name], 2 ** WIDTHS[name] - 1 - codes[name]))
-    report("trim_code", codes["trim"])
-
-    # LSBs at the working codes, and the distance from the transistor
-    # replica's own decision at the corner
-    report("term_lsb_pct", 100 * plant.term_slope / (plant.term_slope * (codes["term"] + plant.term_offset)), 4)
-    report("swing_lsb_pct", 100 / (codes["swing"] + plant.cur_offset), 4)
-    report("term_code_vs_replica_lsb", codes["term"] - replica_decision(sweeps[own]["term_zq"], sweeps[own]["vmid"]))
-    report("swing_code_vs_replica_lsb", codes["swing"] - replica_decision(sweeps[own]["cur_zq"], VREF))
-    presets = {"taps0": {"main": 32, "post": 0, "pre": 0},
-               "short": dict(found["short_preset"]), "long": dict(found["long_preset"])}
-    return plant, plant_file, codes, presets
-
-
-def tracked_codes(plant_file, folder, points):
-    """The codes that the tracking loop holds at each (temp, vdd) of `points`
-    after bring-up at the plant's own point, from the logic's drift case:
-    ({point: {"term": code, "swing": code}}, {"term", "swing", "trim"} after
-    calibration). A drift case that does not pass raises."""
-    result = runner.run_cases(["drift"], plant_file, folder, points=points)["drift"]
-    if not result.get("passed"):
-        brief = {name: figure for name, figure in result.items() if name != "drift_points"}
-        raise spice.SimulationError(f"the drift case did not pass: {brief}")
-    codes = {}
-    for point in points:
-        found = [held for held in result["drift_points"] if math.isclose(held["temp"], point[0], abs_tol=1e-6)
-                 and math.isclose(held["vdd"], point[1], abs_tol=1e-6)]
-        if len(found) != 1:
-            raise spice.SimulationError(f"the drift case held {len(found)} codes at {point}")
-        codes[tuple(point)] = {"term": int(found[0]["term"]), "swing": int(found[0]["swing"])}
-    calibrated = {name: int(result["drift_calibrated"][name]) for name in ("term", "swing", "trim")}
-    return codes, calibrated
 
 
 def fitted_drivers(folder, setup, codes, presets):
@@ -520,27 +305,6 @@ def code_sources(name, value, change=None):
             new = "{vdd}" if change[1] >> bit & 1 else "0"
             lines.append(f"v{net} {net} 0 pwl(0 {level} {change[0]:.6g} {level} {change[0] + EDGE:.6g} {new})")
     return lines
-
-
-def held_codes(plant, trim, vdd, temps=RAMP_TEMPS):
-    """(term codes, swing codes): the code that the loop holds at each
-    temperature at this supply on the fitted plant, the last code whose ZQ
-    reads below its reference through the trimmed comparator."""
-    held = {"term": [], "cur": []}
-    for temp in temps:
-        for select, width in (("term", WIDTHS["term"]), ("cur", WIDTHS["swing"])):
-            below = [code for code in range(2 ** width)
-                     if not comparator_high(plant, select, code, trim, temp, vdd)]
-            held[select].append(max(below) if below else 0)
-    return np.array(held["term"]), np.array(held["cur"])
-
-
-def comparator_high(plant, select, code, trim, temp, vdd):
-    """The plant's comparator without noise: True when ZQ reads above its reference."""
-    term, swing = (code, 0) if select == "term" else (0, code)
-    cmpp, cmpn = plant.inputs(select, term, swing, temp, vdd)
-    offset = plant.offset_v + plant.offset_t1 * (temp - calibration.T_CENTRE)
-    return cmpp - cmpn + offset - plant.trim_volts(trim) > 0
 
 
 def worst_step(low, high, calibrated, width):

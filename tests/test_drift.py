@@ -14,8 +14,8 @@ from zardo.plant import Drift, Plant
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "benches")]
 
-import runner  # noqa: E402
-import tx  # noqa: E402
+import calibration  # noqa: E402
+import runner       # noqa: E402
 from zardo_env import comparator_residual, read_points, swing_switch, term_switch, tour  # noqa: E402
 
 TT_PLANT = ROOT / "tests" / "cases" / "logic_tt.json"
@@ -57,7 +57,7 @@ def test_read_points_refuses_garbled(text):
 
 def test_held_codes_sit_at_the_switching_points(tmp_path):
     plant = Plant.load(TT_PLANT)
-    codes, calibrated = tx.tracked_codes(TT_PLANT, tmp_path, NINE)
+    codes, calibrated = calibration.tracked_codes(TT_PLANT, tmp_path, NINE)
     assert list(codes) == NINE
     assert (calibrated["term"], calibrated["swing"]) == (29, 59)
     for (temp, vdd), held in codes.items():
@@ -83,8 +83,8 @@ def test_a_point_beyond_the_swing_range_fails(tmp_path, monkeypatch):
     assert result["drift_swing_code_max"] == 127
 
     monkeypatch.setattr(runner, "run_cases", lambda *arguments, **options: {"drift": result})
-    with pytest.raises(tx.spice.SimulationError, match="drift case did not pass"):
-        tx.tracked_codes(plant_file, tmp_path / "again", NINE)
+    with pytest.raises(calibration.spice.SimulationError, match="drift case did not pass"):
+        calibration.tracked_codes(plant_file, tmp_path / "again", NINE)
 
 
 def test_a_noisy_comparator_never_settles(tmp_path):
@@ -104,5 +104,5 @@ def test_a_point_not_held_fails(tmp_path, monkeypatch):
     held = [{"temp": temp, "vdd": vdd, "term": 30, "swing": 60} for temp, vdd in NINE[1:]]
     result = {"passed": True, "drift_points": held, "drift_calibrated": {"term": 30, "swing": 60, "trim": 2}}
     monkeypatch.setattr(runner, "run_cases", lambda *arguments, **options: {"drift": json.loads(json.dumps(result))})
-    with pytest.raises(tx.spice.SimulationError, match="held 0 codes"):
-        tx.tracked_codes(TT_PLANT, tmp_path, NINE)
+    with pytest.raises(calibration.spice.SimulationError, match="held 0 codes"):
+        calibration.tracked_codes(TT_PLANT, tmp_path, NINE)

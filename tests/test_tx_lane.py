@@ -13,7 +13,9 @@ from zardo import plant, prbs
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import tx  # noqa: E402
+import bench_output  # noqa: E402
+import calibration   # noqa: E402
+import tx            # noqa: E402
 
 VDD = 0.700
 
@@ -75,7 +77,7 @@ def test_held_codes_follow_the_drift():
     # Conductance falls 0.9 per mille a degree, the replica current 0.5
     source = drifting(-9e-4, -5e-4)
     temps = np.array([0.0, 37.0, 100.0])
-    term, swing = tx.held_codes(source, 1, VDD, temps)
+    term, swing = calibration.held_codes(source, 1, VDD, temps)
     for index, temp in enumerate(temps):
         expected = switching_codes(source, 1, temp)
         assert term[index] == math.floor(expected[0])
@@ -87,14 +89,14 @@ def test_trim_moves_the_held_codes():
     # A positive trim is taken from ZQ's side, so ZQ must rise further and the
     # held codes rise with it
     source = drifting(-9e-4, -5e-4)
-    low = tx.held_codes(source, 0, VDD, np.array([50.0]))
-    high = tx.held_codes(source, 4, VDD, np.array([50.0]))
+    low = calibration.held_codes(source, 0, VDD, np.array([50.0]))
+    high = calibration.held_codes(source, 4, VDD, np.array([50.0]))
     assert high[0][0] > low[0][0] and high[1][0] > low[1][0]
     assert high[0][0] == math.floor(switching_codes(source, 4, 50.0)[0])
 
 
 def test_no_drift_leaves_no_step():
-    term, swing = tx.held_codes(drifting(0.0, 0.0), 0, VDD)
+    term, swing = calibration.held_codes(drifting(0.0, 0.0), 0, VDD)
     assert term.min() == term.max() and swing.min() == swing.max()
     with pytest.raises(ValueError):
         tx.worst_step(int(term.min()), int(term.max()), int(term[0]), 6)
@@ -138,17 +140,17 @@ def test_held_lines_wait_and_keep_their_order(capsys):
     from concurrent.futures import ThreadPoolExecutor
 
     def beside():
-        tx.report("first", 1.5)
-        tx.progress("beside")
-        tx.report("second", -2)
+        bench_output.report("first", 1.5)
+        bench_output.progress("beside")
+        bench_output.report("second", -2)
         return 7
 
     with ThreadPoolExecutor(max_workers=1) as pool:
-        result, lines = pool.submit(tx.hold_lines, beside).result()
+        result, lines = pool.submit(bench_output.hold_lines, beside).result()
     assert result == 7
     assert capsys.readouterr().out == ""
-    tx.report("main", 3)
-    tx.print_lines(lines)
+    bench_output.report("main", 3)
+    bench_output.print_lines(lines)
     out, err = capsys.readouterr()
     assert out == "main = 3\nfirst = 1.5\nsecond = -2\n"
     assert err.startswith("progress: ") and err.endswith(" beside\n")
@@ -156,9 +158,9 @@ def test_held_lines_wait_and_keep_their_order(capsys):
 
 def test_held_lines_end_with_their_function():
     def fails():
-        tx.report("lost", 1)
+        bench_output.report("lost", 1)
         raise ValueError("no run")
 
     with pytest.raises(ValueError, match="no run"):
-        tx.hold_lines(fails)
-    tx.report("after", 2)   # prints again, nothing held
+        bench_output.hold_lines(fails)
+    bench_output.report("after", 2)   # prints again, nothing held
