@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from zardo import fit, plant as plant_model  # noqa: E402
+from zardo import codes as code_words, fit, plant as plant_model  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
 import comparator   # noqa: E402
@@ -139,10 +139,9 @@ def calibrate_on_model(folder, setup, local=False):
     if not found.get("passed"):
         raise spice.SimulationError(f"the logic's bring-up on the model failed: {found}")
     codes = {name: int(found[f"{name}_code"]) for name in ("term", "swing", "trim")}
-    widths = {"term": plant_model.TERM_BITS, "swing": plant_model.SWING_BITS}
     for name in ("term", "swing"):
         report(f"{name}_code", codes[name])
-        report(f"{name}_code_margin_lsb", min(codes[name], 2 ** widths[name] - 1 - codes[name]))
+        report(f"{name}_code_margin_lsb", min(codes[name], 2 ** code_words.WIDTHS[name] - 1 - codes[name]))
     report("trim_code", codes["trim"])
 
     # LSBs at the working codes, and the distance from the transistor
@@ -151,7 +150,7 @@ def calibrate_on_model(folder, setup, local=False):
     report("swing_lsb_pct", 100 / (codes["swing"] + plant.cur_offset), 4)
     report("term_code_vs_replica_lsb", codes["term"] - replica_decision(sweeps[own]["term_zq"], sweeps[own]["vmid"]))
     report("swing_code_vs_replica_lsb", codes["swing"] - replica_decision(sweeps[own]["cur_zq"], plant_model.VREF))
-    presets = {"taps0": {"main": 32, "post": 0, "pre": 0},
+    presets = {"taps0": code_words.presets()["taps0"],
                "short": dict(found["short_preset"]), "long": dict(found["long_preset"])}
     return plant, plant_file, codes, presets
 
@@ -184,7 +183,7 @@ def held_codes(plant, trim, vdd, temps=RAMP_TEMPS):
     the fitted plant, the last code whose ZQ reads below its reference."""
     held = {"term": [], "cur": []}
     for temp in temps:
-        for select, width in (("term", plant_model.TERM_BITS), ("cur", plant_model.SWING_BITS)):
+        for select, width in (("term", code_words.WIDTHS["term"]), ("cur", code_words.WIDTHS["swing"])):
             below = [code for code in range(2 ** width)
                      if not comparator_high(plant, select, code, trim, temp, vdd)]
             held[select].append(max(below) if below else 0)

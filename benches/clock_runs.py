@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from zardo import timing  # noqa: E402
+from zardo.codes import WIDTHS  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
@@ -140,7 +141,7 @@ def clock_chain_rows(folder, setup):
     rows, tails = {}, []
     for code in SWING_CODES:
         run = folder / f"clock_chain_swing{code}"
-        code_bits = spice.code_params("swing", code, 7)
+        code_bits = spice.code_params("swing", code, WIDTHS["swing"])
         point = {name: value for name, value in _run(run, "bias_point", setup, code_bits).items()
                  if name.startswith("bias_")}
         if len(point) != len(BIAS_NODES):

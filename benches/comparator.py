@@ -47,6 +47,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+from zardo import plant  # noqa: E402
 from zardo_sim import kit, runtime, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -55,8 +56,8 @@ from zardo_sim import kit, runtime, spice  # noqa: E402
 
 SEEDS        = list(range(1001, 1033))      # 32 mismatch samples
 SIGMA_FIN    = 15e-3                        # delvtrand sigma of a one-fin device
-TRIM_BITS    = 6
-MAGNITUDE    = 31
+TRIM_BITS    = plant.TRIM_BITS
+MAGNITUDE    = 2 ** (TRIM_BITS - 1) - 1              # sign and magnitude
 STOP         = 1.5e-9                       # read 1 ns after the first rising edge
 MAX_STEPS    = (100e-12, 90e-12, 110e-12, 80e-12,   # a run that stalls is run again with the next
                 70e-12, 120e-12, 60e-12, 95e-12)

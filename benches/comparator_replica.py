@@ -22,13 +22,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import comparator  # noqa: E402
-from zardo import plant  # noqa: E402
+from zardo import codes as code_words, plant  # noqa: E402
 from zardo_sim import kit, spice  # noqa: E402
 
 # Codes the blocks bench calibrates
 CODES = {"ss_0v665_100c": {"term": 59, "swing": 104},
          "tt_0v700_25c":  {"term": 27, "swing": 64}}
-WIDTHS = {"term": 6, "swing": 7}
+WIDTHS = code_words.WIDTHS
 
 
 # ------------------------------------------------------------------------------

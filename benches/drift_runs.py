@@ -170,7 +170,7 @@ def run_point(folder, setup, point, codes, presets, names, label):
     """The stage at point = (temp, vdd) with codes = {term, swing}."""
     first = presets[names[0]]
     params = (stage_runs.preset_params(first) | stage_runs.forced_params(first, codes["term"])
-              | spice.code_params("term", codes["term"], 6) | spice.code_params("swing", codes["swing"], 7))
+              | stage_runs.code_params(term=codes["term"], swing=codes["swing"]))
     name = run_name(label, point)
     found = checked_run(drift_deck(point_setup(setup, *point), presets, names), folder, name, setup, point,
                         stage_codes(first, codes), params)
@@ -195,8 +195,8 @@ def replica_deck(setup, sets, main):
 def run_replica(folder, setup, point, sets, main):
     """Replica-to-output ratio error at one point for each (label, codes) of sets."""
     first = sets[0][1]
-    params = (stage_runs.preset_params(stage_runs.TAPS0) | spice.code_params("term", first["term"], 6)
-              | spice.code_params("swing", first["swing"], 7))
+    params = (stage_runs.preset_params(stage_runs.TAPS0)
+              | stage_runs.code_params(term=first["term"], swing=first["swing"]))
     name = run_name("replica", point)
     found = checked_run(replica_deck(point_setup(setup, *point), sets, main), folder, name, setup, point,
                         dict(stage_runs.TAPS0, term=first["term"], swing=first["swing"]), params)
@@ -224,8 +224,7 @@ def check_codes(points, tracked, frozen):
         if point not in tracked:
             raise ValueError(f"no tracked codes at {point}")
     for codes in [frozen] + [tracked[point] for point in points]:
-        spice.code_params("term", codes["term"], 6)
-        spice.code_params("swing", codes["swing"], 7)
+        stage_runs.code_params(term=codes["term"], swing=codes["swing"])
 
 
 def drift_rows(folder, setup, points, tracked, frozen, presets):

@@ -22,20 +22,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo import timing  # noqa: E402
+from zardo import codes as code_words, plant, timing  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
 
-WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7}
+WIDTHS      = code_words.WIDTHS
 LATCH_SWING = 0.32                    # static latch output, high at VDD
 CLOCK_SWING = 0.30                    # static mux clock, high at VDD
-RCAL        = 450.0
-VREF        = 0.450
+RCAL        = plant.RCAL
+VREF        = plant.VREF
 VREF_OHM    = 1e3
-TAPS0       = {"main": 32, "post": 0, "pre": 0}
+TAPS0       = code_words.presets()["taps0"]
 REPLICA     = 0.15                    # replica current over the main tap's at code 32
 MIRROR      = 5 / 6                   # zq current over the replica's
 CHANNEL     = "channels/zardo_channel_short.sp"
@@ -109,6 +109,14 @@ def alter_code(name, value, vdd, prefix=""):
         raise ValueError(f"{name} code {value} does not fit {WIDTHS[name]} bits")
     return [f"alter v{prefix}{net} dc = {vdd if value >> bit & 1 else 0}"
             for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name))]
+
+
+def code_params(**values):
+    """Bit parameters of each named code at its width."""
+    params = {}
+    for name, value in values.items():
+        params |= spice.code_params(name, value, WIDTHS[name])
+    return params
 
 
 def preset_params(preset):
@@ -191,7 +199,7 @@ def forced_params(preset, term):
     params = {}
     for tap in ("main", "post", "pre"):
         params.update({"f" + key: value for key, value in spice.code_params(tap, preset[tap], WIDTHS[tap]).items()})
-    params.update({"f" + key: value for key, value in spice.code_params("term", term, 6).items()})
+    params.update({"f" + key: value for key, value in spice.code_params("term", term, WIDTHS["term"]).items()})
     return params
 
 
@@ -536,7 +544,7 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
         check_preset(name, preset)
     if presets["taps0"] != TAPS0:
         raise ValueError(f"taps0 must be {TAPS0}")
-    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = code_params(term=term, swing=swing)
     devices = output_devices(cell_text(setup))
 
     results = {}
@@ -677,7 +685,7 @@ def replica_sweeps(folder, setup, temps, vdds, term=None, plan=None, name="repli
     codes = [(sorted(set(term_codes)), sorted(set(swing_codes))) for term_codes, swing_codes in plan.values()]
     if not points:
         raise ValueError("replica_sweeps needs at least one temperature and one supply")
-    params = spice.code_params("term", 32, 6) | spice.code_params("swing", 64, 7)
+    params = code_params(term=32, swing=64)
     wanted = [(index, "term", code) for index in range(len(points)) for code in codes[index][0]]
     wanted += [(index, "cur", code) for index in range(len(points)) for code in codes[index][1]]
     try:
@@ -771,7 +779,7 @@ def replica_rows(folder, setup, term, swing, temp=None):
     folder = Path(folder) / "replica"
     deck = replica_deck(setup, temp)
     deck.run(*ratio_lines(main_current(setup)))
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = preset_params(TAPS0) | code_params(term=term, swing=swing)
     text = run_deck(deck, folder, "replica_ratio", setup, includes=[CHANNEL], params=params)
     found = spice.values(text)
     rows = {}
@@ -813,7 +821,7 @@ def dac_range(bottom, working, top):
 def dac_range_rows(folder, setup, term, swing, temp=None):
     folder = Path(folder) / "dac_range"
     top = 2 ** WIDTHS["swing"] - 1
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = preset_params(TAPS0) | code_params(term=term, swing=swing)
     found = spice.values(run_deck(dac_range_deck(setup, swing, temp), folder, "dac_range", setup,
                                   includes=[CHANNEL], params=params))
     try:
@@ -853,7 +861,7 @@ def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
     names = REPLICA_PATH + MAIN_PATH
     fins = instance_fins(setup, names)
     draws = {seed: mismatch_draws(seed, [(name, fins[name]) for name in names]) for seed in seeds}
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = preset_params(TAPS0) | code_params(term=term, swing=swing)
 
     # An instance parameter that the model ignored would pass silently, so a
     # 100 mV offset on the replica tail must move its current first.
@@ -981,7 +989,7 @@ def term_step_rows(folder, setup, term, temp=None):
     if not 0 <= term < 64:
         raise ValueError(f"term code {term} does not fit 6 bits")
     folder = Path(folder) / "term_step"
-    params = preset_params(TAPS0) | spice.code_params("term", STEP_CODES[0], 6) | spice.code_params("swing", 64, 7)
+    params = preset_params(TAPS0) | code_params(term=STEP_CODES[0], swing=64)
     spice.run(term_step_deck(setup, temp).body(), folder, "term_step", setup, includes=[CHANNEL], params=params)
     table = spice.read_table(folder / "term_step.dat")
     t = table["time"]

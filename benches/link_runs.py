@@ -23,15 +23,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from zardo import link, measure, prbs, timing  # noqa: E402
+from zardo import codes as code_words, link, measure, prbs, timing  # noqa: E402
 from zardo_sim import ladder, spice  # noqa: E402
 
-import lane_timing  # noqa: E402
+import driver_runs  # noqa: E402
+import lane_timing   # noqa: E402
 
 DECK         = ROOT / "benches" / "decks" / "link_driver.sp"
 WINDOWS      = {"short": 0.65, "long": 0.45}
-SHORT_PRESET = link.Preset(43, 5, 0)
-LONG_PRESET  = link.Preset(34, 14, 0)
+SHORT_PRESET = link.Preset.of(code_words.presets()["short"])
+LONG_PRESET  = link.Preset.of(code_words.presets()["long"])
+WIDTHS       = code_words.WIDTHS
 
 # Settled levels of the tap current around the deck's rise (near 500 ps) and
 # fall (near 1125 ps), and the pads' edges
@@ -149,8 +151,8 @@ def admittance(path):
 def preset_params(preset):
     preset = link.Preset.of(preset)
     params = {}
-    for tap, width in (("main", 6), ("post", 4), ("pre", 3)):
-        params |= spice.code_params(tap, getattr(preset, tap), width)
+    for tap in ("main", "post", "pre"):
+        params |= spice.code_params(tap, getattr(preset, tap), WIDTHS[tap])
     return params
 
 
@@ -159,7 +161,7 @@ def driver_parameters(folder, setup, term, swing, preset, which):
     serves, and the deck's own figures, from one run of link_driver.sp."""
     folder = Path(folder).resolve()
     netlist = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
-    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7) | preset_params(preset)
+    params = driver_runs.code_params(term=term, swing=swing) | preset_params(preset)
     params |= top_settings((ROOT / "circuits" / "zardo_tx.sp").read_text())
     spice.run(deck_text(netlist, which), folder, "link_driver", setup, includes=[f"channels/zardo_channel_{which}.sp"],
               params=params)

@@ -44,7 +44,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from zardo import link, measure, plant, prbs, timing  # noqa: E402
+from zardo import codes as code_words, link, measure, plant, prbs, timing  # noqa: E402
 from zardo_sim import kit, runtime, spice  # noqa: E402
 
 import clock_runs   # noqa: E402
@@ -70,7 +70,7 @@ RETRY_STEPS = (2.5e-12, 2e-12)        # a run that stalls is run again at these
 DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
 CLOCK_SWING = 0.30                    # bench clock, per side, high at VDD
-WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7, "trim": 6}
+WIDTHS      = code_words.WIDTHS
 
 # Short route
 SHORT_WINDOW = 0.65
@@ -263,7 +263,7 @@ def review_runs(folder, setup, plant_file, codes, presets):
         report(name, value, 4)
     text = spice.run((ROOT / "benches" / "decks" / "replica_switch.sp").read_text(), folder / "replica_switch",
                      "replica_switch", setup,
-                     params=spice.code_params("term", codes["term"], 6) | spice.code_params("swing", codes["swing"], 7))
+                     params=driver_runs.code_params(term=codes["term"], swing=codes["swing"]))
     switched = spice.values(text)
     for figure, name in (("mux_settle_ns", "r8_mux_settle_ns"), ("zq_settle_startup_ns", "s1_zq_settle_after_startup_ns")):
         if figure not in switched:
@@ -567,7 +567,7 @@ def far_end_noise(folder, setup, term, swing, preset, which):
     link_driver.sp with every tap on txp. It is integrated from 1 MHz, well
     below the tracking loop's steps, up to the bit rate."""
     netlist = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
-    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = driver_runs.code_params(term=term, swing=swing)
     params |= link_runs.preset_params(preset) | link_runs.top_settings((ROOT / "circuits" / "zardo_tx.sp").read_text())
     deck = link_runs.deck_text(netlist, which)
     deck = deck[:deck.index(".control")] + "\n".join([

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
+from zardo import codes as code_words  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
 
@@ -552,7 +553,7 @@ def test_deviation_known_answer_and_sign():
 
 def test_drift_rows_refuse_missing_codes(tmp_path):
     setup = spice.Setup("ss_0v665_100c")
-    presets = {"taps0": dict(driver_runs.TAPS0), "long": {"main": 34, "post": 14, "pre": 0}}
+    presets = {name: preset for name, preset in code_words.presets().items() if name in ("taps0", "long")}
     points = [(0.0, 0.63175), (100.0, 0.665)]
     with pytest.raises(ValueError, match="no tracked codes"):
         drift_runs.drift_rows(tmp_path, setup, points, {(0.0, 0.63175): {"term": 50, "swing": 105}},

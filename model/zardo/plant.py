@@ -30,14 +30,16 @@ from pathlib import Path
 
 import numpy as np
 
+from .codes import WIDTHS
+
 RCAL = 450.0
 VREF = 0.450
 VMID_RATIO = 9.0 / 13.0
 T_CENTRE = 50.0
 
-TERM_BITS = 6
-SWING_BITS = 7
-TRIM_BITS = 6
+TERM_BITS  = WIDTHS["term"]
+SWING_BITS = WIDTHS["swing"]
+TRIM_BITS  = WIDTHS["trim"]
 
 
 @dataclass
