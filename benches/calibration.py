@@ -144,8 +144,7 @@ def calibrate_on_model(folder, setup, local=False):
         report(f"{name}_code_margin_lsb", min(codes[name], 2 ** code_words.WIDTHS[name] - 1 - codes[name]))
     report("trim_code", codes["trim"])
 
-    # LSBs at the working codes, and the distance from the transistor
-    # replica's own decision at the corner
+    # LSBs and distance from the replica's decision
     report("term_lsb_pct", 100 * plant.term_slope / (plant.term_slope * (codes["term"] + plant.term_offset)), 4)
     report("swing_lsb_pct", 100 / (codes["swing"] + plant.cur_offset), 4)
     report("term_code_vs_replica_lsb", codes["term"] - replica_decision(sweeps[own]["term_zq"], sweeps[own]["vmid"]))

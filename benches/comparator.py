@@ -1,38 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# comparator.py : comparator trim steps, and offset and trim under seeded mismatch
+# comparator.py : comparator trim steps and seeded mismatch
 # ==============================================================================
-"""Comparator benches of ZARDO, run by signoff as the command benches
-`trim` (the trim steps of the sample with no mismatch, at every corner) and
-`comparator` (offset and residual under seeded mismatch, where the
-specification judges it).
+"""Comparator benches of ZARDO, trim steps and mismatch.
 
-Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
+`trim` runs the trim steps with no mismatch, and `mismatch` (signoff's
+`comparator`) the offset and residual under seeded mismatch.
 
     build/venv/bin/python benches/comparator.py trim --corner tt_0v700_25c --out build/runs/trim/tt
     build/venv/bin/python benches/comparator.py mismatch --corner ss_0v665_100c --out build/runs/comparator/ss
-
-Each seed draws a threshold offset for every device of the comparator. One
-ngspice run searches the trim code as the calibration logic does and finds
-the flip point at code 0, and a second finds it at the code found. The bench
-prints `name = number` lines for figures only and exits non-zero when any
-simulation fails.
-
-A decision is a transient from the precharged operating point with the input
-and code applied, read 1 ns after the first rising clock edge. The trim
-plates are reset in every precharge, so no decision carries the history of
-earlier ones, and the first edge decides as every later one does (a read
-after the second edge gave the same flip points). The operating point of the
-sample with no mismatch is found once. Each run then takes it as a nodeset,
-with the trim nodes set for the run's code, so that its operating points
-converge in a few iterations without gmin stepping.
-
-The trim search is the one of rtl/zardo_cal.sv: the first decision, with both
-inputs on vmid and code 0, sets the sign (a high decision leaves trim5 low),
-then bits 4 to 0 are set in turn and each is kept while the decision matches
-the first one. The logic's checks of the code's neighbours that follow the
-search do not change the code, and are left out.
 """
 
 import argparse
@@ -136,12 +112,7 @@ def flip_search(name, low, high, steps, vdd):
 
 
 def trim_search(decide_at):
-    """The logic's search with both inputs on vmid: the sign from the first decision, then bits 4 to 0.
-
-    decide_at(code) is the comparator's decision at that code. A high first
-    decision leaves trim5 low, and each bit is kept while the decision
-    matches the first one.
-    """
+    """The logic's search with both inputs on vmid, decide_at(code) giving the comparator's decision."""
     first = decide_at(0)
     code = 0 if first else 1 << MAGNITUDE.bit_length()
     for bit in reversed(range(MAGNITUDE.bit_length())):
@@ -175,18 +146,10 @@ def fixture(kit_file, guess=""):
 
 
 def run_control(folder, setup, name, kit_file, control, guess=""):
-    """Run a control block; on "Timestep too small" run it again with another
-    maximum step, and then with the first steps at a tighter relative tolerance.
-
-    The kit's BSIM-CMG now and then stalls Newton on ck during the clock
-    edge, at a time that moves with the step. Near a flip point about one
-    decision in ten stalls at ss with the base load on the drains, and a run
-    of several decisions can stall at every step. None of those stalled at a
-    reltol of 1e-4, which takes twice as long, but at 0 C and 0.632 V that
-    tolerance failed an operating point that the default passed, so it comes
-    last. A failed operating point that reports the same stall is run again
-    as well.
-    """
+    """Run a control block, again at other maximum steps and then at a tighter relative
+    tolerance while it stalls on "Timestep too small"."""
+    # The kit's BSIM-CMG now and then stalls Newton on ck during the clock edge. The
+    # tighter reltol comes last, as it once failed an operating point that the default passed.
     attempts = [(step, None) for step in MAX_STEPS] + [(step, TIGHT_RELTOL) for step in MAX_STEPS[:4]]
     for attempt, (max_step, reltol) in enumerate(attempts):
         lines = [f"set maxstep = {max_step:.6g}"] + ([f"option reltol={reltol:g}"] if reltol else []) + list(control)
@@ -216,10 +179,8 @@ def node_voltages(log):
 def nodeset(nodes, code, vdd):
     """A .nodeset line from the op at code 0, its trim nodes set for code.
 
-    The code's bits, tb5 and the switch gates are rails, every plate sits at
-    or near vdd in precharge, and the gates' stack nodes near vss. Left at
-    their code-0 values these nodes cost a gmin-stepped op of several hundred
-    iterations.
+    Trim nodes left at their code-0 values cost a gmin-stepped op of several
+    hundred iterations.
     """
     sign = code >> MAGNITUDE.bit_length() & 1
     values = {}
@@ -259,12 +220,7 @@ def flip_point(found, name, low, high):
 
 
 def sample(folder, setup, kit_file, seed, shifts, nodes):
-    """Offset before trim, trim code and residual offset of one sample, in volts.
-
-    The first decision of the trim search and the offset at code 0 share a
-    run. Every later decision and the residual's search are runs of their
-    own, each with a nodeset that matches its code.
-    """
+    """Offset before trim, trim code and residual offset of one sample, in volts."""
     vdd = setup.vdd
     control = alter_lines(shifts) + set_code(0, vdd) + decision_lines(vdd, "d0")
     control += flip_search("raw", -RAW_SPAN, RAW_SPAN, RAW_STEPS, vdd)
@@ -286,23 +242,18 @@ def sample(folder, setup, kit_file, seed, shifts, nodes):
     found = run_control(folder, setup, f"seed_{seed}_trimmed", kit_file, control, at_code)
     residual = flip_point(found, "residual", -FINE_SPAN, FINE_SPAN)
     if residual is None:
-        # a residual beyond the fine bracket, searched again over the whole range
+        # Residual beyond the fine bracket, searched again over the whole range
         control = alter_lines(shifts) + set_code(code, vdd) + flip_search("residual", -RAW_SPAN, RAW_SPAN,
                                                                            RAW_STEPS + 3, vdd)
         found = run_control(folder, setup, f"seed_{seed}_wide", kit_file, control, at_code)
         residual = flip_point(found, "residual", -RAW_SPAN, RAW_SPAN)
-    # the flip point is the input that cancels the offset, so the offset is its negative
+    # Offset, the negative of the flip point
     return {"raw": None if raw is None else -raw, "code": code,
             "residual": None if residual is None else -residual}
 
 
 def trim_steps(folder, setup, kit_file, nodes, name="nominal_trim"):
-    """Flip points of the sample with no mismatch at codes 0, +/-1, +/-30, +/-31, a run a code.
-
-    Each search after code 0 is bracketed by one found before it: a first
-    step within STEP_SPAN of code 0, full scale beyond it, the step to full
-    scale within STEP_SPAN below it.
-    """
+    """Flip points of the sample with no mismatch at codes 0, +/-1, +/-30, +/-31, a run a code."""
     vdd = setup.vdd
     flips = {}
 
@@ -327,11 +278,7 @@ def trim_steps(folder, setup, kit_file, nodes, name="nominal_trim"):
 
 
 def trim_figures(flips):
-    """Largest shift per code step and the smaller full-scale shift, in volts.
-
-    trim_volts(code) is the flip point's move from code 0. Steps are taken at
-    both ends of each sign's range, where a capacitive trim is least linear.
-    """
+    """Largest shift per code step and the smaller full-scale shift, in volts."""
     shift = {label: value - flips["c0"] for label, value in flips.items()}
     steps = [shift["p1"], shift["p31"] - shift["p30"], shift["p31"] / MAGNITUDE,
              -shift["n1"], shift["n30"] - shift["n31"], -shift["n31"] / MAGNITUDE]
@@ -355,14 +302,7 @@ def point_lines(temp, vdd):
 
 
 def comparator_points(folder, setup, points):
-    """{(temp, vdd): {"offset_mv", "trim_lsb_mv"}} of the comparator with no mismatch.
-
-    Each point and code is a short run (a retry after a stalled timestep
-    then repeats little), with `option temp` and `alter vdd` setting the
-    condition. The LSB is the mean step from code 0 to
-    +31. The cell is symmetric, and the nominal trim steps of the bench put
-    -31 within 0.12 mV of the mirror of +31, so the negative side is left out.
-    """
+    """{(temp, vdd): {"offset_mv", "trim_lsb_mv"}} of the comparator with no mismatch."""
     folder = Path(folder).resolve()
     kit_file = folder / "kit_cells.sp"
     kit.extract([INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)

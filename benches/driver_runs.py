@@ -1,15 +1,8 @@
 # ==============================================================================
-# driver_runs.py : output stage, replica and bias runs for the blocks bench
+# driver_runs.py : output stage, replica and bias block runs
 # ==============================================================================
-"""Block runs of the output stage, the replica and the swing bias.
-
-Every deck drives the output stage from the real zardo_bias at the given swing
-code and the real pre-drivers (three zardo_mux_cml with static CML inputs and a
-static clock), and loads it with the 150 fF pads, the short channel, the
-far-end pads and 50 ohm to VTT = VDD. Each function runs its decks in its own
-subfolder, raises spice.SimulationError on any failed run or missing figure,
-and returns figures without printing them.
-"""
+"""Block runs of the output stage, the replica and the swing bias, each in a
+subfolder of its own, returning figures without printing them."""
 
 import math
 import re
@@ -242,13 +235,7 @@ def subcircuit(text, cell):
 
 
 def output_devices(text, instance="xdrv", nets=None):
-    """Tap pairs and unit tails of a zardo_driver instance.
-
-    A tap pair device is an nmos whose drain is a pad, and its tap is the
-    start of its name (main, post or pre). A unit tail is an nmos whose gate
-    is on vbndrv and whose source is on ground. Nodes are given as the deck
-    names them.
-    """
+    """Tap pairs and unit tails of a zardo_driver instance, with nodes as the deck names them."""
     nets = driver_nets() if nets is None else nets
     ports, cards = subcircuit(text, "zardo_driver")
     if len(ports) != len(nets):
@@ -394,16 +381,12 @@ def stage_admittance(deck, pad, tag, high=False):
 
 
 def paired_admittance(deck, tag):
-    """Both held pads' conductance at 1 kHz from one ac, printed as g_p_TAG and
-    g_n_TAG. fp is driven in phase and fn in quadrature, so each pad's own
-    conductance lands in a part of its current of its own. What else lands
-    there is the pads' mutual susceptance, under 1e-7 of the conductance at
-    1 kHz."""
+    """Both held pads' conductance at 1 kHz from one ac, printed as g_p_TAG and g_n_TAG."""
     deck.run("alter vfp acmag = 1", "alter vfp acphase = 0", "alter vfn acmag = 1", "alter vfn acphase = 90",
              "ac lin 1 1k 1k", f"let g_p_{tag} = -real(i(vfp))", f"let g_n_{tag} = -imag(i(vfn))",
              f'echo "g_p_{tag} = $&g_p_{tag}"', f'echo "g_n_{tag} = $&g_n_{tag}"')
 
-    # alter of ac leaves the phase, so it must go back for stage_admittance
+    # An alter of ac leaves the phase, so it must go back for stage_admittance.
     deck.run("alter vfn acphase = 0")
 
 
@@ -476,11 +459,8 @@ def deemph_deck(setup, temp=None):
 
 
 def deemphasis(steady, transition):
-    """De-emphasis in dB for each post code, its extremes and its reversals.
-
-    steady and transition are the differential DC levels of the same post
-    codes, in order. A step whose de-emphasis does not rise is a reversal.
-    """
+    """De-emphasis in dB for each post code, its extremes and its reversals, from the
+    differential DC levels steady and transition of the same post codes."""
     steady = np.asarray(steady, dtype=float)
     transition = np.asarray(transition, dtype=float)
     if steady.shape != transition.shape or steady.ndim != 1 or steady.size < 2:
@@ -517,26 +497,9 @@ def state_label(preset, tag, side):
 
 
 def driver_rows(folder, setup, term, swing, presets, temp=None):
-    """Output resistance in every data state, branches, preset unit error,
-    swing, de-emphasis and the devices' operating points at DC.
-
-    rout_ohm holds, for taps0, short and long in turn, txp and txn in the
-    steady bits at data 1 and 0 and then in the transition bits at data 1
-    and 0 (state_order). Each is the small-signal resistance of a copy of
-    the stage whose pads are held at the voltages that the real load sets,
-    so the channel and far end are not in it, and rout_8ghz_ohm is 1/Re(Y)
-    of the same at 8 GHz. branch_kohm is the smallest over presets and
-    sides of the held low pad's conductance with the taps on less that
-    with them off, at the transition bit (the lowest pad level).
-
-    preset_unit_error_pct holds, for each preset, the current of every tap
-    pair at its transition bits against its named units (main + post + pre)
-    times the unit, which is the taps0 main pairs' current in the steady
-    bits over 32; of the two data states, the one of larger magnitude. The
-    pair and tail minima are taken over the devices that carry more than
-    half a unit at the transition bits of the largest preset (of each, when
-    several have as many units).
-    """
+    """Output resistance in every data state, branches, preset unit error, swing,
+    de-emphasis and the devices' operating points at DC. rout_ohm runs taps0,
+    short and long in turn, each in state_order."""
     folder = Path(folder) / "driver"
     if set(presets) != set(PRESETS):
         raise ValueError("presets needs taps0, short and long")
@@ -672,12 +635,8 @@ def retry_deck(points, term, missing):
 def replica_sweeps(folder, setup, temps, vdds, term=None, plan=None, name="replica_sweeps"):
     """ZQ against the term and swing codes at each (temp, vdd), for the plant fit.
 
-    Every code is run at each point of temps x vdds, or, given plan =
-    {(temp, vdd): (term codes, swing codes)}, those codes at those points. A
-    code not run reads NaN. The swing codes run at the term code given, or
-    at 32. An operating point that fails in the fast first pass is run again
-    on its own.
-    """
+    plan = {(temp, vdd): (term codes, swing codes)} runs those codes alone, and a
+    code not run reads NaN."""
     folder = Path(folder) / name
     if plan is None:
         plan = {(float(temp), float(vdd)): (range(64), range(128)) for temp in temps for vdd in vdds}
@@ -952,11 +911,8 @@ def term_step_deck(setup, temp=None):
 
 
 def switching_spread(t, waves, level, start, stop):
-    """Spread of the first crossing of level by each wave within [start, stop).
-
-    Every wave must cross exactly once in the window, so a bit that fails to
-    switch or glitches is refused rather than measured.
-    """
+    """Spread of the first crossing of level by each wave within [start, stop), refusing
+    a wave that does not cross exactly once."""
     times = []
     for wave in waves:
         edges = timing.all_crossings(t, wave, level)

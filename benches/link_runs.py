@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# link_runs.py : driver block runs and the link model at a corner
+# link_runs.py : driver block runs and the link model
 # ==============================================================================
 """Block runs that give the link model its driver, and the model's figures.
 
     build/venv/bin/python benches/link_runs.py --corner tt_0v700_25c --out build/runs/link/tt --train
-
-The termination and swing codes come from the lane's successive-approximation
-search on the transistor replica unless --term and --swing are given. Every
-figure printed as `name = number` comes from the model, except the driver's
-own parameters, which come from the schematic's block run.
 """
 
 import argparse

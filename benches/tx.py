@@ -2,32 +2,13 @@
 # ==============================================================================
 # tx.py : blocks and lane benches of the ZARDO slice
 # ==============================================================================
-"""Blocks and lane benches of ZARDO, run by signoff as the command benches
-`blocks` and `lane`, and the short route and the review's decks alone for
-design runs (`short`, `review`).
+"""Blocks and lane benches of ZARDO.
 
-All start alike: the replica, bias and comparator are run at 0, 50 and
-100 C and VDD +/- 5% at the corner's process, the calibration plant is
-fitted to them, and the RTL brings the slice up on that plant under cocotb
-and Icarus. At a row's temperature end the blocks bench runs them at that
-point alone. `blocks` then drives the transistor output stage with the
-logic's codes and runs the link model's short-channel eye and tracking
-loops. `lane` runs the whole transistor lane into the long channel with the
-long preset, steps the termination and swing codes across the worst carry
-that tracking meets in the 0 to 100 C ramp, and sets the link model's
-long-channel eye beside it. In a second thread beside that run it runs the
-whole lane into the short channel with the short preset at the calibrated
-codes, and then the design review's block decks (replica against the output
-stage, comparator input mux, termination step, mismatch, clock chain and
-muxes) and the output stage at the drift points on the same codes.
-
-Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
+The short route and the review's decks also run alone, for design runs. Under
+signoff the header, cells and run folder come from $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR.
 
     build/venv/bin/python benches/tx.py lane --corner tt_0v700_25c --out build/runs/lane/tt
-
-It prints `name = number` lines for figures and `progress:` lines to
-stderr. It exits non-zero when any simulation or case fails to run.
 """
 
 import argparse
@@ -123,12 +104,8 @@ def model_driver(folder, setup, codes, presets):
 # ------------------------------------------------------------------------------
 
 def temperature_end(setup):
-    """True in a run for the rows with `at = {temp = ...}`: only the
-    calibration and the output stage's rows are asked there. signoff runs
-    them in a folder of their own (CORNER_temp_T, with _wire_2.0 and the
-    like after it under --at), also where T is the corner's own
-    temperature, and judges every other row on the corner's own run. A
-    design run outside signoff runs everything."""
+    """True in signoff's run of a row's temperature end, where only the calibration and the
+    output stage's rows are asked."""
     if not setup.under_signoff:
         return False
     own = float(spice.corners()[setup.corner]["temp"])
@@ -340,20 +317,20 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     lines = [f".include {kit_file}", f"vdd vdd 0 {ramp}", f"vbench vddbench 0 {ramp}", f"vtt vtt 0 {ramp}",
              "vmeter vssdata 0 0", "ven en vdd 0"]
 
-    # Bench clock through 50 ohm, high at VDD
+    # Bench clock through 50 ohm
     low_level = f"{{vdd-{CLOCK_SWING}}}"
     lines += [
         f"vckp ckpsource 0 pulse({low_level} {{vdd}} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
         f"vckn cknsource 0 pulse({{vdd}} {low_level} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
         "rckp ckpsource ckinp 50", "rckn cknsource ckinn 50"]
 
-    # rst_n and the comparator clock through kit inverters, as the logic drives them
+    # Reset and comparator clock through kit inverters
     lines += [f"vrst rstsource 0 pwl(0 0 {RAMP:.3g} {{vdd}} {RESET_AT:.6g} {{vdd}} {RESET_AT + 20e-12:.6g} 0)",
               f"xrstinv rstsource vddbench 0 rstb {INV}",
               pulse_clock("cmpck", "cmpcksource", CAL_PERIOD, CAL_PERIOD / 2 - EDGE, RESET_AT),
               f"xcmpckinv cmpcksource vddbench 0 cmpck {INV}"]
 
-    # Codes from the logic, the presets' taps, and the replica's selects
+    # Tap, code and select lines
     for name in ("pre", "main", "post", "term", "swing", "trim"):
         lines += code_sources(name, codes[name], steps.get(name))
     if select_change is None:
@@ -367,10 +344,10 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     # RCAL returns through the meter, so the replica's current is counted
     lines += [f"rcal zq vssdata {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
 
-    # Comparator output into the logic's flip-flop
+    # Comparator flip-flop
     lines += [f"xcmpff cmpck cmpout cmpq vddbench 0 {DFF}"]
 
-    # Eight kit flip-flops on ck2g, each D from a kit inverter, so QN carries the bit
+    # Data flip-flops on ck2g, QN carrying the bit
     for index in range(8):
         source = data[index] if data is not None else "0"
         lines += [f"vdata{index} dsource{index} 0 {source}",
@@ -385,7 +362,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
             "cmpout txp txn vdd vssdata"]
     lines.append("xtx " + " ".join(pins) + " zardo_tx")
 
-    # Channel, far-end pads and termination to VTT
+    # Channel and far-end termination
     lines += [f"xchannel txp txn rxp rxn zardo_channel_{channel}",
               "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
               "rfarp rxp vtt 50", "rfarn rxn vtt 50"]
@@ -481,8 +458,7 @@ def lane(folder, setup, eye_png=None):
     vdd = setup.vdd
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
 
-    # Tracking steps across the worst carry in the codes held through the
-    # ramp. The lane runs at the code before each step.
+    # Tracking steps across the worst carry
     term_held, swing_held = held_codes(plant, found["trim"], vdd)
     starts = {}
     for name, held in (("term", term_held), ("swing", swing_held)):
@@ -501,11 +477,7 @@ def lane(folder, setup, eye_png=None):
     kit_file = lane_kit(folder)
     first_edge = lane_clock(folder, setup, codes, kit_file, "long")
 
-    # Whole runs, the long and the short route side by side, one ngspice
-    # thread each, on the clock-only run's word grid. On the long route
-    # tracking steps the termination and swing codes inside the compared
-    # bits, and the replica switches from termination to swing halfway
-    # through the energy window. The short route runs at the calibrated codes.
+    # Long and short routes side by side
     compare_start = first_edge + PIPELINE
     stop = compare_start + BITS * UI + TAIL
     steps = {"term": (compare_start + 0.4 * BITS * UI, starts["term"][1]),
@@ -537,12 +509,12 @@ def lane(folder, setup, eye_png=None):
         eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + BITS * UI,
                           f"Long channel, far end, {setup.corner} (transistors)", LONG_WINDOW, sent)
 
-    # The model on the same bits, preset and codes
+    # Model on the same bits
     model_height = link.eye_height(driver, "long", presets["long"], sent, LONG_WINDOW)
     report("model_eye_mv_long", model_height * 1e3, 4)
     report("model_eye_error_pct", 100 * abs(model_height - height) / height, 4)
 
-    # Energy over two whole PRBS periods, every current that the slice draws
+    # Energy over two PRBS7 periods
     power = measure.average_power(t, table["i(vmeter)"], vdd, compare_start, prbs.prbs7_period() * UI, 2)
     report("energy_pj_per_bit", measure.energy_per_bit(power, BIT_RATE), 4)
     report("slice_ma", power / vdd * 1e3, 4)
@@ -554,8 +526,7 @@ def lane(folder, setup, eye_png=None):
     short_figures(folder / "short", setup, short_table, first_edge, short_start, SHORT_BITS, "short",
                   short_driver, presets["short"], short_png)
 
-    # Eyes at 1e-12 against the stated budget. The short route's bits are a
-    # whole PRBS7 period, whose turn does not change the model's statistics.
+    # Eyes at 1e-12 against the stated budget
     rate_eyes(folder, setup, skew, {"long": (driver, codes, presets["long"], sent),
                                     "short": (short_driver, short_codes, presets["short"], prbs.prbs7(SHORT_BITS))})
     return 0
@@ -610,11 +581,8 @@ def rate_eyes(folder, setup, skew, routes):
 # ------------------------------------------------------------------------------
 
 def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE, channel="short"):
-    """Design runs of the route alone: the whole lane into the short channel
-    with the short preset at the calibrated codes, as the lane bench runs it
-    beside the long route. A design run may compare more bits from an
-    earlier start, to see where the far end settles, and may take the long
-    channel with the long preset instead, with no tracking steps."""
+    """Design run of one route alone, the whole lane at the calibrated codes, into the short
+    channel unless another is given."""
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
     codes = dict(presets[channel], term=found["term"], swing=found["swing"], trim=found["trim"])
     driver = model_driver(folder, setup, codes, {channel: presets[channel]})[channel]
