@@ -1,15 +1,8 @@
 # ==============================================================================
-# driver_runs.py : output stage, replica and bias runs for the blocks bench
+# driver_runs.py : output stage, replica and bias block runs
 # ==============================================================================
-"""Block runs of the output stage, the replica and the swing bias.
-
-Every deck drives the output stage from the real zardo_bias at the given swing
-code and the real pre-drivers (three zardo_mux_cml with static CML inputs and a
-static clock), and loads it with the 150 fF pads, the short channel, the
-far-end pads and 50 ohm to VTT = VDD. Each function runs its decks in its own
-subfolder, raises spice.SimulationError on any failed run or missing figure,
-and returns figures without printing them.
-"""
+"""Block runs of the output stage, the replica and the swing bias, each in a
+subfolder of its own, returning figures without printing them."""
 
 import math
 import re
@@ -22,20 +15,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo import timing  # noqa: E402
+from zardo import codes as code_words, plant, timing  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
 
-WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7}
+WIDTHS      = code_words.WIDTHS
 LATCH_SWING = 0.32                    # static latch output, high at VDD
 CLOCK_SWING = 0.30                    # static mux clock, high at VDD
-RCAL        = 450.0
-VREF        = 0.450
+RCAL        = plant.RCAL
+VREF        = plant.VREF
 VREF_OHM    = 1e3
-TAPS0       = {"main": 32, "post": 0, "pre": 0}
+TAPS0       = code_words.presets()["taps0"]
 REPLICA     = 0.15                    # replica current over the main tap's at code 32
 MIRROR      = 5 / 6                   # zq current over the replica's
 CHANNEL     = "channels/zardo_channel_short.sp"
@@ -109,6 +102,14 @@ def alter_code(name, value, vdd, prefix=""):
         raise ValueError(f"{name} code {value} does not fit {WIDTHS[name]} bits")
     return [f"alter v{prefix}{net} dc = {vdd if value >> bit & 1 else 0}"
             for bit, net in zip(reversed(range(WIDTHS[name])), bit_names(name))]
+
+
+def code_params(**values):
+    """Bit parameters of each named code at its width."""
+    params = {}
+    for name, value in values.items():
+        params |= spice.code_params(name, value, WIDTHS[name])
+    return params
 
 
 def preset_params(preset):
@@ -191,7 +192,7 @@ def forced_params(preset, term):
     params = {}
     for tap in ("main", "post", "pre"):
         params.update({"f" + key: value for key, value in spice.code_params(tap, preset[tap], WIDTHS[tap]).items()})
-    params.update({"f" + key: value for key, value in spice.code_params("term", term, 6).items()})
+    params.update({"f" + key: value for key, value in spice.code_params("term", term, WIDTHS["term"]).items()})
     return params
 
 
@@ -234,13 +235,7 @@ def subcircuit(text, cell):
 
 
 def output_devices(text, instance="xdrv", nets=None):
-    """Tap pairs and unit tails of a zardo_driver instance.
-
-    A tap pair device is an nmos whose drain is a pad, and its tap is the
-    start of its name (main, post or pre). A unit tail is an nmos whose gate
-    is on vbndrv and whose source is on ground. Nodes are given as the deck
-    names them.
-    """
+    """Tap pairs and unit tails of a zardo_driver instance, with nodes as the deck names them."""
     nets = driver_nets() if nets is None else nets
     ports, cards = subcircuit(text, "zardo_driver")
     if len(ports) != len(nets):
@@ -386,16 +381,12 @@ def stage_admittance(deck, pad, tag, high=False):
 
 
 def paired_admittance(deck, tag):
-    """Both held pads' conductance at 1 kHz from one ac, printed as g_p_TAG and
-    g_n_TAG. fp is driven in phase and fn in quadrature, so each pad's own
-    conductance lands in a part of its current of its own. What else lands
-    there is the pads' mutual susceptance, under 1e-7 of the conductance at
-    1 kHz."""
+    """Both held pads' conductance at 1 kHz from one ac, printed as g_p_TAG and g_n_TAG."""
     deck.run("alter vfp acmag = 1", "alter vfp acphase = 0", "alter vfn acmag = 1", "alter vfn acphase = 90",
              "ac lin 1 1k 1k", f"let g_p_{tag} = -real(i(vfp))", f"let g_n_{tag} = -imag(i(vfn))",
              f'echo "g_p_{tag} = $&g_p_{tag}"', f'echo "g_n_{tag} = $&g_n_{tag}"')
 
-    # alter of ac leaves the phase, so it must go back for stage_admittance
+    # An alter of ac leaves the phase, so it must go back for stage_admittance.
     deck.run("alter vfn acphase = 0")
 
 
@@ -468,11 +459,8 @@ def deemph_deck(setup, temp=None):
 
 
 def deemphasis(steady, transition):
-    """De-emphasis in dB for each post code, its extremes and its reversals.
-
-    steady and transition are the differential DC levels of the same post
-    codes, in order. A step whose de-emphasis does not rise is a reversal.
-    """
+    """De-emphasis in dB for each post code, its extremes and its reversals, from the
+    differential DC levels steady and transition of the same post codes."""
     steady = np.asarray(steady, dtype=float)
     transition = np.asarray(transition, dtype=float)
     if steady.shape != transition.shape or steady.ndim != 1 or steady.size < 2:
@@ -509,26 +497,9 @@ def state_label(preset, tag, side):
 
 
 def driver_rows(folder, setup, term, swing, presets, temp=None):
-    """Output resistance in every data state, branches, preset unit error,
-    swing, de-emphasis and the devices' operating points at DC.
-
-    rout_ohm holds, for taps0, short and long in turn, txp and txn in the
-    steady bits at data 1 and 0 and then in the transition bits at data 1
-    and 0 (state_order). Each is the small-signal resistance of a copy of
-    the stage whose pads are held at the voltages that the real load sets,
-    so the channel and far end are not in it, and rout_8ghz_ohm is 1/Re(Y)
-    of the same at 8 GHz. branch_kohm is the smallest over presets and
-    sides of the held low pad's conductance with the taps on less that
-    with them off, at the transition bit (the lowest pad level).
-
-    preset_unit_error_pct holds, for each preset, the current of every tap
-    pair at its transition bits against its named units (main + post + pre)
-    times the unit, which is the taps0 main pairs' current in the steady
-    bits over 32; of the two data states, the one of larger magnitude. The
-    pair and tail minima are taken over the devices that carry more than
-    half a unit at the transition bits of the largest preset (of each, when
-    several have as many units).
-    """
+    """Output resistance in every data state, branches, preset unit error, swing,
+    de-emphasis and the devices' operating points at DC. rout_ohm runs taps0,
+    short and long in turn, each in state_order."""
     folder = Path(folder) / "driver"
     if set(presets) != set(PRESETS):
         raise ValueError("presets needs taps0, short and long")
@@ -536,7 +507,7 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
         check_preset(name, preset)
     if presets["taps0"] != TAPS0:
         raise ValueError(f"taps0 must be {TAPS0}")
-    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = code_params(term=term, swing=swing)
     devices = output_devices(cell_text(setup))
 
     results = {}
@@ -664,12 +635,8 @@ def retry_deck(points, term, missing):
 def replica_sweeps(folder, setup, temps, vdds, term=None, plan=None, name="replica_sweeps"):
     """ZQ against the term and swing codes at each (temp, vdd), for the plant fit.
 
-    Every code is run at each point of temps x vdds, or, given plan =
-    {(temp, vdd): (term codes, swing codes)}, those codes at those points. A
-    code not run reads NaN. The swing codes run at the term code given, or
-    at 32. An operating point that fails in the fast first pass is run again
-    on its own.
-    """
+    plan = {(temp, vdd): (term codes, swing codes)} runs those codes alone, and a
+    code not run reads NaN."""
     folder = Path(folder) / name
     if plan is None:
         plan = {(float(temp), float(vdd)): (range(64), range(128)) for temp in temps for vdd in vdds}
@@ -677,7 +644,7 @@ def replica_sweeps(folder, setup, temps, vdds, term=None, plan=None, name="repli
     codes = [(sorted(set(term_codes)), sorted(set(swing_codes))) for term_codes, swing_codes in plan.values()]
     if not points:
         raise ValueError("replica_sweeps needs at least one temperature and one supply")
-    params = spice.code_params("term", 32, 6) | spice.code_params("swing", 64, 7)
+    params = code_params(term=32, swing=64)
     wanted = [(index, "term", code) for index in range(len(points)) for code in codes[index][0]]
     wanted += [(index, "cur", code) for index in range(len(points)) for code in codes[index][1]]
     try:
@@ -771,7 +738,7 @@ def replica_rows(folder, setup, term, swing, temp=None):
     folder = Path(folder) / "replica"
     deck = replica_deck(setup, temp)
     deck.run(*ratio_lines(main_current(setup)))
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = preset_params(TAPS0) | code_params(term=term, swing=swing)
     text = run_deck(deck, folder, "replica_ratio", setup, includes=[CHANNEL], params=params)
     found = spice.values(text)
     rows = {}
@@ -813,7 +780,7 @@ def dac_range(bottom, working, top):
 def dac_range_rows(folder, setup, term, swing, temp=None):
     folder = Path(folder) / "dac_range"
     top = 2 ** WIDTHS["swing"] - 1
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = preset_params(TAPS0) | code_params(term=term, swing=swing)
     found = spice.values(run_deck(dac_range_deck(setup, swing, temp), folder, "dac_range", setup,
                                   includes=[CHANNEL], params=params))
     try:
@@ -853,7 +820,7 @@ def mismatch_rows(folder, setup, term, swing, temp=None, seeds=MISMATCH_SEEDS):
     names = REPLICA_PATH + MAIN_PATH
     fins = instance_fins(setup, names)
     draws = {seed: mismatch_draws(seed, [(name, fins[name]) for name in names]) for seed in seeds}
-    params = preset_params(TAPS0) | spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = preset_params(TAPS0) | code_params(term=term, swing=swing)
 
     # An instance parameter that the model ignored would pass silently, so a
     # 100 mV offset on the replica tail must move its current first.
@@ -944,11 +911,8 @@ def term_step_deck(setup, temp=None):
 
 
 def switching_spread(t, waves, level, start, stop):
-    """Spread of the first crossing of level by each wave within [start, stop).
-
-    Every wave must cross exactly once in the window, so a bit that fails to
-    switch or glitches is refused rather than measured.
-    """
+    """Spread of the first crossing of level by each wave within [start, stop), refusing
+    a wave that does not cross exactly once."""
     times = []
     for wave in waves:
         edges = timing.all_crossings(t, wave, level)
@@ -981,7 +945,7 @@ def term_step_rows(folder, setup, term, temp=None):
     if not 0 <= term < 64:
         raise ValueError(f"term code {term} does not fit 6 bits")
     folder = Path(folder) / "term_step"
-    params = preset_params(TAPS0) | spice.code_params("term", STEP_CODES[0], 6) | spice.code_params("swing", 64, 7)
+    params = preset_params(TAPS0) | code_params(term=STEP_CODES[0], swing=64)
     spice.run(term_step_deck(setup, temp).body(), folder, "term_step", setup, includes=[CHANNEL], params=params)
     table = spice.read_table(folder / "term_step.dat")
     t = table["time"]

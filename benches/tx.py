@@ -2,32 +2,13 @@
 # ==============================================================================
 # tx.py : blocks and lane benches of the ZARDO slice
 # ==============================================================================
-"""Blocks and lane benches of ZARDO, run by signoff as the command benches
-`blocks` and `lane`, and the short route and the review's decks alone for
-design runs (`short`, `review`).
+"""Blocks and lane benches of ZARDO.
 
-All start alike: the replica, bias and comparator are run at 0, 50 and
-100 C and VDD +/- 5% at the corner's process, the calibration plant is
-fitted to them, and the RTL brings the slice up on that plant under cocotb
-and Icarus. At a row's temperature end the blocks bench runs them at that
-point alone. `blocks` then drives the transistor output stage with the
-logic's codes and runs the link model's short-channel eye and tracking
-loops. `lane` runs the whole transistor lane into the long channel with the
-long preset, steps the termination and swing codes across the worst carry
-that tracking meets in the 0 to 100 C ramp, and sets the link model's
-long-channel eye beside it. In a second thread beside that run it runs the
-whole lane into the short channel with the short preset at the calibrated
-codes, and then the design review's block decks (replica against the output
-stage, comparator input mux, termination step, mismatch, clock chain and
-muxes) and the output stage at the drift points on the same codes.
-
-Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR. By hand:
+The short route and the review's decks also run alone, for design runs. Under
+signoff the header, cells and run folder come from $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR.
 
     build/venv/bin/python benches/tx.py lane --corner tt_0v700_25c --out build/runs/lane/tt
-
-It prints `name = number` lines for figures and `progress:` lines to
-stderr. It exits non-zero when any simulation or case fails to run.
 """
 
 import argparse
@@ -35,7 +16,6 @@ import math
 import os
 import re
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -45,104 +25,46 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tb")]
 
-from zardo import fit, link, measure, plant as calibration, prbs, timing  # noqa: E402
+from zardo import codes as code_words, link, measure, plant, prbs, timing  # noqa: E402
 from zardo_sim import kit, runtime, spice  # noqa: E402
 
 import clock_runs   # noqa: E402
-import comparator   # noqa: E402
 import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
 import link_runs    # noqa: E402
 import runner       # noqa: E402
+from bench_output import hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
+from calibration import calibrate_on_model, drift_points, held_codes, tracked_codes  # noqa: E402
+from lane_timing import BIT_RATE, BITS, CLOCK, GRID, PIPELINE, RESET_AT, TAIL, UI, WORD  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane constants
 # ------------------------------------------------------------------------------
 
-BIT_RATE    = 16e9
-UI          = 1 / BIT_RATE
-CLOCK       = 8e9
-WORD        = 8 / BIT_RATE            # one ck2g period carries eight serial bits
 CAL_PERIOD  = 8e-9                    # comparator clock, 125 MHz
-BITS        = 254                     # PRBS7 bits compared, two whole periods
-RCAL        = calibration.RCAL
-VREF        = calibration.VREF
+RCAL        = plant.RCAL
+VREF        = plant.VREF
 RAMP        = 0.5e-9                  # supplies rise from zero, as at power-up
-RESET_AT    = 2.0e-9                  # rst_n released once the biases have settled
-PIPELINE    = 6.5e-9                  # first ck2g edge to first far-end bit compared, once settled
-TAIL        = link_runs.LANE_TAIL
 STEP        = 1e-12
 MAX_STEP    = 2e-12                   # see design notes, lane run time
 RETRY_STEPS = (1.9e-12, 1.8e-12)      # a run that stalls is run again at these
-GRID        = UI / 80                 # both eye windows (0.45 and 0.65 UI) whole on it
 DUTY        = {"tt": 0.50, "ss": 0.49, "ff": 0.51}
 EDGE        = 15e-12
 CLOCK_SWING = 0.30                    # bench clock, per side, high at VDD
-WIDTHS      = {"pre": 3, "main": 6, "post": 4, "term": 6, "swing": 7, "trim": 6}
+WIDTHS      = code_words.WIDTHS
 
-# Short route: one PRBS7 period compared once the far end has settled, to
-# keep CI within its CPU time. A period is an odd count of UIs, so each bit
-# comes on one half-rate clock phase only; design runs of 254 bits (--bits)
-# see both, and at ss read the same eye (211.3 mV) as 127 bits.
+# Short route
 SHORT_WINDOW = 0.65
-SHORT_BITS   = 127
+SHORT_BITS   = 127                    # one PRBS7 period, to keep CI within its CPU time
 SHORT_SETTLE = 4.5e-9                 # first ck2g edge to the first compared far-end bit
 EDGE_MATCH   = 2e-12                  # the short route's ck2g against the clock-only run's
-
-# Runs side by side within one bench run, each a thread with one ngspice run
-WORKERS      = 4
-WINDOW_RUNS  = 3                      # the replica's window codes, split by point
 LONG_WINDOW  = 0.45
 
-# Tracking: codes held through the 0 to 100 C ramp, at every degree
-RAMP_TEMPS   = np.linspace(0.0, 100.0, 101)
-
-# Drift runs: temperatures and supplies relative to the corner's nominal
-DRIFT_TEMPS = (0.0, 50.0, 100.0)
-DRIFT_VDDS  = (0.95, 1.00, 1.05)
-
-# Kit cells from the schematic netlist: the extracted one holds aF parasitics
-# that made the lane run six times slower.
+# Kit cells from the schematic netlist, as the extracted one holds aF
+# parasitics that made the lane run six times slower.
 DFF = "DFFHQNx1_ASAP7_75t_R"          # CLK D QN VDD VSS
 INV = "INVx1_ASAP7_75t_R"             # A VDD VSS Y
 KIT_SCHEMATIC = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.cdl"
-
-
-# A thread that runs beside others holds its lines until the bench prints them
-_held = threading.local()
-
-
-def emit(text, stream):
-    lines = getattr(_held, "lines", None)
-    if lines is None:
-        print(text, file=stream, flush=True)
-    else:
-        lines.append((stream, text))
-
-
-def hold_lines(function, *args):
-    """(result, lines) of function(*args), with every line that it reports held back."""
-    _held.lines = []
-    try:
-        return function(*args), _held.lines
-    finally:
-        del _held.lines
-
-
-def print_lines(lines):
-    for stream, text in lines:
-        print(text, file=stream, flush=True)
-
-
-def progress(message):
-    emit(f"progress: {time.strftime('%H:%M:%S')} {message}", sys.stderr)
-
-
-def report(name, value, digits=6):
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is {value}")
-    emit(f"{name} = {value + 0.0:.{digits}g}", sys.stdout)
 
 
 def bit_names(name):
@@ -151,162 +73,6 @@ def bit_names(name):
 
 def process_of(setup):
     return os.environ.get("SIGNOFF_PROCESS") or spice.corners()[setup.corner]["process"]
-
-
-# ------------------------------------------------------------------------------
-# Calibration by the logic on the model
-# ------------------------------------------------------------------------------
-
-def drift_points(setup):
-    return [(temp, round(setup.vdd * scale, 6)) for temp in DRIFT_TEMPS for scale in DRIFT_VDDS]
-
-
-def crossing(zq, reference):
-    """First code run whose ZQ reaches the reference (NaN codes were not run)."""
-    reached = np.flatnonzero(np.isfinite(zq) & (zq >= reference))
-    return int(reached[0]) if reached.size else len(zq) - 1
-
-
-def replica_decision(zq, reference):
-    """The code that a successive-approximation search with an ideal comparator
-    ends on, for ZQ rising with code: the last code whose ZQ reads below the
-    reference. The codes on both sides of the crossing must have been run."""
-    below = np.flatnonzero(np.isfinite(zq) & (zq < reference))
-    above = np.flatnonzero(np.isfinite(zq) & (zq >= reference))
-    if below.size == 0:
-        return 0
-    decision = int(below[-1])
-    if decision + 1 < len(zq) and (above.size == 0 or above[0] != decision + 1):
-        raise ValueError(f"the codes beside the crossing at {decision} were not run")
-    return decision
-
-
-def window(centre, half, step, size):
-    return range(max(0, centre - half), min(size, centre + half + 1), step)
-
-
-def side_by_side(jobs):
-    """Run independent jobs, {name: (function, *args)}, each in a thread of
-    its own (each holds one ngspice run at a time, in a folder of its own),
-    and return {name: result}. A job that raises is raised here once every
-    job has ended. The jobs print nothing to stdout."""
-    with ThreadPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
-        futures = {name: pool.submit(*job) for name, job in jobs.items()}
-    return {name: future.result() for name, future in futures.items()}
-
-
-def calibration_runs(folder, setup, points, comparator_points):
-    """ZQ sweeps and comparator figures for the fit, WORKERS runs at a time.
-
-    The replica runs a coarse pass at the corner's own temperature and
-    supply, then every fourth code near its working codes at each of
-    `points` and at its own point, and every code beside its own crossing,
-    in WINDOW_RUNS runs of their own. Each code is an operating point of its
-    own: a DC sweep of decoded code lines fails to converge from one code to
-    the next in the replica's loops. The comparator runs each of
-    `comparator_points` in a folder of its own. Returns (sweeps, own point,
-    comparator figures)."""
-    own = (float(setup.temp), round(setup.vdd, 6))
-    sweeps_folder = folder / "sweeps"
-    coarse_plan = {own: (list(range(0, 64, 8)) + [63], list(range(0, 128, 8)) + [127])}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        coarse_run = pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=coarse_plan,
-                                 name="coarse")
-        comparator_runs = [pool.submit(comparator.comparator_points, folder / "comparator" / f"point{index}", setup,
-                                       [point]) for index, point in enumerate(comparator_points)]
-        coarse = coarse_run.result()
-
-        term_cross = crossing(coarse[own]["term_zq"], coarse[own]["vmid"])
-        swing_cross = crossing(coarse[own]["cur_zq"], VREF)
-        half = fit.FIT_HALF_WIDTH
-        spread = (list(window(term_cross, half + 8, 4, 64)), list(window(swing_cross, half + 8, 4, 128)))
-        plan = {point: spread for point in points}
-        near = (window(term_cross, 8, 1, 64), window(swing_cross, 8, 1, 128))
-        plan[own] = tuple(sorted(set(spread[kind]) | set(near[kind])) for kind in (0, 1))
-        items = list(plan.items())
-        parts = [dict(items[first::WINDOW_RUNS]) for first in range(min(WINDOW_RUNS, len(items)))]
-        window_runs = [pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=part,
-                                   name=f"window{index}") for index, part in enumerate(parts)]
-    sweeps = {}
-    for run in window_runs:
-        sweeps |= run.result()
-    figures = {}
-    for run in comparator_runs:
-        figures |= run.result()
-    return sweeps, own, figures
-
-
-def calibrate_on_model(folder, setup, local=False):
-    """Drift runs, plant fit and the RTL's bring-up on it: the logic's codes.
-
-    With local set, the replica and comparator run at the run's own
-    temperature and supply alone and the plant is fitted there with no
-    drift: a bring-up at a row's temperature end needs nothing more, since
-    no loop there moves the temperature or the supply."""
-    own = (float(setup.temp), round(setup.vdd, 6))
-    if local:
-        progress(f"replica and comparator at {own[0]:g} C and {own[1]:g} V alone")
-        sweeps, own, comparator_figures = calibration_runs(folder, setup, [], [own])
-        progress("plant fit at that point, with no drift")
-        plant, residual = fit.plant_at_point(setup.corner, setup.vdd, sweeps[own], comparator_figures[own], own)
-    else:
-        progress("replica at 0, 50 and 100 C and VDD +/- 5%, comparator at 0, 50 and 100 C")
-        nominal = [point for point in drift_points(setup) if math.isclose(point[1], own[1], abs_tol=1e-9)]
-        sweeps, own, comparator_figures = calibration_runs(folder, setup, drift_points(setup),
-                                                           nominal if own in nominal else nominal + [own])
-        progress("plant fit at the corner's own temperature and supply")
-        plant, residual = fit.plant_from_sweeps(setup.corner, setup.vdd, sweeps, comparator_figures, centre=own)
-    plant.temp = float(setup.temp)
-    plant_file = folder / "plant.json"
-    plant.save(plant_file)
-    report("fit_term_residual_lsb", residual["term"], 4)
-    report("fit_swing_residual_lsb", residual["swing"], 4)
-    for name in () if local else ("term_drift", "cur_drift"):
-        drift = getattr(plant, name)
-        report(f"fit_{name}_t1_ppm_per_k", drift.t1 * 1e6, 4)
-        report(f"fit_{name}_v1", drift.v1, 4)
-    report("fit_offset_mv", plant.offset_v * 1e3, 4)
-    report("fit_trim_lsb_mv", plant.trim_lsb_v * 1e3, 4)
-
-    progress("bring-up by the RTL on the model")
-    found = runner.run_cases(["bringup"], plant_file, folder / "logic")["bringup"]
-    if not found.get("passed"):
-        raise spice.SimulationError(f"the logic's bring-up on the model failed: {found}")
-    codes = {name: int(found[f"{name}_code"]) for name in ("term", "swing", "trim")}
-    for name in ("term", "swing"):
-        report(f"{name}_code", codes[name])
-        report(f"{name}_code_margin_lsb", min(codes[name], 2 ** WIDTHS[name] - 1 - codes[name]))
-    report("trim_code", codes["trim"])
-
-    # LSBs at the working codes, and the distance from the transistor
-    # replica's own decision at the corner
-    report("term_lsb_pct", 100 * plant.term_slope / (plant.term_slope * (codes["term"] + plant.term_offset)), 4)
-    report("swing_lsb_pct", 100 / (codes["swing"] + plant.cur_offset), 4)
-    report("term_code_vs_replica_lsb", codes["term"] - replica_decision(sweeps[own]["term_zq"], sweeps[own]["vmid"]))
-    report("swing_code_vs_replica_lsb", codes["swing"] - replica_decision(sweeps[own]["cur_zq"], VREF))
-    presets = {"taps0": {"main": 32, "post": 0, "pre": 0},
-               "short": dict(found["short_preset"]), "long": dict(found["long_preset"])}
-    return plant, plant_file, codes, presets
-
-
-def tracked_codes(plant_file, folder, points):
-    """The codes that the tracking loop holds at each (temp, vdd) of `points`
-    after bring-up at the plant's own point, from the logic's drift case:
-    ({point: {"term": code, "swing": code}}, {"term", "swing", "trim"} after
-    calibration). A drift case that does not pass raises."""
-    result = runner.run_cases(["drift"], plant_file, folder, points=points)["drift"]
-    if not result.get("passed"):
-        brief = {name: figure for name, figure in result.items() if name != "drift_points"}
-        raise spice.SimulationError(f"the drift case did not pass: {brief}")
-    codes = {}
-    for point in points:
-        found = [held for held in result["drift_points"] if math.isclose(held["temp"], point[0], abs_tol=1e-6)
-                 and math.isclose(held["vdd"], point[1], abs_tol=1e-6)]
-        if len(found) != 1:
-            raise spice.SimulationError(f"the drift case held {len(found)} codes at {point}")
-        codes[tuple(point)] = {"term": int(found[0]["term"]), "swing": int(found[0]["swing"])}
-    calibrated = {name: int(result["drift_calibrated"][name]) for name in ("term", "swing", "trim")}
-    return codes, calibrated
 
 
 def fitted_drivers(folder, setup, codes, presets):
@@ -338,12 +104,8 @@ def model_driver(folder, setup, codes, presets):
 # ------------------------------------------------------------------------------
 
 def temperature_end(setup):
-    """True in a run for the rows with `at = {temp = ...}`: only the
-    calibration and the output stage's rows are asked there. signoff runs
-    them in a folder of their own (CORNER_temp_T, with _wire_2.0 and the
-    like after it under --at), also where T is the corner's own
-    temperature, and judges every other row on the corner's own run. A
-    design run outside signoff runs everything."""
+    """True in signoff's run of a row's temperature end, where only the calibration and the
+    output stage's rows are asked."""
     if not setup.under_signoff:
         return False
     own = float(spice.corners()[setup.corner]["temp"])
@@ -478,7 +240,7 @@ def review_runs(folder, setup, plant_file, codes, presets):
         report(name, value, 4)
     text = spice.run((ROOT / "benches" / "decks" / "replica_switch.sp").read_text(), folder / "replica_switch",
                      "replica_switch", setup,
-                     params=spice.code_params("term", codes["term"], 6) | spice.code_params("swing", codes["swing"], 7))
+                     params=driver_runs.code_params(term=codes["term"], swing=codes["swing"]))
     switched = spice.values(text)
     for figure, name in (("mux_settle_ns", "r8_mux_settle_ns"), ("zq_settle_startup_ns", "s1_zq_settle_after_startup_ns")):
         if figure not in switched:
@@ -522,27 +284,6 @@ def code_sources(name, value, change=None):
     return lines
 
 
-def held_codes(plant, trim, vdd, temps=RAMP_TEMPS):
-    """(term codes, swing codes): the code that the loop holds at each
-    temperature at this supply on the fitted plant, the last code whose ZQ
-    reads below its reference through the trimmed comparator."""
-    held = {"term": [], "cur": []}
-    for temp in temps:
-        for select, width in (("term", WIDTHS["term"]), ("cur", WIDTHS["swing"])):
-            below = [code for code in range(2 ** width)
-                     if not comparator_high(plant, select, code, trim, temp, vdd)]
-            held[select].append(max(below) if below else 0)
-    return np.array(held["term"]), np.array(held["cur"])
-
-
-def comparator_high(plant, select, code, trim, temp, vdd):
-    """The plant's comparator without noise: True when ZQ reads above its reference."""
-    term, swing = (code, 0) if select == "term" else (0, code)
-    cmpp, cmpn = plant.inputs(select, term, swing, temp, vdd)
-    offset = plant.offset_v + plant.offset_t1 * (temp - calibration.T_CENTRE)
-    return cmpp - cmpn + offset - plant.trim_volts(trim) > 0
-
-
 def worst_step(low, high, calibrated, width):
     """(from, to): the one-LSB step between two codes of low..high that
     switches the most code bits. Of equal steps the one nearest the
@@ -576,20 +317,20 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     lines = [f".include {kit_file}", f"vdd vdd 0 {ramp}", f"vbench vddbench 0 {ramp}", f"vtt vtt 0 {ramp}",
              "vmeter vssdata 0 0", "ven en vdd 0"]
 
-    # Bench clock through 50 ohm, high at VDD
+    # Bench clock through 50 ohm
     low_level = f"{{vdd-{CLOCK_SWING}}}"
     lines += [
         f"vckp ckpsource 0 pulse({low_level} {{vdd}} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
         f"vckn cknsource 0 pulse({{vdd}} {low_level} {period / 4:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
         "rckp ckpsource ckinp 50", "rckn cknsource ckinn 50"]
 
-    # rst_n and the comparator clock through kit inverters, as the logic drives them
+    # Reset and comparator clock through kit inverters
     lines += [f"vrst rstsource 0 pwl(0 0 {RAMP:.3g} {{vdd}} {RESET_AT:.6g} {{vdd}} {RESET_AT + 20e-12:.6g} 0)",
               f"xrstinv rstsource vddbench 0 rstb {INV}",
               pulse_clock("cmpck", "cmpcksource", CAL_PERIOD, CAL_PERIOD / 2 - EDGE, RESET_AT),
               f"xcmpckinv cmpcksource vddbench 0 cmpck {INV}"]
 
-    # Codes from the logic, the presets' taps, and the replica's selects
+    # Tap, code and select lines
     for name in ("pre", "main", "post", "term", "swing", "trim"):
         lines += code_sources(name, codes[name], steps.get(name))
     if select_change is None:
@@ -603,10 +344,10 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     # RCAL returns through the meter, so the replica's current is counted
     lines += [f"rcal zq vssdata {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
 
-    # Comparator output into the logic's flip-flop
+    # Comparator flip-flop
     lines += [f"xcmpff cmpck cmpout cmpq vddbench 0 {DFF}"]
 
-    # Eight kit flip-flops on ck2g, each D from a kit inverter, so QN carries the bit
+    # Data flip-flops on ck2g, QN carrying the bit
     for index in range(8):
         source = data[index] if data is not None else "0"
         lines += [f"vdata{index} dsource{index} 0 {source}",
@@ -621,7 +362,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
             "cmpout txp txn vdd vssdata"]
     lines.append("xtx " + " ".join(pins) + " zardo_tx")
 
-    # Channel, far-end pads and termination to VTT
+    # Channel and far-end termination
     lines += [f"xchannel txp txn rxp rxn zardo_channel_{channel}",
               "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
               "rfarp rxp vtt 50", "rfarn rxn vtt 50"]
@@ -717,8 +458,7 @@ def lane(folder, setup, eye_png=None):
     vdd = setup.vdd
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
 
-    # Tracking steps across the worst carry in the codes held through the
-    # ramp. The lane runs at the code before each step.
+    # Tracking steps across the worst carry
     term_held, swing_held = held_codes(plant, found["trim"], vdd)
     starts = {}
     for name, held in (("term", term_held), ("swing", swing_held)):
@@ -737,11 +477,7 @@ def lane(folder, setup, eye_png=None):
     kit_file = lane_kit(folder)
     first_edge = lane_clock(folder, setup, codes, kit_file, "long")
 
-    # Whole runs, the long and the short route side by side, one ngspice
-    # thread each, on the clock-only run's word grid. On the long route
-    # tracking steps the termination and swing codes inside the compared
-    # bits, and the replica switches from termination to swing halfway
-    # through the energy window. The short route runs at the calibrated codes.
+    # Long and short routes side by side
     compare_start = first_edge + PIPELINE
     stop = compare_start + BITS * UI + TAIL
     steps = {"term": (compare_start + 0.4 * BITS * UI, starts["term"][1]),
@@ -773,12 +509,12 @@ def lane(folder, setup, eye_png=None):
         eye_plot.plot_eye(eye_png, grid, far, UI, compare_start, compare_start + BITS * UI,
                           f"Long channel, far end, {setup.corner} (transistors)", LONG_WINDOW, sent)
 
-    # The model on the same bits, preset and codes
+    # Model on the same bits
     model_height = link.eye_height(driver, "long", presets["long"], sent, LONG_WINDOW)
     report("model_eye_mv_long", model_height * 1e3, 4)
     report("model_eye_error_pct", 100 * abs(model_height - height) / height, 4)
 
-    # Energy over two whole PRBS periods, every current that the slice draws
+    # Energy over two PRBS7 periods
     power = measure.average_power(t, table["i(vmeter)"], vdd, compare_start, prbs.prbs7_period() * UI, 2)
     report("energy_pj_per_bit", measure.energy_per_bit(power, BIT_RATE), 4)
     report("slice_ma", power / vdd * 1e3, 4)
@@ -790,8 +526,7 @@ def lane(folder, setup, eye_png=None):
     short_figures(folder / "short", setup, short_table, first_edge, short_start, SHORT_BITS, "short",
                   short_driver, presets["short"], short_png)
 
-    # Eyes at 1e-12 against the stated budget. The short route's bits are a
-    # whole PRBS7 period, whose turn does not change the model's statistics.
+    # Eyes at 1e-12 against the stated budget
     rate_eyes(folder, setup, skew, {"long": (driver, codes, presets["long"], sent),
                                     "short": (short_driver, short_codes, presets["short"], prbs.prbs7(SHORT_BITS))})
     return 0
@@ -803,7 +538,7 @@ def far_end_noise(folder, setup, term, swing, preset, which):
     link_driver.sp with every tap on txp. It is integrated from 1 MHz, well
     below the tracking loop's steps, up to the bit rate."""
     netlist = Path(setup.netlist_path).read_text() if setup.under_signoff else spice.design_netlist()
-    params = spice.code_params("term", term, 6) | spice.code_params("swing", swing, 7)
+    params = driver_runs.code_params(term=term, swing=swing)
     params |= link_runs.preset_params(preset) | link_runs.top_settings((ROOT / "circuits" / "zardo_tx.sp").read_text())
     deck = link_runs.deck_text(netlist, which)
     deck = deck[:deck.index(".control")] + "\n".join([
@@ -846,11 +581,8 @@ def rate_eyes(folder, setup, skew, routes):
 # ------------------------------------------------------------------------------
 
 def short(folder, setup, eye_png=None, bits=SHORT_BITS, settle=SHORT_SETTLE, channel="short"):
-    """Design runs of the route alone: the whole lane into the short channel
-    with the short preset at the calibrated codes, as the lane bench runs it
-    beside the long route. A design run may compare more bits from an
-    earlier start, to see where the far end settles, and may take the long
-    channel with the long preset instead, with no tracking steps."""
+    """Design run of one route alone, the whole lane at the calibrated codes, into the short
+    channel unless another is given."""
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
     codes = dict(presets[channel], term=found["term"], swing=found["swing"], trim=found["trim"])
     driver = model_driver(folder, setup, codes, {channel: presets[channel]})[channel]
