@@ -33,8 +33,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from wire_report import (InputError, Point, check_rst, escaped, list_table, number, read_config,  # noqa: E402
-                         short, signed, text_block, title, worst)
+from run_tables import (InputError, Point, check_rst, escaped, list_table, number, read_config,  # noqa: E402
+                        short, signed, text_block, title, worst)
 from wire_study import LOG_LINES, tail  # noqa: E402
 
 # Crossings of design note 10.7: name, locked corner, conditions and words

@@ -21,8 +21,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from wire_report import (InputError, Point, Row, check_factor, check_rst, escaped, list_table,  # noqa: E402
-                         number, read_base, read_config, text_block, worst)
+from run_tables import (InputError, Point, Row, check_factor, check_rst, escaped, list_table,  # noqa: E402
+                        number, read_base, read_config, text_block, worst)
 
 NOT_RUN = "not run"
 MARKER  = ".. open items"

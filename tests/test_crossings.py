@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import crossings  # noqa: E402
-import wire_report  # noqa: E402
+import run_tables  # noqa: E402
 
 CASES  = Path(__file__).resolve().parent / "cases"
 RUNS   = CASES / "crossings_run"
@@ -19,7 +19,7 @@ CONFIG = CASES / "wire_config.toml"
 
 
 def judged(folder=RUNS):
-    rows, _ = wire_report.read_config(CONFIG)
+    rows, _ = run_tables.read_config(CONFIG)
     summary, runs = crossings.read_runs(folder)
     return rows, summary, runs, crossings.judge(rows, runs)
 
@@ -102,7 +102,7 @@ def test_page_lists_failures_with_the_log(tmp_path):
     page = tmp_path / "crossings.rst"
     lines, _ = crossings.write_page(RUNS, CONFIG, page)
     text = page.read_text()
-    assert wire_report.check_rst(text) == []
+    assert run_tables.check_rst(text) == []
     assert "commit 1234567" in text
     assert "**no figure**" in text and "**45 (missed)**" in text
     assert "exited with code 1" in text and "timestep too small" in text
@@ -119,9 +119,9 @@ def test_garbled_line_fails(tmp_path, garbled):
     folder = copy_of_runs(tmp_path)
     with (folder / "ss_fast_passives" / "lane.out").open("a") as stream:
         stream.write(garbled)
-    with pytest.raises(wire_report.InputError, match="lane.out:5"):
+    with pytest.raises(run_tables.InputError, match="lane.out:5"):
         crossings.read_runs(folder)
-    with pytest.raises(wire_report.InputError):
+    with pytest.raises(run_tables.InputError):
         crossings.write_page(folder, CONFIG, tmp_path / "page.rst")
     assert not (tmp_path / "page.rst").exists()
 
@@ -130,12 +130,12 @@ def test_record_of_another_run_fails(tmp_path):
     folder = copy_of_runs(tmp_path)
     record = folder / "ss_cold" / "blocks.json"
     record.write_text(record.read_text().replace('"ss_cold"', '"ff_hot_low"'))
-    with pytest.raises(wire_report.InputError, match="holds blocks at ff_hot_low"):
+    with pytest.raises(run_tables.InputError, match="holds blocks at ff_hot_low"):
         crossings.read_runs(folder)
 
 
 def test_unfinished_folder_fails(tmp_path):
-    with pytest.raises(wire_report.InputError, match="have not finished"):
+    with pytest.raises(run_tables.InputError, match="have not finished"):
         crossings.read_runs(tmp_path)
 
 
