@@ -7,15 +7,18 @@
     build/venv/bin/python benches/datasheet_rows.py --run build/signoff/zardo \\
         --label "CI run of 1234567" --out doc/datasheet_rows.rst
 
-The run is read as the wire-load report reads its wire-1 run. A value that
-cannot be read, a row that the configuration lacks or a run at another wire
-load stops the tables before anything is written.
+Each row of the configuration becomes one parameter line: its about text, its
+limit, the least, typical and greatest figure over the corners where it
+applies, its unit, its margin and the source of its figures. The run is read
+as the wire-load report reads its wire-1 run. A value that cannot be read, a
+row that the configuration lacks, a netlist of unknown kind or a run at
+another wire load stops the tables before anything is written.
 """
 
 import argparse
 import json
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,25 +27,38 @@ sys.path.insert(0, str(ROOT / "benches"))
 from run_tables import (InputError, Point, Row, check_factor, check_rst, escaped, list_table,  # noqa: E402
                         number, read_base, read_config, text_block, worst)
 
-NOT_RUN = "not run"
-MARKER  = ".. open items"
-SOURCES = {"flow": "logic's layout", "logic": "logic"}
+NOT_RUN  = "not run"
+MARKER   = ".. open items"
+TYPICAL  = "tt_0v700_25c"
+SOURCES  = {"flow": "layout", "logic": "logic"}
+NETLISTS = {"schematic": "schematic", "configured": "schematic", "extracted": "layout", "layout": "layout"}
+SUFFIXES = (", transistors", ", model")
 
 
 # ------------------------------------------------------------------------------
-# Rows by corner
+# Sources
 # ------------------------------------------------------------------------------
 
-def source(row):
-    """Where a row's figure comes from: the bench for the logic and its
-    layout, else the row's own words."""
+def source(row, points=()):
+    """Where a row's figures come from. The bench names the logic and its
+    layout. Otherwise the row's own words tell the model from the
+    schematic, and an extracted netlist turns the schematic into layout."""
     if row.bench in SOURCES:
         return SOURCES[row.bench]
     found = row.source
     if found == "not stated":
         raise InputError(f"row {row.name} does not say whether its figure comes from the model or the schematic")
-    return found
+    kinds = set()
+    for point in points:
+        if point.netlist not in NETLISTS:
+            raise InputError(f"row {row.name} at {point.corner}: netlist {point.netlist!r} is of no known kind")
+        kinds.add(NETLISTS[point.netlist])
+    return found.replace("schematic", "layout") if "layout" in kinds else found
 
+
+# ------------------------------------------------------------------------------
+# Rows by corner
+# ------------------------------------------------------------------------------
 
 @dataclass
 class Entry:
@@ -68,6 +84,61 @@ def entries(rows, corners, run):
         for corner in row.corners or corners:
             points = [point for point in run.values.get(row.name, []) if point.corner == corner]
             found.append(Entry(row, corner, worst(row, points)))
+    if unknown := sorted(set(run.values) - {row.name for row in rows}):
+        raise InputError(f"the run holds rows that the configuration lacks: {', '.join(unknown)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Rows over their corners
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Parameter:
+    """One row over every corner where it applies, with every point there."""
+    row: Row
+    corners: list
+    points: list = field(default_factory=list)
+    typical: Point = None
+    absent: list = field(default_factory=list)
+
+    @property
+    def low(self):
+        return min(self.points, key=lambda point: point.value) if self.points else None
+
+    @property
+    def high(self):
+        return max(self.points, key=lambda point: point.value) if self.points else None
+
+    @property
+    def margin(self):
+        return min(self.row.margin(point.value) for point in self.points) if self.points else None
+
+    @property
+    def missed(self):
+        return self.margin is not None and self.margin < 0
+
+    @property
+    def gating(self):
+        return not self.row.stretch
+
+
+def parameters(rows, corners, run, typical=TYPICAL):
+    """[Parameter] in the order of the configuration. Typical is the worst
+    point at the typical corner, at its own temperature where the row has
+    points there."""
+    if typical not in corners:
+        raise InputError(f"the typical corner {typical} is not a corner of the configuration")
+    found = []
+    for row in rows:
+        applies = row.corners or corners
+        if unknown := sorted(set(applies) - set(corners)):
+            raise InputError(f"row {row.name} applies at corners that the configuration lacks: {', '.join(unknown)}")
+        points = [point for point in run.values.get(row.name, []) if point.corner in applies]
+        at_typical = [point for point in points if point.corner == typical]
+        own = [point for point in at_typical if "temp" not in point.conditions]
+        found.append(Parameter(row, list(applies), points, worst(row, own or at_typical),
+                               [corner for corner in applies if not any(point.corner == corner for point in points)]))
     if unknown := sorted(set(run.values) - {row.name for row in rows}):
         raise InputError(f"the run holds rows that the configuration lacks: {', '.join(unknown)}")
     return found
@@ -101,6 +172,59 @@ def status_cell(entry):
     return f"**{entry.status}**" if entry.status == "missed" else entry.status
 
 
+def name_cell(row):
+    about = " ".join(row.about.split()) or row.name
+    for suffix in SUFFIXES:
+        if about.endswith(suffix):
+            about = about[:-len(suffix)]
+    return escaped(about[:1].upper() + about[1:])
+
+
+def process(corner):
+    return corner.split("_")[0]
+
+
+def limit_cell(parameter, corners):
+    row = parameter.row
+    if row.min is not None and row.max is not None:
+        text = f"{row.min:g}" if row.min == row.max else f"{row.min:g} to {row.max:g}"
+    elif row.min is not None:
+        text = f"at least {row.min:g}"
+    else:
+        text = f"at most {row.max:g}"
+    if set(parameter.corners) != set(corners):
+        text += ", " + " and ".join(process(corner) for corner in parameter.corners) + " only"
+    return text
+
+
+def value_cell(parameter, point, tagged=True):
+    """A figure, with its corner and temperature end when the row spans several."""
+    if point is None:
+        return ""
+    text = number(point.value)
+    temp = point.conditions.get("temp")
+    where = []
+    if tagged and len(parameter.corners) > 1:
+        where.append(process(point.corner))
+    if temp is not None:
+        where.append(f"{float(temp):g} °C")
+    spread = parameter.low.value != parameter.high.value
+    return f"{text} ({' '.join(where)})" if where and (spread or not tagged) else text
+
+
+def parameter_margin_cell(parameter):
+    if parameter.margin is None:
+        text = NOT_RUN
+    else:
+        text = "+0" if parameter.margin == 0 else f"{parameter.margin:+.3g}"
+        if parameter.missed:
+            text += ", missed"
+        if parameter.absent:
+            text += f", {NOT_RUN} at " + " and ".join(process(corner) for corner in parameter.absent)
+    plain = parameter.margin is not None and not parameter.missed and not parameter.absent
+    return text if plain or not parameter.gating else f"**{text}**"
+
+
 # ------------------------------------------------------------------------------
 # Open items
 # ------------------------------------------------------------------------------
@@ -130,49 +254,71 @@ def pending_row(key):
 # Page
 # ------------------------------------------------------------------------------
 
-HEADER = ["Row", "Corner", "Limit", "Figure", "Margin", "Status", "Source", "Run"]
-WIDTHS = [18, 12, 12, 14, 10, 9, 10, 15]
+HEADER = ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Margin", "Source", "Row"]
+WIDTHS = [30, 11, 9, 9, 9, 6, 9, 8, 9]
 
 
-def row_table(caption, chosen, label):
-    body = [[entry.row.name, entry.corner, entry.row.limit, figure_cell(entry), margin_cell(entry),
-             status_cell(entry), source(entry.row), escaped(label)] for entry in chosen]
+def parameter_table(caption, chosen, corners):
+    body = [[name_cell(parameter.row), limit_cell(parameter, corners),
+             value_cell(parameter, parameter.low), value_cell(parameter, parameter.typical, tagged=False),
+             value_cell(parameter, parameter.high), parameter.row.unit, parameter_margin_cell(parameter),
+             source(parameter.row, parameter.points), f"``{parameter.row.name}``"] for parameter in chosen]
     return list_table(caption, HEADER, WIDTHS, body)
 
 
-def render(found, pending, run, folder, label):
+def groups(chosen):
+    """Binding rows, then the configuration's own rows, then stretch rows."""
+    return (
+        ("Binding rows", "The binding rows of the specification are given below.",
+         [parameter for parameter in chosen if parameter.row.locked and not parameter.row.stretch]),
+        ("Review and interface rows",
+         "The design review's rows, the serializer interfaces and the calibration's own checks, which the "
+         "configuration adds to the specification, are given below.",
+         [parameter for parameter in chosen if not parameter.row.locked and not parameter.row.stretch]),
+        ("Stretch rows", "The stretch rows below are printed and gate nothing.",
+         [parameter for parameter in chosen if parameter.row.stretch]))
+
+
+def plural(count, word, many=None):
+    return f"{count} {word if count == 1 else many or word + 's'}"
+
+
+def render(found, chosen, corners, pending, run, folder, label, typical=TYPICAL):
     page = [".. Generated by benches/datasheet_rows.py (make datasheet) from the signoff run",
             f"   in {folder} ({label}). Edit the generator, not this file.", ""]
     verdict = run.summary.get("verdict")
     page += text_block([
-        f"The figures below come from the {escaped(label)}, read from {escaped(folder)}"
+        f"Every figure in the tables below comes from the {escaped(label)}, read from {escaped(folder)}"
         + (f", whose verdict was {verdict}." if verdict else "."),
-        "Margins are in the row's unit, from the nearer limit, and negative when the row is missed.",
-        "The figure is the worst of the row's points at that corner, with its temperature end where",
-        "the row has its own. A row with no figure in the run is marked not run.",
+        f"Min and max span every point of the row at each of the {len(corners)} corners where it applies,",
+        "with its temperature ends where the row has its own, and name the corner and temperature of",
+        f"each where they differ. Typ is the worst point at {typical}, left blank where the row does not",
+        "apply there. The margin is the least distance inside the nearer limit over all those points, in the",
+        "row's unit, and is negative when the row is missed. A limit that holds at fewer corners names them.",
+        "The last column gives the row's name in the configuration.",
     ])
 
-    binding = [entry for entry in found if entry.row.locked and not entry.row.stretch]
-    stretch = [entry for entry in found if entry.row.stretch]
-    review = [entry for entry in found if not entry.row.locked and not entry.row.stretch]
-    groups = (
-        ("Binding rows", "The binding rows of the specification are given below at every corner where each applies.",
-         binding),
-        ("Stretch rows", "The stretch rows below are printed and gate nothing.", stretch),
-        ("Review and interface rows",
-         "The design review's rows, the serializer interfaces and the calibration's own checks are given below.",
-         review))
-    for caption, words, chosen in groups:
-        if chosen:
-            page += text_block([words])
-            page += row_table(caption, chosen, label)
+    missed = [parameter for parameter in chosen if parameter.gating and parameter.missed]
+    absent = [parameter for parameter in chosen if parameter.gating and parameter.absent]
+    stretch = [parameter for parameter in chosen if not parameter.gating and parameter.missed]
+    words = [f"Of {plural(len(chosen), 'row')}, {plural(len(missed), 'gating row')}"
+             f" {'is' if len(missed) == 1 else 'are'} missed and {plural(len(absent), 'gating row')}"
+             f" {'lacks' if len(absent) == 1 else 'lack'} a figure at one corner or more."]
+    if missed:
+        words.append("Missed: " + "; ".join(f"{name_cell(parameter.row)} (``{parameter.row.name}``)"
+                                            for parameter in missed) + ".")
+    if absent:
+        words.append("Not run: " + "; ".join(f"{name_cell(parameter.row)} (``{parameter.row.name}``)"
+                                             for parameter in absent) + ".")
+    if stretch:
+        words.append("Stretch rows missed, which gate nothing: "
+                     + "; ".join(f"``{parameter.row.name}``" for parameter in stretch) + ".")
+    page += text_block(words)
 
-    missed = [entry for entry in found if entry.status == "missed"]
-    absent = [entry for entry in found if entry.point is None]
-    page += text_block([
-        f"Of {len(found)} row and corner pairs, {len(missed)} gating pair{'s' * (len(missed) != 1)} "
-        f"{'are' if len(missed) != 1 else 'is'} missed and {len(absent)} "
-        f"{'are' if len(absent) != 1 else 'is'} not run."])
+    for caption, words, members in groups(chosen):
+        if members:
+            page += text_block([words])
+            page += parameter_table(caption, members, corners)
 
     # Open items, with the run's figures beside the rows. The datasheet
     # includes them in a section of their own, from the marker on.
@@ -186,9 +332,9 @@ def render(found, pending, run, folder, label):
         page += text_block(["The rows on the pending list are given below with their figures in the run."])
         body = []
         for key, reason in rows:
-            chosen = by_row.get(pending_row(key), [])
-            figures = "; ".join(f"{entry.corner} {figure_cell(entry)}" for entry in chosen) or "no such row"
-            limit = chosen[0].row.limit if chosen else ""
+            members = by_row.get(pending_row(key), [])
+            figures = "; ".join(f"{entry.corner} {figure_cell(entry)}" for entry in members) or "no such row"
+            limit = members[0].row.limit if members else ""
             body.append([pending_row(key), limit, figures, escaped(reason)])
         page += list_table("Pending rows", ["Row", "Limit", "Figures in the run", "Reason"], [16, 12, 24, 48], body)
     if others:
@@ -220,7 +366,8 @@ def main(argv=None):
         run = read_base(args.run)
         check_factor(run.values, 1.0, args.run)
         found = entries(rows, corners, run)
-        text = render(found, read_pending(args.pending), run, Path(args.run).as_posix(), label)
+        chosen = parameters(rows, corners, run)
+        text = render(found, chosen, corners, read_pending(args.pending), run, Path(args.run).as_posix(), label)
     except (InputError, OSError, KeyError, json.JSONDecodeError) as error:
         print(f"datasheet_rows: {error}", file=sys.stderr)
         return 2
@@ -228,9 +375,9 @@ def main(argv=None):
         print("datasheet_rows: the tables are malformed:\n  " + "\n  ".join(problems), file=sys.stderr)
         return 2
     Path(args.out).write_text(text)
-    missed = [entry for entry in found if entry.status == "missed"]
-    absent = [entry for entry in found if entry.point is None]
-    print(f"wrote {args.out}: {len(found)} row and corner pairs, {len(missed)} missed, {len(absent)} not run")
+    missed = [parameter for parameter in chosen if parameter.gating and parameter.missed]
+    absent = [parameter for parameter in chosen if parameter.gating and parameter.absent]
+    print(f"wrote {args.out}: {len(chosen)} rows, {len(missed)} gating rows missed, {len(absent)} not run in full")
     return 0
 
 

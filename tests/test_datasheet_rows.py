@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import datasheet_rows  # noqa: E402
-import wire_report     # noqa: E402
+import run_tables      # noqa: E402
 from test_docs import docutils_messages  # noqa: E402
 
 CASES   = Path(__file__).resolve().parent / "cases"
@@ -21,13 +21,23 @@ LABEL   = "CI run of 1234567"
 
 
 def found():
-    rows, corners = wire_report.read_config(CONFIG)
-    return datasheet_rows.entries(rows, corners, wire_report.read_base(RUN))
+    rows, corners = run_tables.read_config(CONFIG)
+    return datasheet_rows.entries(rows, corners, run_tables.read_base(RUN))
 
 
 def entry_of(entries, row, corner):
     [entry] = [entry for entry in entries if entry.row.name == row and entry.corner == corner]
     return entry
+
+
+def chosen(run=RUN):
+    rows, corners = run_tables.read_config(CONFIG)
+    return datasheet_rows.parameters(rows, corners, run_tables.read_base(run)), corners
+
+
+def parameter_of(parameters, row):
+    [parameter] = [parameter for parameter in parameters if parameter.row.name == row]
+    return parameter
 
 
 def generate(tmp_path, run=RUN, label=LABEL):
@@ -40,6 +50,90 @@ def generate(tmp_path, run=RUN, label=LABEL):
 # ------------------------------------------------------------------------------
 # Rows, margins and sources
 # ------------------------------------------------------------------------------
+
+def test_known_answer_of_min_typical_and_max():
+    parameters, corners = chosen()
+    rout = parameter_of(parameters, "rout")
+    # 47 ohm at tt 0 C is the least point, 55 ohm at ss 100 C the greatest,
+    # and 50.5 ohm the one point at tt's own temperature
+    assert (rout.low.value, rout.typical.value, rout.high.value) == (47.0, 50.5, 55.0)
+    assert rout.margin == pytest.approx(-1.0) and rout.missed
+    assert datasheet_rows.value_cell(rout, rout.low) == "47 (tt 0 °C)"
+    assert datasheet_rows.value_cell(rout, rout.typical, tagged=False) == "50.5"
+    assert datasheet_rows.value_cell(rout, rout.high) == "55 (ss 100 °C)"
+    assert datasheet_rows.parameter_margin_cell(rout) == "**-1, missed**"
+    assert datasheet_rows.limit_cell(rout, corners) == "46 to 54"
+
+
+def test_known_answer_of_a_row_at_one_corner():
+    parameters, corners = chosen()
+    eye = parameter_of(parameters, "long_eye")
+    assert eye.typical is None and eye.low.value == eye.high.value == 80.0
+    assert datasheet_rows.value_cell(eye, eye.typical, tagged=False) == ""
+    assert datasheet_rows.value_cell(eye, eye.low) == "80"
+    assert datasheet_rows.parameter_margin_cell(eye) == "+40"
+    assert datasheet_rows.limit_cell(eye, corners) == "at least 40, ss only"
+
+
+def test_typical_falls_back_to_the_temperature_ends():
+    row = run_tables.Row(name="rout", figure="blocks.rout_ohm", min=46, max=54, unit="ohm")
+    points = [run_tables.Point("tt_0v700_25c", {"temp": "0"}, 53.0), run_tables.Point("tt_0v700_25c", {"temp": "100"}, 50.0)]
+    run = run_tables.Run("wire 1", {"rout": points})
+    [rout] = datasheet_rows.parameters([row], ["tt_0v700_25c"], run)
+    assert rout.typical.value == 53.0
+    assert datasheet_rows.value_cell(rout, rout.typical, tagged=False) == "53 (0 °C)"
+
+
+@pytest.mark.parametrize("values", [(47.0, 55.0), (55.0, 47.0)])
+def test_unequal_values_in_either_order(values):
+    row = run_tables.Row(name="rout", figure="blocks.rout_ohm", min=46, max=54, unit="ohm")
+    points = [run_tables.Point(corner, {}, value) for corner, value in zip(("tt_0v700_25c", "ss_0v665_100c"), values)]
+    run = run_tables.Run("wire 1", {"rout": points})
+    [rout] = datasheet_rows.parameters([row], ["tt_0v700_25c", "ss_0v665_100c"], run)
+    assert (rout.low.value, rout.high.value) == (47.0, 55.0)
+    assert rout.typical.value == values[0]
+    assert rout.margin == pytest.approx(-1.0)
+
+
+def test_either_limit_can_bind():
+    row = run_tables.Row(name="rout", figure="blocks.rout_ohm", min=46, max=54, unit="ohm")
+    for values, margin in (((46.5, 52.0), 0.5), ((48.0, 53.75), 0.25), ((45.0, 53.0), -1.0)):
+        run = run_tables.Run("wire 1", {"rout": [run_tables.Point("tt_0v700_25c", {}, value) for value in values]})
+        [rout] = datasheet_rows.parameters([row], ["tt_0v700_25c"], run)
+        assert rout.margin == pytest.approx(margin)
+
+
+def test_values_file_in_reverse_order_gives_the_same_tables(tmp_path):
+    lines = (RUN / "spec" / "values.csv").read_text().strip().split("\n")
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    forward, corners = chosen()
+    backward, _ = chosen(values)
+    for one, other in zip(forward, backward):
+        cells = [datasheet_rows.value_cell(one, one.low), datasheet_rows.value_cell(one, one.high),
+                 datasheet_rows.parameter_margin_cell(one)]
+        assert cells == [datasheet_rows.value_cell(other, other.low), datasheet_rows.value_cell(other, other.high),
+                         datasheet_rows.parameter_margin_cell(other)]
+
+
+def test_row_missing_at_one_corner_is_marked():
+    ramp = parameter_of(chosen()[0], "ramp_tracking")
+    assert ramp.absent == ["ss_0v665_100c"] and ramp.margin == pytest.approx(5.0)
+    assert datasheet_rows.parameter_margin_cell(ramp) == "**+5, not run at ss**"
+    flow = parameter_of(chosen()[0], "flow_route")
+    assert flow.margin is None and datasheet_rows.parameter_margin_cell(flow) == "**not run**"
+
+
+def test_missed_stretch_row_is_not_bold():
+    stretch = parameter_of(chosen()[0], "energy_stretch")
+    assert datasheet_rows.parameter_margin_cell(stretch) == "-0.1, missed"
+
+
+def test_name_is_the_about_text_less_its_source():
+    parameters, _ = chosen()
+    assert datasheet_rows.name_cell(parameter_of(parameters, "rout").row) == "Output resistance after calibration"
+    assert datasheet_rows.name_cell(parameter_of(parameters, "logic_cases").row) == "Cases run by the logic bench"
+
 
 def test_known_answer_of_a_min_row():
     eye = entry_of(found(), "long_eye", "ss_0v665_100c")
@@ -68,12 +162,12 @@ def test_two_sided_row_takes_its_worst_point_either_side():
 
 
 def test_margin_sign_follows_the_limit_side():
-    rows, _ = wire_report.read_config(CONFIG)
+    rows, _ = run_tables.read_config(CONFIG)
     by_name = {row.name: row for row in rows}
     eye, energy = by_name["long_eye"], by_name["energy"]
     assert eye.margin(41.0) > 0 > eye.margin(39.0)
     assert energy.margin(1.9) > 0 > energy.margin(2.1)
-    missed = datasheet_rows.Entry(energy, "tt_0v700_25c", wire_report.Point("tt_0v700_25c", {}, 2.5))
+    missed = datasheet_rows.Entry(energy, "tt_0v700_25c", run_tables.Point("tt_0v700_25c", {}, 2.5))
     assert datasheet_rows.margin_cell(missed) == "-0.5 pJ/bit" and missed.status == "missed"
 
 
@@ -85,16 +179,29 @@ def test_stretch_row_is_marked_and_not_bold():
 
 
 def test_sources_of_model_logic_and_layout():
-    sources = {row.name: datasheet_rows.source(row) for row in wire_report.read_config(CONFIG)[0]}
+    sources = {row.name: datasheet_rows.source(row) for row in run_tables.read_config(CONFIG)[0]}
     assert sources["ramp_tracking"] == "model"
     assert sources["model_agreement"] == "model and schematic"
     assert sources["logic_cases"] == "logic"
-    assert sources["flow_route"] == "logic's layout"
+    assert sources["flow_route"] == "layout"
+
+
+def test_extracted_netlist_is_layout():
+    row = run_tables.Row(name="rout", figure="blocks.rout_ohm", about="Output resistance, transistors")
+    points = [run_tables.Point("tt_0v700_25c", {}, 50.0, "schematic"), run_tables.Point("tt_0v700_25c", {}, 51.0, "extracted")]
+    assert datasheet_rows.source(row, points[:1]) == "schematic"
+    assert datasheet_rows.source(row, points) == "layout"
+
+
+def test_netlist_of_unknown_kind_fails():
+    row = run_tables.Row(name="rout", figure="blocks.rout_ohm", about="Output resistance, transistors")
+    with pytest.raises(run_tables.InputError, match="netlist"):
+        datasheet_rows.source(row, [run_tables.Point("tt_0v700_25c", {}, 50.0, "sketch")])
 
 
 def test_row_of_no_stated_source_fails():
-    row = wire_report.Row(name="mystery", figure="blocks.mystery", about="A figure of some kind")
-    with pytest.raises(wire_report.InputError, match="mystery"):
+    row = run_tables.Row(name="mystery", figure="blocks.mystery", about="A figure of some kind")
+    with pytest.raises(run_tables.InputError, match="mystery"):
         datasheet_rows.source(row)
 
 
@@ -122,11 +229,23 @@ def test_page_names_its_run_and_renders(tmp_path):
     assert text.startswith(".. Generated by benches/datasheet_rows.py (make datasheet)")
     assert "(CI run of 1234567)" in text.split("\n")[1]
     assert "SIGNOFF OPEN" in " ".join(text.split())
-    assert "   * - flow_route\n     - tt_0v700_25c\n     - at most 0\n     - not run\n     - not run\n" in text
-    assert "   * - long_eye\n     - ss_0v665_100c\n     - at least 40 mV\n     - 80 mV\n     - +40 mV\n     - met\n" \
-           "     - schematic\n     - CI run of 1234567\n" in text
-    assert wire_report.check_rst(text) == []
+    assert text.count("CI run of 1234567") == 2
+    assert ("   * - Violations left by the router\n     - at most 0, tt only\n     - \\\n     - \\\n     - \\\n"
+            "     - \\\n     - **not run**\n     - layout\n     - ``flow_route``\n") in text
+    assert ("   * - Long channel, far-end eye height\n     - at least 40, ss only\n     - 80\n     - \\\n     - 80\n"
+            "     - mV\n     - +40\n     - schematic\n     - ``long_eye``\n") in text
+    assert run_tables.check_rst(text) == []
     assert docutils_messages(text, out) == []
+
+
+def test_tables_come_binding_then_review_then_stretch(tmp_path):
+    _, out = generate(tmp_path)
+    text = out.read_text()
+    places = [text.index(f".. list-table:: {caption}") for caption in ("Binding rows", "Review and interface rows", "Stretch rows")]
+    assert places == sorted(places)
+    binding = text[places[0]:places[1]]
+    assert "``rout``" in binding and "``energy_stretch``" not in binding and "``ramp_tracking``" not in binding
+    assert "``energy_stretch``" in text[places[2]:]
 
 
 def test_open_items_follow_the_marker(tmp_path):
@@ -148,6 +267,20 @@ def test_garbled_run_fails(tmp_path):
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                              "long_eye,ss_0v665_100c,about 80,mV,configured\n")
     code, out = generate(tmp_path, run)
+    assert code != 0 and not out.exists()
+
+
+@pytest.mark.parametrize("line", [
+    "long_eye,ss_0v665_100c,nan,mV,schematic",
+    "long_eye,ss_0v665_100c temp,80.0,mV,schematic",
+    "long_eye,ss_0v665_100c,80.0,mV",
+    ",ss_0v665_100c,80.0,mV,schematic",
+    "long_eye,ss_0v665_100c,80.0,mV,drawing",
+])
+def test_garbled_line_fails(tmp_path, line):
+    values = tmp_path / "values.csv"
+    values.write_text((RUN / "spec" / "values.csv").read_text() + line + "\n")
+    code, out = generate(tmp_path, values)
     assert code != 0 and not out.exists()
 
 
@@ -179,7 +312,7 @@ def test_blank_label_fails(tmp_path):
 def test_pending_key_with_no_reason_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("zardo:spec:rout\n")
-    with pytest.raises(wire_report.InputError, match=":1:"):
+    with pytest.raises(run_tables.InputError, match=":1:"):
         datasheet_rows.read_pending(pending)
 
 
