@@ -45,10 +45,10 @@ SystemVerilog.
                    comparator input mux, ZQ pad (RCAL), VREF
       -> zardo_comparator (StrongARM, 6-bit offset trim, 125 MHz) -> calibration logic
 
-No block is drawn yet. Every figure in this datasheet comes from the
+No analog block is drawn yet. Every figure in this datasheet comes from the
 transistor schematics in ngspice, from the link model and its calibration
-plant, or from the logic under cocotb and Icarus, and each says which. The
-rows of the logic's flow will come from its layout.
+plant, from the logic under cocotb and Icarus, or from the logic's routed
+layout in the OpenROAD flow, and each says which.
 
 2. Operating conditions
 =======================
@@ -307,105 +307,192 @@ leaves the logic as cmpck.
 ===============
 
 Addresses are four bits and data sixteen. The registers are listed below
-with their fields and reset values. Bits not listed read 0.
+with each field on a line of its own, its bits, reset value and access.
+Bits not listed read 0.
 
 .. list-table:: Registers
    :header-rows: 1
-   :widths: 8 14 14 10 7 47
+   :widths: 8 13 12 7 7 7 46
 
    * - Address
      - Register
+     - Field
      - Bits
      - Reset
      - Access
-     - Contents
+     - Meaning
    * - 0x0
      - CTRL
+     - restart
      - 0
      - 0
      - W
-     - restart: writing 1 runs bring-up again from the trim step, with
-       data_en low
+     - writing 1 runs bring-up again from the trim step, with data_en low.
+       It reads 0.
    * -
      -
+     - track_en
      - 1
      - 1
      - RW
-     - track_en: tracking moves the codes
+     - tracking moves the codes
    * -
      -
+     - preset_sel
      - 3:2
      - 0
      - RW
      - tap weights applied: 0 LONG, 1 SHORT, 2 or 3 TAPS
    * - 0x1
      - LONG
-     - 5:0, 11:8, 14:12
-     - 34, 14, 0
+     - main
+     - 5:0
+     - 34
      - RW
-     - long preset: main, post and pre units
+     - main tap of the long preset, in units
+   * -
+     -
+     - post
+     - 11:8
+     - 14
+     - RW
+     - post tap of the long preset, in units
+   * -
+     -
+     - pre
+     - 14:12
+     - 0
+     - RW
+     - pre tap of the long preset, in units
    * - 0x2
      - SHORT
-     - 5:0, 11:8, 14:12
-     - 43, 5, 0
+     - main
+     - 5:0
+     - 43
      - RW
-     - short preset: main, post and pre units
+     - main tap of the short preset, in units
+   * -
+     -
+     - post
+     - 11:8
+     - 5
+     - RW
+     - post tap of the short preset, in units
+   * -
+     -
+     - pre
+     - 14:12
+     - 0
+     - RW
+     - pre tap of the short preset, in units
    * - 0x3
      - TAPS
-     - 5:0, 11:8, 14:12
-     - 32, 0, 0
+     - main
+     - 5:0
+     - 32
      - RW
-     - tap weights set by software: main, post and pre units
+     - main tap set by software, in units
+   * -
+     -
+     - post
+     - 11:8
+     - 0
+     - RW
+     - post tap set by software, in units
+   * -
+     -
+     - pre
+     - 14:12
+     - 0
+     - RW
+     - pre tap set by software, in units
    * - 0x4
      - FORCE_TERM
-     - 5:0, 15
-     - 32, 0
+     - code
+     - 5:0
+     - 32
      - RW
-     - termination code and its override
+     - termination code applied while forced
+   * -
+     -
+     - force
+     - 15
+     - 0
+     - RW
+     - 1 overrides the termination code
    * - 0x5
      - FORCE_SWING
-     - 6:0, 15
-     - 64, 0
+     - code
+     - 6:0
+     - 64
      - RW
-     - swing code and its override
+     - swing code applied while forced
+   * -
+     -
+     - force
+     - 15
+     - 0
+     - RW
+     - 1 overrides the swing code
    * - 0x6
      - FORCE_TRIM
-     - 5:0, 15
-     - 0, 0
+     - code
+     - 5:0
+     - 0
      - RW
-     - trimmed comparator threshold (sign-magnitude) and its override
+     - trimmed comparator threshold applied while forced, sign-magnitude
+   * -
+     -
+     - force
+     - 15
+     - 0
+     - RW
+     - 1 overrides the trim code
    * - 0x7
      - BAND
-     - 2:0, 6:4
-     - 1, 2
+     - band_term
+     - 2:0
+     - 1
      - RW
-     - tracking dead bands of termination and swing, in trim steps
+     - tracking dead band of the termination, in trim steps
+   * -
+     -
+     - band_swing
+     - 6:4
+     - 2
+     - RW
+     - tracking dead band of the swing, in trim steps
    * - 0x8
      - TIMEOUT
+     - timeout
      - 7:0
      - 16
      - RW
      - time-out of each search step, in units of 16 ckcal cycles (128 ns)
    * - 0x9
      - STATUS
+     - step
      - 2:0
      - 0
      - R
-     - step: 0 idle, 1 trim, 2 termination, 3 swing, 4 tracking, 5 stopped
+     - 0 idle, 1 trim, 2 termination, 3 swing, 4 tracking, 5 stopped
    * -
      -
+     - data_en
      - 3
      - 0
      - R
-     - data_en
+     - bring-up finished, tracking runs
    * -
      -
+     - fail_step
      - 5:4
      - 0
      - R
      - failed step: 0 none, 1 trim, 2 termination, 3 swing
    * -
      -
+     - fail_range
      - 6
      - 0
      - R
@@ -413,18 +500,28 @@ with their fields and reset values. Bits not listed read 0.
        working, 0 time-out
    * -
      -
+     - refused
      - 7
      - 0
      - R
      - the last write to LONG, SHORT or TAPS was refused
    * - 0xA
      - CODES
-     - 5:0, 14:8
-     - 32, 64
+     - term
+     - 5:0
+     - 32
      - R
-     - termination and swing codes on the pins
+     - termination code on the pins
+   * -
+     -
+     - swing
+     - 14:8
+     - 64
+     - R
+     - swing code on the pins
    * - 0xB
      - TRIM
+     - trim
      - 5:0
      - 0
      - R
@@ -434,8 +531,10 @@ A write to LONG, SHORT or TAPS whose units add up to more than 48 is refused,
 and the register keeps its value. An override takes effect at once, its
 search step is skipped at the next bring-up, and tracking leaves that code
 alone until the override is released. The presets are the reset values of
-the logic and come from the link model's FFE training at the typical corner.
-On commit c3a52ca the training finds main 33 and post 15 for the long channel,
+the logic and come from the link model's FFE training at the typical corner
+(``make training``), run on the driver before the repair of section 6.1:
+main 34, post 14 and pre 0 for the long channel, and main 43, post 5 and pre
+0 for the short one. On commit c3a52ca the training finds main 33 and post 15 for the long channel,
 whose model eye at 0.45 UI is 90.2 mV against 89.0 mV for the reset preset.
 
 5. Calibration and tracking
@@ -552,7 +651,7 @@ The code ranges and steps are given below.
    * - swing
      - 7
      - at most 1.2% of the working current
-     - 0.5 to 1.5 times nominal (see section 10)
+     - 0.5 to 1.5 times nominal (see section 12)
    * - trim
      - 6
      - at most 3 mV
@@ -565,18 +664,91 @@ The code ranges and steps are given below.
 6. Results by row
 =================
 
-Every row of the specification and of the configuration is given below at
-every corner where it applies, with its limit, its figure, its margin, the
-source of the figure and the run that made it. The binding rows and their
-limits are those of the specification, and no limit is eased. Schematic
-figures are ngspice runs of the transistor schematics. Model figures come from
-the link model or its calibration plant, fitted to transistor runs at the same
-corner. Logic figures come from the RTL under cocotb and Icarus, and the
-figures of the logic's layout from its flow. The tables are generated from a
-whole ``signoff run`` by ``make datasheet``.
+Every row of the specification and of the configuration is given below on
+one line, with its limit and its least, typical and greatest figure over the
+corners where it applies, its unit, its margin and the source of its figures.
+The binding rows and their limits are those of the specification, and no
+limit is eased. Schematic figures are ngspice runs of the transistor
+schematics. Model figures come from the link model or its calibration plant,
+fitted to transistor runs at the same corner. Logic figures come from the RTL
+under cocotb and Icarus, and layout figures from the logic's routed layout in
+the OpenROAD flow. No analog block is drawn, so no analog figure comes from an
+extracted layout. The tables are generated from a whole ``signoff run`` by
+``make datasheet``, and name the run at their head.
 
 .. include:: datasheet_rows.rst
    :end-before: .. open items
+
+6.1 Output stage
+----------------
+
+Every row of the specification is met at every corner where it applies in
+the CI run of b36069e. The one item of its spec check that is missed is a
+review row of the configuration, review_s2_branches. The tap branches of the
+conducting side present 0.31 to 0.95 kohm against 2 kohm. Output resistance
+is met without it over every side and data state of the taps at zero and both
+presets, at every corner and temperature end and at the drift points,
+because the termination rises with its own drop (ZARDO design notes, 5.16
+and 5.19). Each side's 1/Re(Y) at 8 GHz is printed beside it in every state
+(``rout_8ghz_ohm``, with no row) and reads 44.3 to 53.4 ohm. The row stands on
+the pending list with its four recorded attempts (section 12).
+
+The output stage was repaired at the cause that the review of the built
+specification found (ZARDO design review, V1 to V3). Its tap pairs are rvt,
+which stay saturated with their gates 0.3 V above the lowest pad level at ss,
+and the main tap's pair is split at its 32-unit bit, so that pair runs one
+current density at every main code. Each preset now delivers the units it
+names within 1.03%, against 3.3 and 6.2% short before (design notes, 5.18).
+The short route on transistors carries PRBS7 with no error and an eye of
+211.3 mV by 0.65 UI at ss, where it read 190.3 mV before.
+
+The energy at tt is 1.534 pJ/bit, so its stretch row of 1.3 pJ/bit is
+missed. The pre-drivers of the larger rvt pairs draw 2.5 mA more than before
+(design notes, 4.9). The long-channel eye at ss (84.7 mV) meets its stretch
+of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner,
+so the time back reads 0 µs. With the codes frozen at calibration, the drift
+points move the swing by -6.3 to +8.0% and take the output resistance to
+56.9 ohm (``drift_frozen_*``, printed with no row), so the tracking rows fail
+with tracking off.
+
+6.2 Codes and lane runs
+-----------------------
+
+The termination, swing and trim codes come from the logic's own bring-up on
+the plant fitted at the corner. They are given below for the CI run of
+b36069e. They agree with the transistor replica's own decision within one LSB
+at every corner and temperature end.
+
+.. list-table:: Codes after bring-up
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Code
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - term
+     - 29
+     - 57
+     - 8
+   * - swing
+     - 58
+     - 103
+     - 20
+
+The logic's drift case then holds the codes at each drift point (0, 50 and
+100 °C by VDD ± 5% at the corner's process), and the transistor stage runs
+there with them.
+
+Each lane sends 254 PRBS7 bits through the long channel and compares them
+from 6.5 ns after the first ck2g edge, where the far end has settled. During
+the run it steps the termination and the swing code across the code pair
+with the most switching bits in the range that the plant holds from 0 to
+100 °C (31 to 32 at tt), and switches the replica from termination to swing
+halfway through the energy window. Every bit is compared at the far end. The
+short route compares one PRBS7 period from 4.5 ns. A short run proves no low
+error rate, and ngspice's devices are silent in a transient, so section 8
+gives the model's estimate instead.
 
 7. Wire loads doubled
 =====================
@@ -636,7 +808,9 @@ given below, with the rows that miss at both loads.
 The flow rows have no figure in either run. The trim range shrank because
 the wire load on the floating trim plates and switch-stack nodes appeared in
 series with the trim capacitors. Both rows are repaired since, on the design
-of the release run (ZARDO design notes, sections 11.6 and 11.7). Their
+of the release run (ZARDO design notes, sections 11.6 and 11.7). The main
+pre-driver now runs at 3.2 mA into mux loads of 56 fins, and each trim cell
+has one decoded switch and a base load. Their
 figures after the repair, from single bench runs at wire = 2 (schematic) and
 from the release run at wire = 1, are given below. The whole study was not
 run again on the repaired design.
@@ -786,7 +960,11 @@ The bathtub (``make bathtub``) holds the model's error-rate estimate against
 the sampling phase at each corner, with the driver from each lane's own block
 run, and marks where the transistor lane's eye closes. Its lower panel holds
 the eye height at each phase, model and lane, on the same bits. It was
-written from the lane folders of the CI run of b36069e.
+written from the lane folders of the CI run of b36069e. Drawn from the lane
+folders of the release run of bf627f1, with 0.3 ps rms of random jitter and
+1 mV rms of noise at the far end as the whole budget, it gave the lane's eye
+54.2 to 55.4 ps wide at zero against the model's 56.1 to 56.7 ps, and a best
+opening of 122 to 134 mV against the model's 133 to 138 mV.
 
 .. figure:: plots/bathtub_long.png
    :width: 90%
@@ -815,7 +993,81 @@ figures equal those of the flow bench in section 6.
 
    Layout of the logic (logic's layout).
 
-10. Open items
+10. Planted faults
+==================
+
+Five slips that a designer could make are kept as patches in
+``tests/faults/``. ``signoff run`` applies each to a copy of the project and
+reruns the row that must catch it, one corner at a time, after the whole spec
+check. CI runs ``tracking_sign`` and ``replica_mirror_ratio``, and the three
+others run only with ``--release``, because each reruns a bench of 10 to 16
+CPU minutes. The faults and the rows that catch them are given below.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 20 44 36
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``tracking_sign``
+     - The swing code's tracking step runs the wrong way
+       (``rtl/zardo_cal.sv``).
+     - logic_bench. The ramp, supply-step, presets and drift cases fail
+       (4 failures).
+   * - ``replica_mirror_ratio``
+     - The ZQ mirror's input device is drawn with the output device's 220
+       fins instead of 264, a 1:1 mirror for 6:5, so calibration sets the
+       output current about 17% low (``circuits/zardo_replica.sp``).
+     - short_eye_model. The model's short eye, whose driver comes from block
+       runs at the calibrated codes, falls below 200 mV (191.1 mV at tt and
+       186.1 mV at ss in design runs of the patched copy).
+   * - ``driver_tail_size``
+     - The main tap's 32-unit tail is drawn with 1600 fins instead of 1280,
+       so the output stage no longer matches the replica
+       (``circuits/zardo_driver.sp``).
+     - swing. The calibrated swing exceeds 440 mVppd (480.4 to
+       500.0 mVppd).
+   * - ``comparator_trim_side``
+     - Both bit-3 trim capacitors are tied to the opposite drains
+       (``circuits/zardo_comparator.sp``).
+     - comparator_offset. The residual offset at ss exceeds 8 mV (31.4 mV).
+   * - ``flow_early_derate``
+     - The flow's on-chip variation derate is set on the late side only, so
+       hold is timed and repaired without it (``flow/constraint.sdc``).
+     - flow_derate. The routed logic's derate reads 0%.
+
+Both CI faults were caught in the CI run of b36069e. ``tracking_sign`` was
+caught by logic_bench with 4 failed cases, and ``replica_mirror_ratio`` by
+short_eye_model at all three corners, at 186.1 to 196.7 mV. The release run
+of bf627f1 caught all five (5 of 5, 13.8 minutes). ``driver_tail_size`` and
+``replica_mirror_ratio`` have been redrawn since on the repaired stage, and
+the three release-only faults have not been run on it.
+
+11. Release run
+===============
+
+``signoff run signoff/zardo.toml --release`` was run once, on a clean clone of
+commit bf627f1 with ``shared/`` beside it. It ended ``SIGNOFF FAIL`` (exit 1,
+32.5 minutes on 8 cores, 143.5 CPU minutes). Its spec check passed 50 of 51
+items, its faults 5 of 5, and its lock and rebuilt checks passed. It failed
+because a release admits no open item, and review_s2_branches is missed at
+every corner (0.17 to 0.37 kohm against 2 kohm). That row is not one of the
+specification's, and carries three recorded attempts and its best figure on
+the pending list (design notes, 5.6, 5.9 and 5.10).
+
+The other open items are the project's own, from the plan. They are the swing
+DAC's range (attempts in 3.11 and 3.12, best 0.489 to 1.453 against 0.5 to
+1.5), the TX node's capacitance (9.3 and 9.6, where the specified pad alone
+holds 192 fF of the 180 fF at ss, so it is out of reach behind that pad) and
+the replica's current (5.14 and 5.17, 1.2 mA against 1.0 mA, kept for the
+replica's mismatch at ff). The comparator bench also stands there. It drives
+the comparator through a copy of the replica's trim-mode input path, which
+matches zardo_replica with zardo_bias on every trim code of 8 seeds at ss
+(7.12, 7.13), rather than through those blocks themselves. Each stands on the
+pending list with its best figure.
+
+12. Open items
 ==============
 
 The items on the pending list are given below. The rows are shown with their
