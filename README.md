@@ -29,7 +29,7 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 ## 2. Results
 
-The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row at every corner with its margin, the wire-load study, the model's error-rate estimate and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
+The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row with its least, typical and greatest figure and its margin, the wire-load study, the model's error-rate estimate, the planted faults, the release run and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
 The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit b36069e with `shared/` beside it (27.6 minutes on 8 cores and 145.9 CPU minutes). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
 
@@ -66,55 +66,9 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Setup and hold slack, routed logic, fast corner | at least 0 | 275.6 ps setup, 29.7 ps hold | | | layout | flow |
 | Router violations | 0 | 0 | | | layout | flow |
 
-Every row of the specification is met at every corner where it applies. The one item of the spec check missed is a review row of this configuration, review_s2_branches: the tap branches of the conducting side present 0.31 to 0.95 kohm against 2 kohm. Output resistance is met without it over every side and data state of the taps at zero and both presets, at every corner and temperature end and at the drift points, because the termination rises with its own drop (`doc/design_notes.rst`, 5.16 and 5.19). Each side's 1/Re(Y) at 8 GHz is printed beside it in every state (`rout_8ghz_ohm`, no row) and reads 44.3 to 53.4 ohm. The row stands on `signoff/pending` with its four recorded attempts.
+Every row of the specification is met at every corner where it applies. The one item of the spec check that is missed is a review row of this configuration, review_s2_branches, which stands on `signoff/pending`.
 
-The output stage was repaired at the cause that the review of the built specification found (`doc/design_review.rst`, V1 to V3): its tap pairs are rvt, which stay saturated with their gates 0.3 V above the lowest pad level at ss, and the main tap's pair is split at its 32-unit bit, so that pair runs one current density at every main code. Each preset now delivers the units it names within 1.03%, against 3.3 and 6.2% short before (`doc/design_notes.rst`, 5.18), and the short route on transistors carries PRBS7 with no error and an eye of 211.3 mV by 0.65 UI at ss, where it read 190.3 mV before.
-
-The energy at tt is 1.534 pJ/bit, so its stretch row of 1.3 pJ/bit is missed; the pre-drivers of the larger rvt pairs draw 2.5 mA more than before (4.9). The long-channel eye at ss (84.7 mV) meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner, so the time back reads 0 µs, but with the codes frozen at calibration the drift points move the swing by -6.3 to +8.0% and take rout to 56.9 ohm (`drift_frozen_*`, printed with no row), so the tracking rows fail with tracking off.
-
-The termination, swing and trim codes come from the logic's own bring-up on the plant fitted at the corner (term 29, 57 and 8, swing 58, 103 and 20 at tt, ss and ff), and agree with the transistor replica's own decision within one LSB at every corner and temperature end. The logic's drift case then holds the codes at each drift point (0, 50 and 100 °C by VDD ±5% at the corner's process), and the transistor stage runs there with them. Each lane sends 254 PRBS7 bits through the long channel, compared from 6.5 ns after the first ck2g edge, where the far end has settled, steps the termination and the swing code across the code pair with the most switching bits in the range that the plant holds from 0 to 100 °C (31 to 32 at tt), switches the replica from termination to swing halfway through the energy window, and compares every bit at the far end. The short route compares one PRBS7 period from 4.5 ns. A short run proves no low error rate, and ngspice's devices are silent in a transient. The model's error-rate estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end, and nothing else, so it is far below any rate that a measurement could check (`make training` prints it).
-
-The presets are the model's training at the typical corner (`make training`, on the driver before this repair): main 34, post 14, pre 0 for the long channel and main 43, post 5, pre 0 for the short one. They are the reset values of the logic's LONG and SHORT registers.
-
-The far-end eyes of the lanes, drawn by `make bathtub` from the release run's lane waveforms (schematic), at tt, ss and ff:
-
-![Far-end eye, long channel, typical corner](doc/plots/eye_long_tt_0v700_25c.png)
-![Far-end eye, long channel, slow corner](doc/plots/eye_long_ss_0v665_100c.png)
-![Far-end eye, long channel, fast corner](doc/plots/eye_long_ff_0v735_0c.png)
-
-The channels, from the model (`model/zardo/channel.py`) and their ngspice ladders (`model/zardo_sim/ladder.py`):
-
-![Channel loss and pulse response](doc/plots/channels.png)
-
-The training of the short preset (model):
-
-![FFE training, short channel](doc/plots/training_short.png)
-
-The margin of the long channel at each corner, written by `make bathtub` (`benches/margin_scan.py`) from the lane folders of the same release run of bf627f1 with no simulation of its own. The upper panel holds the link model's error-rate estimate against the sampling phase, with the driver from each lane's own block run and the long preset that the logic found, and marks where the schematic lane's eye closes, at one error in the 254 compared bits. The lower panel holds the eye height at each phase, model and lane, on the same bits. The estimate assumes 0.3 ps rms of random jitter and 1 mV rms of noise at the far end. The lane's eye is 54.2 to 55.4 ps wide at zero, against the model's 56.1 to 56.7 ps, and its best opening is 122 to 134 mV, against the model's 133 to 138 mV.
-
-![Bathtub and eye opening against phase, long channel](doc/plots/bathtub_long.png)
-
-### 2.1 Wire loads doubled
-
-Every net carries a wire capacitor of the plan's table, and `make wire-study` runs every bench at every corner with all of them doubled (wire = 2), about where extracted routing would put them. `doc/wire_loads.rst` gives every row at wire 1 and at wire 2 by corner, with the margin that each leaves, and names both runs. Both runs on that page are of commit d00bb8b: the wire-1 figures come from its CI run, and the wire-2 figures from `make wire-study`. Every row of the specification held at wire 2 at every corner (schematic and model): the long-channel eye at ss read 80.9 mV, the energy at tt 1.408 pJ/bit and the model's short eye 214.3 mV at ss. Two review rows broke there, the main pre-driver's edge at ss (12.24 ps against 12 ps) and the comparator's full-scale trim (31.5 to 34.7 mV against 45 mV). Both are repaired since (`doc/design_notes.rst`, 11.6 and 11.7): with the main pre-driver at 3.2 mA and 56-fin mux loads the lane's main edge at ss reads 11.53 ps at wire 2 (10.91 ps at wire 1 in the release run), and with one decoded switch a trim cell and a base load the full-scale trim reads 46.2 to 48.1 mV at wire 2 (61.5 to 63.8 mV at wire 1). Those wire-2 figures come from single bench runs at wire 2, not from a whole study, which was not run again on the repaired design.
-
-### 2.2 Planted faults
-
-Five slips that a designer could make are kept as patches in `tests/faults/`, and `signoff run` applies each to a copy of the project and reruns the row that must catch it, one corner at a time, after the whole spec check. CI runs `tracking_sign` and `replica_mirror_ratio` (both caught in the CI run of b36069e: tracking_sign by logic_bench with 4 failed cases, replica_mirror_ratio by short_eye_model at all three corners, 186.1 to 196.7 mV), and the three others run only with `--release`, because each reruns a bench of 10 to 16 CPU minutes. The release run of bf627f1 caught all five (faults, 5 of 5, 13.8 minutes); `driver_tail_size` and `replica_mirror_ratio` have been redrawn since on the repaired stage, and the three release-only faults have not been run on it.
-
-| Fault | Slip | Caught by |
-|---|---|---|
-| `tracking_sign` | the swing code's tracking step runs the wrong way (`rtl/zardo_cal.sv`) | logic_bench: the ramp, supply-step, presets and drift cases fail (4 failures) |
-| `replica_mirror_ratio` | the ZQ mirror's input device drawn with the output device's 220 fins instead of 264, a 1:1 mirror for 6:5, so calibration sets the output current about 17% low (`circuits/zardo_replica.sp`) | short_eye_model: the model's short eye, whose driver comes from block runs at the calibrated codes, falls below 200 mV (191.1 mV at tt and 186.1 mV at ss in design runs of the patched copy) |
-| `driver_tail_size` | the main tap's 32-unit tail drawn with 1600 fins instead of 1280, so the output stage no longer matches the replica (`circuits/zardo_driver.sp`) | swing: the calibrated swing exceeds 440 mVppd (480.4 to 500.0 mVppd) |
-| `comparator_trim_side` | both bit-3 trim capacitors tied to the opposite drains (`circuits/zardo_comparator.sp`) | comparator_offset: the residual offset at ss exceeds 8 mV (31.4 mV) |
-| `flow_early_derate` | the flow's on-chip variation derate set on the late side only, so hold is timed and repaired without it (`flow/constraint.sdc`) | flow_derate: the routed logic's derate reads 0% |
-
-### 2.3 Release run
-
-`signoff run signoff/zardo.toml --release` was run once, on a clean clone of commit bf627f1 with `shared/` beside it, and ended `SIGNOFF FAIL` (exit 1, 32.5 minutes on 8 cores, 143.5 CPU minutes). Its spec check passed 50 of 51 items, its faults 5 of 5, and its lock and rebuilt checks passed. It failed because a release admits no open item, and review_s2_branches is missed at every corner (0.17 to 0.37 kohm against 2 kohm). That row is not one of the specification's, and carries three recorded attempts and its best figure on `signoff/pending` (`doc/design_notes.rst`, 5.6, 5.9 and 5.10). The other open items are the project's own, from the plan: the swing DAC's range (attempts in 3.11 and 3.12, best 0.489 to 1.453 against 0.5 to 1.5), the TX node's capacitance (9.3 and 9.6, where the specified pad alone holds 192 fF of the 180 fF at ss, so it is out of reach behind that pad) and the replica's current (5.14 and 5.17, 1.2 mA against 1.0 mA, kept for the replica's mismatch at ff). The comparator bench also stands there: it drives the comparator through a copy of the replica's trim-mode input path, which matches zardo_replica with zardo_bias on every trim code of 8 seeds at ss (7.12, 7.13), rather than through those blocks themselves. Each stands on `signoff/pending` with its best figure.
-
-The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
+The datasheet gives the rest. Its section 6 explains why that row is missed, how the output stage was repaired, which codes the calibration found and how the lanes are run. Sections 7 to 12 give the wire-load study, the model's error-rate estimate, the eyes, channels, training and bathtub plots, the planted faults, the release run and the open items. The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
 ## 3. Use
 
