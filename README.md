@@ -105,7 +105,7 @@ The logic's register port, its twelve registers with their fields and reset valu
 |---|---|
 | `circuits/` | leaf blocks and the top (`zardo_tx.sp`) |
 | `channels/` | generated channel ladders |
-| `benches/` | the blocks and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
+| `benches/` | the blocks and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the run reader and table helpers that those pages share (`run_tables.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
 | `rtl/` | the calibration logic, serializer and PRBS7 in SystemVerilog |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints, and the layout plot's generator |
 | `tb/` | the logic's cocotb cases, its Icarus reset test and their runner |
