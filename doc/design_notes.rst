@@ -35,6 +35,34 @@ ngspice runs inside the run folder, so the header and netlist includes,
 written relative to the project root, were not found when a relative folder
 was given. The run helper now resolves the folder first.
 
+1.4 Bench modules and design constants
+--------------------------------------
+
+No bench imports ``benches/tx.py``; only its command line and the tests load
+it. The calibration on the model (replica and comparator runs, plant fit,
+bring-up, drift points and the codes that tracking holds) is
+``benches/calibration.py``, the figure and progress lines with the helpers
+for runs side by side are ``benches/bench_output.py``, and the lane's timing
+(bit rate, compared bits, reset time, pipeline, tail, grid) is
+``benches/lane_timing.py``. Before the move ``tx.py`` and ``link_runs.py``
+imported each other. The run reader and reStructuredText helpers of the
+wire-load report are ``benches/run_tables.py``, which ``wire_report.py``,
+``crossings.py`` and ``datasheet_rows.py`` import; the pages written from the
+test cases are the same byte for byte.
+
+The code widths (pre 3, main 6, post 4, term 6, swing 7, trim 6 bits) are
+held once in ``model/zardo/codes.py``, RCAL and VREF in
+``model/zardo/plant.py``, and ``codes.presets()`` reads the long and short
+presets from the parameters of ``rtl/zardo_digital.sv`` and taps0 from the
+reset value of ``taps`` in ``rtl/zardo_regs.sv``. The blocks bench at ff
+printed the same 96 figure lines before and after (``build/runs/structure``,
+schematic).
+
+The datasheet's row tables give one line a row, by the row's ``about`` text,
+with its limit, min, typical and max over the corners where it applies
+(typical the worst point at tt, over its temperature ends where the row has
+no point at 25 C), its margin, its source and its identifier.
+
 2. Channels
 ===========
 
