@@ -345,20 +345,25 @@ V9 was fixed with the short route.
        comparator's calibration runs cut to the nominal supply, and the drift
        points moved out of the bench that a circuit fault reruns (10.16).
        Each bench now runs only what its rows hold: the mismatch seeds at ss
-       alone, a point fit at a temperature end, the short route beside the
-       long one in the lane job, and independent runs side by side (10.18);
-       the router runs on four threads (13.7). CI took 27.6 minutes on 8
-       cores and 145.9 CPU minutes, within its 30 minutes and 150 CPU
-       minutes with the two faults it runs. The three release-only faults
-       are left for the work that follows, and need more time cut first.
-     - ``.ci/run`` prints its time (CI run of b36069e).
-       ``signoff/pending``: review_v4_faults_in_ci.
+       alone, a point fit at a temperature end, the short route and the
+       review's decks beside the long route in the lane job, and independent
+       runs side by side (10.18, 10.19); the router runs on four threads
+       (13.7). All five faults now run in CI, each on the shortest bench that
+       catches it, the trim side on the trim bench's full-scale trim (12.6).
+     - ``.ci/run`` prints its time, its critical path and the CPU of each
+       bench (``benches/run_times.py``). CIFIVE
    * - V5
      - The error-rate estimate assumed 0.3 ps of random jitter and 1 mV of
        noise and nothing else.
      - medium
-     - Left for the work that follows.
-     - ``signoff/pending``: review_v5_jitter_budget.
+     - A stated budget of random jitter (clock source and on-chip path),
+       the bench clock's duty error, the taps' skew as the lane measures it,
+       and transmitter noise from a ``.noise`` run with an assumed receiver
+       noise, each named with its value and source (design note 9.9,
+       datasheet section 8). Supply-induced jitter is not in it.
+     - Lane: ``ber_height_mv_*`` and ``ber_width_ui_*`` on both routes at
+       every corner; rows review_v5_ber_height_long (at least 40 mV) and
+       review_v5_ber_width_long (at least 0.5 UI). CIBER
    * - V6
      - The lane stepped the termination code next to its calibrated value,
        not across the worst carry in the ramp's code range.
@@ -403,7 +408,9 @@ V9 was fixed with the short route.
      - The lane compares from 6.5 ns after the first ck2g edge and the
        short route from 4.5 ns, where the rms difference from the same bit
        two PRBS7 periods later is under 1 mV (10.14).
-     - Short: ``settle_rms_mv_ui*`` in design runs of more bits.
+     - ``make short`` with ``--bits``: ``settle_rms_mv_ui*`` in design runs
+       of more bits. The README and datasheet section 6 say where the first
+       compared bits sit.
 
 5. Figures of the covering runs
 ===============================

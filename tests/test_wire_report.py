@@ -199,3 +199,11 @@ def test_paragraph_line_never_starts_as_a_list():
     lines = run_tables.text_block(["x" * 70, "wire =", "1. More words follow here."])
     assert all(not re.match(r"\(?\d+[.)]", line) for line in lines)
     assert " ".join(lines).split() == ["x" * 70, "wire", "=", "1.", "More", "words", "follow", "here."]
+
+
+def test_benches_that_no_corner_bears_on_are_named(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "lane"\ncommand = "x"\n\n'
+                      '[[bench]]\nname = "logic"\ncommand = "y"\nno_corners = "runs once"\n\n'
+                      '[[bench]]\nname = "flow"\ncommand = "z"\nno_corners = "times itself"\n')
+    assert wire_report.benches_without_corners(config) == ["flow", "logic"]
