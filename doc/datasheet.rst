@@ -754,86 +754,54 @@ gives the model's estimate instead.
 =====================
 
 The wire-load study (`ZARDO wire-load study <wire_loads.rst>`_) runs every
-bench at every corner with every wire load doubled (wire = 2), about where
-extracted routing would put the nets, and compares every row with a whole
-run at wire = 1. Both runs are of commit d00bb8b. Every row of the
-specification holds at wire = 2 at every corner. For example, the long-channel
-eye at ss reads 80.9 mV, the energy at tt 1.408 pJ/bit and the model's short
-eye at ss 214.3 mV.
+bench at every corner where its rows apply with every wire load doubled
+(wire = 2), about where extracted routing would put the nets, and compares
+every row with a whole run at wire = 1. The wire-2 runs are of commit
+5032621 (``make wire-study``) and the wire-1 figures come from the CI run of
+b36069e, with the same circuits. The logic and flow rows, on which no wire
+load bears, are not judged there.
 
-Two review rows that are met at wire = 1 are missed at wire = 2. They are
-given below, with the rows that miss at both loads.
+Every row with a figure at wire = 2 holds, but review_s2_branches, which is
+missed at both loads. The lane at ff stalled at wire = 2 with "timestep too
+small" at the clock input (ZARDO design notes, section 10.19), so the lane's
+rows have no wire-2 figure at ff, and the eyes at 1e-12 were added after
+both runs. The rows with the least margin at wire = 2 are given below
+(schematic, and model for the short eye).
 
-.. list-table:: Rows missed at wire = 2
+.. list-table:: Rows with the least margin at wire = 2
    :header-rows: 1
-   :widths: 24 16 16 14 14 16
+   :widths: 26 18 16 14 14
 
    * - Row
      - Corner
      - Limit
      - Wire 1
      - Wire 2
-     - Status
-   * - review_r7_main_edge
-     - ss_0v665_100c
-     - at most 12 ps
-     - 11.39 ps
-     - 12.24 ps
-     - breaks
-   * - comparator_trim_range
-     - tt_0v700_25c
-     - at least 45 mV
-     - 59.23 mV
-     - 34.69 mV
-     - breaks
-   * - comparator_trim_range
-     - ss_0v665_100c
-     - at least 45 mV
-     - 57.94 mV
-     - 33.22 mV
-     - breaks
    * - comparator_trim_range
      - ff_0v735_0c
      - at least 45 mV
-     - 53.44 mV
-     - 31.51 mV
-     - breaks
-   * - review_s2_branches
-     - tt, ss, ff
-     - at least 2 kohm
-     - 0.346, 0.172, 0.370 kohm
-     - the same
-     - missed at both
-
-The flow rows have no figure in either run. The trim range shrank because
-the wire load on the floating trim plates and switch-stack nodes appeared in
-series with the trim capacitors. Both rows are repaired since, on the design
-of the release run (ZARDO design notes, sections 11.6 and 11.7). The main
-pre-driver now runs at 3.2 mA into mux loads of 56 fins, and each trim cell
-has one decoded switch and a base load. Their
-figures after the repair, from single bench runs at wire = 2 (schematic) and
-from the release run at wire = 1, are given below. The whole study was not
-run again on the repaired design.
-
-.. list-table:: The two rows after their repair
-   :header-rows: 1
-   :widths: 26 20 18 18 18
-
-   * - Row
-     - Corner
-     - Limit
-     - Wire 1
-     - Wire 2
+     - 61.5 mV
+     - 46.2 mV
    * - review_r7_main_edge
      - ss_0v665_100c
      - at most 12 ps
+     - 10.59 ps
      - 10.91 ps
-     - 11.53 ps
-   * - comparator_trim_range
-     - tt, ss, ff
-     - at least 45 mV
-     - 63.8, 63.0, 61.5 mV
-     - 48.1, 47.5, 46.2 mV
+   * - short_eye_model
+     - ss_0v665_100c
+     - at least 200 mV
+     - 210.3 mV
+     - 215.0 mV
+   * - rout
+     - tt_0v700_25c
+     - 46 to 54 ohm
+     - 53.22 ohm
+     - 53.22 ohm
+
+The long-channel eye at ss reads 85.0 mV at wire = 2 against 84.7 mV, and
+the energy at tt 1.536 pJ/bit against 1.534. The trim range keeps 1.2 to
+3.1 mV over its limit, because the wire load on the floating trim plates sits
+in series with the trim capacitors.
 
 8. Error-rate estimate
 ======================
