@@ -683,7 +683,7 @@ extracted layout. The tables are generated from a whole ``signoff run`` by
 ----------------
 
 Every row of the specification is met at every corner where it applies in
-the CI run of b36069e. The one item of its spec check that is missed is a
+the CI run of d4d85aa. The one item of its spec check that is missed is a
 review row of the configuration, review_s2_branches. The tap branches of the
 conducting side present 0.31 to 0.95 kohm against 2 kohm. Output resistance
 is met without it over every side and data state of the taps at zero and both
@@ -716,7 +716,7 @@ with tracking off.
 
 The termination, swing and trim codes come from the logic's own bring-up on
 the plant fitted at the corner. They are given below for the CI run of
-b36069e. They agree with the transistor replica's own decision within one LSB
+d4d85aa. They agree with the transistor replica's own decision within one LSB
 at every corner and temperature end.
 
 .. list-table:: Codes after bring-up
@@ -907,7 +907,7 @@ ngspice ladders.
 
 The far-end eyes of the transistor lane over the long channel are shown
 below at each corner. They are drawn by ``make bathtub`` from the lane
-waveforms of the CI run of b36069e, with no simulation of their own.
+waveforms of the CI run of d4d85aa, with no simulation of their own.
 
 .. figure:: plots/eye_long_tt_0v700_25c.png
    :width: 70%
@@ -928,7 +928,8 @@ The bathtub (``make bathtub``) holds the model's error-rate estimate against
 the sampling phase at each corner, with the driver from each lane's own block
 run, and marks where the transistor lane's eye closes. Its lower panel holds
 the eye height at each phase, model and lane, on the same bits. It was
-written from the lane folders of the CI run of b36069e. Drawn from the lane
+written from the lane folders of the CI run of d4d85aa, with the budget of
+section 8 (model, and schematic for the lane's eye). Drawn from the lane
 folders of the release run of bf627f1, with 0.3 ps rms of random jitter and
 1 mV rms of noise at the far end as the whole budget, it gave the lane's eye
 54.2 to 55.4 ps wide at zero against the model's 56.1 to 56.7 ps, and a best
@@ -967,9 +968,9 @@ figures equal those of the flow bench in section 6.
 Five slips that a designer could make are kept as patches in
 ``tests/faults/``. ``signoff run`` applies each to a copy of the project and
 reruns the row that must catch it, one corner at a time, after the whole spec
-check. CI runs ``tracking_sign`` and ``replica_mirror_ratio``, and the three
-others run only with ``--release``, because each reruns a bench of 10 to 16
-CPU minutes. The faults and the rows that catch them are given below.
+check. CI runs all five, each on the shortest bench that catches it. The
+faults and the rows that catch them are given below, with the figures of the
+CI run of d4d85aa.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -988,29 +989,25 @@ CPU minutes. The faults and the rows that catch them are given below.
        fins instead of 264, a 1:1 mirror for 6:5, so calibration sets the
        output current about 17% low (``circuits/zardo_replica.sp``).
      - short_eye_model. The model's short eye, whose driver comes from block
-       runs at the calibrated codes, falls below 200 mV (191.1 mV at tt and
-       186.1 mV at ss in design runs of the patched copy).
+       runs at the calibrated codes, falls below 200 mV (186.1 to 196.7 mV).
    * - ``driver_tail_size``
      - The main tap's 32-unit tail is drawn with 1600 fins instead of 1280,
        so the output stage no longer matches the replica
        (``circuits/zardo_driver.sp``).
      - swing. The calibrated swing exceeds 440 mVppd (480.4 to
-       500.0 mVppd).
+       507.5 mVppd).
    * - ``comparator_trim_side``
      - Both bit-3 trim capacitors are tied to the opposite drains
        (``circuits/zardo_comparator.sp``).
-     - comparator_offset. The residual offset at ss exceeds 8 mV (31.4 mV).
+     - comparator_trim_range. The trim bench's full-scale trim falls below
+       45 mV (29.4 to 30.6 mV).
    * - ``flow_early_derate``
      - The flow's on-chip variation derate is set on the late side only, so
        hold is timed and repaired without it (``flow/constraint.sdc``).
      - flow_derate. The routed logic's derate reads 0%.
 
-Both CI faults were caught in the CI run of b36069e. ``tracking_sign`` was
-caught by logic_bench with 4 failed cases, and ``replica_mirror_ratio`` by
-short_eye_model at all three corners, at 186.1 to 196.7 mV. The release run
-of bf627f1 caught all five (5 of 5, 13.8 minutes). ``driver_tail_size`` and
-``replica_mirror_ratio`` have been redrawn since on the repaired stage, and
-the three release-only faults have not been run on it.
+All five were caught in the CI run of d4d85aa (faults 5 of 5, 8.1 minutes,
+the flow fault last).
 
 11. Release run
 ===============

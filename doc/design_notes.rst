@@ -2572,6 +2572,26 @@ time constant well under the step, which is the likely cause; a pad
 capacitance on the clock input would remove it but changes the clock edge,
 and is left open.
 
+10.20 CI with every fault
+------------------------
+
+The CI run of d4d85aa (``.ci/run`` on a clean clone with ``shared/`` beside
+it and an empty HOME) ended SIGNOFF OPEN with the spec check at 61 of 62
+items (review_s2_branches the one missed) and all five faults caught. It
+took 29.1 minutes on 8 cores, within 30, but 161.0 CPU minutes against 150.
+The spec check took 18.1 minutes, its critical path the lane at ff (started
+2.1 minutes in, behind seven blocks runs and the lane at ss), and the faults
+8.1 minutes, their critical path the flow fault on four threads. By bench
+(``benches/run_times.py``): lane 75.5 CPU minutes (three corners, each about
+25 minutes of CPU for 16 of wall, with the short route and the review's
+decks beside the long route), flow 17.9 and its fault 16.1, blocks 14.8 and
+its two faults 14.9, comparator 10.7, trim 5.4, logic 2.3. The serial
+benches of d17de94 with two faults took 133.7 CPU minutes; the review's decks
+now ride on the lane's calibration, but the three new faults add about
+25 CPU minutes, and a loaded machine spends about 20% more CPU than an idle
+one on the same run (the blocks run at ff took 152 s of CPU alone and 185 to
+218 s in CI). The CPU limit stays open (ci_cpu_time).
+
 11. Wire-load study
 ===================
 

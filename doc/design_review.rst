@@ -351,7 +351,9 @@ V9 was fixed with the short route.
        (13.7). All five faults now run in CI, each on the shortest bench that
        catches it, the trim side on the trim bench's full-scale trim (12.6).
      - ``.ci/run`` prints its time, its critical path and the CPU of each
-       bench (``benches/run_times.py``). CIFIVE
+       bench (``benches/run_times.py``). In the CI run of d4d85aa all five faults
+       were caught and CI took 29.1 minutes on 8 cores, within its 30, but
+       161.0 CPU minutes against 150 (``signoff/pending``: ci_cpu_time).
    * - V5
      - The error-rate estimate assumed 0.3 ps of random jitter and 1 mV of
        noise and nothing else.
@@ -363,7 +365,9 @@ V9 was fixed with the short route.
        datasheet section 8). Supply-induced jitter is not in it.
      - Lane: ``ber_height_mv_*`` and ``ber_width_ui_*`` on both routes at
        every corner; rows review_v5_ber_height_long (at least 40 mV) and
-       review_v5_ber_width_long (at least 0.5 UI). CIBER
+       review_v5_ber_width_long (at least 0.5 UI). In the CI run of
+       d4d85aa the long route reads 111.4 to 116.1 mV and 0.773 to
+       0.777 UI at 1e-12 (model, noise and skew from the schematic).
    * - V6
      - The lane stepped the termination code next to its calibrated value,
        not across the worst carry in the ramp's code range.

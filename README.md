@@ -31,7 +31,7 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row with its least, typical and greatest figure and its margin, the wire-load study, the model's error-rate estimate, the planted faults, the release run and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit b36069e with `shared/` beside it (27.6 minutes on 8 cores and 145.9 CPU minutes). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit d4d85aa with `shared/` beside it (29.1 minutes on 8 cores and 161.0 CPU minutes, with all five planted faults). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -40,6 +40,8 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *92.3 mV* | 84.7 mV | *88.7 mV* | schematic | lane |
 | Model's long eye against the transistors' | at most 20% (locked), at most 10% | 1.0% | 8.1% | 4.0% | model and schematic | lane |
 | Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.534 pJ/bit | *1.231 pJ/bit* | *1.958 pJ/bit* | schematic | lane |
+| Long-route eye height at 1e-12 with the stated jitter and noise budget | at least 40 mV | 113.4 mV | 111.4 mV | 116.1 mV | model, noise and skew from the schematic | lane |
+| Long-route eye width at 1e-12 with the stated jitter and noise budget | at least 0.5 UI | 0.773 UI | 0.777 UI | 0.775 UI | model, noise and skew from the schematic | lane |
 | PRBS7 errors over the short channel, short preset | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared, short channel, after the far end settled | at least 127 | 127 | 127 | 127 | schematic | lane |
 | Far-end eye by 0.65 UI, short channel, short preset | at least 200 mV | 242.2 mV | 211.3 mV | 249.7 mV | schematic | lane |
@@ -54,8 +56,9 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Swing at the drift points with the tracked codes, against the swing after calibration | -3 to 3% | 0.07 to 0.88% | -1.36 to 0.81% | -1.32 to 0.29% | schematic, codes from the logic on the model | lane |
 | Output resistance at the drift points with the tracked codes, taps at zero and long preset, every side and data state | 46 to 54 ohm | 49.7 to 53.1 ohm | 46.3 to 52.5 ohm | 50.0 to 53.1 ohm | schematic, codes from the logic on the model | lane |
 | Replica-to-output ratio error at the drift points with the tracked codes | -1 to 1% | -0.02 to 0.10% | -0.02 to 0.32% | -0.02 to 0.04% | schematic, codes from the logic on the model | lane |
-| Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | *2.43 mV* | 2.63 mV | *2.53 mV* | schematic | comparator |
-| Comparator offset before trim, worst of 32 seeds | reported | 25.9 mV | 27.6 mV | 25.2 mV | schematic | comparator |
+| Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | | 2.63 mV | | schematic | comparator |
+| Comparator offset before trim, worst of 32 seeds | reported | | 27.6 mV | | schematic | comparator |
+| Comparator full-scale trim, smaller sign, no mismatch | at least 45 mV | 63.8 mV | 63.0 mV | 61.5 mV | schematic | trim |
 | Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.84% | 1.20% | 2.03% | model | blocks |
 | Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
