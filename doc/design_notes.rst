@@ -2573,7 +2573,7 @@ capacitance on the clock input would remove it but changes the clock edge,
 and is left open.
 
 10.20 CI with every fault
-------------------------
+-------------------------
 
 The CI run of d4d85aa (``.ci/run`` on a clean clone with ``shared/`` beside
 it and an empty HOME) ended SIGNOFF OPEN with the spec check at 61 of 62
