@@ -47,6 +47,7 @@ def read_wire(path, commit=""):
         raise InputError(f"{results} does not exist: the study has not finished")
     data = json.loads(results.read_text())
     run = Run("wire 2", {}, commit=commit or data.get("commit", ""), runs=data.get("runs", []), summary=data)
+    run.summary["folder"] = str(path.resolve())
     for record in run.runs:
         file = path / record["values_file"] if record.get("values_file") else None
         if file and file.is_file():
@@ -281,6 +282,9 @@ def render(rows, corners, base, wire, lines, factor=2.0, unwired=()):
                 shown += [f"{path}:"] + [f"  {text}" for text in tail[-RUN_LOG_LINES:]]
             if not shown:
                 shown = record.get("log_tail", [])[-RUN_LOG_LINES * 2:] or ["(no output)"]
+            # log paths inside the study folder, named from it
+            folder = wire.summary.get("folder")
+            shown = [text.replace(folder + "/", "") if folder else text for text in shown]
             page += ["::", ""] + [f"   {text}" for text in shown] + [""]
     else:
         page += text_block(["The wire-2 figures were given as a values file, with no record of the runs."])
