@@ -2590,7 +2590,11 @@ benches of d17de94 with two faults took 133.7 CPU minutes; the review's decks
 now ride on the lane's calibration, but the three new faults add about
 25 CPU minutes, and a loaded machine spends about 20% more CPU than an idle
 one on the same run (the blocks run at ff took 152 s of CPU alone and 185 to
-218 s in CI). The CPU limit stays open (ci_cpu_time).
+218 s in CI). A second CI run, of cc7b400 with the same benches and circuits
+and all 176 figures equal, took 35.2 minutes and 195.6 CPU minutes, every
+bench about 20% slower (the lane at ff 1936 against 1557 CPU seconds), so the
+host's own load moves CI's time by as much as the last attempts cut. Both the
+CPU limit and, on that run, the wall limit stay open (ci_time).
 
 11. Wire-load study
 ===================

@@ -353,7 +353,9 @@ V9 was fixed with the short route.
      - ``.ci/run`` prints its time, its critical path and the CPU of each
        bench (``benches/run_times.py``). In the CI run of d4d85aa all five faults
        were caught and CI took 29.1 minutes on 8 cores, within its 30, but
-       161.0 CPU minutes against 150 (``signoff/pending``: ci_cpu_time).
+       161.0 CPU minutes against 150; a run of cc7b400 with the same figures
+       took 35.2 minutes and 195.6 CPU minutes (``signoff/pending``:
+       ci_time).
    * - V5
      - The error-rate estimate assumed 0.3 ps of random jitter and 1 mV of
        noise and nothing else.
