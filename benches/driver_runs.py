@@ -246,24 +246,29 @@ def output_devices(text, instance="xdrv", nets=None):
     def node(name):
         return mapping.get(name, f"{instance}.{name}")
 
-    pairs, tails = [], []
+    pairs, others = [], []
     for name, words in cards.items():
         if not name.startswith("n") or len(words) < 5 or not words[4].startswith("nmos"):
             continue
-        drain, gate, source = words[:3]
+        drain, source = words[0], words[2]
         device = Device(name, None, node(drain), node(source), f"@n.{instance}.{name}")
         if drain in pads:
             taps = [tap for tap in ("main", "post", "pre") if name[1:].startswith(tap)]
             if len(taps) != 1:
                 raise ValueError(f"pair device {name} of zardo_driver names no tap")
             pairs.append(device._replace(tap=taps[0]))
-        elif node(gate) == "vbndrv" and node(source) == "0":
-            tails.append(device)
+        else:
+            others.append(device)
+
+    # A unit tail hangs from a pair's common source. Its gate is switched
+    # between vbn and vss, so the gate does not name it.
+    sources = {device.source for device in pairs} - {"0"}
+    tails = [device for device in others if device.drain in sources]
     for tap in ("main", "post", "pre"):
         if not any(device.tap == tap for device in pairs):
             raise ValueError(f"zardo_driver has no pair device of the {tap} tap")
     if not tails:
-        raise ValueError("zardo_driver has no unit tail on vbn")
+        raise ValueError("zardo_driver has no unit tail under a tap pair")
     return {"pairs": pairs, "tails": tails}
 
 
@@ -690,7 +695,7 @@ def search_code(measured, reference):
 # ------------------------------------------------------------------------------
 
 REPLICA_PATH = ("xrep.npair", "xrep.nrsw", "xrep.nrt")
-MAIN_PATH    = ("xdrv.nmainp", "xdrv.nmainn", "xdrv.nmsw5", "xdrv.nmt5")
+MAIN_PATH    = ("xdrv.nmainfp", "xdrv.nmainfn", "xdrv.nmsw5", "xdrv.nmt5")
 
 # The replica's current through its copies of both main pairs
 REPLICA_CURRENT = "@n.xrep.npair[ids] + @n.xrep.npairl[ids]"

@@ -8,65 +8,141 @@
 * ------------------------------------------------------------------------------
 * Tap pairs
 * ------------------------------------------------------------------------------
-* The gates swing up to vdd while the largest preset (48 units) takes its
-* pad down to 0.36 V at ss, so a pair's gate sits 0.3 V above its drain. An
-* rvt pair stays saturated there (gm/gds 3.5 at ss and 100 C, against 1.1 for
-* the slvt pair it replaces) and its common source stays put when the pad
-* falls. Every pair runs 31 fins a unit at its largest code.
-* The main tap has one pair under its 32-unit tail and one under bits 0 to
-* 4, so the 32-unit pair runs the same current density at every main code
-* and its common source, and with it the tail's drain, does not move between
-* the taps at zero and the presets. Post and pre cross their drains, so
-* their units subtract.
-Nmainp  txn  mainp  smain  vss  nmos_rvt  l=20n nfin=1000      $ bit 5, 8 uA/fin, Vgs 0.47 V (ss table)
-Nmainn  txp  mainn  smain  vss  nmos_rvt  l=20n nfin=1000
-Nmainlp txn  mainp  smainl vss  nmos_rvt  l=20n nfin=500       $ bits 0 to 4, sized for the presets' 16 units
-Nmainln txp  mainn  smainl vss  nmos_rvt  l=20n nfin=500
-Npostp  txp  postp  spost  vss  nmos_rvt  l=20n nfin=470       $ 15 units
-Npostn  txn  postn  spost  vss  nmos_rvt  l=20n nfin=470
-Nprep   txp  prep   spre   vss  nmos_rvt  l=20n nfin=220       $ 7 units
-Npren   txn  pren   spre   vss  nmos_rvt  l=20n nfin=220
+* Every binary group of a tap has its own pair, 25 rvt fins a unit, so each
+* pair runs one current density at every code and every unit sees the same
+* common-source voltage. The gates swing up to vdd while the largest preset
+* (48 units) takes its pad down to 0.36 V at ss. At 10 uA a fin the pair's
+* Vgs leaves its drain about 0.2 V, and the main tap's 1575 gate fins a side
+* stay near the 1500 that the main pre-driver was sized for. Post and pre
+* cross their drains, so their units subtract.
+Nmainfp txn    mainp  smain5 vss  nmos_rvt  l=20n nfin=800    $ 32 units, 10 uA/fin
+Nmainfn txp    mainn  smain5 vss  nmos_rvt  l=20n nfin=800
+Nmainep txn    mainp  smain4 vss  nmos_rvt  l=20n nfin=400
+Nmainen txp    mainn  smain4 vss  nmos_rvt  l=20n nfin=400
+Nmaindp txn    mainp  smain3 vss  nmos_rvt  l=20n nfin=200
+Nmaindn txp    mainn  smain3 vss  nmos_rvt  l=20n nfin=200
+Nmaincp txn    mainp  smain2 vss  nmos_rvt  l=20n nfin=100
+Nmaincn txp    mainn  smain2 vss  nmos_rvt  l=20n nfin=100
+Nmainbp txn    mainp  smain1 vss  nmos_rvt  l=20n nfin=50
+Nmainbn txp    mainn  smain1 vss  nmos_rvt  l=20n nfin=50
+Nmainap txn    mainp  smain0 vss  nmos_rvt  l=20n nfin=25
+Nmainan txp    mainn  smain0 vss  nmos_rvt  l=20n nfin=25
+
+Npostdp txp    postp  spost3 vss  nmos_rvt  l=20n nfin=200    $ 8 units, as every pair
+Npostdn txn    postn  spost3 vss  nmos_rvt  l=20n nfin=200
+Npostcp txp    postp  spost2 vss  nmos_rvt  l=20n nfin=100
+Npostcn txn    postn  spost2 vss  nmos_rvt  l=20n nfin=100
+Npostbp txp    postp  spost1 vss  nmos_rvt  l=20n nfin=50
+Npostbn txn    postn  spost1 vss  nmos_rvt  l=20n nfin=50
+Npostap txp    postp  spost0 vss  nmos_rvt  l=20n nfin=25
+Npostan txn    postn  spost0 vss  nmos_rvt  l=20n nfin=25
+
+Nprecp  txp    prep   spre2  vss  nmos_rvt  l=20n nfin=100    $ 4 units
+Nprecn  txn    pren   spre2  vss  nmos_rvt  l=20n nfin=100
+Nprebp  txp    prep   spre1  vss  nmos_rvt  l=20n nfin=50
+Nprebn  txn    pren   spre1  vss  nmos_rvt  l=20n nfin=50
+Npreap  txp    prep   spre0  vss  nmos_rvt  l=20n nfin=25
+Nprean  txn    pren   spre0  vss  nmos_rvt  l=20n nfin=25
 
 * ------------------------------------------------------------------------------
 * Tap DACs
 * ------------------------------------------------------------------------------
-* Unit: 40-fin tail from vbn under a 120-fin code switch, placed above the
-* tail, where its drop costs only I*Rsw/ro. At 6.25 uA a fin the tails need
-* a Vgs near 0.31 V at ss, so they stay saturated (gm/gds near 10) at the
-* 0.2 V that the pair leaves them. The main switches are lvt and the post and
-* pre switches rvt: slvt ones leaked 0.35% of the main tap through the off
-* post units at 100 C, and lvt ones 0.1% at tt, enough to lift the
-* de-emphasis at post code 0 above 0 dB. Note that the switch
-* channels load the common source, which the pair reflects onto the pad while
-* it conducts.
-Nmsw5   smain  main5  tmain5  vss  nmos_lvt  l=20n nfin=3840   $ 3 switch fins a tail fin
-Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=1280   $ 32 units at 6.25 uA/fin, Vgs 0.29 V (tt table)
-Nmsw4   smainl main4  tmain4  vss  nmos_lvt  l=20n nfin=1920
-Nmt4    tmain4 vbn    vss     vss  nmos_slvt l=20n nfin=640
-Nmsw3   smainl main3  tmain3  vss  nmos_lvt  l=20n nfin=960
-Nmt3    tmain3 vbn    vss     vss  nmos_slvt l=20n nfin=320
-Nmsw2   smainl main2  tmain2  vss  nmos_lvt  l=20n nfin=480
-Nmt2    tmain2 vbn    vss     vss  nmos_slvt l=20n nfin=160
-Nmsw1   smainl main1  tmain1  vss  nmos_lvt  l=20n nfin=240
-Nmt1    tmain1 vbn    vss     vss  nmos_slvt l=20n nfin=80
-Nmsw0   smainl main0  tmain0  vss  nmos_lvt  l=20n nfin=120
-Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=40
+* Unit: 40-fin slvt tail at 6.25 uA a fin, its gate switched between vbnf and
+* vss, above a 480-fin rvt foot switch on the same code bit. No switch sits
+* between the pair and its tail, so the common source carries only the pair
+* sources and the tail drain, and an off unit's tail is off at its gate and
+* leaves vbn alone. The foot cuts the off tails' leakage, which at 100 C
+* reaches 0.2% of a unit through a slvt gate at vss and would lift the
+* de-emphasis at post code 0 above 0 dB. Its drop degenerates every unit
+* alike by about 3.5%, which the replica copies and calibration absorbs.
+Nmt5    smain5 gmain5 tmain5 vss  nmos_slvt l=20n nfin=1280   $ 32 units at 6.25 uA/fin, Vgs 0.29 V (tt table)
+Nmsw5   tmain5 main5  vss    vss  nmos_rvt  l=20n nfin=15360  $ 12 foot fins a tail fin, 8 mV at ss
+Nmg5    vbnf   main5  gmain5 vss  nmos_lvt  l=20n nfin=128     $ gate switch, no current
+Nmd5    gmain5 main5b vss    vss  nmos_rvt  l=20n nfin=32
+Nmi5p   main5b main5  vdd    vdd  pmos_slvt l=20n nfin=2      $ static code
+Nmi5n   main5b main5  vss    vss  nmos_slvt l=20n nfin=2
+Nmt4    smain4 gmain4 tmain4 vss  nmos_slvt l=20n nfin=640
+Nmsw4   tmain4 main4  vss    vss  nmos_rvt  l=20n nfin=7680
+Nmg4    vbnf   main4  gmain4 vss  nmos_lvt  l=20n nfin=64
+Nmd4    gmain4 main4b vss    vss  nmos_rvt  l=20n nfin=16
+Nmi4p   main4b main4  vdd    vdd  pmos_slvt l=20n nfin=2
+Nmi4n   main4b main4  vss    vss  nmos_slvt l=20n nfin=2
+Nmt3    smain3 gmain3 tmain3 vss  nmos_slvt l=20n nfin=320
+Nmsw3   tmain3 main3  vss    vss  nmos_rvt  l=20n nfin=3840
+Nmg3    vbnf   main3  gmain3 vss  nmos_lvt  l=20n nfin=32
+Nmd3    gmain3 main3b vss    vss  nmos_rvt  l=20n nfin=8
+Nmi3p   main3b main3  vdd    vdd  pmos_slvt l=20n nfin=2
+Nmi3n   main3b main3  vss    vss  nmos_slvt l=20n nfin=2
+Nmt2    smain2 gmain2 tmain2 vss  nmos_slvt l=20n nfin=160
+Nmsw2   tmain2 main2  vss    vss  nmos_rvt  l=20n nfin=1920
+Nmg2    vbnf   main2  gmain2 vss  nmos_lvt  l=20n nfin=16
+Nmd2    gmain2 main2b vss    vss  nmos_rvt  l=20n nfin=4
+Nmi2p   main2b main2  vdd    vdd  pmos_slvt l=20n nfin=2
+Nmi2n   main2b main2  vss    vss  nmos_slvt l=20n nfin=2
+Nmt1    smain1 gmain1 tmain1 vss  nmos_slvt l=20n nfin=80
+Nmsw1   tmain1 main1  vss    vss  nmos_rvt  l=20n nfin=960
+Nmg1    vbnf   main1  gmain1 vss  nmos_lvt  l=20n nfin=8
+Nmd1    gmain1 main1b vss    vss  nmos_rvt  l=20n nfin=2
+Nmi1p   main1b main1  vdd    vdd  pmos_slvt l=20n nfin=2
+Nmi1n   main1b main1  vss    vss  nmos_slvt l=20n nfin=2
+Nmt0    smain0 gmain0 tmain0 vss  nmos_slvt l=20n nfin=40
+Nmsw0   tmain0 main0  vss    vss  nmos_rvt  l=20n nfin=480
+Nmg0    vbnf   main0  gmain0 vss  nmos_lvt  l=20n nfin=4
+Nmd0    gmain0 main0b vss    vss  nmos_rvt  l=20n nfin=1
+Nmi0p   main0b main0  vdd    vdd  pmos_slvt l=20n nfin=2
+Nmi0n   main0b main0  vss    vss  nmos_slvt l=20n nfin=2
 
-Npsw3   spost  post3  tpost3  vss  nmos_rvt  l=20n nfin=960    $ as the main units
-Npt3    tpost3 vbn    vss     vss  nmos_slvt l=20n nfin=320
-Npsw2   spost  post2  tpost2  vss  nmos_rvt  l=20n nfin=480
-Npt2    tpost2 vbn    vss     vss  nmos_slvt l=20n nfin=160
-Npsw1   spost  post1  tpost1  vss  nmos_rvt  l=20n nfin=240
-Npt1    tpost1 vbn    vss     vss  nmos_slvt l=20n nfin=80
-Npsw0   spost  post0  tpost0  vss  nmos_rvt  l=20n nfin=120
-Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=40
+Npt3    spost3 gpost3 tpost3 vss  nmos_slvt l=20n nfin=320
+Npsw3   tpost3 post3  vss    vss  nmos_rvt  l=20n nfin=3840
+Npg3    vbnf   post3  gpost3 vss  nmos_lvt  l=20n nfin=32
+Npd3    gpost3 post3b vss    vss  nmos_rvt  l=20n nfin=8
+Npi3p   post3b post3  vdd    vdd  pmos_slvt l=20n nfin=2
+Npi3n   post3b post3  vss    vss  nmos_slvt l=20n nfin=2
+Npt2    spost2 gpost2 tpost2 vss  nmos_slvt l=20n nfin=160
+Npsw2   tpost2 post2  vss    vss  nmos_rvt  l=20n nfin=1920
+Npg2    vbnf   post2  gpost2 vss  nmos_lvt  l=20n nfin=16
+Npd2    gpost2 post2b vss    vss  nmos_rvt  l=20n nfin=4
+Npi2p   post2b post2  vdd    vdd  pmos_slvt l=20n nfin=2
+Npi2n   post2b post2  vss    vss  nmos_slvt l=20n nfin=2
+Npt1    spost1 gpost1 tpost1 vss  nmos_slvt l=20n nfin=80
+Npsw1   tpost1 post1  vss    vss  nmos_rvt  l=20n nfin=960
+Npg1    vbnf   post1  gpost1 vss  nmos_lvt  l=20n nfin=8
+Npd1    gpost1 post1b vss    vss  nmos_rvt  l=20n nfin=2
+Npi1p   post1b post1  vdd    vdd  pmos_slvt l=20n nfin=2
+Npi1n   post1b post1  vss    vss  nmos_slvt l=20n nfin=2
+Npt0    spost0 gpost0 tpost0 vss  nmos_slvt l=20n nfin=40
+Npsw0   tpost0 post0  vss    vss  nmos_rvt  l=20n nfin=480
+Npg0    vbnf   post0  gpost0 vss  nmos_lvt  l=20n nfin=4
+Npd0    gpost0 post0b vss    vss  nmos_rvt  l=20n nfin=1
+Npi0p   post0b post0  vdd    vdd  pmos_slvt l=20n nfin=2
+Npi0n   post0b post0  vss    vss  nmos_slvt l=20n nfin=2
 
-Nrsw2   spre   pre2   tpre2   vss  nmos_rvt  l=20n nfin=480    $ as the main units
-Nrt2    tpre2  vbn    vss     vss  nmos_slvt l=20n nfin=160
-Nrsw1   spre   pre1   tpre1   vss  nmos_rvt  l=20n nfin=240
-Nrt1    tpre1  vbn    vss     vss  nmos_slvt l=20n nfin=80
-Nrsw0   spre   pre0   tpre0   vss  nmos_rvt  l=20n nfin=120
-Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
+Nrt2    spre2  gpre2  tpre2  vss  nmos_slvt l=20n nfin=160
+Nrsw2   tpre2  pre2   vss    vss  nmos_rvt  l=20n nfin=1920
+Nrg2    vbnf   pre2   gpre2  vss  nmos_lvt  l=20n nfin=16
+Nrd2    gpre2  pre2b  vss    vss  nmos_rvt  l=20n nfin=4
+Nri2p   pre2b  pre2   vdd    vdd  pmos_slvt l=20n nfin=2
+Nri2n   pre2b  pre2   vss    vss  nmos_slvt l=20n nfin=2
+Nrt1    spre1  gpre1  tpre1  vss  nmos_slvt l=20n nfin=80
+Nrsw1   tpre1  pre1   vss    vss  nmos_rvt  l=20n nfin=960
+Nrg1    vbnf   pre1   gpre1  vss  nmos_lvt  l=20n nfin=8
+Nrd1    gpre1  pre1b  vss    vss  nmos_rvt  l=20n nfin=2
+Nri1p   pre1b  pre1   vdd    vdd  pmos_slvt l=20n nfin=2
+Nri1n   pre1b  pre1   vss    vss  nmos_slvt l=20n nfin=2
+Nrt0    spre0  gpre0  tpre0  vss  nmos_slvt l=20n nfin=40
+Nrsw0   tpre0  pre0   vss    vss  nmos_rvt  l=20n nfin=480
+Nrg0    vbnf   pre0   gpre0  vss  nmos_lvt  l=20n nfin=4
+Nrd0    gpre0  pre0b  vss    vss  nmos_rvt  l=20n nfin=1
+Nri0p   pre0b  pre0   vdd    vdd  pmos_slvt l=20n nfin=2
+Nri0n   pre0b  pre0   vss    vss  nmos_slvt l=20n nfin=2
+
+* The tails' Cgd carries the common sources' swing into vbn, and a moving
+* vbn modulates every tail, which lowered each side's 1/Re(Y) at 8 GHz by
+* about 2 ohm at ss. The gate switches therefore take vbn through an RC
+* filter (2 ns). No DC current flows in it, so the replica on the unfiltered
+* vbn still sets the same unit.
+Rvbn    vbn    vbnf   {500*rscale}                             $ 20 ohm of Cvbn at 8 GHz beside it
+Cvbn    vbnf   vss    {1.5p*cscale}
 
 * ------------------------------------------------------------------------------
 * Termination
@@ -124,7 +200,7 @@ Nb5ap   ta5  term5  vdd  vdd  pmos_slvt l=20n nfin=10
 Nb5an   ta5  term5  vss  vss  nmos_slvt l=20n nfin=10
 Nb5bp   tc5  ta5    vdd  vdd  pmos_slvt l=20n nfin=40
 Nb5bn   tc5  ta5    vss  vss  nmos_slvt l=20n nfin=40
-Nb5cp   tb5  tc5    vdd  vdd  pmos_slvt l=20n nfin=160  $ fanout 8 into 1280 switch fins
+Nb5cp   tb5  tc5    vdd  vdd  pmos_slvt l=20n nfin=160  $ fanout 2 into 320 switch fins
 Nb5cn   tb5  tc5    vss  vss  nmos_slvt l=20n nfin=160
 Nb4ap   ta4  term4  vdd  vdd  pmos_slvt l=20n nfin=5
 Nb4an   ta4  term4  vss  vss  nmos_slvt l=20n nfin=5
@@ -160,23 +236,59 @@ Nb0cn   tb0  tc0    vss  vss  nmos_slvt l=20n nfin=5
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cwsm    smain   vss  {0.15f*wire*cscale}
-Cwsml   smainl  vss  {0.15f*wire*cscale}
-Cwsp    spost   vss  {0.15f*wire*cscale}
-Cwsr    spre    vss  {0.15f*wire*cscale}
-Cwm5    tmain5  vss  {0.15f*wire*cscale}
-Cwm4    tmain4  vss  {0.15f*wire*cscale}
-Cwm3    tmain3  vss  {0.15f*wire*cscale}
-Cwm2    tmain2  vss  {0.15f*wire*cscale}
-Cwm1    tmain1  vss  {0.15f*wire*cscale}
-Cwm0    tmain0  vss  {0.15f*wire*cscale}
-Cwp3    tpost3  vss  {0.15f*wire*cscale}
-Cwp2    tpost2  vss  {0.15f*wire*cscale}
-Cwp1    tpost1  vss  {0.15f*wire*cscale}
-Cwp0    tpost0  vss  {0.15f*wire*cscale}
-Cwr2    tpre2   vss  {0.15f*wire*cscale}
-Cwr1    tpre1   vss  {0.15f*wire*cscale}
-Cwr0    tpre0   vss  {0.15f*wire*cscale}
+Cwsmain5  smain5  vss  {0.15f*wire*cscale}
+Cwgmain5  gmain5  vss  {0.15f*wire*cscale}
+Cwtmain5  tmain5  vss  {0.15f*wire*cscale}
+Cwmain5b  main5b  vss  {0.15f*wire*cscale}
+Cwsmain4  smain4  vss  {0.15f*wire*cscale}
+Cwgmain4  gmain4  vss  {0.15f*wire*cscale}
+Cwtmain4  tmain4  vss  {0.15f*wire*cscale}
+Cwmain4b  main4b  vss  {0.15f*wire*cscale}
+Cwsmain3  smain3  vss  {0.15f*wire*cscale}
+Cwgmain3  gmain3  vss  {0.15f*wire*cscale}
+Cwtmain3  tmain3  vss  {0.15f*wire*cscale}
+Cwmain3b  main3b  vss  {0.15f*wire*cscale}
+Cwsmain2  smain2  vss  {0.15f*wire*cscale}
+Cwgmain2  gmain2  vss  {0.15f*wire*cscale}
+Cwtmain2  tmain2  vss  {0.15f*wire*cscale}
+Cwmain2b  main2b  vss  {0.15f*wire*cscale}
+Cwsmain1  smain1  vss  {0.15f*wire*cscale}
+Cwgmain1  gmain1  vss  {0.15f*wire*cscale}
+Cwtmain1  tmain1  vss  {0.15f*wire*cscale}
+Cwmain1b  main1b  vss  {0.15f*wire*cscale}
+Cwsmain0  smain0  vss  {0.15f*wire*cscale}
+Cwgmain0  gmain0  vss  {0.15f*wire*cscale}
+Cwtmain0  tmain0  vss  {0.15f*wire*cscale}
+Cwmain0b  main0b  vss  {0.15f*wire*cscale}
+Cwspost3  spost3  vss  {0.15f*wire*cscale}
+Cwgpost3  gpost3  vss  {0.15f*wire*cscale}
+Cwtpost3  tpost3  vss  {0.15f*wire*cscale}
+Cwpost3b  post3b  vss  {0.15f*wire*cscale}
+Cwspost2  spost2  vss  {0.15f*wire*cscale}
+Cwgpost2  gpost2  vss  {0.15f*wire*cscale}
+Cwtpost2  tpost2  vss  {0.15f*wire*cscale}
+Cwpost2b  post2b  vss  {0.15f*wire*cscale}
+Cwspost1  spost1  vss  {0.15f*wire*cscale}
+Cwgpost1  gpost1  vss  {0.15f*wire*cscale}
+Cwtpost1  tpost1  vss  {0.15f*wire*cscale}
+Cwpost1b  post1b  vss  {0.15f*wire*cscale}
+Cwspost0  spost0  vss  {0.15f*wire*cscale}
+Cwgpost0  gpost0  vss  {0.15f*wire*cscale}
+Cwtpost0  tpost0  vss  {0.15f*wire*cscale}
+Cwpost0b  post0b  vss  {0.15f*wire*cscale}
+Cwspre2   spre2   vss  {0.15f*wire*cscale}
+Cwgpre2   gpre2   vss  {0.15f*wire*cscale}
+Cwtpre2   tpre2   vss  {0.15f*wire*cscale}
+Cwpre2b   pre2b   vss  {0.15f*wire*cscale}
+Cwspre1   spre1   vss  {0.15f*wire*cscale}
+Cwgpre1   gpre1   vss  {0.15f*wire*cscale}
+Cwtpre1   tpre1   vss  {0.15f*wire*cscale}
+Cwpre1b   pre1b   vss  {0.15f*wire*cscale}
+Cwspre0   spre0   vss  {0.15f*wire*cscale}
+Cwgpre0   gpre0   vss  {0.15f*wire*cscale}
+Cwtpre0   tpre0   vss  {0.15f*wire*cscale}
+Cwpre0b   pre0b   vss  {0.15f*wire*cscale}
+Cwvbnf    vbnf    vss  {0.15f*wire*cscale}
 Cwlpf   lpf     vss  {0.15f*wire*cscale}
 Cwlp5   lp5     vss  {0.15f*wire*cscale}
 Cwlp4   lp4     vss  {0.15f*wire*cscale}

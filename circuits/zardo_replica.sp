@@ -70,14 +70,17 @@ Cmid    vmid   vss     {100f*cscale}                       $ against comparator 
 * ------------------------------------------------------------------------------
 * Swing replica, 0.15 of the main tap at code 32
 * ------------------------------------------------------------------------------
-* The off units of main4 to main0 are copied too, under a copy of their own
-* pair: their switches leak 0.3 to 0.6% of the main tap at 100 C.
-Npair   rd     vdd     rs    vss  nmos_rvt  l=20n nfin=150    $ 0.15 x 1000, gate at the pre-driver high level
-Nrsw    rs     vdd     rt    vss  nmos_lvt  l=20n nfin=576   $ 0.15 x 3840, held on
-Nrt     rt     vbn     vss   vss  nmos_slvt l=20n nfin=192   $ 0.15 x 1280, for 2% of mismatch at ff
-Npairl  rd     vdd     rsl   vss  nmos_rvt  l=20n nfin=75     $ 0.15 x 500
-Nroff   rsl    vss     ro    vss  nmos_lvt  l=20n nfin=558   $ 0.15 x 3720, held off
-Nrot    ro     vbn     vss   vss  nmos_slvt l=20n nfin=186   $ 0.15 x 1240
+* A copy of the main tap's bit 5 with its gate switch and foot held on, and
+* one of the off bits 0 to 4 with their tail gates at vss and their feet off.
+* The tail gate takes vbn unfiltered, since the driver's filter carries no DC
+* current.
+Npair   rd     vdd     rs    vss  nmos_rvt  l=20n nfin=120    $ 0.15 x 800, gate at the pre-driver high level
+Nrt     rs     rg      rt    vss  nmos_slvt l=20n nfin=192    $ 0.15 x 1280, for 2% of mismatch at ff
+Nrsw    rt     vdd     vss   vss  nmos_rvt  l=20n nfin=2304   $ 0.15 x 15360, held on
+Nrg     vbn    vdd     rg    vss  nmos_lvt  l=20n nfin=19     $ 0.15 x 128, held on
+Npairl  rd     vdd     rsl   vss  nmos_rvt  l=20n nfin=116    $ 0.15 x 775
+Nrot    rsl    vss     ro    vss  nmos_slvt l=20n nfin=186    $ 0.15 x 1240, gate at vss
+Nroff   ro     vss     vss   vss  nmos_rvt  l=20n nfin=2232   $ 0.15 x 14880, held off
 
 * ------------------------------------------------------------------------------
 * ZQ mirror, 6:5
@@ -171,6 +174,7 @@ Cwrd    rd     vss  {0.15f*wire*cscale}
 Cwrs    rs     vss  {0.15f*wire*cscale}
 Cwrsl   rsl    vss  {0.15f*wire*cscale}
 Cwrt    rt     vss  {0.15f*wire*cscale}
+Cwrg    rg     vss  {0.15f*wire*cscale}
 Cwro    ro     vss  {0.15f*wire*cscale}
 Cwmg    mg     vss  {0.15f*wire*cscale}
 Cwmd    md     vss  {0.15f*wire*cscale}

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -268,21 +269,25 @@ Nmainx a b a a nmos_slvt l=20n nfin=2
 .subckt zardo_driver {" ".join(PORTS[:11])}
 + {" ".join(PORTS[11:])}
 * Tap pairs
-Nmainp  txn  mainp  smain  vss  nmos_rvt l=20n nfin=400   $ bit 5
-Nmainn  txp  mainn  smain  vss  nmos_rvt l=20n nfin=400
-Nmainlp txn  mainp  smainl vss  nmos_rvt l=20n nfin=400
+Nmainp  txn  mainp  smain  vss  nmos_rvt l=20n nfin=800   $ bit 5
+Nmainn  txp  mainn  smain  vss  nmos_rvt l=20n nfin=800
+Nmainlp txn  mainp  smainl vss  nmos_rvt l=20n nfin=25
 Nmainln txp  mainn  smainl vss
-+ nmos_rvt l=20n nfin=400
-Npostp  txp  postp  spost  vss  nmos_rvt l=20n nfin=280
-Npostn  txn  postn  spost  vss  nmos_rvt l=20n nfin=280
-Nprep   txp  prep   spre   vss  nmos_rvt l=20n nfin=132
-Npren   txn  pren   spre   vss  nmos_rvt l=20n nfin=132
-Nmsw5   smain  main5  tmain5  vss  nmos_lvt  l=20n nfin=3840
-Nmt5    tmain5 vbn    vss     vss  nmos_slvt l=20n nfin=1280
-Nmsw0   smainl main0  tmain0  vss  nmos_lvt  l=20n nfin=120
-Nmt0    tmain0 vbn    vss     vss  nmos_slvt l=20n nfin=40
-Npt0    tpost0 vbn    vss     vss  nmos_slvt l=20n nfin=40
-Nrt0    tpre0  vbn    vss     vss  nmos_slvt l=20n nfin=40
++ nmos_rvt l=20n nfin=25
+Npostp  txp  postp  spost  vss  nmos_rvt l=20n nfin=25
+Npostn  txn  postn  spost  vss  nmos_rvt l=20n nfin=25
+Nprep   txp  prep   spre   vss  nmos_rvt l=20n nfin=25
+Npren   txn  pren   spre   vss  nmos_rvt l=20n nfin=25
+* Tails switched at the gate, above their feet
+Nmt5    smain  gmain5 tmain5 vss  nmos_slvt l=20n nfin=1280
+Nmsw5   tmain5 main5  vss    vss  nmos_rvt  l=20n nfin=15360
+Nmg5    vbnf   main5  gmain5 vss  nmos_slvt l=20n nfin=64
+Nmd5    gmain5 main5b vss    vss  nmos_slvt l=20n nfin=64
+Nmt0    smainl gmain0 tmain0 vss  nmos_slvt l=20n nfin=40
+Nmsw0   tmain0 main0  vss    vss  nmos_rvt  l=20n nfin=480
+Npt0    spost  gpost0 tpost0 vss  nmos_slvt l=20n nfin=40
+Nrt0    spre   gpre0  tpre0  vss  nmos_slvt l=20n nfin=40
+Rvbn    vbn    vbnf   2k
 Nsp5    txp    tb5    vdd     vdd  pmos_slvt l=20n nfin=128
 Nb5an   ta5    term5  vss     vss  nmos_slvt l=20n nfin=10
 .ends zardo_driver
@@ -297,7 +302,7 @@ def test_output_devices_of_a_split_main_pair():
     assert (pairs["nmainlp"].drain, pairs["nmainlp"].source) == ("txn", "xdrv.smainl")
     assert pairs["nmainp"].op == "@n.xdrv.nmainp"
     assert [device.name for device in devices["tails"]] == ["nmt5", "nmt0", "npt0", "nrt0"]
-    assert devices["tails"][0].drain == "xdrv.tmain5" and devices["tails"][0].source == "0"
+    assert devices["tails"][0].drain == "xdrv.smain" and devices["tails"][0].source == "xdrv.tmain5"
 
 
 def test_output_devices_of_the_held_copy():
@@ -311,13 +316,14 @@ def test_output_devices_of_the_circuit():
     devices = driver_runs.output_devices(spice.design_netlist())
     assert {device.tap for device in devices["pairs"]} == {"main", "post", "pre"}
     assert all(device.drain in ("txp", "txn") for device in devices["pairs"])
-    assert len(devices["tails"]) >= 3
+    sources = {device.source for device in devices["pairs"]}
+    assert len(devices["tails"]) == 13 and all(device.drain in sources for device in devices["tails"])
 
 
 @pytest.mark.parametrize("text, problem", [
     ("\n".join(line for line in SPLIT_DRIVER.split("\n") if not line.startswith("Npost")), "no pair device of the post"),
     (SPLIT_DRIVER.replace("Nprep ", "Nfoop "), "names no tap"),
-    (SPLIT_DRIVER.replace(" vbn    vss", " vbx    vss"), "no unit tail"),
+    ("\n".join(line for line in SPLIT_DRIVER.split("\n") if not re.match(r"N[mpr]t\d", line)), "no unit tail"),
     (SPLIT_DRIVER.replace(" vdd vss\n", " vdd vss extra\n", 1), "ports"),
     (SPLIT_DRIVER.replace(".subckt zardo_driver", ".subckt zardo_drive"), "0 definitions"),
     (SPLIT_DRIVER + SPLIT_DRIVER, "2 definitions"),
@@ -331,7 +337,7 @@ def test_output_devices_refuse_a_garbled_netlist(text, problem):
 def test_operating_lines_read_back():
     devices = driver_runs.output_devices(SPLIT_DRIVER)
     lines = driver_runs.operating_lines(devices["tails"][:1] + devices["pairs"][:1], "t1")
-    assert "let vds = v(xdrv.tmain5) - 0" in lines
+    assert "let vds = v(xdrv.smain) - v(xdrv.tmain5)" in lines
     assert "let vds = v(txn) - v(xdrv.smain)" in lines
     assert 'echo "gds_nmainp_t1 = $&@n.xdrv.nmainp[gds]"' in lines
     found = {f"{quantity}_{name}_t1": value for name in ("nmt5", "nmainp")
