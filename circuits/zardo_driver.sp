@@ -155,20 +155,19 @@ Cvbn    vbnf   vss    {1.5p*cscale}
 * fins.
 * The pmos share of each leg is large on purpose. Its incremental resistance
 * rises with the drop across the leg, and on the side whose pairs conduct
-* that offsets the tap branches, which present only 0.31 kohm at ss and 100 C
-* in the presets' transition bits (0.8 to 1 kohm at tt and ff). The share was
-* cut from 55 and 35% when the rvt pairs raised the branches from 0.17 kohm,
-* because the conducting side then read up to 57.8 ohm at tt. The replica
-* sets the chord resistance at its own drop of 4/13 vdd, so the resistors
-* are 4.7 to 6.3% above a quarter of the replica's, which centres both sides and
-* every data state near 50 ohm.
-Rtpf    txp  lpf  {44.259*rscale}
-Rtp5    txp  lp5  {108.6*rscale}
-Rtp4    txp  lp4  {217.21*rscale}
-Rtp3    txp  lp3  {434.41*rscale}
-Rtp2    txp  lp2  {868.82*rscale}
-Rtp1    txp  lp1  {1737.6*rscale}
-Rtp0    txp  lp0  {3475.2*rscale}
+* that offsets the tap branches, which present only 0.42 kohm at ss and 100 C
+* in the presets' transition bits (0.9 to 1 kohm at tt and ff), and less at
+* 8 GHz. The replica sets the chord resistance at its own drop of 4/13 vdd,
+* and the resistors sit 5.7 to 7.4% above a quarter of the replica's. That
+* puts the conducting side at ss, 100 C and 8 GHz above 46 ohm and keeps
+* every side under 54 ohm at DC at tt, ff and 0 C.
+Rtpf    txp  lpf  {44.702*rscale}
+Rtp5    txp  lp5  {109.69*rscale}
+Rtp4    txp  lp4  {219.38*rscale}
+Rtp3    txp  lp3  {438.75*rscale}
+Rtp2    txp  lp2  {877.51*rscale}
+Rtp1    txp  lp1  {1754.98*rscale}
+Rtp0    txp  lp0  {3509.95*rscale}
 Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=230           $ about 49% of the fixed leg at tt, always on
 Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160           $ about 30% of its leg at tt, as every switched leg
 Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
@@ -177,13 +176,13 @@ Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=20
 Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=10
 Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=5
 
-Rtnf    txn  lnf  {44.259*rscale}
-Rtn5    txn  ln5  {108.6*rscale}
-Rtn4    txn  ln4  {217.21*rscale}
-Rtn3    txn  ln3  {434.41*rscale}
-Rtn2    txn  ln2  {868.82*rscale}
-Rtn1    txn  ln1  {1737.6*rscale}
-Rtn0    txn  ln0  {3475.2*rscale}
+Rtnf    txn  lnf  {44.702*rscale}
+Rtn5    txn  ln5  {109.69*rscale}
+Rtn4    txn  ln4  {219.38*rscale}
+Rtn3    txn  ln3  {438.75*rscale}
+Rtn2    txn  ln2  {877.51*rscale}
+Rtn1    txn  ln1  {1754.98*rscale}
+Rtn0    txn  ln0  {3509.95*rscale}
 Nsnf    lnf  vss  vdd  vdd  pmos_slvt l=20n nfin=230
 Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160
 Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80

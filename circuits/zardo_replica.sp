@@ -2,7 +2,7 @@
 * zardo_replica.sp : calibration replica, ZQ mirror and comparator input mux
 * ==============================================================================
 * The termination leg is one side of the zardo_driver termination with a
-* quarter of its pmos fins and resistors 3.86 to 3.92 times its own. The swing
+* quarter of its pmos fins and resistors 3.73 to 3.78 times its own. The swing
 * replica is 0.15 of the main tap at code 32, mirrored 6:5 into zq, so zq
 * carries 1/8 of the main tap. In
 * swing mode the mirror amplifier holds md at rd, so both mirror halves see
