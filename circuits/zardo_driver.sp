@@ -56,11 +56,11 @@ Nprean  txn    pren   spre0  vss  nmos_rvt  l=20n nfin=35
 * leaves vbn alone. The foot cuts the off tails' leakage, which at 100 C
 * reaches 0.2% of a unit through a slvt gate at vss and would lift the
 * de-emphasis at post code 0 above 0 dB. Its drop degenerates every unit
-* alike by about 3.5%, which the replica copies and calibration absorbs.
+* alike by about 4%, which the replica copies and calibration absorbs.
 Nmt5    smain5 gmain5 tmain5 vss  nmos_slvt l=20n nfin=1280   $ 32 units at 6.25 uA/fin, Vgs 0.29 V (tt table)
-Nmsw5   tmain5 main5  vss    vss  nmos_rvt  l=20n nfin=15360  $ 12 foot fins a tail fin, 8 mV at ss
-Nmg5    vbnf   main5  gmain5 vss  nmos_lvt  l=20n nfin=128     $ gate switch, no current
-Nmd5    gmain5 main5b vss    vss  nmos_rvt  l=20n nfin=32
+Nmsw5   tmain5 main5  vss    vss  nmos_rvt  l=20n nfin=15360  $ 12 foot fins a tail fin, 4 mV at ss
+Nmg5    vbnf   main5  gmain5 vss  nmos_lvt  l=20n nfin=128     $ gate switch, 4 fins a unit
+Nmd5    gmain5 main5b vss    vss  nmos_rvt  l=20n nfin=32     $ pull-down, rvt for its leakage
 Nmi5p   main5b main5  vdd    vdd  pmos_slvt l=20n nfin=2      $ static code
 Nmi5n   main5b main5  vss    vss  nmos_slvt l=20n nfin=2
 Nmt4    smain4 gmain4 tmain4 vss  nmos_slvt l=20n nfin=640
@@ -139,11 +139,12 @@ Nri0p   pre0b  pre0   vdd    vdd  pmos_slvt l=20n nfin=2
 Nri0n   pre0b  pre0   vss    vss  nmos_slvt l=20n nfin=2
 
 * The tails' Cgd carries the common sources' swing into vbn, and a moving
-* vbn modulates every tail, which lowered each side's 1/Re(Y) at 8 GHz by
-* about 2 ohm at ss. The gate switches therefore take vbn through an RC
-* filter (2 ns). No DC current flows in it, so the replica on the unfiltered
-* vbn still sets the same unit.
-Rvbn    vbn    vbnf   {500*rscale}                             $ 20 ohm of Cvbn at 8 GHz beside it
+* vbn modulates every tail, so the gate switches take vbn through an RC
+* filter. The switches are lvt at 4 fins a unit, low enough in resistance to
+* tie each tail's gate to vbnf at 8 GHz, while the off ones leak little
+* enough (slvt ones 1.2 uA at ss and 100 C) to leave vbnf within 0.1 mV of
+* vbn. The replica's tail sits on vbn itself.
+Rvbn    vbn    vbnf   {500*rscale}                            $ 0.9 ns with Cvbn
 Cvbn    vbnf   vss    {1.5p*cscale}
 
 * ------------------------------------------------------------------------------

@@ -1205,8 +1205,8 @@ analysis drives one held pad in phase and the other in quadrature and reads
 both conductances, which agree with one side at a time to six digits
 (``build/runs/drive/smoke/compare``). The pair devices and tails are read
 from the netlist (an nmos of zardo_driver whose drain is a pad, and one whose
-gate is the vbn port and source the ground port), so the split main pair is
-counted whole.
+drain is such a device's source), so a tap with several pairs is counted
+whole and a tail switched at its gate is still found.
 
 The new row preset_units holds each preset's tap current at its transition
 level against its named units times the taps-at-zero unit, within 2%, at
