@@ -1241,6 +1241,209 @@ transition bits at 100 C and 0.632 V (``build/runs/drive/logic_codes_*``).
 With the codes frozen, rout reached 56.45 ohm at tt, 100 C and 0.665 V and
 the swing moved by up to 6.8%, so the rows now fail without tracking.
 
+5.22 A pair for every binary group
+----------------------------------
+
+The review of the repaired stage (W2) found that main codes below 32 lost up
+to 15% of their units, because bits 0 to 4 shared one 500-fin pair. A design
+deck of ``driver_runs.stage`` at the logic's codes (term 57, swing 103, ss
+and 100 C) sums each tap's pair currents at the transition level of every
+main code from 17 to 48 (taps at zero, and with the post and pre codes that
+reach the lowest pad), every post code from 1 to 15 and every pre code from
+1 to 7, against the taps-at-zero unit at main 32. On the old stage main 31
+delivered 15.1% less than its units with the taps at zero and 17.1% less
+with post 15, post 1 delivered 9.6% more and pre 1 8.8% more
+(``build/runs/driver/d0_units``, schematic).
+
+Every binary group of every tap now has its own pair at one density, and
+each unit's tail is switched at its gate (between a filtered vbn and vss)
+above an rvt foot switch on the same code bit, so no switch channel sits on
+the common source. The replica copies bit 5 with its gate switch and foot
+held on and bits 0 to 4 held off. Two other arrangements were run first at
+ss and 100 C with the codes held (``build/runs/driver/v2_rout`` and
+``v3_rout``). Per-group pairs over the old series switches read 42.2 ohm
+1/Re(Y) at 8 GHz in the long preset's transition bits, against 44.3 ohm
+before. Foot switches alone, with every tail gate on vbn, read 39.1 ohm: an
+off group's tail keeps its channel, its drain follows the pad through the
+off pair, and the pad then drives the tails' gate capacitance into vbn.
+
+The first build had 25 pair fins a unit, slvt gate switches of 2 fins a
+unit and a vbn filter of 2 kohm and 1 pF. Every unit was within 1.14%, but
+the off gate switches leaked about 1.2 uA at ss and 100 C, which dropped
+2.4 mV across the filter and loaded vbndrv where the replica sweeps do not
+see it. The swing read 373.8 mVppd and 1/Re(Y) at 8 GHz 45.75 ohm at least
+(blocks bench, ``build/runs/driver/c1_ss``).
+
+5.23 Gate switches with little leakage
+--------------------------------------
+
+The gate switches are now lvt at 4 fins a unit, the pull-downs rvt, and the
+filter 500 ohm and 1.5 pF, which leaves vbnf within 0.1 mV of vbn. The swing
+read 397.6 mVppd at ss and 100 C, but 1/Re(Y) at 8 GHz fell to 43.80 ohm in
+the presets' transition bits (DC 47.68 ohm), 46.39 ohm at 0 C
+(``build/runs/driver/c2_ss``, blocks bench).
+
+The conducting side in the long preset's transition bit was then probed with
+vbndrv from an ideal source that holds the bit-5 tail at 7.84 mA, so that
+every variant runs the same current (ss, 100 C, term 57,
+``build/runs/driver/p2_*``, schematic). The table gives its resistance at DC
+and 1/Re(Y) at 8 and 12.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - DC
+     - 8 GHz
+     - 12.5 GHz
+   * - 25 pair and 40 tail fins a unit (5.23)
+     - 47.55 ohm
+     - 43.68 ohm
+     - 40.11 ohm
+   * - pre-driver outputs held by 1 nF
+     - 47.55 ohm
+     - 45.26 ohm
+     - 43.36 ohm
+   * - main and post pre-drivers at 1.5 times their current
+     - 47.55 ohm
+     - 44.48 ohm
+     - 41.48 ohm
+   * - off groups' pairs taken out
+     - 47.55 ohm
+     - 45.90 ohm
+     - 44.23 ohm
+   * - off groups' tails taken out
+     - 47.55 ohm
+     - 44.29 ohm
+     - 41.13 ohm
+   * - 18 pair fins a unit
+     - 43.81 ohm
+     - 40.83 ohm
+     - 38.21 ohm
+   * - 35 pair fins a unit
+     - 50.13 ohm
+     - 45.25 ohm
+     - 40.76 ohm
+   * - 20 tail fins a unit
+     - 44.59 ohm
+     - 40.42 ohm
+     - 37.46 ohm
+   * - 60 tail fins a unit
+     - 48.92 ohm
+     - 44.02 ohm
+     - 39.81 ohm
+
+The off groups cost the most. A pair whose gate is high and whose tail is
+off carries no current and sits in triode, so its source node follows the
+pad through its channel, a lossy RC of about 1 mS at 8 GHz. The pre-driver
+outputs follow the pads through the pairs' Cgd and cost another 1.6 ohm. A
+larger pair raises the pairs' gm/gds and helps at DC and at 8 GHz, and an
+sram pair of 49 fins a unit read no better (45.99 ohm at 8 GHz, 52.16 ohm at
+DC).
+
+5.24 Pairs of 35 fins a unit
+----------------------------
+
+The pairs now carry 35 fins a unit (2205 gate fins a side on the main tap),
+and the pre-drivers 7.6, 1.9 and 0.9 mA in place of 5.4, 1.7 and 0.8 mA. A
+design copy of ``benches/decks/mux_cml.sp`` at those currents reads the main
+edge at 9.99 ps at ss and 100 C, against 9.92 ps for 25 fins a unit at
+5.4 mA, and a tap skew of 0.73 ps (``build/runs/driver/edge_*``). The three
+pre-drivers and muxes draw 2.56 mA more, 1.8 mW or 0.11 pJ/bit. The
+blocks bench read 50.04 to 53.31 ohm at DC and 45.96 ohm at least at 8 GHz
+at ss, 50.38 to 53.35 and 47.89 ohm at tt, and 50.64 to 53.26 and 47.50 ohm
+at ff, over both temperature ends (``build/runs/driver/c3_*``).
+
+5.25 Termination resistors 1% up
+--------------------------------
+
+The driver's termination resistors were raised by 1%, to 5.7 to 7.4% above
+a quarter of the replica's, so that the conducting side at ss clears 46 ohm
+at 8 GHz. The replica leg and the code range are unchanged. The table gives
+the blocks bench on the final stage (``signoff sim signoff/zardo.toml
+blocks --corner CORNER`` with its temperature ends, run folders
+``build/runs/driver/c4_ss``, ``c4_tt`` and ``c4_ff``, schematic) beside the
+old stage at ss (``build/runs/driver/base_ss``). The 8 GHz figure is each
+side's 1/Re(Y) in every state of the three presets, and the unit error is
+the design deck of 5.22 over every code of every tap
+(``build/runs/driver/final_units_*``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - rout at DC
+     - 1/Re(Y) at 8 GHz
+     - Swing
+     - Worst unit error
+   * - ss, 100 C, old stage
+     - 48.15 to 51.67 ohm
+     - 44.30 to 51.29 ohm
+     - 403.3 mVppd
+     - -17.1%
+   * - ss, 0 C, old stage
+     - 50.58 to 52.76 ohm
+     - 48.48 to 52.82 ohm
+     - 406.2 mVppd
+     -
+   * - ss, 100 C
+     - 50.26 to 52.48 ohm
+     - 46.06 to 50.99 ohm
+     - 400.6 mVppd
+     - -0.93%
+   * - ss, 0 C
+     - 50.91 to 53.56 ohm
+     - 48.58 to 52.37 ohm
+     - 408.9 mVppd
+     - -0.69%
+   * - tt, 25 C
+     - 50.70 to 53.23 ohm
+     - 49.19 to 51.37 ohm
+     - 407.7 mVppd
+     - -0.49%
+   * - tt, 0 C
+     - 51.02 to 53.62 ohm
+     - 49.85 to 52.19 ohm
+     - 408.3 mVppd
+     - -0.46%
+   * - tt, 100 C
+     - 50.65 to 52.93 ohm
+     - 48.03 to 51.44 ohm
+     - 398.5 mVppd
+     - -0.50%
+   * - ff, 0 C
+     - 51.30 to 53.53 ohm
+     - 49.20 to 51.85 ohm
+     - 407.5 mVppd
+     - -0.41%
+   * - ff, 100 C
+     - 50.94 to 53.15 ohm
+     - 47.64 to 51.79 ohm
+     - 395.7 mVppd
+     - +0.52%
+
+At 12.5 GHz (design deck, no row) each side's 1/Re(Y) reads 42.1 ohm at
+least at ss and 100 C (41.3 ohm on the old stage), 43.9 ohm at ss and 0 C,
+45.9 ohm at tt, 44.6 ohm at tt and 100 C and 46.4 ohm at ff, always in the
+presets' transition bits (``build/runs/driver/final_r12_*``).
+
+The other rows of the blocks bench hold at the three corners: preset units
+-0.78 to +0.03%, de-emphasis 0.00 and 24.03 to 24.10 dB with no reversal,
+short-channel model eye 213.3, 232.2 and 239.8 mV, term and swing code
+margins of 6 and 20 LSB at least, LSBs of 0.86 to 1.41% and 0.47 to 0.92%,
+and the logic's codes within one LSB of the replica's own (the swing code at
+ss one above it). The branches read 0.42 kohm at ss and 100 C and 0.88 to
+1.03 kohm at tt and ff, so review_s2_branches stays open. Both fault patches
+were redrawn on the new cells and are still caught at ss: driver_tail_size
+by the swing (483.9 mVppd) and replica_mirror_ratio by the short-channel eye
+(183.7 mV).
+
+Both limits are met with little room. The conducting side at ss and 100 C
+reads 46.06 ohm at 8 GHz, and the conducting side at tt and 0 C 53.62 ohm at
+DC. The termination moves both together and cannot narrow that spread. The
+off groups' pairs and the pre-drivers' impedance are what is left to
+reduce.
+
 6. CMOS tree and kit cells
 ==========================
 
