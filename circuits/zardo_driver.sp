@@ -12,8 +12,8 @@
 * pair runs one current density at every code and every unit sees the same
 * common-source voltage. The gates swing up to vdd while the largest preset
 * (48 units) takes its pad down to 0.36 V at ss, where a pair's gate sits
-* 0.3 V above its drain. At 7.1 uA a fin the pair keeps about 0.2 V of Vds
-* and a gm/gds near 5 at ss and 100 C. The off groups' pairs conduct no
+* 0.3 V above its drain. At 7.1 uA a fin the pair keeps 0.17 V of Vds
+* and a gm/gds near 4 at ss and 100 C. The off groups' pairs conduct no
 * current, but the ones whose gate is high hang their source node on the pad
 * through their channel, which costs about 2 ohm of 1/Re(Y) at 8 GHz. Post
 * and pre cross their drains, so their units subtract.
