@@ -49,7 +49,7 @@ Nprean  txn    pren   spre0  vss  nmos_rvt  l=20n nfin=35
 * ------------------------------------------------------------------------------
 * Tap DACs
 * ------------------------------------------------------------------------------
-* Unit: 40-fin slvt tail at 6.25 uA a fin, its gate switched between vbnf and
+* Unit: 40-fin slvt tail at 6.25 uA a fin, its gate switched between vbn and
 * vss, above a 480-fin rvt foot switch on the same code bit. No switch sits
 * between the pair and its tail, so the common source carries only the pair
 * sources and the tail drain, and an off unit's tail is off at its gate and
@@ -59,93 +59,90 @@ Nprean  txn    pren   spre0  vss  nmos_rvt  l=20n nfin=35
 * alike by about 4%, which the replica copies and calibration absorbs.
 Nmt5    smain5 gmain5 tmain5 vss  nmos_slvt l=20n nfin=1280   $ 32 units at 6.25 uA/fin, Vgs 0.29 V (tt table)
 Nmsw5   tmain5 main5  vss    vss  nmos_rvt  l=20n nfin=15360  $ 12 foot fins a tail fin, 4 mV at ss
-Nmg5    vbnf   main5  gmain5 vss  nmos_lvt  l=20n nfin=128     $ gate switch, 4 fins a unit
+Nmg5    vbn    main5  gmain5 vss  nmos_lvt  l=20n nfin=128     $ gate switch, 4 fins a unit
 Nmd5    gmain5 main5b vss    vss  nmos_rvt  l=20n nfin=32     $ pull-down, rvt for its leakage
 Nmi5p   main5b main5  vdd    vdd  pmos_slvt l=20n nfin=2      $ static code
 Nmi5n   main5b main5  vss    vss  nmos_slvt l=20n nfin=2
 Nmt4    smain4 gmain4 tmain4 vss  nmos_slvt l=20n nfin=640
 Nmsw4   tmain4 main4  vss    vss  nmos_rvt  l=20n nfin=7680
-Nmg4    vbnf   main4  gmain4 vss  nmos_lvt  l=20n nfin=64
+Nmg4    vbn    main4  gmain4 vss  nmos_lvt  l=20n nfin=64
 Nmd4    gmain4 main4b vss    vss  nmos_rvt  l=20n nfin=16
 Nmi4p   main4b main4  vdd    vdd  pmos_slvt l=20n nfin=2
 Nmi4n   main4b main4  vss    vss  nmos_slvt l=20n nfin=2
 Nmt3    smain3 gmain3 tmain3 vss  nmos_slvt l=20n nfin=320
 Nmsw3   tmain3 main3  vss    vss  nmos_rvt  l=20n nfin=3840
-Nmg3    vbnf   main3  gmain3 vss  nmos_lvt  l=20n nfin=32
+Nmg3    vbn    main3  gmain3 vss  nmos_lvt  l=20n nfin=32
 Nmd3    gmain3 main3b vss    vss  nmos_rvt  l=20n nfin=8
 Nmi3p   main3b main3  vdd    vdd  pmos_slvt l=20n nfin=2
 Nmi3n   main3b main3  vss    vss  nmos_slvt l=20n nfin=2
 Nmt2    smain2 gmain2 tmain2 vss  nmos_slvt l=20n nfin=160
 Nmsw2   tmain2 main2  vss    vss  nmos_rvt  l=20n nfin=1920
-Nmg2    vbnf   main2  gmain2 vss  nmos_lvt  l=20n nfin=16
+Nmg2    vbn    main2  gmain2 vss  nmos_lvt  l=20n nfin=16
 Nmd2    gmain2 main2b vss    vss  nmos_rvt  l=20n nfin=4
 Nmi2p   main2b main2  vdd    vdd  pmos_slvt l=20n nfin=2
 Nmi2n   main2b main2  vss    vss  nmos_slvt l=20n nfin=2
 Nmt1    smain1 gmain1 tmain1 vss  nmos_slvt l=20n nfin=80
 Nmsw1   tmain1 main1  vss    vss  nmos_rvt  l=20n nfin=960
-Nmg1    vbnf   main1  gmain1 vss  nmos_lvt  l=20n nfin=8
+Nmg1    vbn    main1  gmain1 vss  nmos_lvt  l=20n nfin=8
 Nmd1    gmain1 main1b vss    vss  nmos_rvt  l=20n nfin=2
 Nmi1p   main1b main1  vdd    vdd  pmos_slvt l=20n nfin=2
 Nmi1n   main1b main1  vss    vss  nmos_slvt l=20n nfin=2
 Nmt0    smain0 gmain0 tmain0 vss  nmos_slvt l=20n nfin=40
 Nmsw0   tmain0 main0  vss    vss  nmos_rvt  l=20n nfin=480
-Nmg0    vbnf   main0  gmain0 vss  nmos_lvt  l=20n nfin=4
+Nmg0    vbn    main0  gmain0 vss  nmos_lvt  l=20n nfin=4
 Nmd0    gmain0 main0b vss    vss  nmos_rvt  l=20n nfin=1
 Nmi0p   main0b main0  vdd    vdd  pmos_slvt l=20n nfin=2
 Nmi0n   main0b main0  vss    vss  nmos_slvt l=20n nfin=2
 
 Npt3    spost3 gpost3 tpost3 vss  nmos_slvt l=20n nfin=320
 Npsw3   tpost3 post3  vss    vss  nmos_rvt  l=20n nfin=3840
-Npg3    vbnf   post3  gpost3 vss  nmos_lvt  l=20n nfin=32
+Npg3    vbn    post3  gpost3 vss  nmos_lvt  l=20n nfin=32
 Npd3    gpost3 post3b vss    vss  nmos_rvt  l=20n nfin=8
 Npi3p   post3b post3  vdd    vdd  pmos_slvt l=20n nfin=2
 Npi3n   post3b post3  vss    vss  nmos_slvt l=20n nfin=2
 Npt2    spost2 gpost2 tpost2 vss  nmos_slvt l=20n nfin=160
 Npsw2   tpost2 post2  vss    vss  nmos_rvt  l=20n nfin=1920
-Npg2    vbnf   post2  gpost2 vss  nmos_lvt  l=20n nfin=16
+Npg2    vbn    post2  gpost2 vss  nmos_lvt  l=20n nfin=16
 Npd2    gpost2 post2b vss    vss  nmos_rvt  l=20n nfin=4
 Npi2p   post2b post2  vdd    vdd  pmos_slvt l=20n nfin=2
 Npi2n   post2b post2  vss    vss  nmos_slvt l=20n nfin=2
 Npt1    spost1 gpost1 tpost1 vss  nmos_slvt l=20n nfin=80
 Npsw1   tpost1 post1  vss    vss  nmos_rvt  l=20n nfin=960
-Npg1    vbnf   post1  gpost1 vss  nmos_lvt  l=20n nfin=8
+Npg1    vbn    post1  gpost1 vss  nmos_lvt  l=20n nfin=8
 Npd1    gpost1 post1b vss    vss  nmos_rvt  l=20n nfin=2
 Npi1p   post1b post1  vdd    vdd  pmos_slvt l=20n nfin=2
 Npi1n   post1b post1  vss    vss  nmos_slvt l=20n nfin=2
 Npt0    spost0 gpost0 tpost0 vss  nmos_slvt l=20n nfin=40
 Npsw0   tpost0 post0  vss    vss  nmos_rvt  l=20n nfin=480
-Npg0    vbnf   post0  gpost0 vss  nmos_lvt  l=20n nfin=4
+Npg0    vbn    post0  gpost0 vss  nmos_lvt  l=20n nfin=4
 Npd0    gpost0 post0b vss    vss  nmos_rvt  l=20n nfin=1
 Npi0p   post0b post0  vdd    vdd  pmos_slvt l=20n nfin=2
 Npi0n   post0b post0  vss    vss  nmos_slvt l=20n nfin=2
 
 Nrt2    spre2  gpre2  tpre2  vss  nmos_slvt l=20n nfin=160
 Nrsw2   tpre2  pre2   vss    vss  nmos_rvt  l=20n nfin=1920
-Nrg2    vbnf   pre2   gpre2  vss  nmos_lvt  l=20n nfin=16
+Nrg2    vbn    pre2   gpre2  vss  nmos_lvt  l=20n nfin=16
 Nrd2    gpre2  pre2b  vss    vss  nmos_rvt  l=20n nfin=4
 Nri2p   pre2b  pre2   vdd    vdd  pmos_slvt l=20n nfin=2
 Nri2n   pre2b  pre2   vss    vss  nmos_slvt l=20n nfin=2
 Nrt1    spre1  gpre1  tpre1  vss  nmos_slvt l=20n nfin=80
 Nrsw1   tpre1  pre1   vss    vss  nmos_rvt  l=20n nfin=960
-Nrg1    vbnf   pre1   gpre1  vss  nmos_lvt  l=20n nfin=8
+Nrg1    vbn    pre1   gpre1  vss  nmos_lvt  l=20n nfin=8
 Nrd1    gpre1  pre1b  vss    vss  nmos_rvt  l=20n nfin=2
 Nri1p   pre1b  pre1   vdd    vdd  pmos_slvt l=20n nfin=2
 Nri1n   pre1b  pre1   vss    vss  nmos_slvt l=20n nfin=2
 Nrt0    spre0  gpre0  tpre0  vss  nmos_slvt l=20n nfin=40
 Nrsw0   tpre0  pre0   vss    vss  nmos_rvt  l=20n nfin=480
-Nrg0    vbnf   pre0   gpre0  vss  nmos_lvt  l=20n nfin=4
+Nrg0    vbn    pre0   gpre0  vss  nmos_lvt  l=20n nfin=4
 Nrd0    gpre0  pre0b  vss    vss  nmos_rvt  l=20n nfin=1
 Nri0p   pre0b  pre0   vdd    vdd  pmos_slvt l=20n nfin=2
 Nri0n   pre0b  pre0   vss    vss  nmos_slvt l=20n nfin=2
 
-* The tails' Cgd carries the common sources' swing into vbn, and a moving
-* vbn modulates every tail, so the gate switches take vbn through an RC
-* filter. The switches are lvt at 4 fins a unit, low enough in resistance to
-* tie each tail's gate to vbnf at 8 GHz, while the off ones leak little
-* enough (slvt ones 1.2 uA at ss and 100 C) to leave vbnf within 0.1 mV of
-* vbn. The replica's tail sits on vbn itself.
-Rvbn    vbn    vbnf   {500*rscale}                            $ 0.9 ns with Cvbn
-Cvbn    vbnf   vss    {1.5p*cscale}
+* The gate switches are lvt at 4 fins a unit: slvt ones leaked 1.2 uA out of
+* vbn at ss and 100 C, which loaded the bias where the replica sweeps do not
+* see it. An RC filter between vbn and the switches (500 ohm, 1.5 pF) raised
+* the conducting side's 1/Re(Y) at 8 GHz by about 3 ohm, but the bias then
+* took 27 ns to start, so it was left out.
 
 * ------------------------------------------------------------------------------
 * Termination
@@ -157,18 +154,17 @@ Cvbn    vbnf   vss    {1.5p*cscale}
 * The pmos share of each leg is large on purpose. Its incremental resistance
 * rises with the drop across the leg, and on the side whose pairs conduct
 * that offsets the tap branches, which present only 0.42 kohm at ss and 100 C
-* in the presets' transition bits (0.9 to 1 kohm at tt and ff), and less at
-* 8 GHz. The replica sets the chord resistance at its own drop of 4/13 vdd,
-* and the resistors sit 5.7 to 7.4% above a quarter of the replica's. That
-* puts the conducting side at ss, 100 C and 8 GHz above 46 ohm and keeps
-* every side under 54 ohm at DC at tt, ff and 0 C.
-Rtpf    txp  lpf  {44.702*rscale}
-Rtp5    txp  lp5  {109.69*rscale}
-Rtp4    txp  lp4  {219.38*rscale}
-Rtp3    txp  lp3  {438.75*rscale}
-Rtp2    txp  lp2  {877.51*rscale}
-Rtp1    txp  lp1  {1754.98*rscale}
-Rtp0    txp  lp0  {3509.95*rscale}
+* in the presets' transition bits (0.9 to 1 kohm at tt and ff). The replica
+* sets the chord resistance at its own drop of 4/13 vdd, so the resistors
+* are 4.7 to 6.3% above a quarter of the replica's, which centres both sides
+* and every data state near 50 ohm at DC.
+Rtpf    txp  lpf  {44.259*rscale}
+Rtp5    txp  lp5  {108.6*rscale}
+Rtp4    txp  lp4  {217.21*rscale}
+Rtp3    txp  lp3  {434.41*rscale}
+Rtp2    txp  lp2  {868.82*rscale}
+Rtp1    txp  lp1  {1737.6*rscale}
+Rtp0    txp  lp0  {3475.2*rscale}
 Nspf    lpf  vss  vdd  vdd  pmos_slvt l=20n nfin=230           $ about 49% of the fixed leg at tt, always on
 Nsp5    lp5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160           $ about 30% of its leg at tt, as every switched leg
 Nsp4    lp4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
@@ -177,13 +173,13 @@ Nsp2    lp2  tb2  vdd  vdd  pmos_slvt l=20n nfin=20
 Nsp1    lp1  tb1  vdd  vdd  pmos_slvt l=20n nfin=10
 Nsp0    lp0  tb0  vdd  vdd  pmos_slvt l=20n nfin=5
 
-Rtnf    txn  lnf  {44.702*rscale}
-Rtn5    txn  ln5  {109.69*rscale}
-Rtn4    txn  ln4  {219.38*rscale}
-Rtn3    txn  ln3  {438.75*rscale}
-Rtn2    txn  ln2  {877.51*rscale}
-Rtn1    txn  ln1  {1754.98*rscale}
-Rtn0    txn  ln0  {3509.95*rscale}
+Rtnf    txn  lnf  {44.259*rscale}
+Rtn5    txn  ln5  {108.6*rscale}
+Rtn4    txn  ln4  {217.21*rscale}
+Rtn3    txn  ln3  {434.41*rscale}
+Rtn2    txn  ln2  {868.82*rscale}
+Rtn1    txn  ln1  {1737.6*rscale}
+Rtn0    txn  ln0  {3475.2*rscale}
 Nsnf    lnf  vss  vdd  vdd  pmos_slvt l=20n nfin=230
 Nsn5    ln5  tb5  vdd  vdd  pmos_slvt l=20n nfin=160
 Nsn4    ln4  tb4  vdd  vdd  pmos_slvt l=20n nfin=80
@@ -290,7 +286,6 @@ Cwspre0   spre0   vss  {0.15f*wire*cscale}
 Cwgpre0   gpre0   vss  {0.15f*wire*cscale}
 Cwtpre0   tpre0   vss  {0.15f*wire*cscale}
 Cwpre0b   pre0b   vss  {0.15f*wire*cscale}
-Cwvbnf    vbnf    vss  {0.15f*wire*cscale}
 Cwlpf   lpf     vss  {0.15f*wire*cscale}
 Cwlp5   lp5     vss  {0.15f*wire*cscale}
 Cwlp4   lp4     vss  {0.15f*wire*cscale}

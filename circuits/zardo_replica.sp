@@ -2,7 +2,7 @@
 * zardo_replica.sp : calibration replica, ZQ mirror and comparator input mux
 * ==============================================================================
 * The termination leg is one side of the zardo_driver termination with a
-* quarter of its pmos fins and resistors 3.73 to 3.78 times its own. The swing
+* quarter of its pmos fins and resistors 3.76 to 3.82 times its own. The swing
 * replica is 0.15 of the main tap at code 32, mirrored 6:5 into zq, so zq
 * carries 1/8 of the main tap. In
 * swing mode the mirror amplifier holds md at rd, so both mirror halves see
@@ -72,8 +72,6 @@ Cmid    vmid   vss     {100f*cscale}                       $ against comparator 
 * ------------------------------------------------------------------------------
 * A copy of the main tap's bit 5 with its gate switch and foot held on, and
 * one of the off bits 0 to 4 with their tail gates at vss and their feet off.
-* The tail gate takes vbn unfiltered, since the driver's filter carries no DC
-* current.
 Npair   rd     vdd     rs    vss  nmos_rvt  l=20n nfin=168    $ 0.15 x 1120, gate at the pre-driver high level
 Nrt     rs     rg      rt    vss  nmos_slvt l=20n nfin=192    $ 0.15 x 1280, for 2% of mismatch at ff
 Nrsw    rt     vdd     vss   vss  nmos_rvt  l=20n nfin=2304   $ 0.15 x 15360, held on
