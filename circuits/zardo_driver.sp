@@ -8,43 +8,45 @@
 * ------------------------------------------------------------------------------
 * Tap pairs
 * ------------------------------------------------------------------------------
-* Every binary group of a tap has its own pair, 35 rvt fins a unit, so each
+* Every binary group of a tap has its own pair, 30 rvt fins a unit, so each
 * pair runs one current density at every code and every unit sees the same
 * common-source voltage. The gates swing up to vdd while the largest preset
 * (48 units) takes its pad down to 0.36 V at ss, where a pair's gate sits
-* 0.3 V above its drain. At 7.1 uA a fin the pair keeps 0.17 V of Vds
-* and a gm/gds near 4 at ss and 100 C. The off groups' pairs conduct no
-* current, but the ones whose gate is high hang their source node on the pad
-* through their channel, which costs about 2 ohm of 1/Re(Y) at 8 GHz. Post
-* and pre cross their drains, so their units subtract.
-Nmainfp txn    mainp  smain5 vss  nmos_rvt  l=20n nfin=1120    $ 32 units, 7.1 uA/fin
-Nmainfn txp    mainn  smain5 vss  nmos_rvt  l=20n nfin=1120
-Nmainep txn    mainp  smain4 vss  nmos_rvt  l=20n nfin=560
-Nmainen txp    mainn  smain4 vss  nmos_rvt  l=20n nfin=560
-Nmaindp txn    mainp  smain3 vss  nmos_rvt  l=20n nfin=280
-Nmaindn txp    mainn  smain3 vss  nmos_rvt  l=20n nfin=280
-Nmaincp txn    mainp  smain2 vss  nmos_rvt  l=20n nfin=140
-Nmaincn txp    mainn  smain2 vss  nmos_rvt  l=20n nfin=140
-Nmainbp txn    mainp  smain1 vss  nmos_rvt  l=20n nfin=70
-Nmainbn txp    mainn  smain1 vss  nmos_rvt  l=20n nfin=70
-Nmainap txn    mainp  smain0 vss  nmos_rvt  l=20n nfin=35
-Nmainan txp    mainn  smain0 vss  nmos_rvt  l=20n nfin=35
+* 0.3 V above its drain. At 25 fins a unit the pairs' lower common source
+* pushed the swing code past 127 at ss, 100 C and 0.632 V, and at 35 the
+* pads' larger drain load cut the short-channel eye below 200 mV at ss. The
+* off groups' pairs conduct no current, but the ones whose gate is high hang
+* their source node on the pad through their channel, which costs about
+* 2 ohm of 1/Re(Y) at 8 GHz. Post and pre cross their drains, so their units
+* subtract.
+Nmainfp txn    mainp  smain5 vss  nmos_rvt  l=20n nfin=960    $ 32 units, 8.3 uA/fin
+Nmainfn txp    mainn  smain5 vss  nmos_rvt  l=20n nfin=960
+Nmainep txn    mainp  smain4 vss  nmos_rvt  l=20n nfin=480
+Nmainen txp    mainn  smain4 vss  nmos_rvt  l=20n nfin=480
+Nmaindp txn    mainp  smain3 vss  nmos_rvt  l=20n nfin=240
+Nmaindn txp    mainn  smain3 vss  nmos_rvt  l=20n nfin=240
+Nmaincp txn    mainp  smain2 vss  nmos_rvt  l=20n nfin=120
+Nmaincn txp    mainn  smain2 vss  nmos_rvt  l=20n nfin=120
+Nmainbp txn    mainp  smain1 vss  nmos_rvt  l=20n nfin=60
+Nmainbn txp    mainn  smain1 vss  nmos_rvt  l=20n nfin=60
+Nmainap txn    mainp  smain0 vss  nmos_rvt  l=20n nfin=30
+Nmainan txp    mainn  smain0 vss  nmos_rvt  l=20n nfin=30
 
-Npostdp txp    postp  spost3 vss  nmos_rvt  l=20n nfin=280    $ 8 units, as every pair
-Npostdn txn    postn  spost3 vss  nmos_rvt  l=20n nfin=280
-Npostcp txp    postp  spost2 vss  nmos_rvt  l=20n nfin=140
-Npostcn txn    postn  spost2 vss  nmos_rvt  l=20n nfin=140
-Npostbp txp    postp  spost1 vss  nmos_rvt  l=20n nfin=70
-Npostbn txn    postn  spost1 vss  nmos_rvt  l=20n nfin=70
-Npostap txp    postp  spost0 vss  nmos_rvt  l=20n nfin=35
-Npostan txn    postn  spost0 vss  nmos_rvt  l=20n nfin=35
+Npostdp txp    postp  spost3 vss  nmos_rvt  l=20n nfin=240    $ 8 units, as every pair
+Npostdn txn    postn  spost3 vss  nmos_rvt  l=20n nfin=240
+Npostcp txp    postp  spost2 vss  nmos_rvt  l=20n nfin=120
+Npostcn txn    postn  spost2 vss  nmos_rvt  l=20n nfin=120
+Npostbp txp    postp  spost1 vss  nmos_rvt  l=20n nfin=60
+Npostbn txn    postn  spost1 vss  nmos_rvt  l=20n nfin=60
+Npostap txp    postp  spost0 vss  nmos_rvt  l=20n nfin=30
+Npostan txn    postn  spost0 vss  nmos_rvt  l=20n nfin=30
 
-Nprecp  txp    prep   spre2  vss  nmos_rvt  l=20n nfin=140    $ 4 units
-Nprecn  txn    pren   spre2  vss  nmos_rvt  l=20n nfin=140
-Nprebp  txp    prep   spre1  vss  nmos_rvt  l=20n nfin=70
-Nprebn  txn    pren   spre1  vss  nmos_rvt  l=20n nfin=70
-Npreap  txp    prep   spre0  vss  nmos_rvt  l=20n nfin=35
-Nprean  txn    pren   spre0  vss  nmos_rvt  l=20n nfin=35
+Nprecp  txp    prep   spre2  vss  nmos_rvt  l=20n nfin=120    $ 4 units
+Nprecn  txn    pren   spre2  vss  nmos_rvt  l=20n nfin=120
+Nprebp  txp    prep   spre1  vss  nmos_rvt  l=20n nfin=60
+Nprebn  txn    pren   spre1  vss  nmos_rvt  l=20n nfin=60
+Npreap  txp    prep   spre0  vss  nmos_rvt  l=20n nfin=30
+Nprean  txn    pren   spre0  vss  nmos_rvt  l=20n nfin=30
 
 * ------------------------------------------------------------------------------
 * Tap DACs

@@ -72,11 +72,11 @@ Cmid    vmid   vss     {100f*cscale}                       $ against comparator 
 * ------------------------------------------------------------------------------
 * A copy of the main tap's bit 5 with its gate switch and foot held on, and
 * one of the off bits 0 to 4 with their tail gates at vss and their feet off.
-Npair   rd     vdd     rs    vss  nmos_rvt  l=20n nfin=168    $ 0.15 x 1120, gate at the pre-driver high level
+Npair   rd     vdd     rs    vss  nmos_rvt  l=20n nfin=144    $ 0.15 x 960, gate at the pre-driver high level
 Nrt     rs     rg      rt    vss  nmos_slvt l=20n nfin=192    $ 0.15 x 1280, for 2% of mismatch at ff
 Nrsw    rt     vdd     vss   vss  nmos_rvt  l=20n nfin=2304   $ 0.15 x 15360, held on
 Nrg     vbn    vdd     rg    vss  nmos_lvt  l=20n nfin=19     $ 0.15 x 128, held on
-Npairl  rd     vdd     rsl   vss  nmos_rvt  l=20n nfin=163    $ 0.15 x 1085
+Npairl  rd     vdd     rsl   vss  nmos_rvt  l=20n nfin=140    $ 0.15 x 930
 Nrot    rsl    vss     ro    vss  nmos_slvt l=20n nfin=186    $ 0.15 x 1240, gate at vss
 Nroff   ro     vss     vss   vss  nmos_rvt  l=20n nfin=2232   $ 0.15 x 14880, held off
 

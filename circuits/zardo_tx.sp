@@ -65,11 +65,11 @@ xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vss zardo_latch_cml
 * ------------------------------------------------------------------------------
 * Full-rate muxes with tap pre-drivers
 * ------------------------------------------------------------------------------
-* Each pre-driver's current follows its tap pair's gate fins (2205, 525 and
-* 245 rvt fins a side), so the three taps keep one delay with no trim.
-xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=0.9m
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=7.6m
-xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.9m
+* Each pre-driver's current follows its tap pair's gate fins (1890, 450 and
+* 210 rvt fins a side), so the three taps keep one delay with no trim.
+xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=0.8m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=6.5m
+xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------
 * Output stage and calibration replica
