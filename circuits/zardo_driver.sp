@@ -13,12 +13,11 @@
 * common-source voltage. The gates swing up to vdd while the largest preset
 * (48 units) takes its pad down to 0.36 V at ss, where a pair's gate sits
 * 0.3 V above its drain. At 25 fins a unit the pairs' lower common source
-* pushed the swing code past 127 at ss, 100 C and 0.632 V, and at 35 the
-* pads' larger drain load cut the short-channel eye below 200 mV at ss. The
-* off groups' pairs conduct no current, but the ones whose gate is high hang
-* their source node on the pad through their channel, which costs about
-* 2 ohm of 1/Re(Y) at 8 GHz. Post and pre cross their drains, so their units
-* subtract.
+* pushed the swing code past 127 at ss, 100 C and 0.632 V. The off groups'
+* pairs conduct no current, but the ones whose gate is high hang their
+* source node on the pad through their channel, which costs about 2 ohm of
+* 1/Re(Y) at 8 GHz and some of the short channel's eye. Post and pre cross
+* their drains, so their units subtract.
 Nmainfp txn    mainp  smain5 vss  nmos_rvt  l=20n nfin=960    $ 32 units, 8.3 uA/fin
 Nmainfn txp    mainn  smain5 vss  nmos_rvt  l=20n nfin=960
 Nmainep txn    mainp  smain4 vss  nmos_rvt  l=20n nfin=480

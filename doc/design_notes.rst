@@ -1436,13 +1436,85 @@ ss one above it). The branches read 0.42 kohm at ss and 100 C and 0.88 to
 1.03 kohm at tt and ff, so review_s2_branches stays open. Both fault patches
 were redrawn on the new cells and are still caught at ss: driver_tail_size
 by the swing (483.9 mVppd) and replica_mirror_ratio by the short-channel eye
-(183.7 mV).
+(183.7 mV). The review bench at ss (``make review CORNER=ss_0v665_100c``,
+``build/runs/driver/review_ss``) reads the replica-to-output ratio at 0.17%,
+the mirror at 0.67%, the seeded mismatch at 1.25%, and at the drift points
+the tracked rout at 48.95 to 53.19 ohm, the tracked replica ratio at 0.03 to
+0.31% and the tracked swing within 1.76%.
 
-Both limits are met with little room. The conducting side at ss and 100 C
-reads 46.06 ohm at 8 GHz, and the conducting side at tt and 0 C 53.62 ohm at
-DC. The termination moves both together and cannot narrow that spread. The
-off groups' pairs and the pre-drivers' impedance are what is left to
-reduce.
+Both limits were met with little room: the conducting side at ss and
+100 C read 46.06 ohm at 8 GHz and the conducting side at tt and 0 C 53.62
+ohm at DC. The lane at ss on this stage (``make lane
+CORNER=ss_0v665_100c``, ``build/runs/lane/ss_0v665_100c`` of that run)
+then read a short-channel eye of 77.1 mV and a long-channel eye of 40.4 mV.
+The bias feeds vbn through a weak follower, and with the filter's 1.5 pF
+the bit-5 tail reached 99% of its current 27.3 ns after the supply ramp,
+against 1.25 ns without it (power-up deck, ``build/runs/driver/start_*``),
+so the lane's first bits went out at a fraction of the swing. Smaller
+filters (300 fF behind 500 ohm, 100 fF behind 3 kohm) still took 9 ns and
+gave 44.7 and 43.2 ohm at 8 GHz.
+
+5.26 Stage without the vbn filter
+---------------------------------
+
+With the filter taken out, the stage of 5.24 at ss read 50.04 to 53.31 ohm
+at DC and 43.08 ohm at least at 8 GHz (45.27 ohm at 0 C), against 44.30 and
+48.48 ohm on the old stage (``build/runs/driver/c5_ss``). The lane at ss
+(``build/runs/lane/ss_0v665_100c`` of that run) sent both routes with no
+error, with a long-channel eye of 83.1 mV, a main edge of 10.67 ps and
+1.335 pJ/bit, but a short-channel eye of 197.7 mV, against 200 mV and
+210.7 mV on the old stage.
+
+5.27 Short-channel eye against the pair size
+--------------------------------------------
+
+Two more builds were run through the lane at ss, each in place of the last.
+With 25 pair fins a unit and the old pre-driver currents, the swing code
+reached 127 at 100 C and 0.632 V and the lane's drift case failed. With 25
+pair fins and 45 tail fins a unit (a lower vbn, swing code 93) the short
+eye read 198.7 mV. The table gives the lane's figures (schematic, one run
+each, the last kept in ``build/runs/lane/ss_0v665_100c``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair and tail fins a unit, main pre-driver
+     - Short eye
+     - Long eye
+     - Main edge
+     - Energy
+     - TX node (model fit, short)
+   * - old stage (README figures)
+     - 210.7 mV
+     - 84.9 mV
+     - 10.68 ps
+     - 1.231 pJ/bit
+     - not fitted here
+   * - 35 and 40, 7.6 mA
+     - 197.7 mV
+     - 83.1 mV
+     - 10.67 ps
+     - 1.335 pJ/bit
+     - 262.3 fF
+   * - 30 and 40, 6.5 mA (kept)
+     - 199.7 mV
+     - 81.5 mV
+     - 10.66 ps
+     - 1.266 pJ/bit
+     - 269.3 fF
+   * - 25 and 45, 5.4 mA
+     - 198.7 mV
+     - 80.3 mV
+     - 10.67 ps
+     - 1.218 pJ/bit
+     - 282.3 fF
+
+The eye does not follow the pads' drain fins. It follows the TX node that
+the model fits to the stage, which grows with the off groups' source nodes
+(their pairs' sources and tail drains) hanging on the pads through the off
+pairs' channels, so the larger tail lost most. The stage keeps 30 pair fins
+and 40 tail fins a unit, and the main pre-driver runs 6.5 mA (1890 gate fins
+a side), 0.06 pJ/bit above 5.4 mA.
 
 6. CMOS tree and kit cells
 ==========================
