@@ -1516,6 +1516,99 @@ pairs' channels, so the larger tail lost most. The stage keeps 30 pair fins
 and 40 tail fins a unit, and the main pre-driver runs 6.5 mA (1890 gate fins
 a side), 0.06 pJ/bit above 5.4 mA.
 
+5.28 Final stage and what stays open
+------------------------------------
+
+The stage keeps a pair for every binary group (30 rvt fins a unit), 40-fin
+tails switched at the gate from vbn by lvt switches above 480-fin rvt
+feet, no vbn filter, the termination of 5.19 and a main pre-driver of
+6.5 mA. The table gives the blocks bench (``signoff sim signoff/zardo.toml
+blocks --corner CORNER`` with its temperature ends, ``build/runs/driver/c7_ss``,
+``c7_tt`` and ``c7_ff``) and the worst unit error of the design deck of
+5.22 over every code of every tap at the logic's codes
+(``build/runs/driver/final7_units_*``), all schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - rout at DC
+     - 1/Re(Y) at 8 GHz
+     - Swing
+     - Worst unit error
+   * - ss, 100 C, old stage
+     - 48.15 to 51.67 ohm
+     - 44.30 to 51.29 ohm
+     - 403.3 mVppd
+     - -17.1%
+   * - ss, 0 C, old stage
+     - 50.58 to 52.76 ohm
+     - 48.48 to 52.82 ohm
+     - 406.2 mVppd
+     -
+   * - ss, 100 C
+     - 49.23 to 51.83 ohm
+     - 42.82 to 50.45 ohm
+     - 398.4 mVppd
+     - -1.18%
+   * - ss, 0 C
+     - 50.58 to 52.82 ohm
+     - 45.01 to 50.97 ohm
+     - 406.3 mVppd
+     - -0.81%
+   * - tt, 25 C
+     - 50.38 to 52.83 ohm
+     - 44.85 to 50.88 ohm
+     - 406.3 mVppd
+     - -0.53%
+   * - tt, 0 C
+     - 50.69 to 53.22 ohm
+     - 45.44 to 51.16 ohm
+     - 407.0 mVppd
+     - -0.47%
+   * - tt, 100 C
+     - 50.34 to 52.55 ohm
+     - 43.87 to 50.98 ohm
+     - 397.3 mVppd
+     - -0.57%
+   * - ff, 0 C
+     - 50.98 to 53.22 ohm
+     - 44.44 to 51.39 ohm
+     - 408.1 mVppd
+     - -0.42%
+   * - ff, 100 C
+     - 50.64 to 52.85 ohm
+     - 42.92 to 51.36 ohm
+     - 397.1 mVppd
+     - +0.51%
+
+Every main code from 17 to 48, post code from 1 to 15 and pre code from 1 to
+7 delivers its units within 1.2% at every corner and temperature end. The
+preset units read -1.00 to +0.03%, de-emphasis 0.00 dB at post 0 and 24 dB
+at post 15 with no reversal, the code margins 8 LSB (term) and 20 LSB
+(swing) at least and both codes within one LSB of the replica's own. The
+review bench at ss (``build/runs/driver/review7_ss``; its decks were read
+back from the lane run of 5.27, which ran the same ones) reads the replica
+ratio at 0.08%, the mirror at 0.75%, the seeded mismatch at 1.26%, and at
+the drift points the tracked rout at 47.53 to 52.59 ohm, the tracked replica
+ratio within 0.31% and the tracked swing within -1.06 to +2.07%. At 12.5 GHz
+(design deck, no row) each side's 1/Re(Y) reads 39.3 ohm at least at ss and
+100 C (41.3 ohm on the old stage), 41.3 ohm at tt and 39.7 ohm at ff and
+100 C, always the conducting side in the presets' transition bits
+(``build/runs/driver/final7_r12_*``).
+
+Two limits stay missed after the attempts of 5.22 to 5.27. Each side's
+1/Re(Y) at 8 GHz reads 42.82 ohm at least (ss, 100 C) against 46 ohm, below
+the old stage's 44.30 ohm. The best figure, 46.06 ohm, came with the vbn
+filter of 5.23, which the bias cannot charge within the lane's start. The
+lane's short-channel eye at ss reads 199.7 mV against 200 mV (210.7 mV on the
+old stage). Both trace to the off groups' pairs, whose source nodes hang on
+the pads, and to the tails' Cgd into vbn. A bias whose vbn output can charge
+a filter of about 1.5 pF within a few ns, or a way to hold the off groups'
+pairs off, are what remain to try. The main-tap figures of
+``benches/decks/mux_cml.sp`` and ``benches/decks/clock_chain.sp`` still use
+the old pre-driver currents.
+
 6. CMOS tree and kit cells
 ==========================
 
