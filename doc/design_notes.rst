@@ -1595,7 +1595,10 @@ ratio within 0.31% and the tracked swing within -1.06 to +2.07%. At 12.5 GHz
 (design deck, no row) each side's 1/Re(Y) reads 39.3 ohm at least at ss and
 100 C (41.3 ohm on the old stage), 41.3 ohm at tt and 39.7 ohm at ff and
 100 C, always the conducting side in the presets' transition bits
-(``build/runs/driver/final7_r12_*``).
+(``build/runs/driver/final7_r12_*``). Both fault patches apply to the final
+cells and are caught by the blocks bench at ss: driver_tail_size by the
+swing (476.5 mVppd) and replica_mirror_ratio by the short-channel model eye
+(180.9 mV).
 
 Two limits stay missed after the attempts of 5.22 to 5.27. Each side's
 1/Re(Y) at 8 GHz reads 42.82 ohm at least (ss, 100 C) against 46 ohm, below
