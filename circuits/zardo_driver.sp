@@ -154,8 +154,8 @@ Nri0n   pre0b  pre0   vss    vss  nmos_slvt l=20n nfin=2
 * fins.
 * The pmos share of each leg is large on purpose. Its incremental resistance
 * rises with the drop across the leg, and on the side whose pairs conduct
-* that offsets the tap branches, which present only 0.42 kohm at ss and 100 C
-* in the presets' transition bits (0.9 to 1 kohm at tt and ff). The replica
+* that offsets the tap branches, which present only 0.37 kohm at ss and 100 C
+* in the presets' transition bits (0.85 to 1 kohm at tt and ff). The replica
 * sets the chord resistance at its own drop of 4/13 vdd, so the resistors
 * are 4.7 to 6.3% above a quarter of the replica's, which centres both sides
 * and every data state near 50 ohm at DC.
