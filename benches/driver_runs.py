@@ -366,18 +366,29 @@ def held_point(tag):
             f'echo "pad_n_{tag} = $&vn"', "alter vfp dc = $&vp", "alter vfn dc = $&vn"]
 
 
+# One linear sweep from 1 kHz to 12.5 GHz in 0.5 GHz steps holds both Nyquist
+# frequencies as points (8.0000004 GHz for 8), so every frequency shares the
+# operating point of one ac.
+HIGH_SWEEP  = "ac lin 26 1k 12.5g"
+HIGH_POINTS = {"g8": (16, 8e9), "g12": (25, 12.5e9)}
+HIGH_HZ_TOL = 1e6
+
+
 def stage_admittance(deck, pad, tag, high=False):
     """Small-signal conductance into one held pad of the copy at 1 kHz, printed
-    as g_TAG, and with high also its real part at 8 GHz as g8_TAG. Every ac
-    solves its operating point afresh, so both frequencies share one."""
+    as g_TAG, and with high also its real part at 8 and 12.5 GHz as g8_TAG and
+    g12_TAG, with each point's frequency as hz8_TAG and hz12_TAG."""
     other = "fn" if pad == "fp" else "fp"
     deck.run(f"alter v{pad} ac = 1", f"alter v{other} ac = 0")
     if not high:
         deck.run("ac lin 1 1k 1k", f"let g_{tag} = -real(i(v{pad}))", f'echo "g_{tag} = $&g_{tag}"')
         return
-    deck.run("ac lin 3 1k 8g", f"let conductance = -real(i(v{pad}))", "let hertz = real(frequency)",
-             f"let g_{tag} = conductance[0]", f"let g8_{tag} = conductance[2]", f"let hz_{tag} = hertz[2]",
-             f'echo "g_{tag} = $&g_{tag}"', f'echo "g8_{tag} = $&g8_{tag}"', f'echo "hz_{tag} = $&hz_{tag}"')
+    deck.run(HIGH_SWEEP, f"let conductance = -real(i(v{pad}))", "let hertz = real(frequency)",
+             f"let g_{tag} = conductance[0]", f'echo "g_{tag} = $&g_{tag}"')
+    for name, (index, _) in HIGH_POINTS.items():
+        hertz = "hz" + name[1:]
+        deck.run(f"let {name}_{tag} = conductance[{index}]", f"let {hertz}_{tag} = hertz[{index}]",
+                 f'echo "{name}_{tag} = $&{name}_{tag}"', f'echo "{hertz}_{tag} = $&{hertz}_{tag}"')
 
 
 def paired_admittance(deck, tag):
@@ -423,16 +434,21 @@ def need(found, key, name):
 
 def read_driver(found, devices, name):
     """Resistances by (state tag, side), branches, pads and device operating points of one preset."""
-    rout, rout_8ghz = {}, {}
+    rout, rout_8ghz, rout_12ghz = {}, {}, {}
     for kind, state in STATES:
         tag = f"{kind}{state}"
         for _, side in SIDES:
-            low, high = need(found, f"g_{side}_{tag}", name), need(found, f"g8_{side}_{tag}", name)
-            if abs(need(found, f"hz_{side}_{tag}", name) - 8e9) > 1:
-                raise spice.SimulationError(f"{name}: the high ac point of {side}_{tag} is not at 8 GHz")
-            if low <= 0 or high <= 0:
-                raise spice.SimulationError(f"{name}: {side}_{tag} has a conductance of {low} S, {high} S at 8 GHz")
-            rout[tag, side], rout_8ghz[tag, side] = 1 / low, 1 / high
+            low = need(found, f"g_{side}_{tag}", name)
+            high = {}
+            for point, (_, hertz) in HIGH_POINTS.items():
+                if abs(need(found, f"hz{point[1:]}_{side}_{tag}", name) - hertz) > HIGH_HZ_TOL:
+                    raise spice.SimulationError(f"{name}: the ac point {point} of {side}_{tag} is not at "
+                                                f"{hertz / 1e9:g} GHz")
+                high[point] = need(found, f"{point}_{side}_{tag}", name)
+            if low <= 0 or min(high.values()) <= 0:
+                raise spice.SimulationError(f"{name}: {side}_{tag} has a conductance of {low} S, "
+                                            f"{high['g8']} S at 8 GHz and {high['g12']} S at 12.5 GHz")
+            rout[tag, side], rout_8ghz[tag, side], rout_12ghz[tag, side] = 1 / low, 1 / high["g8"], 1 / high["g12"]
     taps = [need(found, f"g_{low_side(tag)}_{tag}", name) - need(found, f"g_off_{tag}", name) for tag in ("t1", "t0")]
     if min(taps) <= 0:
         raise spice.SimulationError(f"{name}: the taps lowered the pad conductance")
@@ -440,22 +456,88 @@ def read_driver(found, devices, name):
             for kind, state in STATES for side in "pn"}
     points = {f"{kind}{state}": operating_points(found, devices["pairs"] + devices["tails"], f"{kind}{state}", name)
               for kind, state in STATES}
-    return {"rout": rout, "rout_8ghz": rout_8ghz, "branch_kohm": [1e-3 / value for value in taps],
+    return {"rout": rout, "rout_8ghz": rout_8ghz, "rout_12ghz": rout_12ghz,
+            "branch_kohm": [1e-3 / value for value in taps],
             "pads": pads, "points": points}
 
 
-def deemph_deck(setup, temp=None):
-    """Post code p = 0..15 with main 32 - p: differential level of steady and transition bits."""
+def deemph_deck(setup, devices, presets, temp=None):
+    """Post code p = 0..15 with main 32 - p: differential level of steady and
+    transition bits. The pair currents of every transition bit, and of the
+    other points of unit_points, are printed as ids_DEVICE_uINDEX."""
     vdd = setup.vdd
     deck = Deck(temp)
     stage(deck)
     deck.run(*alter_code("pre", 0, vdd), *alter_data("pre", 1, vdd), *alter_data("main", 1, vdd))
+    points = unit_points(presets)
     for post in range(16):
         deck.run(*alter_code("main", 32 - post, vdd), *alter_code("post", post, vdd))
         for kind, bit in (("steady", 1), ("transition", 0)):
             deck.run(*alter_data("post", bit, vdd), "op", "let level = v(txp) - v(txn)",
                      f'echo "level_{kind}_{post} = $&level"')
+        deck.run(*current_lines(devices, f"u{points.index((32 - post, post, 0))}"))
+
+    # Points past the scan, every tap pulling the same pad
+    deck.run(*alter_data("pre", 0, vdd))
+    for index, (main, post, pre) in enumerate(points):
+        if index < 16:
+            continue
+        deck.run(*alter_code("main", main, vdd), *alter_code("post", post, vdd), *alter_code("pre", pre, vdd),
+                 "op", *current_lines(devices, f"u{index}"))
     return deck
+
+
+# ------------------------------------------------------------------------------
+# Units of every code at its transition level
+# ------------------------------------------------------------------------------
+
+LOWEST_UNITS = 48                     # units in all of the largest preset, the lowest pad level
+PRE_MAIN     = 41                     # main code under the pre sweep, 48 units with pre 7
+
+
+def unit_points(presets):
+    """(main, post, pre) of the unit sweep, each judged in its transition bit:
+    the de-emphasis scan (main 32 - p, post p, so main 17 to 32), every main
+    code above 32 up to the largest preset's with post filling the level to
+    48 units, and every pre code under main 41."""
+    largest = max(preset["main"] for preset in presets.values())
+    if not 32 <= largest <= LOWEST_UNITS:
+        raise ValueError(f"the largest preset's main code {largest} lies outside 32 to {LOWEST_UNITS}")
+    points = [(32 - post, post, 0) for post in range(16)]
+    points += [(main, min(15, LOWEST_UNITS - main), 0) for main in range(33, largest + 1)]
+    points += [(PRE_MAIN, 0, pre) for pre in range(1, 8)]
+    return points
+
+
+def current_lines(devices, tag):
+    """Control lines that print each tap pair device's drain current after an op."""
+    return [f'echo "ids_{device.name}_{tag} = $&{device.op}[ids]"' for device in devices["pairs"]]
+
+
+def unit_errors(points, currents, unit):
+    """Signed error in percent of each tap's current against its code times the
+    unit, for every tap whose code is not zero: [(main, post, pre, tap, error)].
+    currents[index][tap] is the tap's current at points[index]."""
+    if len(points) != len(currents) or not points:
+        raise ValueError("unit errors need one set of tap currents for each point")
+    if not math.isfinite(unit) or unit <= 0:
+        raise ValueError(f"unit errors need a positive unit current, got {unit}")
+    found = []
+    for point, taps in zip(points, currents):
+        for tap, code in zip(("main", "post", "pre"), point):
+            if code == 0:
+                continue
+            if tap not in taps or not math.isfinite(taps[tap]):
+                raise ValueError(f"no finite {tap} current at {point}")
+            found.append((*point, tap, 100 * (taps[tap] / (code * unit) - 1)))
+    return found
+
+
+def worst_unit_error(errors):
+    """The row of unit_errors of largest magnitude, the first of equal ones."""
+    if not errors:
+        raise ValueError("no unit error to judge")
+    return max(errors, key=lambda row: abs(row[4]))
 
 
 def deemphasis(steady, transition):
@@ -517,7 +599,7 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
                         includes=[CHANNEL], params=params | preset_params(preset) | forced_params(preset, term))
         results[name] = read_driver(spice.values(text), devices, f"driver_{name}")
 
-    text = run_deck(deemph_deck(setup, temp), folder, "driver_deemph", setup, includes=[CHANNEL],
+    text = run_deck(deemph_deck(setup, devices, presets, temp), folder, "driver_deemph", setup, includes=[CHANNEL],
                     params=params | preset_params(TAPS0))
     found = spice.values(text)
     try:
@@ -525,6 +607,12 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
         transition = [found[f"level_transition_{post}"] for post in range(16)]
     except KeyError as missing:
         raise spice.SimulationError(f"driver_deemph printed no {missing}") from None
+    points = unit_points(presets)
+    sweep = []
+    for index in range(len(points)):
+        drains = {device.name: {"ids": need(found, f"ids_{device.name}_u{index}", "driver_deemph")}
+                  for device in devices["pairs"]}
+        sweep.append({tap: tap_current(drains, devices, (tap,)) for tap in ("main", "post", "pre")})
 
     try:
         swing_v = swing_of(results["taps0"]["pads"])
@@ -533,22 +621,31 @@ def driver_rows(folder, setup, term, swing, presets, temp=None):
         unit = float(np.mean(steady_main)) / TAPS0["main"]
         errors = [unit_error_pct([tap_current(results[name]["points"][tag], devices) for tag in ("t1", "t0")],
                                  sum(presets[name].values()), unit) for name in PRESETS]
+        units = unit_errors(points, sweep, unit)
+        worst_unit = worst_unit_error(units)
         largest = largest_presets(presets)
         minima = conducting_minima([results[name]["points"][tag] for name in largest for tag in ("t1", "t0")],
                                    devices, unit / 2)
     except ValueError as problem:
         raise spice.SimulationError(f"driver runs: {problem}") from None
 
-    states = [(name, tag, side, results[name]["rout"][tag, side], results[name]["rout_8ghz"][tag, side])
-              for name in PRESETS for tag, side in state_order()]
+    states = [(name, tag, side, results[name]["rout"][tag, side], results[name]["rout_8ghz"][tag, side],
+               results[name]["rout_12ghz"][tag, side]) for name in PRESETS for tag, side in state_order()]
     with open(folder / "rout_states.csv", "w") as table:
-        table.write("preset,bits,data,side,rout_ohm,rout_8ghz_ohm\n")
-        for name, tag, side, low, high in states:
-            table.write(f"{name},{BITS[tag[0]]},{tag[1]},tx{side},{low:.4f},{high:.4f}\n")
+        table.write("preset,bits,data,side,rout_ohm,rout_8ghz_ohm,rout_12g5_ohm\n")
+        for name, tag, side, low, high, highest in states:
+            table.write(f"{name},{BITS[tag[0]]},{tag[1]},tx{side},{low:.4f},{high:.4f},{highest:.4f}\n")
+    with open(folder / "units.csv", "w") as table:
+        table.write("main,post,pre,tap,error_pct\n")
+        for main, post, pre, tap, error in units:
+            table.write(f"{main},{post},{pre},{tap},{error:.4f}\n")
     rows |= {
         "rout_ohm": [state[3] for state in states],
         "rout_8ghz_ohm": [state[4] for state in states],
+        "rout_12g5_ohm": [state[5] for state in states],
         "rout_states": states,
+        "unit_error_pct": worst_unit[4],
+        "unit_worst": worst_unit,
         "branch_kohm": min(value for name in results for value in results[name]["branch_kohm"]),
         "swing_mvppd": swing_v * 1e3,
         "unit_current_ua": unit * 1e6,

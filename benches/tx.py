@@ -126,15 +126,20 @@ def driver_report(rows):
         report(f"rout_{name}_min_ohm", min(state[3] for state in rows["rout_states"] if state[0] == name), 5)
     for value in rows["rout_8ghz_ohm"]:
         report("rout_8ghz_ohm", value, 5)
-    for name, tag, side, low, high in rows["rout_states"]:
+    for value in rows["rout_12g5_ohm"]:
+        report("rout_12g5_ohm", value, 5)
+    for name, tag, side, low, high, highest in rows["rout_states"]:
         print(f"rout of {driver_runs.state_label(name, tag, side)}: {low:.2f} ohm at DC, "
-              f"{high:.2f} ohm 1/Re(Y) at 8 GHz", file=sys.stderr, flush=True)
+              f"{high:.2f} ohm 1/Re(Y) at 8 GHz, {highest:.2f} ohm at 12.5 GHz", file=sys.stderr, flush=True)
     report("swing_mvppd", rows["swing_mvppd"], 5)
     for name in ("deemph_min_db", "deemph_max_db"):
         report(name, round(rows[name], 2), 4)
     report("deemph_reversals", rows["deemph_reversals"])
     report("branch_kohm", rows["branch_kohm"], 4)
     report("unit_current_ua", rows["unit_current_ua"], 5)
+    report("unit_error_pct", rows["unit_error_pct"], 4)
+    main, post, pre, tap, error = rows["unit_worst"]
+    progress(f"worst unit error {error:.2f}% on the {tap} tap at main {main}, post {post}, pre {pre}")
     for name, value in zip(driver_runs.PRESETS, rows["preset_unit_error_pct"]):
         report("preset_unit_error_pct", value, 4)
         progress(f"preset unit error of {name}: {value:.2f}%")

@@ -415,13 +415,16 @@ def test_largest_presets_tie():
 # ------------------------------------------------------------------------------
 
 def driver_log(conductance, high, taps_off=0.015):
-    """What driver_deck prints: conductance[(tag, side)] at 1 kHz, high[...] at 8 GHz."""
+    """What driver_deck prints: conductance[(tag, side)] at 1 kHz, high[...] at
+    8 GHz and 1.2 times high at 12.5 GHz."""
     devices = driver_runs.output_devices(SPLIT_DRIVER)
     found = {}
     for (tag, side), value in conductance.items():
         found[f"g_{side}_{tag}"] = value
         found[f"g8_{side}_{tag}"] = high[tag, side]
-        found[f"hz_{side}_{tag}"] = 8e9
+        found[f"hz8_{side}_{tag}"] = 8.00000036e9
+        found[f"g12_{side}_{tag}"] = 1.2 * high[tag, side]
+        found[f"hz12_{side}_{tag}"] = 12.5e9
         found[f"pad_{side}_{tag}"] = 0.5
     for tag in ("t1", "t0"):
         found[f"g_off_{tag}"] = taps_off
@@ -446,6 +449,7 @@ def test_read_driver_known_answer():
     assert read["rout"]["d1", "p"] == pytest.approx(50.0)
     assert read["rout"]["t0", "n"] == pytest.approx(1 / (0.02 * 1.07))
     assert read["rout_8ghz"]["t1", "n"] == pytest.approx(1 / (1.1 * 0.02 * 1.05))
+    assert read["rout_12ghz"]["t1", "n"] == pytest.approx(1 / (1.2 * 1.1 * 0.02 * 1.05))
     # t1 pulls txn low and t0 txp, so the branches are taken on those sides
     assert read["branch_kohm"] == pytest.approx([1e-3 / (0.02 * 1.05 - 0.015), 1e-3 / (0.02 * 1.06 - 0.015)])
 
@@ -457,16 +461,20 @@ def test_state_order_and_labels():
     assert [driver_runs.low_side(tag) for tag in ("t1", "t0")] == ["n", "p"]
 
 
-@pytest.mark.parametrize("change", ["missing", "negative", "frequency", "taps"])
+@pytest.mark.parametrize("change", ["missing", "missing12", "negative", "frequency", "frequency12", "taps"])
 def test_read_driver_refuses(change):
     conductance = every_state()
     found, devices = driver_log(conductance, dict(conductance))
     if change == "missing":
         del found["g8_n_t0"]
+    elif change == "missing12":
+        del found["g12_p_d1"]
     elif change == "negative":
         found["g_p_d0"] = -0.02
     elif change == "frequency":
-        found["hz_p_d1"] = 4e9
+        found["hz8_p_d1"] = 4e9
+    elif change == "frequency12":
+        found["hz12_n_t1"] = 8e9
     else:
         found["g_off_t1"] = 0.05
     with pytest.raises(spice.SimulationError):
@@ -477,12 +485,88 @@ def test_driver_deck_holds_every_state():
     devices = driver_runs.output_devices(SPLIT_DRIVER)
     setup = spice.Setup("ss_0v665_100c")
     body = driver_runs.driver_deck(setup, {"main": 34, "post": 14, "pre": 0}, devices).body()
-    assert body.count("\nop\n") == 4 and body.count("ac lin 3 1k 8g") == 8 and body.count("ac lin 1 1k 1k") == 2
+    assert body.count("\nop\n") == 4 and body.count("ac lin 26 1k 12.5g") == 8 and body.count("ac lin 1 1k 1k") == 2
+    assert "let g8_p_d1 = conductance[16]" in body and "let hz12_n_t0 = hertz[25]" in body
     for kind, state in driver_runs.STATES:
         assert f'echo "pad_p_{kind}{state} = $&vp"' in body
     # Transition of data 1: main high, post and pre low
     transition = body.split('echo "pad_p_d0')[1].split('echo "pad_p_t1')[0]
     assert "alter vdmainp dc = 0.665" in transition and "alter vdpostp dc = 0.345" in transition
+
+
+def test_high_points_sit_at_8_and_12g5():
+    start, stop, count = 1e3, 12.5e9, 26
+    assert driver_runs.HIGH_SWEEP == f"ac lin {count} 1k 12.5g"
+    for index, hertz in driver_runs.HIGH_POINTS.values():
+        assert abs(start + index * (stop - start) / (count - 1) - hertz) < driver_runs.HIGH_HZ_TOL / 1000
+
+
+# ------------------------------------------------------------------------------
+# Units of every code
+# ------------------------------------------------------------------------------
+
+PRESETS = {"taps0": {"main": 32, "post": 0, "pre": 0}, "short": {"main": 43, "post": 5, "pre": 0},
+           "long": {"main": 34, "post": 14, "pre": 0}}
+
+
+def test_unit_points_cover_every_code():
+    points = driver_runs.unit_points(PRESETS)
+    assert points[0] == (32, 0, 0) and points[15] == (17, 15, 0)
+    assert sorted({main for main, _, _ in points}) == list(range(17, 44))
+    assert {post for _, post, _ in points} == set(range(16))
+    assert {pre for _, _, pre in points} == set(range(8))
+    assert all(sum(point) <= 48 for point in points)
+    assert (43, 5, 0) in points and (33, 15, 0) in points and (41, 0, 7) in points
+
+
+def test_unit_points_refuse_a_main_past_48():
+    with pytest.raises(ValueError):
+        driver_runs.unit_points(dict(PRESETS, short={"main": 50, "post": 0, "pre": 0}))
+
+
+def test_unit_errors_known_answer():
+    points = [(31, 1, 0), (41, 0, 3)]
+    currents = [{"main": 31 * 250e-6 * 0.85, "post": 250e-6, "pre": 0.0},
+                {"main": 41 * 250e-6, "post": 0.0, "pre": 3 * 250e-6 * 1.02}]
+    errors = driver_runs.unit_errors(points, currents, 250e-6)
+    assert [row[3] for row in errors] == ["main", "post", "main", "pre"]
+    assert [row[4] for row in errors] == pytest.approx([-15.0, 0.0, 0.0, 2.0])
+    # A unit of half the current reads every tap at twice its units
+    assert driver_runs.unit_errors(points[:1], currents[:1], 125e-6)[1][4] == pytest.approx(100.0)
+
+
+def test_worst_unit_error_either_order():
+    low, high = (31, 1, 0, "main", -3.0), (43, 5, 0, "post", 2.5)
+    assert driver_runs.worst_unit_error([low, high]) == low
+    assert driver_runs.worst_unit_error([high, low]) == low
+    assert driver_runs.worst_unit_error([(20, 12, 0, "main", 1.0), (33, 15, 0, "main", -4.0)])[4] == -4.0
+    assert driver_runs.worst_unit_error([(33, 15, 0, "main", -4.0), (20, 12, 0, "main", 1.0)])[4] == -4.0
+
+
+@pytest.mark.parametrize("points, currents, unit", [
+    ([(31, 1, 0)], [], 250e-6),
+    ([(31, 1, 0)], [{"main": 7e-3}], 250e-6),
+    ([(31, 1, 0)], [{"main": 7e-3, "post": float("nan")}], 250e-6),
+    ([(31, 0, 0)], [{"main": 7e-3}], 0.0),
+    ([], [], 250e-6)])
+def test_unit_errors_refuse_garbled(points, currents, unit):
+    with pytest.raises(ValueError):
+        driver_runs.unit_errors(points, currents, unit)
+
+
+def test_worst_unit_error_refuses_nothing():
+    with pytest.raises(ValueError):
+        driver_runs.worst_unit_error([])
+
+
+def test_deemph_deck_prints_every_unit_point():
+    devices = driver_runs.output_devices(SPLIT_DRIVER)
+    body = driver_runs.deemph_deck(spice.Setup("tt_0v700_25c"), devices, PRESETS).body()
+    points = driver_runs.unit_points(PRESETS)
+    for index in range(len(points)):
+        for device in devices["pairs"]:
+            assert body.count(f'echo "ids_{device.name}_u{index} = ') == 1
+    assert body.count("\nop\n") == 32 + len(points) - 16
 
 
 # ------------------------------------------------------------------------------
