@@ -2792,26 +2792,33 @@ corners printed all 48 figures equal to the CI run of cb715fe
 (``build/runs/blk_*``), in 161, 135 and 167 CPU seconds against 234, 169
 and 236 there.
 
-10.22 Identical runs read back
-------------------------------
+10.22 Identical runs no longer read back
+----------------------------------------
 
-The lane and the blocks bench at a corner both calibrate on the model, and
-their replica sweeps, comparator points and short-preset driver deck are the
-same decks on the same header and cells, about 150 CPU seconds a corner run
-twice in every CI. ``spice.run`` now keys each run by the digest of its deck
-as ngspice reads it (every included file by the digest of its text with the
-comment lines left out, the .spiceinit and ngspice's version). A run whose
-key has a finished entry in ``build/cache/ngspice`` is read back from it, its
-log and the files it wrote copied into the run folder beside a
-``NAME.restored`` file that names the first run, and a run with the same key
-going on elsewhere is waited for. A run that fails, or writes more than 2 MB
-(the lanes' tables), is not kept. A planted fault changes the cells, and so
-every key of the run it plants. The lane and the blocks bench run side by
-side at tt (``build/runs/c_lane_tt``, ``c_blk_tt``, schematic) shared 20
-runs, the blocks bench printed its 48 figures equal, and the lane its 99
-figures equal to its run before the change but for the last digit of the
-two model agreements (1.117 against 1.12% and 0.9281 against 0.9283%),
-from the driver deck of 10.21.
+From commit 2ba50da ``spice.run`` keyed each run by the digest of its deck
+as ngspice reads it (every included file by the digest of its text without
+comment lines, the .spiceinit and ngspice's version). A run whose key had a
+finished entry in ``build/cache/ngspice`` was read back from it: its log
+and the files it wrote were copied into the run folder beside a
+``NAME.restored`` marker, a run of the same key going on elsewhere was
+waited for under a lock, and failed runs and runs writing more than 2 MB
+were not kept. The lane and the blocks bench at a corner calibrate alike,
+so about 150 CPU seconds a corner were read back rather than simulated. The
+CI run of ff04820 holds 69 markers: the lane at each corner read back 12 to
+17 replica, comparator and driver runs of the blocks bench, the blocks bench
+at ss read its swing, rout and de-emphasis decks from its own run at 100 C,
+and the trim bench read from the comparator bench (review of the repaired
+stage, W1).
+
+The read-back, its markers, its lock and its tests are removed. Benches
+share no results, not even the run of an identical deck, and every figure
+comes from a simulation made in its own bench's run. The key was also
+incomplete: it followed only unquoted ``.include`` lines at the start of a
+line, so a file reached by ``.inc`` or ``.lib``, by a quoted path or by an
+indented include could change without changing the key. CI simulates every
+run again, about 12 CPU minutes more than the 130.9 CPU minutes of the CI
+run of ff04820. A deck that one bench process would simulate twice is run
+once and its result passed along inside the process (10.24).
 
 10.23 CI within its time
 ------------------------

@@ -353,7 +353,8 @@ V9 was fixed with the short route.
      - ``.ci/run`` prints its time, its critical path and the CPU of each
        bench (``benches/run_times.py``). The lanes run at a 2.5 ps step, the
        link deck's static states go straight to source stepping, identical
-       runs of the lane and the blocks bench are read back, the comparator's
+       runs of the lane and the blocks bench were read back (removed since,
+       10.22), the comparator's
        decisions end once the latch has resolved, and the flow places at 40%
        (10.21, 10.22, 7.14, 13.9). In the CI run of 7647c68 all five faults
        were caught and CI took 28.4 minutes on 8 cores and 142.3 CPU

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_spice.py : corner headers and waveform files of design runs
+# test_spice.py : corner headers, runs and waveform files
 # ==============================================================================
 
 import numpy as np
@@ -57,11 +57,11 @@ def test_read_waveform(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Runs read back from an identical run
+# Runs
 # ------------------------------------------------------------------------------
 
 DIVIDER = """r1 top mid 1k
-r2 mid 0 {value}
+r2 mid 0 3k
 vtop top 0 1
 .control
 op
@@ -70,52 +70,16 @@ wrdata divider.txt v(mid)
 .endc"""
 
 
-@pytest.fixture
-def cache(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
-    return tmp_path / "cache"
-
-
-def test_identical_run_read_back(tmp_path, cache):
+def test_identical_decks_each_simulated(tmp_path):
     setup = spice.Setup("tt_0v700_25c", circuits=False)
-    first = spice.values(spice.run(DIVIDER.format(value="3k"), tmp_path / "a", "divider", setup))
-    assert first["mid_v"] == pytest.approx(0.75, rel=1e-6)
-    assert not (tmp_path / "a" / "divider.restored").exists()
-
-    second = spice.values(spice.run(DIVIDER.format(value="3k"), tmp_path / "b", "divider", setup))
-    assert second == first
-    assert (tmp_path / "b" / "divider.restored").read_text().startswith("read back from")
-    assert (tmp_path / "b" / "divider.txt").read_text() == (tmp_path / "a" / "divider.txt").read_text()
-
-    # Another value, or the same deck under another name, runs again
-    third = spice.values(spice.run(DIVIDER.format(value="1k"), tmp_path / "c", "divider", setup))
-    assert third["mid_v"] == pytest.approx(0.5, rel=1e-6)
-    assert not (tmp_path / "c" / "divider.restored").exists()
-    spice.run(DIVIDER.format(value="3k"), tmp_path / "d", "other", setup)
-    assert not (tmp_path / "d" / "other.restored").exists()
-
-
-def test_failed_and_large_runs_not_kept(tmp_path, cache, monkeypatch):
-    setup = spice.Setup("tt_0v700_25c", circuits=False)
-    broken = DIVIDER.format(value="3k").replace("echo", "echo_nothing")
     for folder in ("a", "b"):
-        with pytest.raises(spice.SimulationError):
-            spice.run(broken, tmp_path / folder, "divider", setup)
-        assert not (tmp_path / folder / "divider.restored").exists()
-
-    monkeypatch.setattr(spice, "CACHE_MAX", 10)
-    for folder in ("c", "d"):
-        spice.run(DIVIDER.format(value="3k"), tmp_path / folder, "divider", setup)
-        assert not (tmp_path / folder / "divider.restored").exists()
+        text = spice.run(DIVIDER, tmp_path / folder, "divider", setup)
+        assert spice.values(text)["mid_v"] == pytest.approx(0.75, rel=1e-6)
+        written = {path.name for path in (tmp_path / folder).iterdir()}
+        assert written == {".spiceinit", "header.spice", "cells.spice", "divider.sp", "divider.log", "divider.txt"}
 
 
-def test_key_follows_included_content_not_path_or_comments(tmp_path):
-    def deck(folder, cell):
-        folder.mkdir()
-        (folder / "cell.sp").write_text(cell)
-        (folder / "run.sp").write_text(f"* run\n.include {folder / 'cell.sp'}\nv1 a 0 1\n.end\n")
-        return spice.run_key(folder / "run.sp", folder)
-
-    base = deck(tmp_path / "a", "* cells of one run\nr1 a 0 1k\n")
-    assert deck(tmp_path / "b", "* cells of another run\nr1 a 0 1k\n") == base
-    assert deck(tmp_path / "c", "* cells of one run\nr1 a 0 2k\n") != base
+def test_failed_run_raises(tmp_path):
+    setup = spice.Setup("tt_0v700_25c", circuits=False)
+    with pytest.raises(spice.SimulationError):
+        spice.run(DIVIDER.replace("echo", "echo_nothing"), tmp_path, "divider", setup)

@@ -10,14 +10,10 @@ netlist is every circuit in circuits/.
 """
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -35,14 +31,6 @@ FATAL = re.compile(
     r"^\s*\.?meas(ure)?\s+\w+\s+\S+.*failed!",
     re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
-
-
-# Finished runs by the content of their deck, so that an identical run in
-# another bench (the lane's and the blocks bench's calibration at a corner)
-# is read back instead of simulated again
-CACHE      = ROOT / "build" / "cache" / "ngspice"
-CACHE_MAX  = 2_000_000                # bytes of output kept for a run
-INCLUDE    = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -151,15 +139,7 @@ def run(body, folder, name, setup, includes=(), minutes=30, params=None):
     lines += [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
-    environment = _environment(folder)
-    key = run_key(deck, folder)
-    with _locked(key):
-        if _restore(key, folder, name):
-            return (folder / f"{name}.log").read_text()
-        before = _files(folder)
-        text = _simulate(deck, folder, name, setup, environment, minutes)
-        _store(key, folder, name, before)
-    return text
+    return _simulate(deck, folder, name, setup, _environment(folder), minutes)
 
 
 def _simulate(deck, folder, name, setup, environment, minutes):
@@ -177,95 +157,6 @@ def _simulate(deck, folder, name, setup, environment, minutes):
     if "Doing analysis" not in text and "No. of Data Rows" not in text:
         raise SimulationError(f"{name} at {setup.corner}: no analysis ran; see {log}")
     return text
-
-
-# ------------------------------------------------------------------------------
-# Runs read back from an identical earlier run
-# ------------------------------------------------------------------------------
-
-def run_key(deck, folder):
-    """Digest of a deck as ngspice reads it: its text with each included file
-    replaced by that file's digest (comment lines left out), and the
-    .spiceinit of the run."""
-    digest = hashlib.sha256()
-    digest.update(_content(Path(deck), Path(folder), set()).encode())
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"
-    digest.update(init.read_bytes() if init.is_file() else b"")
-    digest.update(_version().encode())
-    return digest.hexdigest()
-
-
-def _version():
-    global _VERSION
-    if _VERSION is None:
-        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
-        if done.returncode != 0 or "ngspice" not in done.stdout.lower():
-            raise SimulationError("ngspice --version gave no version")
-        _VERSION = done.stdout
-    return _VERSION
-
-
-_VERSION = None
-
-
-def _content(path, folder, seen):
-    if path in seen:
-        raise SimulationError(f"{path} includes itself")
-    text = path.read_text(errors="replace")
-    lines = [line for line in text.splitlines() if not line.startswith("*")]
-
-    def included(match):
-        target = Path(match[1])
-        target = target if target.is_absolute() else folder / target
-        if not target.is_file():
-            return match[0]
-        inner = _content(target, target.parent, seen | {path})
-        return ".include sha256:" + hashlib.sha256(inner.encode()).hexdigest()
-    return INCLUDE.sub(included, "\n".join(lines))
-
-
-@contextmanager
-def _locked(key):
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with open(CACHE / f"{key}.lock", "w") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        yield
-
-
-def _files(folder):
-    return {path: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
-
-
-def _store(key, folder, name, before):
-    """Keep what a finished run wrote (its log and its wrdata files), unless it is large."""
-    written = [path for path, stamp in _files(folder).items()
-               if before.get(path) != stamp and path.suffix != ".sp"]
-    if sum(path.stat().st_size for path in written) > CACHE_MAX:
-        return
-    entry = CACHE / key
-    partial = CACHE / f"{key}.partial"
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir()
-    for path in written:
-        target = f"{name}.log" if path.name == f"{name}.log" else path.name
-        shutil.copy2(path, partial / target)
-    (partial / "origin").write_text(f"{folder}\n")
-    shutil.rmtree(entry, ignore_errors=True)
-    partial.rename(entry)
-
-
-def _restore(key, folder, name):
-    """Copy an identical finished run's files into folder; False when there is none."""
-    entry = CACHE / key
-    if not (entry / f"{name}.log").is_file():
-        return False
-    for path in entry.iterdir():
-        if path.name != "origin":
-            shutil.copy2(path, folder / path.name)
-    origin = (entry / "origin").read_text().strip()
-    (folder / f"{name}.restored").write_text(f"read back from {entry}, first run in {origin}\n")
-    print(f"{name}: read back from an identical run in {origin}", file=sys.stderr, flush=True)
-    return True
 
 
 def values(text):
