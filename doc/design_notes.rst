@@ -1879,6 +1879,25 @@ both codes at 1.0 mV (``build/runs/cases/explore/noise_*``, logic). The band's
 reset value at ff, or the trim LSB there, needs the comparator's own noise
 figure, which stands on the open list.
 
+8.10 ck2g in the failing-reference case is a harness check
+----------------------------------------------------------
+
+The ck2g that the failing-reference case counts after the swing step fails
+is the output of the harness's divider model (8.8), which only rst_n and
+the test's own enable drive. No slip in the RTL can stop it, so the count
+cannot fail for a fault of the logic (review of the repaired stage, W8). It
+is now named a harness check: its figure is ``harness_ck2g_mhz``, and a miss
+fails the case with its own message ahead of the logic's checks. It shows
+that the bench clock and the dividers ran through the 1 us watch, so that the
+cmpck count means something. The logic's own checks in the case are the
+failing step, the status, the swing code back at 64, data_en low and cmpck,
+which the logic makes from ck2g, at 125 MHz. On a copy that clears the
+divider enable for each watch, the case failed on the harness message with
+ck2g at 0 MHz and cmpck at 1 MHz in all three runs, and the design passed
+(logic, ``build/runs/cases/patch_harness_stop`` and ``harness_ck2g``). The
+transistor side of R2, the clock chain with the swing code forced to 0 and
+to 127, stays with the review's decks in the lane bench (``r2_*``).
+
 9. Link model
 =============
 

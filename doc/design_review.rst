@@ -41,7 +41,8 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - Review: the clock chain with the swing code forced to 0 and to 127 at
        every corner, printing ck2g frequency and duty (``r2_*``). Logic
        bench: the vref_range case, where the swing step fails, the swing
-       code returns to 64 and ck2g keeps running.
+       code returns to 64 and cmpck keeps running (its ck2g comes from the
+       harness's divider model, a harness check, design note 8.10).
    * - R3
      - A 5-bit termination code could not cover the resistor spread with an
        LSB of 1.5%, so the slow corner ended at the top code.
@@ -407,7 +408,9 @@ V9 was fixed with the short route.
        the dither case runs a second pass with 0.2 mV rms of seeded
        comparator noise that fails on any reversing code (design notes 8.8
        and 8.9). Each failed once on a patched copy: a stopped divider, and
-       1.0 mV of noise or a two-comparison filter.
+       1.0 mV of noise or a two-comparison filter. The divider is the
+       harness's own, so its ck2g count is a harness check that no RTL slip
+       can fail (8.10).
      - Logic: rows logic_bench and logic_cases. The comparator's own noise
        and the band at ff stand on ``signoff/pending``
        (comparator_noise_band).

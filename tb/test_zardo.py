@@ -131,6 +131,7 @@ async def vref_range(dut):
     runs = [("low", +0.020), ("high", -0.020), ("low", +0.150)]
     figures = {}
     failures = []
+    harness = []
     for index, (end, margin) in enumerate(runs):
         loop.plant = off_range(base, loop.temp, loop.vdd, end, margin)
         await power_up(dut)
@@ -139,7 +140,9 @@ async def vref_range(dut):
         status = await read(dut, STATUS)
         await Timer(200, "ns")
 
-        # ck2g from the divider model and cmpck keep running after the failure (R2)
+        # cmpck keeps running after the failure (R2). ck2g is the harness's own
+        # divider model, which no RTL slip can stop, so its count is a harness
+        # check only: it shows that the clocks ran through the watch.
         ck2g = FallWatch(dut.dut.ck2g)
         cmpck = FallWatch(dut.cmpck)
         await Timer(1000, "ns")
@@ -150,15 +153,18 @@ async def vref_range(dut):
         result = {
             "fail_step": value(dut.fail_step), "fail_range": value(dut.fail_range), "status": status,
             "swing": value(dut.swing), "data_en": value(dut.data_en),
-            "ck2g_mhz": ck2g.count / 1.0, "cmpck_mhz": cmpck.count / 1.0,
+            "harness_ck2g_mhz": ck2g.count / 1.0, "cmpck_mhz": cmpck.count / 1.0,
         }
         figures[name] = result
         dut._log.info("%s %s", name, result)
+        if abs(result["harness_ck2g_mhz"] - 2000) > 2:
+            harness.append(name)
         if not (result["fail_step"] == STEP_SWING and result["swing"] == SWING_RESET and result["data_en"] == 0
                 and value(dut.cal_step) == STEP_FAIL and status & 0x30 == 0x30
-                and abs(result["ck2g_mhz"] - 2000) <= 2 and abs(result["cmpck_mhz"] - 125) <= 1):
+                and abs(result["cmpck_mhz"] - 125) <= 1):
             failures.append(name)
     save_figures("vref_range", figures)
+    assert not harness, f"harness check: the divider model's ck2g did not run at 2000 MHz in {harness}"
     assert not failures, f"runs that did not report a swing failure: {failures}"
 
 
