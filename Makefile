@@ -11,10 +11,13 @@ WIRE_OUT    ?= build/wire
 WIRE_BASE   ?= build/signoff/zardo
 CROSS_JOBS  ?= 3
 CROSS_OUT   ?= build/crossings
+STEP_MAX    ?= 1e-12
+STEP_OUT    ?= build/runs/step
+CORNERS     := tt_0v700_25c ss_0v665_100c ff_0v735_0c
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all venv build tables channels lane short blocks review check test pending signoff plots clean training model-speed bathtub \
-        wire-study wire-report crossings datasheet flow layout-png
+        wire-study wire-report crossings datasheet flow layout-png step-check
 
 all: build
 
@@ -62,6 +65,27 @@ review: venv
 
 plots: venv
 	$(PYTHON) -m zardo_sim.ladder --plot doc/plots/channels.png
+
+# ------------------------------------------------------------------------------
+# Step check: the lane bench at each corner with every lane transient at
+# STEP_MAX and no coarser retry, the corners side by side, each in its own
+# process and folder. Its figures stand beside CI's lanes at their 2.5 ps.
+# ------------------------------------------------------------------------------
+
+step-check: venv
+	@pids=""; for corner in $(CORNERS); do \
+	    mkdir -p $(STEP_OUT)/$$corner; \
+	    $(PYTHON) benches/tx.py lane --corner $$corner --out $(STEP_OUT)/$$corner --max-step $(STEP_MAX) \
+	        --eye-png $(STEP_OUT)/$$corner/eye_long.png \
+	        > $(STEP_OUT)/$$corner/figures.txt 2> $(STEP_OUT)/$$corner/progress.log & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do \
+	    echo "== $$corner, maximum step $(STEP_MAX) s"; cat $(STEP_OUT)/$$corner/figures.txt; \
+	    tail -n 1 $(STEP_OUT)/$$corner/progress.log; \
+	done; \
+	exit $$status
 
 # Long-channel bathtub and lane eyes by corner, from a finished signoff run
 bathtub: RUN ?= build/signoff/zardo

@@ -401,12 +401,12 @@ def lane_kit(folder):
     return kit_file
 
 
-def lane_clock(folder, setup, codes, kit_file, channel):
+def lane_clock(folder, setup, codes, kit_file, channel, max_steps=CLOCK_STEPS):
     """Clock-only run: the first ck2g rising edge of the word grid after reset."""
     progress("lane, clock-only run")
     run_stepped(lambda max_step: lane_deck(setup, codes, RESET_AT + 1.6e-9, kit_file=kit_file, channel=channel,
                                            max_step=max_step),
-                folder, "lane_clock", setup, channel, CLOCK_STEPS, minutes=20)
+                folder, "lane_clock", setup, channel, max_steps, minutes=20)
     table = spice.read_table(folder / "lane.dat")
     edges = timing.crossings(table["time"], table["v(ck2g)"], setup.vdd / 2, True)
     edges = edges[edges > RESET_AT]
@@ -420,7 +420,8 @@ def lane_clock(folder, setup, codes, kit_file, channel):
     return first_edge
 
 
-def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=None, select_change=None):
+def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=None, select_change=None,
+             max_steps=LANE_STEPS):
     """The whole lane with PRBS7 from the flip-flops up to stop: its saved waveforms."""
     words = int(math.ceil((stop - first_edge) / WORD)) + 2
     serial = prbs.prbs7(words * 8)
@@ -428,7 +429,7 @@ def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=No
     data = data_sources(first_edge, words, serial)
     run_stepped(lambda max_step: lane_deck(setup, codes, stop, data, kit_file, steps, select_change=select_change,
                                            channel=channel, max_step=max_step),
-                folder, "lane", setup, channel, LANE_STEPS, minutes=40)
+                folder, "lane", setup, channel, max_steps, minutes=40)
     return spice.read_table(folder / "lane.dat")
 
 
@@ -461,8 +462,9 @@ def far_end_bits(table, compare_start, bits, window_ui):
     return grid, far, compare_start, sent, errors, compared, height
 
 
-def lane(folder, setup, eye_png=None):
+def lane(folder, setup, eye_png=None, max_step=None):
     vdd = setup.vdd
+    lane_steps, clock_steps = (LANE_STEPS, CLOCK_STEPS) if max_step is None else ((max_step,), (max_step,))
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
 
     # Tracking steps across the worst carry
@@ -480,7 +482,7 @@ def lane(folder, setup, eye_png=None):
     # Clock-only run beside the link model's drivers
     kit_file = lane_kit(folder)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        clock_run = pool.submit(hold_lines, lane_clock, folder, setup, codes, kit_file, "long")
+        clock_run = pool.submit(hold_lines, lane_clock, folder, setup, codes, kit_file, "long", clock_steps)
         drivers = report_drivers(fitted_drivers(folder, setup, {"long": codes, "short": short_codes},
                                                 {"long": presets["long"], "short": presets["short"]}))
         first_edge, clock_lines = clock_run.result()
@@ -495,13 +497,14 @@ def lane(folder, setup, eye_png=None):
     short_start = first_edge + SHORT_SETTLE
     short_stop = short_start + SHORT_BITS * UI + TAIL
     def beside():
-        short_table = lane_run(folder / "short", setup, short_codes, kit_file, first_edge, short_stop, "short")
+        short_table = lane_run(folder / "short", setup, short_codes, kit_file, first_edge, short_stop, "short",
+                               max_steps=lane_steps)
         review_runs(folder / "review", setup, plant_file, found, presets)
         return short_table
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         long_run = pool.submit(lane_run, folder, setup, codes, kit_file, first_edge, stop, "long", steps,
-                               select_change=compare_start + BITS * UI / 2)
+                               select_change=compare_start + BITS * UI / 2, max_steps=lane_steps)
         beside_run = pool.submit(hold_lines, beside)
         table = long_run.result()
         short_table, beside_lines = beside_run.result()
@@ -742,6 +745,8 @@ def main(argv=None):
                         help="short, design runs: first ck2g edge to the first compared bit")
     parser.add_argument("--channel", choices=("short", "long"), default="short",
                         help="short, design runs: the channel and its preset")
+    parser.add_argument("--max-step", type=float, metavar="SECONDS",
+                        help="lane, design runs: every lane transient at this maximum step, with no retry")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="design runs: cross the corner with another vdd, temp, rscale, cscale or wire")
     args = parser.parse_args(argv)
@@ -752,6 +757,8 @@ def main(argv=None):
         overrides[name.strip()] = float(value)
     if overrides and not args.corner:
         raise ValueError("--at serves design runs outside signoff, with --corner")
+    if args.max_step is not None and (args.bench != "lane" or not args.corner or not args.max_step > 0):
+        raise ValueError("--max-step serves design runs of the lane outside signoff, with --corner")
     setup = spice.Setup(args.corner, overrides=overrides)
     if setup.under_signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -764,7 +771,7 @@ def main(argv=None):
         return review(folder, setup)
     if args.bench == "short":
         return short(folder, setup, args.eye_png, args.bits, args.settle_ns * 1e-9, args.channel)
-    return lane(folder, setup, args.eye_png)
+    return lane(folder, setup, args.eye_png, args.max_step)
 
 
 if __name__ == "__main__":

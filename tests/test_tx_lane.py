@@ -164,3 +164,39 @@ def test_held_lines_end_with_their_function():
     with pytest.raises(ValueError, match="no run"):
         bench_output.hold_lines(fails)
     bench_output.report("after", 2)   # prints again, nothing held
+
+
+# ------------------------------------------------------------------------------
+# Maximum steps of the lane transients
+# ------------------------------------------------------------------------------
+
+def stalling_run(tried, stalls):
+    def run(body, folder, name, setup, **options):
+        tried.append(float(body))
+        if len(tried) <= stalls:
+            raise tx.spice.SimulationError(f"{name}: ['doAnalyses: TRAN:  Timestep too small']")
+        return "done"
+    return run
+
+
+def test_stalled_lane_runs_again_at_the_next_step(monkeypatch):
+    tried = []
+    monkeypatch.setattr(tx.spice, "run", stalling_run(tried, 2))
+    assert tx.run_stepped(repr, None, "lane", None, "long", tx.LANE_STEPS, minutes=1) == "done"
+    assert tried == list(tx.LANE_STEPS)
+
+
+def test_one_maximum_step_has_no_retry(monkeypatch):
+    tried = []
+    monkeypatch.setattr(tx.spice, "run", stalling_run(tried, 1))
+    with pytest.raises(tx.spice.SimulationError, match="Timestep too small"):
+        tx.run_stepped(repr, None, "lane", None, "long", (1e-12,), minutes=1)
+    assert tried == [1e-12]
+
+
+def test_max_step_only_for_design_runs_of_the_lane():
+    for argv in (["blocks", "--corner", "tt_0v700_25c", "--max-step", "1e-12"],
+                 ["lane", "--max-step", "1e-12"],
+                 ["lane", "--corner", "tt_0v700_25c", "--max-step", "0"]):
+        with pytest.raises(ValueError, match="--max-step"):
+            tx.main(argv)
