@@ -636,6 +636,7 @@ def short_figures(folder, setup, table, first_edge, compare_start, bits, channel
     report(f"model_eye_mv_{channel}_lane", model_height * 1e3, 4)
     report(f"model_eye_error_pct_{channel}", 100 * abs(model_height - height) / height, 4)
 
+    # Settling, in design runs of more than 254 bits only
     if bits > 2 * prbs.prbs7_period():
         difference = period_difference(grid, far, compare_start, bits)
         np.savetxt(folder / "settling.txt", np.column_stack([

@@ -741,7 +741,9 @@ The logic's drift case then holds the codes at each drift point (0, 50 and
 there with them.
 
 Each lane sends 254 PRBS7 bits through the long channel and compares them
-from 6.5 ns after the first ck2g edge, where the far end has settled. During
+from 6.5 ns after the first ck2g edge. That start comes from design runs of
+381 bits on an earlier stage (design note 10.14), and no CI run checks that
+the far end has settled by then. During
 the run it steps the termination and the swing code across the code pair
 with the most switching bits in the range that the plant holds from 0 to
 100 °C (31 to 32 at tt), and switches the replica from termination to swing

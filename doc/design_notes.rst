@@ -2614,7 +2614,9 @@ later, in design runs of 381 bits from 2.5 ns after the first ck2g edge
 The rms over 16 UI fell under 1 mV from 3.4 to 4.1 ns on the short route and
 from 6.8 to 7.2 ns on the long one. The short route now compares from 4.5 ns
 and the lane from 6.5 ns, where the long eye no longer moves (88.52 mV from
-3.5 ns and 91.69 mV from 6.5 ns at tt), which adds 3 ns to each lane.
+3.5 ns and 91.69 mV from 6.5 ns at tt), which adds 3 ns to each lane. These
+are design runs of an earlier stage, and CI compares too few bits to repeat
+them (10.25).
 
 10.15 Tracking steps across the worst carry
 -------------------------------------------
@@ -2873,6 +2875,27 @@ same benches), with two flow runs of 13.9 on two threads beside it, ended
 the same way, with the same spec and fault results, in 29.8 minutes and
 148.5 CPU minutes: spec check 18.8 minutes with the lane at ff last (2.2 to
 18.8 minutes), faults 8.7, lane 72.3 CPU minutes and flow 17.0.
+
+10.25 Settling is not checked in CI
+-----------------------------------
+
+The settling figures of 10.14 (``settle_rms_mv_ui*``) compare each UI with
+the same bit two PRBS7 periods later, so the lane bench prints them only
+when more than 254 bits are compared, and CI compares 254 on the long route
+and 127 on the short one (review of the repaired stage, W8). No such
+comparison fits in the time that CI already simulates. On the long route
+the repeat of any bit before or near the first compared one falls after the
+termination and swing steps at 0.4 and 0.6 of the compared bits and the
+replica's select change halfway, so it differs by a tracking LSB as well as
+by settling. On the short route the nearest repeat is one period later, on
+the other half-rate clock phase, where the bench clock's 49% and 51% duty
+at ss and ff move the far end by themselves (10.13). Two periods on the
+short route would add 254 UI, about 16 ns of lane and about 4 CPU minutes a
+corner. The claim was dropped instead: the README's and the datasheet's row
+of short-route bits and the short_bits row of ``signoff/zardo.toml`` no
+longer say that the far end has settled, and the datasheet names the design
+runs of 10.14 as the source of the 6.5 ns start. The figures remain for
+design runs (``tx.py short --bits 381``).
 
 11. Wire-load study
 ===================

@@ -421,8 +421,9 @@ V9 was fixed with the short route.
      - The lane compares from 6.5 ns after the first ck2g edge and the
        short route from 4.5 ns, where the rms difference from the same bit
        two PRBS7 periods later is under 1 mV (10.14).
-     - ``make short`` with ``--bits``: ``settle_rms_mv_ui*`` in design runs
-       of more bits. The README and datasheet section 6 say where the first
+     - Design runs only (``tx.py short --bits 381``, 10.14). CI compares
+       too few bits for the comparison, so no CI run checks the settling
+       (10.25). The README and datasheet section 6 say where the first
        compared bits sit.
 
 5. Figures of the covering runs

@@ -43,7 +43,7 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Long-route eye height at 1e-12 with the stated jitter and noise budget | at least 40 mV | 113.4 mV | 111.3 mV | 116.1 mV | model, noise and skew from the schematic | lane |
 | Long-route eye width at 1e-12 with the stated jitter and noise budget | at least 0.5 UI | 0.773 UI | 0.777 UI | 0.775 UI | model, noise and skew from the schematic | lane |
 | PRBS7 errors over the short channel, short preset | 0 | 0 | 0 | 0 | schematic | lane |
-| PRBS7 bits compared, short channel, after the far end settled | at least 127 | 127 | 127 | 127 | schematic | lane |
+| PRBS7 bits compared, short channel | at least 127 | 127 | 127 | 127 | schematic | lane |
 | Far-end eye by 0.65 UI, short channel, short preset | at least 200 mV | 241.4 mV | 210.7 mV | 250.1 mV | schematic | lane |
 | Model's short eye against the transistors', same bits | at most 10% | 0.9% | 0.2% | 0.5% | model and schematic | lane |
 | Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 239.2 mV | 210.3 mV | 248.8 mV | model | blocks |
