@@ -80,8 +80,10 @@ def calibration_runs(folder, setup, points, comparator_points):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         coarse_run = pool.submit(driver_runs.replica_sweeps, sweeps_folder, setup, (), (), plan=coarse_plan,
                                  name="coarse")
+        # One operating point serves every comparator point, as its deck is the same
+        start = comparator.point_start(folder / "comparator", setup)
         comparator_runs = [pool.submit(comparator.comparator_points, folder / "comparator" / f"point{index}", setup,
-                                       [point]) for index, point in enumerate(comparator_points)]
+                                       [point], start) for index, point in enumerate(comparator_points)]
         coarse = coarse_run.result()
 
         # Windows around the coarse crossings

@@ -400,12 +400,19 @@ def point_lines(temp, vdd):
             f"alter @vck[pulse] = [ {vdd:.6g} 0 0.5n 20p 20p 3.98n 8n ]"]
 
 
-def comparator_points(folder, setup, points):
-    """{(temp, vdd): {"offset_mv", "trim_lsb_mv"}} of the comparator with no mismatch."""
+def point_start(folder, setup):
+    """(kit file, node voltages) that the runs of comparator_points start from."""
     folder = Path(folder).resolve()
     kit_file = folder / "kit_cells.sp"
     kit.extract([INV], kit_file, Path(os.environ["PDK_ROOT"]) / KIT_SCHEMATIC)
-    nodes = operating_point(folder, setup, kit_file)
+    return kit_file, operating_point(folder, setup, kit_file)
+
+
+def comparator_points(folder, setup, points, start=None):
+    """{(temp, vdd): {"offset_mv", "trim_lsb_mv"}} of the comparator with no
+    mismatch. start is point_start's result, when the caller has it already."""
+    folder = Path(folder).resolve()
+    kit_file, nodes = start or point_start(folder, setup)
     found = {}
     for index, (temp, vdd) in enumerate(points):
         for label, (code, low, high, steps) in POINT_SEARCHES.items():

@@ -2876,6 +2876,30 @@ the same way, with the same spec and fault results, in 29.8 minutes and
 148.5 CPU minutes: spec check 18.8 minutes with the lane at ff last (2.2 to
 18.8 minutes), faults 8.7, lane 72.3 CPU minutes and flow 17.0.
 
+10.24 Decks run twice in one bench
+----------------------------------
+
+With no read-back (10.22), a deck that one bench process simulates twice
+costs its whole run twice. The blocks bench and the review's part of the
+lane were run at tt (``make blocks`` and ``make review``,
+``build/runs/blocks/tt_0v700_25c`` and ``build/runs/review/tt_0v700_25c``)
+with a digest of every deck logged as ngspice reads it, each included file
+by its content (a probe outside the repository, not kept). Of the 21 decks
+of the blocks bench and the 54 of the review's part, the only one run more
+than once with the same content was the comparator's operating point in the
+calibration: each comparator point (0, 50 and 100 C at the nominal supply,
+and the corner's own point when it is not one of them) ran it again in its
+own folder, four times at tt at about 0.2 s each. It now runs once in
+``comparator/``, and every point starts from its node voltages
+(``comparator.point_start``). The blocks bench at tt then printed its 96
+figure lines unchanged (``build/runs/blocks/tt_once``, schematic). The rest
+of the lane was read in the code and not run: its two link-model driver
+decks, the clock-only, long and short lane runs and the two far-end noise
+decks each differ from every other deck of the bench in codes, preset,
+channel or analysis. Across benches the calibration decks repeat (16 of the
+review part's decks are the blocks bench's), as each bench simulates its
+own.
+
 10.25 Settling is not checked in CI
 -----------------------------------
 
