@@ -1,7 +1,7 @@
 # ==============================================================================
 # spice.py : ngspice runs for benches and block decks
 # ==============================================================================
-"""Run ngspice decks in their own folders and read back what they wrote.
+"""Run ngspice decks in their own folders and read the figures and tables they wrote.
 
 Under signoff the corner header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it (block design, unit tests) the same header is
