@@ -67,9 +67,10 @@ plots: venv
 	$(PYTHON) -m zardo_sim.ladder --plot doc/plots/channels.png
 
 # ------------------------------------------------------------------------------
-# Step check: the lane bench at each corner with every lane transient at
-# STEP_MAX and no coarser retry, the corners side by side, each in its own
-# process and folder. Its figures stand beside CI's lanes at their 2.5 ps.
+# Step check: the lane bench at each corner with its clock-only, long and
+# short runs at STEP_MAX and no coarser retry, the corners side by side, each
+# in its own process and folder. The block decks keep their own steps. Its
+# figures stand beside those of CI's lanes at 2.5 ps.
 # ------------------------------------------------------------------------------
 
 step-check: venv
