@@ -2921,6 +2921,18 @@ longer say that the far end has settled, and the datasheet names the design
 runs of 10.14 as the source of the 6.5 ns start. The figures remain for
 design runs (``tx.py short --bits 381``).
 
+10.26 A 1 ps reference for the lane's step
+------------------------------------------
+
+The lane runs at a 2.5 ps maximum step (10.21), compared so far with 2 ps
+and not with the 1 ps that ASAP7 may need (review of the repaired stage,
+W9). ``make step-check`` runs the lane bench at the three corners side by
+side, each in its own process and folder under ``build/runs/step``, with the
+clock-only, long and short runs at 1 ps and no coarser retry
+(``tx.py lane --max-step 1e-12``), and prints the lane bench's figures for
+each corner. A stall at 1 ps fails that corner. The block and review decks
+in the bench keep their own steps. The target was not run on this commit.
+
 11. Wire-load study
 ===================
 
