@@ -1879,6 +1879,25 @@ both codes at 1.0 mV (``build/runs/cases/explore/noise_*``, logic). The band's
 reset value at ff, or the trim LSB there, needs the comparator's own noise
 figure, which stands on the open list.
 
+8.10 ck2g in the failing-reference case is a harness check
+----------------------------------------------------------
+
+The ck2g that the failing-reference case counts after the swing step fails
+is the output of the harness's divider model (8.8), which only rst_n and
+the test's own enable drive. No slip in the RTL can stop it, so the count
+cannot fail for a fault of the logic (review of the repaired stage, W8). It
+is now named a harness check: its figure is ``harness_ck2g_mhz``, and a miss
+fails the case with its own message ahead of the logic's checks. It shows
+that the bench clock and the dividers ran through the 1 us watch, so that the
+cmpck count means something. The logic's own checks in the case are the
+failing step, the status, the swing code back at 64, data_en low and cmpck,
+which the logic makes from ck2g, at 125 MHz. On a copy that clears the
+divider enable for each watch, the case failed on the harness message with
+ck2g at 0 MHz and cmpck at 1 MHz in all three runs, and the design passed
+(logic, ``build/runs/cases/patch_harness_stop`` and ``harness_ck2g``). The
+transistor side of R2, the clock chain with the swing code forced to 0 and
+to 127, stays with the review's decks in the lane bench (``r2_*``).
+
 9. Link model
 =============
 
@@ -2595,7 +2614,9 @@ later, in design runs of 381 bits from 2.5 ns after the first ck2g edge
 The rms over 16 UI fell under 1 mV from 3.4 to 4.1 ns on the short route and
 from 6.8 to 7.2 ns on the long one. The short route now compares from 4.5 ns
 and the lane from 6.5 ns, where the long eye no longer moves (88.52 mV from
-3.5 ns and 91.69 mV from 6.5 ns at tt), which adds 3 ns to each lane.
+3.5 ns and 91.69 mV from 6.5 ns at tt), which adds 3 ns to each lane. These
+are design runs of an earlier stage, and CI compares too few bits to repeat
+them (10.25).
 
 10.15 Tracking steps across the worst carry
 -------------------------------------------
@@ -2792,26 +2813,33 @@ corners printed all 48 figures equal to the CI run of cb715fe
 (``build/runs/blk_*``), in 161, 135 and 167 CPU seconds against 234, 169
 and 236 there.
 
-10.22 Identical runs read back
-------------------------------
+10.22 Identical runs no longer read back
+----------------------------------------
 
-The lane and the blocks bench at a corner both calibrate on the model, and
-their replica sweeps, comparator points and short-preset driver deck are the
-same decks on the same header and cells, about 150 CPU seconds a corner run
-twice in every CI. ``spice.run`` now keys each run by the digest of its deck
-as ngspice reads it (every included file by the digest of its text with the
-comment lines left out, the .spiceinit and ngspice's version). A run whose
-key has a finished entry in ``build/cache/ngspice`` is read back from it, its
-log and the files it wrote copied into the run folder beside a
-``NAME.restored`` file that names the first run, and a run with the same key
-going on elsewhere is waited for. A run that fails, or writes more than 2 MB
-(the lanes' tables), is not kept. A planted fault changes the cells, and so
-every key of the run it plants. The lane and the blocks bench run side by
-side at tt (``build/runs/c_lane_tt``, ``c_blk_tt``, schematic) shared 20
-runs, the blocks bench printed its 48 figures equal, and the lane its 99
-figures equal to its run before the change but for the last digit of the
-two model agreements (1.117 against 1.12% and 0.9281 against 0.9283%),
-from the driver deck of 10.21.
+From commit 2ba50da ``spice.run`` keyed each run by the digest of its deck
+as ngspice reads it (every included file by the digest of its text without
+comment lines, the .spiceinit and ngspice's version). A run whose key had a
+finished entry in ``build/cache/ngspice`` was read back from it: its log
+and the files it wrote were copied into the run folder beside a
+``NAME.restored`` marker, a run of the same key going on elsewhere was
+waited for under a lock, and failed runs and runs writing more than 2 MB
+were not kept. The lane and the blocks bench at a corner calibrate alike,
+so about 150 CPU seconds a corner were read back rather than simulated. The
+CI run of ff04820 holds 69 markers: the lane at each corner read back 12 to
+17 replica, comparator and driver runs of the blocks bench, the blocks bench
+at ss read its swing, rout and de-emphasis decks from its own run at 100 C,
+and the trim bench read from the comparator bench (review of the repaired
+stage, W1).
+
+The read-back, its markers, its lock and its tests are removed. Benches
+share no results, not even the run of an identical deck, and every figure
+comes from a simulation made in its own bench's run. The key was also
+incomplete: it followed only unquoted ``.include`` lines at the start of a
+line, so a file reached by ``.inc`` or ``.lib``, by a quoted path or by an
+indented include could change without changing the key. CI simulates every
+run again, about 12 CPU minutes more than the 130.9 CPU minutes of the CI
+run of ff04820. A deck that one bench process would simulate twice is run
+once and its result passed along inside the process (10.24).
 
 10.23 CI within its time
 ------------------------
@@ -2847,6 +2875,63 @@ same benches), with two flow runs of 13.9 on two threads beside it, ended
 the same way, with the same spec and fault results, in 29.8 minutes and
 148.5 CPU minutes: spec check 18.8 minutes with the lane at ff last (2.2 to
 18.8 minutes), faults 8.7, lane 72.3 CPU minutes and flow 17.0.
+
+10.24 Decks run twice in one bench
+----------------------------------
+
+With no read-back (10.22), a deck that one bench process simulates twice
+costs its whole run twice. The blocks bench and the review's part of the
+lane were run at tt (``make blocks`` and ``make review``,
+``build/runs/blocks/tt_0v700_25c`` and ``build/runs/review/tt_0v700_25c``)
+with a digest of every deck logged as ngspice reads it, each included file
+by its content (a probe outside the repository, not kept). Of the 21 decks
+of the blocks bench and the 54 of the review's part, the only one run more
+than once with the same content was the comparator's operating point in the
+calibration: each comparator point (0, 50 and 100 C at the nominal supply,
+and the corner's own point when it is not one of them) ran it again in its
+own folder, four times at tt at about 0.2 s each. It now runs once in
+``comparator/``, and every point starts from its node voltages
+(``comparator.point_start``). The blocks bench at tt then printed its 96
+figure lines unchanged (``build/runs/blocks/tt_once``, schematic). The rest
+of the lane was read in the code and not run: its two link-model driver
+decks, the clock-only, long and short lane runs and the two far-end noise
+decks each differ from every other deck of the bench in codes, preset,
+channel or analysis. Across benches the calibration decks repeat (16 of the
+review part's decks are the blocks bench's), as each bench simulates its
+own.
+
+10.25 Settling is not checked in CI
+-----------------------------------
+
+The settling figures of 10.14 (``settle_rms_mv_ui*``) compare each UI with
+the same bit two PRBS7 periods later, so the lane bench prints them only
+when more than 254 bits are compared, and CI compares 254 on the long route
+and 127 on the short one (review of the repaired stage, W8). No such
+comparison fits in the time that CI already simulates. On the long route
+the repeat of any bit before or near the first compared one falls after the
+termination and swing steps at 0.4 and 0.6 of the compared bits and the
+replica's select change halfway, so it differs by a tracking LSB as well as
+by settling. On the short route the nearest repeat is one period later, on
+the other half-rate clock phase, where the bench clock's 49% and 51% duty
+at ss and ff move the far end by themselves (10.13). Two periods on the
+short route would add 254 UI, about 16 ns of lane and about 4 CPU minutes a
+corner. The claim was dropped instead: the README's and the datasheet's row
+of short-route bits and the short_bits row of ``signoff/zardo.toml`` no
+longer say that the far end has settled, and the datasheet names the design
+runs of 10.14 as the source of the 6.5 ns start. The figures remain for
+design runs (``tx.py short --bits 381``).
+
+10.26 A 1 ps reference for the lane's step
+------------------------------------------
+
+The lane runs at a 2.5 ps maximum step (10.21), compared so far with 2 ps
+and not with the 1 ps that ASAP7 may need (review of the repaired stage,
+W9). ``make step-check`` runs the lane bench at the three corners side by
+side, each in its own process and folder under ``build/runs/step``, with the
+clock-only, long and short runs at 1 ps and no coarser retry
+(``tx.py lane --max-step 1e-12``), and prints the lane bench's figures for
+each corner. A stall at 1 ps fails that corner. The block and review decks
+in the bench keep their own steps. The target was not run on this commit.
 
 11. Wire-load study
 ===================
