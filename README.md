@@ -25,7 +25,7 @@ A CML driver's swing and termination drift with process, supply and temperature.
 
 The lane is hand-written ngspice subcircuits in `circuits/`, one block a file, with the top in `circuits/zardo_tx.sp`. The channels in `channels/` are RLGC ladders generated from the link model's line values (`model/zardo/channel.py`) by `model/zardo_sim/ladder.py`. Every device is sized from the device tables in `tables/`, swept from the kit's models by `tables/sweep_devices.py`. The logic is synthesisable SystemVerilog in `rtl/`, and its cocotb bench is in `tb/`. The logic is the one part that is drawn: `flow/flow.py` takes it through the stock OpenROAD flow on ASAP7 and times the routed result at the slow and the fast corner.
 
-The link model (`model/zardo/link.py`) is linear: each side is a current source at its pad with the measured termination and TX node capacitance, the taps' currents have Gaussian edges with the measured 20-80% time, and the channels' transimpedance comes from the same RLGC values as the ladders. A bit-by-bit loop (numba) adds the pulse responses on a UI/40 grid. Its calibration plant (`model/zardo/plant.py`) holds the replica, RCAL, VREF and the comparator, fitted (`model/zardo/fit.py`) to transistor sweeps of the replica and the comparator at 0, 50 and 100 °C and VDD ±5% at the corner's process. The loop runs 3.9·10^5 bits a second on the short channel and 1.2·10^5 on the long one on one core (`make model-speed`, 10^6 PRBS7 bits after the compile).
+The link model (`model/zardo/link.py`) is linear: each side is a current source at its pad with the measured termination and TX node capacitance, the taps' currents have Gaussian edges with the measured 20-80% time, and the channels' transimpedance comes from the same RLGC values as the ladders. A bit-by-bit loop (numba) adds the pulse responses on a UI/40 grid. Its calibration plant (`model/zardo/plant.py`) holds the replica, RCAL, VREF and the comparator, fitted (`model/zardo/fit.py`) to transistor sweeps of the replica and the comparator at 0, 50 and 100 °C and VDD ±5% at the corner's process. The loop ran 5.5·10^5 bits a second on the short channel and 1.8·10^5 on the long one on one core (`make model-speed` at commit 7e846fb, 10^6 PRBS7 bits after the compile, with a load average of 2.6 to 3.1 on the 8-core host). On a host loaded with a whole CI run the same loop has read 2.0 to 2.7·10^5 and 0.5 to 0.84·10^5.
 
 ## 2. Results
 
