@@ -84,23 +84,11 @@ def mismatch(seed, devices):
 # Control blocks
 # ------------------------------------------------------------------------------
 
-def decide(vdd, label):
-    """One decision: a transient from the operating point, out read at its end into vector label."""
-    return [f"tran 10p {STOP:.6g} 0 $maxstep",
-            f"let {label} = v(out)[length(v(out)) - 1] gt {vdd / 2:.6g}"]
-
-
-def retried_decision(vdd, label):
-    """decide() for run_decisions: a transient to READ or until the latch has resolved, run
-    again at the next maximum step of the list $steps when it stalls short of both. The later
-    decisions of the run keep that step."""
-    # READ no shorter than 100 tsteps: ngspice takes its first step from tstop below that,
-    # and every transient would then move slightly.
-    level = f"{RESOLVED * vdd:.6g}"
-    transient = [f"tran 10p {READ:.6g} 0 $steps[1]",
-                 "let last = length(time) - 1",
-                 f"let resolved = v(xcmp.sp)[last] gt {level} or v(xcmp.sn)[last] gt {level}",
-                 f"let stalled = time[last] lt {READ * (1 - 1e-6):.9g} and not resolved"]
+def retried(transient):
+    """The lines of transient, run again at the next maximum step of the list $steps while it
+    leaves stalled set. The later decisions of the run keep that step."""
+    # The kit's BSIM-CMG now and then stalls Newton on ck during the clock edge. The
+    # tighter reltol comes last, as it once failed an operating point that the default passed.
     return transient + [
         "while stalled",
         'echo "stalled at $steps[1]"',
@@ -115,7 +103,28 @@ def retried_decision(vdd, label):
         "set steps = ( " + " ".join(f"{step:.6g}" for step in MAX_STEPS[:4]) + " )",
         "end",
         "destroy all"] + transient + [
-        "end",
+        "end"]
+
+
+def decide(vdd, label):
+    """One decision of the comparator points: a transient to STOP from the operating point,
+    out read at its end into vector label, and only a stalled transient run again."""
+    transient = [f"tran 10p {STOP:.6g} 0 $steps[1]",
+                 "let last = length(time) - 1",
+                 f"let stalled = time[last] lt {STOP * (1 - 1e-6):.9g}"]
+    return retried(transient) + [f"let {label} = v(out)[last] gt {vdd / 2:.6g}"]
+
+
+def retried_decision(vdd, label):
+    """A decision of the benches here: a transient to READ or until the latch has resolved."""
+    # READ no shorter than 100 tsteps: ngspice takes its first step from tstop below that,
+    # and every transient would then move slightly.
+    level = f"{RESOLVED * vdd:.6g}"
+    transient = [f"tran 10p {READ:.6g} 0 $steps[1]",
+                 "let last = length(time) - 1",
+                 f"let resolved = v(xcmp.sp)[last] gt {level} or v(xcmp.sn)[last] gt {level}",
+                 f"let stalled = time[last] lt {READ * (1 - 1e-6):.9g} and not resolved"]
+    return retried(transient) + [
         f"let {label} = v(xcmp.sp)[last] gt {level} or (not resolved and v(out)[last] gt {vdd / 2:.6g})"]
 
 
@@ -188,26 +197,6 @@ def fixture(kit_file, guess=""):
     return f".include {kit_file}\n" + FIXTURE.read_text() + guess
 
 
-def run_control(folder, setup, name, kit_file, control, guess=""):
-    """Run a control block, again at other maximum steps and then at a tighter relative
-    tolerance while it stalls on "Timestep too small". Only the blocks bench's comparator
-    points still run this way; the benches here use run_decisions."""
-    # The kit's BSIM-CMG now and then stalls Newton on ck during the clock edge. The
-    # tighter reltol comes last, as it once failed an operating point that the default passed.
-    attempts = [(step, None) for step in MAX_STEPS] + [(step, TIGHT_RELTOL) for step in MAX_STEPS[:4]]
-    for attempt, (max_step, reltol) in enumerate(attempts):
-        lines = [f"set maxstep = {max_step:.6g}"] + ([f"option reltol={reltol:g}"] if reltol else []) + list(control)
-        body = fixture(kit_file, guess) + "\n.control\n" + "\n".join(lines) + "\n.endc\n"
-        try:
-            return spice.values(spice.run(body, folder, name, setup, minutes=10))
-        except spice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or attempt == len(attempts) - 1:
-                raise
-            tolerance = f" and reltol {reltol:g}" if reltol else ""
-            print(f"{name}: timestep too small at {max_step * 1e12:.0f} ps maximum step{tolerance}, run again",
-                  file=sys.stderr)
-
-
 STALLED = re.compile(r"^stalled at (\S+)$", re.M)
 DONE = "decisions done"
 ITERATIONS = re.compile(r"^Total iterations = (\d+)$", re.M)
@@ -227,11 +216,11 @@ def retried_stalls(log):
     return [float(step) for step in stalls]
 
 
-def run_decisions(folder, setup, name, kit_file, control, guess=""):
+def run_decisions(folder, setup, name, kit_file, control, guess="", stops=True):
     """Run a control block of retried decisions, each stalled transient again at the next
-    maximum step, and then at the tighter relative tolerance."""
+    maximum step, and then at the tighter relative tolerance. stops adds stop_lines."""
     lines = ["set steps = ( " + " ".join(f"{step:.6g}" for step in MAX_STEPS) + " )"]
-    lines += stop_lines(setup.vdd) + list(control)
+    lines += (stop_lines(setup.vdd) if stops else []) + list(control)
     lines += [f'echo "{DONE}"', "rusage totiter"]
     body = fixture(kit_file, guess) + "\n.control\n" + "\n".join(lines) + "\n.endc\n"
     try:
@@ -418,8 +407,8 @@ def comparator_points(folder, setup, points, start=None):
         for label, (code, low, high, steps) in POINT_SEARCHES.items():
             control = point_lines(temp, vdd) + set_code(code, vdd)
             control += flip_search(f"point{index}_{label}", low, high, steps, vdd)
-            found |= run_control(folder, setup, f"point{index}_{label}", kit_file, control,
-                                 nodeset(nodes, code, setup.vdd))
+            found |= run_decisions(folder, setup, f"point{index}_{label}", kit_file, control,
+                                   nodeset(nodes, code, setup.vdd), stops=False)
     results = {}
     for index, (temp, vdd) in enumerate(points):
         flips = {label: flip_point(found, f"point{index}_{label}", low, high)
