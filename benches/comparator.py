@@ -106,24 +106,15 @@ def retried(transient):
         "end"]
 
 
-def decide(vdd, label):
-    """One decision of the comparator points: a transient to STOP from the operating point,
-    out read at its end into vector label, and only a stalled transient run again."""
-    transient = [f"tran 10p {STOP:.6g} 0 $steps[1]",
-                 "let last = length(time) - 1",
-                 f"let stalled = time[last] lt {STOP * (1 - 1e-6):.9g}"]
-    return retried(transient) + [f"let {label} = v(out)[last] gt {vdd / 2:.6g}"]
-
-
-def retried_decision(vdd, label):
-    """A decision of the benches here: a transient to READ or until the latch has resolved."""
-    # READ no shorter than 100 tsteps: ngspice takes its first step from tstop below that,
+def retried_decision(vdd, label, read=READ):
+    """One decision: a transient to read or until the latch has resolved, for run_decisions."""
+    # read no shorter than 100 tsteps: ngspice takes its first step from tstop below that,
     # and every transient would then move slightly.
     level = f"{RESOLVED * vdd:.6g}"
-    transient = [f"tran 10p {READ:.6g} 0 $steps[1]",
+    transient = [f"tran 10p {read:.6g} 0 $steps[1]",
                  "let last = length(time) - 1",
                  f"let resolved = v(xcmp.sp)[last] gt {level} or v(xcmp.sn)[last] gt {level}",
-                 f"let stalled = time[last] lt {READ * (1 - 1e-6):.9g} and not resolved"]
+                 f"let stalled = time[last] lt {read * (1 - 1e-6):.9g} and not resolved"]
     return retried(transient) + [
         f"let {label} = v(xcmp.sp)[last] gt {level} or (not resolved and v(out)[last] gt {vdd / 2:.6g})"]
 
@@ -146,7 +137,11 @@ def set_code(code, vdd):
     return lines
 
 
-def flip_search(name, low, high, steps, vdd, decision=decide, first=None):
+def point_decision(vdd, label):
+    return retried_decision(vdd, label, STOP)
+
+
+def flip_search(name, low, high, steps, vdd, decision, first=None):
     """Bisection on the differential input; prints NAME = flip point and its bracket, and the
     decision of the first step as FIRST = 1 (out high) or 0 when first is given."""
     def step(echo=None):
@@ -216,11 +211,11 @@ def retried_stalls(log):
     return [float(step) for step in stalls]
 
 
-def run_decisions(folder, setup, name, kit_file, control, guess="", stops=True):
+def run_decisions(folder, setup, name, kit_file, control, guess=""):
     """Run a control block of retried decisions, each stalled transient again at the next
-    maximum step, and then at the tighter relative tolerance. stops adds stop_lines."""
+    maximum step, and then at the tighter relative tolerance."""
     lines = ["set steps = ( " + " ".join(f"{step:.6g}" for step in MAX_STEPS) + " )"]
-    lines += (stop_lines(setup.vdd) if stops else []) + list(control)
+    lines += stop_lines(setup.vdd) + list(control)
     lines += [f'echo "{DONE}"', "rusage totiter"]
     body = fixture(kit_file, guess) + "\n.control\n" + "\n".join(lines) + "\n.endc\n"
     try:
@@ -406,9 +401,9 @@ def comparator_points(folder, setup, points, start=None):
     for index, (temp, vdd) in enumerate(points):
         for label, (code, low, high, steps) in POINT_SEARCHES.items():
             control = point_lines(temp, vdd) + set_code(code, vdd)
-            control += flip_search(f"point{index}_{label}", low, high, steps, vdd)
+            control += flip_search(f"point{index}_{label}", low, high, steps, vdd, point_decision)
             found |= run_decisions(folder, setup, f"point{index}_{label}", kit_file, control,
-                                   nodeset(nodes, code, setup.vdd), stops=False)
+                                   nodeset(nodes, code, setup.vdd))
     results = {}
     for index, (temp, vdd) in enumerate(points):
         flips = {label: flip_point(found, f"point{index}_{label}", low, high)

@@ -176,7 +176,7 @@ def test_flip_point_at_bracket_end_refused():
 
 
 def test_flip_search_and_trim_search_read_out_at_stop():
-    lines = comparator.flip_search("raw", -0.08, 0.08, 11, 0.7)
+    lines = comparator.flip_search("raw", -0.08, 0.08, 11, 0.7, comparator.point_decision)
     assert "tran 10p 1.5e-09 0 $steps[1]" in lines
     assert "repeat 11" in lines
     lines = comparator.flip_search("raw", -0.08, 0.08, 11, 0.7, comparator.retried_decision)
@@ -188,7 +188,7 @@ def test_flip_search_and_trim_search_read_out_at_stop():
 
 
 def test_flip_search_prints_its_first_step():
-    lines = comparator.flip_search("raw", -0.08, 0.08, 10, 0.7, first="d0")
+    lines = comparator.flip_search("raw", -0.08, 0.08, 10, 0.7, comparator.retried_decision, first="d0")
     assert "repeat 9" in lines
     assert lines.index('echo "d0 = $&high"') < lines.index("repeat 9")
     assert lines.count("while stalled") == 2
@@ -206,14 +206,11 @@ def test_retried_decision_runs_again_only_while_stalled():
     assert "set steps = ( 1e-10 9e-11 1.1e-10 8e-11 )" in lines
 
 
-def test_point_decision_runs_again_only_while_stalled():
-    lines = comparator.decide(0.7, "high")
-    transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    assert len(transients) == 2
-    assert lines[transients[0]] == lines[transients[1]] == "tran 10p 1.5e-09 0 $steps[1]"
-    assert transients[0] < lines.index("while stalled") < lines.index("shift steps") < transients[1]
-    assert "let stalled = time[last] lt 1.4999985e-09" in lines
-    assert lines[-1] == "let high = v(out)[last] gt 0.35"
+def test_point_decision_reads_out_later():
+    lines = comparator.point_decision(0.7, "high")
+    assert lines.count("tran 10p 1.5e-09 0 $steps[1]") == 2
+    assert "let stalled = time[last] lt 1.4999985e-09 and not resolved" in lines
+    assert lines[-1] == comparator.retried_decision(0.7, "high")[-1]
 
 
 def test_stop_lines_at_the_resolved_level():
@@ -273,19 +270,6 @@ def test_run_decisions_takes_retried_stalls(monkeypatch, tmp_path, capsys):
     assert found["raw"] == pytest.approx(0.00117188)
     assert comparator.tally == {"transients": 3, "stalled": 2, "iterations": 1234}
     assert "seed_1: a decision stalled at 90 ps maximum step" in capsys.readouterr().err
-
-
-def test_run_decisions_without_stops(monkeypatch, tmp_path):
-    bodies = []
-
-    def run(body, folder, name, setup, minutes):
-        bodies.append(body)
-        return stall_log([])
-    monkeypatch.setattr(spice, "run", run)
-    comparator.run_decisions(tmp_path, SETUP, "point0_c0", tmp_path / "kit.sp", ["op"], stops=False)
-    comparator.run_decisions(tmp_path, SETUP, "seed_1", tmp_path / "kit.sp", ["op"])
-    assert "stop when" not in bodies[0]
-    assert "stop when v(xcmp.sp) > 0.63" in bodies[1]
 
 
 def test_run_decisions_refuses_other_failures(monkeypatch, tmp_path):
