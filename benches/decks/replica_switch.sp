@@ -30,13 +30,16 @@ Xbias   swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbn vdd 0 za
 * ------------------------------------------------------------------------------
 * Select sequence
 * ------------------------------------------------------------------------------
-*               window   0-10  10-20  20-36  36-46  46-47  47-63  63-73 ns
+*               window   0-1   1-11   11-23  23-33  33-34  34-50  50-60 ns
 *               select   trim  term   cur    term   none   cur    trim
-Vtrim   seltrim 0       pwl(0 {vdd} 10n {vdd} {10n+edge} 0 63n 0 {63n+edge} {vdd})
-Vterm   selterm 0       pwl(0 0 10n 0 {10n+edge} {vdd} 20n {vdd} {20n+edge} 0
-+                           36n 0 {36n+edge} {vdd} 46n {vdd} {46n+edge} 0)
-Vcur    selcur  0       pwl(0 0 20n 0 {20n+edge} {vdd} 36n {vdd} {36n+edge} 0
-+                           47n 0 {47n+edge} {vdd} 63n {vdd} {63n+edge} 0)
+* The first window only holds the operating point. Every measured window is
+* longer than the 8 ns limit of the settling rows, and the start-up window
+* stays at 16 ns because ZQ still moves by 0.1 uV after 14.8 ns at ss.
+Vtrim   seltrim 0       pwl(0 {vdd} 1n {vdd} {1n+edge} 0 50n 0 {50n+edge} {vdd})
+Vterm   selterm 0       pwl(0 0 1n 0 {1n+edge} {vdd} 11n {vdd} {11n+edge} 0
++                           23n 0 {23n+edge} {vdd} 33n {vdd} {33n+edge} 0)
+Vcur    selcur  0       pwl(0 0 11n 0 {11n+edge} {vdd} 23n {vdd} {23n+edge} 0
++                           34n 0 {34n+edge} {vdd} 50n {vdd} {50n+edge} 0)
 
 * ------------------------------------------------------------------------------
 * Bench parts
@@ -58,7 +61,7 @@ Xrep    term5 term4 term3 term2 term1 term0 selterm selcur seltrim zq vref cmpp 
 * A 10 ps maximum step stops the run near its start at tt and ff ("Timestep
 * too small" at xbias.enb). 5 ps keeps every settling time within 5 ps of a
 * 2 ps run at all three corners, in a third of its time.
-tran 1p 73n 0 5p
+tran 1p 60n 0 5p
 
 * Last time in [start, finish] at which signal lies outside band around its
 * value at finish, or 0 when it never does
@@ -66,24 +69,24 @@ define lastout(signal, start, finish, band) vecmax(time * (time ge start) * (tim
 define settle(signal, start, finish, band) 1e9 * (lastout(signal, start, finish, band) - start) * (lastout(signal, start, finish, band) gt start)
 define muxsettle(start, finish) vecmax(vector(2) * 0 + settle(v(cmpp), start, finish, 0.5m) * (vector(2) eq 0) + settle(v(cmpn), start, finish, 0.5m) * (vector(2) eq 1))
 
-let zq_direct    = settle(v(zq), 20n, 36n, 1m)
-let zq_startup   = settle(v(zq), 47n, 63n, 1m)
+let zq_direct    = settle(v(zq), 11n, 23n, 1m)
+let zq_startup   = settle(v(zq), 34n, 50n, 1m)
 let zq_settle    = vecmax(vector(2) * 0 + zq_direct * (vector(2) eq 0) + zq_startup * (vector(2) eq 1))
-let mux_term     = muxsettle(10n, 20n)
-let mux_cur      = muxsettle(20n, 36n)
-let mux_back     = muxsettle(36n, 46n)
-let mux_startup  = muxsettle(47n, 63n)
-let mux_trim     = muxsettle(63n, 73n)
+let mux_term     = muxsettle(1n, 11n)
+let mux_cur      = muxsettle(11n, 23n)
+let mux_back     = muxsettle(23n, 33n)
+let mux_startup  = muxsettle(34n, 50n)
+let mux_trim     = muxsettle(50n, 60n)
 let mux_settle   = vecmax(vector(5) * 0 + mux_term * (vector(5) eq 0) + mux_cur * (vector(5) eq 1) + mux_back * (vector(5) eq 2) + mux_startup * (vector(5) eq 3) + mux_trim * (vector(5) eq 4))
 
-meas tran zq_term_v    find v(zq)   at=19.99n
-meas tran zq_cur_v     find v(zq)   at=62.99n
-meas tran cmpp_trim_v  find v(cmpp) at=72.99n
-meas tran cmpn_trim_v  find v(cmpn) at=72.99n
-meas tran cmpp_term_v  find v(cmpp) at=19.99n
-meas tran cmpn_term_v  find v(cmpn) at=19.99n
-meas tran cmpp_cur_v   find v(cmpp) at=62.99n
-meas tran cmpn_cur_v   find v(cmpn) at=62.99n
+meas tran zq_term_v    find v(zq)   at=10.99n
+meas tran zq_cur_v     find v(zq)   at=49.99n
+meas tran cmpp_trim_v  find v(cmpp) at=59.99n
+meas tran cmpn_trim_v  find v(cmpn) at=59.99n
+meas tran cmpp_term_v  find v(cmpp) at=10.99n
+meas tran cmpn_term_v  find v(cmpn) at=10.99n
+meas tran cmpp_cur_v   find v(cmpp) at=49.99n
+meas tran cmpn_cur_v   find v(cmpn) at=49.99n
 
 echo "zq_settle_direct_ns = $&zq_direct"
 echo "zq_settle_startup_ns = $&zq_startup"
