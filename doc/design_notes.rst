@@ -2933,6 +2933,236 @@ clock-only, long and short runs at 1 ps and no coarser retry
 each corner. A stall at 1 ps fails that corner. The block and review decks
 in the bench keep their own steps. The target was not run on this commit.
 
+10.27 Comparator points: a stalled decision run again alone
+-----------------------------------------------------------
+
+The calibration's comparator points (``comparator_points`` in
+``benches/comparator.py``, called by ``calibration.calibration_runs``) ran
+each flip-point search, 4 decisions at code 0 and 7 at +31, as one control
+block. When a decision stalled with "Timestep too small" on ck (7.14),
+ngspice aborted that transient, the block went on through the remaining
+decisions of the search, and the whole search was then run again at the
+next maximum step. A counting copy of the old bench (``rusage totiter``
+added, kept outside the repository) showed where the time went. At tt the 8
+searches took 44 useful transients (25 988 Newton iterations) and 4 stalled
+attempts of 7 transients each (21 706 iterations).
+
+Each decision of the comparator points is now the retried transient of the
+mismatch bench (7.14). Only the stalled transient is run again at the next
+maximum step, then at reltol 1e-4, and the later decisions of the search
+keep that step. The decision is still read from out at the end of a 1.5 ns
+transient. This is the change that the last paragraph of 7.14 left open.
+``run_control`` is removed.
+
+The blocks bench was run before (commit 7e846fb) and after the change
+(commit 298e808) at the three corners, with two ngspice runs at a time
+(``build/runs/blocks/before_*`` and ``after_*``, schematic). Every one of
+its 121 figure lines is the same at each corner, as are the flip point and
+bracket of every search in the logs and the stalls (4 at tt, 2 at ss, 1 at
+ff). A second run before the change at tt (``before2_tt``) printed the same
+lines. The bench's CPU time moved with the load of the shared machine by
+more than the change, so the comparator points were also run alone
+(``point_start`` and ``comparator_points`` at the calibration's points, two
+at a time, in ``build/runs/points``).
+
+The counts and CPU seconds of the comparator points alone are given below.
+The CPU seconds of the two samples were taken at different loads.
+
+.. list-table:: Comparator points alone, before and after 10.27
+   :header-rows: 1
+
+   * - Corner
+     - Transients before
+     - Transients after
+     - Iterations before
+     - Iterations after
+     - CPU before (s)
+     - CPU after (s)
+   * - tt
+     - 72 (28 stalled)
+     - 48 (4 stalled)
+     - 47 694
+     - 32 664
+     - 32.0, 21.6
+     - 21.4, 15.8
+   * - ss
+     - 47 (14 stalled)
+     - 35 (2 stalled)
+     - 29 449
+     - 22 650
+     - 21.2, 18.1
+     - 17.3, 11.9
+   * - ff
+     - 40 (7 stalled)
+     - 34 (1 stalled)
+     - 25 098
+     - 21 244
+     - 17.9, 17.6
+     - 14.8, 12.3
+
+The counts before come from the counting copy (``count_base_*``) and those
+after from the logs of ``new_*``, whose CPU samples are ``base_*`` and
+``new_*``, then ``r2_base_*`` and ``r2_a_*``. The blocks bench took 112 and
+92 s of CPU at tt before the change and 65 s after, 91 and 54 s at ss, and
+99 and 85 s at ff.
+
+10.28 Comparator points read out once the latch has resolved
+------------------------------------------------------------
+
+Each transient of the comparator points now also stops once sp or sn
+reaches 0.9 vdd, and the decision is sp's, as in the mismatch bench (7.14).
+A transient that reaches 1.5 ns unresolved is still read from out. The
+blocks bench at the three corners on commit be6629e
+(``build/runs/blocks/stop_*``, schematic) printed its 121 figure lines
+unchanged against ``before_*``, with every flip point and bracket the same.
+It took 92, 68 and 103 s of CPU at tt, ss and ff, a load-bound figure. The
+comparator points alone are given below.
+
+.. list-table:: Comparator points alone, after 10.27 and after 10.28
+   :header-rows: 1
+
+   * - Corner
+     - Iterations after 10.27
+     - Iterations after 10.28
+     - CPU after 10.27 (s)
+     - CPU after 10.28 (s)
+   * - tt
+     - 32 664
+     - 27 801
+     - 21.4, 15.8
+     - 19.2, 15.5
+   * - ss
+     - 22 650
+     - 19 268
+     - 17.3, 11.9
+     - 12.7, 11.3
+   * - ff
+     - 21 244
+     - 17 594
+     - 14.8, 12.3
+     - 12.1, 13.5
+
+The CPU samples are ``new_*`` and ``stop_*``, then ``r2_a_*`` and
+``r2_b_*``. Against the reference the two changes cut the Newton iterations
+of the comparator points by 42% at tt, 35% at ss and 30% at ff.
+
+The temperature ends that signoff runs (tt at 0 and 100 C, ss at 0 C and ff
+at 100 C) calibrate with one comparator point at their own temperature. That
+point was run alone before 10.27 and after 10.28 (``end_base_*`` and
+``end_b_*``), with the same flip points and the same offset and trim LSB at
+each end, in 9.7, 8.2, 4.0 and 5.0 s of CPU before and 5.7, 5.2, 3.6 and
+3.6 s after. The whole blocks bench was not run at a temperature end.
+
+10.29 Shorter windows in the replica switch deck
+------------------------------------------------
+
+``benches/decks/replica_switch.sp``, run by ``tx.review_runs`` in the lane
+job, simulated 73 ns at a 5 ps maximum step (10.18), which is 14 646 time
+points at every corner. Its first window only holds the operating point,
+and its measured windows of 10 and 16 ns follow settling times of at most
+4.6 ns. The deck was run alone at each corner with the codes that the
+review passes, term and swing from the calibration of the blocks bench
+(29 and 58 at tt, 57 and 103 at ss, 8 and 20 at ff, the same in
+``build/runs/review/cpu_tt``). Every window variant was compared with the
+old deck on all 17 printed values (schematic, ``build/runs/switch``). The
+counting runs had ``rusage totiter`` and the number of time points appended
+to the control block.
+
+A waveform run at ss (``wave_ss``) showed that the first window is flat
+within 50 nV after 0.17 ns. In both swing windows ZQ still moves by more
+than 1 uV after 12 ns and by more than 0.1 uV after 14.7 ns, and the mux
+inputs move by more than 0.1 uV after 7 ns in the termination and trim
+windows. The values printed at those window ends (zq_cur_v, cmpp_term_v and
+the like, seven digits) fix how far a window can be cut. No measured window
+may be shorter than the 8 ns limit
+of review_r8_mux and review_s1_startup, or a settling beyond it could not be
+seen.
+
+The windows tried, in ns (first, termination, swing, termination, gap,
+swing after the gap, trim), are listed below with their result.
+
+.. list-table:: Replica switch windows
+   :header-rows: 1
+
+   * - Windows
+     - Length
+     - Iterations at tt
+     - Result (runs)
+   * - 10, 10, 16, 10, 1, 16, 10
+     - 73 ns
+     - 31 097
+     - Old deck (``before_*``, ``v0r_*``)
+   * - 1, 10, 16, 10, 1, 16, 10
+     - 64 ns
+     - 27 498
+     - Every value the same (``v1_*``, ``v1r_*``)
+   * - 1, 8, 12, 8, 1, 16, 8
+     - 54 ns
+     - not counted
+     - Settling times the same, the mux inputs at the end of the termination
+       and trim windows move by 0.1 to 0.3 uV at every corner (``v2_*``),
+       not kept
+   * - 1, 6, 10, 6, 1, 10, 6
+     - 40 ns
+     - not counted
+     - At ss mux_settle_ns 4.5575 against 4.5675 and zq_settle_startup_ns
+       3.8675 against 3.8725 (``v3_*``), not kept
+   * - 1, 10, 12, 8, 1, 16, 10
+     - 58 ns
+     - 25 098
+     - Every value the same (``v4_*``), not kept, as the second termination
+       window is not longer than 8 ns
+   * - 1, 10, 12, 6, 1, 16, 10
+     - 56 ns
+     - 24 299
+     - Every value the same (``v5_*``), not kept for the same reason
+   * - 1, 10, 10, 10, 1, 16, 10
+     - 58 ns
+     - 25 098
+     - At ss mux_settle_cur_ns 3.5275 against 3.5225 (``v6_*``), not kept
+   * - 1, 10, 12, 10, 1, 16, 10
+     - 60 ns
+     - 25 898
+     - Every value the same (``v9_*``), kept
+
+The deck now runs the last of these, 12 046 time points and 17% fewer
+Newton iterations at each corner. Its settling figures are unchanged, as
+given below, and so are its eight voltages.
+
+.. list-table:: Replica switch figures before and after 10.29
+   :header-rows: 1
+
+   * - Corner
+     - r8_mux_settle_ns (mux_settle_ns)
+     - s1_zq_settle_after_startup_ns (zq_settle_startup_ns)
+     - CPU before (s)
+     - CPU after (s)
+   * - tt
+     - 2.3575
+     - 2.2525
+     - 34.0, 34.4
+     - 25.9, 30.6
+   * - ss
+     - 4.5675
+     - 3.8725
+     - 31.9, 36.1
+     - 33.5, 30.2
+   * - ff
+     - 1.8825
+     - 1.7975
+     - 44.6, 35.7
+     - 37.0, 27.1
+
+The CPU seconds come from the old and the committed deck run side by side
+at each corner, twice (``pair_before_*`` with ``pair_after_*``, then
+``pair2_*``), and vary with the load by more than the change.
+
+The review bench at tt on commit 29a5bdb (``make review`` with two ngspice
+runs at a time, ``build/runs/review/cpu_tt``) ran the new deck on term 29
+and swing 58 and printed r8_mux_settle_ns = 2.357 and
+s1_zq_settle_after_startup_ns = 2.252, with the deck's 17 values as in
+``build/runs/switch/before_tt``. The lane was not run.
+
 11. Wire-load study
 ===================
 

@@ -34,7 +34,7 @@ Xbias   swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbn vdd 0 za
 *               select   trim  term   cur    term   none   cur    trim
 * The first window only holds the operating point. Every measured window is
 * longer than the 8 ns limit of the settling rows, and the start-up window
-* stays at 16 ns because ZQ still moves by 0.1 uV after 14.8 ns at ss.
+* stays at 16 ns because ZQ still moves by 0.1 uV after 14.7 ns at ss.
 Vtrim   seltrim 0       pwl(0 {vdd} 1n {vdd} {1n+edge} 0 50n 0 {50n+edge} {vdd})
 Vterm   selterm 0       pwl(0 0 1n 0 {1n+edge} {vdd} 11n {vdd} {11n+edge} 0
 +                           23n 0 {23n+edge} {vdd} 33n {vdd} {33n+edge} 0)
