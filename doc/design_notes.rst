@@ -3157,7 +3157,7 @@ The CPU seconds come from the old and the committed deck run side by side
 at each corner, twice (``pair_before_*`` with ``pair_after_*``, then
 ``pair2_*``), and vary with the load by more than the change.
 
-The review bench at tt on commit 29a5bdb (``make review`` with two ngspice
+The review bench at tt on commit 29a5bdb (``tx.py review`` with two ngspice
 runs at a time, ``build/runs/review/cpu_tt``) ran the new deck on term 29
 and swing 58 and printed r8_mux_settle_ns = 2.357 and
 s1_zq_settle_after_startup_ns = 2.252, with the deck's 17 values as in
