@@ -3053,8 +3053,8 @@ point was run alone before 10.27 and after 10.28 (``end_base_*`` and
 each end, in 9.7, 8.2, 4.0 and 5.0 s of CPU before and 5.7, 5.2, 3.6 and
 3.6 s after. The whole blocks bench was not run at a temperature end.
 
-The mismatch and trim benches build the same control blocks as before, as
-``tests/test_comparator.py`` checks. The trim bench at tt and the mismatch
+The mismatch and trim benches build the same control blocks as before
+(their generated lines were compared with those of 7e846fb). The trim bench at tt and the mismatch
 bench's first three seeds at ss (``--seeds 3``) printed the same lines on
 commits 7e846fb and 95992bb (``build/runs/trim/before_tt`` and
 ``after_tt``, ``build/runs/comparator/before_ss3`` and ``after_ss3``),
