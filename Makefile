@@ -127,7 +127,7 @@ crossings: venv
 datasheet: RUN ?= build/signoff/zardo
 datasheet: venv
 	@test -n "$(LABEL)" || { echo 'make datasheet needs LABEL, e.g. LABEL="CI run of 1234567"' >&2; exit 2; }
-	$(PYTHON) benches/datasheet_rows.py --run $(RUN) --label "$(LABEL)" --out doc/datasheet_rows.rst
+	$(PYTHON) benches/datasheet_rows.py --run $(RUN) --label "$(LABEL)" --energy --out doc/datasheet_rows.rst
 
 # ------------------------------------------------------------------------------
 # Logic layout: stock OpenROAD flow, then a picture of a finished run

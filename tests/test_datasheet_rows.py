@@ -325,3 +325,60 @@ def test_free_text_with_markup_renders(tmp_path):
                                 "--label", "CI run *draft*", "--out", str(out)])
     assert code == 0
     assert docutils_messages(out.read_text(), out) == []
+
+
+# ------------------------------------------------------------------------------
+# Energy by block
+# ------------------------------------------------------------------------------
+
+ENERGY_LOG = "energy_pj_per_bit = 1.5\nenergy_pj_per_bit_driver = 0.9\nenergy_pj_per_bit_latches = 0.6\n"
+
+
+def test_energy_known_answer():
+    total, blocks = datasheet_rows.read_energy(ENERGY_LOG + "energy_blocks_sum_pj_per_bit = 1.5\n", "log")
+    assert total == 1.5 and blocks == {"driver": 0.9, "latches": 0.6}
+    assert list(blocks) == ["driver", "latches"]
+
+
+@pytest.mark.parametrize("text", [
+    "energy_pj_per_bit_driver = 0.9\nenergy_pj_per_bit_latches = 0.6\n",
+    "energy_pj_per_bit = 1.5\n",
+    "energy_pj_per_bit = 3.0\nenergy_pj_per_bit_driver = 0.9\nenergy_pj_per_bit_latches = 0.6\n",
+    ENERGY_LOG + "energy_pj_per_bit_driver = 0.9\n",
+    ENERGY_LOG + "energy_pj_per_bit = 1.5\n",
+    "energy_pj_per_bit = 1.5\nenergy_pj_per_bit_driver = nan\nenergy_pj_per_bit_latches = 0.6\n",
+    "energy_pj_per_bit = 1.5\nenergy_pj_per_bit_driver = 0.9x\nenergy_pj_per_bit_latches = 0.6\n",
+    ""])
+def test_energy_refuses_garbled_logs(text):
+    with pytest.raises(run_tables.InputError):
+        datasheet_rows.read_energy(text, "log")
+
+
+def test_energy_table_by_corner(tmp_path):
+    code, out = generate(tmp_path)
+    assert code == 0 and "Energy by block" not in out.read_text()
+    out.unlink()
+    code = datasheet_rows.main(["--config", str(CONFIG), "--pending", str(PENDING), "--run", str(RUN),
+                                "--label", LABEL, "--out", str(out), "--energy"])
+    text = out.read_text()
+    assert code == 0
+    head, _, _ = text.partition(datasheet_rows.MARKER)
+    assert ".. list-table:: Energy by block" in head
+    assert ("   * - mux main\n     - 0.3\n     - 0.2\n   * - latches\n") in text
+    assert ("   * - total\n     - 1.5\n     - 1.2\n") in text
+    assert run_tables.check_rst(text) == []
+    assert docutils_messages(text, out) == []
+
+
+def test_energy_needs_every_corner_and_the_run_folder(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec" / "lane").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text((RUN / "spec" / "values.csv").read_text())
+    for corner in ("tt_0v700_25c",):
+        (run / "spec" / "lane" / corner).mkdir()
+        (run / "spec" / "lane" / corner / "command.log").write_text(ENERGY_LOG)
+    out = tmp_path / "rows.rst"
+    for target in (run, run / "spec" / "values.csv"):
+        code = datasheet_rows.main(["--config", str(CONFIG), "--pending", str(PENDING), "--run", str(target),
+                                    "--label", LABEL, "--out", str(out), "--energy"])
+        assert code != 0 and not out.exists()
