@@ -387,6 +387,63 @@ def test_energy_bad_input():
         measure.energy_per_bit(np.nan, 16e9)
 
 
+def test_energy_by_block_known_answer():
+    # 2 mA and 1 mA blocks at 0.7 V and 16 Gb/s: 0.0875 and 0.04375 pJ/bit
+    t = np.linspace(0, 10e-9, 2001)
+    driver, latches = np.full(t.size, 2e-3), np.where(np.arange(t.size) % 2, 0.5e-3, 1.5e-3)
+    blocks = measure.energy_by_block(t, {"driver": driver, "latches": latches}, driver + latches, 0.7,
+                                     1e-9, 2e-9, 4, 16e9)
+    assert blocks["driver"] == pytest.approx(0.0875, rel=1e-9)
+    assert blocks["latches"] == pytest.approx(0.04375, rel=1e-3)
+
+
+def test_energy_by_block_bad_input():
+    t = np.linspace(0, 10e-9, 1001)
+    one = np.full(t.size, 1e-3)
+    with pytest.raises(ValueError):
+        measure.energy_by_block(t, {"driver": one}, 2 * one, 0.7, 1e-9, 1e-9, 2, 16e9)    # a block missing
+    with pytest.raises(ValueError):
+        measure.energy_by_block(t, {}, one, 0.7, 1e-9, 1e-9, 2, 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_by_block(t, {"driver": one[:-1]}, one, 0.7, 1e-9, 1e-9, 2, 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_by_block(t, {"driver": one}, one, 0.7, 1e-9, 1e-9, 20, 16e9)
+    assert measure.energy_by_block(t, {"driver": one * 0.9995}, one, 0.7, 1e-9, 1e-9, 2, 16e9)
+
+
+# ------------------------------------------------------------------------------
+# Peaks
+# ------------------------------------------------------------------------------
+
+def test_peaks_known_answer():
+    t = np.linspace(0, 1e-9, 1001)
+    bump = 0.7 + 0.14 * np.exp(-((t - 0.6e-9) / 20e-12) ** 2)
+    flat = np.full(t.size, 0.7)
+    highest = measure.peaks(t, {"ldp": bump, "mainp": flat}, 0.1e-9, 0.9e-9)
+    assert highest["ldp"] == pytest.approx(0.84, abs=1e-6)
+    assert highest["mainp"] == pytest.approx(0.7)
+    assert measure.highest_over_supply(highest, 0.7) == ("ldp", pytest.approx(1.2))
+    # a peak outside the window is not counted
+    assert measure.peaks(t, {"ldp": bump}, 0.1e-9, 0.4e-9)["ldp"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_peaks_bad_input():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.full(t.size, 0.7)
+    broken = v.copy()
+    broken[3] = np.nan
+    for signals, start, stop in (({}, 0, 1e-9), ({"ldp": broken}, 0, 1e-9), ({"ldp": v[:-1]}, 0, 1e-9),
+                                 ({"ldp": v}, 0.5e-9, 0.2e-9), ({"ldp": v}, 0, 2e-9)):
+        with pytest.raises(ValueError):
+            measure.peaks(t, signals, start, stop)
+    with pytest.raises(ValueError):
+        measure.highest_over_supply({}, 0.7)
+    with pytest.raises(ValueError):
+        measure.highest_over_supply({"ldp": 0.8}, 0)
+    with pytest.raises(ValueError):
+        measure.highest_over_supply({"ldp": float("nan")}, 0.7)
+
+
 # ------------------------------------------------------------------------------
 # Eye diagram
 # ------------------------------------------------------------------------------

@@ -377,3 +377,51 @@ def energy_per_bit(power, bit_rate):
     power = _number(power, "power")
     bit_rate = _positive(bit_rate, "bit_rate")
     return power / bit_rate * 1e12
+
+
+def energy_by_block(t, currents, total, vdd, start, period, count, bit_rate, tolerance=1e-3):
+    """Energy in pJ/bit of each block from the current through its own supply
+    pin, {name: current}, over count periods from start. The blocks must add
+    up to the energy of total, the current of the whole slice, within
+    tolerance (a fraction of the total), or ValueError is raised."""
+    if not currents:
+        raise ValueError("no block current given")
+    tolerance = _positive(tolerance, "tolerance")
+    blocks = {name: energy_per_bit(average_power(t, current, vdd, start, period, count), bit_rate)
+              for name, current in currents.items()}
+    whole = energy_per_bit(average_power(t, total, vdd, start, period, count), bit_rate)
+    missing = whole - sum(blocks.values())
+    if abs(missing) > tolerance * abs(whole):
+        raise ValueError(f"the blocks add up to {whole - missing:.6g} pJ/bit against the slice's {whole:.6g} pJ/bit")
+    return blocks
+
+
+# ------------------------------------------------------------------------------
+# Peaks
+# ------------------------------------------------------------------------------
+
+def peaks(t, signals, start, stop):
+    """Highest sample of each named waveform between start and stop: {name: V}."""
+    if not signals:
+        raise ValueError("no waveform given")
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if stop <= start:
+        raise ValueError(f"the window {start:g} to {stop:g} s is empty")
+    highest = {}
+    for name, v in signals.items():
+        times, values = checked_waveform(t, v, name)
+        _inside(times, start, stop, f"{name} window")
+        inside = (times >= start) & (times <= stop)
+        if not np.any(inside):
+            raise ValueError(f"{name}: no sample between {start:g} and {stop:g} s")
+        highest[name] = float(values[inside].max())
+    return highest
+
+
+def highest_over_supply(highest, vdd):
+    """(name, ratio) of the highest peak of {name: V} divided by vdd."""
+    vdd = _positive(vdd, "vdd")
+    if not highest:
+        raise ValueError("no peak given")
+    name = max(highest, key=lambda key: _number(highest[key], key))
+    return name, highest[name] / vdd
