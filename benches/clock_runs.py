@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from zardo import timing  # noqa: E402
+from zardo import measure, timing  # noqa: E402
 from zardo.codes import WIDTHS  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
@@ -35,6 +35,7 @@ BIAS_NODES = ("enb", "ra", "nref", "pref", "ta", "tb", "legf", "leg6", "leg5", "
 # levels are read over the last two slots of each run, once settled.
 RUN_ENDS = (16, 24)
 SETTLE = 25e-12
+PEAK_FROM = 0.25e-9                   # peaks are read after the first clock edges
 
 
 # ------------------------------------------------------------------------------
@@ -205,6 +206,19 @@ def mux_figures(folder, setup):
     window = (t > ends[-1]) & (t < t[-1] - UI)
     for tap in ("main", "post", "pre"):
         figures[f"{tap}_ma"] = -1e3 * table[f"i(vdd{tap})"][window].mean()
+
+    # highest level of every latch output, mux output and pre-driver output
+    nodes = [f"v({latch}{side})" for latch in ("ma", "mb", "sa", "sb", "ra", "rb") for side in "pn"]
+    nodes += [f"v(xm{tap}.m{side})" for tap in ("main", "post", "pre") for side in "pn"]
+    nodes += [f"v({tap}{side})" for tap in ("main", "post", "pre") for side in "pn"]
+    try:
+        highest = measure.peaks(t, {node: table[node] for node in nodes}, PEAK_FROM, t[-1])
+        worst, figures["peak_over_vdd"] = measure.highest_over_supply(highest, setup.vdd)
+    except ValueError as problem:
+        raise spice.SimulationError(f"mux_cml: {problem}") from None
+    for node, value in highest.items():
+        print(f"peak of {node}: {value * 1e3:.1f} mV", file=sys.stderr)
+    print(f"highest peak at {worst}", file=sys.stderr)
     return figures
 
 

@@ -35,10 +35,19 @@ Nan    mp   an   xa   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
 Nbp    mn   bp   xb   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
 Nbn    mp   bn   xb   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
 
+* When the mux changes side on new data, the on data device's channel rises
+* with its drain and pushed its latch's output 0.14 V above vdd at ff. A
+* device of the same size with source and drain on the opposite output,
+* which falls as much, takes that charge back from the gate.
+Nxap   mp   ap   mp   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
+Nxan   mn   an   mn   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
+Nxbp   mp   bp   mp   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
+Nxbn   mn   bn   mn   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
+
 Ncka   xa   ckp  tm   vss  nmos_lvt  l=20n nfin={max(1,floor(imux/6.25u+0.5))}   $ triode switch, low off leakage
 Nckb   xb   ckn  tm   vss  nmos_lvt  l=20n nfin={max(1,floor(imux/6.25u+0.5))}
 
-Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin={max(1,floor(imux/13.3u+0.5))}   $ imux on vbncore, 13 uA/fin with its drain near 0.11 V
+Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin={max(1,floor(imux/13.3u+0.5))}   $ imux on vbncore, 14 uA/fin at Vgs 0.48 V (tt) with its drain near 0.11 V
 
 * ------------------------------------------------------------------------------
 * Pre-driver, ipd
@@ -52,7 +61,7 @@ Rpn    vdd  yn   {380m/ipd*rscale}
 Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin={max(1,floor(ipd/12u+0.5))}      $ 12 uA/fin at Vgs 0.36 V (tt table)
 Npn    yp   mn   sp   vss  nmos_slvt l=20n nfin={max(1,floor(ipd/12u+0.5))}
 
-Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={max(1,floor(ipd/20u+0.5))}      $ ipd on vbncore at 20 uA/fin, Vgs 0.48 V (tt table)
+Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={max(1,floor(ipd/20u+0.5))}      $ ipd on vbncore, 20 uA/fin at Vgs 0.48 V (tt)
 
 * The trim is a plain capacitor. A gate with drain, source and body on vss
 * made the whole lane's operating point singular.

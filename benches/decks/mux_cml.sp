@@ -125,9 +125,13 @@ option numdgt=7
 save v(ck8p) v(ck8n) v(ck8lp) v(ck8ln) v(mainp) v(mainn) v(postp) v(postn) v(prep) v(pren)
 + v(map) v(man) v(mbp) v(mbn) v(xmmain.mp) v(xmmain.mn) @n.xmmain.npp[ids] @n.xmmain.npn[ids]
 + i(vddmain) i(vddpost) i(vddpre) i(vddck)
++ v(sap) v(san) v(sbp) v(sbn) v(rap) v(ran) v(rbp) v(rbn)
++ v(xmpost.mp) v(xmpost.mn) v(xmpre.mp) v(xmpre.mn)
 op
 tran 0.5p 2900p 0 2p
 wrdata mux.dat v(ck8p) v(ck8n) v(ck8lp) v(ck8ln) v(mainp) v(mainn) v(postp) v(postn) v(prep) v(pren)
 + v(map) v(man) v(mbp) v(mbn) v(xmmain.mp) v(xmmain.mn) @n.xmmain.npp[ids] @n.xmmain.npn[ids]
 + i(vddmain) i(vddpost) i(vddpre) i(vddck)
++ v(sap) v(san) v(sbp) v(sbn) v(rap) v(ran) v(rbp) v(rbn)
++ v(xmpost.mp) v(xmpost.mn) v(xmpre.mp) v(xmpre.mn)
 .endc
