@@ -33,7 +33,7 @@ import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
 import link_runs    # noqa: E402
 import runner       # noqa: E402
-from bench_output import hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
+from bench_output import emit, hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
 from calibration import calibrate_on_model, drift_points, held_codes, tracked_codes  # noqa: E402
 from lane_timing import BIT_RATE, BITS, CLOCK, GRID, PIPELINE, RESET_AT, TAIL, UI, WORD  # noqa: E402
 
@@ -261,11 +261,23 @@ def review_runs(folder, setup, plant_file, codes, presets):
 # Whole lane deck
 # ------------------------------------------------------------------------------
 
+# Ground pins of zardo_tx in order, each returned through its own meter. vss
+# carries the pads and wire loads.
+GROUNDS = (("wires", "vss"), ("bias", "vssbias"), ("clock", "vssclock"), ("dividers", "vssdivider"),
+           ("converters", "vssconverter"), ("tree", "vsstree"), ("latches", "vsslatch"), ("mux_main", "vssmain"),
+           ("mux_post", "vsspost"), ("mux_pre", "vsspre"), ("driver", "vssdriver"), ("replica", "vssreplica"),
+           ("comparator", "vsscomparator"))
+
+# Latch, mux and pre-driver outputs, whose peaks are held under 1.1 VDD
+PEAK_NODES = [f"v(xtx.l{name}{side})" for name in "abcdefg" for side in "pn"]
+PEAK_NODES += [f"v(xtx.xmux{tap}.m{side})" for tap in ("pre", "main", "post") for side in "pn"]
+PEAK_NODES += [f"v(xtx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]
+
 SAVED = ["v(rxp)", "v(rxn)", "i(vmeter)", "v(ck2g)", "v(xtx.ck2b)", "v(xtx.ck8p)", "v(xtx.ck8n)",
          "v(xtx.ck8lp)", "v(xtx.ck8ln)", "v(xtx.even)", "v(xtx.odd)"]
 SAVED += [f"v(d{index})" for index in range(8)]
-SAVED += [f"v(xtx.l{name}{side})" for name in "acdefg" for side in "pn"]
-SAVED += [f"v(xtx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]
+SAVED += [f"i(vm_{name})" for name, _ in GROUNDS]
+SAVED += PEAK_NODES
 
 
 def code_sources(name, value, change=None):
@@ -316,6 +328,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     steps = steps or {}
     lines = [f".include {kit_file}", f"vdd vdd 0 {ramp}", f"vbench vddbench 0 {ramp}", f"vtt vtt 0 {ramp}",
              "vmeter vssdata 0 0", "ven en vdd 0"]
+    lines += [f"vm_{name} vss_{name} vssdata 0" for name, _ in GROUNDS]
 
     # Bench clock through 50 ohm
     low_level = f"{{vdd-{CLOCK_SWING}}}"
@@ -341,8 +354,8 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
                   f"vselcur selcur 0 pwl(0 0 {at + 0.1e-9:.6g} 0 {at + 0.1e-9 + EDGE:.6g} {{vdd}})"]
     lines += ["vseltrim seltrim 0 0"]
 
-    # RCAL returns through the meter, so the replica's current is counted
-    lines += [f"rcal zq vssdata {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
+    # RCAL returns through the replica's meter, so its current is counted
+    lines += [f"rcal zq vss_replica {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
 
     # Comparator flip-flop
     lines += [f"xcmpff cmpck cmpout cmpq vddbench 0 {DFF}"]
@@ -359,7 +372,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
             " ".join(bit_names("pre") + bit_names("main") + bit_names("post")),
             " ".join(bit_names("term")), " ".join(bit_names("swing")),
             "selterm selcur seltrim zq vref cmpp cmpn cmpck", " ".join(bit_names("trim")),
-            "cmpout txp txn vdd vssdata"]
+            "cmpout txp txn vdd", " ".join(f"vss_{name}" for name, _ in GROUNDS)]
     lines.append("xtx " + " ".join(pins) + " zardo_tx")
 
     # Channel and far-end termination
@@ -524,10 +537,12 @@ def lane(folder, setup, eye_png=None):
     report("model_eye_mv_long", model_height * 1e3, 4)
     report("model_eye_error_pct", 100 * abs(model_height - height) / height, 4)
 
-    # Energy over two PRBS7 periods
+    # Energy over two PRBS7 periods, of the slice and of each block
     power = measure.average_power(t, table["i(vmeter)"], vdd, compare_start, prbs.prbs7_period() * UI, 2)
     report("energy_pj_per_bit", measure.energy_per_bit(power, BIT_RATE), 4)
     report("slice_ma", power / vdd * 1e3, 4)
+    energy_rows(table, compare_start, vdd)
+    peak_rows(table, first_edge, vdd)
 
     skew = interface_rows(table, first_edge, stop, vdd)
 
@@ -540,6 +555,34 @@ def lane(folder, setup, eye_png=None):
     rate_eyes(folder, setup, skew, {"long": (driver, codes, presets["long"], sent),
                                     "short": (short_driver, short_codes, presets["short"], prbs.prbs7(SHORT_BITS))})
     return 0
+
+
+def energy_rows(table, start, vdd):
+    """Energy per bit of each block over two PRBS7 periods from start. The
+    blocks must add up to the slice's energy within 0.1%."""
+    try:
+        blocks = measure.energy_by_block(table["time"], {name: table[f"i(vm_{name})"] for name, _ in GROUNDS},
+                                         table["i(vmeter)"], vdd, start, prbs.prbs7_period() * UI, 2, BIT_RATE)
+    except ValueError as problem:
+        raise spice.SimulationError(f"energy by block: {problem}") from None
+    for name, value in blocks.items():
+        report(f"energy_pj_per_bit_{name}", value, 4)
+    report("energy_blocks_sum_pj_per_bit", sum(blocks.values()), 4)
+
+
+def peak_rows(table, first_edge, vdd):
+    """Highest level of every latch, mux and pre-driver output after the
+    first ck2g edge, each on stderr, and the highest over vdd."""
+    try:
+        highest = measure.peaks(table["time"], {node: table[node] for node in PEAK_NODES}, first_edge,
+                                table["time"][-1])
+        worst, ratio = measure.highest_over_supply(highest, vdd)
+    except ValueError as problem:
+        raise spice.SimulationError(f"peaks: {problem}") from None
+    for node, value in highest.items():
+        emit(f"peak of {node}: {value * 1e3:.1f} mV ({value / vdd:.3f} VDD)", sys.stderr)
+    progress(f"highest peak at {worst}, {highest[worst] * 1e3:.1f} mV")
+    report("peak_over_vdd", ratio, 4)
 
 
 def far_end_noise(folder, setup, term, swing, preset, which):

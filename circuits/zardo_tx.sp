@@ -3,6 +3,8 @@
 * ==============================================================================
 * Code buses are separate pins, most significant bit first. rstb is the rst_n
 * pin and resets only the dividers. ck2g is the 2 GHz CMOS clock for the logic.
+* Each block returns through its own ground pin, as on the chip, and vss
+* carries the pads and wire loads.
 
 .subckt zardo_tx ckinp ckinn rstb en
 + d0 d1 d2 d3 d4 d5 d6 d7 ck2g
@@ -10,12 +12,13 @@
 + term5 term4 term3 term2 term1 term0
 + swing6 swing5 swing4 swing3 swing2 swing1 swing0
 + selterm selcur seltrim zq vref cmpp cmpn cmpck trim5 trim4 trim3 trim2 trim1 trim0 cmpout
-+ txp txn vdd vss
++ txp txn vdd vss vssbias vssclock vssdivider vssconverter vsstree vsslatch
++ vssmain vsspost vsspre vssdriver vssreplica vsscomparator
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vss zardo_bias
+xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vssbias zardo_bias
 
 * ------------------------------------------------------------------------------
 * Clock chain
@@ -25,14 +28,14 @@ xbias swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd vss
 * change well after the clock crossing that ends their mux phase. The tree
 * stays on ck8 timing: the first latches pass its data while transparent, and
 * on ck8l timing that data reached the muxes 6 ps before their phase (ss).
-xclkbuf ckinp ckinn ck8p  ck8n  vbncore vdd vss zardo_clkbuf itail=2.5m
-xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vdd vss zardo_clkbuf itail=0.75m cload=9.5f
-xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vdd vss zardo_clkbuf itail=0.75m cload=9.5f
-xcklat  ckd2p ckd2n ck8lp ck8ln vbncore vdd vss zardo_clkbuf itail=2m
-xdiv8   ck8p  ck8n  rstb ck4p ck4n vbncore vdd vss zardo_div2 itail=1m
-xdiv4   ck4p ck4n rstb ck2p ck2n vbncore vdd vss zardo_div2 itail=0.5m
-xc2c4   ck4p ck4n ck4 ck4b vdd vss zardo_cml2cmos
-xc2c2   ck2p ck2n ck2g ck2b vdd vss zardo_cml2cmos
+xclkbuf ckinp ckinn ck8p  ck8n  vbncore vdd vssclock zardo_clkbuf itail=2.5m
+xckdly1 ck8p  ck8n  ckd1p ckd1n vbncore vdd vssclock zardo_clkbuf itail=0.75m cload=9.5f
+xckdly2 ckd1p ckd1n ckd2p ckd2n vbncore vdd vssclock zardo_clkbuf itail=0.75m cload=9.5f
+xcklat  ckd2p ckd2n ck8lp ck8ln vbncore vdd vssclock zardo_clkbuf itail=2m
+xdiv8   ck8p  ck8n  rstb ck4p ck4n vbncore vdd vssdivider zardo_div2 itail=1m
+xdiv4   ck4p ck4n rstb ck2p ck2n vbncore vdd vssdivider zardo_div2 itail=0.5m
+xc2c4   ck4p ck4n ck4 ck4b vdd vssconverter zardo_cml2cmos
+xc2c2   ck2p ck2n ck2g ck2b vdd vssconverter zardo_cml2cmos
 
 * ------------------------------------------------------------------------------
 * 8:2 CMOS tree
@@ -40,12 +43,12 @@ xc2c2   ck2p ck2n ck2g ck2b vdd vss zardo_cml2cmos
 * The first stage samples on the falling edge of ck2g, half a period after the
 * flip-flops launch, and the second on the falling edge of ck4, half a period
 * after the first stage changes.
-xtreea d0 d4 ck2b ck2g s1a s1ab vdd vss zardo_mux2_cmos
-xtreeb d2 d6 ck2b ck2g s1b s1bb vdd vss zardo_mux2_cmos
-xtreec d1 d5 ck2b ck2g s1c s1cb vdd vss zardo_mux2_cmos
-xtreed d3 d7 ck2b ck2g s1d s1db vdd vss zardo_mux2_cmos
-xtreee s1a s1b ck4b ck4 even evenb vdd vss zardo_mux2_cmos
-xtreeo s1c s1d ck4b ck4 odd oddb vdd vss zardo_mux2_cmos
+xtreea d0 d4 ck2b ck2g s1a s1ab vdd vsstree zardo_mux2_cmos
+xtreeb d2 d6 ck2b ck2g s1b s1bb vdd vsstree zardo_mux2_cmos
+xtreec d1 d5 ck2b ck2g s1c s1cb vdd vsstree zardo_mux2_cmos
+xtreed d3 d7 ck2b ck2g s1d s1db vdd vsstree zardo_mux2_cmos
+xtreee s1a s1b ck4b ck4 even evenb vdd vsstree zardo_mux2_cmos
+xtreeo s1c s1d ck4b ck4 odd oddb vdd vsstree zardo_mux2_cmos
 
 * ------------------------------------------------------------------------------
 * Half-rate latches
@@ -54,36 +57,102 @@ xtreeo s1c s1d ck4b ck4 odd oddb vdd vss zardo_mux2_cmos
 * Even and odd are captured on the same clock edge, so the tree gets the full
 * 125 ps window. The odd stream then takes one more latch than a six-latch
 * chain would.
-xla even evenb ck8ln ck8lp lap lan vbncore vdd vss zardo_latch_cml
-xlb odd  oddb  ck8ln ck8lp lbp lbn vbncore vdd vss zardo_latch_cml
-xlc lbp  lbn   ck8lp ck8ln lcp lcn vbncore vdd vss zardo_latch_cml
-xld lcp  lcn   ck8ln ck8lp ldp ldn vbncore vdd vss zardo_latch_cml itail=0.6m
-xle lap  lan   ck8lp ck8ln lep len vbncore vdd vss zardo_latch_cml itail=0.6m
-xlf lep  len   ck8ln ck8lp lfp lfn vbncore vdd vss zardo_latch_cml
-xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vss zardo_latch_cml
+xla even evenb ck8ln ck8lp lap lan vbncore vdd vsslatch zardo_latch_cml
+xlb odd  oddb  ck8ln ck8lp lbp lbn vbncore vdd vsslatch zardo_latch_cml
+xlc lbp  lbn   ck8lp ck8ln lcp lcn vbncore vdd vsslatch zardo_latch_cml
+xld lcp  lcn   ck8ln ck8lp ldp ldn vbncore vdd vsslatch zardo_latch_cml itail=0.6m
+xle lap  lan   ck8lp ck8ln lep len vbncore vdd vsslatch zardo_latch_cml itail=0.6m
+xlf lep  len   ck8ln ck8lp lfp lfn vbncore vdd vsslatch zardo_latch_cml
+xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vsslatch zardo_latch_cml
 
 * ------------------------------------------------------------------------------
 * Full-rate muxes with tap pre-drivers
 * ------------------------------------------------------------------------------
 * Each pre-driver's current follows its tap pair's gate fins (1500, 470 and
 * 220 rvt fins a side), so the three taps keep one delay with no trim.
-xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbncore vdd vss zardo_mux_cml ipd=0.8m
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbncore vdd vss zardo_mux_cml ipd=5.4m
-xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbncore vdd vss zardo_mux_cml ipd=1.7m
+xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbnpre  vdd vsspre  zardo_mux_cml ipd=0.8m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbnmain vdd vssmain zardo_mux_cml ipd=5.4m
+xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbnpost vdd vsspost zardo_mux_cml ipd=1.7m
+
+* ------------------------------------------------------------------------------
+* Tap enables
+* ------------------------------------------------------------------------------
+* A tap whose code is zero gets its mux and pre-driver tails' gates on its own
+* ground, so it draws no current and its pair's gates rest at vdd. Code lines
+* are static, so the gates are small.
+
+* pre: nor of three bits
+Nzr2p  zr1    pre2   vdd    vdd     pmos_slvt l=20n nfin=2
+Nzr1p  zr2    pre1   zr1    vdd     pmos_slvt l=20n nfin=2
+Nzr0p  zeropre pre0  zr2    vdd     pmos_slvt l=20n nfin=2
+Nzr2n  zeropre pre2  vsspre vsspre  nmos_slvt l=20n nfin=2
+Nzr1n  zeropre pre1  vsspre vsspre  nmos_slvt l=20n nfin=2
+Nzr0n  zeropre pre0  vsspre vsspre  nmos_slvt l=20n nfin=2
+Nonrp  onpre  zeropre vdd   vdd     pmos_slvt l=20n nfin=2
+Nonrn  onpre  zeropre vsspre vsspre nmos_slvt l=20n nfin=2
+
+* main: nor of each half, then nand
+Nzm5p  zm1    main5  vdd    vdd     pmos_slvt l=20n nfin=2
+Nzm4p  zm2    main4  zm1    vdd     pmos_slvt l=20n nfin=2
+Nzm3p  zmhigh main3  zm2    vdd     pmos_slvt l=20n nfin=2
+Nzm5n  zmhigh main5  vssmain vssmain nmos_slvt l=20n nfin=2
+Nzm4n  zmhigh main4  vssmain vssmain nmos_slvt l=20n nfin=2
+Nzm3n  zmhigh main3  vssmain vssmain nmos_slvt l=20n nfin=2
+Nzm2p  zm3    main2  vdd    vdd     pmos_slvt l=20n nfin=2
+Nzm1p  zm4    main1  zm3    vdd     pmos_slvt l=20n nfin=2
+Nzm0p  zmlow  main0  zm4    vdd     pmos_slvt l=20n nfin=2
+Nzm2n  zmlow  main2  vssmain vssmain nmos_slvt l=20n nfin=2
+Nzm1n  zmlow  main1  vssmain vssmain nmos_slvt l=20n nfin=2
+Nzm0n  zmlow  main0  vssmain vssmain nmos_slvt l=20n nfin=2
+Nonmhp onmain zmhigh vdd    vdd     pmos_slvt l=20n nfin=2
+Nonmlp onmain zmlow  vdd    vdd     pmos_slvt l=20n nfin=2
+Nonmhn onmain zmhigh zm5    vssmain nmos_slvt l=20n nfin=2
+Nonmln zm5    zmlow  vssmain vssmain nmos_slvt l=20n nfin=2
+Nzmp   zeromain onmain vdd  vdd     pmos_slvt l=20n nfin=2
+Nzmn   zeromain onmain vssmain vssmain nmos_slvt l=20n nfin=2
+
+* post: nor of each half, then nand
+Nzs3p  zs1    post3  vdd    vdd     pmos_slvt l=20n nfin=2
+Nzs2p  zshigh post2  zs1    vdd     pmos_slvt l=20n nfin=2
+Nzs3n  zshigh post3  vsspost vsspost nmos_slvt l=20n nfin=2
+Nzs2n  zshigh post2  vsspost vsspost nmos_slvt l=20n nfin=2
+Nzs1p  zs2    post1  vdd    vdd     pmos_slvt l=20n nfin=2
+Nzs0p  zslow  post0  zs2    vdd     pmos_slvt l=20n nfin=2
+Nzs1n  zslow  post1  vsspost vsspost nmos_slvt l=20n nfin=2
+Nzs0n  zslow  post0  vsspost vsspost nmos_slvt l=20n nfin=2
+Nonshp onpost zshigh vdd    vdd     pmos_slvt l=20n nfin=2
+Nonslp onpost zslow  vdd    vdd     pmos_slvt l=20n nfin=2
+Nonshn onpost zshigh zs3    vsspost nmos_slvt l=20n nfin=2
+Nonsln zs3    zslow  vsspost vsspost nmos_slvt l=20n nfin=2
+Nzsp   zeropost onpost vdd  vdd     pmos_slvt l=20n nfin=2
+Nzsn   zeropost onpost vsspost vsspost nmos_slvt l=20n nfin=2
+
+* Tail gate switches. vbncore passes through a transmission gate wide enough
+* that the tails' kick from their drains stays on the shared line, and a
+* pull-down holds the gates of a tap at zero on its ground.
+Ngpren vbnpre  onpre    vbncore vsspre  nmos_slvt l=20n nfin=8
+Ngprep vbnpre  zeropre  vbncore vdd     pmos_slvt l=20n nfin=8
+Ngpreo vbnpre  zeropre  vsspre  vsspre  nmos_slvt l=20n nfin=2
+Ngmnn  vbnmain onmain   vbncore vssmain nmos_slvt l=20n nfin=8
+Ngmnp  vbnmain zeromain vbncore vdd     pmos_slvt l=20n nfin=8
+Ngmno  vbnmain zeromain vssmain vssmain nmos_slvt l=20n nfin=2
+Ngpsn  vbnpost onpost   vbncore vsspost nmos_slvt l=20n nfin=8
+Ngpsp  vbnpost zeropost vbncore vdd     pmos_slvt l=20n nfin=8
+Ngpso  vbnpost zeropost vsspost vsspost nmos_slvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------
 * Output stage and calibration replica
 * ------------------------------------------------------------------------------
 xdriver prep pren mainp mainn postp postn pre2 pre1 pre0
 + main5 main4 main3 main2 main1 main0 post3 post2 post1 post0
-+ term5 term4 term3 term2 term1 term0 txp txn vbndrv vdd vss zardo_driver
++ term5 term4 term3 term2 term1 term0 txp txn vbndrv vdd vssdriver zardo_driver
 xreplica term5 term4 term3 term2 term1 term0 selterm selcur seltrim zq vref cmpp cmpn
-+ vbndrv vdd vss zardo_replica
++ vbndrv vdd vssreplica zardo_replica
 
 * ------------------------------------------------------------------------------
 * Calibration comparator
 * ------------------------------------------------------------------------------
-xcmp cmpp cmpn cmpck trim5 trim4 trim3 trim2 trim1 trim0 cmpout vdd vss zardo_comparator
+xcmp cmpp cmpn cmpck trim5 trim4 trim3 trim2 trim1 trim0 cmpout vdd vsscomparator zardo_comparator
 
 * ------------------------------------------------------------------------------
 * Pads
@@ -172,6 +241,9 @@ cw_zq  zq  vss {10f*wire*cscale}
 * bias and code lines
 cw_vbncore vbncore vss {2f*wire*cscale}
 cw_vbndrv  vbndrv  vss {2f*wire*cscale}
+cw_vbnpre  vbnpre  vss {1f*wire*cscale}
+cw_vbnmain vbnmain vss {1f*wire*cscale}
+cw_vbnpost vbnpost vss {1f*wire*cscale}
 cw_en      en      vss {2f*wire*cscale}
 cw_pre2    pre2    vss {2f*wire*cscale}
 cw_pre1    pre1    vss {2f*wire*cscale}

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from zardo import plant, prbs
+from zardo_sim import spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -17,6 +18,7 @@ import bench_output  # noqa: E402
 import calibration   # noqa: E402
 import tx            # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.700
 
 
@@ -100,6 +102,41 @@ def test_no_drift_leaves_no_step():
     assert term.min() == term.max() and swing.min() == swing.max()
     with pytest.raises(ValueError):
         tx.worst_step(int(term.min()), int(term.max()), int(term[0]), 6)
+
+
+# ------------------------------------------------------------------------------
+# Ground pins and their meters
+# ------------------------------------------------------------------------------
+
+def top_pins():
+    lines = (ROOT / "circuits" / "zardo_tx.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt zardo_tx "))
+    statement = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        statement += line[1:].split()
+    return statement
+
+
+def test_lane_deck_meters_every_ground_of_the_top():
+    codes = dict(pre=0, main=26, post=6, term=32, swing=64, trim=32)
+    deck = tx.lane_deck(spice.Setup("tt_0v700_25c"), codes, 1e-9, kit_file="kit.sp").splitlines()
+    instance = next(line.split() for line in deck if line.startswith("xtx "))
+    pins = top_pins()
+    assert instance[-1] == "zardo_tx" and len(instance) == len(pins) + 2
+    nets = dict(zip(pins, instance[1:-1]))
+    grounds = [pin for pin in pins if pin.startswith("vss")]
+    assert sorted(grounds) == sorted(pin for _, pin in tx.GROUNDS)
+    saved = next(line for line in deck if line.startswith(".save "))
+    for name, pin in tx.GROUNDS:
+        net = nets[pin]
+        touching = [line for line in deck if net in line.split()[1:]]
+        assert f"vm_{name} {net} vssdata 0" in touching
+        assert all(line.startswith(("xtx ", f"vm_{name} ", "rcal ")) for line in touching)
+        assert f"i(vm_{name})" in saved.split()
+    assert any(line.split()[:3] == ["rcal", "zq", nets["vssreplica"]] for line in deck)
+    assert "vmeter vssdata 0 0" in deck
 
 
 # ------------------------------------------------------------------------------
