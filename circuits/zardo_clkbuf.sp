@@ -21,7 +21,7 @@ Nip    outn  inp   tail vss  nmos_slvt l=20n nfin={max(2,floor(200*itail/3m+0.5)
 Nin    outp  inn   tail vss  nmos_slvt l=20n nfin={max(2,floor(200*itail/3m+0.5))}
 
 * tail
-Ntail  tail  vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(140*itail/3m+0.5))}   $ itail on vbncore, 21 uA/fin at Vgs 0.45 V (tt table)
+Ntail  tail  vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(140*itail/3m+0.5))}   $ itail on vbncore, 21 uA/fin at Vgs 0.48 V (tt)
 
 * delay load
 Cdp    outp  vss   {max(cload, 1a)*cscale}

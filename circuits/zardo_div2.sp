@@ -24,7 +24,7 @@ Nmhp   mn    mp    ym   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))
 Nmhn   mp    mn    ym   vss  nmos_slvt l=20n nfin={max(1,floor(72*itail/1m+0.5))}
 Nmct   xm    ckn   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(128*itail/1m+0.5))}   $ triode switch, wide to hold the tail at 0.15 V at ss on a 0.34 V clock
 Nmch   ym    ckp   tm   vss  nmos_lvt  l=20n nfin={max(1,floor(128*itail/1m+0.5))}
-Nmt    tm    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}   $ itail/2 on vbncore, 19 uA/fin at Vgs 0.43 V (tt table)
+Nmt    tm    vbn   vss  vss  nmos_slvt l=20n nfin={max(1,floor(26*itail/1m+0.5))}   $ itail/2 on vbncore, 19 uA/fin at Vgs 0.48 V (tt)
 Nmr    mp    rst   tm   vss  nmos_slvt l=20n nfin={max(1,floor(64*itail/1m+0.5))}   $ outweighs the clock pair
 
 * ------------------------------------------------------------------------------

@@ -29,7 +29,7 @@ Nckp   x    ckp  t    vss  nmos_lvt  l=20n nfin={floor(itail/6.25u+0.5)}   $ tri
 Nckn   y    ckn  t    vss  nmos_lvt  l=20n nfin={floor(itail/6.25u+0.5)}
 
 * tail
-Ntail  t    vbn  vss  vss  nmos_slvt l=20n nfin={floor(itail/20u+0.5)}     $ itail on vbncore, 20 uA/fin at Vgs 0.44 V (tt table)
+Ntail  t    vbn  vss  vss  nmos_slvt l=20n nfin={floor(itail/20u+0.5)}     $ itail on vbncore, 20 uA/fin at Vgs 0.48 V (tt)
 
 * wire
 Cx     x    vss  {0.15f*wire*cscale}

@@ -39,8 +39,10 @@ Cwdrv   vbndrv  0 {2f*wire*cscale}
 .ic v(vbndrv)={bias_vbndrv} v(vdd)={vdd} v(vddbias)={vdd} v(swing6)={vdd*swing6} v(swing5)={vdd*swing5}
 .ic v(swing4)={vdd*swing4} v(swing3)={vdd*swing3} v(swing2)={vdd*swing2} v(swing1)={vdd*swing1} v(swing0)={vdd*swing0}
 
-* vbndrv gates: the output stage's tails (850 fins) and the replica's (80)
-Ndrvld  ddrv vbndrv 0 0 nmos_slvt l=20n nfin=930
+* vbndrv gates: the output stage's unit tails (2520 main, 600 post and 280 pre
+* fins in zardo_driver) and the replica's two tails (192 and 186 fins in
+* zardo_replica)
+Ndrvld  ddrv vbndrv 0 0 nmos_slvt l=20n nfin=3778
 vddrv   ddrv 0 0.3
 
 * ------------------------------------------------------------------------------
