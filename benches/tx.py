@@ -544,7 +544,7 @@ def lane(folder, setup, eye_png=None):
     energy_rows(table, compare_start, vdd)
     peak_rows(table, first_edge, vdd)
 
-    skew = interface_rows(table, first_edge, stop, vdd)
+    skew = interface_rows(table, first_edge, stop, vdd, codes)
 
     same_word_grid(short_table, first_edge, vdd)
     short_png = None if eye_png is None else Path(eye_png).with_name("eye_short.png")
@@ -720,9 +720,9 @@ def plot_settling(path, difference, offset, title):
     figure.savefig(path, dpi=100)
 
 
-def interface_rows(table, first_edge, stop, vdd):
+def interface_rows(table, first_edge, stop, vdd, codes):
     """Section-5 interface margins, tap crossing times and the main tap's
-    edge. Returns the taps' skew in seconds."""
+    edge. Returns the skew in seconds of the taps whose code is not zero."""
     t = table["time"]
     window = (t > first_edge + WORD) & (t < stop - TAIL)
     tw = t[window]
@@ -759,8 +759,12 @@ def interface_rows(table, first_edge, stop, vdd):
     report("latch_mux_hold_ps", min(holds) * 1e12, 4)
 
     clock_edges = np.sort(np.concatenate([rising8, falling8]))
+    # A tap at code zero is switched off and its pre-driver holds both sides at vdd
     delays = {}
     for tap in ("pre", "main", "post"):
+        if codes[tap] == 0:
+            progress(f"the {tap} tap is at code 0 and off, so it has no crossing and no part in the skew")
+            continue
         delays[tap] = timing.delay_after(timing.all_crossings(tw, differential(tap), 0.0), clock_edges)
         report(f"{tap}_cross_ps", delays[tap] * 1e12, 4)
     skew = max(delays.values()) - min(delays.values())
