@@ -1,15 +1,28 @@
 * ==============================================================================
 * zardo_mux_cml.sp : CML 2:1 mux with its tap pre-driver
 * ==============================================================================
-* y = a while ckp > ckn, y = b while ckp < ckn. ipd is the pre-driver tail
+* y = a while ckp > ckn, y = b while ckp < ckn. With en low both tails are
+* off and y sits at vdd on both sides. ipd is the pre-driver tail
 * current and trim the capacitance that brings a tap to the main tap's delay.
 * Every size of the cell follows ipd, so the pre-driver keeps its swing, its
 * pair and tail their current densities, and the mux its edge into the pair.
 
-.subckt zardo_mux_cml ap an bp bn ckp ckn yp yn vbn vdd vss ipd=5.4m trim=0
+.subckt zardo_mux_cml ap an bp bn ckp ckn yp yn en vbn vdd vss ipd=5.4m trim=0
 
 * The mux runs a third of the pre-driver's current, 1.8 mA for the main tap.
 .param imux={ipd/3}
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+* The tails' gates (vbt) follow vbn through a transmission gate while en is
+* high, and sit on vss while it is low. The gate is wide enough that the
+* tails' kick from their drains stays on the shared bias line.
+Nenn   enb  en   vss  vss  nmos_slvt l=20n nfin=2
+Nenp   enb  en   vdd  vdd  pmos_slvt l=20n nfin=2
+Ngn    vbt  en   vbn  vss  nmos_slvt l=20n nfin=8
+Ngp    vbt  enb  vbn  vdd  pmos_slvt l=20n nfin=8
+Ngoff  vbt  enb  vss  vss  nmos_slvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------
 * Mux, ipd/3
@@ -47,7 +60,7 @@ Nxbn   mn   bn   mn   vss  nmos_slvt l=20n nfin={max(1,floor(imux/12.5u+0.5))}
 Ncka   xa   ckp  tm   vss  nmos_lvt  l=20n nfin={max(1,floor(imux/6.25u+0.5))}   $ triode switch, low off leakage
 Nckb   xb   ckn  tm   vss  nmos_lvt  l=20n nfin={max(1,floor(imux/6.25u+0.5))}
 
-Ntm    tm   vbn  vss  vss  nmos_slvt l=20n nfin={max(1,floor(imux/13.3u+0.5))}   $ imux on vbncore, 14 uA/fin at Vgs 0.48 V (tt) with its drain near 0.11 V
+Ntm    tm   vbt  vss  vss  nmos_slvt l=20n nfin={max(1,floor(imux/13.3u+0.5))}   $ imux on vbncore, 14 uA/fin at Vgs 0.48 V (tt) with its drain near 0.11 V
 
 * ------------------------------------------------------------------------------
 * Pre-driver, ipd
@@ -61,7 +74,7 @@ Rpn    vdd  yn   {380m/ipd*rscale}
 Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin={max(1,floor(ipd/12u+0.5))}      $ 12 uA/fin at Vgs 0.36 V (tt table)
 Npn    yp   mn   sp   vss  nmos_slvt l=20n nfin={max(1,floor(ipd/12u+0.5))}
 
-Ntp    sp   vbn  vss  vss  nmos_slvt l=20n nfin={max(1,floor(ipd/20u+0.5))}      $ ipd on vbncore, 20 uA/fin at Vgs 0.48 V (tt)
+Ntp    sp   vbt  vss  vss  nmos_slvt l=20n nfin={max(1,floor(ipd/20u+0.5))}      $ ipd on vbncore, 20 uA/fin at Vgs 0.48 V (tt)
 
 * The trim is a plain capacitor. A gate with drain, source and body on vss
 * made the whole lane's operating point singular.
@@ -77,5 +90,6 @@ Cxa    xa   vss  {0.15f*wire*cscale}
 Cxb    xb   vss  {0.15f*wire*cscale}
 Ctm    tm   vss  {0.15f*wire*cscale}
 Csp    sp   vss  {0.15f*wire*cscale}
+Cvbt   vbt  vss  {0.15f*wire*cscale}
 
 .ends zardo_mux_cml

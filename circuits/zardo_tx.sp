@@ -70,16 +70,16 @@ xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vsslatch zardo_latch_cml
 * ------------------------------------------------------------------------------
 * Each pre-driver's current follows its tap pair's gate fins (1500, 470 and
 * 220 rvt fins a side), so the three taps keep one delay with no trim.
-xmuxpre  lap lan lcp lcn ck8p ck8n prep pren   vbnpre  vdd vsspre  zardo_mux_cml ipd=0.8m
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn vbnmain vdd vssmain zardo_mux_cml ipd=5.4m
-xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn vbnpost vdd vsspost zardo_mux_cml ipd=1.7m
+xmuxpre  lap lan lcp lcn ck8p ck8n prep  pren  onpre  vbncore vdd vsspre  zardo_mux_cml ipd=0.8m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn onmain vbncore vdd vssmain zardo_mux_cml ipd=5.4m
+xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn onpost vbncore vdd vsspost zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------
 * Tap enables
 * ------------------------------------------------------------------------------
-* A tap whose code is zero gets its mux and pre-driver tails' gates on its own
-* ground, so it draws no current and its pair's gates rest at vdd. Code lines
-* are static, so the gates are small.
+* A tap whose code is zero turns off its mux and pre-driver (en low), so it
+* draws no current and its pair's gates rest at vdd. Code lines are static,
+* so the gates are small.
 
 * pre: nor of three bits
 Nzr2p  zr1    pre2   vdd    vdd     pmos_slvt l=20n nfin=2
@@ -108,8 +108,6 @@ Nonmhp onmain zmhigh vdd    vdd     pmos_slvt l=20n nfin=2
 Nonmlp onmain zmlow  vdd    vdd     pmos_slvt l=20n nfin=2
 Nonmhn onmain zmhigh zm5    vssmain nmos_slvt l=20n nfin=2
 Nonmln zm5    zmlow  vssmain vssmain nmos_slvt l=20n nfin=2
-Nzmp   zeromain onmain vdd  vdd     pmos_slvt l=20n nfin=2
-Nzmn   zeromain onmain vssmain vssmain nmos_slvt l=20n nfin=2
 
 * post: nor of each half, then nand
 Nzs3p  zs1    post3  vdd    vdd     pmos_slvt l=20n nfin=2
@@ -124,21 +122,6 @@ Nonshp onpost zshigh vdd    vdd     pmos_slvt l=20n nfin=2
 Nonslp onpost zslow  vdd    vdd     pmos_slvt l=20n nfin=2
 Nonshn onpost zshigh zs3    vsspost nmos_slvt l=20n nfin=2
 Nonsln zs3    zslow  vsspost vsspost nmos_slvt l=20n nfin=2
-Nzsp   zeropost onpost vdd  vdd     pmos_slvt l=20n nfin=2
-Nzsn   zeropost onpost vsspost vsspost nmos_slvt l=20n nfin=2
-
-* Tail gate switches. vbncore passes through a transmission gate wide enough
-* that the tails' kick from their drains stays on the shared line, and a
-* pull-down holds the gates of a tap at zero on its ground.
-Ngpren vbnpre  onpre    vbncore vsspre  nmos_slvt l=20n nfin=8
-Ngprep vbnpre  zeropre  vbncore vdd     pmos_slvt l=20n nfin=8
-Ngpreo vbnpre  zeropre  vsspre  vsspre  nmos_slvt l=20n nfin=2
-Ngmnn  vbnmain onmain   vbncore vssmain nmos_slvt l=20n nfin=8
-Ngmnp  vbnmain zeromain vbncore vdd     pmos_slvt l=20n nfin=8
-Ngmno  vbnmain zeromain vssmain vssmain nmos_slvt l=20n nfin=2
-Ngpsn  vbnpost onpost   vbncore vsspost nmos_slvt l=20n nfin=8
-Ngpsp  vbnpost zeropost vbncore vdd     pmos_slvt l=20n nfin=8
-Ngpso  vbnpost zeropost vsspost vsspost nmos_slvt l=20n nfin=2
 
 * ------------------------------------------------------------------------------
 * Output stage and calibration replica
@@ -241,9 +224,9 @@ cw_zq  zq  vss {10f*wire*cscale}
 * bias and code lines
 cw_vbncore vbncore vss {2f*wire*cscale}
 cw_vbndrv  vbndrv  vss {2f*wire*cscale}
-cw_vbnpre  vbnpre  vss {1f*wire*cscale}
-cw_vbnmain vbnmain vss {1f*wire*cscale}
-cw_vbnpost vbnpost vss {1f*wire*cscale}
+cw_onpre   onpre   vss {1f*wire*cscale}
+cw_onmain  onmain  vss {1f*wire*cscale}
+cw_onpost  onpost  vss {1f*wire*cscale}
 cw_en      en      vss {2f*wire*cscale}
 cw_pre2    pre2    vss {2f*wire*cscale}
 cw_pre1    pre1    vss {2f*wire*cscale}

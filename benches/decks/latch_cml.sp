@@ -71,7 +71,7 @@ Cwlgp  lgp  0 {1f*wire*cscale}
 Cwlgn  lgn  0 {1f*wire*cscale}
 
 * post mux into the gate load of the post pair
-xmux lfp  lfn  lgp lgn ckp ckn yp yn vbn vdd 0 zardo_mux_cml ipd=1.2m
+xmux lfp  lfn  lgp lgn ckp ckn yp yn vdd vbn vdd 0 zardo_mux_cml ipd=1.2m
 Cyp  yp   0    {21f + 3f*wire*cscale}
 Cyn  yn   0    {21f + 3f*wire*cscale}
 

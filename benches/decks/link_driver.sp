@@ -38,6 +38,11 @@ Vpr2     pre2    0  {vdd*pre2}
 Vpr1     pre1    0  {vdd*pre1}
 Vpr0     pre0    0  {vdd*pre0}
 
+* Tap enables as the top's code logic makes them, low while a code is zero
+Venmain  enmain  0  {vdd*min(1, main5+main4+main3+main2+main1+main0)}
+Venpost  enpost  0  {vdd*min(1, post3+post2+post1+post0)}
+Venpre   enpre   0  {vdd*min(1, pre2+pre1+pre0)}
+
 xbias    swing6 swing5 swing4 swing3 swing2 swing1 swing0 en vbncore vbndrv vdd 0 zardo_bias
 Cwcore   vbncore 0  {2f*wire*cscale}
 Cwdrv    vbndrv  0  {2f*wire*cscale}
@@ -84,7 +89,7 @@ Cwlap    lap     0  {1f*wire*cscale}
 Cwlan    lan     0  {1f*wire*cscale}
 Cwlbp    lbp     0  {1f*wire*cscale}
 Cwlbn    lbn     0  {1f*wire*cscale}
-xmux     lap lan lbp lbn ckp ckn mainp mainn vbncore vdd 0 zardo_mux_cml ipd={main_ipd}
+xmux     lap lan lbp lbn ckp ckn mainp mainn enmain vbncore vdd 0 zardo_mux_cml ipd={main_ipd}
 Cwmainp  mainp   0  {3f*wire*cscale}
 Cwmainn  mainn   0  {3f*wire*cscale}
 
@@ -98,8 +103,8 @@ Vdpostp  dpostp  0  {vdd}
 Vdpostn  dpostn  0  {vdd-0.32}
 Vdprep   dprep   0  {vdd}
 Vdpren   dpren   0  {vdd-0.32}
-xmuxpost dpostp dpostn dpostp dpostn ckp ckn postp postn vbncore vdd 0 zardo_mux_cml ipd={post_ipd} trim={post_trim}
-xmuxpre  dprep dpren dprep dpren ckp ckn prep pren vbncore vdd 0 zardo_mux_cml ipd={pre_ipd} trim={pre_trim}
+xmuxpost dpostp dpostn dpostp dpostn ckp ckn postp postn enpost vbncore vdd 0 zardo_mux_cml ipd={post_ipd} trim={post_trim}
+xmuxpre  dprep dpren dprep dpren ckp ckn prep pren enpre vbncore vdd 0 zardo_mux_cml ipd={pre_ipd} trim={pre_trim}
 Cwpostp  postp   0  {3f*wire*cscale}
 Cwpostn  postn   0  {3f*wire*cscale}
 Cwprep   prep    0  {3f*wire*cscale}

@@ -95,9 +95,9 @@ Cwrbn  rbn 0 {1f*wire*cscale}
 * ------------------------------------------------------------------------------
 * Muxes and pre-drivers, as in the lane
 * ------------------------------------------------------------------------------
-xmmain map man mbp mbn ck8p ck8n mainp mainn vbncore vddmain 0 zardo_mux_cml ipd=5.4m
-xmpost sap san sbp sbn ck8p ck8n postp postn vbncore vddpost 0 zardo_mux_cml ipd=1.7m
-xmpre  rap ran rbp rbn ck8p ck8n prep  pren  vbncore vddpre  0 zardo_mux_cml ipd=0.8m
+xmmain map man mbp mbn ck8p ck8n mainp mainn hi vbncore vddmain 0 zardo_mux_cml ipd=5.4m
+xmpost sap san sbp sbn ck8p ck8n postp postn hi vbncore vddpost 0 zardo_mux_cml ipd=1.7m
+xmpre  rap ran rbp rbn ck8p ck8n prep  pren  hi vbncore vddpre  0 zardo_mux_cml ipd=0.8m
 Cwmp   mainp 0 {3f*wire*cscale}
 Cwmn   mainn 0 {3f*wire*cscale}
 Cwsp   postp 0 {3f*wire*cscale}
