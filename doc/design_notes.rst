@@ -721,6 +721,152 @@ candidates stopped the lane there with "timestep too small" at 13.6 ns, where
 ck4, ck2g and the bench clock switch in one step inside the replica's select
 gap; the kept design runs to its end.
 
+4.11 Latch outputs above VDD
+----------------------------
+
+The latch outputs ldp and lep reached 0.861 V at ff in the lane, and the
+main tap's latches 0.874 V (1.19 VDD) in the mux deck, about 13 ps after ck8
+falls. They rose only where the mux changes side on new data. The on data
+device's drain (the mux output) and source (xa) then rise by 0.5 V together,
+and its channel charge goes back into its gate, the latch output, through the
+latch's 733 ohm load. A latch on the same clocks with no mux behind it
+reached 0.760 V (1.03 VDD), so ck8l's own switching is a small part. The post
+and pre latches, in front of smaller mux pairs, reached 0.799 and 0.767 V.
+
+Each data input now also drives a device of the same size whose source and
+drain sit on the opposite mux output. Both outputs move by the same amount in
+opposite directions, so that device gives the charge back. The attempts, at
+ff in the mux deck with every latch, mux and pre-driver output saved (run
+folders ``build/scratch/probe_ff``, ``probe_ff_dummy``, ``xb60_ff`` and
+``out100_ff``), are listed below.
+
+.. list-table:: Attempts on the overshoot (ff_0v735_0c, mux deck, schematic)
+   :header-rows: 1
+
+   * - Change
+     - Highest latch output
+   * - None
+     - 0.874 V (1.189 VDD)
+   * - Devices of the same size on the other pair's source (xb for the a inputs)
+     - 0.797 V (1.085 VDD)
+   * - The same at 0.6 of the size
+     - operating point failed, not pursued
+   * - Devices of the same size on the opposite mux output
+     - 0.776 V (1.056 VDD)
+
+On the other pair's source the charge was taken back at the clock edge, but
+that source follows its own latch's new data while the pair is deselected, and
+so kicked the selected inputs 70 mV at ff. The mux output moves only when the
+mux changes side, so the devices were placed there. They load the mux output
+and the latches, so the main edge and the mux delay grow, as the table of the
+mux deck shows (``benches/clock_runs.py --only mux``, folders
+``build/scratch/base_*`` before and ``build/scratch/neut2_*`` after; tt before
+from ``build/scratch/base_tt``).
+
+.. list-table:: Mux deck before and after (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Highest output over VDD
+     - BASE_TT_PEAK, 1.048
+     - 1.131, 1.035
+     - 1.189, 1.056
+   * - Main edge
+     - BASE_TT_EDGE, 8.67 ps
+     - 9.88, 10.62 ps
+     - 6.80, 7.48 ps
+   * - Main tap crossing after ck8
+     - BASE_TT_CROSS, 14.23 ps
+     - 14.54, 16.05 ps
+     - 11.03, 12.67 ps
+   * - Tap skew
+     - BASE_TT_SKEW, 0.70 ps
+     - 0.80, 0.97 ps
+     - 0.40, 0.46 ps
+   * - Latch-to-mux setup, hold
+     - BASE_TT_MARGINS, 31.01 and 30.26 ps
+     - 25.70 and 36.30, 23.62 and 37.75 ps
+     - 38.73 and 23.63, 37.05 and 24.17 ps
+   * - Pre-driver off share
+     - BASE_TT_OFF, 0.010%
+     - 0.080, 0.074%
+     - 0.0095, 0.0050%
+
+The lane prints the highest level of every latch output, mux output and
+pre-driver output after the first ck2g edge, each on stderr, and the highest
+of them over the corner's VDD as ``peak_over_vdd``, which the row
+review_w5_overshoot holds to 1.1. LANE_PEAKS
+
+4.12 Taps at code zero
+----------------------
+
+The pre tap drew 1.08 mA at code 0 in its mux and pre-driver, in both
+presets. zardo_mux_cml now has an enable pin (en). While en is high its tails'
+gates follow vbn through an 8-fin transmission gate, and while en is low a
+2-fin device holds them on vss, so the mux and pre-driver draw no current and
+the pre-driver holds both of its pair's gates at VDD. In zardo_tx each tap's
+en comes from static CMOS gates on its code pins (a NOR of the pre bits, and
+NORs of each half of the main and post bits into a NAND). The link model's
+deck and the output-stage decks drive en from the same codes, and the block
+decks tie it to VDD.
+
+A first version placed the transmission gates in zardo_tx, on one gated bias
+line a tap. The lane, and the output-stage decks that put the real
+pre-drivers in front of the stage, would then have seen different pre-drivers
+at code zero, so the switch moved into the cell. In a lane deck cut at 4.5 ns
+at tt (``build/scratch/smoke2_tt_pre0`` and ``smoke2_tt_pre3``), the pre tap
+drew 0 at code 0 and 1.067 mA at code 3. The tails' gates sat within 0.01 mV
+of vbncore (476.05 mV) with 1.1 to 1.2 mV of ripple against 0.64 mV on
+vbncore. In the mux deck at ff the figures moved by at most 0.03 ps
+(``build/scratch/en_ff_0v735_0c`` against ``neut2_ff_0v735_0c``).
+
+With both gates at VDD and no current, the idle pair joins the two pads
+through its common source. At ff with the short preset's codes (pre 0, main
+43, post 5, term 8, swing 20), the differential level at DC is 303.5 mV
+against 306.7 mV with the idle pair's gates split by 0.4 V, 1.0% lower
+(``build/scratch/pregate_ff``, schematic). The output-stage decks now see the
+same idle pair as the lane.
+
+A tap that is off has no crossing, so the lane leaves it out of the tap
+crossings and the skew. The mux deck runs all three taps and still gives the
+pre tap's delay. At ff the first lane run took the idle pre tap's crossing and
+printed a skew of 19.7 ps (``build/runs/core/lane_ff_first``, before this
+change). Read again from the same waveforms with the pre tap left out, the
+skew is 0.44 ps.
+
+4.13 Energy by block
+--------------------
+
+zardo_tx has one ground pin a block, and the lane deck returns each through
+its own 0 V meter into the slice's meter. The lane prints each block's energy
+per bit over the same two PRBS7 periods as the slice's energy, and stops if
+the blocks differ from the slice's energy by more than 0.1%. Pads and wire
+loads return through vss (``wires``), and RCAL returns through the replica's
+meter. The table gives the lanes of this section (``make lane``, folders
+``build/runs/lane/CORNER``, schematic).
+
+ENERGY_TABLE
+
+At tt the slice takes 1.488 pJ/bit against 1.534 pJ/bit before (CI run of
+ff04820). The 0.046 pJ/bit is the pre tap at code 0 (4.12). The clock buffers
+take 0.246 pJ/bit at tt, more than the latches and nearly the main mux.
+
+4.14 Stale comments
+-------------------
+
+The tail comments of the latch, the clock buffer and the divider gave Vgs of
+0.44, 0.45 and 0.43 V for the same vbncore, where the mux gave 0.48 V. A bias
+run at swing code 64 puts vbncore at 0.476 V at tt (0.476 V at ss, 0.488 V at
+ff), where an slvt fin carries 20.3 uA with its drain at 0.2 V and 14.4 uA at
+0.11 V (``build/scratch/vbn_*``). Every tail comment now gives 0.48 V.
+``benches/decks/clock_chain.sp`` loaded vbndrv with 930 fins. The gates on
+vbndrv are the output stage's unit tails in zardo_driver (2520 main, 600 post
+and 280 pre fins) and the replica's two tails in zardo_replica (192 and 186
+fins), 3778 fins in all, which the deck now carries.
+
 5. Output stage and replica
 ===========================
 
