@@ -159,14 +159,15 @@ def stage(deck):
 
     # Pre-drivers, clock static with ckp high. Each tap's enable follows its
     # code lines, as the top's code logic does, so a tap set to zero by an
-    # alter of its code is off as in the lane. The enable is a clipped ramp of
-    # the code lines, not a step: a step stopped source stepping.
+    # alter of its code is off as in the lane. The enable is a ramp of the
+    # code lines clipped at the supply node, so that source stepping scales it
+    # with the rest: a step, or a clip at the vdd parameter, stopped it.
     deck.add("vckp ckp 0 {vdd}", f"vckn ckn 0 {{vdd-{CLOCK_SWING}}}")
     settings = mux_settings()
     for tap in ("pre", "main", "post"):
         total = " + ".join(f"v({net})" for net in bit_names(tap))
         deck.add(*data_lines(tap, 1))
-        deck.add(f"ben{tap} en{tap} 0 v = min({{vdd}}, 4 * ({total}))")
+        deck.add(f"ben{tap} en{tap} 0 v = min(v(vdd), 4 * ({total}))")
         deck.add(f"xmux{tap} d{tap}p d{tap}n d{tap}p d{tap}n ckp ckn {tap}p {tap}n en{tap} vbncore vdd 0 "
                  f"zardo_mux_cml {settings[tap]}")
         deck.add(f"cw{tap}p {tap}p 0 {{3f*wire*cscale}}", f"cw{tap}n {tap}n 0 {{3f*wire*cscale}}")
