@@ -1,8 +1,8 @@
 * ==============================================================================
 * zardo_mux_cml.sp : CML 2:1 mux with its tap pre-driver
 * ==============================================================================
-* y = a while ckp > ckn, y = b while ckp < ckn. With en low both tails are
-* off and y sits at vdd on both sides. ipd is the pre-driver tail
+* y = a while ckp > ckn, y = b while ckp < ckn. With en low the cell draws
+* no current and y sits at vss on both sides. ipd is the pre-driver tail
 * current and trim the capacitance that brings a tap to the main tap's delay.
 * Every size of the cell follows ipd, so the pre-driver keeps its swing, its
 * pair and tail their current densities, and the mux its edge into the pair.
@@ -17,9 +17,10 @@
 * ------------------------------------------------------------------------------
 * The tails' gates (vbt) follow vbn through a transmission gate while en is
 * high, and sit on vss while it is low. The gate is wide enough that the
-* tails' kick from their drains stays on the shared bias line.
-Nenn   enb  en   vss  vss  nmos_slvt l=20n nfin=2
-Nenp   enb  en   vdd  vdd  pmos_slvt l=20n nfin=2
+* tails' kick from their drains stays on the shared bias line. The inverter
+* also drives the pre-driver's load switches.
+Nenn   enb  en   vss  vss  nmos_slvt l=20n nfin={max(2,floor(ipd/250u+0.5))}
+Nenp   enb  en   vdd  vdd  pmos_slvt l=20n nfin={max(2,floor(ipd/250u+0.5))}
 Ngn    vbt  en   vbn  vss  nmos_slvt l=20n nfin=8
 Ngp    vbt  enb  vbn  vdd  pmos_slvt l=20n nfin=8
 Ngoff  vbt  enb  vss  vss  nmos_slvt l=20n nfin=2
@@ -68,8 +69,19 @@ Ntm    tm   vbt  vss  vss  nmos_slvt l=20n nfin={max(1,floor(imux/13.3u+0.5))}  
 * The rvt tap pairs switch fully on this swing (the main tap's off side
 * carries 0.05% at ss), so the load is small for the current and the main
 * tap's 1500 gate fins a side see 70 ohm.
-Rpp    vdd  yp   {380m/ipd*rscale}                          $ 0.36 V at ss, 0.40 V at tt
-Rpn    vdd  yn   {380m/ipd*rscale}
+*
+* Each load returns through its own switch, so that with en low the outputs
+* rest on vss and the tap pair stays off. With its gates at vdd and its tail
+* off, the pair joined the two pads through its common source and took the
+* output resistance at ss from 50.0 to 44.6 ohm. A switch carries no current
+* on the high side, so the high level stays at vdd. It takes 5% of the leg at
+* tt (6.6 kohm a fin), and the resistor the rest.
+Nlp    vlp  enb  vdd  vdd  pmos_slvt l=20n nfin={max(1,floor(ipd*347k+0.5))}   $ 3.5 ohm for the main tap at tt, 5.1 at ss, 2.7 at ff
+Nln    vln  enb  vdd  vdd  pmos_slvt l=20n nfin={max(1,floor(ipd*347k+0.5))}
+Rpp    vlp  yp   {361m/ipd*rscale}                          $ 0.36 V at ss, 0.40 V at tt with the switch
+Rpn    vln  yn   {361m/ipd*rscale}
+Noffp  yp   enb  vss  vss  nmos_slvt l=20n nfin=2
+Noffn  yn   enb  vss  vss  nmos_slvt l=20n nfin=2
 
 Npp    yn   mp   sp   vss  nmos_slvt l=20n nfin={max(1,floor(ipd/12u+0.5))}      $ 12 uA/fin at Vgs 0.36 V (tt table)
 Npn    yp   mn   sp   vss  nmos_slvt l=20n nfin={max(1,floor(ipd/12u+0.5))}
