@@ -157,17 +157,21 @@ def stage(deck):
     deck.add(*code_lines("swing"))
     deck.add("xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
 
-    # Pre-drivers, clock static with ckp high. Each tap's enable follows its
-    # code lines, as the top's code logic does, so a tap set to zero by an
-    # alter of its code is off as in the lane. The enable is a ramp of the
-    # code lines clipped at the supply node, so that source stepping scales it
-    # with the rest: a step, or a clip at the vdd parameter, stopped it.
+    # Pre-drivers, clock static with ckp high. Each tap's enable is a NOR of
+    # its code lines and an inverter, so a tap set to zero by an alter of its
+    # code is off as in the lane. Behavioural enables stopped source stepping
+    # or left a source's node 0.2 mV off.
     deck.add("vckp ckp 0 {vdd}", f"vckn ckn 0 {{vdd-{CLOCK_SWING}}}")
     settings = mux_settings()
     for tap in ("pre", "main", "post"):
-        total = " + ".join(f"v({net})" for net in bit_names(tap))
+        bits = bit_names(tap)
+        stack = ["vdd"] + [f"zs{tap}{index}" for index in range(1, len(bits))] + [f"zero{tap}"]
+        for index, bit in enumerate(bits):
+            deck.add(f"nz{tap}p{index} {stack[index + 1]} {bit} {stack[index]} vdd pmos_slvt l=20n nfin=2",
+                     f"nz{tap}n{index} zero{tap} {bit} 0 0 nmos_slvt l=20n nfin=2")
+        deck.add(f"nen{tap}p en{tap} zero{tap} vdd vdd pmos_slvt l=20n nfin=2",
+                 f"nen{tap}n en{tap} zero{tap} 0 0 nmos_slvt l=20n nfin=2")
         deck.add(*data_lines(tap, 1))
-        deck.add(f"ben{tap} en{tap} 0 v = min(v(vdd), 4 * ({total}))")
         deck.add(f"xmux{tap} d{tap}p d{tap}n d{tap}p d{tap}n ckp ckn {tap}p {tap}n en{tap} vbncore vdd 0 "
                  f"zardo_mux_cml {settings[tap]}")
         deck.add(f"cw{tap}p {tap}p 0 {{3f*wire*cscale}}", f"cw{tap}n {tap}n 0 {{3f*wire*cscale}}")
