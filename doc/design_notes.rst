@@ -758,10 +758,10 @@ On the other pair's source the charge was taken back at the clock edge, but
 that source follows its own latch's new data while the pair is deselected, and
 so kicked the selected inputs 70 mV at ff. The mux output moves only when the
 mux changes side, so the devices were placed there. They load the mux output
-and the latches, so the main edge and the mux delay grow, as the table of the
-mux deck shows (``benches/clock_runs.py --only mux``, folders
-``build/scratch/base_*`` before and ``build/scratch/neut2_*`` after; tt before
-from ``build/scratch/base_tt``).
+and the latches, so the main edge and the mux delay grow. The table gives the
+mux deck's figures before and after, in that order in each cell
+(``benches/clock_runs.py --only mux``, folders ``build/scratch/base_*`` and
+``build/scratch/neut2_*``).
 
 .. list-table:: Mux deck before and after (schematic)
    :header-rows: 1
@@ -771,64 +771,87 @@ from ``build/scratch/base_tt``).
      - ss_0v665_100c
      - ff_0v735_0c
    * - Highest output over VDD
-     - BASE_TT_PEAK, 1.048
+     - 1.168, 1.048
      - 1.131, 1.035
      - 1.189, 1.056
    * - Main edge
-     - BASE_TT_EDGE, 8.67 ps
+     - 8.03, 8.67 ps
      - 9.88, 10.62 ps
      - 6.80, 7.48 ps
    * - Main tap crossing after ck8
-     - BASE_TT_CROSS, 14.23 ps
+     - 12.58, 14.23 ps
      - 14.54, 16.05 ps
      - 11.03, 12.67 ps
    * - Tap skew
-     - BASE_TT_SKEW, 0.70 ps
+     - 0.61, 0.70 ps
      - 0.80, 0.97 ps
      - 0.40, 0.46 ps
    * - Latch-to-mux setup, hold
-     - BASE_TT_MARGINS, 31.01 and 30.26 ps
+     - 32.93 and 29.24, 31.01 and 30.26 ps
      - 25.70 and 36.30, 23.62 and 37.75 ps
      - 38.73 and 23.63, 37.05 and 24.17 ps
    * - Pre-driver off share
-     - BASE_TT_OFF, 0.010%
+     - 0.019, 0.010%
      - 0.080, 0.074%
      - 0.0095, 0.0050%
 
 The lane prints the highest level of every latch output, mux output and
 pre-driver output after the first ck2g edge, each on stderr, and the highest
 of them over the corner's VDD as ``peak_over_vdd``, which the row
-review_w5_overshoot holds to 1.1. LANE_PEAKS
+review_w5_overshoot holds to 1.1. In the lanes of 4.13 the latch outputs
+ldp and lep are the highest nodes at every corner, at 731.1 mV at tt,
+686.5 mV at ss and 774.2 mV at ff (1.044, 1.032 and 1.053 VDD), against
+0.810, 0.747 and 0.861 V before. The idle pre tap's pre-driver outputs stay
+within 17 mV of vss (4.12).
 
 4.12 Taps at code zero
 ----------------------
 
 The pre tap drew 1.08 mA at code 0 in its mux and pre-driver, in both
 presets. zardo_mux_cml now has an enable pin (en). While en is high its tails'
-gates follow vbn through an 8-fin transmission gate, and while en is low a
-2-fin device holds them on vss, so the mux and pre-driver draw no current and
-the pre-driver holds both of its pair's gates at VDD. In zardo_tx each tap's
-en comes from static CMOS gates on its code pins (a NOR of the pre bits, and
-NORs of each half of the main and post bits into a NAND). The link model's
-deck and the output-stage decks drive en from the same codes, and the block
-decks tie it to VDD.
+gates follow vbn through an 8-fin transmission gate. While en is low a 2-fin
+device holds them on vss, the pre-driver's two loads are cut from vdd by
+their own pmos switches, and two 2-fin devices hold the outputs on vss. The
+cell then draws no current, and the tap pair's gates rest on vss. In zardo_tx
+each tap's en comes from static CMOS gates on its code pins (a NOR of the pre
+bits, and NORs of each half of the main and post bits into a NAND). The link
+model's deck and the output-stage decks drive en from the same codes, and the
+block decks tie it to VDD.
 
-A first version placed the transmission gates in zardo_tx, on one gated bias
-line a tap. The lane, and the output-stage decks that put the real
-pre-drivers in front of the stage, would then have seen different pre-drivers
-at code zero, so the switch moved into the cell. In a lane deck cut at 4.5 ns
-at tt (``build/scratch/smoke2_tt_pre0`` and ``smoke2_tt_pre3``), the pre tap
-drew 0 at code 0 and 1.067 mA at code 3. The tails' gates sat within 0.01 mV
-of vbncore (476.05 mV) with 1.1 to 1.2 mV of ripple against 0.64 mV on
-vbncore. In the mux deck at ff the figures moved by at most 0.03 ps
-(``build/scratch/en_ff_0v735_0c`` against ``neut2_ff_0v735_0c``).
+The attempts are listed below, with the blocks bench at ss for the output
+resistance (``make blocks``, schematic).
 
-With both gates at VDD and no current, the idle pair joins the two pads
-through its common source. At ff with the short preset's codes (pre 0, main
-43, post 5, term 8, swing 20), the differential level at DC is 303.5 mV
-against 306.7 mV with the idle pair's gates split by 0.4 V, 1.0% lower
-(``build/scratch/pregate_ff``, schematic). The output-stage decks now see the
-same idle pair as the lane.
+.. list-table:: Attempts on the idle tap (schematic)
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Transmission gates on one bias line a tap, in zardo_tx
+     - The output-stage decks, which place the real pre-drivers in front of the
+       stage, would have kept the pre tap running, so the switch moved into
+       the cell.
+   * - Tails off, pre-driver outputs at VDD on their loads
+     - The idle pair, with both gates at VDD, joined the two pads through its
+       common source. The lowest output resistance at ss fell from 50.0 to
+       44.6 ohm against the 46 ohm limit (``build/scratch/blocks_ss.out``), and
+       the link model's fitted side resistance from 51.3 to 47.0 ohm at tt.
+   * - Loads through switches, outputs held on vss
+     - 48.15 to 51.67 ohm at ss (48.2 to 52.7 ohm in CI), swing 403.4 mVppd
+       (``build/scratch/blocks_ss2.out``).
+
+A load switch carries no current on the high side, so the pre-driver's high
+level stays at VDD. Each switch takes 5% of its leg at tt (6.6 kohm a fin of
+slvt pmos, 9.6 kohm at ss, 5.0 kohm at ff), and the resistor the rest. In the
+mux deck at ss the main edge moved from 10.62 to 10.63 ps, the swing from
+354.8 to 357.5 mV and the off share from 0.074 to 0.077%
+(``build/scratch/sw_ss_0v665_100c``).
+
+The output-stage decks build each tap's en as the top does, a CMOS NOR of
+its code lines and an inverter, so it follows an alter of a code. Behavioural
+enables failed there. A step stopped source stepping in the drift case at ff,
+0 C and 0.698 V (``build/scratch/optest``), and a ramp clipped at the supply
+left a source's node 0.23 mV off at ss, 50 C and 0.632 V, which the drift
+bench's level check refused (``build/scratch/lvl``).
 
 A tap that is off has no crossing, so the lane leaves it out of the tap
 crossings and the skew. The mux deck runs all three taps and still gives the
@@ -846,13 +869,119 @@ per bit over the same two PRBS7 periods as the slice's energy, and stops if
 the blocks differ from the slice's energy by more than 0.1%. Pads and wire
 loads return through vss (``wires``), and RCAL returns through the replica's
 meter. The table gives the lanes of this section (``make lane``, folders
-``build/runs/lane/CORNER``, schematic).
+``build/runs/lane/CORNER``, schematic). The tt lane ran before the last change
+to the output-stage decks' enables (4.12), which moves none of its lane
+figures.
 
-ENERGY_TABLE
+.. list-table:: Energy by block in pJ/bit (schematic)
+   :header-rows: 1
 
-At tt the slice takes 1.488 pJ/bit against 1.534 pJ/bit before (CI run of
-ff04820). The 0.046 pJ/bit is the pre tap at code 0 (4.12). The clock buffers
-take 0.246 pJ/bit at tt, more than the latches and nearly the main mux.
+   * - Block
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Output stage
+     - 0.517
+     - 0.485
+     - 0.546
+   * - Main mux and pre-driver
+     - 0.320
+     - 0.229
+     - 0.451
+   * - Post mux and pre-driver
+     - 0.101
+     - 0.072
+     - 0.142
+   * - Pre mux and pre-driver (code 0)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Latches
+     - 0.135
+     - 0.096
+     - 0.190
+   * - Clock buffer and delay stages
+     - 0.246
+     - 0.175
+     - 0.349
+   * - Dividers
+     - 0.069
+     - 0.049
+     - 0.098
+   * - Converters
+     - 0.017
+     - 0.014
+     - 0.023
+   * - Tree
+     - 0.002
+     - 0.002
+     - 0.002
+   * - Replica and RCAL
+     - 0.073
+     - 0.066
+     - 0.079
+   * - Bias
+     - 0.009
+     - 0.007
+     - 0.011
+   * - Comparator
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Pads and wire loads
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Slice
+     - 1.488
+     - 1.196
+     - 1.893
+
+At tt the slice takes 1.488 pJ/bit against 1.534 pJ/bit in the CI run of
+ff04820, and the 0.046 pJ/bit is the pre tap at code 0 (4.12). The clock
+buffers take 0.246 pJ/bit at tt, more than the latches and three quarters of
+the main mux.
+
+The lane's figures against the CI run of ff04820 are given below, before and
+after in each cell where CI gave the figure (lanes of this section).
+
+.. list-table:: Lane figures against the CI run of ff04820 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Long eye
+     - 92.2, 92.43 mV
+     - 84.9, 84.68 mV
+     - 88.4, 89.31 mV
+   * - Short eye
+     - 241.4, 245.3 mV
+     - 210.7, 210.5 mV
+     - 250.1, 245.7 mV
+   * - Main edge
+     - 9.00 ps
+     - 10.68, 11.37 ps
+     - 7.43 ps
+   * - Latch-to-mux setup and hold
+     - 30.07 and 28.27 ps
+     - 23.77 and -, 21.79 and 35.39 ps
+     - - and 22.2, 34.72 and 22.44 ps
+   * - Tap skew, pre tap off
+     - 0.58 ps
+     - 0.67 ps
+     - 0.44 ps
+   * - Highest output over VDD
+     - 1.044
+     - 1.032
+     - 1.053
+
+The main edge at ss grew by 0.69 ps with the neutralising devices (4.11) and
+leaves 0.63 ps to the 12 ps row, and the latch-to-mux setup at ss lost 2 ps
+to the larger load on the latches. The short eye at ff fell by 4.4 mV. The
+model's agreement with the lane is 1.2, 8.3 and 2.9% on the long route and
+5.3, 0.03 and 0.99% on the short route (tt, ss, ff).
 
 4.14 Stale comments
 -------------------
