@@ -721,6 +721,281 @@ candidates stopped the lane there with "timestep too small" at 13.6 ns, where
 ck4, ck2g and the bench clock switch in one step inside the replica's select
 gap; the kept design runs to its end.
 
+4.11 Latch outputs above VDD
+----------------------------
+
+The latch outputs ldp and lep reached 0.861 V at ff in the lane, and the
+main tap's latches 0.874 V (1.19 VDD) in the mux deck, about 13 ps after ck8
+falls. They rose only where the mux changes side on new data. The on data
+device's drain (the mux output) and source (xa) then rise by 0.5 V together,
+and its channel charge goes back into its gate, the latch output, through the
+latch's 733 ohm load. A latch on the same clocks with no mux behind it
+reached 0.760 V (1.03 VDD), so ck8l's own switching is a small part. The post
+and pre latches, in front of smaller mux pairs, reached 0.799 and 0.767 V.
+
+Each data input now also drives a device of the same size whose source and
+drain sit on the opposite mux output. Both outputs move by the same amount in
+opposite directions, so that device gives the charge back. The attempts, at
+ff in the mux deck with every latch, mux and pre-driver output saved (run
+folders ``build/scratch/probe_ff``, ``probe_ff_dummy``, ``xb60_ff`` and
+``out100_ff``), are listed below.
+
+.. list-table:: Attempts on the overshoot (ff_0v735_0c, mux deck, schematic)
+   :header-rows: 1
+
+   * - Change
+     - Highest latch output
+   * - None
+     - 0.874 V (1.189 VDD)
+   * - Devices of the same size on the other pair's source (xb for the a inputs)
+     - 0.797 V (1.085 VDD)
+   * - The same at 0.6 of the size
+     - operating point failed, not pursued
+   * - Devices of the same size on the opposite mux output
+     - 0.776 V (1.056 VDD)
+
+On the other pair's source the charge was taken back at the clock edge, but
+that source follows its own latch's new data while the pair is deselected, and
+so kicked the selected inputs 70 mV at ff. The mux output moves only when the
+mux changes side, so the devices were placed there. They load the mux output
+and the latches, so the main edge and the mux delay grow. The table gives the
+mux deck's figures before and after, in that order in each cell
+(``benches/clock_runs.py --only mux``, folders ``build/scratch/base_*`` and
+``build/scratch/neut2_*``).
+
+.. list-table:: Mux deck before and after (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Highest output over VDD
+     - 1.168, 1.048
+     - 1.131, 1.035
+     - 1.189, 1.056
+   * - Main edge
+     - 8.03, 8.67 ps
+     - 9.88, 10.62 ps
+     - 6.80, 7.48 ps
+   * - Main tap crossing after ck8
+     - 12.58, 14.23 ps
+     - 14.54, 16.05 ps
+     - 11.03, 12.67 ps
+   * - Tap skew
+     - 0.61, 0.70 ps
+     - 0.80, 0.97 ps
+     - 0.40, 0.46 ps
+   * - Latch-to-mux setup, hold
+     - 32.93 and 29.24, 31.01 and 30.26 ps
+     - 25.70 and 36.30, 23.62 and 37.75 ps
+     - 38.73 and 23.63, 37.05 and 24.17 ps
+   * - Pre-driver off share
+     - 0.019, 0.010%
+     - 0.080, 0.074%
+     - 0.0095, 0.0050%
+
+The lane prints the highest level of every latch output, mux output and
+pre-driver output after the first ck2g edge, each on stderr, and the highest
+of them over the corner's VDD as ``peak_over_vdd``, which the row
+review_w5_overshoot holds to 1.1. In the lanes of 4.13 the latch outputs
+ldp and lep are the highest nodes at every corner, at 731.1 mV at tt,
+686.5 mV at ss and 774.2 mV at ff (1.044, 1.032 and 1.053 VDD), against
+0.810, 0.747 and 0.861 V before. The idle pre tap's pre-driver outputs stay
+within 17 mV of vss (4.12).
+
+4.12 Taps at code zero
+----------------------
+
+The pre tap drew 1.08 mA at code 0 in its mux and pre-driver, in both
+presets. zardo_mux_cml now has an enable pin (en). While en is high its tails'
+gates follow vbn through an 8-fin transmission gate. While en is low a 2-fin
+device holds them on vss, the pre-driver's two loads are cut from vdd by
+their own pmos switches, and two 2-fin devices hold the outputs on vss. The
+cell then draws no current, and the tap pair's gates rest on vss. In zardo_tx
+each tap's en comes from static CMOS gates on its code pins (a NOR of the pre
+bits, and NORs of each half of the main and post bits into a NAND). The link
+model's deck and the output-stage decks drive en from the same codes, and the
+block decks tie it to VDD.
+
+The attempts are listed below, with the blocks bench at ss for the output
+resistance (``make blocks``, schematic).
+
+.. list-table:: Attempts on the idle tap (schematic)
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Transmission gates on one bias line a tap, in zardo_tx
+     - The output-stage decks, which place the real pre-drivers in front of the
+       stage, would have kept the pre tap running, so the switch moved into
+       the cell.
+   * - Tails off, pre-driver outputs at VDD on their loads
+     - The idle pair, with both gates at VDD, joined the two pads through its
+       common source. The lowest output resistance at ss fell from 50.0 to
+       44.6 ohm against the 46 ohm limit (``build/scratch/blocks_ss.out``), and
+       the link model's fitted side resistance from 51.3 to 47.0 ohm at tt.
+   * - Loads through switches, outputs held on vss
+     - 48.15 to 51.67 ohm at ss (48.2 to 52.7 ohm in CI), swing 403.4 mVppd
+       (``build/scratch/blocks_ss2.out``).
+
+A load switch carries no current on the high side, so the pre-driver's high
+level stays at VDD. Each switch takes 5% of its leg at tt (6.6 kohm a fin of
+slvt pmos, 9.6 kohm at ss, 5.0 kohm at ff), and the resistor the rest. In the
+mux deck at ss the main edge moved from 10.62 to 10.63 ps, the swing from
+354.8 to 357.5 mV and the off share from 0.074 to 0.077%
+(``build/scratch/sw_ss_0v665_100c``).
+
+The output-stage decks build each tap's en as the top does, a CMOS NOR of
+its code lines and an inverter, so it follows an alter of a code. Behavioural
+enables failed there. A step stopped source stepping in the drift case at ff,
+0 C and 0.698 V (``build/scratch/optest``), and a ramp clipped at the supply
+left a source's node 0.23 mV off at ss, 50 C and 0.632 V, which the drift
+bench's level check refused (``build/scratch/lvl``).
+
+A tap that is off has no crossing, so the lane leaves it out of the tap
+crossings and the skew. The mux deck runs all three taps and still gives the
+pre tap's delay. At ff the first lane run took the idle pre tap's crossing and
+printed a skew of 19.7 ps (``build/runs/core/lane_ff_first``, before this
+change). Read again from the same waveforms with the pre tap left out, the
+skew is 0.44 ps.
+
+4.13 Energy by block
+--------------------
+
+zardo_tx has one ground pin a block, and the lane deck returns each through
+its own 0 V meter into the slice's meter. The lane prints each block's energy
+per bit over the same two PRBS7 periods as the slice's energy, and stops if
+the blocks differ from the slice's energy by more than 0.1%. Pads and wire
+loads return through vss (``wires``), and RCAL returns through the replica's
+meter. The table gives the lanes of this section (``make lane``, folders
+``build/runs/lane/CORNER``, schematic). The tt lane ran before the last change
+to the output-stage decks' enables (4.12), which moves none of its lane
+figures.
+
+.. list-table:: Energy by block in pJ/bit (schematic)
+   :header-rows: 1
+
+   * - Block
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Output stage
+     - 0.517
+     - 0.485
+     - 0.546
+   * - Main mux and pre-driver
+     - 0.320
+     - 0.229
+     - 0.451
+   * - Post mux and pre-driver
+     - 0.101
+     - 0.072
+     - 0.142
+   * - Pre mux and pre-driver (code 0)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Latches
+     - 0.135
+     - 0.096
+     - 0.190
+   * - Clock buffer and delay stages
+     - 0.246
+     - 0.175
+     - 0.349
+   * - Dividers
+     - 0.069
+     - 0.049
+     - 0.098
+   * - Converters
+     - 0.017
+     - 0.014
+     - 0.023
+   * - Tree
+     - 0.002
+     - 0.002
+     - 0.002
+   * - Replica and RCAL
+     - 0.073
+     - 0.066
+     - 0.079
+   * - Bias
+     - 0.009
+     - 0.007
+     - 0.011
+   * - Comparator
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Pads and wire loads
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Slice
+     - 1.488
+     - 1.196
+     - 1.893
+
+At tt the slice takes 1.488 pJ/bit against 1.534 pJ/bit in the CI run of
+ff04820, and the 0.046 pJ/bit is the pre tap at code 0 (4.12). The clock
+buffers take 0.246 pJ/bit at tt, more than the latches and three quarters of
+the main mux.
+
+The lane's figures against the CI run of ff04820 are given below, before and
+after in each cell where CI gave the figure (lanes of this section).
+
+.. list-table:: Lane figures against the CI run of ff04820 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Long eye
+     - 92.2, 92.43 mV
+     - 84.9, 84.68 mV
+     - 88.4, 89.31 mV
+   * - Short eye
+     - 241.4, 245.3 mV
+     - 210.7, 210.5 mV
+     - 250.1, 245.7 mV
+   * - Main edge
+     - 9.00 ps
+     - 10.68, 11.37 ps
+     - 7.43 ps
+   * - Latch-to-mux setup and hold
+     - 30.07 and 28.27 ps
+     - 23.77 and -, 21.79 and 35.39 ps
+     - - and 22.2, 34.72 and 22.44 ps
+   * - Tap skew, pre tap off
+     - 0.58 ps
+     - 0.67 ps
+     - 0.44 ps
+   * - Highest output over VDD
+     - 1.044
+     - 1.032
+     - 1.053
+
+The main edge at ss grew by 0.69 ps with the neutralising devices (4.11) and
+leaves 0.63 ps to the 12 ps row, and the latch-to-mux setup at ss lost 2 ps
+to the larger load on the latches. The short eye at ff fell by 4.4 mV. The
+model's agreement with the lane is 1.2, 8.3 and 2.9% on the long route and
+5.3, 0.03 and 0.99% on the short route (tt, ss, ff).
+
+4.14 Stale comments
+-------------------
+
+The tail comments of the latch, the clock buffer and the divider gave Vgs of
+0.44, 0.45 and 0.43 V for the same vbncore, where the mux gave 0.48 V. A bias
+run at swing code 64 puts vbncore at 0.476 V at tt (0.476 V at ss, 0.488 V at
+ff), where an slvt fin carries 20.3 uA with its drain at 0.2 V and 14.4 uA at
+0.11 V (``build/scratch/vbn_*``). Every tail comment now gives 0.48 V.
+``benches/decks/clock_chain.sp`` loaded vbndrv with 930 fins. The gates on
+vbndrv are the output stage's unit tails in zardo_driver (2520 main, 600 post
+and 280 pre fins) and the replica's two tails in zardo_replica (192 and 186
+fins), 3778 fins in all, which the deck now carries.
+
 5. Output stage and replica
 ===========================
 

@@ -39,8 +39,10 @@ Cwdrv   vbndrv  0 {2f*wire*cscale}
 .ic v(vbndrv)={bias_vbndrv} v(vdd)={vdd} v(vddbias)={vdd} v(swing6)={vdd*swing6} v(swing5)={vdd*swing5}
 .ic v(swing4)={vdd*swing4} v(swing3)={vdd*swing3} v(swing2)={vdd*swing2} v(swing1)={vdd*swing1} v(swing0)={vdd*swing0}
 
-* vbndrv gates: the output stage's tails (850 fins) and the replica's (80)
-Ndrvld  ddrv vbndrv 0 0 nmos_slvt l=20n nfin=930
+* vbndrv gates: the output stage's unit tails (2520 main, 600 post and 280 pre
+* fins in zardo_driver) and the replica's two tails (192 and 186 fins in
+* zardo_replica)
+Ndrvld  ddrv vbndrv 0 0 nmos_slvt l=20n nfin=3778
 vddrv   ddrv 0 0.3
 
 * ------------------------------------------------------------------------------
@@ -104,9 +106,9 @@ xld     dhi dlo ck8ln ck8lp ld1 ld2 vbncore vdd 0 zardo_latch_cml itail=0.6m
 xle     dhi dlo ck8lp ck8ln le1 le2 vbncore vdd 0 zardo_latch_cml itail=0.6m
 xlf     dhi dlo ck8ln ck8lp lf1 lf2 vbncore vdd 0 zardo_latch_cml
 xlg     dhi dlo ck8lp ck8ln lg1 lg2 vbncore vdd 0 zardo_latch_cml
-xmpre   dhi dlo dlo dhi ck8p ck8n mp1 mp2 vbncore vdd 0 zardo_mux_cml ipd=0.8m
-xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vbncore vdd 0 zardo_mux_cml ipd=5.4m
-xmpost  dhi dlo dlo dhi ck8p ck8n mq1 mq2 vbncore vdd 0 zardo_mux_cml ipd=1.7m
+xmpre   dhi dlo dlo dhi ck8p ck8n mp1 mp2 vdd vbncore vdd 0 zardo_mux_cml ipd=0.8m
+xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vdd vbncore vdd 0 zardo_mux_cml ipd=5.4m
+xmpost  dhi dlo dlo dhi ck8p ck8n mq1 mq2 vdd vbncore vdd 0 zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------
 * Loads: CMOS tree and the eight flip-flop clock pins

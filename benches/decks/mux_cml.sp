@@ -95,9 +95,9 @@ Cwrbn  rbn 0 {1f*wire*cscale}
 * ------------------------------------------------------------------------------
 * Muxes and pre-drivers, as in the lane
 * ------------------------------------------------------------------------------
-xmmain map man mbp mbn ck8p ck8n mainp mainn vbncore vddmain 0 zardo_mux_cml ipd=5.4m
-xmpost sap san sbp sbn ck8p ck8n postp postn vbncore vddpost 0 zardo_mux_cml ipd=1.7m
-xmpre  rap ran rbp rbn ck8p ck8n prep  pren  vbncore vddpre  0 zardo_mux_cml ipd=0.8m
+xmmain map man mbp mbn ck8p ck8n mainp mainn hi vbncore vddmain 0 zardo_mux_cml ipd=5.4m
+xmpost sap san sbp sbn ck8p ck8n postp postn hi vbncore vddpost 0 zardo_mux_cml ipd=1.7m
+xmpre  rap ran rbp rbn ck8p ck8n prep  pren  hi vbncore vddpre  0 zardo_mux_cml ipd=0.8m
 Cwmp   mainp 0 {3f*wire*cscale}
 Cwmn   mainn 0 {3f*wire*cscale}
 Cwsp   postp 0 {3f*wire*cscale}
@@ -125,9 +125,13 @@ option numdgt=7
 save v(ck8p) v(ck8n) v(ck8lp) v(ck8ln) v(mainp) v(mainn) v(postp) v(postn) v(prep) v(pren)
 + v(map) v(man) v(mbp) v(mbn) v(xmmain.mp) v(xmmain.mn) @n.xmmain.npp[ids] @n.xmmain.npn[ids]
 + i(vddmain) i(vddpost) i(vddpre) i(vddck)
++ v(sap) v(san) v(sbp) v(sbn) v(rap) v(ran) v(rbp) v(rbn)
++ v(xmpost.mp) v(xmpost.mn) v(xmpre.mp) v(xmpre.mn)
 op
 tran 0.5p 2900p 0 2p
 wrdata mux.dat v(ck8p) v(ck8n) v(ck8lp) v(ck8ln) v(mainp) v(mainn) v(postp) v(postn) v(prep) v(pren)
 + v(map) v(man) v(mbp) v(mbn) v(xmmain.mp) v(xmmain.mn) @n.xmmain.npp[ids] @n.xmmain.npn[ids]
 + i(vddmain) i(vddpost) i(vddpre) i(vddck)
++ v(sap) v(san) v(sbp) v(sbn) v(rap) v(ran) v(rbp) v(rbn)
++ v(xmpost.mp) v(xmpost.mn) v(xmpre.mp) v(xmpre.mn)
 .endc
