@@ -33,7 +33,7 @@ import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
 import link_runs    # noqa: E402
 import runner       # noqa: E402
-from bench_output import hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
+from bench_output import emit, hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
 from calibration import calibrate_on_model, drift_points, held_codes, tracked_codes  # noqa: E402
 from lane_timing import BIT_RATE, BITS, CLOCK, GRID, PIPELINE, RESET_AT, TAIL, UI, WORD  # noqa: E402
 
@@ -126,15 +126,20 @@ def driver_report(rows):
         report(f"rout_{name}_min_ohm", min(state[3] for state in rows["rout_states"] if state[0] == name), 5)
     for value in rows["rout_8ghz_ohm"]:
         report("rout_8ghz_ohm", value, 5)
-    for name, tag, side, low, high in rows["rout_states"]:
+    for value in rows["rout_12g5_ohm"]:
+        report("rout_12g5_ohm", value, 5)
+    for name, tag, side, low, high, highest in rows["rout_states"]:
         print(f"rout of {driver_runs.state_label(name, tag, side)}: {low:.2f} ohm at DC, "
-              f"{high:.2f} ohm 1/Re(Y) at 8 GHz", file=sys.stderr, flush=True)
+              f"{high:.2f} ohm 1/Re(Y) at 8 GHz, {highest:.2f} ohm at 12.5 GHz", file=sys.stderr, flush=True)
     report("swing_mvppd", rows["swing_mvppd"], 5)
     for name in ("deemph_min_db", "deemph_max_db"):
         report(name, round(rows[name], 2), 4)
     report("deemph_reversals", rows["deemph_reversals"])
     report("branch_kohm", rows["branch_kohm"], 4)
     report("unit_current_ua", rows["unit_current_ua"], 5)
+    report("unit_error_pct", rows["unit_error_pct"], 4)
+    main, post, pre, tap, error = rows["unit_worst"]
+    progress(f"worst unit error {error:.2f}% on the {tap} tap at main {main}, post {post}, pre {pre}")
     for name, value in zip(driver_runs.PRESETS, rows["preset_unit_error_pct"]):
         report("preset_unit_error_pct", value, 4)
         progress(f"preset unit error of {name}: {value:.2f}%")
@@ -261,11 +266,23 @@ def review_runs(folder, setup, plant_file, codes, presets):
 # Whole lane deck
 # ------------------------------------------------------------------------------
 
+# Ground pins of zardo_tx in order, each returned through its own meter. vss
+# carries the pads and wire loads.
+GROUNDS = (("wires", "vss"), ("bias", "vssbias"), ("clock", "vssclock"), ("dividers", "vssdivider"),
+           ("converters", "vssconverter"), ("tree", "vsstree"), ("latches", "vsslatch"), ("mux_main", "vssmain"),
+           ("mux_post", "vsspost"), ("mux_pre", "vsspre"), ("driver", "vssdriver"), ("replica", "vssreplica"),
+           ("comparator", "vsscomparator"))
+
+# Latch, mux and pre-driver outputs, whose peaks are held under 1.1 VDD
+PEAK_NODES = [f"v(xtx.l{name}{side})" for name in "abcdefg" for side in "pn"]
+PEAK_NODES += [f"v(xtx.xmux{tap}.m{side})" for tap in ("pre", "main", "post") for side in "pn"]
+PEAK_NODES += [f"v(xtx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]
+
 SAVED = ["v(rxp)", "v(rxn)", "i(vmeter)", "v(ck2g)", "v(xtx.ck2b)", "v(xtx.ck8p)", "v(xtx.ck8n)",
          "v(xtx.ck8lp)", "v(xtx.ck8ln)", "v(xtx.even)", "v(xtx.odd)"]
 SAVED += [f"v(d{index})" for index in range(8)]
-SAVED += [f"v(xtx.l{name}{side})" for name in "acdefg" for side in "pn"]
-SAVED += [f"v(xtx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]
+SAVED += [f"i(vm_{name})" for name, _ in GROUNDS]
+SAVED += PEAK_NODES
 
 
 def code_sources(name, value, change=None):
@@ -316,6 +333,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
     steps = steps or {}
     lines = [f".include {kit_file}", f"vdd vdd 0 {ramp}", f"vbench vddbench 0 {ramp}", f"vtt vtt 0 {ramp}",
              "vmeter vssdata 0 0", "ven en vdd 0"]
+    lines += [f"vm_{name} vss_{name} vssdata 0" for name, _ in GROUNDS]
 
     # Bench clock through 50 ohm
     low_level = f"{{vdd-{CLOCK_SWING}}}"
@@ -341,8 +359,8 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
                   f"vselcur selcur 0 pwl(0 0 {at + 0.1e-9:.6g} 0 {at + 0.1e-9 + EDGE:.6g} {{vdd}})"]
     lines += ["vseltrim seltrim 0 0"]
 
-    # RCAL returns through the meter, so the replica's current is counted
-    lines += [f"rcal zq vssdata {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
+    # RCAL returns through the replica's meter, so its current is counted
+    lines += [f"rcal zq vss_replica {RCAL}", f"vvref vrefsource 0 {VREF}", "rvref vrefsource vref 1k"]
 
     # Comparator flip-flop
     lines += [f"xcmpff cmpck cmpout cmpq vddbench 0 {DFF}"]
@@ -359,7 +377,7 @@ def lane_deck(setup, codes, stop, data=None, kit_file=None, steps=None, select_c
             " ".join(bit_names("pre") + bit_names("main") + bit_names("post")),
             " ".join(bit_names("term")), " ".join(bit_names("swing")),
             "selterm selcur seltrim zq vref cmpp cmpn cmpck", " ".join(bit_names("trim")),
-            "cmpout txp txn vdd vssdata"]
+            "cmpout txp txn vdd", " ".join(f"vss_{name}" for name, _ in GROUNDS)]
     lines.append("xtx " + " ".join(pins) + " zardo_tx")
 
     # Channel and far-end termination
@@ -401,12 +419,12 @@ def lane_kit(folder):
     return kit_file
 
 
-def lane_clock(folder, setup, codes, kit_file, channel):
+def lane_clock(folder, setup, codes, kit_file, channel, max_steps=CLOCK_STEPS):
     """Clock-only run: the first ck2g rising edge of the word grid after reset."""
     progress("lane, clock-only run")
     run_stepped(lambda max_step: lane_deck(setup, codes, RESET_AT + 1.6e-9, kit_file=kit_file, channel=channel,
                                            max_step=max_step),
-                folder, "lane_clock", setup, channel, CLOCK_STEPS, minutes=20)
+                folder, "lane_clock", setup, channel, max_steps, minutes=20)
     table = spice.read_table(folder / "lane.dat")
     edges = timing.crossings(table["time"], table["v(ck2g)"], setup.vdd / 2, True)
     edges = edges[edges > RESET_AT]
@@ -420,7 +438,8 @@ def lane_clock(folder, setup, codes, kit_file, channel):
     return first_edge
 
 
-def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=None, select_change=None):
+def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=None, select_change=None,
+             max_steps=LANE_STEPS):
     """The whole lane with PRBS7 from the flip-flops up to stop: its saved waveforms."""
     words = int(math.ceil((stop - first_edge) / WORD)) + 2
     serial = prbs.prbs7(words * 8)
@@ -428,7 +447,7 @@ def lane_run(folder, setup, codes, kit_file, first_edge, stop, channel, steps=No
     data = data_sources(first_edge, words, serial)
     run_stepped(lambda max_step: lane_deck(setup, codes, stop, data, kit_file, steps, select_change=select_change,
                                            channel=channel, max_step=max_step),
-                folder, "lane", setup, channel, LANE_STEPS, minutes=40)
+                folder, "lane", setup, channel, max_steps, minutes=40)
     return spice.read_table(folder / "lane.dat")
 
 
@@ -461,8 +480,9 @@ def far_end_bits(table, compare_start, bits, window_ui):
     return grid, far, compare_start, sent, errors, compared, height
 
 
-def lane(folder, setup, eye_png=None):
+def lane(folder, setup, eye_png=None, max_step=None):
     vdd = setup.vdd
+    lane_steps, clock_steps = (LANE_STEPS, CLOCK_STEPS) if max_step is None else ((max_step,), (max_step,))
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)
 
     # Tracking steps across the worst carry
@@ -480,7 +500,7 @@ def lane(folder, setup, eye_png=None):
     # Clock-only run beside the link model's drivers
     kit_file = lane_kit(folder)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        clock_run = pool.submit(hold_lines, lane_clock, folder, setup, codes, kit_file, "long")
+        clock_run = pool.submit(hold_lines, lane_clock, folder, setup, codes, kit_file, "long", clock_steps)
         drivers = report_drivers(fitted_drivers(folder, setup, {"long": codes, "short": short_codes},
                                                 {"long": presets["long"], "short": presets["short"]}))
         first_edge, clock_lines = clock_run.result()
@@ -495,13 +515,14 @@ def lane(folder, setup, eye_png=None):
     short_start = first_edge + SHORT_SETTLE
     short_stop = short_start + SHORT_BITS * UI + TAIL
     def beside():
-        short_table = lane_run(folder / "short", setup, short_codes, kit_file, first_edge, short_stop, "short")
+        short_table = lane_run(folder / "short", setup, short_codes, kit_file, first_edge, short_stop, "short",
+                               max_steps=lane_steps)
         review_runs(folder / "review", setup, plant_file, found, presets)
         return short_table
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         long_run = pool.submit(lane_run, folder, setup, codes, kit_file, first_edge, stop, "long", steps,
-                               select_change=compare_start + BITS * UI / 2)
+                               select_change=compare_start + BITS * UI / 2, max_steps=lane_steps)
         beside_run = pool.submit(hold_lines, beside)
         table = long_run.result()
         short_table, beside_lines = beside_run.result()
@@ -524,12 +545,14 @@ def lane(folder, setup, eye_png=None):
     report("model_eye_mv_long", model_height * 1e3, 4)
     report("model_eye_error_pct", 100 * abs(model_height - height) / height, 4)
 
-    # Energy over two PRBS7 periods
+    # Energy over two PRBS7 periods, of the slice and of each block
     power = measure.average_power(t, table["i(vmeter)"], vdd, compare_start, prbs.prbs7_period() * UI, 2)
     report("energy_pj_per_bit", measure.energy_per_bit(power, BIT_RATE), 4)
     report("slice_ma", power / vdd * 1e3, 4)
+    energy_rows(table, compare_start, vdd)
+    peak_rows(table, first_edge, vdd)
 
-    skew = interface_rows(table, first_edge, stop, vdd)
+    skew = interface_rows(table, first_edge, stop, vdd, codes)
 
     same_word_grid(short_table, first_edge, vdd)
     short_png = None if eye_png is None else Path(eye_png).with_name("eye_short.png")
@@ -540,6 +563,34 @@ def lane(folder, setup, eye_png=None):
     rate_eyes(folder, setup, skew, {"long": (driver, codes, presets["long"], sent),
                                     "short": (short_driver, short_codes, presets["short"], prbs.prbs7(SHORT_BITS))})
     return 0
+
+
+def energy_rows(table, start, vdd):
+    """Energy per bit of each block over two PRBS7 periods from start. The
+    blocks must add up to the slice's energy within 0.1%."""
+    try:
+        blocks = measure.energy_by_block(table["time"], {name: table[f"i(vm_{name})"] for name, _ in GROUNDS},
+                                         table["i(vmeter)"], vdd, start, prbs.prbs7_period() * UI, 2, BIT_RATE)
+    except ValueError as problem:
+        raise spice.SimulationError(f"energy by block: {problem}") from None
+    for name, value in blocks.items():
+        report(f"energy_pj_per_bit_{name}", value, 4)
+    report("energy_blocks_sum_pj_per_bit", sum(blocks.values()), 4)
+
+
+def peak_rows(table, first_edge, vdd):
+    """Highest level of every latch, mux and pre-driver output after the
+    first ck2g edge, each on stderr, and the highest over vdd."""
+    try:
+        highest = measure.peaks(table["time"], {node: table[node] for node in PEAK_NODES}, first_edge,
+                                table["time"][-1])
+        worst, ratio = measure.highest_over_supply(highest, vdd)
+    except ValueError as problem:
+        raise spice.SimulationError(f"peaks: {problem}") from None
+    for node, value in highest.items():
+        emit(f"peak of {node}: {value * 1e3:.1f} mV ({value / vdd:.3f} VDD)", sys.stderr)
+    progress(f"highest peak at {worst}, {highest[worst] * 1e3:.1f} mV")
+    report("peak_over_vdd", ratio, 4)
 
 
 def far_end_noise(folder, setup, term, swing, preset, which):
@@ -633,6 +684,7 @@ def short_figures(folder, setup, table, first_edge, compare_start, bits, channel
     report(f"model_eye_mv_{channel}_lane", model_height * 1e3, 4)
     report(f"model_eye_error_pct_{channel}", 100 * abs(model_height - height) / height, 4)
 
+    # Settling, in design runs of more than 254 bits only
     if bits > 2 * prbs.prbs7_period():
         difference = period_difference(grid, far, compare_start, bits)
         np.savetxt(folder / "settling.txt", np.column_stack([
@@ -677,9 +729,9 @@ def plot_settling(path, difference, offset, title):
     figure.savefig(path, dpi=100)
 
 
-def interface_rows(table, first_edge, stop, vdd):
+def interface_rows(table, first_edge, stop, vdd, codes):
     """Section-5 interface margins, tap crossing times and the main tap's
-    edge. Returns the taps' skew in seconds."""
+    edge. Returns the skew in seconds of the taps whose code is not zero."""
     t = table["time"]
     window = (t > first_edge + WORD) & (t < stop - TAIL)
     tw = t[window]
@@ -716,8 +768,12 @@ def interface_rows(table, first_edge, stop, vdd):
     report("latch_mux_hold_ps", min(holds) * 1e12, 4)
 
     clock_edges = np.sort(np.concatenate([rising8, falling8]))
+    # A tap at code zero is switched off and its pre-driver holds both sides at vdd
     delays = {}
     for tap in ("pre", "main", "post"):
+        if codes[tap] == 0:
+            progress(f"the {tap} tap is at code 0 and off, so it has no crossing and no part in the skew")
+            continue
         delays[tap] = timing.delay_after(timing.all_crossings(tw, differential(tap), 0.0), clock_edges)
         report(f"{tap}_cross_ps", delays[tap] * 1e12, 4)
     skew = max(delays.values()) - min(delays.values())
@@ -742,6 +798,8 @@ def main(argv=None):
                         help="short, design runs: first ck2g edge to the first compared bit")
     parser.add_argument("--channel", choices=("short", "long"), default="short",
                         help="short, design runs: the channel and its preset")
+    parser.add_argument("--max-step", type=float, metavar="SECONDS",
+                        help="lane, design runs: every lane transient at this maximum step, with no retry")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="design runs: cross the corner with another vdd, temp, rscale, cscale or wire")
     args = parser.parse_args(argv)
@@ -752,6 +810,8 @@ def main(argv=None):
         overrides[name.strip()] = float(value)
     if overrides and not args.corner:
         raise ValueError("--at serves design runs outside signoff, with --corner")
+    if args.max_step is not None and (args.bench != "lane" or not args.corner or not args.max_step > 0):
+        raise ValueError("--max-step serves design runs of the lane outside signoff, with --corner")
     setup = spice.Setup(args.corner, overrides=overrides)
     if setup.under_signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -764,7 +824,7 @@ def main(argv=None):
         return review(folder, setup)
     if args.bench == "short":
         return short(folder, setup, args.eye_png, args.bits, args.settle_ns * 1e-9, args.channel)
-    return lane(folder, setup, args.eye_png)
+    return lane(folder, setup, args.eye_png, args.max_step)
 
 
 if __name__ == "__main__":

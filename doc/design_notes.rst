@@ -721,6 +721,281 @@ candidates stopped the lane there with "timestep too small" at 13.6 ns, where
 ck4, ck2g and the bench clock switch in one step inside the replica's select
 gap; the kept design runs to its end.
 
+4.11 Latch outputs above VDD
+----------------------------
+
+The latch outputs ldp and lep reached 0.861 V at ff in the lane, and the
+main tap's latches 0.874 V (1.19 VDD) in the mux deck, about 13 ps after ck8
+falls. They rose only where the mux changes side on new data. The on data
+device's drain (the mux output) and source (xa) then rise by 0.5 V together,
+and its channel charge goes back into its gate, the latch output, through the
+latch's 733 ohm load. A latch on the same clocks with no mux behind it
+reached 0.760 V (1.03 VDD), so ck8l's own switching is a small part. The post
+and pre latches, in front of smaller mux pairs, reached 0.799 and 0.767 V.
+
+Each data input now also drives a device of the same size whose source and
+drain sit on the opposite mux output. Both outputs move by the same amount in
+opposite directions, so that device gives the charge back. The attempts, at
+ff in the mux deck with every latch, mux and pre-driver output saved (run
+folders ``build/scratch/probe_ff``, ``probe_ff_dummy``, ``xb60_ff`` and
+``out100_ff``), are listed below.
+
+.. list-table:: Attempts on the overshoot (ff_0v735_0c, mux deck, schematic)
+   :header-rows: 1
+
+   * - Change
+     - Highest latch output
+   * - None
+     - 0.874 V (1.189 VDD)
+   * - Devices of the same size on the other pair's source (xb for the a inputs)
+     - 0.797 V (1.085 VDD)
+   * - The same at 0.6 of the size
+     - operating point failed, not pursued
+   * - Devices of the same size on the opposite mux output
+     - 0.776 V (1.056 VDD)
+
+On the other pair's source the charge was taken back at the clock edge, but
+that source follows its own latch's new data while the pair is deselected, and
+so kicked the selected inputs 70 mV at ff. The mux output moves only when the
+mux changes side, so the devices were placed there. They load the mux output
+and the latches, so the main edge and the mux delay grow. The table gives the
+mux deck's figures before and after, in that order in each cell
+(``benches/clock_runs.py --only mux``, folders ``build/scratch/base_*`` and
+``build/scratch/neut2_*``).
+
+.. list-table:: Mux deck before and after (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Highest output over VDD
+     - 1.168, 1.048
+     - 1.131, 1.035
+     - 1.189, 1.056
+   * - Main edge
+     - 8.03, 8.67 ps
+     - 9.88, 10.62 ps
+     - 6.80, 7.48 ps
+   * - Main tap crossing after ck8
+     - 12.58, 14.23 ps
+     - 14.54, 16.05 ps
+     - 11.03, 12.67 ps
+   * - Tap skew
+     - 0.61, 0.70 ps
+     - 0.80, 0.97 ps
+     - 0.40, 0.46 ps
+   * - Latch-to-mux setup, hold
+     - 32.93 and 29.24, 31.01 and 30.26 ps
+     - 25.70 and 36.30, 23.62 and 37.75 ps
+     - 38.73 and 23.63, 37.05 and 24.17 ps
+   * - Pre-driver off share
+     - 0.019, 0.010%
+     - 0.080, 0.074%
+     - 0.0095, 0.0050%
+
+The lane prints the highest level of every latch output, mux output and
+pre-driver output after the first ck2g edge, each on stderr, and the highest
+of them over the corner's VDD as ``peak_over_vdd``, which the row
+review_w5_overshoot holds to 1.1. In the lanes of 4.13 the latch outputs
+ldp and lep are the highest nodes at every corner, at 731.1 mV at tt,
+686.5 mV at ss and 774.2 mV at ff (1.044, 1.032 and 1.053 VDD), against
+0.810, 0.747 and 0.861 V before. The idle pre tap's pre-driver outputs stay
+within 17 mV of vss (4.12).
+
+4.12 Taps at code zero
+----------------------
+
+The pre tap drew 1.08 mA at code 0 in its mux and pre-driver, in both
+presets. zardo_mux_cml now has an enable pin (en). While en is high its tails'
+gates follow vbn through an 8-fin transmission gate. While en is low a 2-fin
+device holds them on vss, the pre-driver's two loads are cut from vdd by
+their own pmos switches, and two 2-fin devices hold the outputs on vss. The
+cell then draws no current, and the tap pair's gates rest on vss. In zardo_tx
+each tap's en comes from static CMOS gates on its code pins (a NOR of the pre
+bits, and NORs of each half of the main and post bits into a NAND). The link
+model's deck and the output-stage decks drive en from the same codes, and the
+block decks tie it to VDD.
+
+The attempts are listed below, with the blocks bench at ss for the output
+resistance (``make blocks``, schematic).
+
+.. list-table:: Attempts on the idle tap (schematic)
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Transmission gates on one bias line a tap, in zardo_tx
+     - The output-stage decks, which place the real pre-drivers in front of the
+       stage, would have kept the pre tap running, so the switch moved into
+       the cell.
+   * - Tails off, pre-driver outputs at VDD on their loads
+     - The idle pair, with both gates at VDD, joined the two pads through its
+       common source. The lowest output resistance at ss fell from 50.0 to
+       44.6 ohm against the 46 ohm limit (``build/scratch/blocks_ss.out``), and
+       the link model's fitted side resistance from 51.3 to 47.0 ohm at tt.
+   * - Loads through switches, outputs held on vss
+     - 48.15 to 51.67 ohm at ss (48.2 to 52.7 ohm in CI), swing 403.4 mVppd
+       (``build/scratch/blocks_ss2.out``).
+
+A load switch carries no current on the high side, so the pre-driver's high
+level stays at VDD. Each switch takes 5% of its leg at tt (6.6 kohm a fin of
+slvt pmos, 9.6 kohm at ss, 5.0 kohm at ff), and the resistor the rest. In the
+mux deck at ss the main edge moved from 10.62 to 10.63 ps, the swing from
+354.8 to 357.5 mV and the off share from 0.074 to 0.077%
+(``build/scratch/sw_ss_0v665_100c``).
+
+The output-stage decks build each tap's en as the top does, a CMOS NOR of
+its code lines and an inverter, so it follows an alter of a code. Behavioural
+enables failed there. A step stopped source stepping in the drift case at ff,
+0 C and 0.698 V (``build/scratch/optest``), and a ramp clipped at the supply
+left a source's node 0.23 mV off at ss, 50 C and 0.632 V, which the drift
+bench's level check refused (``build/scratch/lvl``).
+
+A tap that is off has no crossing, so the lane leaves it out of the tap
+crossings and the skew. The mux deck runs all three taps and still gives the
+pre tap's delay. At ff the first lane run took the idle pre tap's crossing and
+printed a skew of 19.7 ps (``build/runs/core/lane_ff_first``, before this
+change). Read again from the same waveforms with the pre tap left out, the
+skew is 0.44 ps.
+
+4.13 Energy by block
+--------------------
+
+zardo_tx has one ground pin a block, and the lane deck returns each through
+its own 0 V meter into the slice's meter. The lane prints each block's energy
+per bit over the same two PRBS7 periods as the slice's energy, and stops if
+the blocks differ from the slice's energy by more than 0.1%. Pads and wire
+loads return through vss (``wires``), and RCAL returns through the replica's
+meter. The table gives the lanes of this section (``make lane``, folders
+``build/runs/lane/CORNER``, schematic). The tt lane ran before the last change
+to the output-stage decks' enables (4.12), which moves none of its lane
+figures.
+
+.. list-table:: Energy by block in pJ/bit (schematic)
+   :header-rows: 1
+
+   * - Block
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Output stage
+     - 0.517
+     - 0.485
+     - 0.546
+   * - Main mux and pre-driver
+     - 0.320
+     - 0.229
+     - 0.451
+   * - Post mux and pre-driver
+     - 0.101
+     - 0.072
+     - 0.142
+   * - Pre mux and pre-driver (code 0)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Latches
+     - 0.135
+     - 0.096
+     - 0.190
+   * - Clock buffer and delay stages
+     - 0.246
+     - 0.175
+     - 0.349
+   * - Dividers
+     - 0.069
+     - 0.049
+     - 0.098
+   * - Converters
+     - 0.017
+     - 0.014
+     - 0.023
+   * - Tree
+     - 0.002
+     - 0.002
+     - 0.002
+   * - Replica and RCAL
+     - 0.073
+     - 0.066
+     - 0.079
+   * - Bias
+     - 0.009
+     - 0.007
+     - 0.011
+   * - Comparator
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Pads and wire loads
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Slice
+     - 1.488
+     - 1.196
+     - 1.893
+
+At tt the slice takes 1.488 pJ/bit against 1.534 pJ/bit in the CI run of
+ff04820, and the 0.046 pJ/bit is the pre tap at code 0 (4.12). The clock
+buffers take 0.246 pJ/bit at tt, more than the latches and three quarters of
+the main mux.
+
+The lane's figures against the CI run of ff04820 are given below, before and
+after in each cell where CI gave the figure (lanes of this section).
+
+.. list-table:: Lane figures against the CI run of ff04820 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Long eye
+     - 92.2, 92.43 mV
+     - 84.9, 84.68 mV
+     - 88.4, 89.31 mV
+   * - Short eye
+     - 241.4, 245.3 mV
+     - 210.7, 210.5 mV
+     - 250.1, 245.7 mV
+   * - Main edge
+     - 9.00 ps
+     - 10.68, 11.37 ps
+     - 7.43 ps
+   * - Latch-to-mux setup and hold
+     - 30.07 and 28.27 ps
+     - 23.77 and -, 21.79 and 35.39 ps
+     - - and 22.2, 34.72 and 22.44 ps
+   * - Tap skew, pre tap off
+     - 0.58 ps
+     - 0.67 ps
+     - 0.44 ps
+   * - Highest output over VDD
+     - 1.044
+     - 1.032
+     - 1.053
+
+The main edge at ss grew by 0.69 ps with the neutralising devices (4.11) and
+leaves 0.63 ps to the 12 ps row, and the latch-to-mux setup at ss lost 2 ps
+to the larger load on the latches. The short eye at ff fell by 4.4 mV. The
+model's agreement with the lane is 1.2, 8.3 and 2.9% on the long route and
+5.3, 0.03 and 0.99% on the short route (tt, ss, ff).
+
+4.14 Stale comments
+-------------------
+
+The tail comments of the latch, the clock buffer and the divider gave Vgs of
+0.44, 0.45 and 0.43 V for the same vbncore, where the mux gave 0.48 V. A bias
+run at swing code 64 puts vbncore at 0.476 V at tt (0.476 V at ss, 0.488 V at
+ff), where an slvt fin carries 20.3 uA with its drain at 0.2 V and 14.4 uA at
+0.11 V (``build/scratch/vbn_*``). Every tail comment now gives 0.48 V.
+``benches/decks/clock_chain.sp`` loaded vbndrv with 930 fins. The gates on
+vbndrv are the output stage's unit tails in zardo_driver (2520 main, 600 post
+and 280 pre fins) and the replica's two tails in zardo_replica (192 and 186
+fins), 3778 fins in all, which the deck now carries.
+
 5. Output stage and replica
 ===========================
 
@@ -2250,6 +2525,25 @@ both codes at 1.0 mV (``build/runs/cases/explore/noise_*``, logic). The band's
 reset value at ff, or the trim LSB there, needs the comparator's own noise
 figure, which stands on the open list.
 
+8.10 ck2g in the failing-reference case is a harness check
+----------------------------------------------------------
+
+The ck2g that the failing-reference case counts after the swing step fails
+is the output of the harness's divider model (8.8), which only rst_n and
+the test's own enable drive. No slip in the RTL can stop it, so the count
+cannot fail for a fault of the logic (review of the repaired stage, W8). It
+is now named a harness check: its figure is ``harness_ck2g_mhz``, and a miss
+fails the case with its own message ahead of the logic's checks. It shows
+that the bench clock and the dividers ran through the 1 us watch, so that the
+cmpck count means something. The logic's own checks in the case are the
+failing step, the status, the swing code back at 64, data_en low and cmpck,
+which the logic makes from ck2g, at 125 MHz. On a copy that clears the
+divider enable for each watch, the case failed on the harness message with
+ck2g at 0 MHz and cmpck at 1 MHz in all three runs, and the design passed
+(logic, ``build/runs/cases/patch_harness_stop`` and ``harness_ck2g``). The
+transistor side of R2, the clock chain with the swing code forced to 0 and
+to 127, stays with the review's decks in the lane bench (``r2_*``).
+
 9. Link model
 =============
 
@@ -2966,7 +3260,9 @@ later, in design runs of 381 bits from 2.5 ns after the first ck2g edge
 The rms over 16 UI fell under 1 mV from 3.4 to 4.1 ns on the short route and
 from 6.8 to 7.2 ns on the long one. The short route now compares from 4.5 ns
 and the lane from 6.5 ns, where the long eye no longer moves (88.52 mV from
-3.5 ns and 91.69 mV from 6.5 ns at tt), which adds 3 ns to each lane.
+3.5 ns and 91.69 mV from 6.5 ns at tt), which adds 3 ns to each lane. These
+are design runs of an earlier stage, and CI compares too few bits to repeat
+them (10.25).
 
 10.15 Tracking steps across the worst carry
 -------------------------------------------
@@ -3163,26 +3459,33 @@ corners printed all 48 figures equal to the CI run of cb715fe
 (``build/runs/blk_*``), in 161, 135 and 167 CPU seconds against 234, 169
 and 236 there.
 
-10.22 Identical runs read back
-------------------------------
+10.22 Identical runs no longer read back
+----------------------------------------
 
-The lane and the blocks bench at a corner both calibrate on the model, and
-their replica sweeps, comparator points and short-preset driver deck are the
-same decks on the same header and cells, about 150 CPU seconds a corner run
-twice in every CI. ``spice.run`` now keys each run by the digest of its deck
-as ngspice reads it (every included file by the digest of its text with the
-comment lines left out, the .spiceinit and ngspice's version). A run whose
-key has a finished entry in ``build/cache/ngspice`` is read back from it, its
-log and the files it wrote copied into the run folder beside a
-``NAME.restored`` file that names the first run, and a run with the same key
-going on elsewhere is waited for. A run that fails, or writes more than 2 MB
-(the lanes' tables), is not kept. A planted fault changes the cells, and so
-every key of the run it plants. The lane and the blocks bench run side by
-side at tt (``build/runs/c_lane_tt``, ``c_blk_tt``, schematic) shared 20
-runs, the blocks bench printed its 48 figures equal, and the lane its 99
-figures equal to its run before the change but for the last digit of the
-two model agreements (1.117 against 1.12% and 0.9281 against 0.9283%),
-from the driver deck of 10.21.
+From commit 2ba50da ``spice.run`` keyed each run by the digest of its deck
+as ngspice reads it (every included file by the digest of its text without
+comment lines, the .spiceinit and ngspice's version). A run whose key had a
+finished entry in ``build/cache/ngspice`` was read back from it: its log
+and the files it wrote were copied into the run folder beside a
+``NAME.restored`` marker, a run of the same key going on elsewhere was
+waited for under a lock, and failed runs and runs writing more than 2 MB
+were not kept. The lane and the blocks bench at a corner calibrate alike,
+so about 150 CPU seconds a corner were read back rather than simulated. The
+CI run of ff04820 holds 69 markers: the lane at each corner read back 12 to
+17 replica, comparator and driver runs of the blocks bench, the blocks bench
+at ss read its swing, rout and de-emphasis decks from its own run at 100 C,
+and the trim bench read from the comparator bench (review of the repaired
+stage, W1).
+
+The read-back, its markers, its lock and its tests are removed. Benches
+share no results, not even the run of an identical deck, and every figure
+comes from a simulation made in its own bench's run. The key was also
+incomplete: it followed only unquoted ``.include`` lines at the start of a
+line, so a file reached by ``.inc`` or ``.lib``, by a quoted path or by an
+indented include could change without changing the key. CI simulates every
+run again, about 12 CPU minutes more than the 130.9 CPU minutes of the CI
+run of ff04820. A deck that one bench process would simulate twice is run
+once and its result passed along inside the process (10.24).
 
 10.23 CI within its time
 ------------------------
@@ -3218,6 +3521,301 @@ same benches), with two flow runs of 13.9 on two threads beside it, ended
 the same way, with the same spec and fault results, in 29.8 minutes and
 148.5 CPU minutes: spec check 18.8 minutes with the lane at ff last (2.2 to
 18.8 minutes), faults 8.7, lane 72.3 CPU minutes and flow 17.0.
+
+10.24 Decks run twice in one bench
+----------------------------------
+
+With no read-back (10.22), a deck that one bench process simulates twice
+costs its whole run twice. The blocks bench and the review's part of the
+lane were run at tt (``make blocks`` and ``make review``,
+``build/runs/blocks/tt_0v700_25c`` and ``build/runs/review/tt_0v700_25c``)
+with a digest of every deck logged as ngspice reads it, each included file
+by its content (a probe outside the repository, not kept). Of the 21 decks
+of the blocks bench and the 54 of the review's part, the only one run more
+than once with the same content was the comparator's operating point in the
+calibration: each comparator point (0, 50 and 100 C at the nominal supply,
+and the corner's own point when it is not one of them) ran it again in its
+own folder, four times at tt at about 0.2 s each. It now runs once in
+``comparator/``, and every point starts from its node voltages
+(``comparator.point_start``). The blocks bench at tt then printed its 96
+figure lines unchanged (``build/runs/blocks/tt_once``, schematic). The rest
+of the lane was read in the code and not run: its two link-model driver
+decks, the clock-only, long and short lane runs and the two far-end noise
+decks each differ from every other deck of the bench in codes, preset,
+channel or analysis. Across benches the calibration decks repeat (16 of the
+review part's decks are the blocks bench's), as each bench simulates its
+own.
+
+10.25 Settling is not checked in CI
+-----------------------------------
+
+The settling figures of 10.14 (``settle_rms_mv_ui*``) compare each UI with
+the same bit two PRBS7 periods later, so the lane bench prints them only
+when more than 254 bits are compared, and CI compares 254 on the long route
+and 127 on the short one (review of the repaired stage, W8). No such
+comparison fits in the time that CI already simulates. On the long route
+the repeat of any bit before or near the first compared one falls after the
+termination and swing steps at 0.4 and 0.6 of the compared bits and the
+replica's select change halfway, so it differs by a tracking LSB as well as
+by settling. On the short route the nearest repeat is one period later, on
+the other half-rate clock phase, where the bench clock's 49% and 51% duty
+at ss and ff move the far end by themselves (10.13). Two periods on the
+short route would add 254 UI, about 16 ns of lane and about 4 CPU minutes a
+corner. The claim was dropped instead: the README's and the datasheet's row
+of short-route bits and the short_bits row of ``signoff/zardo.toml`` no
+longer say that the far end has settled, and the datasheet names the design
+runs of 10.14 as the source of the 6.5 ns start. The figures remain for
+design runs (``tx.py short --bits 381``).
+
+10.26 A 1 ps reference for the lane's step
+------------------------------------------
+
+The lane runs at a 2.5 ps maximum step (10.21), compared so far with 2 ps
+and not with the 1 ps that ASAP7 may need (review of the repaired stage,
+W9). ``make step-check`` runs the lane bench at the three corners side by
+side, each in its own process and folder under ``build/runs/step``, with the
+clock-only, long and short runs at 1 ps and no coarser retry
+(``tx.py lane --max-step 1e-12``), and prints the lane bench's figures for
+each corner. A stall at 1 ps fails that corner. The block and review decks
+in the bench keep their own steps. The target was not run on this commit.
+
+10.27 Comparator points: a stalled decision run again alone
+-----------------------------------------------------------
+
+The calibration's comparator points (``comparator_points`` in
+``benches/comparator.py``, called by ``calibration.calibration_runs``) ran
+each flip-point search, 4 decisions at code 0 and 7 at +31, as one control
+block. When a decision stalled with "Timestep too small" on ck (7.14),
+ngspice aborted that transient, the block went on through the remaining
+decisions of the search, and the whole search was then run again at the
+next maximum step. A counting copy of the old bench (``rusage totiter``
+added, kept outside the repository) showed where the time went. At tt the 8
+searches took 44 useful transients (25 988 Newton iterations) and 4 stalled
+attempts of 7 transients each (21 706 iterations).
+
+Each decision of the comparator points is now the retried transient of the
+mismatch bench (7.14). Only the stalled transient is run again at the next
+maximum step, then at reltol 1e-4, and the later decisions of the search
+keep that step. The decision is still read from out at the end of a 1.5 ns
+transient. This is the change that the last paragraph of 7.14 left open.
+``run_control`` is removed.
+
+The blocks bench was run before (commit 7e846fb) and after the change
+(commit 298e808) at the three corners, with two ngspice runs at a time
+(``build/runs/blocks/before_*`` and ``after_*``, schematic). Every one of
+its 121 figure lines is the same at each corner, as are the flip point and
+bracket of every search in the logs and the stalls (4 at tt, 2 at ss, 1 at
+ff). A second run before the change at tt (``before2_tt``) printed the same
+lines. The bench's CPU time moved with the load of the shared machine by
+more than the change, so the comparator points were also run alone
+(``point_start`` and ``comparator_points`` at the calibration's points, two
+at a time, in ``build/runs/points``).
+
+The counts and CPU seconds of the comparator points alone are given below.
+The CPU seconds of the two samples were taken at different loads.
+
+.. list-table:: Comparator points alone, before and after 10.27
+   :header-rows: 1
+
+   * - Corner
+     - Transients before
+     - Transients after
+     - Iterations before
+     - Iterations after
+     - CPU before (s)
+     - CPU after (s)
+   * - tt
+     - 72 (28 stalled)
+     - 48 (4 stalled)
+     - 47 694
+     - 32 664
+     - 32.0, 21.6
+     - 21.4, 15.8
+   * - ss
+     - 47 (14 stalled)
+     - 35 (2 stalled)
+     - 29 449
+     - 22 650
+     - 21.2, 18.1
+     - 17.3, 11.9
+   * - ff
+     - 40 (7 stalled)
+     - 34 (1 stalled)
+     - 25 098
+     - 21 244
+     - 17.9, 17.6
+     - 14.8, 12.3
+
+The counts before come from the counting copy (``count_base_*``) and those
+after from the logs of ``new_*``, whose CPU samples are ``base_*`` and
+``new_*``, then ``r2_base_*`` and ``r2_a_*``. The blocks bench took 112 and
+92 s of CPU at tt before the change and 65 s after, 91 and 54 s at ss, and
+99 and 85 s at ff.
+
+10.28 Comparator points read out once the latch has resolved
+------------------------------------------------------------
+
+Each transient of the comparator points now also stops once sp or sn
+reaches 0.9 vdd, and the decision is sp's, as in the mismatch bench (7.14).
+A transient that reaches 1.5 ns unresolved is still read from out. The
+blocks bench at the three corners on commit be6629e
+(``build/runs/blocks/stop_*``, schematic) printed its 121 figure lines
+unchanged against ``before_*``, with every flip point and bracket the same.
+It took 92, 68 and 103 s of CPU at tt, ss and ff, a load-bound figure. The
+comparator points alone are given below.
+
+.. list-table:: Comparator points alone, after 10.27 and after 10.28
+   :header-rows: 1
+
+   * - Corner
+     - Iterations after 10.27
+     - Iterations after 10.28
+     - CPU after 10.27 (s)
+     - CPU after 10.28 (s)
+   * - tt
+     - 32 664
+     - 27 801
+     - 21.4, 15.8
+     - 19.2, 15.5
+   * - ss
+     - 22 650
+     - 19 268
+     - 17.3, 11.9
+     - 12.7, 11.3
+   * - ff
+     - 21 244
+     - 17 594
+     - 14.8, 12.3
+     - 12.1, 13.5
+
+The CPU samples are ``new_*`` and ``stop_*``, then ``r2_a_*`` and
+``r2_b_*``. Against the reference the two changes cut the Newton iterations
+of the comparator points by 42% at tt, 35% at ss and 30% at ff.
+
+The temperature ends that signoff runs (tt at 0 and 100 C, ss at 0 C and ff
+at 100 C) calibrate with one comparator point at their own temperature. That
+point was run alone before 10.27 and after 10.28 (``end_base_*`` and
+``end_b_*``), with the same flip points and the same offset and trim LSB at
+each end, in 9.7, 8.2, 4.0 and 5.0 s of CPU before and 5.7, 5.2, 3.6 and
+3.6 s after. The whole blocks bench was not run at a temperature end.
+
+The mismatch and trim benches build the same control blocks as before
+(their generated lines were compared with those of 7e846fb). The trim bench at tt and the mismatch
+bench's first three seeds at ss (``--seeds 3``) printed the same lines on
+commits 7e846fb and 95992bb (``build/runs/trim/before_tt`` and
+``after_tt``, ``build/runs/comparator/before_ss3`` and ``after_ss3``),
+with the same transient and iteration counts. Their full runs were not
+repeated.
+
+10.29 Shorter windows in the replica switch deck
+------------------------------------------------
+
+``benches/decks/replica_switch.sp``, run by ``tx.review_runs`` in the lane
+job, simulated 73 ns at a 5 ps maximum step (10.18), which is 14 646 time
+points at every corner. Its first window only holds the operating point,
+and its measured windows of 10 and 16 ns follow settling times of at most
+4.6 ns. The deck was run alone at each corner with the codes that the
+review passes, term and swing from the calibration of the blocks bench
+(29 and 58 at tt, 57 and 103 at ss, 8 and 20 at ff, the same in
+``build/runs/review/cpu_tt``). Every window variant was compared with the
+old deck on all 17 printed values (schematic, ``build/runs/switch``). The
+counting runs had ``rusage totiter`` and the number of time points appended
+to the control block.
+
+A waveform run at ss (``wave_ss``) showed that the first window is flat
+within 50 nV after 0.17 ns. In both swing windows ZQ still moves by more
+than 1 uV after 12 ns and by more than 0.1 uV after 14.7 ns, and the mux
+inputs move by more than 0.1 uV after 7 ns in the termination and trim
+windows. The values printed at those window ends (zq_cur_v, cmpp_term_v and
+the like, seven digits) fix how far a window can be cut. No measured window
+may be shorter than the 8 ns limit
+of review_r8_mux and review_s1_startup, or a settling beyond it could not be
+seen.
+
+The windows tried, in ns (first, termination, swing, termination, gap,
+swing after the gap, trim), are listed below with their result.
+
+.. list-table:: Replica switch windows
+   :header-rows: 1
+
+   * - Windows
+     - Length
+     - Iterations at tt
+     - Result (runs)
+   * - 10, 10, 16, 10, 1, 16, 10
+     - 73 ns
+     - 31 097
+     - Old deck (``before_*``, ``v0r_*``)
+   * - 1, 10, 16, 10, 1, 16, 10
+     - 64 ns
+     - 27 498
+     - Every value the same (``v1_*``, ``v1r_*``)
+   * - 1, 8, 12, 8, 1, 16, 8
+     - 54 ns
+     - not counted
+     - Settling times the same, the mux inputs at the end of the termination
+       and trim windows move by 0.1 to 0.3 uV at every corner (``v2_*``),
+       not kept
+   * - 1, 6, 10, 6, 1, 10, 6
+     - 40 ns
+     - not counted
+     - At ss mux_settle_ns 4.5575 against 4.5675 and zq_settle_startup_ns
+       3.8675 against 3.8725 (``v3_*``), not kept
+   * - 1, 10, 12, 8, 1, 16, 10
+     - 58 ns
+     - 25 098
+     - Every value the same (``v4_*``), not kept, as the second termination
+       window is not longer than 8 ns
+   * - 1, 10, 12, 6, 1, 16, 10
+     - 56 ns
+     - 24 299
+     - Every value the same (``v5_*``), not kept for the same reason
+   * - 1, 10, 10, 10, 1, 16, 10
+     - 58 ns
+     - 25 098
+     - At ss mux_settle_cur_ns 3.5275 against 3.5225 (``v6_*``), not kept
+   * - 1, 10, 12, 10, 1, 16, 10
+     - 60 ns
+     - 25 898
+     - Every value the same (``v9_*``), kept
+
+The deck now runs the last of these, 12 046 time points and 17% fewer
+Newton iterations at each corner. Its settling figures are unchanged, as
+given below, and so are its eight voltages.
+
+.. list-table:: Replica switch figures before and after 10.29
+   :header-rows: 1
+
+   * - Corner
+     - r8_mux_settle_ns (mux_settle_ns)
+     - s1_zq_settle_after_startup_ns (zq_settle_startup_ns)
+     - CPU before (s)
+     - CPU after (s)
+   * - tt
+     - 2.3575
+     - 2.2525
+     - 34.0, 34.4
+     - 25.9, 30.6
+   * - ss
+     - 4.5675
+     - 3.8725
+     - 31.9, 36.1
+     - 33.5, 30.2
+   * - ff
+     - 1.8825
+     - 1.7975
+     - 44.6, 35.7
+     - 37.0, 27.1
+
+The CPU seconds come from the old and the committed deck run side by side
+at each corner, twice (``pair_before_*`` with ``pair_after_*``, then
+``pair2_*``), and vary with the load by more than the change.
+
+The review bench at tt on commit 29a5bdb (``tx.py review`` with two ngspice
+runs at a time, ``build/runs/review/cpu_tt``) ran the new deck on term 29
+and swing 58 and printed r8_mux_settle_ns = 2.357 and
+s1_zq_settle_after_startup_ns = 2.252, with the deck's 17 values as in
+``build/runs/switch/before_tt``. The lane was not run.
 
 11. Wire-load study
 ===================

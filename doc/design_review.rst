@@ -41,7 +41,8 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
      - Review: the clock chain with the swing code forced to 0 and to 127 at
        every corner, printing ck2g frequency and duty (``r2_*``). Logic
        bench: the vref_range case, where the swing step fails, the swing
-       code returns to 64 and ck2g keeps running.
+       code returns to 64 and cmpck keeps running (its ck2g comes from the
+       harness's divider model, a harness check, design note 8.10).
    * - R3
      - A 5-bit termination code could not cover the resistor spread with an
        LSB of 1.5%, so the slow corner ended at the top code.
@@ -353,7 +354,8 @@ V9 was fixed with the short route.
      - ``.ci/run`` prints its time, its critical path and the CPU of each
        bench (``benches/run_times.py``). The lanes run at a 2.5 ps step, the
        link deck's static states go straight to source stepping, identical
-       runs of the lane and the blocks bench are read back, the comparator's
+       runs of the lane and the blocks bench were read back (removed since,
+       10.22), the comparator's
        decisions end once the latch has resolved, and the flow places at 40%
        (10.21, 10.22, 7.14, 13.9). In the CI run of 7647c68 all five faults
        were caught and CI took 28.4 minutes on 8 cores and 142.3 CPU
@@ -406,7 +408,9 @@ V9 was fixed with the short route.
        the dither case runs a second pass with 0.2 mV rms of seeded
        comparator noise that fails on any reversing code (design notes 8.8
        and 8.9). Each failed once on a patched copy: a stopped divider, and
-       1.0 mV of noise or a two-comparison filter.
+       1.0 mV of noise or a two-comparison filter. The divider is the
+       harness's own, so its ck2g count is a harness check that no RTL slip
+       can fail (8.10).
      - Logic: rows logic_bench and logic_cases. The comparator's own noise
        and the band at ff stand on ``signoff/pending``
        (comparator_noise_band).
@@ -417,8 +421,9 @@ V9 was fixed with the short route.
      - The lane compares from 6.5 ns after the first ck2g edge and the
        short route from 4.5 ns, where the rms difference from the same bit
        two PRBS7 periods later is under 1 mV (10.14).
-     - ``make short`` with ``--bits``: ``settle_rms_mv_ui*`` in design runs
-       of more bits. The README and datasheet section 6 say where the first
+     - Design runs only (``tx.py short --bits 381``, 10.14). CI compares
+       too few bits for the comparison, so no CI run checks the settling
+       (10.25). The README and datasheet section 6 say where the first
        compared bits sit.
 
 5. Figures of the covering runs

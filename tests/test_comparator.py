@@ -176,8 +176,8 @@ def test_flip_point_at_bracket_end_refused():
 
 
 def test_flip_search_and_trim_search_read_out_at_stop():
-    lines = comparator.flip_search("raw", -0.08, 0.08, 11, 0.7)
-    assert "tran 10p 1.5e-09 0 $maxstep" in lines
+    lines = comparator.flip_search("raw", -0.08, 0.08, 11, 0.7, comparator.point_decision)
+    assert "tran 10p 1.5e-09 0 $steps[1]" in lines
     assert "repeat 11" in lines
     lines = comparator.flip_search("raw", -0.08, 0.08, 11, 0.7, comparator.retried_decision)
     assert "tran 10p 1e-09 0 $steps[1]" in lines
@@ -188,10 +188,10 @@ def test_flip_search_and_trim_search_read_out_at_stop():
 
 
 def test_flip_search_prints_its_first_step():
-    lines = comparator.flip_search("raw", -0.08, 0.08, 10, 0.7, first="d0")
+    lines = comparator.flip_search("raw", -0.08, 0.08, 10, 0.7, comparator.retried_decision, first="d0")
     assert "repeat 9" in lines
     assert lines.index('echo "d0 = $&high"') < lines.index("repeat 9")
-    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert lines.count("while stalled") == 2
 
 
 def test_retried_decision_runs_again_only_while_stalled():
@@ -204,6 +204,13 @@ def test_retried_decision_runs_again_only_while_stalled():
     assert lines[-1] == "let high = v(xcmp.sp)[last] gt 0.63 or (not resolved and v(out)[last] gt 0.35)"
     assert "option reltol=0.0001" in lines
     assert "set steps = ( 1e-10 9e-11 1.1e-10 8e-11 )" in lines
+
+
+def test_point_decision_reads_out_later():
+    lines = comparator.point_decision(0.7, "high")
+    assert lines.count("tran 10p 1.5e-09 0 $steps[1]") == 2
+    assert "let stalled = time[last] lt 1.4999985e-09 and not resolved" in lines
+    assert lines[-1] == comparator.retried_decision(0.7, "high")[-1]
 
 
 def test_stop_lines_at_the_resolved_level():

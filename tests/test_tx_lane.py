@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from zardo import plant, prbs
+from zardo_sim import spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
@@ -17,6 +18,7 @@ import bench_output  # noqa: E402
 import calibration   # noqa: E402
 import tx            # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.700
 
 
@@ -103,6 +105,41 @@ def test_no_drift_leaves_no_step():
 
 
 # ------------------------------------------------------------------------------
+# Ground pins and their meters
+# ------------------------------------------------------------------------------
+
+def top_pins():
+    lines = (ROOT / "circuits" / "zardo_tx.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt zardo_tx "))
+    statement = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        statement += line[1:].split()
+    return statement
+
+
+def test_lane_deck_meters_every_ground_of_the_top():
+    codes = dict(pre=0, main=26, post=6, term=32, swing=64, trim=32)
+    deck = tx.lane_deck(spice.Setup("tt_0v700_25c"), codes, 1e-9, kit_file="kit.sp").splitlines()
+    instance = next(line.split() for line in deck if line.startswith("xtx "))
+    pins = top_pins()
+    assert instance[-1] == "zardo_tx" and len(instance) == len(pins) + 2
+    nets = dict(zip(pins, instance[1:-1]))
+    grounds = [pin for pin in pins if pin.startswith("vss")]
+    assert sorted(grounds) == sorted(pin for _, pin in tx.GROUNDS)
+    saved = next(line for line in deck if line.startswith(".save "))
+    for name, pin in tx.GROUNDS:
+        net = nets[pin]
+        touching = [line for line in deck if net in line.split()[1:]]
+        assert f"vm_{name} {net} vssdata 0" in touching
+        assert all(line.startswith(("xtx ", f"vm_{name} ", "rcal ")) for line in touching)
+        assert f"i(vm_{name})" in saved.split()
+    assert any(line.split()[:3] == ["rcal", "zq", nets["vssreplica"]] for line in deck)
+    assert "vmeter vssdata 0 0" in deck
+
+
+# ------------------------------------------------------------------------------
 # Settling against the last PRBS7 period
 # ------------------------------------------------------------------------------
 
@@ -164,3 +201,39 @@ def test_held_lines_end_with_their_function():
     with pytest.raises(ValueError, match="no run"):
         bench_output.hold_lines(fails)
     bench_output.report("after", 2)   # prints again, nothing held
+
+
+# ------------------------------------------------------------------------------
+# Maximum steps of the lane transients
+# ------------------------------------------------------------------------------
+
+def stalling_run(tried, stalls):
+    def run(body, folder, name, setup, **options):
+        tried.append(float(body))
+        if len(tried) <= stalls:
+            raise tx.spice.SimulationError(f"{name}: ['doAnalyses: TRAN:  Timestep too small']")
+        return "done"
+    return run
+
+
+def test_stalled_lane_runs_again_at_the_next_step(monkeypatch):
+    tried = []
+    monkeypatch.setattr(tx.spice, "run", stalling_run(tried, 2))
+    assert tx.run_stepped(repr, None, "lane", None, "long", tx.LANE_STEPS, minutes=1) == "done"
+    assert tried == list(tx.LANE_STEPS)
+
+
+def test_one_maximum_step_has_no_retry(monkeypatch):
+    tried = []
+    monkeypatch.setattr(tx.spice, "run", stalling_run(tried, 1))
+    with pytest.raises(tx.spice.SimulationError, match="Timestep too small"):
+        tx.run_stepped(repr, None, "lane", None, "long", (1e-12,), minutes=1)
+    assert tried == [1e-12]
+
+
+def test_max_step_only_for_design_runs_of_the_lane():
+    for argv in (["blocks", "--corner", "tt_0v700_25c", "--max-step", "1e-12"],
+                 ["lane", "--max-step", "1e-12"],
+                 ["lane", "--corner", "tt_0v700_25c", "--max-step", "0"]):
+        with pytest.raises(ValueError, match="--max-step"):
+            tx.main(argv)
