@@ -1883,7 +1883,10 @@ lane's short-channel eye at ss reads 199.7 mV against 200 mV (210.7 mV on the
 old stage). Both trace to the off groups' pairs, whose source nodes hang on
 the pads, and to the tails' Cgd into vbn. A bias whose vbn output can charge
 a filter of about 1.5 pF within a few ns, or a way to hold the off groups'
-pairs off, are what remain to try. The main-tap figures of
+pairs off, are what remain to try. After the merge of the blocks bench's own
+unit sweep, the bench at ss (``build/runs/driver/m_ss``) reads the row
+dac_units at -0.80 to +0.79% and misses the row rout_nyquist at 43.03 ohm
+(four values of 19 below 46 ohm, all at 100 C). The main-tap figures of
 ``benches/decks/mux_cml.sp`` and ``benches/decks/clock_chain.sp`` still use
 the old pre-driver currents.
 
