@@ -69,9 +69,11 @@ xlg ldp  ldn   ck8lp ck8ln lgp lgn vbncore vdd vsslatch zardo_latch_cml
 * Full-rate muxes with tap pre-drivers
 * ------------------------------------------------------------------------------
 * Each pre-driver's current follows its tap pair's gate fins (1890, 450 and
-* 210 rvt fins a side), so the three taps keep one delay with no trim.
+* 210 rvt fins a side), so the three taps keep one delay with no trim. The
+* main one runs 4.0 uA a gate fin against 3.8 for post and pre, which gives
+* the short route's eye at ss its last 2 mV (design note 5.29).
 xmuxpre  lap lan lcp lcn ck8p ck8n prep  pren  onpre  vbncore vdd vsspre  zardo_mux_cml ipd=0.8m
-xmuxmain ldp ldn lep len ck8p ck8n mainp mainn onmain vbncore vdd vssmain zardo_mux_cml ipd=6.5m
+xmuxmain ldp ldn lep len ck8p ck8n mainp mainn onmain vbncore vdd vssmain zardo_mux_cml ipd=7.6m
 xmuxpost lfp lfn lgp lgn ck8p ck8n postp postn onpost vbncore vdd vsspost zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------

@@ -107,7 +107,7 @@ xle     dhi dlo ck8lp ck8ln le1 le2 vbncore vdd 0 zardo_latch_cml itail=0.6m
 xlf     dhi dlo ck8ln ck8lp lf1 lf2 vbncore vdd 0 zardo_latch_cml
 xlg     dhi dlo ck8lp ck8ln lg1 lg2 vbncore vdd 0 zardo_latch_cml
 xmpre   dhi dlo dlo dhi ck8p ck8n mp1 mp2 vdd vbncore vdd 0 zardo_mux_cml ipd=0.8m
-xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vdd vbncore vdd 0 zardo_mux_cml ipd=6.5m
+xmmain  dhi dlo dlo dhi ck8p ck8n mm1 mm2 vdd vbncore vdd 0 zardo_mux_cml ipd=7.6m
 xmpost  dhi dlo dlo dhi ck8p ck8n mq1 mq2 vdd vbncore vdd 0 zardo_mux_cml ipd=1.7m
 
 * ------------------------------------------------------------------------------

@@ -95,7 +95,7 @@ Cwrbn  rbn 0 {1f*wire*cscale}
 * ------------------------------------------------------------------------------
 * Muxes and pre-drivers, as in the lane
 * ------------------------------------------------------------------------------
-xmmain map man mbp mbn ck8p ck8n mainp mainn hi vbncore vddmain 0 zardo_mux_cml ipd=6.5m
+xmmain map man mbp mbn ck8p ck8n mainp mainn hi vbncore vddmain 0 zardo_mux_cml ipd=7.6m
 xmpost sap san sbp sbn ck8p ck8n postp postn hi vbncore vddpost 0 zardo_mux_cml ipd=1.7m
 xmpre  rap ran rbp rbn ck8p ck8n prep  pren  hi vbncore vddpre  0 zardo_mux_cml ipd=0.8m
 Cwmp   mainp 0 {3f*wire*cscale}
