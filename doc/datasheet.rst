@@ -220,7 +220,17 @@ pins, most significant bit first.
      - transmitter pads
    * - vdd, vss
      - supply
-     - 0.7 V supply and ground
+     - 0.7 V supply, and the ground of the pads and wire loads
+   * - vssbias, vssclock, vssdivider, vssconverter, vsstree, vsslatch
+     - ground
+     - grounds of the bias, the clock buffer and delay stages, the dividers,
+       the converters, the CMOS tree and the seven latches
+   * - vssmain, vsspost, vsspre
+     - ground
+     - grounds of each tap's mux and pre-driver, with its enable gates
+   * - vssdriver, vssreplica, vsscomparator
+     - ground
+     - grounds of the output stage, the replica and the comparator
 
 3.2 Logic
 ---------

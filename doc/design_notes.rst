@@ -1890,6 +1890,32 @@ dac_units at -0.80 to +0.79% and misses the row rout_nyquist at 43.03 ohm
 ``benches/decks/mux_cml.sp`` and ``benches/decks/clock_chain.sp`` still use
 the old pre-driver currents.
 
+5.29 The stage behind the tap enables, and the main pre-driver
+--------------------------------------------------------------
+
+With the tap enables of 4.12 an idle tap's pre-driver rests both outputs on
+vss, so the pre tap's pairs are off in both presets. The blocks bench on the
+merged cells and the main pre-driver at 6.5 mA (``signoff sim`` with the
+temperature ends, ``build/m_blk_*``, schematic) read DC rout 49.24 to
+52.82 ohm at ss, 50.34 to 53.22 ohm at tt and 50.64 to 53.22 ohm at ff,
+every code's units within -0.80 to +1.43% (row dac_units, worst at ff and
+100 C), and 1/Re(Y) at 8 GHz at least 43.03 ohm at ss and 100 C,
+44.10 ohm at tt and 100 C and 43.13 ohm at ff and 100 C, always the
+conducting side in the presets' transition bits. rout_nyquist stays
+missed after the attempts of 5.22 to 5.28, with 46.06 ohm at ss and 100 C
+as its best figure (the vbn filter of 5.23), and stands on
+``signoff/pending``.
+
+The lane at the three corners (``tx.py lane``, ``build/runs/lane/CORNER``)
+sent both routes with no error, with long eyes of 90.24, 81.40 and
+86.16 mV, a main edge of 11.28 ps at ss, 1.551 pJ/bit at tt and every
+latch, mux and pre-driver output within 1.058 VDD, but the short route's
+eye at ss read 198.3 mV against 200 mV. The short route alone at ss
+(``tx.py short``, ``build/runs/short/ss`` of two design copies) read
+200.3 mV with the main pre-driver at 7.6 mA and 200.7 mV at 8.5 mA, so the
+main pre-driver now runs 7.6 mA (4.0 uA a gate fin against 3.8 for post and
+pre), about 0.05 pJ/bit more.
+
 6. CMOS tree and kit cells
 ==========================
 

@@ -85,8 +85,11 @@ bench ``lane`` of ``signoff/zardo.toml``) on the transistor schematics.
        edge and 4 to 6 ps of tap skew.
      - medium
      - Pre-drivers of 1.9, 1.2 and 0.8 mA, each sized to its pair.
-     - Lane: ``pre_cross_ps``, ``main_cross_ps``, ``post_cross_ps``,
-       ``tap_skew_ps`` and ``main_edge_ps``, and the long_eye row.
+     - Lane: ``main_cross_ps``, ``post_cross_ps`` (and ``pre_cross_ps``
+       where the pre tap is on), ``tap_skew_ps`` and ``main_edge_ps``, and
+       the long_eye row. Both presets leave the pre tap at code 0, where it
+       is off, so its crossing is taken by the review's mux deck
+       (``benches/decks/mux_cml.sp``).
    * - R8
      - Nothing switched the comparator's inputs between the three
        measurements.
@@ -426,7 +429,125 @@ V9 was fixed with the short route.
        (10.25). The README and datasheet section 6 say where the first
        compared bits sit.
 
-5. Figures of the covering runs
+5. Review of the repaired stage
+===============================
+
+The repaired stage was reviewed on the design of commit ff04820 with a
+clean-clone CI run of it. The reviewers read the netlists, that run's decks,
+logs and waveforms, the benches, the logic and the model, and ran short
+probes of their own. They found that the output stage held its rows only at
+the codes and the frequency where they were measured, and that CI met its
+time by reading ngspice runs of one bench back in another. W6 and W7 are
+covered by the work on the logic at 0.32 ns and the model on PRBS15 that
+follows, and stand on ``signoff/pending`` until then. W4 is a fault of the
+25 Gb/s plan, whose section on that mode was changed, and is covered when
+the mode is built.
+
+.. list-table:: Findings of the review of the repaired stage
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - ``spice.run`` read back any run whose deck digest it had kept in
+       ``build/cache/ngspice``: 69 runs in the CI run of ff04820, across the
+       lane, blocks and trim benches, with a key that missed ``.inc``,
+       ``.lib``, quoted and indented includes.
+     - high
+     - The cache is gone and every deck is simulated in its own bench's run
+       (design note 10.22). The one deck that a bench ran twice, the
+       comparator's operating point of the calibration, now runs once and is
+       passed along (10.24). CPU was won back from the comparator points'
+       stalled decisions and the replica switch deck's idle windows, with
+       every figure equal (10.27 to 10.29).
+     - ``tests/test_spice.py`` (identical decks in two folders are both
+       simulated). CI: no ``.restored`` file in the run folder, CPU time at
+       the end of ``.ci/run``.
+   * - W2
+     - Below main code 32 every unit ran through a 500-fin pair. Main 31
+       delivered 26.3 units at ss, the step from 31 to 32 was 5.7 units, and
+       post 1 and pre 1 delivered 9.6% and 8.8% more than their units.
+     - high
+     - Every binary group of every tap has its own pair at 30 rvt fins a
+       unit, and every unit's tail is switched at its gate above a foot
+       switch, so no pair changes its current density with the code
+       (design notes 5.22 to 5.28).
+     - Blocks: row dac_units (``unit_error_pct``), every main code from 17
+       to the largest preset's and every post and pre code at its
+       transition level, at every corner and both temperature ends, with
+       each code's error in ``units.csv``; row preset_units.
+   * - W3
+     - Each side's 1/Re(Y) at 8 GHz read 44.3 ohm at ss in the presets'
+       transition bits, because the tap pairs' common-source capacitance
+       bypassed the unit tails.
+     - medium
+     - The code switches left the common source. The figure is still
+       missed: the off groups' pairs, half on with no current, hang their
+       source nodes on the pad, and a vbn filter that held it at 46.06 ohm
+       could not be charged by the bias within the lane's start (design
+       notes 5.23 to 5.28).
+     - Blocks: row rout_nyquist (``rout_8ghz_ohm``) in every data state at
+       every corner and both temperature ends, and ``rout_12g5_ohm`` with
+       no row. rout_nyquist stands on ``signoff/pending`` with its best
+       figure.
+   * - W4
+     - Slices at 0.6 scale in the 25 Gb/s plan left the time constant of a
+       cell loaded by the next cell's input as it was.
+     - medium
+     - The plan's 25 Gb/s section keeps densities and tails and takes its
+       speed from lower swing, less self-loading and a ck8l delay switched
+       with rate.
+     - None yet: the 25 Gb/s mode is not built.
+   * - W5
+     - The latch outputs reached 0.861 V at ff against a VDD of 0.735 V.
+     - low
+     - The cause was the next mux's input devices, whose channel charge
+       flowed back into the latch output when the mux changed side. A
+       device of the same size with source and drain on the opposite mux
+       output takes that charge back (design note 4.11).
+     - Lane: row review_w5_overshoot (``peak_over_vdd``, the highest latch,
+       mux and pre-driver output over VDD), every node's peak on stderr.
+   * - W6
+     - The register port accepted a dead band and a time-out of 0, and the
+       time-out compared with ``==``.
+     - low
+     - Covered by the work on the logic that follows.
+     - ``signoff/pending``: logic_refused_settings.
+   * - W7
+     - The 1e-12 eye was taken on PRBS7 alone, though the long channel's
+       pulse lasts about 48 UI.
+     - low
+     - Covered by the work on the model that follows.
+     - ``signoff/pending``: model_prbs15.
+   * - W8
+     - The failing-reference case's ck2g check read the harness's own
+       divider, and the settling figure was printed only for more bits than
+       CI compares.
+     - low
+     - The ck2g check is a harness check with its own figure and message
+       (design note 8.10). The settling claim was dropped from the README,
+       the datasheet and V9, because no comparison fits in the bits CI
+       already simulates (10.25).
+     - Logic: the failing-reference case (``harness_ck2g_mhz``).
+   * - W9
+     - The lane's 2.5 ps step had been compared with 2 ps, not with 1 ps.
+     - low
+     - ``make step-check`` runs the lane at every corner at a 1 ps maximum
+       step with no retry (design note 10.26).
+     - Design note 10.30, its figures beside those of the CI run.
+   * - W10
+     - Texts out of date: pending items, cell comments, a deck's vbndrv
+       load, the model's speed and the training plots.
+     - low
+     - Each was regenerated from a named run (design notes 4.14, 5.28 and
+       10.30, the README's model speed from ``make model-speed``).
+     - The texts themselves, each naming its run.
+
+6. Figures of the covering runs
 ===============================
 
 The blocks, lane and comparator benches print these figures on the
