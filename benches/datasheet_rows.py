@@ -267,7 +267,7 @@ def read_energy(text, where):
             value = float(word)
         except ValueError:
             raise InputError(f"{where}: energy line {match[0].strip()!r} holds no number") from None
-        if not value == value or value < 0:
+        if not value == value:
             raise InputError(f"{where}: energy {value} of {name or 'the slice'} is not a figure")
         if name is None:
             if total is not None:
@@ -279,6 +279,11 @@ def read_energy(text, where):
             blocks[name] = value
     if total is None or not blocks:
         raise InputError(f"{where}: no energy of the slice and its blocks")
+    # The wire loads' meter carries only displacement current, whose average
+    # over the window is zero to within the sum's tolerance and may read
+    # slightly negative.
+    if total <= 0 or min(blocks.values()) < -SUM_TOL * total:
+        raise InputError(f"{where}: an energy below zero: {total} in all, blocks {blocks}")
     if abs(sum(blocks.values()) - total) > SUM_TOL * total:
         raise InputError(f"{where}: the blocks add up to {sum(blocks.values()):.4g} pJ/bit against "
                          f"{total:.4g}")

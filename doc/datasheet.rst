@@ -544,8 +544,11 @@ alone until the override is released. The presets are the reset values of
 the logic and come from the link model's FFE training at the typical corner
 (``make training``), run on the driver before the repair of section 6.1:
 main 34, post 14 and pre 0 for the long channel, and main 43, post 5 and pre
-0 for the short one. On commit c3a52ca the training finds main 33 and post 15 for the long channel,
-whose model eye at 0.45 UI is 90.2 mV against 89.0 mV for the reset preset.
+0 for the short one. On the segmented stage (``make training`` at commit 769ed61,
+model) the training finds main 33, post 15 and pre 0 for the long channel,
+with a model eye of 91.9 mV by 0.45 UI, and main 41, post 6 and pre 1 for
+the short one, with 225.2 mV by 0.65 UI. The presets were kept, one or two
+units from those searches, and every row of the presets holds.
 
 5. Calibration and tracking
 ===========================
@@ -693,40 +696,46 @@ extracted layout. The tables are generated from a whole ``signoff run`` by
 ----------------
 
 Every row of the specification is met at every corner where it applies in
-the CI run of 7647c68. The one item of its spec check that is missed is a
-review row of the configuration, review_s2_branches. The tap branches of the
-conducting side present 0.31 to 0.95 kohm against 2 kohm. Output resistance
-is met without it over every side and data state of the taps at zero and both
+the CI run of 769ed61. Two items of its spec check are missed, both rows of
+the configuration, and stand on the pending list (section 12).
+
+Each tap's DAC is segmented. Every binary group of every tap has its own
+pair at 30 rvt fins a unit, and every unit's tail is switched at its gate
+above a foot switch, so no pair changes its current density with the code
+and no switch channel sits on a common source. Every main code from 17 to
+the largest preset's and every post and pre code delivers its units within
+-0.80 to +1.43% at its transition level, at every corner and temperature
+end (row dac_units), where main 31 delivered 26.3 units at ss before (ZARDO
+design notes, 5.22 to 5.29). A tap at code zero turns its mux and
+pre-driver off, and rests its pair's gates on vss.
+
+The tap branches of the conducting side present 0.37 to 1.03 kohm against
+the review's 2 kohm (review_s2_branches). Output resistance at DC is met
+without it over every side and data state of the taps at zero and both
 presets, at every corner and temperature end and at the drift points,
-because the termination rises with its own drop (ZARDO design notes, 5.16
-and 5.19). Each side's 1/Re(Y) at 8 GHz is printed beside it in every state
-(``rout_8ghz_ohm``, with no row) and reads 44.3 to 53.4 ohm. The row stands on
-the pending list with its four recorded attempts (section 12).
+because the termination rises with its own drop (design notes, 5.16 and
+5.19). At 8 GHz it is not: each side's 1/Re(Y) reads 43.4 to 51.4 ohm
+against 46 to 54 ohm (rout_nyquist), lowest on the conducting side in the
+presets' transition bits, where the off groups' pairs, half on with no
+current, hang their source nodes on the pad. At 12.5 GHz it reads 40.2 ohm
+at worst (``rout_12g5_ohm``, printed with no row).
 
-The output stage was repaired at the cause that the review of the built
-specification found (ZARDO design review, V1 to V3). Its tap pairs are rvt,
-which stay saturated with their gates 0.3 V above the lowest pad level at ss,
-and the main tap's pair is split at its 32-unit bit, so that pair runs one
-current density at every main code. Each preset now delivers the units it
-names within 1.03%, against 3.3 and 6.2% short before (design notes, 5.18).
 The short route on transistors carries PRBS7 with no error and an eye of
-210.7 mV by 0.65 UI at ss, where it read 190.3 mV before.
-
-The energy at tt is 1.534 pJ/bit, so its stretch row of 1.3 pJ/bit is
-missed. The pre-drivers of the larger rvt pairs draw 2.5 mA more than before
-(design notes, 4.9). The long-channel eye at ss (84.9 mV) meets its stretch
-of 60 mV. The swing does not leave 6% in the 5% supply steps at any corner,
-so the time back reads 0 µs. With the codes frozen at calibration, the drift
-points move the swing by -6.3 to +8.0% and take the output resistance to
-56.9 ohm (``drift_frozen_*``, printed with no row), so the tracking rows fail
-with tracking off.
+200.3 mV by 0.65 UI at ss. The energy at tt is 1.616 pJ/bit, so its
+stretch row of 1.3 pJ/bit is missed. Its split by block is given in the
+table of section 6 (energy by block). The long-channel eye at ss (82.1 mV)
+meets its stretch of 60 mV. The swing does not leave 6% in the 5% supply
+steps at any corner, so the time back reads 0 µs. With the codes frozen at
+calibration, the drift points move the swing and the output resistance
+beyond the tracking rows (``drift_frozen_*``, printed with no row), so those
+rows fail with tracking off.
 
 6.2 Codes and lane runs
 -----------------------
 
 The termination, swing and trim codes come from the logic's own bring-up on
 the plant fitted at the corner. They are given below for the CI run of
-7647c68. They agree with the transistor replica's own decision within one LSB
+769ed61. They agree with the transistor replica's own decision within one LSB
 at every corner and temperature end.
 
 .. list-table:: Codes after bring-up
@@ -742,9 +751,9 @@ at every corner and temperature end.
      - 57
      - 8
    * - swing
-     - 58
-     - 103
-     - 20
+     - 63
+     - 107
+     - 23
 
 The logic's drift case then holds the codes at each drift point (0, 50 and
 100 °C by VDD ± 5% at the corner's process), and the transistor stage runs
@@ -919,7 +928,7 @@ ngspice ladders.
 
 The far-end eyes of the transistor lane over the long channel are shown
 below at each corner. They are drawn by ``make bathtub`` from the lane
-waveforms of the CI run of 7647c68, with no simulation of their own.
+waveforms of the CI run of 769ed61, with no simulation of their own.
 
 .. figure:: plots/eye_long_tt_0v700_25c.png
    :width: 70%
@@ -940,7 +949,7 @@ The bathtub (``make bathtub``) holds the model's error-rate estimate against
 the sampling phase at each corner, with the driver from each lane's own block
 run, and marks where the transistor lane's eye closes. Its lower panel holds
 the eye height at each phase, model and lane, on the same bits. It was
-written from the lane folders of the CI run of 7647c68, with the budget of
+written from the lane folders of the CI run of 769ed61, with the budget of
 section 8 (model, and schematic for the lane's eye). Drawn from the lane
 folders of the release run of bf627f1, with 0.3 ps rms of random jitter and
 1 mV rms of noise at the far end as the whole budget, it gave the lane's eye
@@ -952,8 +961,8 @@ opening of 122 to 134 mV against the model's 133 to 138 mV.
 
    Bathtub and eye opening against phase, long channel (model and schematic).
 
-The FFE training of the model at the typical corner (``make training``)
-gives the presets.
+The FFE training of the model at the typical corner (``make training`` at
+commit 769ed61, on the segmented stage) is drawn below.
 
 .. figure:: plots/training_short.png
    :width: 70%
@@ -982,7 +991,7 @@ Five slips that a designer could make are kept as patches in
 reruns the row that must catch it, one corner at a time, after the whole spec
 check. CI runs all five, each on the shortest bench that catches it. The
 faults and the rows that catch them are given below, with the figures of the
-CI run of 7647c68.
+CI run of 769ed61.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1001,13 +1010,13 @@ CI run of 7647c68.
        fins instead of 264, a 1:1 mirror for 6:5, so calibration sets the
        output current about 17% low (``circuits/zardo_replica.sp``).
      - short_eye_model. The model's short eye, whose driver comes from block
-       runs at the calibrated codes, falls below 200 mV (186.0 to 196.7 mV).
+       runs at the calibrated codes, falls below 200 mV (182.5 to 197.6 mV).
    * - ``driver_tail_size``
      - The main tap's 32-unit tail is drawn with 1600 fins instead of 1280,
        so the output stage no longer matches the replica
        (``circuits/zardo_driver.sp``).
-     - swing. The calibrated swing exceeds 440 mVppd (480.4 to
-       507.5 mVppd).
+     - swing. The calibrated swing exceeds 440 mVppd (476.6 to
+       502.7 mVppd).
    * - ``comparator_trim_side``
      - Both bit-3 trim capacitors are tied to the opposite drains
        (``circuits/zardo_comparator.sp``).
@@ -1018,8 +1027,8 @@ CI run of 7647c68.
        hold is timed and repaired without it (``flow/constraint.sdc``).
      - flow_derate. The routed logic's derate reads 0%.
 
-All five were caught in the CI run of 7647c68 (faults 5 of 5, 9.0 minutes,
-the flow fault last).
+All five were caught in the CI run of 769ed61 (faults 5 of 5, 5.5 minutes,
+the driver_tail_size fault's blocks run at ff last).
 
 11. Release run
 ===============

@@ -3846,6 +3846,25 @@ and swing 58 and printed r8_mux_settle_ns = 2.357 and
 s1_zq_settle_after_startup_ns = 2.252, with the deck's 17 values as in
 ``build/runs/switch/before_tt``. The lane was not run.
 
+10.30 CI with every run simulated
+---------------------------------
+
+The CI run of 769ed61 (``.ci/run`` on a clean clone with ``shared/`` beside
+it and an empty HOME), the first with no run read back and the segmented
+stage, ended SIGNOFF OPEN with the spec check at 63 of 65 items
+(review_s2_branches and rout_nyquist, both on the pending list) and the
+faults 5 of 5, in 22.6 minutes on 8 cores and 109.5 CPU minutes. The spec
+check took 15.6 minutes, the lane at tt last (1.7 to 15.6 minutes), and the
+faults 5.5 minutes. By bench: lane 59.7 CPU minutes, blocks 12.2 and its two
+faults 12.8, flow 7.3 and its fault 8.3, comparator 3.7, trim 1.2 and its
+fault 1.0, logic 0.6 and its fault 0.6. The run folder holds no
+``.restored`` file. The flow's CPU fell from 13.4 minutes in the run of
+ff04820 to 7.3 with the same logic, configuration and slack, which no change
+of this work explains, so the host's own speed moved the run too (10.20).
+The ``make step-check`` runs of 10.31 and ``make training`` ran beside it
+at the lowest priority (``nice -n 19``) from its first minute on, so its
+times are those of a loaded host.
+
 11. Wire-load study
 ===================
 

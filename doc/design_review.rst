@@ -466,7 +466,8 @@ the mode is built.
        every figure equal (10.27 to 10.29).
      - ``tests/test_spice.py`` (identical decks in two folders are both
        simulated). CI: no ``.restored`` file in the run folder, CPU time at
-       the end of ``.ci/run``.
+       the end of ``.ci/run`` (109.5 CPU minutes and 22.6 minutes in the CI
+       run of 769ed61, design note 10.30).
    * - W2
      - Below main code 32 every unit ran through a 500-fin pair. Main 31
        delivered 26.3 units at ss, the step from 31 to 32 was 5.7 units, and
@@ -479,7 +480,8 @@ the mode is built.
      - Blocks: row dac_units (``unit_error_pct``), every main code from 17
        to the largest preset's and every post and pre code at its
        transition level, at every corner and both temperature ends, with
-       each code's error in ``units.csv``; row preset_units.
+       each code's error in ``units.csv``; row preset_units. In the CI run
+       of 769ed61 every code reads within -0.80 to +1.43%.
    * - W3
      - Each side's 1/Re(Y) at 8 GHz read 44.3 ohm at ss in the presets'
        transition bits, because the tap pairs' common-source capacitance
@@ -492,8 +494,9 @@ the mode is built.
        notes 5.23 to 5.28).
      - Blocks: row rout_nyquist (``rout_8ghz_ohm``) in every data state at
        every corner and both temperature ends, and ``rout_12g5_ohm`` with
-       no row. rout_nyquist stands on ``signoff/pending`` with its best
-       figure.
+       no row. In the CI run of 769ed61 it reads 43.4 to 51.4 ohm, and
+       40.2 ohm at worst at 12.5 GHz. rout_nyquist stands on
+       ``signoff/pending`` with its best figure, 46.06 ohm.
    * - W4
      - Slices at 0.6 scale in the 25 Gb/s plan left the time constant of a
        cell loaded by the next cell's input as it was.
@@ -511,6 +514,7 @@ the mode is built.
        output takes that charge back (design note 4.11).
      - Lane: row review_w5_overshoot (``peak_over_vdd``, the highest latch,
        mux and pre-driver output over VDD), every node's peak on stderr.
+       In the CI run of 769ed61 it reads 1.039 to 1.061.
    * - W6
      - The register port accepted a dead band and a time-out of 0, and the
        time-out compared with ``==``.
@@ -538,13 +542,17 @@ the mode is built.
      - low
      - ``make step-check`` runs the lane at every corner at a 1 ps maximum
        step with no retry (design note 10.26).
-     - Design note 10.30, its figures beside those of the CI run.
+     - Design note 10.31, its figures beside those of the CI run of
+       769ed61.
    * - W10
      - Texts out of date: pending items, cell comments, a deck's vbndrv
        load, the model's speed and the training plots.
      - low
-     - Each was regenerated from a named run (design notes 4.14, 5.28 and
-       10.30, the README's model speed from ``make model-speed``).
+     - Each was regenerated from a named run: the pending items, the
+       README, the datasheet's tables, eyes and bathtub from the CI run of
+       769ed61, the cell comments from the runs of design notes 4.14 and
+       5.28, the training plots from ``make training`` and the model's speed
+       from ``make model-speed``.
      - The texts themselves, each naming its run.
 
 6. Figures of the covering runs

@@ -338,6 +338,9 @@ def test_energy_known_answer():
     total, blocks = datasheet_rows.read_energy(ENERGY_LOG + "energy_blocks_sum_pj_per_bit = 1.5\n", "log")
     assert total == 1.5 and blocks == {"driver": 0.9, "latches": 0.6}
     assert list(blocks) == ["driver", "latches"]
+    # A wire meter's displacement current reads zero to within the tolerance
+    _, blocks = datasheet_rows.read_energy(ENERGY_LOG + "energy_pj_per_bit_wires = -3e-05\n", "log")
+    assert blocks["wires"] == -3e-05
 
 
 @pytest.mark.parametrize("text", [
@@ -348,6 +351,7 @@ def test_energy_known_answer():
     ENERGY_LOG + "energy_pj_per_bit = 1.5\n",
     "energy_pj_per_bit = 1.5\nenergy_pj_per_bit_driver = nan\nenergy_pj_per_bit_latches = 0.6\n",
     "energy_pj_per_bit = 1.5\nenergy_pj_per_bit_driver = 0.9x\nenergy_pj_per_bit_latches = 0.6\n",
+    "energy_pj_per_bit = 1.5\nenergy_pj_per_bit_driver = 1.6\nenergy_pj_per_bit_latches = -0.1\n",
     ""])
 def test_energy_refuses_garbled_logs(text):
     with pytest.raises(run_tables.InputError):

@@ -31,35 +31,38 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row with its least, typical and greatest figure and its margin, the wire-load study, the model's error-rate estimate, the planted faults, the release run and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit 7647c68 with `shared/` beside it (28.4 minutes on 8 cores and 142.3 CPU minutes, with all five planted faults). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit 769ed61 with `shared/` beside it (22.6 minutes on 8 cores and 109.5 CPU minutes, with all five planted faults). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Every ngspice run is simulated in its own bench's run. Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over the long channel | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared, long channel | at least 254 | 254 | 254 | 254 | schematic | lane |
-| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *92.2 mV* | 84.9 mV | *88.4 mV* | schematic | lane |
-| Model's long eye against the transistors' | at most 20% (locked), at most 10% | 1.1% | 7.9% | 4.3% | model and schematic | lane |
-| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.534 pJ/bit | *1.231 pJ/bit* | *1.958 pJ/bit* | schematic | lane |
-| Long-route eye height at 1e-12 with the stated jitter and noise budget | at least 40 mV | 113.4 mV | 111.3 mV | 116.1 mV | model, noise and skew from the schematic | lane |
-| Long-route eye width at 1e-12 with the stated jitter and noise budget | at least 0.5 UI | 0.773 UI | 0.777 UI | 0.775 UI | model, noise and skew from the schematic | lane |
+| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *90.6 mV* | 82.1 mV | *86.6 mV* | schematic | lane |
+| Model's long eye against the transistors' | at most 20% (locked), at most 10% | 1.9% | 6.4% | 3.7% | model and schematic | lane |
+| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.616 pJ/bit | *1.279 pJ/bit* | *2.080 pJ/bit* | schematic | lane |
+| Long-route eye height at 1e-12 with the stated jitter and noise budget, PRBS7 | at least 40 mV | 111.5 mV | 106.9 mV | 114.1 mV | model, noise and skew from the schematic | lane |
+| Long-route eye width at 1e-12 with the stated jitter and noise budget, PRBS7 | at least 0.5 UI | 0.768 UI | 0.770 UI | 0.769 UI | model, noise and skew from the schematic | lane |
 | PRBS7 errors over the short channel, short preset | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared, short channel | at least 127 | 127 | 127 | 127 | schematic | lane |
-| Far-end eye by 0.65 UI, short channel, short preset | at least 200 mV | 241.4 mV | 210.7 mV | 250.1 mV | schematic | lane |
-| Model's short eye against the transistors', same bits | at most 10% | 0.9% | 0.2% | 0.5% | model and schematic | lane |
-| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 239.2 mV | 210.3 mV | 248.8 mV | model | blocks |
-| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 50.3 to 53.2 ohm | 48.2 to 52.7 ohm | 50.6 to 53.2 ohm | schematic | blocks |
-| Preset current at its transition level against its named units, at the corner and at 0 and 100 °C | -2 to 2% | -0.62 to 0.14% | -1.03 to 0.40% | -0.58 to 0.01% | schematic | blocks |
-| Swing after calibration, taps at zero | 360 to 440 mVppd | 405.5 | 403.3 | 409.1 | schematic | blocks |
+| Far-end eye by 0.65 UI, short channel, short preset | at least 200 mV | 226.9 mV | 200.3 mV | 229.3 mV | schematic | lane |
+| Model's short eye against the transistors', same bits | at most 10% | 0.7% | 5.9% | 4.9% | model and schematic | lane |
+| Highest latch, mux and pre-driver output over VDD | at most 1.1 | 1.052 | 1.039 | 1.061 | schematic | lane |
+| Short-channel eye by 0.65 UI with the short preset | at least 200 mV | 228.5 mV | 212.1 mV | 240.6 mV | model | blocks |
+| Output resistance, each side and data state, taps at zero and both presets, at the corner and at 0 and 100 °C | 46 to 54 ohm | 50.3 to 53.2 ohm | 49.2 to 52.8 ohm | 50.6 to 53.2 ohm | schematic | blocks |
+| Each side's 1/Re(Y) at 8 GHz in every data state, at the corner and at 0 and 100 °C | 46 to 54 ohm | **44.4** to 51.2 ohm | **43.4** to 51.0 ohm | **43.4** to 51.4 ohm | schematic | blocks |
+| Every code's tap current at its transition level against its named units, at the corner and at 0 and 100 °C | -2 to 2% | -0.45 to 1.02% | -0.80 to 0.79% | -0.40 to 1.43% | schematic | blocks |
+| Preset current at its transition level against its named units, at the corner and at 0 and 100 °C | -2 to 2% | -0.46 to 0.01% | -1.00 to 0.00% | -0.41 to 0.01% | schematic | blocks |
+| Swing after calibration, taps at zero | 360 to 440 mVppd | 406.3 | 398.5 | 408.1 | schematic | blocks |
 | De-emphasis at post code 0 (main 32) | at most 0 dB | 0.00 dB | 0.00 dB | 0.00 dB | schematic | blocks |
-| De-emphasis at post code 15 (main 17) | at least 9 dB | 24.07 dB | 24.07 dB | 24.06 dB | schematic | blocks |
+| De-emphasis at post code 15 (main 17) | at least 9 dB | 24.09 dB | 24.06 dB | 24.09 dB | schematic | blocks |
 | Post codes whose de-emphasis does not rise | 0 | 0 | 0 | 0 | schematic | blocks |
-| Swing at the drift points with the tracked codes, against the swing after calibration | -3 to 3% | 0.07 to 0.88% | -1.36 to 0.81% | -1.32 to 0.29% | schematic, codes from the logic on the model | lane |
-| Output resistance at the drift points with the tracked codes, taps at zero and long preset, every side and data state | 46 to 54 ohm | 49.7 to 53.1 ohm | 46.3 to 52.5 ohm | 50.0 to 53.1 ohm | schematic, codes from the logic on the model | lane |
-| Replica-to-output ratio error at the drift points with the tracked codes | -1 to 1% | -0.02 to 0.10% | -0.02 to 0.32% | -0.02 to 0.04% | schematic, codes from the logic on the model | lane |
+| Swing at the drift points with the tracked codes, against the swing after calibration | -3 to 3% | -1.55 to 0.44% | -1.04 to 2.05% | -2.40 to 0.15% | schematic, codes from the logic on the model | lane |
+| Output resistance at the drift points with the tracked codes, taps at zero and long preset, every side and data state | 46 to 54 ohm | 49.7 to 53.1 ohm | 47.5 to 52.6 ohm | 50.0 to 53.1 ohm | schematic, codes from the logic on the model | lane |
+| Replica-to-output ratio error at the drift points with the tracked codes | -1 to 1% | -0.01 to 0.08% | -0.01 to 0.31% | 0.00 to 0.05% | schematic, codes from the logic on the model | lane |
 | Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | | 2.63 mV | | schematic | comparator |
 | Comparator offset before trim, worst of 32 seeds | reported | | 27.6 mV | | schematic | comparator |
 | Comparator full-scale trim, smaller sign, no mismatch | at least 45 mV | 63.8 mV | 63.0 mV | 61.5 mV | schematic | trim |
-| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.84% | 1.20% | 2.03% | model | blocks |
+| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.70% | 1.45% | 1.77% | model | blocks |
 | Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
 | Cases of the logic bench | at least 9 | 13 | | | logic | logic |
@@ -69,7 +72,9 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Setup and hold slack, routed logic, fast corner | at least 0 | 284.9 ps setup, 21.2 ps hold | | | layout | flow |
 | Router violations | 0 | 0 | | | layout | flow |
 
-Every row of the specification is met at every corner where it applies. The one item of the spec check that is missed is a review row of this configuration, review_s2_branches, which stands on `signoff/pending`.
+Every row of the specification is met at every corner where it applies. Two items of the spec check are missed, both rows of this configuration, and stand on `signoff/pending` with their best figures: review_s2_branches (0.37 to 1.03 kohm against 2 kohm), and rout_nyquist, each side's 1/Re(Y) at 8 GHz, which reads 43.4 ohm at worst against 46 ohm in the presets' transition bits, where the off binary groups' pairs hang their source nodes on the pads (design notes 5.22 to 5.29).
+
+The lane reads each block's supply current through its own ground pin, and the datasheet tables its energy per bit by block at every corner (section 6). At tt the output stage takes 0.515 pJ/bit, the main mux and pre-driver 0.450 and the clock buffer and delay stages 0.246 of the 1.616 pJ/bit.
 
 The datasheet gives the rest. Its section 6 explains why that row is missed, how the output stage was repaired, which codes the calibration found and how the lanes are run. Sections 7 to 12 give the wire-load study, the model's error-rate estimate, the eyes, channels, training and bathtub plots, the planted faults, the release run and the open items. The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
@@ -129,9 +134,9 @@ Each block is listed below with its source, the decks and bench functions that r
 | CML divider by 2 | `circuits/zardo_div2.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (lane), `mux_cml.sp` in `clock_runs.mux_rows` (lane) | review_r2_duty_swing0, review_r2_duty_swing127 |
 | CML-to-CMOS converter | `circuits/zardo_cml2cmos.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (lane) | review_r2_duty_swing0, review_r2_duty_swing127, interface_rtl_tree_setup, interface_rtl_tree_hold |
 | CMOS 8:2 tree | `circuits/zardo_mux2_cmos.sp` | `tree.sp` (design deck), `clock_chain.sp` as the converters' load (lane) | interface_rtl_tree_setup, interface_rtl_tree_hold, review_s3_tree_setup, review_s3_tree_hold |
-| Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold |
-| CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (lane), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge |
-| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (lane), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (lane), `mux_cml.sp` as the pre-drivers' load (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
+| Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold, review_w5_overshoot |
+| CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (lane), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge, review_w5_overshoot |
+| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (lane), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (lane), `mux_cml.sp` as the pre-drivers' load (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, rout_nyquist, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, dac_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
 | Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, lane), `drift_runs.drift_rows` (lane), `driver_runs.replica_rows` and `mismatch_rows` (lane), `replica_switch.sp` in `tx.review` (lane) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
 | Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (lane), every deck of `driver_runs.py` (blocks, lane) and `drift_runs.py` (lane), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
 | Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, lane), `replica_switch.sp` (lane) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
