@@ -3865,6 +3865,55 @@ The ``make step-check`` runs of 10.31 and ``make training`` ran beside it
 at the lowest priority (``nice -n 19``) from its first minute on, so its
 times are those of a loaded host.
 
+10.31 The lane at 1 ps against 2.5 ps
+-------------------------------------
+
+``make step-check`` ran the lane of commit 769ed61 at each corner at a 1 ps
+maximum step with no retry (``build/runs/step/CORNER``, schematic), beside
+the CI run of 10.30 at the lowest priority. No run stalled. Each took 30 to
+35 CPU minutes (1804 to 2098 s) against 16.5 to 22.4 for the same lane at
+2.5 ps in CI. The table gives the figures that moved most, 2.5 ps (CI run of
+769ed61) against 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v700_25c
+     - ss_0v665_100c
+     - ff_0v735_0c
+   * - Long eye (mV)
+     - 90.62, 90.35
+     - 82.09, 81.70
+     - 86.55, 86.26
+   * - Short eye (mV)
+     - 226.9, 223.8
+     - 200.3, 201.8
+     - 229.3, 230.0
+   * - Main edge (ps)
+     - 8.493, 8.269
+     - 10.63, 10.52
+     - 6.991, 6.769
+   * - Latch-to-mux setup and hold (ps)
+     - 27.82 and 28.38, 27.94 and 28.22
+     - 19.43 and 35.50, 19.53 and 35.36
+     - 32.73 and 22.46, 32.84 and 22.31
+   * - Model agreement, long and short (%)
+     - 1.86 and 0.72, 1.56 and 2.08
+     - 6.41 and 5.92, 6.91 and 5.14
+     - 3.68 and 4.90, 4.03 and 4.61
+
+Every bit compared reads the same at both steps (no error in 254 long and
+127 short bits), the energy is equal to four digits, the output peaks move
+by 0.001 VDD, the other interface margins by at most 0.1 ps, the tap skew
+by 0.03 ps and the eyes at 1e-12 by 0.1 mV. At 2.5 ps the main edge reads
+0.1 to 0.22 ps slower and the long eye 0.3 to 0.4 mV higher than at 1 ps.
+The short eye moves most, 3.1 mV higher at tt and 1.5 mV lower at ss, the
+corner where its margin is 0.3 mV. No row changes its verdict between the
+two steps, and each move is a small part of its row's margin but the short
+eye at ss, where the 2.5 ps figure is the lower one. The lane keeps its
+2.5 ps step on this comparison.
+
 11. Wire-load study
 ===================
 
