@@ -771,6 +771,12 @@ short route compares one PRBS7 period from 4.5 ns. A short run proves no low
 error rate, and ngspice's devices are silent in a transient, so section 8
 gives the model's estimate instead.
 
+The lanes run at a 2.5 ps maximum step. The same lanes at 1 ps
+(``make step-check`` on commit 769ed61, design note 10.31) compare the same
+bits with no error, move the eyes by 0.3 to 3.1 mV, the main edge by 0.1 to
+0.22 ps and the interface margins by at most 0.16 ps, and leave every row's
+verdict as it is.
+
 7. Wire loads doubled
 =====================
 
