@@ -3864,6 +3864,10 @@ of this work explains, so the host's own speed moved the run too (10.20).
 The ``make step-check`` runs of 10.31 and ``make training`` ran beside it
 at the lowest priority (``nice -n 19``) from its first minute on, so its
 times are those of a loaded host.
+A second run, of c6cabf3 (this note, the generated tables and the
+datasheet generator's tolerance for a wire meter's energy), ended the same
+way with every value of the spec check equal, in 20.8 minutes and
+108.2 CPU minutes, the last 8 minutes of the step check beside it.
 
 10.31 The lane at 1 ps against 2.5 ps
 -------------------------------------
