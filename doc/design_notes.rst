@@ -3867,7 +3867,7 @@ times are those of a loaded host.
 A second run, of c6cabf3 (this note, the generated tables and the
 datasheet generator's tolerance for a wire meter's energy), ended the same
 way with every value of the spec check equal, in 20.8 minutes and
-108.2 CPU minutes, the last 8 minutes of the step check beside it.
+108.2 CPU minutes, with the last 14 minutes of the step check beside it.
 
 10.31 The lane at 1 ps against 2.5 ps
 -------------------------------------
