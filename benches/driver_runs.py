@@ -156,7 +156,22 @@ def stage(deck):
     deck.add("vsup vdd 0 {vdd}", "ven en vdd 0")
     deck.add(*code_lines("swing"))
     deck.add("xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
+    pre_drivers(deck)
 
+    # Output stage
+    for tap in ("pre", "main", "post", "term"):
+        deck.add(*code_lines(tap))
+    deck.add("xdrv " + " ".join(driver_nets()) + " zardo_driver")
+    deck.add("cwtxp txp 0 {10f*wire*cscale}", "cwtxn txn 0 {10f*wire*cscale}",
+             "cpadp txp 0 {150f*cscale}", "cpadn txn 0 {150f*cscale}")
+    deck.add("xchannel txp txn rxp rxn zardo_channel_short",
+             "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
+             "rfarp rxp vdd 50", "rfarn rxn vdd 50")
+
+
+def pre_drivers(deck):
+    """The three taps' muxes and pre-drivers on vbncore, data static at 1,
+    into the stage's gate nets (prep .. postn) with their wire loads."""
     # Pre-drivers, clock static with ckp high. Each tap's enable is a NOR of
     # its code lines and an inverter, so a tap set to zero by an alter of its
     # code is off as in the lane. Behavioural enables stopped source stepping
@@ -175,16 +190,6 @@ def stage(deck):
         deck.add(f"xmux{tap} d{tap}p d{tap}n d{tap}p d{tap}n ckp ckn {tap}p {tap}n en{tap} vbncore vdd 0 "
                  f"zardo_mux_cml {settings[tap]}")
         deck.add(f"cw{tap}p {tap}p 0 {{3f*wire*cscale}}", f"cw{tap}n {tap}n 0 {{3f*wire*cscale}}")
-
-    # Output stage
-    for tap in ("pre", "main", "post", "term"):
-        deck.add(*code_lines(tap))
-    deck.add("xdrv " + " ".join(driver_nets()) + " zardo_driver")
-    deck.add("cwtxp txp 0 {10f*wire*cscale}", "cwtxn txn 0 {10f*wire*cscale}",
-             "cpadp txp 0 {150f*cscale}", "cpadn txn 0 {150f*cscale}")
-    deck.add("xchannel txp txn rxp rxn zardo_channel_short",
-             "cfarp rxp 0 {150f*cscale}", "cfarn rxn 0 {150f*cscale}",
-             "rfarp rxp vdd 50", "rfarn rxn vdd 50")
 
 
 def forced_copy(deck):

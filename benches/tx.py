@@ -33,6 +33,7 @@ import drift_runs   # noqa: E402
 import driver_runs  # noqa: E402
 import link_runs    # noqa: E402
 import runner       # noqa: E402
+import select_runs  # noqa: E402
 from bench_output import emit, hold_lines, print_lines, progress, report, side_by_side  # noqa: E402
 from calibration import calibrate_on_model, drift_points, held_codes, tracked_codes  # noqa: E402
 from lane_timing import BIT_RATE, BITS, CLOCK, GRID, PIPELINE, RESET_AT, TAIL, UI, WORD  # noqa: E402
@@ -255,11 +256,27 @@ def review_runs(folder, setup, plant_file, codes, presets):
         report(name, value, 4)
     for name, value in driver_runs.mismatch_rows(folder / "mismatch", setup, codes["term"], codes["swing"]).items():
         report(name, value, 4)
+    selects(folder, setup, codes)
 
     progress("clock chain and muxes")
     for name, value in (clock_runs.clock_chain_rows(folder / "clock", setup)
                         | clock_runs.mux_rows(folder / "mux", setup)).items():
         report(name, value, 5)
+
+
+def selects(folder, setup, codes):
+    """The output level across the tracking loop's select changes, with the logic's codes."""
+    progress("output level across the tracking loop's select changes")
+    kit_file = lane_kit(folder / "select")
+    for name, value in select_runs.select_rows(folder / "select", setup, codes, kit_file, INV, DFF).items():
+        report(name, value, 4)
+
+
+def select(folder, setup):
+    """Design runs of the select deck alone, after the calibration."""
+    _, _, codes, _ = calibrate_on_model(folder, setup)
+    selects(folder, setup, codes)
+    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -789,7 +806,7 @@ def interface_rows(table, first_edge, stop, vdd, codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("blocks", "review", "lane", "short"))
+    parser.add_argument("bench", choices=("blocks", "review", "select", "lane", "short"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--eye-png", help="lane and short: write the far-end eye here")
@@ -822,6 +839,8 @@ def main(argv=None):
         return blocks(folder, setup)
     if args.bench == "review":
         return review(folder, setup)
+    if args.bench == "select":
+        return select(folder, setup)
     if args.bench == "short":
         return short(folder, setup, args.eye_png, args.bits, args.settle_ns * 1e-9, args.channel)
     return lane(folder, setup, args.eye_png, args.max_step)

@@ -79,3 +79,38 @@ def test_missing_taps_reset_is_refused(tmp_path):
     rtl = rtl_copy(tmp_path, zardo_regs=("taps             <= {3'd0, 4'd0, 6'd32}", "taps <= 13'd32"))
     with pytest.raises(ValueError, match="no reset value of taps"):
         codes.presets(rtl)
+
+
+# ------------------------------------------------------------------------------
+# Tracking thresholds
+# ------------------------------------------------------------------------------
+
+def test_dead_bands_follow_the_rtl(tmp_path):
+    assert codes.dead_bands() == {"term": 1, "swing": 2}
+    rtl = rtl_copy(tmp_path, zardo_regs=("BAND_SWING  = 3'd2", "BAND_SWING  = 3'd5"))
+    assert codes.dead_bands(rtl) == {"term": 1, "swing": 5}
+
+
+def test_dead_bands_bad_rtl(tmp_path):
+    for change in (("BAND_SWING  = 3'd2", "BAND_SWUNG  = 3'd2"), ("[2:0] BAND_TERM", "[3:0] BAND_TERM")):
+        with pytest.raises(ValueError):
+            codes.dead_bands(rtl_copy(tmp_path, zardo_regs=change))
+
+
+def test_trim_threshold_sign_magnitude():
+    # +3 and -3 trim steps about their centres, held at +/-31
+    assert codes.trim_threshold(0, 2, True) == 2
+    assert codes.trim_threshold(0, 2, False) == 32 | 2
+    assert codes.trim_threshold(5, 1, False) == 4
+    assert codes.trim_threshold(32 | 5, 1, False) == 32 | 6
+    assert codes.trim_threshold(32 | 5, 1, True) == 32 | 4
+    assert codes.trim_threshold(32 | 1, 3, True) == 2
+    assert codes.trim_threshold(30, 3, True) == 31
+    assert codes.trim_threshold(32 | 30, 3, False) == 32 | 31
+    assert codes.trim_threshold(32, 1, True) == 1
+
+
+def test_trim_threshold_bad_input():
+    for centre, band in ((64, 1), (-1, 1), (3, 8), (3, -1), (True, 1), (2.0, 1)):
+        with pytest.raises(ValueError):
+            codes.trim_threshold(centre, band, True)

@@ -445,6 +445,67 @@ def test_peaks_bad_input():
 
 
 # ------------------------------------------------------------------------------
+# Level across select changes
+# ------------------------------------------------------------------------------
+
+def level_with_dips(dips, width=50e-12):
+    """A 0.2 V level on an uneven grid with a Gaussian dip of each (time, depth in V)."""
+    t = np.cumsum(np.r_[0, np.linspace(1e-12, 9e-12, 8000)])
+    v = np.full(t.size, 0.2)
+    for at, depth in dips:
+        v -= depth * np.exp(-((t - at) / width) ** 2)
+    return t, v
+
+
+def test_level_deviation_known_answer_and_sign():
+    # 12.5 mV down 94 ps after the first edge, 8 mV up 50 ps after the second
+    t, v = level_with_dips([(10.094e-9, 12.5e-3), (20.05e-9, -8e-3)])
+    found = measure.level_deviation(t, v, 2e-9, [10e-9, 20e-9], 30e-9)
+    assert found.reference == pytest.approx(0.2, rel=1e-5)
+    assert found.deviations == pytest.approx((-0.0625, 0.04), abs=2e-4)
+    assert found.times == pytest.approx((94e-12, 50e-12), abs=10e-12)
+
+
+def test_level_deviation_each_edge_keeps_its_own():
+    # the larger dip is counted after whichever edge it follows
+    for first, second in ((12e-3, 4e-3), (4e-3, 12e-3)):
+        t, v = level_with_dips([(10.1e-9, first), (20.1e-9, second)])
+        found = measure.level_deviation(t, v, 2e-9, [10e-9, 20e-9], 30e-9)
+        assert found.deviations == pytest.approx((-first / 0.2, -second / 0.2), abs=2e-4)
+
+
+def test_level_deviation_reference_is_the_mean_before_the_first_edge():
+    # 0.1 V for the first half of the steady window and 0.3 V for the second
+    t = np.linspace(0, 30e-9, 30001)
+    v = np.where(t < 6e-9, 0.1, 0.3)
+    found = measure.level_deviation(t, v, 2e-9, [10e-9], 30e-9)
+    assert found.reference == pytest.approx(0.2, abs=1e-4)
+    assert found.deviations[0] == pytest.approx(0.5, abs=1e-3)
+    # a negative level keeps the deviation's sense relative to it
+    assert measure.level_deviation(t, -v, 2e-9, [10e-9], 30e-9).deviations[0] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_level_deviation_bad_input():
+    t, v = level_with_dips([])
+    broken = v.copy()
+    broken[40] = np.nan
+    cases = [
+        (t, v, 2e-9, [], 30e-9),                  # no edge
+        (t, v, 2e-9, [20e-9, 10e-9], 30e-9),      # edges out of order
+        (t, v, 12e-9, [10e-9], 30e-9),            # edge before the start
+        (t, v, 2e-9, [10e-9], 9e-9),              # stop before the edge
+        (t, v, 2e-9, [10e-9], 80e-9),             # past the waveform
+        (t, broken, 2e-9, [10e-9], 30e-9),
+        (t, v[:-1], 2e-9, [10e-9], 30e-9),
+        (t, np.zeros(t.size), 2e-9, [10e-9], 30e-9),
+        (t, v, 2e-9, ["x"], 30e-9),
+    ]
+    for times, level, start, edges, stop in cases:
+        with pytest.raises(ValueError):
+            measure.level_deviation(times, level, start, edges, stop)
+
+
+# ------------------------------------------------------------------------------
 # Eye diagram
 # ------------------------------------------------------------------------------
 

@@ -51,3 +51,38 @@ def presets(rtl=RTL):
     found["taps0"] = {tap: _checked("taps0", tap, (fields[2 * index],), fields[2 * index + 1])
                       for index, tap in enumerate(("pre", "post", "main"))}
     return {name: {tap: found[name][tap] for tap in TAPS} for name in ("taps0", "short", "long")}
+
+
+# ------------------------------------------------------------------------------
+# Tracking thresholds
+# ------------------------------------------------------------------------------
+
+_BAND = re.compile(r"parameter\s+logic\s*\[(\d+):0\]\s*BAND_(TERM|SWING)\s*=\s*(\d+)'d(\d+)")
+BAND_WIDTH = 3
+
+
+def dead_bands(rtl=RTL):
+    """{"term", "swing"}: the tracking dead bands in trim steps, as zardo_regs.sv resets them."""
+    found = {}
+    for msb, name, width, value in _BAND.findall((Path(rtl) / "zardo_regs.sv").read_text()):
+        name = name.lower()
+        if name in found:
+            raise ValueError(f"zardo_regs.sv sets BAND_{name.upper()} twice")
+        if int(msb) + 1 != BAND_WIDTH or int(width) != BAND_WIDTH:
+            raise ValueError(f"zardo_regs.sv's BAND_{name.upper()} is not {BAND_WIDTH} bits wide")
+        found[name] = int(value)
+    if set(found) != {"term", "swing"}:
+        raise ValueError(f"zardo_regs.sv holds no BAND_TERM and BAND_SWING: {found}")
+    return found
+
+
+def trim_threshold(centre, band, up):
+    """The trim code a dead band above (up) or below the trimmed code, in
+    sign-magnitude (bit 5 the sign, set below zero) and held within +/-31,
+    as the tracking loop sets it."""
+    for value, name, limit in ((centre, "centre", 2 ** WIDTHS["trim"]), (band, "band", 2 ** BAND_WIDTH)):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < limit:
+            raise ValueError(f"trim {name} {value!r} out of range")
+    signed = -(centre & 31) if centre & 32 else centre & 31
+    signed = max(-31, min(31, signed + band if up else signed - band))
+    return 32 | -signed if signed < 0 else signed

@@ -425,3 +425,48 @@ def highest_over_supply(highest, vdd):
         raise ValueError("no peak given")
     name = max(highest, key=lambda key: _number(highest[key], key))
     return name, highest[name] / vdd
+
+
+# ------------------------------------------------------------------------------
+# Level across select changes
+# ------------------------------------------------------------------------------
+
+class LevelDeviation(NamedTuple):
+    reference: float    # mean level from start to the first edge, V
+    deviations: tuple   # after each edge, the deviation of largest magnitude, a fraction of reference
+    times: tuple        # s after each edge at which it falls
+
+
+def level_deviation(t, v, start, edges, stop):
+    """A level's deviation from its steady value across events. The steady
+    value is the time-weighted mean of v from start to the first edge. Each
+    edge owns the samples from it to the next edge (the last to stop), and
+    its deviation is the one of largest magnitude among them, signed."""
+    t, v = checked_waveform(t, v, "level")
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    edges = [_number(edge, "edge") for edge in edges]
+    if not edges:
+        raise ValueError("no edge given")
+    bounds = [start] + edges + [stop]
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise ValueError(f"start, edges and stop must increase: {bounds}")
+    _inside(t, start, stop, "level window")
+
+    # Steady value, ends interpolated
+    between = (t > start) & (t < edges[0])
+    times = np.concatenate(([start], t[between], [edges[0]]))
+    levels = np.concatenate(([np.interp(start, t, v)], v[between], [np.interp(edges[0], t, v)]))
+    reference = float(np.sum(np.diff(times) * (levels[1:] + levels[:-1]) / 2) / (edges[0] - start))
+    if reference == 0:
+        raise ValueError("the steady level is zero")
+
+    deviations, after = [], []
+    for first, last in zip(edges, bounds[2:]):
+        inside = (t >= first) & (t <= last)
+        if not np.any(inside):
+            raise ValueError(f"no sample between {first:g} and {last:g} s")
+        offsets = v[inside] - reference
+        worst = int(np.argmax(np.abs(offsets)))
+        deviations.append(float(offsets[worst] / reference))
+        after.append(float(t[inside][worst] - first))
+    return LevelDeviation(reference, tuple(deviations), tuple(after))
