@@ -16,7 +16,7 @@ STEP_OUT    ?= build/runs/step
 CORNERS     := tt_0v700_25c ss_0v665_100c ff_0v735_0c
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all venv build tables channels lane short blocks review check test pending signoff plots clean training model-speed bathtub \
+.PHONY: all venv build tables channels lane short blocks review select check test pending signoff plots clean training model-speed bathtub \
         wire-study wire-report crossings datasheet flow layout-png step-check
 
 all: build
@@ -62,6 +62,9 @@ blocks: venv
 
 review: venv
 	$(PYTHON) benches/tx.py review --corner $(CORNER) --out build/runs/review/$(CORNER)
+
+select: venv
+	$(PYTHON) benches/tx.py select --corner $(CORNER) --out build/runs/select/$(CORNER)
 
 plots: venv
 	$(PYTHON) -m zardo_sim.ladder --plot doc/plots/channels.png

@@ -81,6 +81,21 @@ Nrot    rsl    vss     ro    vss  nmos_slvt l=20n nfin=186    $ 0.15 x 1240, gat
 Nroff   ro     vss     vss   vss  nmos_rvt  l=20n nfin=2232   $ 0.15 x 14880, held off
 
 * ------------------------------------------------------------------------------
+* Replica keeper
+* ------------------------------------------------------------------------------
+* The replica's tail shares vbndrv with the output stage's tails. Were its
+* current to stop while the mirror is off, Nrt would fall into triode and
+* draw its gate charge from vbndrv at every select change, which moved the
+* output level by 6% at ff. The keeper carries the replica current while
+* selcur is low, so rs and Nrt stay where they are. It turns on at once and
+* lets go over about 1 ns, slower than the mirror amplifier slews mg down.
+Nkeep   rd     kg      vdd   vdd  pmos_lvt  l=20n nfin=96    $ 1.2 mA with rd above 0.45 V at ss, lvt for 0.02% of leakage at 100 C
+Nkgn    kg     curb    vss   vss  nmos_slvt l=20n nfin=8     $ keeper on within 50 ps of the select
+Nkgp    kgr    curb    vdd   vdd  pmos_slvt l=20n nfin=2
+Rkg     kgr    kg      {50k*rscale}                          $ with Ckg, keeper off over about 1 ns
+Ckg     kg     vss     {20f*cscale}
+
+* ------------------------------------------------------------------------------
 * ZQ mirror, 6:5
 * ------------------------------------------------------------------------------
 Nmin    rd     mg      vdd   vdd  pmos_slvt l=20n nfin=264   $ 4.5 uA/fin at Vgs 0.29 V (tt table), near the amplifier loads
@@ -120,9 +135,10 @@ Nvcoff  vc     curb    vss   vss  nmos_slvt l=20n nfin=4     $ rests vc at vss
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* With zq and rd both at 0 V the mirror amplifier has no current and the mirror
-* stays off. The detector pulls mg down while zq is below about 0.27 V (0.26 to
-* 0.29 V over the corners). Near VREF st sits within a few mV of vss.
+* After a gap with every select low, zq and md sit at 0 V, and the mirror
+* amplifier, which drives rd toward md, holds the mirror off. The detector
+* pulls mg down while zq is below about 0.27 V (0.26 to 0.29 V over the
+* corners). Near VREF st sits within a few mV of vss.
 Ndetp   st     zq      vdd   vdd  pmos_rvt  l=20n nfin=1     $ rvt on slvt, threshold 0.27 V (tt table)
 Ndetn   st     zq      vss   vss  nmos_slvt l=20n nfin=1
 Nsu     mg     st      sue   vss  nmos_rvt  l=20n nfin=4     $ rvt, leaks little into mg once off
@@ -184,5 +200,7 @@ Cwbd    bd     vss  {0.15f*wire*cscale}
 Cwbt    bt     vss  {0.15f*wire*cscale}
 Cwst    st     vss  {0.15f*wire*cscale}
 Cwsue   sue    vss  {0.15f*wire*cscale}
+Cwkg    kg     vss  {0.15f*wire*cscale}
+Cwkgr   kgr    vss  {0.15f*wire*cscale}
 
 .ends zardo_replica

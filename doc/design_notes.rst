@@ -1916,6 +1916,81 @@ eye at ss read 198.3 mV against 200 mV. The short route alone at ss
 main pre-driver now runs 7.6 mA (4.0 uA a gate fin against 3.8 for post and
 pre), about 0.05 pJ/bit more.
 
+5.30 Output level moved by the replica's select changes
+-------------------------------------------------------
+
+While tracking, the logic switches the replica from termination to swing
+and back every four comparator cycles. The replica's tail Nrt has its gate
+on vbndrv, the output stage's tail bias. When selcur fell, Nmoff turned the
+ZQ mirror off, the replica drain rd and the tail's drain rs fell to 0 V,
+Nrt left saturation and drew its gate charge from vbndrv, whose 100 fF
+filter could not hold it. The select bench (``benches/select_runs.py``,
+row tracking_select_swing, schematic) read the differential output level
+6.247% below its steady 202.4 mV at ff, 94 ps after selcur fell (``signoff
+sim`` of the lane at ff_0v735_0c on 686751f), and 4.005% at tt and 1.942%
+at ss (``tx.py review`` on the same commit, ``build/runs/review_old``).
+When selcur rose, the level rose by 4.1% at ff about 0.9 ns later, as Nrt
+returned to saturation. A lane switches the replica once, from termination
+to swing, and no row read the level across a select change before.
+
+The attempts, each at ff in a copy of the select deck with the replica's
+inner nodes saved (``build/runs/sel``, schematic, figures after a selcur
+rise and a selcur fall):
+
+1. A low-pass filter between vbndrv and the replica's tail gate, 5 kohm
+   and 200 fF (``B1_ff``), read -1.91% and -1.09%. With the amplifiers'
+   bias switch behind it as well (``B2_ff``) it read +0.84% and -1.09%,
+   and at 2.5 kohm and 400 fF (``B3_ff``) +0.71% and -0.93%. The filter
+   took about 1.5 ns to settle once Nrt returned to saturation, and ZQ
+   at the first swing comparison, 7.8 ns after the switch, read 0.28 to
+   0.35 mV from its settled value against 0.013 mV before. Not taken.
+2. A keeper, a 64-fin lvt PMOS from vdd to rd that is on while selcur is
+   low, with its gate pulled down by 4 fins and released through 10 or
+   30 kohm into 100 fF (``E1_ff``, ``E2_ff``). The fall still read -6.23%,
+   because the keeper came on about 0.2 ns after the mirror went off.
+3. The same keeper with an 8-fin pull-down into 20 fF and release through
+   50 kohm (``E3_ff``) read -2.15% and -0.58%. The rise's dip came 38 ps
+   after the edge from the amplifiers' bias switch, which charges their
+   tail gates from vbndrv. Three ways to leave that switch out were run.
+   With both amplifiers always biased (``k1``, 1.05% at ff, 0.57% at tt
+   and ss) the mirror amplifier pulled mg 22 mV below vdd against Nmoff in
+   termination mode, Nmout leaked 5.0 uA into ZQ against 2.6 uA (DC run
+   at ss and 100 C, code 57), and the replica's own termination decision at
+   ss moved by one code (``review_new``). Nmoff at 16 fins held mg within
+   6 mV, but then the mirror went off before the keeper came on, and the
+   fall read -2.98% at ff (``A_ff``). Switches at the tails' sources or
+   between the input pairs and their tails cut the tail currents by 4 to
+   15% at ss and moved the mirror amplifier's balance, so ZQ in swing mode
+   moved by -3.6 and -1.05 mV at ss (DC runs at code 107). None was taken.
+
+The keeper of attempt 3 with 96 fins, so that it carries 1.2 mA with rd
+above 0.45 V at ss, and the amplifiers' bias switch as it was, is now in
+``circuits/zardo_replica.sp``. rs and Nrt no longer move with the select.
+The select bench reads 2.151% at ff, 1.619% at tt and 1.018% at ss, each
+a dip 38 to 72 ps after selcur rises, and 0.36, 0.27 and 0.07% after it
+falls (``tx.py review``, ``build/runs/review_k3``). In DC runs of the
+replica at each corner's codes, ZQ in both modes is within 0.003 mV of the
+old replica's, but at ss and 100 C in swing mode, where the keeper's
+0.2 uA of leakage lowers it by 0.075 mV. The same review runs read every
+code, the mirror and replica ratios, the mismatch seeds and the drift
+points' ratios as before within 0.001 points, and the mux settling
+(review_r8_mux) at 1.897, 2.652 and 5.822 ns at ff, tt and ss against
+1.772, 2.442 and 4.657 ns, and the start-up case (review_s1_startup) at
+1.712, 2.482 and 4.633 ns against 1.692, 2.322 and 3.953 ns, as ZQ now
+waits for the keeper's release. No deck of the open items rout_nyquist,
+review_s2_branches, swing_dac_range and tx_node_capacitance instances the
+replica. The keeper carries the replica's current in termination mode,
+which adds about 0.4 mW while tracking.
+
+At a 10 ps maximum step the select deck stopped with "timestep too small"
+at the comparator's first decision at every corner, until the charge
+tolerance was set to 1e-18, as in the comparator's own benches (7.2). With
+the amplifiers always biased it still stopped at 0.83 ns at 10 ps, and
+ran at 5 ps. The bench runs at 5 ps, and at 2.5 ps after a stall. On the
+old replica at ff, 10 ps read 6.2475% against 6.247% at 5 ps. On the new
+one, 2.5 ps read 2.1506, 1.6198 and 1.0177% at ff, tt and ss against
+2.151, 1.6192 and 1.0181% at 5 ps (``k3s25`` and ``k3``).
+
 6. CMOS tree and kit cells
 ==========================
 

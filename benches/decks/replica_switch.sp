@@ -1,7 +1,7 @@
 * replica_switch : select changes, ZQ start-up and mux settling
 * ==============================================================================
 * Trim, termination, swing, termination again, a 1 ns gap with every select
-* low (zq and the mirror input fall to 0 V, the start-up case), swing, trim.
+* low (zq falls to 0 V, the start-up case), swing, trim.
 * A settling time is measured from the select edge to the last time the net
 * is outside its band around the value at the end of the window.
 
