@@ -26,12 +26,12 @@ from bench_output import progress  # noqa: E402
 RAMP         = 1e-9                   # supplies rise from zero
 CAL_PERIOD   = 8e-9                   # comparator clock, 125 MHz
 FIRST_EDGE   = 4e-9                   # first rising edge of the clock source's inverse
-SELECT_DELAY = 150e-12                # selects and trim after the comparator clock edge
+SELECT_DELAY = 150e-12                # selects and trim after the clock source's edge
 SELECT_EDGE  = 30e-12
 CLOCK_EDGE   = 15e-12
 SLOTS        = 8                      # termination in slots 0 to 3, swing in 4 to 7
-READ_FROM    = 84e-9                  # the bias and filters have settled
-CYCLES       = 17                     # to the last comparator edge before the stop
+READ_FROM    = 84e-9                  # output read from here on
+CYCLES       = 17                     # comparator clock edges in the run
 MAX_STEPS    = (5e-12, 2.5e-12)       # maximum steps, the next after a stall
 WAVES        = ("v(txp)", "v(txn)", "v(vbndrv)", "v(selcur)", "v(zq)")
 

@@ -3993,6 +3993,27 @@ two steps, and each move is a small part of its row's margin but the short
 eye at ss, where the 2.5 ps figure is the lower one. The lane keeps its
 2.5 ps step on this comparison.
 
+10.32 CI with the replica keeper
+--------------------------------
+
+The CI run of f63d157 (``.ci/run`` on a clean clone with ``shared/`` beside
+it and an empty HOME, nothing else running on the host) ended SIGNOFF OPEN
+with the spec check at 64 of 66 items (review_s2_branches and
+rout_nyquist, both on the pending list) and the faults 5 of 5, in
+15.5 minutes on 8 cores and 79.1 CPU minutes. The spec check took
+11.2 minutes, the lane at tt last (0.9 to 11.2 minutes), and the faults
+3.4 minutes. By bench: lane 45.5 CPU minutes, blocks 6.6 and its two
+faults 8.8, flow 6.3 and its fault 5.7, comparator 2.6, trim 0.7 and its
+fault 0.8, logic 0.4 and its fault 0.5. Against the run of 769ed61 the
+energy at tt rose from 1.616 to 1.643 pJ/bit (the replica's share from
+0.072 to 0.100 pJ/bit, as the keeper carries the replica current in the
+long route's termination half), the long eye at tt moved from 90.62 to
+90.04 mV, the ramp row read 1.673, 1.455 and 1.744% at tt, ss and ff
+against 1.702, 1.45 and 1.77%, and the new row tracking_select_swing read
+1.619, 1.018 and 2.151%. The figures of the open items rout_nyquist,
+review_s2_branches, swing_dac_range and tx_node_capacitance read as in the
+run of 769ed61, as do the planted faults' figures.
+
 11. Wire-load study
 ===================
 

@@ -554,6 +554,12 @@ the mode is built.
        5.28, the training plots from ``make training`` and the model's speed
        from ``make model-speed``.
      - The texts themselves, each naming its run.
+   * - T1
+     - Found later: selcur falls put the replica's tail in triode, drawing
+       charge from vbndrv, so the output level fell 6.25% at ff.
+     - low
+     - A keeper carries the replica current while selcur is low.
+     - Lane: row tracking_select_swing (design note 5.30).
 
 6. Figures of the covering runs
 ===============================

@@ -2,7 +2,7 @@
 
 ZARDO is a 16 Gb/s NRZ current-mode (CML) transmitter slice, from parallel word to pad, for board and short-cable links between accelerator chips. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V (0.665 to 0.735 V, 0 to 100 °C). One build drives a 4 dB package-to-package route and a 14 dB board trace with a connector (both at 8 GHz).
 
-A CML driver's swing and termination drift with process, supply and temperature. ZARDO carries the resistance compensation of off-chip drivers (VLSI-2: Off-chip Driver/Receiver Design, sections "Impedance Control" and "Buffer Resistance Compensation") over to this driver. A replica of the output stage is measured against a precise resistor (RCAL, 450 ohm) and a reference voltage (VREF, 0.450 V): at bring-up a successive-approximation search sets a 6-bit termination code and a 7-bit swing code, and a background loop then tracks them in one-LSB steps while data flows. The replica is separate from the output stage, so tracking never interrupts traffic.
+A CML driver's swing and termination drift with process, supply and temperature. ZARDO carries the resistance compensation of off-chip drivers (VLSI-2: Off-chip Driver/Receiver Design, sections "Impedance Control" and "Buffer Resistance Compensation") over to this driver. A replica of the output stage is measured against a precise resistor (RCAL, 450 ohm) and a reference voltage (VREF, 0.450 V): at bring-up a successive-approximation search sets a 6-bit termination code and a 7-bit swing code, and a background loop then tracks them in one-LSB steps while data flows. The replica is separate from the output stage and carries no data, so tracking does not pause traffic. It shares the stage's tail bias, and each switch of the replica between termination and swing moves the output level by at most 2.15% (at ff, in the CI run of f63d157), against the 6% that the specification allows while tracking.
 
 ## 1. Block diagram
 
@@ -31,15 +31,15 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row with its least, typical and greatest figure and its margin, the wire-load study, the model's error-rate estimate, the planted faults, the release run and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit 769ed61 with `shared/` beside it (22.6 minutes on 8 cores and 109.5 CPU minutes, with all five planted faults). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Every ngspice run is simulated in its own bench's run. Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit f63d157 with `shared/` beside it (15.5 minutes on 8 cores and 79.1 CPU minutes, with all five planted faults). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Every ngspice run is simulated in its own bench's run. Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors over the long channel | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared, long channel | at least 254 | 254 | 254 | 254 | schematic | lane |
-| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *90.6 mV* | 82.1 mV | *86.6 mV* | schematic | lane |
-| Model's long eye against the transistors' | at most 20% (locked), at most 10% | 1.9% | 6.4% | 3.7% | model and schematic | lane |
-| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.616 pJ/bit | *1.279 pJ/bit* | *2.080 pJ/bit* | schematic | lane |
+| Far-end eye by 0.45 UI, long channel | at least 40 mV at ss (stretch 60 mV) | *90.0 mV* | 82.1 mV | *86.6 mV* | schematic | lane |
+| Model's long eye against the transistors' | at most 20% (locked), at most 10% | 1.2% | 6.4% | 3.7% | model and schematic | lane |
+| Energy, 8:2 mux to pad with replica and clock buffers | at most 2 pJ/bit at tt (stretch 1.3) | 1.643 pJ/bit | *1.304 pJ/bit* | *2.108 pJ/bit* | schematic | lane |
 | Long-route eye height at 1e-12 with the stated jitter and noise budget, PRBS7 | at least 40 mV | 111.5 mV | 106.9 mV | 114.1 mV | model, noise and skew from the schematic | lane |
 | Long-route eye width at 1e-12 with the stated jitter and noise budget, PRBS7 | at least 0.5 UI | 0.768 UI | 0.770 UI | 0.769 UI | model, noise and skew from the schematic | lane |
 | PRBS7 errors over the short channel, short preset | 0 | 0 | 0 | 0 | schematic | lane |
@@ -62,7 +62,8 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Comparator offset after trim, worst of 32 seeds | at most 8 mV at ss | | 2.63 mV | | schematic | comparator |
 | Comparator offset before trim, worst of 32 seeds | reported | | 27.6 mV | | schematic | comparator |
 | Comparator full-scale trim, smaller sign, no mismatch | at least 45 mV | 63.8 mV | 63.0 mV | 61.5 mV | schematic | trim |
-| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.70% | 1.45% | 1.77% | model | blocks |
+| Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.67% | 1.46% | 1.74% | model | blocks |
+| Output level across the replica's select changes while tracking, taps at zero, data static | at most 6% | 1.62% | 1.02% | 2.15% | schematic | lane |
 | Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
 | Cases of the logic bench | at least 9 | 13 | | | logic | logic |
@@ -74,7 +75,7 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 
 Every row of the specification is met at every corner where it applies. Two items of the spec check are missed, both rows of this configuration, and stand on `signoff/pending` with their best figures: review_s2_branches (0.37 to 1.03 kohm against 2 kohm), and rout_nyquist, each side's 1/Re(Y) at 8 GHz, which reads 43.4 ohm at worst against 46 ohm in the presets' transition bits, where the off binary groups' pairs hang their source nodes on the pads (design notes 5.22 to 5.29).
 
-The lane reads each block's supply current through its own ground pin, and the datasheet tables its energy per bit by block at every corner (section 6). At tt the output stage takes 0.515 pJ/bit, the main mux and pre-driver 0.450 and the clock buffer and delay stages 0.246 of the 1.616 pJ/bit.
+The lane reads each block's supply current through its own ground pin, and the datasheet tables its energy per bit by block at every corner (section 6). At tt the output stage takes 0.514 pJ/bit, the main mux and pre-driver 0.450, the clock buffer and delay stages 0.246 and the replica 0.100 of the 1.643 pJ/bit.
 
 The datasheet gives the rest. Its section 6 explains why that row is missed, how the output stage was repaired, which codes the calibration found and how the lanes are run. Sections 7 to 12 give the wire-load study, the model's error-rate estimate, the eyes, channels, training and bathtub plots, the planted faults, the release run and the open items. The design's own failures and their fixes, with every recorded attempt, are kept in `doc/design_notes.rst`, and the design review's cases with their tests and figures in `doc/design_review.rst`.
 
@@ -89,7 +90,8 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 | `make lane` | the calibration on the model, then the transistor lane into the long channel and, beside it, into the short one; writes the far-end eyes into `build/runs/lane/CORNER/eye_long.png` and `eye_short.png` |
 | `make short` | the short route alone, as the lane bench runs it beside the long one: the calibration on the model, then the transistor lane into the short channel with the short preset; writes its far-end eye into `build/runs/short/CORNER/eye_short.png` |
 | `make blocks` | the calibration on the model, the output stage in every data state, the model's short eye and the tracking loops |
-| `make review` | as the lane bench runs them beside the long route: the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
+| `make review` | as the lane bench runs them beside the long route: the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, select changes, clock chain) |
+| `make select` | the calibration on the model, then the output stage with the replica and the comparator while the selects and the trim step as the tracking loop steps them (`benches/select_runs.py`), as the lane bench runs it |
 | `make training` | the model's FFE training at the typical corner; writes `doc/plots/training_*.png` |
 | `make model-speed` | the bit-by-bit loop's speed on one core |
 | `make bathtub RUN=folder` | the long-channel bathtub and the lanes' far-end eyes by corner from a finished `signoff run` folder; writes `doc/plots/bathtub_long.png` and `doc/plots/eye_long_CORNER.png` |
@@ -113,7 +115,7 @@ The logic's register port, its twelve registers with their fields and reset valu
 |---|---|
 | `circuits/` | leaf blocks and the top (`zardo_tx.sp`) |
 | `channels/` | generated channel ladders |
-| `benches/` | the blocks and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the run reader and table helpers that those pages share (`run_tables.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
+| `benches/` | the blocks and lane benches (`tx.py`), the comparator and logic benches, the wire-load study and its report, the datasheet's row tables (`datasheet_rows.py`), the run reader and table helpers that those pages share (`run_tables.py`), the margin scan, the block runs they call (`driver_runs.py`, `drift_runs.py`, `select_runs.py`, `clock_runs.py`, `link_runs.py`) and block decks (`decks/`) |
 | `rtl/` | the calibration logic, serializer and PRBS7 in SystemVerilog |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints, and the layout plot's generator |
 | `tb/` | the logic's cocotb cases, its Icarus reset test and their runner |
@@ -135,11 +137,11 @@ Each block is listed below with its source, the decks and bench functions that r
 | CML-to-CMOS converter | `circuits/zardo_cml2cmos.sp` | `clock_chain.sp` in `clock_runs.clock_chain_rows` (lane) | review_r2_duty_swing0, review_r2_duty_swing127, interface_rtl_tree_setup, interface_rtl_tree_hold |
 | CMOS 8:2 tree | `circuits/zardo_mux2_cmos.sp` | `tree.sp` (design deck), `clock_chain.sp` as the converters' load (lane) | interface_rtl_tree_setup, interface_rtl_tree_hold, review_s3_tree_setup, review_s3_tree_hold |
 | Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold, review_w5_overshoot |
-| CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (lane), the output-stage decks of `driver_runs.py` through `driver_runs.stage` (blocks, lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge, review_w5_overshoot |
-| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (lane), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (lane), `mux_cml.sp` as the pre-drivers' load (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | rout, rout_nyquist, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, dac_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
-| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, lane), `drift_runs.drift_rows` (lane), `driver_runs.replica_rows` and `mismatch_rows` (lane), `replica_switch.sp` in `tx.review` (lane) | calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
-| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (lane), every deck of `driver_runs.py` (blocks, lane) and `drift_runs.py` (lane), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
-| Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, lane), `replica_switch.sp` (lane) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
+| CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (lane), the output-stage decks of `driver_runs.py` through `driver_runs.stage` and `driver_runs.pre_drivers` (blocks, lane), `select_runs.select_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge, review_w5_overshoot |
+| Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (lane), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (lane), `select_runs.select_rows` (lane), `mux_cml.sp` as the pre-drivers' load (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | tracking_select_swing, rout, rout_nyquist, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, dac_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
+| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, lane), `drift_runs.drift_rows` (lane), `driver_runs.replica_rows` and `mismatch_rows` (lane), `replica_switch.sp` in `tx.review` (lane), `select_runs.select_rows` in `tx.review` (lane) | tracking_select_swing, calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
+| Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (lane), every deck of `driver_runs.py` (blocks, lane), `drift_runs.py` and `select_runs.py` (lane), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracking_select_swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
+| Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, lane), `replica_switch.sp` and `select_runs.select_rows` (lane) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
 | Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops, and beside it with the short channel and the short preset | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, long_model_agreement_10, short_errors, short_bits, short_eye, short_model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
 | Logic | `rtl/*.sv` (top `zardo_digital.sv`) | the cocotb cases of `tb/test_zardo.py` and the Icarus reset test `tb/zardo_reset_tb.sv`, run by `benches/logic.py` through `tb/runner.py` (logic), the `bringup` case in `tx.calibrate_on_model` (blocks, lane), the `ramp` and `supply_step` cases in `tx.blocks` (blocks) and the `drift` case in `tx.review` (lane) | logic_bench, logic_cases, tracked_swing, tracked_rout and tracked_replica_ratio through the drift case's held codes, and, through `flow/flow.py` (flow) on the routed logic, flow_period, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_route |
 | Link model and calibration plant | `model/zardo/link.py`, `plant.py`, `fit.py` | `link_runs.driver_parameters` through `tx.model_driver` (blocks, lane), `fit.plant_from_sweeps` in `tx.calibrate_on_model` (blocks, review, lane), `benches/link_runs.py` (`make training`), `benches/margin_scan.py` (`make bathtub`) | short_eye_model, model_agreement, ramp_tracking, supply_step, and through the fitted plant the calibration rows of the replica |
