@@ -87,12 +87,12 @@ Nroff   ro     vss     vss   vss  nmos_rvt  l=20n nfin=2232   $ 0.15 x 14880, he
 * current to stop while the mirror is off, Nrt would fall into triode and
 * draw its gate charge from vbndrv at every select change, which moved the
 * output level by 6% at ff. The keeper carries the replica current while
-* selcur is low, so rs and Nrt stay where they are. It turns on at once and
-* lets go over about 1 ns, slower than the mirror amplifier slews mg down.
-Nkeep   rd     kg      vdd   vdd  pmos_lvt  l=20n nfin=96    $ 1.2 mA with rd above 0.45 V at ss, lvt for 0.02% of leakage at 100 C
+* selcur is low, so rs and Nrt stay where they are. It turns on within 50 ps
+* and lets go over 2 to 4 ns, after the mirror amplifier has brought mg down.
+Nkeep   rd     kg      vdd   vdd  pmos_lvt  l=20n nfin=96    $ 1.2 mA with rd above 0.45 V at ss, lvt for 0.02% of leakage at ss and 100 C
 Nkgn    kg     curb    vss   vss  nmos_slvt l=20n nfin=8     $ keeper on within 50 ps of the select
 Nkgp    kgr    curb    vdd   vdd  pmos_slvt l=20n nfin=2
-Rkg     kgr    kg      {50k*rscale}                          $ with Ckg, keeper off over about 1 ns
+Rkg     kgr    kg      {50k*rscale}                          $ with Ckg, kg within 0.1 VDD of vdd after 2 (ff) to 4 ns (ss)
 Ckg     kg     vss     {20f*cscale}
 
 * ------------------------------------------------------------------------------

@@ -1968,7 +1968,13 @@ above 0.45 V at ss, and the amplifiers' bias switch as it was, is now in
 ``circuits/zardo_replica.sp``. rs and Nrt no longer move with the select.
 The select bench reads 2.151% at ff, 1.619% at tt and 1.018% at ss, each
 a dip 38 to 72 ps after selcur rises, and 0.36, 0.27 and 0.07% after it
-falls (``tx.py review``, ``build/runs/review_k3``). In DC runs of the
+falls (``tx.py review``, ``build/runs/review_k3``). The keeper's gate
+crosses VDD/2 23 ps (ff) and 48 ps (ss) after selcur falls, and after it
+rises comes within 0.1 VDD of vdd in 2.0 and 4.2 ns, while mg settles
+within 10 mV in 0.69 and 2.28 ns (``kgdiag_ff``, ``kgdiag_ss``). ZQ at the
+first swing comparison, 7.8 ns after the switch, reads within 0.001 mV of
+its settled value at tt and ff and 0.081 mV at ss, against 0.013 to
+0.053 mV before (``k3``, ``base``). In DC runs of the
 replica at each corner's codes, ZQ in both modes is within 0.003 mV of the
 old replica's, but at ss and 100 C in swing mode, where the keeper's
 0.2 uA of leakage lowers it by 0.075 mV. The same review runs read every
