@@ -1957,8 +1957,8 @@ rise and a selcur fall):
    termination mode, Nmout leaked 5.0 uA into ZQ against 2.6 uA (DC run
    at ss and 100 C, code 57), and the replica's own termination decision at
    ss moved by one code (``review_new``). Nmoff at 16 fins held mg within
-   6 mV, but then the mirror went off before the keeper came on, and the
-   fall read -2.98% at ff (``A_ff``). Switches at the tails' sources or
+   6.3 mV, but then the mirror went off before the keeper came on, and the
+   fall read -2.98% at ff (``A_ff``, in a copy of the tree). Switches at the tails' sources or
    between the input pairs and their tails cut the tail currents by 4 to
    15% at ss and moved the mirror amplifier's balance, so ZQ in swing mode
    moved by -3.6 and -1.05 mV at ss (DC runs at code 107). None was taken.
@@ -1982,8 +1982,8 @@ code, the mirror and replica ratios, the mismatch seeds and the drift
 points' ratios as before within 0.001 points, and the mux settling
 (review_r8_mux) at 1.897, 2.652 and 5.822 ns at ff, tt and ss against
 1.772, 2.442 and 4.657 ns, and the start-up case (review_s1_startup) at
-1.712, 2.482 and 4.633 ns against 1.692, 2.322 and 3.953 ns, as ZQ now
-waits for the keeper's release. No deck of the open items rout_nyquist,
+1.712, 2.482 and 4.633 ns against 1.692, 2.322 and 3.953 ns, both
+lengthened by the keeper's release, the one change on their path. No deck of the open items rout_nyquist,
 review_s2_branches, swing_dac_range and tx_node_capacitance instances the
 replica. The keeper carries the replica's current in termination mode,
 which adds about 0.4 mW while tracking.
