@@ -4019,6 +4019,11 @@ against 1.702, 1.45 and 1.77%, and the new row tracking_select_swing read
 1.619, 1.018 and 2.151%. The figures of the open items rout_nyquist,
 review_s2_branches, swing_dac_range and tx_node_capacitance read as in the
 run of 769ed61, as do the planted faults' figures.
+A second run, of 6e46978 (the keeper's comments and this note), ended the
+same way with a values file identical to that of f63d157, in 15.2 minutes
+and 77.1 CPU minutes. One of its Icarus processes was stopped by hand
+during its unit tests, which passed; the 550 unit tests were run again
+alone in the same clone afterwards and passed.
 
 11. Wire-load study
 ===================
