@@ -151,9 +151,10 @@ def driver_nets(prefix="", pads=("txp", "txn")):
             + list(pads) + ["vbndrv", "vdd", "0"])
 
 
-def stage(deck):
-    """Supply, bias, pre-drivers and output stage (instance xdrv) with pads, channel and far end."""
-    deck.add("vsup vdd 0 {vdd}", "ven en vdd 0")
+def stage(deck, supply="{vdd}"):
+    """Supply, bias, pre-drivers and output stage (instance xdrv) with pads,
+    channel and far end. supply is the source's value, static by default."""
+    deck.add(f"vsup vdd 0 {supply}", "ven en vdd 0")
     deck.add(*code_lines("swing"))
     deck.add("xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
     pre_drivers(deck)

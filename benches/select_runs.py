@@ -1,11 +1,12 @@
 # ==============================================================================
 # select_runs.py : output level across the tracking loop's select changes
 # ==============================================================================
-"""The output stage behind zardo_bias and its pre-drivers, with zardo_replica
-and zardo_comparator on the same nets as in zardo_tx, while the selects and
-the trim step as the tracking loop steps them. Data are static and the taps
-at zero, so any move of the differential output level comes from the
-replica's mode changes and the comparator."""
+"""The output stage behind zardo_bias and its pre-drivers, into the short
+channel and its far end, with zardo_replica and zardo_comparator on the same
+nets as in zardo_tx, while the selects and the trim step as the tracking
+loop steps them. Data are static and the taps at zero, so any move of the
+differential output level comes from the replica's mode changes and the
+comparator."""
 
 import sys
 from pathlib import Path
@@ -80,20 +81,10 @@ def selcur_edges(plan, after):
 
 def select_deck(plan, kit_file, inverter, flop, stop, max_step):
     deck = driver_runs.Deck()
-    ramp = f"pwl(0 0 {RAMP:.3g} {{vdd}})"
     deck.add(f".include {kit_file}")
-    deck.add(f"vdd vdd 0 {ramp}", f"vtt vtt 0 {ramp}", "ven en vdd 0")
 
-    # Bias and pre-drivers
-    deck.add(*driver_runs.code_lines("swing"))
-    deck.add("xbias " + " ".join(driver_runs.bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
-    driver_runs.pre_drivers(deck)
-
-    # Output stage into its pads and the far end's 50 ohm
-    for tap in ("pre", "main", "post", "term"):
-        deck.add(*driver_runs.code_lines(tap))
-    deck.add("xdrv " + " ".join(driver_runs.driver_nets()) + " zardo_driver")
-    deck.add("cpadp txp 0 {150f*cscale}", "cpadn txn 0 {150f*cscale}", "rfarp txp vtt 50", "rfarn txn vtt 50")
+    # Bias, pre-drivers and output stage into the short channel and its far end
+    driver_runs.stage(deck, supply=f"pwl(0 0 {RAMP:.3g} {{vdd}})")
 
     # Selects and trim as the tracking loop steps them
     deck.add(f"vselterm selterm 0 {stepped([(at, term) for at, term, _, _ in plan])}",
@@ -115,7 +106,7 @@ def select_deck(plan, kit_file, inverter, flop, stop, max_step):
              f"xcmpff cmpck cmpout cmpq vdd 0 {flop}")
 
     # Wire loads of zardo_tx on the nets between these blocks
-    wires = {"vbncore": 2, "vbndrv": 2, "en": 2, "zq": 10, "txp": 10, "txn": 10, "cmpp": 1, "cmpn": 1,
+    wires = {"vbncore": 2, "vbndrv": 2, "en": 2, "zq": 10, "cmpp": 1, "cmpn": 1,
              "cmpout": 1, "vref": 1, "cmpck": 2, "selterm": 2, "selcur": 2, "seltrim": 2}
     for name in ("pre", "main", "post", "term", "swing", "trim"):
         wires |= {net: 2 for net in driver_runs.bit_names(name)}
@@ -143,7 +134,8 @@ def select_rows(folder, setup, codes, kit_file, inverter, flop):
     for attempt, max_step in enumerate(MAX_STEPS):
         deck = select_deck(plan, kit_file, inverter, flop, stop, max_step)
         try:
-            spice.run(deck.body(), folder, "select", setup, params=params, minutes=20)
+            spice.run(deck.body(), folder, "select", setup, includes=[driver_runs.CHANNEL], params=params,
+                      minutes=20)
             break
         except spice.SimulationError as failure:
             if "timestep too small" not in str(failure).lower() or attempt == len(MAX_STEPS) - 1:

@@ -1974,9 +1974,10 @@ rises comes within 0.1 VDD of vdd in 2.0 and 4.2 ns, while mg settles
 within 10 mV in 0.69 and 2.28 ns (``kgdiag_ff``, ``kgdiag_ss``). ZQ at the
 first swing comparison, 7.8 ns after the switch, reads within 0.001 mV of
 its settled value at tt and ff and 0.081 mV at ss, against 0.013 to
-0.053 mV before (``k3``, ``base``). In DC runs of the
-replica at each corner's codes, ZQ in both modes is within 0.003 mV of the
-old replica's, but at ss and 100 C in swing mode, where the keeper's
+0.053 mV before (``k3``, ``base``). In DC operating points of
+``driver_runs.replica_bench`` at each corner's codes, run from a scratch
+script outside the repository (schematic), ZQ in both modes is within
+0.003 mV of the old replica's, but at ss and 100 C in swing mode, where the keeper's
 0.2 uA of leakage lowers it by 0.075 mV. The same review runs read every
 code, the mirror and replica ratios, the mismatch seeds and the drift
 points' ratios as before within 0.001 points, and the mux settling
@@ -1996,6 +1997,14 @@ ran at 5 ps. The bench runs at 5 ps, and at 2.5 ps after a stall. On the
 old replica at ff, 10 ps read 6.2475% against 6.247% at 5 ps. On the new
 one, 2.5 ps read 2.1506, 1.6198 and 1.0177% at ff, tt and ss against
 2.151, 1.6192 and 1.0181% at 5 ps (``k3s25`` and ``k3``).
+
+The figures above load each pad with 150 fF and 50 ohm to VTT. The select
+deck now drives the short channel and its far end through
+``driver_runs.stage``, as the output stage's other decks do. On that load
+the old replica reads 6.233% at ff, 3.999% at tt and 1.940% at ss, and the
+keeper 2.142, 1.615 and 1.016% (``build/runs/sel/ch_*``, and ``chold_*`` in
+a copy of the tree with the old replica, schematic), with the level at
+204.1, 203.3 and 200.2 mV.
 
 6. CMOS tree and kit cells
 ==========================
@@ -4011,12 +4020,13 @@ rout_nyquist, both on the pending list) and the faults 5 of 5, in
 3.4 minutes. By bench: lane 45.5 CPU minutes, blocks 6.6 and its two
 faults 8.8, flow 6.3 and its fault 5.7, comparator 2.6, trim 0.7 and its
 fault 0.8, logic 0.4 and its fault 0.5. Against the run of 769ed61 the
-energy at tt rose from 1.616 to 1.643 pJ/bit (the replica's share from
+energy at tt (schematic) rose from 1.616 to 1.643 pJ/bit (the replica's share from
 0.072 to 0.100 pJ/bit, as the keeper carries the replica current in the
 long route's termination half), the long eye at tt moved from 90.62 to
-90.04 mV, the ramp row read 1.673, 1.455 and 1.744% at tt, ss and ff
-against 1.702, 1.45 and 1.77%, and the new row tracking_select_swing read
-1.619, 1.018 and 2.151%. The figures of the open items rout_nyquist,
+90.04 mV (schematic), the ramp row read 1.673, 1.455 and 1.744% at tt, ss
+and ff against 1.702, 1.45 and 1.77% (model), and the new row
+tracking_select_swing read 1.619, 1.018 and 2.151% (schematic, with the
+pads' 50 ohm load of 5.30). The figures of the open items rout_nyquist,
 review_s2_branches, swing_dac_range and tx_node_capacitance read as in the
 run of 769ed61, as do the planted faults' figures.
 A second run, of 6e46978 (the keeper's comments and this note), ended the

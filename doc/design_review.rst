@@ -556,10 +556,10 @@ the mode is built.
      - The texts themselves, each naming its run.
    * - T1
      - Found later: selcur falls put the replica's tail in triode, drawing
-       charge from vbndrv, so the output level fell 6.25% at ff.
+       charge from vbndrv. The output level fell 6.25% at ff (schematic).
      - low
      - A keeper carries the replica current while selcur is low.
-     - Lane: row tracking_select_swing (design note 5.30).
+     - Lane: tracking_select_swing (design note 5.30).
 
 6. Figures of the covering runs
 ===============================
