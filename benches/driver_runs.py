@@ -151,13 +151,14 @@ def driver_nets(prefix="", pads=("txp", "txn")):
             + list(pads) + ["vbndrv", "vdd", "0"])
 
 
-def stage(deck, supply="{vdd}"):
+def stage(deck, supply="{vdd}", bit=1):
     """Supply, bias, pre-drivers and output stage (instance xdrv) with pads,
-    channel and far end. supply is the source's value, static by default."""
+    channel and far end. supply is the source's value, static by default,
+    and bit the static data on every tap."""
     deck.add(f"vsup vdd 0 {supply}", "ven en vdd 0")
     deck.add(*code_lines("swing"))
     deck.add("xbias " + " ".join(bit_names("swing")) + " en vbncore vbndrv vdd 0 zardo_bias")
-    pre_drivers(deck)
+    pre_drivers(deck, bit)
 
     # Output stage
     for tap in ("pre", "main", "post", "term"):
@@ -170,8 +171,8 @@ def stage(deck, supply="{vdd}"):
              "rfarp rxp vdd 50", "rfarn rxn vdd 50")
 
 
-def pre_drivers(deck):
-    """The three taps' muxes and pre-drivers on vbncore, data static at 1,
+def pre_drivers(deck, bit=1):
+    """The three taps' muxes and pre-drivers on vbncore, data static at bit,
     into the stage's gate nets (prep .. postn) with their wire loads."""
     # Pre-drivers, clock static with ckp high. Each tap's enable is a NOR of
     # its code lines and an inverter, so a tap set to zero by an alter of its
@@ -187,7 +188,7 @@ def pre_drivers(deck):
                      f"nz{tap}n{index} zero{tap} {bit} 0 0 nmos_slvt l=20n nfin=2")
         deck.add(f"nen{tap}p en{tap} zero{tap} vdd vdd pmos_slvt l=20n nfin=2",
                  f"nen{tap}n en{tap} zero{tap} 0 0 nmos_slvt l=20n nfin=2")
-        deck.add(*data_lines(tap, 1))
+        deck.add(*data_lines(tap, bit))
         deck.add(f"xmux{tap} d{tap}p d{tap}n d{tap}p d{tap}n ckp ckn {tap}p {tap}n en{tap} vbncore vdd 0 "
                  f"zardo_mux_cml {settings[tap]}")
         deck.add(f"cw{tap}p {tap}p 0 {{3f*wire*cscale}}", f"cw{tap}n {tap}n 0 {{3f*wire*cscale}}")

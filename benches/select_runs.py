@@ -18,7 +18,7 @@ from zardo import codes as code_words, measure, plant  # noqa: E402
 from zardo_sim import spice  # noqa: E402
 
 import driver_runs  # noqa: E402
-from bench_output import progress  # noqa: E402
+from bench_output import progress, side_by_side  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -34,6 +34,7 @@ SLOTS        = 8                      # termination in slots 0 to 3, swing in 4 
 READ_FROM    = 84e-9                  # output read from here on
 CYCLES       = 17                     # comparator clock edges in the run
 MAX_STEPS    = (5e-12, 2.5e-12)       # maximum steps, the next after a stall
+DATA_STATES  = (1, 0)                 # static data on every tap
 WAVES        = ("v(txp)", "v(txn)", "v(vbndrv)", "v(selcur)", "v(zq)")
 
 
@@ -79,12 +80,12 @@ def selcur_edges(plan, after):
 # Deck
 # ------------------------------------------------------------------------------
 
-def select_deck(plan, kit_file, inverter, flop, stop, max_step):
+def select_deck(plan, kit_file, inverter, flop, stop, max_step, bit):
     deck = driver_runs.Deck()
-    deck.add(f".include {kit_file}")
+    deck.add(f".include {Path(kit_file).resolve()}")
 
     # Bias, pre-drivers and output stage into the short channel and its far end
-    driver_runs.stage(deck, supply=f"pwl(0 0 {RAMP:.3g} {{vdd}})")
+    driver_runs.stage(deck, supply=f"pwl(0 0 {RAMP:.3g} {{vdd}})", bit=bit)
 
     # Selects and trim as the tracking loop steps them
     deck.add(f"vselterm selterm 0 {stepped([(at, term) for at, term, _, _ in plan])}",
@@ -120,19 +121,10 @@ def select_deck(plan, kit_file, inverter, flop, stop, max_step):
     return deck
 
 
-def select_rows(folder, setup, codes, kit_file, inverter, flop):
-    """The differential output level's largest deviation from its steady
-    value over a selcur rise and fall, with the logic's codes, taps at zero."""
-    bands = code_words.dead_bands()
-    plan = schedule(codes["trim"], bands)
-    stop = FIRST_EDGE + (CYCLES - 1) * CAL_PERIOD + CAL_PERIOD * 0.99
-    edges = selcur_edges(plan, READ_FROM)
-    if not any(rising for _, rising in edges) or all(rising for _, rising in edges):
-        raise ValueError(f"the plan holds no selcur rise and fall after {READ_FROM * 1e9:g} ns: {edges}")
-
-    params = driver_runs.code_params(term=codes["term"], swing=codes["swing"], **code_words.presets()["taps0"])
+def run_state(folder, setup, plan, params, kit_file, inverter, flop, stop, bit):
+    """The select deck with every tap's data static at bit: its saved waveforms."""
     for attempt, max_step in enumerate(MAX_STEPS):
-        deck = select_deck(plan, kit_file, inverter, flop, stop, max_step)
+        deck = select_deck(plan, kit_file, inverter, flop, stop, max_step, bit)
         try:
             spice.run(deck.body(), folder, "select", setup, includes=[driver_runs.CHANNEL], params=params,
                       minutes=20)
@@ -140,9 +132,16 @@ def select_rows(folder, setup, codes, kit_file, inverter, flop):
         except spice.SimulationError as failure:
             if "timestep too small" not in str(failure).lower() or attempt == len(MAX_STEPS) - 1:
                 raise
-            progress(f"select run: timestep too small at {max_step * 1e12:.1f} ps maximum step, run again")
-    table = spice.read_table(Path(folder).resolve() / "select.dat")
+            progress(f"select run, data {bit}: timestep too small at {max_step * 1e12:.1f} ps maximum step, "
+                     "run again")
+    return spice.read_table(Path(folder).resolve() / "select.dat")
 
+
+def edge_figures(table, edges, stop):
+    """The level's and vbndrv's steady values and their deviations after
+    each selcur rise and fall of edges [(time, rising)], from READ_FROM."""
+    if not any(rising for _, rising in edges) or all(rising for _, rising in edges):
+        raise ValueError(f"the edges hold no selcur rise and fall: {edges}")
     t = table["time"]
     level = table["v(txp)"] - table["v(txn)"]
     if level[t >= READ_FROM].mean() < 0:
@@ -150,7 +149,7 @@ def select_rows(folder, setup, codes, kit_file, inverter, flop):
     times = [at for at, _ in edges]
     found = measure.level_deviation(t, level, READ_FROM, times, stop)
     bias = measure.level_deviation(t, table["v(vbndrv)"], READ_FROM, times, stop)
-    rows = {"select_level_mv": abs(found.reference) * 1e3,
+    rows = {"select_level_mv": found.reference * 1e3,
             "select_swing_dev_pct": 100 * max(abs(value) for value in found.deviations),
             "select_vbndrv_mv": bias.reference * 1e3}
     for kind, rising in (("rise", True), ("fall", False)):
@@ -161,3 +160,28 @@ def select_rows(folder, setup, codes, kit_file, inverter, flop):
         rows[f"select_{kind}_vbndrv_mv"] = 1e3 * max((bias.deviations[index] * bias.reference for index in picked),
                                                      key=abs)
     return rows
+
+
+def worst_state(by_state):
+    """The figures of the data state with the largest deviation, {bit: rows},
+    with each state's deviation as select_swing_dev_pct_dataBIT."""
+    if not by_state:
+        raise ValueError("no data state was run")
+    bit = max(by_state, key=lambda key: by_state[key]["select_swing_dev_pct"])
+    rows = dict(by_state[bit])
+    rows |= {f"select_swing_dev_pct_data{key}": found["select_swing_dev_pct"] for key, found in by_state.items()}
+    return rows
+
+
+def select_rows(folder, setup, codes, kit_file, inverter, flop, preset=None):
+    """The differential output level's largest deviation from its steady
+    value over a selcur rise and fall, with the logic's codes and both
+    static data states, taps at zero unless a preset is given."""
+    plan = schedule(codes["trim"], code_words.dead_bands())
+    stop = FIRST_EDGE + (CYCLES - 1) * CAL_PERIOD + CAL_PERIOD * 0.99
+    edges = selcur_edges(plan, READ_FROM)
+    params = driver_runs.code_params(term=codes["term"], swing=codes["swing"],
+                                     **(preset or code_words.presets()["taps0"]))
+    tables = side_by_side({bit: (run_state, Path(folder) / f"data{bit}", setup, plan, params, kit_file, inverter,
+                                 flop, stop, bit) for bit in DATA_STATES})
+    return worst_state({bit: edge_figures(table, edges, stop) for bit, table in tables.items()})

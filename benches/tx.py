@@ -265,7 +265,7 @@ def review_runs(folder, setup, plant_file, codes, presets):
 
 
 def selects(folder, setup, codes):
-    """The output level across the tracking loop's select changes, with the logic's codes."""
+    """The output level across the tracking loop's select changes, with the logic's codes, both data states."""
     progress("output level across the tracking loop's select changes")
     kit_file = lane_kit(folder / "select")
     for name, value in select_runs.select_rows(folder / "select", setup, codes, kit_file, INV, DFF).items():
@@ -498,6 +498,13 @@ def far_end_bits(table, compare_start, bits, window_ui):
 
 
 def lane(folder, setup, eye_png=None, max_step=None):
+    if temperature_end(setup):
+        progress("calibration at the temperature end, then the output level across the select changes")
+        _, _, codes, _ = calibrate_on_model(folder, setup, local=True)
+        selects(folder, setup, codes)
+        progress(f"{setup.temp:g} C is a temperature end of {setup.corner}: the rows asked here are printed")
+        return 0
+
     vdd = setup.vdd
     lane_steps, clock_steps = (LANE_STEPS, CLOCK_STEPS) if max_step is None else ((max_step,), (max_step,))
     plant, plant_file, found, presets = calibrate_on_model(folder, setup)

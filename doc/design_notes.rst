@@ -2006,6 +2006,19 @@ keeper 2.142, 1.615 and 1.016% (``build/runs/sel/ch_*``, and ``chold_*`` in
 a copy of the tree with the old replica, schematic), with the level at
 204.1, 203.3 and 200.2 mV.
 
+The row is now judged with either static data state, each a run of its
+own, and at 0 and 100 C at every corner, where the lane bench runs only
+the calibration at that temperature and the select deck. The lane at
+ff_0v735_0c at both temperature ends (``signoff sim ... --at temp=0,100``,
+``build/signoff/zardo.sim.lane``, schematic) read 2.142% at 0 C (term 8,
+swing 23) and 1.751% at 100 C (term 12, swing 21), the same in both data
+states, each temperature end taking about 5.5 CPU minutes. With the
+presets at ff the deck read 1.742% (short preset, a level of 128.0 mV) and
+1.704% (long preset, 243.3 mV), the same in both data states
+(``build/runs/sel/preset_*_ff``, schematic). The presets and the drift
+points' VDD of +/-5% with the tracked codes are not in CI, and stand on
+the pending list.
+
 6. CMOS tree and kit cells
 ==========================
 

@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -37,3 +38,49 @@ def test_schedule_edges_after_the_clock():
 def test_stepped_levels_only_where_they_change():
     wave = select_runs.stepped([(0.0, 1), (4e-9, 1), (12e-9, 0), (20e-9, 1)])
     assert wave == "pwl(0 {vdd*1} 1.2e-08 {vdd*1} 1.203e-08 {vdd*0} 2e-08 {vdd*0} 2.003e-08 {vdd*1})"
+
+
+def table_with_dips(rise_depth, fall_depth, sign=1.0):
+    """A 0.2 V differential level (negative with sign -1) and a 0.28 V
+    vbndrv, each dipping by the given fractions 60 ps after the selcur rise
+    at 100.165 ns and the fall at 132.165 ns."""
+    t = np.linspace(0, 140e-9, 140001)
+    shape = np.zeros(t.size)
+    for at, depth in ((100.225e-9, rise_depth), (132.225e-9, fall_depth)):
+        shape -= depth * np.exp(-((t - at) / 40e-12) ** 2)
+    level = 0.2 * (1 + shape)
+    return {"time": t, "v(txp)": 0.5 + sign * level / 2, "v(txn)": 0.5 - sign * level / 2,
+            "v(vbndrv)": 0.28 * (1 + shape)}
+
+
+EDGES = [(100.165e-9, True), (132.165e-9, False)]
+
+
+def test_edge_figures_known_answer():
+    rows = select_runs.edge_figures(table_with_dips(0.02, 0.0625), EDGES, 139.9e-9)
+    assert rows["select_level_mv"] == pytest.approx(200.0, abs=0.01)
+    assert rows["select_swing_dev_pct"] == pytest.approx(6.25, abs=0.01)
+    assert rows["select_rise_dev_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert rows["select_fall_dev_pct"] == pytest.approx(-6.25, abs=0.01)
+    assert rows["select_fall_dev_ps"] == pytest.approx(60.0, abs=2.0)
+    assert rows["select_fall_vbndrv_mv"] == pytest.approx(-17.5, abs=0.01)
+    # the other data state, the level negative, reads the same
+    assert select_runs.edge_figures(table_with_dips(0.02, 0.0625, -1.0), EDGES, 139.9e-9) == \
+        pytest.approx(rows)
+
+
+def test_edge_figures_need_a_rise_and_a_fall():
+    for edges in ([EDGES[0]], [EDGES[1]], []):
+        with pytest.raises(ValueError):
+            select_runs.edge_figures(table_with_dips(0.02, 0.05), edges, 139.9e-9)
+
+
+def test_worst_state_in_either_order():
+    small = {"select_swing_dev_pct": 1.5, "select_level_mv": 201.0}
+    large = {"select_swing_dev_pct": 2.5, "select_level_mv": 199.0}
+    for by_state in ({1: small, 0: large}, {0: large, 1: small}):
+        rows = select_runs.worst_state(by_state)
+        assert rows["select_swing_dev_pct"] == 2.5 and rows["select_level_mv"] == 199.0
+        assert rows["select_swing_dev_pct_data1"] == 1.5 and rows["select_swing_dev_pct_data0"] == 2.5
+    with pytest.raises(ValueError):
+        select_runs.worst_state({})
