@@ -34,7 +34,11 @@ SLOTS        = 8                      # termination in slots 0 to 3, swing in 4 
 READ_FROM    = 84e-9                  # output read from here on
 CYCLES       = 17                     # comparator clock edges in the run
 MAX_STEPS    = (5e-12, 2.5e-12)       # maximum steps, the next after a stall
-DATA_STATES  = (1, 0)                 # static data on every tap
+DATA_STATES  = (1, 0)                 # static data on every tap, for design runs
+
+# CI runs data 1 alone: both states read the same to four digits at every
+# corner and temperature end (design note 5.30).
+CI_STATES    = (1,)
 WAVES        = ("v(txp)", "v(txn)", "v(vbndrv)", "v(selcur)", "v(zq)")
 
 
@@ -173,15 +177,15 @@ def worst_state(by_state):
     return rows
 
 
-def select_rows(folder, setup, codes, kit_file, inverter, flop, preset=None):
+def select_rows(folder, setup, codes, kit_file, inverter, flop, preset=None, states=CI_STATES):
     """The differential output level's largest deviation from its steady
-    value over a selcur rise and fall, with the logic's codes and both
-    static data states, taps at zero unless a preset is given."""
+    value over a selcur rise and fall, with the logic's codes and each
+    static data state of states, taps at zero unless a preset is given."""
     plan = schedule(codes["trim"], code_words.dead_bands())
     stop = FIRST_EDGE + (CYCLES - 1) * CAL_PERIOD + CAL_PERIOD * 0.99
     edges = selcur_edges(plan, READ_FROM)
     params = driver_runs.code_params(term=codes["term"], swing=codes["swing"],
                                      **(preset or code_words.presets()["taps0"]))
     tables = side_by_side({bit: (run_state, Path(folder) / f"data{bit}", setup, plan, params, kit_file, inverter,
-                                 flop, stop, bit) for bit in DATA_STATES})
+                                 flop, stop, bit) for bit in states})
     return worst_state({bit: edge_figures(table, edges, stop) for bit, table in tables.items()})

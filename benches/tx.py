@@ -256,7 +256,6 @@ def review_runs(folder, setup, plant_file, codes, presets):
         report(name, value, 4)
     for name, value in driver_runs.mismatch_rows(folder / "mismatch", setup, codes["term"], codes["swing"]).items():
         report(name, value, 4)
-    selects(folder, setup, codes)
 
     progress("clock chain and muxes")
     for name, value in (clock_runs.clock_chain_rows(folder / "clock", setup)
@@ -264,18 +263,19 @@ def review_runs(folder, setup, plant_file, codes, presets):
         report(name, value, 5)
 
 
-def selects(folder, setup, codes):
-    """The output level across the tracking loop's select changes, with the logic's codes, both data states."""
+def selects(folder, setup, codes, states=select_runs.CI_STATES):
+    """The output level across the tracking loop's select changes, with the logic's codes."""
     progress("output level across the tracking loop's select changes")
     kit_file = lane_kit(folder / "select")
-    for name, value in select_runs.select_rows(folder / "select", setup, codes, kit_file, INV, DFF).items():
+    for name, value in select_runs.select_rows(folder / "select", setup, codes, kit_file, INV, DFF,
+                                               states=states).items():
         report(name, value, 4)
 
 
 def select(folder, setup):
-    """Design runs of the select deck alone, after the calibration."""
+    """Design runs of the select deck alone, after the calibration, in both data states."""
     _, _, codes, _ = calibrate_on_model(folder, setup)
-    selects(folder, setup, codes)
+    selects(folder, setup, codes, select_runs.DATA_STATES)
     return 0
 
 

@@ -21,7 +21,8 @@ successive approximation, and a background loop then tracks both in one-LSB
 steps while data flows. The replica is separate from the output stage and
 carries no data, so tracking does not pause traffic. It shares the stage's
 tail bias, and each switch of the replica between termination and swing
-moves the output level by at most 2.15% (section 5.3).
+moves the output level by at most 2.14% (schematic, CI run of 446e1ce,
+section 5.3).
 
 The slice is built from the blocks below. Every analog block is a
 hand-written ngspice subcircuit, and the logic is synthesisable
@@ -132,7 +133,7 @@ The benches drive and load the slice as listed below.
      - selterm and selcur four comparator cycles each, the trim on the two
        dead-band thresholds in turn, each stepping 150 ps after the clock
        source's edge that raises cmpck, with 30 ps edges (select bench,
-       data static and taps at zero)
+       data static, taps at zero, the stage into the short channel)
 
 2.3 Wire loads
 --------------
@@ -659,12 +660,13 @@ output stage's tails, so each select change reaches the output level. While
 selcur is low and the ZQ mirror is off, a keeper carries the replica's
 current, so the replica's tail stays in saturation and draws no charge from
 vbndrv. What remains is the bias switch of the replica's two amplifiers,
-which charges their tail gates from vbndrv as selcur rises. With data static
-and the taps at zero, the output level dips by at most 2.15% at ff,
-1.62% at tt and 1.02% at ss 38 to 72 ps after selcur rises, and by at most
-0.36% after it falls (row tracking_select_swing, CI run of f63d157,
-schematic), against the 6% that the specification allows while tracking.
-The keeper adds about 0.4 mW while tracking.
+which charges their tail gates from vbndrv as selcur rises, and the
+keeper's release. With data static, the taps at zero and the stage into the
+short channel, the output level dips by at most 2.14% at ff, 1.71% at tt
+and 1.42% at ss, each at 0 °C, 38 ps to 0.78 ns after selcur rises, and by
+at most 0.36% after it falls (row tracking_select_swing, at 0 and 100 °C,
+CI run of 446e1ce, schematic), against the 6% that the specification
+allows while tracking. The keeper adds about 0.4 mW while tracking.
 
 The code ranges and steps are given below.
 
@@ -715,7 +717,7 @@ extracted layout. The tables are generated from a whole ``signoff run`` by
 ----------------
 
 Every row of the specification is met at every corner where it applies in
-the CI run of f63d157. Two items of its spec check are missed, both rows of
+the CI run of 446e1ce. Two items of its spec check are missed, both rows of
 the configuration, and stand on the pending list (section 12).
 
 Each tap's DAC is segmented. Every binary group of every tap has its own
@@ -754,7 +756,7 @@ rows fail with tracking off.
 
 The termination, swing and trim codes come from the logic's own bring-up on
 the plant fitted at the corner. They are given below for the CI run of
-f63d157. They agree with the transistor replica's own decision within one LSB
+446e1ce. They agree with the transistor replica's own decision within one LSB
 at every corner and temperature end.
 
 .. list-table:: Codes after bring-up
@@ -953,7 +955,7 @@ ngspice ladders.
 
 The far-end eyes of the transistor lane over the long channel are shown
 below at each corner. They are drawn by ``make bathtub`` from the lane
-waveforms of the CI run of f63d157, with no simulation of their own.
+waveforms of the CI run of 446e1ce, with no simulation of their own.
 
 .. figure:: plots/eye_long_tt_0v700_25c.png
    :width: 70%
@@ -974,7 +976,7 @@ The bathtub (``make bathtub``) holds the model's error-rate estimate against
 the sampling phase at each corner, with the driver from each lane's own block
 run, and marks where the transistor lane's eye closes. Its lower panel holds
 the eye height at each phase, model and lane, on the same bits. It was
-written from the lane folders of the CI run of f63d157, with the budget of
+written from the lane folders of the CI run of 446e1ce, with the budget of
 section 8 (model, and schematic for the lane's eye). Drawn from the lane
 folders of the release run of bf627f1, with 0.3 ps rms of random jitter and
 1 mV rms of noise at the far end as the whole budget, it gave the lane's eye
@@ -1016,7 +1018,7 @@ Five slips that a designer could make are kept as patches in
 reruns the row that must catch it, one corner at a time, after the whole spec
 check. CI runs all five, each on the shortest bench that catches it. The
 faults and the rows that catch them are given below, with the figures of the
-CI run of f63d157.
+CI run of 446e1ce.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1052,7 +1054,7 @@ CI run of f63d157.
        hold is timed and repaired without it (``flow/constraint.sdc``).
      - flow_derate. The routed logic's derate reads 0%.
 
-All five were caught in the CI run of f63d157 (faults 5 of 5, 3.4 minutes,
+All five were caught in the CI run of 446e1ce (faults 5 of 5, 3.8 minutes,
 the driver_tail_size fault's blocks run at ff last).
 
 11. Release run

@@ -2015,8 +2015,14 @@ swing 23) and 1.751% at 100 C (term 12, swing 21), the same in both data
 states, each temperature end taking about 5.5 CPU minutes. With the
 presets at ff the deck read 1.742% (short preset, a level of 128.0 mV) and
 1.704% (long preset, 243.3 mV), the same in both data states
-(``build/runs/sel/preset_*_ff``, schematic). The presets and the drift
-points' VDD of +/-5% with the tracked codes are not in CI, and stand on
+(``build/runs/sel/preset_*_ff``, schematic). In the CI run of 446e1ce
+(10.33) both data states read the same to four digits at every corner and
+temperature end: 1.707 and 1.396% at tt, 1.415 and 1.016% at ss and
+2.142 and 1.751% at ff, at 0 and 100 C, the worst dip at ss and 0 C coming
+0.78 ns after selcur rises rather than within 72 ps. CI now runs data
+state 1 alone, and the lane at the corner's own temperature no longer runs
+the deck, since the row is judged at 0 and 100 C. The presets, data state
+0 in CI and the drift points' VDD of +/-5% with the tracked codes stand on
 the pending list.
 
 6. CMOS tree and kit cells
@@ -4047,6 +4053,22 @@ same way with a values file identical to that of f63d157, in 15.2 minutes
 and 77.1 CPU minutes. One of its Icarus processes was stopped by hand
 during its unit tests, which passed; the 550 unit tests were run again
 alone in the same clone afterwards and passed.
+
+10.33 CI with the select row at its temperature ends
+----------------------------------------------------
+
+The CI run of 446e1ce (``bash .ci/run`` on a clean clone in
+``/tmp/zardo-clean`` with an empty HOME and no ``shared/`` beside it, so
+the lock was not compared) ended SIGNOFF OPEN with the spec check at 64
+of 66 items (review_s2_branches and rout_nyquist, both pending) and the
+faults 5 of 5, in 22.1 minutes on 8 cores and 143.1 CPU minutes. The spec
+check took 17.3 minutes, the lane at tt last (0.8 to 17.3 minutes), and
+the faults 3.8 minutes. The lane took 107.3 CPU minutes against 45.5 in
+10.32: each lane at its corner 20.6 to 23.1 CPU minutes with the select
+deck in both data states, each temperature end 6.6 to 7.5. Every value but
+the select row's equals that of the run of f63d157. At 143.1 CPU minutes
+the run sat too near the 150 that CI may take, so data state 0 and the
+deck at the corners' own temperatures were taken out of CI (5.30).
 
 11. Wire-load study
 ===================

@@ -2,7 +2,7 @@
 
 ZARDO is a 16 Gb/s NRZ current-mode (CML) transmitter slice, from parallel word to pad, for board and short-cable links between accelerator chips. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V (0.665 to 0.735 V, 0 to 100 °C). One build drives a 4 dB package-to-package route and a 14 dB board trace with a connector (both at 8 GHz).
 
-A CML driver's swing and termination drift with process, supply and temperature. ZARDO carries the resistance compensation of off-chip drivers (VLSI-2: Off-chip Driver/Receiver Design, sections "Impedance Control" and "Buffer Resistance Compensation") over to this driver. A replica of the output stage is measured against a precise resistor (RCAL, 450 ohm) and a reference voltage (VREF, 0.450 V): at bring-up a successive-approximation search sets a 6-bit termination code and a 7-bit swing code, and a background loop then tracks them in one-LSB steps while data flows. The replica is separate from the output stage and carries no data, so tracking does not pause traffic. It shares the stage's tail bias, and each switch of the replica between termination and swing moves the output level by at most 2.15% (at ff, in the CI run of f63d157), against the 6% that the specification allows while tracking.
+A CML driver's swing and termination drift with process, supply and temperature. ZARDO carries the resistance compensation of off-chip drivers (VLSI-2: Off-chip Driver/Receiver Design, sections "Impedance Control" and "Buffer Resistance Compensation") over to this driver. A replica of the output stage is measured against a precise resistor (RCAL, 450 ohm) and a reference voltage (VREF, 0.450 V): at bring-up a successive-approximation search sets a 6-bit termination code and a 7-bit swing code, and a background loop then tracks them in one-LSB steps while data flows. The replica is separate from the output stage and carries no data, so tracking does not pause traffic. It shares the stage's tail bias, and each switch of the replica between termination and swing moves the output level by at most 2.14% (at ff and 0 °C, schematic, CI run of 446e1ce), against the 6% that the specification allows while tracking.
 
 ## 1. Block diagram
 
@@ -31,7 +31,7 @@ The link model (`model/zardo/link.py`) is linear: each side is a current source 
 
 The datasheet (`doc/datasheet.rst`) gives the operating conditions, the pins, the register map, the calibration and tracking sequence, every row with its least, typical and greatest figure and its margin, the wire-load study, the model's error-rate estimate, the planted faults, the release run and the open items. Its row tables are generated from a whole `signoff run` folder by `make datasheet RUN=folder LABEL="CI run of COMMIT"`.
 
-The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit f63d157 with `shared/` beside it (15.5 minutes on 8 cores and 79.1 CPU minutes, with all five planted faults). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Every ngspice run is simulated in its own bench's run. Figures in italics are printed at a corner where the row does not apply.
+The figures below come from one whole run of `.ci/run` (`signoff run signoff/zardo.toml`) on a clean clone of commit 446e1ce (22.1 minutes on 8 cores and 143.1 CPU minutes, with all five planted faults, and with the select deck in both data states, which CI now runs in data state 1 alone; no `shared/` lay beside that clone, so the lock was not compared). "Schematic" figures are ngspice runs of the transistor schematics, "model" figures come from the link model or its calibration plant, whose parameters the same bench fits to transistor runs at that corner, "logic" figures come from the RTL under cocotb and Icarus, and "layout" figures come from the logic's routed layout in the OpenROAD flow. No analog block is drawn, so no analog figure comes from an extracted layout. The benches are `blocks` and `lane` (`benches/tx.py`; the lane bench runs the short route and then the design review's block decks and drift points beside the long route), `trim` and `comparator` (`benches/comparator.py`), `logic` (`benches/logic.py`) and `flow` (`flow/flow.py`). Every ngspice run is simulated in its own bench's run. Figures in italics are printed at a corner where the row does not apply.
 
 | Row | Limit | tt_0v700_25c | ss_0v665_100c | ff_0v735_0c | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The figures below come from one whole run of `.ci/run` (`signoff run signoff/zar
 | Comparator offset before trim, worst of 32 seeds | reported | | 27.6 mV | | schematic | comparator |
 | Comparator full-scale trim, smaller sign, no mismatch | at least 45 mV | 63.8 mV | 63.0 mV | 61.5 mV | schematic | trim |
 | Swing deviation through the 0 to 100 °C ramp, with traffic | at most 6% | 1.67% | 1.46% | 1.74% | model | blocks |
-| Output level across the replica's select changes while tracking, taps at zero, data static | at most 6% | 1.62% | 1.02% | 2.15% | schematic | lane |
+| Output level across the replica's select changes while tracking, taps at zero, data static, into the short channel, at 0 and 100 °C | at most 6% | 1.40 to 1.71% | 1.02 to 1.42% | 1.75 to 2.14% | schematic | lane |
 | Time back within 6% after a 5% supply step | at most 2 µs | 0 µs | 0 µs | 0 µs | model | blocks |
 | Failed cases of the logic bench | 0 | 0 | | | logic | logic |
 | Cases of the logic bench | at least 9 | 13 | | | logic | logic |
@@ -90,8 +90,8 @@ The targets below run one bench at one corner (`CORNER=ss_0v665_100c` picks anot
 | `make lane` | the calibration on the model, then the transistor lane into the long channel and, beside it, into the short one; writes the far-end eyes into `build/runs/lane/CORNER/eye_long.png` and `eye_short.png` |
 | `make short` | the short route alone, as the lane bench runs it beside the long one: the calibration on the model, then the transistor lane into the short channel with the short preset; writes its far-end eye into `build/runs/short/CORNER/eye_short.png` |
 | `make blocks` | the calibration on the model, the output stage in every data state, the model's short eye and the tracking loops |
-| `make review` | as the lane bench runs them beside the long route: the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, select changes, clock chain) |
-| `make select` | the calibration on the model, then the output stage with the replica and the comparator while the selects and the trim step as the tracking loop steps them (`benches/select_runs.py`), as the lane bench runs it |
+| `make review` | as the lane bench runs them beside the long route: the calibration on the model, the output stage at the drift points with the codes that the tracking loop holds there, and the design review's block decks (replica, mux, termination step, mismatch, clock chain) |
+| `make select` | the calibration on the model, then the output stage with the replica and the comparator while the selects and the trim step as the tracking loop steps them (`benches/select_runs.py`), in both data states; the lane bench runs it in data state 1 at each temperature end |
 | `make training` | the model's FFE training at the typical corner; writes `doc/plots/training_*.png` |
 | `make model-speed` | the bit-by-bit loop's speed on one core |
 | `make bathtub RUN=folder` | the long-channel bathtub and the lanes' far-end eyes by corner from a finished `signoff run` folder; writes `doc/plots/bathtub_long.png` and `doc/plots/eye_long_CORNER.png` |
@@ -139,7 +139,7 @@ Each block is listed below with its source, the decks and bench functions that r
 | Half-rate CML latch | `circuits/zardo_latch_cml.sp` | `latch_cml.sp` (design deck), `mux_cml.sp` in `clock_runs.mux_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | interface_latch_mux_setup, interface_latch_mux_hold, review_s3_tree_setup, review_s3_tree_hold, review_w5_overshoot |
 | CML mux with tap pre-driver | `circuits/zardo_mux_cml.sp` | `mux_cml.sp` in `clock_runs.mux_rows` (lane), the output-stage decks of `driver_runs.py` through `driver_runs.stage` and `driver_runs.pre_drivers` (blocks, lane), `select_runs.select_rows` (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | review_l4_mux_off, review_r7_skew, review_r7_main_edge, review_w5_overshoot |
 | Output stage | `circuits/zardo_driver.sp` | `driver_runs.driver_rows` with `driver_deck` and `deemph_deck` (blocks), `drift_runs.drift_rows` at the drift points (lane), `driver_runs.replica_rows`, `mismatch_rows`, `term_step_rows` and `dac_range_rows` (lane), `select_runs.select_rows` (lane), `mux_cml.sp` as the pre-drivers' load (lane), `link_driver.sp` in `link_runs.driver_parameters` (blocks, lane) | tracking_select_swing, rout, rout_nyquist, swing, deemphasis_low, deemphasis_high, deemphasis_monotonic, review_s2_branches, preset_units, dac_units, tracked_swing, tracked_rout, tracked_replica_ratio, review_r4_replica, review_l5_term_step, review_l6_mismatch, and through the model's driver short_eye_model and model_agreement |
-| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, lane), `drift_runs.drift_rows` (lane), `driver_runs.replica_rows` and `mismatch_rows` (lane), `replica_switch.sp` in `tx.review` (lane), `select_runs.select_rows` in `tx.review` (lane) | tracking_select_swing, calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
+| Replica, ZQ mirror and comparator input mux | `circuits/zardo_replica.sp` | `driver_runs.replica_sweeps` in `tx.calibrate_on_model` (blocks, lane), `drift_runs.drift_rows` (lane), `driver_runs.replica_rows` and `mismatch_rows` (lane), `replica_switch.sp` in `tx.review` (lane), `select_runs.select_rows` in `tx.selects` (lane at the temperature ends) | tracking_select_swing, calibration_term_vs_replica, calibration_swing_vs_replica, review_l2_term_margin, review_l2_swing_margin, review_r6_term_lsb, review_r6_swing_lsb, review_r4_mirror, review_r4_replica, tracked_replica_ratio, review_l6_mismatch, review_r8_mux, review_s1_startup |
 | Core bias and swing DAC | `circuits/zardo_bias.sp` | `bias.sp` (design deck), `bias_point.sp` in `clock_runs.clock_chain_rows` (lane), every deck of `driver_runs.py` (blocks, lane), `drift_runs.py` and `select_runs.py` (lane), `driver_runs.dac_range_rows` (review, printed with no row) | swing, tracking_select_swing, tracked_swing, review_r2_duty_swing0, review_r2_duty_swing127 |
 | Calibration comparator | `circuits/zardo_comparator.sp` | `comparator.main` with the fixture `comparator_mux.sp` (trim, comparator), `comparator.comparator_points` in `tx.calibrate_on_model` (blocks, lane), `replica_switch.sp` and `select_runs.select_rows` (lane) | comparator_offset, comparator_trim_lsb, comparator_trim_range |
 | Lane (top) | `circuits/zardo_tx.sp` | `tx.lane_deck` in `tx.lane` (lane), with the long channel and kit flip-flops, and beside it with the short channel and the short preset | long_eye, long_eye_stretch, prbs_typical, prbs_typical_bits, prbs_corners, prbs_corners_bits, energy, energy_stretch, model_agreement, long_model_agreement_10, short_errors, short_bits, short_eye, short_model_agreement, review_r7_skew, review_r7_main_edge, review_s3_tree_setup, review_s3_tree_hold, interface_rtl_tree_setup, interface_rtl_tree_hold, interface_latch_mux_setup, interface_latch_mux_hold |
